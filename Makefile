@@ -1,0 +1,53 @@
+# Rislok build, benches and tests
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG := signoff/rislok.toml
+CORNER ?= tt
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl test signoff pytest loop bench plots clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so a broken netlist is caught here
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $< >/dev/null
+	@grep -q '^\.subckt $* ' $@ && ! grep -qi 'is missing' $@ || { echo "netlist of $* is broken"; rm -f $@; exit 1; }
+
+# Logic for d_cosim in the loop deck
+rtl: build/rtl/rislok_ctrl.vvp
+
+build/rtl/rislok_ctrl.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s rislok_ctrl $(RTL)
+
+-include mk/*.mk
+
+# Main job: the closed loop at one corner and its lock transient
+loop: all
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py
+
+# One bench at one corner while designing: make bench BENCH=dco CORNER=ss
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest
+
+# Tests, then the whole sign-off of every configuration, then the open items
+test: all pytest
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

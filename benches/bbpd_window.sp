@@ -1,0 +1,138 @@
+lock detector window at M = 8, threshold search on both edges
+
+.include $ROOT/spice/lockdet.spice
+
+.subckt edge_driver vdd vss a y
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.param skew=0
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* M = 8
+vm0 m0 0 0
+vm1 m1 0 0
+vm2 m2 0 0
+vm3 m3 0 {vdd}
+
+* the first reference edge clears both flops, the second one is judged
+vref ref_src 0 PULSE(0 {vdd} 0.4n 200p 200p 1.4n 3n)
+vfb fb_src 0 PULSE(0 {vdd} {3.4n+skew} 200p 200p 2n 100n)
+rref ref_src ref_drv 50
+rfb fb_src fb_drv 50
+xdref vdd vss ref_drv ref_m edge_driver
+xdfb vdd vss fb_drv fb edge_driver
+
+* detector input and wire, estimate
+xloadr vdd vss ref_m ref_m_load pd_inv
+xloadf vdd vss fb fb_load pd_inv
+cwr ref_m vss 10f
+cwf fb vss 10f
+
+xdut vdd vss ref_m fb m0 m1 m2 m3 in_window lockdet
+cout in_window vss 5f
+
+.option method=trap
+.control
+
+* upper edge: inside at 0, outside at +1 ns
+set lo = 0
+set hi = 1e-9
+let step = 0
+while step < 11
+  let mid = ($lo + $hi) / 2
+  alterparam skew = $&mid
+  reset
+  tran 5p 6.3n
+  meas tran w_end find v(in_window) at=6.25n
+  meas tran v_end find v(vdd) at=6.25n
+  if w_end > v_end / 2
+    set lo = "$&mid"
+  else
+    set hi = "$&mid"
+  end
+  let step = step + 1
+end
+let edge = ($lo + $hi) / 2
+set upper = "$&edge"
+
+* lower edge: outside at -1 ns, inside at 0
+set lo = -1e-9
+set hi = 0
+let step = 0
+while step < 11
+  let mid = ($lo + $hi) / 2
+  alterparam skew = $&mid
+  reset
+  tran 5p 6.3n
+  meas tran w_end find v(in_window) at=6.25n
+  meas tran v_end find v(vdd) at=6.25n
+  if w_end > v_end / 2
+    set hi = "$&mid"
+  else
+    set lo = "$&mid"
+  end
+  let step = step + 1
+end
+let edge = ($lo + $hi) / 2
+set lower = "$&edge"
+
+* in_window 30 ps inside and outside each edge, in units of vdd
+let probe = $upper - 30e-12
+alterparam skew = $&probe
+reset
+tran 5p 6.3n
+meas tran w_end find v(in_window) at=6.25n
+meas tran v_end find v(vdd) at=6.25n
+let level = w_end / v_end
+set inside_upper = "$&level"
+
+let probe = $lower + 30e-12
+alterparam skew = $&probe
+reset
+tran 5p 6.3n
+meas tran w_end find v(in_window) at=6.25n
+meas tran v_end find v(vdd) at=6.25n
+let level = w_end / v_end
+set inside_lower = "$&level"
+
+let probe = $upper + 30e-12
+alterparam skew = $&probe
+reset
+tran 5p 6.3n
+meas tran w_end find v(in_window) at=6.25n
+meas tran v_end find v(vdd) at=6.25n
+let level = w_end / v_end
+set outside_upper = "$&level"
+
+let probe = $lower - 30e-12
+alterparam skew = $&probe
+reset
+tran 5p 6.3n
+meas tran w_end find v(in_window) at=6.25n
+meas tran v_end find v(vdd) at=6.25n
+let level = w_end / v_end
+set outside_lower = "$&level"
+
+let upper_edge_ps = $upper * 1e12
+let lower_edge_ps = $lower * 1e12
+let tld_ps = ($upper - $lower) / 2 * 1e12
+let centre_ps = ($upper + $lower) / 2 * 1e12
+let inside_upper = $inside_upper
+let inside_lower = $inside_lower
+let outside_upper = $outside_upper
+let outside_lower = $outside_lower
+print upper_edge_ps
+print lower_edge_ps
+print centre_ps
+print inside_upper
+print inside_lower
+print outside_upper
+print outside_lower
+print tld_ps
+.endc
+.end

@@ -1,0 +1,161 @@
+"""Figures of the phase-sync bench, read from phasesync.dat in $SIGNOFF_DIR."""
+import math
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "v(vdd)", "v(ref)", "v(run)", "v(en)", "v(p0)", "xdiv.ck", "v(drv)", "v(fb)", "v(ref_m)",
+           "xrm.enm", "xrm.p0m", "xrm.ckm", "v(n0)", "v(n1)", "v(n2)", "v(n3)", "v(n4)")
+PULSE_NODES = ("v(p0)", "xdiv.ck", "v(drv)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise BenchError("no waveform file %s" % path)
+    with open(path) as f:
+        names = f.readline().split()
+    missing = [c for c in COLUMNS if c not in names]
+    if missing:
+        raise BenchError("columns missing from %s: %s" % (path, " ".join(missing)))
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as err:
+        raise BenchError("unreadable line in %s: %s" % (path, err))
+    if table.shape[0] < 3 or table.shape[1] != len(names):
+        raise BenchError("%s holds %d rows of %d columns for %d names"
+                         % (path, table.shape[0], table.shape[1], len(names)))
+    step = np.diff(table[:, 0])
+    if not np.all(np.isfinite(table)) or np.any(step < 0):
+        raise BenchError("%s holds non-finite values or a time axis that runs back" % path)
+
+    # ngspice writes a breakpoint twice; keep the later sample
+    keep = np.append(step > 0, True)
+    return {name: table[keep, i] for i, name in enumerate(names)}
+
+
+def crossings(t, y, level):
+    """Times of rising and falling crossings of level, interpolated."""
+    above = y > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    y0, y1 = y[index], y[index + 1]
+    times = t[index] + (level - y0) * (t[index + 1] - t[index]) / (y1 - y0)
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def pulse_widths(rises, falls, start):
+    """Widths of every complete high and low pulse that begins after start."""
+    edges = sorted([(x, 1) for x in rises if x > start] + [(x, 0) for x in falls if x > start])
+    return [b[0] - a[0] for a, b in zip(edges, edges[1:]) if a[1] != b[1]]
+
+
+def first_after(times, moment):
+    later = times[times > moment]
+    if later.size == 0:
+        raise BenchError("no edge after %.3f ns" % (moment * 1e9))
+    return later[0]
+
+
+def analyse(wave):
+    t = wave["time"]
+    level = 0.5 * float(np.median(wave["v(vdd)"]))
+    edges = {name: crossings(t, wave[name], level) for name in COLUMNS[2:]}
+    run_rises, run_falls = edges["v(run)"]
+    if run_rises.size == 0:
+        raise BenchError("run never rises")
+    start = run_rises[0]
+
+    # nominal half period from the running ring
+    p0_widths = pulse_widths(*edges["v(p0)"], start)
+    if len(p0_widths) < 10:
+        raise BenchError("the ring gives only %d pulses" % len(p0_widths))
+    half = float(np.median(p0_widths))
+
+    narrowest = {}
+    for name in PULSE_NODES:
+        widths = pulse_widths(*edges[name], start)
+        if not widths:
+            raise BenchError("no pulses on %s" % name)
+        narrowest[name] = 100.0 * min(widths) / half
+
+    # every restart: reference edge, tap edges, first fb rise, matched reference
+    ref_rises = edges["v(ref)"][0]
+    ck_rises = edges["xdiv.ck"][0]
+    fb_rises = edges["v(fb)"][0]
+    rows = []
+    for up in run_rises:
+        edge = first_after(ref_rises, up)
+        stop = first_after(np.append(run_falls, math.inf), edge)
+        at = np.searchsorted(t, edge)
+        ratio = sum(int(wave["v(n%d)" % bit][at] > level) << bit for bit in range(5))
+        tap0 = first_after(ck_rises, edge)
+        fb1 = first_after(fb_rises, tap0)
+        if fb1 > stop:
+            raise BenchError("no fb edge before the stop after the restart at %.3f ns" % (edge * 1e9))
+        taps = ck_rises[(ck_rises > tap0) & (ck_rises < fb1)]
+        if taps.size == 0:
+            raise BenchError("no tap edge before fb at %.3f ns" % (fb1 * 1e9))
+        refm = first_after(edges["v(ref_m)"][0], edge)
+        counts = [taps.size - ratio]
+        running = fb_rises[(fb_rises >= fb1) & (fb_rises < stop)]
+        for a, b in zip(running, running[1:]):
+            counts.append(int(np.count_nonzero((ck_rises > a) & (ck_rises < b))) - ratio)
+        rows.append({
+            "ratio": ratio,
+            "skew": (fb1 - taps[-1]) - (refm - tap0),
+            "count_error": max(counts, key=abs),
+            "en": first_after(edges["v(en)"][0], edge) - edge,
+            "p0": first_after(edges["v(p0)"][1], edge) - edge,
+            "tap": tap0 - edge,
+            "fb": fb1 - taps[-1],
+            "refm": refm - edge,
+            "refm_en": first_after(edges["xrm.enm"][0], edge) - edge,
+            "refm_p0": first_after(edges["xrm.p0m"][1], edge) - edge,
+            "refm_tap": first_after(edges["xrm.ckm"][0], edge) - edge,
+        })
+
+    # stop: en must fall while p0 is high, well before the ring would have moved on
+    stop_delays = []
+    p0_rises = edges["v(p0)"][0]
+    for down in edges["v(en)"][1]:
+        before = p0_rises[p0_rises < down]
+        if before.size:
+            stop_delays.append(down - before[-1])
+
+    figures = {
+        "narrowest_pulse_pct": min(narrowest.values()),
+        "narrowest_p0_pct": narrowest["v(p0)"],
+        "narrowest_tap_pct": narrowest["xdiv.ck"],
+        "narrowest_drv_pct": narrowest["v(drv)"],
+        "half_period_ps": half * 1e12,
+        "restart_skew_ps": max((r["skew"] for r in rows), key=abs) * 1e12,
+        "div_ratio_error": max((r["count_error"] for r in rows), key=abs),
+        "restarts": len(rows),
+        "ratios_seen": len({r["ratio"] for r in rows}),
+    }
+    for key in ("en", "p0", "tap", "fb", "refm", "refm_en", "refm_p0", "refm_tap"):
+        figures["latency_%s_ps" % key] = float(np.mean([r[key] for r in rows])) * 1e12
+    if stop_delays:
+        figures["stop_en_after_p0_ps"] = max(stop_delays) * 1e12
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = analyse(load(os.path.join(folder, "phasesync.dat")))
+    except BenchError as err:
+        print("phasesync.py: %s" % err, file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+import phasesync  # noqa: E402
+
+VDD = 1.8
+STEP = 1e-12
+RAMP = 20e-12
+
+
+def wave_from_edges(t, edges, high_first=False):
+    """Square wave with 20 ps ramps whose mid-points are the given edge times."""
+    y = np.full(t.shape, VDD if high_first else 0.0)
+    level = high_first
+    for moment in sorted(edges):
+        level = not level
+        ramp = np.clip((t - (moment - RAMP / 2)) / RAMP, 0, 1)
+        y = y + (ramp * VDD if level else -ramp * VDD)
+    return y
+
+
+def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12):
+    """Restarts on 40 ns reference edges; each restart's fb edge moved by its own skew."""
+    t = np.arange(0, 100e-9 * len(skews) + 60e-9, STEP)
+    ref, run, en, p0, ck, drv, fb, refm = ([] for _ in range(8))
+    tap_delay, refm_delay = 0.6e-9, 0.95e-9
+    for i, skew in enumerate(skews):
+        edge = 45e-9 + 100e-9 * i
+        run += [edge - 20e-9, edge + 50e-9]
+        en += [edge + 0.3e-9, edge + 51e-9]
+        refm += [edge + refm_delay, edge + refm_delay + 1.5e-9]
+        tap0 = edge + tap_delay
+        last = 0
+        for k in range(int(50e-9 / period)):
+            fall = tap0 - 0.2e-9 + k * period
+            p0 += [fall, fall + period / 2]
+            drv += [fall + 0.05e-9, fall + 0.05e-9 + period / 2]
+            ck += [tap0 + k * period, tap0 + k * period + period / 2]
+            last = k
+        cycles = ratio + fb_late_cycles
+        fb_rise = tap0 + cycles * period + (refm_delay - tap_delay) + skew
+        fb += [fb_rise - 0.1e-9 - ratio * period / 2, fb_rise]
+        assert last > cycles
+    for k in range(60):
+        ref += [5e-9 + 40e-9 * k, 25e-9 + 40e-9 * k]
+    if runt is not None:
+        name, moment, width = runt
+        target = {"p0": p0, "ck": ck, "drv": drv}[name]
+        target += [moment, moment + width]
+    columns = {
+        "time": t,
+        "v(vdd)": np.full(t.shape, VDD),
+        "v(ref)": wave_from_edges(t, [x for x in ref if x < t[-1]]),
+        "v(run)": wave_from_edges(t, run),
+        "v(en)": wave_from_edges(t, en),
+        "v(p0)": wave_from_edges(t, p0, high_first=True),
+        "xdiv.ck": wave_from_edges(t, ck),
+        "v(drv)": wave_from_edges(t, drv),
+        "v(fb)": wave_from_edges(t, fb, high_first=True),
+        "v(ref_m)": wave_from_edges(t, refm),
+        "xrm.enm": wave_from_edges(t, [x - 0.3e-9 for x in refm]),
+        "xrm.p0m": wave_from_edges(t, [x - 0.3e-9 for x in refm], high_first=True),
+        "xrm.ckm": wave_from_edges(t, [x - 0.2e-9 for x in refm]),
+    }
+    for bit in range(5):
+        columns["v(n%d)" % bit] = np.full(t.shape, VDD * ((ratio >> bit) & 1))
+    return columns
+
+
+def write(path, columns):
+    names = list(phasesync.COLUMNS)
+    table = np.column_stack([columns[n][::5] for n in names])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, table, fmt="%.9e")
+
+
+def test_matched_restart_gives_zero_skew_and_exact_count():
+    figures = phasesync.analyse(scenario())
+    assert abs(figures["restart_skew_ps"]) < 0.5
+    assert figures["div_ratio_error"] == 0
+    assert figures["restarts"] == 1
+    assert figures["half_period_ps"] == pytest.approx(1000, abs=1)
+    assert figures["latency_tap_ps"] == pytest.approx(600, abs=1)
+
+
+def test_skew_sign_follows_a_late_feedback_edge():
+    assert phasesync.analyse(scenario(skews=(40e-12,)))["restart_skew_ps"] == pytest.approx(40, abs=0.5)
+    assert phasesync.analyse(scenario(skews=(-40e-12,)))["restart_skew_ps"] == pytest.approx(-40, abs=0.5)
+
+
+@pytest.mark.parametrize("skews", [(20e-12, -55e-12), (-55e-12, 20e-12)])
+def test_worst_skew_is_taken_in_either_order(skews):
+    assert phasesync.analyse(scenario(skews=skews))["restart_skew_ps"] == pytest.approx(-55, abs=0.5)
+
+
+def test_one_cycle_late_feedback_is_a_count_error():
+    assert phasesync.analyse(scenario(fb_late_cycles=1))["div_ratio_error"] == 1
+
+
+def test_ratio_is_read_from_the_pins():
+    figures = phasesync.analyse(scenario(ratio=24, period=1.5e-9))
+    assert figures["div_ratio_error"] == 0
+
+
+def test_clean_clock_reads_one_hundred_percent():
+    assert phasesync.analyse(scenario())["narrowest_pulse_pct"] == pytest.approx(100, abs=1)
+
+
+@pytest.mark.parametrize("node,key", [("p0", "narrowest_p0_pct"), ("ck", "narrowest_tap_pct"),
+                                      ("drv", "narrowest_drv_pct")])
+def test_runt_is_found_on_each_node(node, key):
+    # a 250 ps runt inside a 1 ns half period, placed in the stopped time after the first run
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), runt=(node, 120e-9, 0.25e-9)))
+    assert figures[key] == pytest.approx(25, abs=1)
+    assert figures["narrowest_pulse_pct"] == pytest.approx(25, abs=1)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(phasesync.BenchError):
+        phasesync.load(str(tmp_path / "phasesync.dat"))
+
+
+def test_missing_column_fails(tmp_path):
+    columns = scenario()
+    del columns["v(ref_m)"]
+    path = tmp_path / "phasesync.dat"
+    names = [n for n in phasesync.COLUMNS if n in columns]
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, np.column_stack([columns[n][::50] for n in names]))
+    with pytest.raises(phasesync.BenchError):
+        phasesync.load(str(path))
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "phasesync.dat"
+    write(path, scenario())
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(phasesync.BenchError):
+        phasesync.load(str(path))
+
+
+def test_repeated_time_point_is_kept_once_and_a_reversed_one_fails(tmp_path):
+    path = tmp_path / "phasesync.dat"
+    write(path, scenario(skews=(25e-12,)))
+    lines = path.read_text().splitlines()
+    lines.insert(200, lines[200])
+    path.write_text("\n".join(lines) + "\n")
+    assert phasesync.analyse(phasesync.load(str(path)))["restart_skew_ps"] == pytest.approx(25, abs=1)
+    lines[300], lines[301] = lines[301], lines[300]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(phasesync.BenchError):
+        phasesync.load(str(path))
+
+
+def test_feedback_missing_before_the_stop_fails():
+    columns = scenario()
+    columns["v(fb)"] = np.full(columns["time"].shape, VDD)
+    with pytest.raises(phasesync.BenchError):
+        phasesync.analyse(columns)
+
+
+def test_script_prints_figures_and_fails_without_data(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "phasesync.py")
+    empty = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                           capture_output=True, text=True)
+    assert empty.returncode != 0
+    write(tmp_path / "phasesync.dat", scenario(skews=(30e-12,)))
+    done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    value = [line for line in done.stdout.splitlines() if line.startswith("restart_skew_ps = ")]
+    assert value and float(value[0].split("=")[1]) == pytest.approx(30, abs=1)

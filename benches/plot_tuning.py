@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""DCO tuning curves from the run logs of the dco bench."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+BANDS = range(8)
+CODES = (0, 32, 64, 95, 127)
+FIGURE = re.compile(r'^f_b(\d+)_c(\d+)_mhz = (\S+)\s*$')
+
+
+def read_log(path):
+    """Returns {(band, code): MHz}; any missing, repeated or unreadable point is an error."""
+    text = Path(path).read_text()
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith('f_b'):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise ValueError(f'{path}: unreadable line: {line!r}')
+        key = (int(match[1]), int(match[2]))
+        value = float(match[3])
+        if key in points:
+            raise ValueError(f'{path}: band {key[0]} code {key[1]} printed twice')
+        if not value > 0:
+            raise ValueError(f'{path}: band {key[0]} code {key[1]} has frequency {value}')
+        points[key] = value
+    missing = [(b, c) for b in BANDS for c in CODES if (b, c) not in points]
+    if missing:
+        raise ValueError(f'{path}: {len(missing)} points missing, first band {missing[0][0]} code {missing[0][1]}')
+    return points
+
+
+def write_csv(path, corners):
+    rows = ['corner,band,code,mhz']
+    for name, points in corners.items():
+        rows += [f'{name},{b},{c},{points[(b, c)]:.4f}' for b in BANDS for c in CODES]
+    Path(path).write_text('\n'.join(rows) + '\n')
+
+
+def plot(path, name, points):
+    import matplotlib
+    matplotlib.use('Agg')
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    for band in BANDS:
+        axes.plot(CODES, [points[(band, c)] for c in CODES], marker='o', markersize=3, label=f'band {band}')
+    axes.axhspan(300, 600, color='0.9', zorder=0)
+    axes.set_xlabel('coarse code (fine at 16)')
+    axes.set_ylabel('frequency (MHz)')
+    axes.set_title(f'DCO tuning, schematic, {name}')
+    axes.set_xticks(CODES)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('logs', nargs='+', metavar='CORNER=RUNLOG', help='first one is plotted')
+    parser.add_argument('--png', help='plot of the first corner')
+    parser.add_argument('--csv', help='every corner, band and code')
+    args = parser.parse_args(argv)
+
+    corners = {}
+    for item in args.logs:
+        name, _, path = item.partition('=')
+        if not path:
+            parser.error(f'expected CORNER=RUNLOG, got {item!r}')
+        corners[name] = read_log(path)
+
+    if args.csv:
+        write_csv(args.csv, corners)
+    if args.png:
+        name = next(iter(corners))
+        plot(args.png, name, corners[name])
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f'plot_tuning: {error}')

@@ -1,0 +1,1 @@
+"""Rislok loop model, measurements and reference arithmetic."""

@@ -1,0 +1,220 @@
+"""Per-cycle figures of a closed-loop transient: phase error, lock cycle, count, correction sign, settling."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_BAND = 25e-12
+SIGN_THRESHOLD = 40e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f'{path}: no such file')
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f'{path}: no data')
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f'{path}: no column {", ".join(missing)}')
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f'{path}: unparsed line ({error})')
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f'{path}: ragged rows')
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f'{path}: non-finite value')
+    columns = {name: table[:, header.index(name)] for name in names}
+    columns['time'] = table[:, 0]
+    if np.any(np.diff(columns['time']) < 0):
+        raise MeasureError(f'{path}: time runs backwards')
+    return columns
+
+
+def rising_edges(time, value, level):
+    """Interpolated times at which value crosses level going up."""
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(reference, feedback, period):
+    """t(fb) - t(ref) at every reference edge, from the nearest feedback edge; nan where none lies within
+    half a period. Negative means the feedback came first (DCO fast, early = 1)."""
+    feedback = np.asarray(feedback)
+    errors = np.full(len(reference), math.nan)
+    if len(feedback) == 0:
+        return errors
+    for k, t in enumerate(reference):
+        nearest = feedback[np.argmin(np.abs(feedback - t))]
+        if abs(nearest - t) < period / 2:
+            errors[k] = nearest - t
+    return errors
+
+
+def levels_at(time, value, instants, level):
+    """Logic level (0 or 1) of a waveform at each instant."""
+    return (np.interp(instants, time, value) >= level).astype(int)
+
+
+def lock_cycle(flags):
+    """First cycle from which the flag stays set to the end; None when it is clear at the end."""
+    flags = np.asarray(flags)
+    if len(flags) == 0 or not flags[-1]:
+        return None
+    clear = np.nonzero(flags == 0)[0]
+    return 0 if len(clear) == 0 else int(clear[-1]) + 1
+
+
+def settle_cycle(errors, band=SETTLE_BAND):
+    """First cycle after which the phase error stays within +-band to the end; None if it never does."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) == 0:
+        return None
+    outside = np.nonzero(~(np.abs(errors) <= band))[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+def count_errors(feedback, ring, ratio):
+    """|ratio - ring rising edges in (fb_k, fb_k+1]| for each pair of consecutive feedback edges."""
+    feedback = np.asarray(feedback)
+    ring = np.asarray(ring)
+    counts = np.searchsorted(ring, feedback[1:], side='right') - np.searchsorted(ring, feedback[:-1], side='right')
+    return np.abs(ratio - counts)
+
+
+def wrong_sign_corrections(errors, corrections, threshold=SIGN_THRESHOLD):
+    """Cycles whose error lies beyond threshold and whose next correction of the fine code pushes the same way
+    as the error. A late feedback edge (error > 0) needs a faster DCO, so a lower fine code."""
+    errors = np.asarray(errors, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if len(errors) != len(corrections):
+        raise MeasureError('one correction per cycle is needed')
+    if np.any(np.isnan(errors)) or np.any(np.isnan(corrections)):
+        raise MeasureError('missing phase error or correction')
+    big = np.abs(errors) > threshold
+    return int(np.count_nonzero(big & (np.sign(corrections) == np.sign(errors)) & (corrections != 0)))
+
+
+def settle_error_pct(model_cycles, transistor_cycles):
+    if model_cycles is None or transistor_cycles is None:
+        raise MeasureError('a run did not settle')
+    if transistor_cycles <= 0:
+        raise MeasureError('transistor run settled at its first cycle, no settling time to compare')
+    return 100.0 * (model_cycles - transistor_cycles) / transistor_cycles
+
+
+def read_vcd(path, wanted):
+    """Value changes of the named signals in a VCD file: {name: (times in s, integer values)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f'{path}: no such file')
+    scale = None
+    codes = {}
+    changes = {}
+    now = 0.0
+    lines = iter(path.read_text().split('\n'))
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == '$timescale':
+            text = ' '.join(words[1:]) if len(words) > 1 else next(lines)
+            text = text.replace('$end', '').strip()
+            number = ''.join(c for c in text if c.isdigit())
+            unit = text[len(number):].strip()
+            units = {'s': 1.0, 'ms': 1e-3, 'us': 1e-6, 'ns': 1e-9, 'ps': 1e-12, 'fs': 1e-15}
+            if unit not in units:
+                raise MeasureError(f'{path}: timescale {text!r}')
+            scale = int(number) * units[unit]
+        elif words[0] == '$var' and len(words) >= 5 and words[4] in wanted:
+            codes.setdefault(words[3], words[4])
+            changes.setdefault(words[4], ([], []))
+        elif words[0].startswith('#'):
+            if scale is None:
+                raise MeasureError(f'{path}: no timescale')
+            now = int(words[0][1:]) * scale
+        elif words[0][0] in 'bB' and len(words) == 2 and words[1] in codes:
+            text = words[0][1:]
+            value = int(text, 2) if set(text) <= {'0', '1'} else None
+            times, values = changes[codes[words[1]]]
+            times.append(now)
+            values.append(value)
+        elif words[0][0] in '01xz' and words[0][1:] in codes:
+            times, values = changes[codes[words[0][1:]]]
+            times.append(now)
+            values.append(int(words[0][0]) if words[0][0] in '01' else None)
+    missing = [name for name in wanted if name not in changes]
+    if missing:
+        raise MeasureError(f'{path}: no signal {", ".join(missing)}')
+    return {name: (np.array(t), v) for name, (t, v) in changes.items()}
+
+
+def mean_period(edges, after=-math.inf, before=math.inf):
+    """Mean spacing of the edges between after and before; at least three edges are needed."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges > after) & (edges < before)]
+    if len(edges) < 3:
+        raise MeasureError(f'{len(edges)} edges, at least three are needed for a period')
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def bus_value(time, columns, instant, level):
+    """Integer on a bus at one instant, columns LSB first."""
+    if not columns:
+        raise MeasureError('empty bus')
+    return sum(int(levels_at(time, column, [instant], level)[0]) << k for k, column in enumerate(columns))
+
+
+def restart_timing(enable, reference, feedback, ring, ratio, ref_period):
+    """Ring period, restart latency and skew after a phase-sync restart.
+
+    enable, reference, feedback and ring are rising-edge times of en, the matched reference, fb and p0 after the
+    restart. The latency is the time from en rising to the first feedback edge less N ring periods; the skew is
+    that feedback edge against the next matched reference edge, less the frequency error's share N*T - Tref.
+    """
+    if len(enable) == 0:
+        raise MeasureError('the ring did not restart')
+    start = enable[0]
+    feedback = np.asarray(feedback, dtype=float)
+    feedback = feedback[feedback > start]
+    reference = np.asarray(reference, dtype=float)
+    reference = reference[reference > start + ref_period / 2]
+    if len(feedback) == 0 or len(reference) == 0:
+        raise MeasureError('no feedback or matched reference edge after the restart')
+    period = mean_period(ring, start, feedback[0])
+    latency = feedback[0] - start - ratio * period
+    skew = feedback[0] - reference[0] - (ratio * period - ref_period)
+    return period, latency, skew
+
+
+def in_lock_figures(reference, feedback, ring, errors, lock, code, ratio, ref_period):
+    """Lock cycle, worst count error and wrong-sign corrections over the cycles from which lock stays set.
+
+    code is the filter's word at each reference edge (fine LSB, coarse steps included), so its difference
+    from one edge to the next is the correction that followed the error at the first of them.
+    """
+    lock_at = lock_cycle(lock)
+    if lock_at is None:
+        raise MeasureError('lock flag clear at the end of the run')
+    feedback = np.asarray(feedback, dtype=float)
+    feedback = feedback[feedback >= reference[lock_at] - ref_period / 2]
+    if len(feedback) < 3:
+        raise MeasureError('fewer than three feedback edges in lock')
+    count = int(np.max(count_errors(feedback, ring, ratio)))
+    wrong = wrong_sign_corrections(np.asarray(errors)[lock_at:-1], np.diff(np.asarray(code, dtype=float)[lock_at:]))
+    return lock_at, count, wrong

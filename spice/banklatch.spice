@@ -1,0 +1,21 @@
+* Bank latch, coarse d0..d6 and fine d7..d11 taken together on a rising sdm_clk
+.subckt banklatch vdd vss clk run d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
+xg vdd vss clk run em emb es esb latch_clkgen
+* wire loads, estimate
+cg1 em vss 10f
+cg2 emb vss 10f
+cg3 es vss 10f
+cg4 esb vss 10f
+xb0 vdd vss d0 em emb es esb q0 latch_bit
+xb1 vdd vss d1 em emb es esb q1 latch_bit
+xb2 vdd vss d2 em emb es esb q2 latch_bit
+xb3 vdd vss d3 em emb es esb q3 latch_bit
+xb4 vdd vss d4 em emb es esb q4 latch_bit
+xb5 vdd vss d5 em emb es esb q5 latch_bit
+xb6 vdd vss d6 em emb es esb q6 latch_bit
+xb7 vdd vss d7 em emb es esb q7 latch_bit
+xb8 vdd vss d8 em emb es esb q8 latch_bit
+xb9 vdd vss d9 em emb es esb q9 latch_bit
+xb10 vdd vss d10 em emb es esb q10 latch_bit
+xb11 vdd vss d11 em emb es esb q11 latch_bit
+.ends

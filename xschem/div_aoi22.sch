@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=x1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP2 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l5 lab=x1}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=b}
+C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP3 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=y}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=c}
+C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=x1}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP4 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l13 lab=y}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=d}
+C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=x1}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=y}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=a}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=x2}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=x2}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=b}
+C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=y}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=c}
+C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=x3}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=x3}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=d}
+C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
+T {y = !(a b + c d)} -400 -200 0 0 0.3 0.3 {}
+C {iopin.sym} 1800 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 1800 -180 0 0 {name=p2 lab=vss}
+C {ipin.sym} 1800 -160 0 0 {name=p3 lab=a}
+C {ipin.sym} 1800 -140 0 0 {name=p4 lab=b}
+C {ipin.sym} 1800 -120 0 0 {name=p5 lab=c}
+C {ipin.sym} 1800 -100 0 0 {name=p6 lab=d}
+C {opin.sym} 1800 -80 0 0 {name=p7 lab=y}

@@ -1,0 +1,171 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=cb}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=cb}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=clk}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=c}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=cb}
+C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=c}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=cb}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=m}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=cb}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=d}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 0 {name=l21 lab=m}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=c}
+C {lab_pin.sym} 1020 -30 0 0 {name=l23 lab=d}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=mb}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=m}
+C {lab_pin.sym} 1220 -30 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 0 {name=l29 lab=mb}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=rn}
+C {lab_pin.sym} 1420 -30 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l33 lab=mb}
+C {lab_pin.sym} -20 200 0 0 {name=l34 lab=m}
+C {lab_pin.sym} 20 230 0 0 {name=l35 lab=x1}
+C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l37 lab=x1}
+C {lab_pin.sym} 180 200 0 0 {name=l38 lab=rn}
+C {lab_pin.sym} 220 230 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MP6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 230 0 0 {name=l41 lab=mf}
+C {lab_pin.sym} 380 200 0 0 {name=l42 lab=mb}
+C {lab_pin.sym} 420 170 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 420 200 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MP7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 230 0 0 {name=l45 lab=mf}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=sn}
+C {lab_pin.sym} 620 170 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l49 lab=mf}
+C {lab_pin.sym} 780 200 0 0 {name=l50 lab=mb}
+C {lab_pin.sym} 820 230 0 0 {name=l51 lab=x2}
+C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=x2}
+C {lab_pin.sym} 980 200 0 0 {name=l54 lab=sn}
+C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l57 lab=m}
+C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=c}
+C {lab_pin.sym} 1220 230 0 0 {name=l59 lab=mf}
+C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MP8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 230 0 0 {name=l61 lab=m}
+C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=cb}
+C {lab_pin.sym} 1420 170 0 0 {name=l63 lab=mf}
+C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l65 lab=s}
+C {lab_pin.sym} -20 400 0 0 {name=l66 lab=c}
+C {lab_pin.sym} 20 430 0 0 {name=l67 lab=mb}
+C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 430 0 0 {name=l69 lab=s}
+C {lab_pin.sym} 180 400 0 0 {name=l70 lab=cb}
+C {lab_pin.sym} 220 370 0 0 {name=l71 lab=mb}
+C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MP10 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 430 0 0 {name=l73 lab=q}
+C {lab_pin.sym} 380 400 0 0 {name=l74 lab=s}
+C {lab_pin.sym} 420 370 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP11 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 430 0 0 {name=l77 lab=q}
+C {lab_pin.sym} 580 400 0 0 {name=l78 lab=sn}
+C {lab_pin.sym} 620 370 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN10 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 0 {name=l81 lab=q}
+C {lab_pin.sym} 780 400 0 0 {name=l82 lab=s}
+C {lab_pin.sym} 820 430 0 0 {name=l83 lab=x3}
+C {lab_pin.sym} 820 400 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MN11 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 0 {name=l85 lab=x3}
+C {lab_pin.sym} 980 400 0 0 {name=l86 lab=sn}
+C {lab_pin.sym} 1020 430 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1020 400 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 430 0 0 {name=l89 lab=qb}
+C {lab_pin.sym} 1180 400 0 0 {name=l90 lab=q}
+C {lab_pin.sym} 1220 370 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 1220 400 0 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MP13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 430 0 0 {name=l93 lab=qb}
+C {lab_pin.sym} 1380 400 0 0 {name=l94 lab=rn}
+C {lab_pin.sym} 1420 370 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 1420 400 0 0 {name=l96 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l97 lab=qb}
+C {lab_pin.sym} -20 600 0 0 {name=l98 lab=q}
+C {lab_pin.sym} 20 630 0 0 {name=l99 lab=x4}
+C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l101 lab=x4}
+C {lab_pin.sym} 180 600 0 0 {name=l102 lab=rn}
+C {lab_pin.sym} 220 630 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 220 600 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MN14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l105 lab=s}
+C {lab_pin.sym} 380 600 0 0 {name=l106 lab=cb}
+C {lab_pin.sym} 420 630 0 0 {name=l107 lab=qb}
+C {lab_pin.sym} 420 600 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l109 lab=s}
+C {lab_pin.sym} 580 600 0 0 {name=l110 lab=c}
+C {lab_pin.sym} 620 570 0 0 {name=l111 lab=qb}
+C {lab_pin.sym} 620 600 0 0 {name=l112 lab=vdd}
+C {capa.sym} 0 800 0 0 {name=C1 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 770 0 0 {name=l113 lab=m}
+C {lab_pin.sym} 0 830 0 0 {name=l114 lab=vss}
+T {wire load, estimate} -40 850 0 0 0.2 0.2 {}
+C {capa.sym} 200 800 0 0 {name=C2 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 770 0 0 {name=l115 lab=s}
+C {lab_pin.sym} 200 830 0 0 {name=l116 lab=vss}
+T {wire load, estimate} 160 850 0 0 0.2 0.2 {}
+C {capa.sym} 400 800 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 400 770 0 0 {name=l117 lab=c}
+C {lab_pin.sym} 400 830 0 0 {name=l118 lab=vss}
+T {wire load, estimate} 360 850 0 0 0.2 0.2 {}
+C {capa.sym} 600 800 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 770 0 0 {name=l119 lab=cb}
+C {lab_pin.sym} 600 830 0 0 {name=l120 lab=vss}
+T {wire load, estimate} 560 850 0 0 0.2 0.2 {}
+T {static d flop, rising clk, active-low async set and reset} -400 -200 0 0 0.3 0.3 {}
+C {iopin.sym} 1800 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 1800 -180 0 0 {name=p2 lab=vss}
+C {ipin.sym} 1800 -160 0 0 {name=p3 lab=clk}
+C {ipin.sym} 1800 -140 0 0 {name=p4 lab=d}
+C {ipin.sym} 1800 -120 0 0 {name=p5 lab=sn}
+C {ipin.sym} 1800 -100 0 0 {name=p6 lab=rn}
+C {opin.sym} 1800 -80 0 0 {name=p7 lab=q}
+C {opin.sym} 1800 -60 0 0 {name=p8 lab=qb}

@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=mid}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=mid}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=y}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=mid}
+C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=y}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=mid}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
+C {capa.sym} 0 200 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 170 0 0 {name=l17 lab=mid}
+C {lab_pin.sym} 0 230 0 0 {name=l18 lab=vss}
+C {capa.sym} 200 200 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 170 0 0 {name=l19 lab=y}
+C {lab_pin.sym} 200 230 0 0 {name=l20 lab=vss}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 20 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 40 0 0 {name=p3 lab=a}
+C {opin.sym} -300 60 0 0 {name=p4 lab=y}
+T {window delay unit tau_buf, about 60 ps at tt} -300 -200 0 0 0.3 0.3 {}
