@@ -20,7 +20,8 @@ vgnd vss 0 0
 vref ref_src 0 PULSE(0 {vdd} 5n 200p 200p 19.8n 40n)
 rref ref_src ref_in 50
 
-* Static codes from the logic: band 5, coarse 90, fine 16 puts the ring near 600 MHz at tt (duty bench),
+* Static codes from the logic: band 5, coarse 82, fine 16. The duty bench finds 601 MHz at coarse 90 with lighter
+* stand-in loads; the real loads here gave 587 MHz at 90, so the code is lowered by the measured coarse step.
 * N = 24, M = 8, replicas off, run high so the ring starts on the first reference edge.
 vband0 band0 0 PWL(0 0 1n {vdd})
 vband1 band1 0 0
@@ -28,7 +29,7 @@ vband2 band2 0 PWL(0 0 1n {vdd})
 vc0 c0 0 0
 vc1 c1 0 PWL(0 0 1n {vdd})
 vc2 c2 0 0
-vc3 c3 0 PWL(0 0 1n {vdd})
+vc3 c3 0 0
 vc4 c4 0 PWL(0 0 1n {vdd})
 vc5 c5 0 0
 vc6 c6 0 PWL(0 0 1n {vdd})

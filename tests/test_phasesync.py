@@ -5,7 +5,8 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.dirname(__file__))
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+sys.path.insert(0, BENCHES)
 import phasesync  # noqa: E402
 
 VDD = 1.8
@@ -169,7 +170,7 @@ def test_feedback_missing_before_the_stop_fails():
 
 
 def test_script_prints_figures_and_fails_without_data(tmp_path):
-    script = os.path.join(os.path.dirname(__file__), "phasesync.py")
+    script = os.path.join(BENCHES, "phasesync.py")
     empty = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                            capture_output=True, text=True)
     assert empty.returncode != 0

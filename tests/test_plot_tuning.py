@@ -1,0 +1,66 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location(
+    'plot_tuning', Path(__file__).resolve().parents[1] / 'benches' / 'plot_tuning.py')
+plot_tuning = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plot_tuning)
+
+
+def write_log(path, skip=None, extra=''):
+    lines = ['first = 1e-9']
+    for band in plot_tuning.BANDS:
+        for code in plot_tuning.CODES:
+            if (band, code) != skip:
+                lines.append(f'f_b{band}_c{code}_mhz = {100 * (band + 1) + code / 127:.6f}')
+    path.write_text('\n'.join(lines) + '\n' + extra)
+
+
+def test_known_values(tmp_path):
+    write_log(tmp_path / 'run.log')
+    points = plot_tuning.read_log(tmp_path / 'run.log')
+    assert points[(0, 0)] == pytest.approx(100.0)
+    assert points[(7, 127)] == pytest.approx(801.0)
+    assert points[(3, 64)] == pytest.approx(400 + 64 / 127, rel=1e-6)
+
+
+def test_csv_keeps_corners_apart(tmp_path):
+    write_log(tmp_path / 'a.log')
+    write_log(tmp_path / 'b.log')
+    plot_tuning.main([f'tt={tmp_path / "a.log"}', f'ss={tmp_path / "b.log"}', '--csv', str(tmp_path / 'out.csv')])
+    rows = (tmp_path / 'out.csv').read_text().splitlines()
+    assert rows[0] == 'corner,band,code,mhz'
+    assert len(rows) == 1 + 2 * 40
+    assert rows[1] == 'tt,0,0,100.0000'
+    assert rows[41] == 'ss,0,0,100.0000'
+
+
+def test_missing_point_fails(tmp_path):
+    write_log(tmp_path / 'run.log', skip=(5, 95))
+    with pytest.raises(ValueError, match='missing'):
+        plot_tuning.read_log(tmp_path / 'run.log')
+
+
+def test_garbled_line_fails(tmp_path):
+    write_log(tmp_path / 'run.log', extra='f_b2_c32_mhz = nan-ish\n')
+    with pytest.raises(ValueError):
+        plot_tuning.read_log(tmp_path / 'run.log')
+
+
+def test_repeated_point_fails(tmp_path):
+    write_log(tmp_path / 'run.log', extra='f_b2_c32_mhz = 300\n')
+    with pytest.raises(ValueError, match='twice'):
+        plot_tuning.read_log(tmp_path / 'run.log')
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        plot_tuning.read_log(tmp_path / 'absent.log')
+
+
+def test_plot_written(tmp_path):
+    write_log(tmp_path / 'run.log')
+    plot_tuning.main([f'tt={tmp_path / "run.log"}', '--png', str(tmp_path / 'p.png')])
+    assert (tmp_path / 'p.png').stat().st_size > 1000

@@ -1,0 +1,171 @@
+"""Text writer for the flat xschem leaf cells: kit devices, wire loads, labels and pins."""
+import sys
+from pathlib import Path
+
+HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+JUNCTION = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+            'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+            'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
+PIN_OFFSETS = {"n": dict(d=(20, -30), g=(-20, 0), s=(20, 30), b=(20, 0)),
+               "p": dict(d=(20, 30), g=(-20, 0), s=(20, -30), b=(20, 0))}
+COLUMNS = 8
+PITCH = 240
+
+
+class Sheet:
+    """One leaf cell. Devices and loads keep their call order, which is the netlist order.
+
+    Widths and lengths are written with str(), so 1.0 and 1 give different netlist text. Keep the
+    literal a table already uses when the netlist must not change.
+    """
+
+    def __init__(self, name, polarity_names=False):
+        self.name = name
+        self.polarity_names = polarity_names
+        self.parts = []
+        self.notes = []
+        self.pins = []
+        self.nodes = 0
+
+    # devices
+
+    def fet(self, model, w, l, d, g, s, b=None, mult=1, note=None):
+        if b is None:
+            b = "vdd" if model.startswith("pfet") else "vss"
+        self.parts.append(("fet", model, w, l, (d, g, s, b), mult, note))
+
+    def cap(self, net, value, note="wire load, estimate", ref="vss"):
+        self.parts.append(("cap", net, ref, value, note))
+
+    def note(self, *lines):
+        self.notes.extend(lines)
+
+    def pin(self, direction, *nets):
+        for net in nets:
+            self.pins.append((direction, net))
+
+    def node(self):
+        self.nodes += 1
+        return f"x{self.nodes}"
+
+    # gates
+
+    def inv(self, a, y, wn, wp, l=0.15, nmodel="nfet_01v8"):
+        self.fet("pfet_01v8", wp, l, y, a, "vdd")
+        self.fet(nmodel, wn, l, y, a, "vss")
+
+    def nand2(self, a, b, y, wn, wp, mid=None):
+        mid = mid or self.node()
+        self.fet("pfet_01v8", wp, 0.15, y, a, "vdd")
+        self.fet("pfet_01v8", wp, 0.15, y, b, "vdd")
+        self.fet("nfet_01v8", wn, 0.15, y, a, mid)
+        self.fet("nfet_01v8", wn, 0.15, mid, b, "vss")
+
+    def nand3(self, a, b, c, y, wn, wp):
+        upper, lower = self.node(), self.node()
+        for gate in (a, b, c):
+            self.fet("pfet_01v8", wp, 0.15, y, gate, "vdd")
+        self.fet("nfet_01v8", wn, 0.15, y, a, upper)
+        self.fet("nfet_01v8", wn, 0.15, upper, b, lower)
+        self.fet("nfet_01v8", wn, 0.15, lower, c, "vss")
+
+    def nor2(self, a, b, y, wn, wp):
+        mid = self.node()
+        self.fet("pfet_01v8", wp, 0.15, mid, b, "vdd")
+        self.fet("pfet_01v8", wp, 0.15, y, a, mid)
+        self.fet("nfet_01v8", wn, 0.15, y, a, "vss")
+        self.fet("nfet_01v8", wn, 0.15, y, b, "vss")
+
+    def aoi21(self, a, b, c, y, wn, wp):
+        # y = !(a b + c)
+        top, stack = self.node(), self.node()
+        self.fet("pfet_01v8", wp, 0.15, top, a, "vdd")
+        self.fet("pfet_01v8", wp, 0.15, top, b, "vdd")
+        self.fet("pfet_01v8", wp, 0.15, y, c, top)
+        self.fet("nfet_01v8", wn, 0.15, y, a, stack)
+        self.fet("nfet_01v8", wn, 0.15, stack, b, "vss")
+        self.fet("nfet_01v8", wn / 2, 0.15, y, c, "vss")
+
+    def oai21(self, a, b, c, y, wn, wp):
+        # y = !((a + b) c)
+        top, bottom = self.node(), self.node()
+        self.fet("pfet_01v8", wp, 0.15, top, a, "vdd")
+        self.fet("pfet_01v8", wp, 0.15, y, b, top)
+        self.fet("pfet_01v8", wp / 2, 0.15, y, c, "vdd")
+        self.fet("nfet_01v8", wn, 0.15, y, c, bottom)
+        self.fet("nfet_01v8", wn, 0.15, bottom, a, "vss")
+        self.fet("nfet_01v8", wn, 0.15, bottom, b, "vss")
+
+    def aoi22(self, a, b, c, d, y, wn, wp):
+        # y = !(a b + c d)
+        top, left, right = self.node(), self.node(), self.node()
+        self.fet("pfet_01v8", wp, 0.15, top, a, "vdd")
+        self.fet("pfet_01v8", wp, 0.15, top, b, "vdd")
+        self.fet("pfet_01v8", wp, 0.15, y, c, top)
+        self.fet("pfet_01v8", wp, 0.15, y, d, top)
+        self.fet("nfet_01v8", wn, 0.15, y, a, left)
+        self.fet("nfet_01v8", wn, 0.15, left, b, "vss")
+        self.fet("nfet_01v8", wn, 0.15, y, c, right)
+        self.fet("nfet_01v8", wn, 0.15, right, d, "vss")
+
+    def tg(self, a, y, on, off, wn, wp, l=0.15):
+        self.fet("nfet_01v8", wn, l, y, on, a)
+        self.fet("pfet_01v8", wp, l, y, off, a)
+
+    # text
+
+    def text(self, script):
+        lines = list(HEADER)
+        labels = 0
+
+        def label(x, y, net):
+            nonlocal labels
+            labels += 1
+            lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{labels} lab={net}}}")
+
+        def comment(x, y, text, size):
+            lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
+
+        comment(0, -240, f"Generated by xschem/gen/{script}. Edit the table there and run make schematics.", 0.3)
+        for index, text in enumerate(self.notes):
+            comment(0, -160 - 40 * (len(self.notes) - 1 - index), text, 0.3)
+
+        counts = {"M": 0, "MN": 0, "MP": 0, "C": 0}
+        side_notes = []
+        for index, part in enumerate(self.parts):
+            x, y = PITCH * (index % COLUMNS), PITCH * (index // COLUMNS)
+            if part[0] == "fet":
+                _, model, w, l, nets, mult, note = part
+                kind = "p" if model.startswith("pfet") else "n"
+                prefix = "M" + kind.upper() if self.polarity_names else "M"
+                counts[prefix] += 1
+                name = f"{prefix}{counts[prefix]}"
+                lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf=1 "
+                             f"mult={mult} {JUNCTION} model={model} spiceprefix=X}}")
+                for pin, net in zip("dgsb", nets):
+                    dx, dy = PIN_OFFSETS[kind][pin]
+                    label(x + dx, y + dy, net)
+                if note:
+                    side_notes.append(f"{name}: {note}")
+            else:
+                _, net, ref, value, note = part
+                counts["C"] += 1
+                lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=C{counts['C']} m=1 value={value} "
+                             f"footprint=1206 device=\"wire load\"}}")
+                label(x, y - 30, net)
+                label(x, y + 30, ref)
+                if note:
+                    comment(x + 20, y + 40, note, 0.2)
+
+        for index, text in enumerate(side_notes):
+            comment(PITCH * min(len(self.parts), COLUMNS) + 40, 40 * index, text, 0.25)
+
+        for index, (direction, net) in enumerate(self.pins):
+            lines.append(f"C {{{direction}pin.sym}} -300 {20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+        return "\n".join(lines) + "\n"
+
+
+def main(cells, script):
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1]
+    for cell in cells:
+        (folder / f"{cell.name}.sch").write_text(cell.text(Path(script).name))
