@@ -25,7 +25,7 @@ restart, and the error at edge 10 is close to 2 x residual x 40 ns: 400 ps for 0
 
 ## Fix
 
-Not settled yet. On the model we tried starting the integral from the first sample with Ki = Kp/4, Kp/2 and
-Kp/8; none of them brought every step to 12 cycles at every corner. A first gear above the largest residual
-(3 fine LSB or more), or a first correction applied from the sign of the first detector result without the
-toggle handover, are the next options to try on the model once the DCO table of each corner is measured.
+The filter now runs its integral from the first detector sample, with Ki = Kp/8 below the acquisition gear
+(the note "Loop filter gears and integral" has the change and its runs). The delay of the first correction is
+structural and stays, so a 0.5% residual still loses the window at ff, and the model test stays a listed miss
+until the relock is shown on the DCO tables measured at each corner.

@@ -5,7 +5,8 @@
 In the model, the loop at N = 12 held lock from edge 2 but its phase error kept a limit cycle of 26 to 29 ps
 peak at the placeholder tables of tt, ss and ff, so the settling figure (phase error within 25 ps to the end
 of the run) was reached only after 104 to 190 cycles, or not at all in shorter runs. The placeholder numbers
-make this a warning, not a result.
+make this a warning, not a result. These runs used the first filter, with the integral started at the first
+sign change.
 
 ## Cause
 
