@@ -120,13 +120,16 @@ Second reading
    * - S1
      - The ripple stages can be read one ring cycle after a carry, before a long carry has settled (511 to 512 at
        ss, eight stages).
-     - See the counter design note.
-     - ``counter`` bench, carry reads
+     - Fixed. A copy register takes the ripple bits on the prescaler wrap, after they have had nearly four ring
+       cycles to settle, and the count register reads the copy. The upper four ripple stages are static flops
+       because TSPC stages lost their state at 125 C.
+     - ``counter`` bench, reads after carries of 1 to 8 stages (carry_error_tenths)
    * - S2
      - Count and phase come from two flops with different thresholds, so near the ph0 edge they can disagree by a
        whole ring cycle (2.1% at N = 12).
-     - The reference is resampled on both ph0 edges and the captured ph0 picks the read edge that lies at least half
-       a ring period from the reference edge.
+     - Fixed. The reference is resampled on both ph0 edges and the captured ph0 picks the read edge that lies at
+       least half a ring period from the reference edge, so the decision of the capture flop and the read edge can
+       no longer disagree.
      - ``counter`` bench, boundary sweep; ``tests/test_counts.py``
    * - S3
      - A coarse/fine swap during tracking can step the frequency by up to the 0.1% INL allowance, which the tracking
@@ -141,5 +144,7 @@ Second reading
    * - S5
      - At ff and N = 12 the budgeted FEA error of 0.42% moves the feedback edge out of the 0.35 ns window before the
        first correction can act, and the first gear cannot reverse it.
-     - Not built yet.
-     - To come
+     - Still open. The case holds on the model: the first correction lands about two reference periods after the
+       restart, so edge 10 sits near 390 ps at ff. Starting the integral at the first sample made a held lock far
+       more likely after the re-sync, but it does not reach the flag at edge 11 there.
+     - ``tests/test_model.py`` residual tests, listed misses
