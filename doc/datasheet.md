@@ -53,7 +53,42 @@ the integral kept, and a second miss starts a new estimate.
 
 ## Results
 
-RESULTS
+Figures from `signoff sim signoff/rislok.toml BENCH --corner C` on the schematic unless a row says otherwise.
+Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed samples at tt.
+
+| figure | bench | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| lowest frequency (MHz, band 0, code 127) | dco | 214.8 | 157.0 | 278.6 | at most 300 |
+| highest frequency (MHz, band 7, code 0) | dco | 910.7 | 664.9 | 1211.6 | at least 600 |
+| smallest band overlap (%) | dco | 10.4 | 8.7 | 13.9 | at least 3 |
+| largest coarse step (% of period) | dco | 0.314 | 0.300 | 0.348 | plan: 0.35 |
+| period INL in a band, after a bow fit at 0, T/2, T (%) | dco | 0.06 | 0.09 | 0.03 | plan: 0.1 |
+| merged count error (tenths) | counter | 1 | 1 | 1 | at most 1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | -0.24 to +0.36 | see below | see below | within ±1 |
+| detector static phase error (ps) | bbpd | -2.8 | +3.1 | -7.7 | within ±40 |
+| detector static phase error, 30 samples (ps) | bbpd | -22.0 / +11.9 | | | within ±40 |
+| lock window at M = 8 (ps) | lockdet | 502.9 | 658.2 | 395.3 | own row: at least 350 |
+| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.0 | 49.7 | 50.6 | 46 to 54 |
+| output duty cycle, 30 samples (%) | duty | 47.8 / 52.3 | | | 46 to 54 |
+| narrowest pulse at stop and restart (% of half period) | phasesync | 97.6 | 97.2 | 94.8 | own row: at least 80 |
+| first feedback edge after restart against the matched reference (ps) | phasesync | -7.4 | +9.3 | +4.6 | own row: within ±50 |
+| supply power, ring at 597 MHz, replicas off, 500 fF load (mW) | power | 7.63 | | | at most 20 (tt) |
+| logic bench failures, Icarus and Verilator | logic | 0 of 16 | | | 0 |
+| unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
+
+Two crossings of the specification's ranges were run once on the dco bench outside CI. At ss and -40 C the DCO
+covers 164.5 to 654.4 MHz with a smallest overlap of 5.2%, and at ff, 1.71 V and 125 C it covers 226.3 to
+1032.3 MHz with 13.5%. The other blocks have not been run at the crossings yet.
+
+The fea bench takes about 24 minutes at tt. The ss and ff figures come from the CI run only, and a corner whose
+run passes the bench's time limit is listed as open. The restart skew holds at the code that the reference copy
+mirrors (band 4, coarse 64). At tt it measured +105 ps at 342 MHz and -66 ps at 898 MHz in a trimmed copy of the
+phasesync bench, so the copy must follow the DCO code before the whole range is inside ±50 ps.
+
+The fine bank reaches ±1.73% at the slow end of band 7 at tt (from fine codes 0, 16 and 31 in a copy of the dco
+deck), short of the ±2.5% that the plan asks for. Its step is 0.12 to 0.20% of the period.
+
+LOOP_RESULTS
 
 ## Changes from the 0.18 µm original
 
@@ -61,4 +96,9 @@ The starting point is the two-cycle lock-in ADPLL of "A Two-Cycle Lock-In Time A
 Estimation Algorithm" (Section II, the FEA, and Section III, the fast-lock scheme). Rislok keeps its equation for
 the code, F = T·Rmin·(Rmax − 4N)/(4N·(Rmax − Rmin)), and changes the parts below.
 
-CHANGES
+| change | cause | measured effect |
+|---|---|---|
+| Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within -0.24 to +0.36% of N·fref for every N from 12 to 24 at tt (fea bench, transistors). |
+| Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | F is registered at edge 8 and the lock flag at edge 11 in every one of the six ratio steps of the cocotb relock test, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
+| Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold-start table is not built yet. A band search stands in, and the cost of a missing entry was measured in the cocotb relock test: a step from 24 to 12 locks at cycle 29 when the band must be searched, and at cycle 11 when it is known. |
+| Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | After the flag the gears go on down to Kp = 1/16 and Ki = 1/256 fine LSB. Its effect on jitter has not been measured yet, because the jitter bench is not built. |
