@@ -28,7 +28,9 @@ IN_LOCK_OFFSET = 60e-12
 MODEL_WINDOW = 500e-12
 # the behavioural ring starts where it stops, p0 high and about to fall
 STOP_PHASE = 0.47
-IN_LOCK_REPLICAS = True
+# The replicas are gated off for the whole in-lock run and their counts are not read, so that run places
+# rislok_main alone, which takes a fraction of the time of rislok_analog (doc/notes/loop-runtime.md).
+IN_LOCK_REPLICAS = False
 RESTART_RUN = 20e-9
 LOGIC_DELAY = 300e-12
 TOP_FINE = 31
@@ -636,35 +638,14 @@ def main():
         lock_at = loopmeasure.lock_cycle(settling['lock'])
         settled = loopmeasure.settle_cycle(settling['errors'])
         model_cycle = model_settling(preset, fit, settling['errors'][0], CYCLES)
-        print(f'# {label}: lock held from cycle {lock_at}, settled within 25 ps from cycle {settled}')
-        print(f'# model on the same start: settled from cycle {model_cycle}')
-
-        # in-lock cycles on transistors
-        if args.form == 'full':
-            in_lock = settling
-        else:
-            final = (preset[0], int(settling['coarse'][-1]), int(round(settling['word'][-1] * 64)))
-            data, times, nodes = analog_loop(work, vvp, final, IN_LOCK_CYCLES, STEP_EDGE, IN_LOCK_OFFSET,
-                                             replicas=IN_LOCK_REPLICAS)
-            full = times[1] / (IN_LOCK_CYCLES + STEP_EDGE + 1) * (CYCLES + STEP_EDGE + 1) / 60
-            print(f'# in-lock run on transistors, {corner}, {IN_LOCK_CYCLES} cycles from codes {final} and a '
-                  f'{IN_LOCK_OFFSET * 1e12:.0f} ps offset: {times[0]:.0f} s wall, {times[1]:.0f} s cpu '
-                  f'(the full form would take about {full:.0f} cpu minutes)')
-            in_lock = cycle_figures(data, work / 'logic.vcd', STEP_EDGE, vdd, nodes)
-            save_cycles(work / 'in_lock_cycles.txt', in_lock)
-            report(f'in-lock run on transistors, {corner}', in_lock)
-        _, count, wrong = loopmeasure.in_lock_figures(in_lock['reference'], in_lock['feedback'], in_lock['ring'],
-                                                      in_lock['errors'], in_lock['lock'], in_lock['code'], RATIO,
-                                                      REF_PERIOD)
     except loopmeasure.MeasureError as error:
         fail(str(error))
-
+    print(f'# {label}: lock held from cycle {lock_at}, settled within 25 ps from cycle {settled}')
+    print(f'# model on the same start: settled from cycle {model_cycle}')
     if lock_at is None:
         print(f'# lock_cycle not measured: the lock flag is clear at the end of the {label}')
     else:
         print(f'lock_cycle = {lock_at}')
-    print(f'count_error = {count}')
-    print(f'wrong_sign_corrections = {wrong}')
     if settled is None or model_cycle is None:
         which = ' and '.join(name for name, cycle in ((label, settled), ('model', model_cycle)) if cycle is None)
         print(f'# settle_error_pct not measured: the {which} did not settle within +-25 ps in {CYCLES} cycles')
@@ -672,6 +653,34 @@ def main():
         print('# settle_error_pct not measured: the run started inside +-25 ps')
     else:
         print(f'settle_error_pct = {loopmeasure.settle_error_pct(model_cycle, settled):.1f}')
+
+    # in-lock cycles on transistors
+    if args.form == 'full':
+        in_lock, label = settling, f'in-lock part of the {label}'
+    else:
+        final = (preset[0], int(settling['coarse'][-1]), int(round(settling['word'][-1] * 64)))
+        data, times, nodes = analog_loop(work, vvp, final, IN_LOCK_CYCLES, STEP_EDGE, IN_LOCK_OFFSET,
+                                         replicas=IN_LOCK_REPLICAS)
+        full = times[1] / (IN_LOCK_CYCLES + STEP_EDGE + 1) * (CYCLES + STEP_EDGE + 1) / 60
+        label = f'in-lock run on transistors, {corner}'
+        print(f'# {label}, {IN_LOCK_CYCLES} cycles from codes {final} and a {IN_LOCK_OFFSET * 1e12:.0f} ps offset: '
+              f'{times[0]:.0f} s wall, {times[1]:.0f} s cpu; the full form at this rate would take about '
+              f'{full:.0f} cpu minutes')
+        try:
+            in_lock = cycle_figures(data, work / 'logic.vcd', STEP_EDGE, vdd, nodes)
+        except loopmeasure.MeasureError as error:
+            fail(f'{label}: {error}')
+        save_cycles(work / 'in_lock_cycles.txt', in_lock)
+        report(label, in_lock)
+    try:
+        _, count, wrong = loopmeasure.in_lock_figures(in_lock['reference'], in_lock['feedback'], in_lock['ring'],
+                                                      in_lock['errors'], in_lock['lock'], in_lock['code'], RATIO,
+                                                      REF_PERIOD)
+    except loopmeasure.MeasureError as error:
+        print(f'# count_error and wrong_sign_corrections not measured: {label}: {error}')
+        return
+    print(f'count_error = {count}')
+    print(f'wrong_sign_corrections = {wrong}')
 
 
 if __name__ == '__main__':
