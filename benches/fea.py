@@ -29,7 +29,9 @@ CODE_EDGE = 100e-12
 PROBE_WINDOWS = (40e-9, 80e-9, 160e-9, 320e-9)
 PROBE_SETTING = (COARSE_TOP, FINE_TOP)
 BAND_SPAN = 1.8
-MATCH_TOLERANCE = 1e-4
+# Two decks take different time steps, which moves a period by up to about 0.02% at ff; a wrong ring or
+# load moves it by far more.
+MATCH_TOLERANCE = 5e-4
 
 
 class BenchError(Exception):
