@@ -46,7 +46,8 @@ First reading
        lost a few cycles later and the sequence repeats.
      - Proportional-only start at 2 fine LSB, a gear shift at each detector sign change, integral from the first
        change, tracking gains only after the flag, re-sync before re-estimate.
-     - ``loop`` bench at tt (lock_typical), cocotb gear test, model test of a residual of 0.5%
+     - ``loop`` bench at tt (lock_typical, still open), cocotb gear test, model test of a residual of 0.5% (a
+       listed miss at tt and ff)
    * - R5
      - serious
      - sdm_clk stops with the ring at a sync, so the new fine word never reaches the modulator before the restart.
@@ -88,7 +89,7 @@ First reading
      - moderate
      - A 3 MHz acquisition bandwidth with the f/4 handover latency at N = 12 is unstable.
      - First gear keeps the linearised bandwidth below 2 MHz.
-     - Model stability test at N = 12 in ``tests/test_model.py``
+     - Model stability test at N = 12 in ``tests/test_model.py``, a listed miss at tt and ff
    * - R12
      - moderate
      - Only N is range-checked, so M = 0, K = 0, L = 0 or Ki = 0 break the loop.
@@ -134,13 +135,18 @@ Second reading
    * - S3
      - A coarse/fine swap during tracking can step the frequency by up to the 0.1% INL allowance, which the tracking
        gains take about 110 cycles to absorb while the phase error passes the window.
-     - Not built yet.
-     - To come
+     - Not built yet. Rule for the re-centring swap: the filter raises Kp and Ki for the cycles after a swap until
+       the detector changes sign twice, then returns to the tracking gains, and a model run drifts through swaps
+       (major carries included) with the simulated code steps.
+     - To come with the swap (``review-S3`` in ``signoff/pending``)
    * - S4
      - After drift since cold start, a stored band for another ratio can be stale, so a ratio change needs a second
        four-period count and the flag comes at about edge 17.
-     - Not built yet.
-     - To come
+     - Not built yet. Rule for the band table: it also stores the period ratio between adjacent bands, so that
+       when a target falls outside the stored band the counts just taken are scaled to the next band and divided
+       there without a second count. Relock cases with the cold start at another temperature and supply go with
+       the model bench.
+     - To come with the band table (``review-S4`` in ``signoff/pending``)
    * - S5
      - At ff and N = 12 the budgeted FEA error of 0.42% moves the feedback edge out of the 0.35 ns window before the
        first correction can act, and the first gear cannot reverse it.

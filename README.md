@@ -28,7 +28,30 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-RESULTS_TABLE
+Figures on the schematic (transistors with junction areas and estimated wire loads) from `signoff sim
+signoff/rislok.toml BENCH --corner C`; nothing has been drawn and extracted yet. The datasheet
+(`doc/datasheet.md`) holds the full table and the open items.
+
+| figure | bench | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| DCO lowest frequency (MHz) | dco | 214.8 | 157.0 | 278.6 | at most 300 |
+| DCO highest frequency (MHz) | dco | 910.7 | 664.9 | 1211.6 | at least 600 |
+| smallest band overlap (%) | dco | 10.4 | 8.7 | 13.9 | at least 3 |
+| FEA code alone, N = 12 to 24 (%) | fea | -0.24 to +0.36 | -0.06 to +0.57 | CI run | within ±1 |
+| merged count error (tenths) | counter | 1 | 1 | 1 | at most 1 |
+| detector offset, 30 samples at ±3σ (ps) | bbpd | -22.0 / +11.9 | | | within ±40 |
+| duty cycle at 600 MHz, 30 samples at ±3σ (%) | duty | 47.8 / 52.3 | | | 46 to 54 |
+| power at 597 MHz, replicas off (mW) | power | 7.63 | | | at most 20 |
+| restart skew against the matched reference (ps) | phasesync | -7.4 | +9.3 | +4.6 | own: within ±50 |
+| logic bench failures, Icarus and Verilator | logic | 0 of 16 | | | 0 |
+
+The closed loop is not signed off yet. Its bench (`benches/loop.py`) takes the FEA preset from the transistor
+replicas and counters through the logic's arithmetic, then runs the settling run and ten in-lock cycles on
+transistors, but at every corner it does not finish within its time limit, so the lock rows stay open in
+`signoff/pending`. The lock-transient plot (`doc/plots/lock_transient.png`) is still the one of the behavioural
+loop (behavioural ring, divider and detectors with the logic through d_cosim, before the loop filter's integral
+was started at the first sample). There the loop at N = 24 flags lock at cycle 7 from a 2 ns error and holds it
+to cycle 40, but it does not settle within 25 ps in the run (`doc/notes/loop-tracking-settle.md`).
 
 ## Getting started
 

@@ -88,7 +88,20 @@ phasesync bench, so the copy must follow the DCO code before the whole range is 
 The fine bank reaches ±1.73% at the slow end of band 7 at tt (from fine codes 0, 16 and 31 in a copy of the dco
 deck), short of the ±2.5% that the plan asks for. Its step is 0.12 to 0.20% of the period.
 
-LOOP_RESULTS
+## Closed loop
+
+The loop bench (`benches/loop.py`) first takes the FEA preset on transistors. It runs the loaded main ring at
+codes 0 and 127 and both replicas with their counters in the band for N = 24, merges the counts by the tenths
+rule and computes F with the logic's arithmetic. It then runs the 40-cycle settling run from a 2 ns error and ten
+in-lock cycles on transistors.
+
+The closed loop is not signed off yet, because the bench does not finish in time. A five-cycle run of the whole
+transistor macro with the logic through d_cosim at tt was stopped unfinished after 2 h 37 min of CPU, far beyond
+the 30 minutes a corner that the full form allows, so the bench takes the two-run form. Even so, the preset steps
+take about 30 minutes at tt and the settling run with the behavioural ring 33 more, so every lock row stays
+open. `doc/notes/loop-runtime.md` gives the time of each step and why the decks are slow. Speeding up the decks (fewer devices in the in-lock run, the replicas only in the preset
+step, a coarser step outside the edges) is the next piece of work.
+
 
 ## Changes from the 0.18 µm original
 
