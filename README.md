@@ -37,7 +37,7 @@ signoff/rislok.toml BENCH --corner C`; nothing has been drawn and extracted yet.
 | DCO lowest frequency (MHz) | dco | 214.8 | 157.0 | 278.6 | at most 300 |
 | DCO highest frequency (MHz) | dco | 910.7 | 664.9 | 1211.6 | at least 600 |
 | smallest band overlap (%) | dco | 10.4 | 8.7 | 13.9 | at least 3 |
-| FEA code alone, N = 12 to 24 (%) | fea | -0.24 to +0.36 | -0.06 to +0.57 | CI run | within ±1 |
+| FEA code alone, N = 12 to 24 (%) | fea | -0.24 to +0.36 | -0.06 to +0.57 | not yet measured | within ±1 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | at most 1 |
 | detector offset, 30 samples at ±3σ (ps) | bbpd | -22.0 / +11.9 | | | within ±40 |
 | duty cycle at 600 MHz, 30 samples at ±3σ (%) | duty | 47.8 / 52.3 | | | 46 to 54 |

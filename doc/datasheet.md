@@ -64,7 +64,7 @@ Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed sample
 | largest coarse step (% of period) | dco | 0.314 | 0.300 | 0.348 | plan: 0.35 |
 | period INL in a band, after a bow fit at 0, T/2, T (%) | dco | 0.06 | 0.09 | 0.03 | plan: 0.1 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | at most 1 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | -0.24 to +0.36 | see below | see below | within ±1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | -0.24 to +0.36 | -0.06 to +0.57 | see below | within ±1 |
 | detector static phase error (ps) | bbpd | -2.8 | +3.1 | -7.7 | within ±40 |
 | detector static phase error, 30 samples (ps) | bbpd | -22.0 / +11.9 | | | within ±40 |
 | lock window at M = 8 (ps) | lockdet | 502.9 | 658.2 | 395.3 | own row: at least 350 |
@@ -80,9 +80,11 @@ Two crossings of the specification's ranges were run once on the dco bench outsi
 covers 164.5 to 654.4 MHz with a smallest overlap of 5.2%, and at ff, 1.71 V and 125 C it covers 226.3 to
 1032.3 MHz with 13.5%. The other blocks have not been run at the crossings yet.
 
-The fea bench takes about 24 minutes at tt. The ss and ff figures come from the CI run only, and a corner whose
-run passes the bench's time limit is listed as open. The restart skew holds at the code that the reference copy
-mirrors (band 4, coarse 64). At tt it measured +105 ps at 342 MHz and -66 ps at 898 MHz in a trimmed copy of the
+The fea bench takes about 24 minutes alone at tt. At ss it gave -0.06 to +0.57% over the 13 ratios. At ff the
+first run stopped on the bench's check that both decks hold the same ring (doc/notes/fea-deck-match.md), and the
+run after the fix timed out in a whole sign-off beside the other benches, so the ff figure is not measured yet.
+
+The restart skew holds at the code that the reference copy mirrors (band 4, coarse 64). At tt it measured +105 ps at 342 MHz and -66 ps at 898 MHz in a trimmed copy of the
 phasesync bench, so the copy must follow the DCO code before the whole range is inside ±50 ps.
 
 The fine bank reaches ±1.73% at the slow end of band 7 at tt (from fine codes 0, 16 and 31 in a copy of the dco
