@@ -193,6 +193,8 @@ def run_ngspice(deck, log):
     process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.time() - start
     text = Path(log).read_text(errors='replace')
+    if process.returncode < 0:
+        fail(f'{deck.name} was stopped by signal {-process.returncode}, see {log}')
     if process.returncode != 0 or 'loop_run_done' not in text:
         fail(f'{deck.name} failed, see {log}')
     for line in text.splitlines():
@@ -451,6 +453,16 @@ def fea_preset(work, vdd):
     return (band, coarse, fine), fit
 
 
+def parked(nodes, vdd):
+    """Start from a long park: the operating point with the ring stopped (en low, p0 high).
+
+    The DCO banks hold floating nodes whose charge depends on how the ring got to where it is, and the period
+    follows by up to 3% (doc/notes/loop-bank-history.md). Every deck that restarts the main ring begins from
+    this one state, so their periods agree with each other.
+    """
+    return f'.nodeset v({nodes["en"]})=0 v({nodes["p0"]})={vdd:g}'
+
+
 def restart_run(work, preset, vdd):
     """rislok_main at the preset codes, stopped and restarted on reference edge 1 by a bench run line.
 
@@ -469,7 +481,8 @@ def restart_run(work, preset, vdd):
              'rref ref_src ref_in 50', 'rrun run_src run 50', 'cload clk_out 0 500f',
              f'vrun run_src 0 pwl(0 0 {RESTART_RUN:.4e} 0 {RESTART_RUN + 50e-12:.4e} {{vdd}})',
              f'xmain vdd 0 ref_in clk_out {level(band, 3)} {level(coarse, 7)} {level(fine >> 6, 5)} run '
-             f'{level(RATIO, 5)} {level(WINDOW_COUNT, 4)} early in_window clk_ref sdm_clk {counts} rislok_main']
+             f'{level(RATIO, 5)} {level(WINDOW_COUNT, 4)} early in_window clk_ref sdm_clk {counts} rislok_main',
+             parked(MAIN_PROBES, vdd)]
     probes = ['v(xmain.en)', 'v(xmain.p0)', 'v(xmain.fb)', 'v(xmain.ref_m)']
     deck = work / 'restart.sp'
     write_deck(deck, 'Rislok loop, restart of the main ring at the preset', body, 2 * REF_PERIOD + 5e-9, probes,
@@ -506,6 +519,7 @@ def analog_loop(work, vvp, preset, cycles, step_edge, step, replicas=True):
     body = [f'.include {ROOT}/spice/{name}.spice' for name in BLOCKS]
     body += ['vdd vdd 0 {vdd}', f'vref ref_src 0 pwl({reference_pwl(cycles + step_edge + 2, step_edge, step)})',
              'rref ref_src ref_in 50', 'cload clk_out 0 500f', top]
+    body += [parked(nodes, float(os.environ.get('SIGNOFF_VDD', '1.8')))]
     body += static_inputs(RATIO, WINDOW_COUNT)
     body += logic_block(vvp, preset, RATIO, RESET_TIME, replicas=replicas)
     probes = [f'v({nodes[name]})' for name in ('ref_m', 'fb', 'p0', 'en')]
@@ -532,6 +546,7 @@ def behavioural_loop(work, vvp, preset, fit, cycles, step_edge, step, detectors=
                  f'xio vdd 0 ref_in clk_ref ref_m run p0 en clamp sdm_clk {codes} {latched} fb m0 m1 m2 m3 early '
                  'in_window clk_out rislok_periphery']
         body += behavioural_ring(fit, latched=True)
+        body += [parked(dict(en='en', p0='p0'), float(os.environ.get('SIGNOFF_VDD', '1.8')))]
         name, title = 'settling', 'Rislok loop settling run, behavioural ring and divider'
     else:
         body += [f'.include {ROOT}/benches/behavioural/detectors.spice', 'rref ref_src ref 50', 'cref ref 0 20f']
@@ -658,12 +673,17 @@ def main():
     if args.form == 'full':
         in_lock, label = settling, f'in-lock part of the {label}'
     else:
-        final = (preset[0], int(settling['coarse'][-1]), int(round(settling['word'][-1] * 64)))
+        try:
+            final = (preset[0],) + loopmeasure.codes_for_period(REF_PERIOD / RATIO, fit['tmin'], fit['dcoarse'],
+                                                                fit['dfine'])
+        except loopmeasure.MeasureError as error:
+            fail(f'in-lock codes: {error}')
         data, times, nodes = analog_loop(work, vvp, final, IN_LOCK_CYCLES, STEP_EDGE, IN_LOCK_OFFSET,
                                          replicas=IN_LOCK_REPLICAS)
         full = times[1] / (IN_LOCK_CYCLES + STEP_EDGE + 1) * (CYCLES + STEP_EDGE + 1) / 60
         label = f'in-lock run on transistors, {corner}'
-        print(f'# {label}, {IN_LOCK_CYCLES} cycles from codes {final} and a {IN_LOCK_OFFSET * 1e12:.0f} ps offset: '
+        print(f'# {label}, {IN_LOCK_CYCLES} cycles from codes {final} (where the restart run puts 40 ns / N) '
+              f'and a {IN_LOCK_OFFSET * 1e12:.0f} ps offset: '
               f'{times[0]:.0f} s wall, {times[1]:.0f} s cpu; the full form at this rate would take about '
               f'{full:.0f} cpu minutes')
         try:

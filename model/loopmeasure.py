@@ -218,3 +218,18 @@ def in_lock_figures(reference, feedback, ring, errors, lock, code, ratio, ref_pe
     count = int(np.max(count_errors(feedback, ring, ratio)))
     wrong = wrong_sign_corrections(np.asarray(errors)[lock_at:-1], np.diff(np.asarray(code, dtype=float)[lock_at:]))
     return lock_at, count, wrong
+
+
+def codes_for_period(target, tmin, coarse_step, fine_step, top_coarse=127, top_fine=31, fine_mid=16):
+    """Coarse code and fine word (5.6) at which tmin + coarse*coarse_step + fine*fine_step equals target.
+
+    The coarse code is the one that puts the fine code nearest its mid-code.
+    """
+    if coarse_step <= 0 or fine_step <= 0:
+        raise MeasureError('steps must be positive')
+    coarse = int(round((target - tmin - fine_mid * fine_step) / coarse_step))
+    coarse = min(max(coarse, 0), top_coarse)
+    fine = (target - tmin - coarse * coarse_step) / fine_step
+    if not 0 <= fine <= top_fine:
+        raise MeasureError(f'no code reaches {target * 1e12:.1f} ps (fine {fine:.2f} at coarse {coarse})')
+    return coarse, int(round(fine * 64))

@@ -199,3 +199,16 @@ def test_in_lock_figures_count_and_failures():
         lm.in_lock_figures(reference, feedback, ring, errors, [1, 1, 1, 1, 1, 1, 1, 0], code, 24, PERIOD)
     with pytest.raises(lm.MeasureError):
         lm.in_lock_figures(reference, feedback[:3], ring, errors, lock, code, 24, PERIOD)
+
+
+def test_codes_for_period():
+    # 1500 ps + 34 coarse steps of 4 ps + 15.25 fine steps of 2 ps = 1666.5 ps
+    coarse, fine = lm.codes_for_period(1666.5e-12, 1500e-12, 4e-12, 2e-12)
+    assert (coarse, fine) == (34, 976)
+    # a longer target needs more code, never less
+    coarse_long, fine_long = lm.codes_for_period(1700e-12, 1500e-12, 4e-12, 2e-12)
+    assert coarse_long * 4 + fine_long / 64 * 2 > coarse * 4 + fine / 64 * 2
+    with pytest.raises(lm.MeasureError):
+        lm.codes_for_period(1400e-12, 1500e-12, 4e-12, 2e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.codes_for_period(1666.5e-12, 1500e-12, -4e-12, 2e-12)

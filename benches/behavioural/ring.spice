@@ -3,7 +3,9 @@
 * The ring is a phase integrator: node phase counts ring cycles (1 V a cycle). The period follows the code
 * table tau = tmin(band) + coarse*dcoarse(band) + fine*dfine(band), fitted to the dco bench at the corner.
 * With en low the ring runs on to the stopped state of the transistor ring (p0 and p4 high, p0 about to fall,
-* phase fraction 0.47) and waits there, so a stop always keeps a whole phase.
+* phase fraction 0.47) and waits there, so a stop always keeps a whole phase. en is read through a steep
+* threshold at mid-rail because a transistor enable sits a few tens of mV off the rail, and any slowing from
+* that would also let the divider's start node creep.
 .subckt beh_dco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 p0 p1 p2 p3 p4 phase
 + tmin0=3.79n tmin1=3.05n tmin2=2.46n tmin3=1.98n tmin4=1.60n tmin5=1.29n tmin6=1.04n tmin7=0.84n
 + dcoarse0=10.0p dcoarse1=8.1p dcoarse2=6.5p dcoarse3=5.2p dcoarse4=4.2p dcoarse5=3.4p dcoarse6=2.7p dcoarse7=2.2p
@@ -19,7 +21,7 @@ bperiod period vss v='pwl(v(bidx), 0,tmin0, 1,tmin1, 2,tmin2, 3,tmin3, 4,tmin4, 
 + + v(fidx)*pwl(v(bidx), 0,dfine0, 1,dfine1, 2,dfine2, 3,dfine3, 4,dfine4, 5,dfine5, 6,dfine6, 7,dfine7)'
 
 * phase integrator
-bgo go vss v='max(0, min(1, v(en)/v(vdd)))'
+bgo go vss v='0.5 + 0.5*tanh(50*(v(en)/v(vdd) - 0.5))'
 bpast past vss v='v(phase) - 0.47 - floor(v(phase) - 0.47)'
 bhold hold vss v='v(past) < 0.5 ? 1 : max(0, min(1, (1 - v(past))/0.05))'
 * The charge starts after the operating point, which the leak sets to phase0.
@@ -46,7 +48,7 @@ bsdm sdm_clk vss v='v(vdd)*(0.5 + 0.5*tanh(sharp*sin(2*pi*v(phase)/4)))'
 * fb is then high for the first half of every N cycles.
 .subckt beh_divider vdd vss phase en n0 n1 n2 n3 n4 fb sharp=10 latency=0
 bratio ratio vss v='(v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4))/v(vdd)'
-bgo go vss v='max(0, min(1, v(en)/v(vdd)))'
+bgo go vss v='0.5 + 0.5*tanh(50*(v(en)/v(vdd) - 0.5))'
 btrack vss start i='1e-9*(1 - v(go))*1e10*(v(phase) - v(start))'
 cstart start vss 1n
 rleak start vss 1e12
