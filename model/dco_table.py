@@ -7,8 +7,8 @@ from pathlib import Path
 
 COARSE_TOP = 127
 COARSE_MID = 64
-FINE_MID = 16
-FINE_TOP = 31
+FINE_MID = 32
+FINE_TOP = 63
 BANDS = 8
 
 BAND_COLUMNS = ('band', 'zero_ns', 'middle_ns', 'full_ns', 'fine_step_ps', 'replica_low_ratio',
@@ -77,30 +77,29 @@ class CornerParams:
         return replace(self, **changes)
 
 
-# Placeholder tables. These numbers stand in for the dco, bbpd and lockdet benches until those run at
-# each corner, and are only used to exercise the model; no figure computed from them is a result.
+# Placeholder tables. These periods stand in for the dco and fea benches until those tables are read at each
+# corner, and are only used to exercise the model; no figure computed from them is a result.
 _PLACEHOLDER_TT = [
-    # period at coarse 0 (ns), coarse step (ps), fine step (ps)
-    (3.91, 10.0, 7.6), (3.15, 8.1, 6.1), (2.54, 6.5, 4.9), (2.04, 5.2, 4.0),
-    (1.65, 4.2, 3.2), (1.33, 3.4, 2.6), (1.07, 2.7, 2.1), (0.867, 2.2, 1.7),
+    # period at coarse 0 (ns), coarse step (ps), fine step (ps, 0.1% of the period at mid-code)
+    (3.91, 10.0, 4.55), (3.15, 8.1, 3.67), (2.54, 6.5, 2.96), (2.04, 5.2, 2.37),
+    (1.65, 4.2, 1.92), (1.33, 3.4, 1.55), (1.07, 2.7, 1.24), (0.867, 2.2, 1.01),
 ]
-_PLACEHOLDER_CORNERS = {
-    # period scale against tt, lock window (ns)
-    'tt': (1.0, 0.50),
-    'ss': (1.0 / 0.65, 0.75),
-    'ff': (1.0 / 1.4, 0.35),
-}
+_PLACEHOLDER_SCALE = {'tt': 1.0, 'ss': 1.0 / 0.65, 'ff': 1.0 / 1.4}
+
+# Lock window TLD at M = 8, measured on the lockdet bench (schematic) at each corner
+LOCK_WINDOWS = {'tt': 502.9e-12, 'ss': 658.2e-12, 'ff': 395.3e-12}
 
 
 def placeholder(corner='tt'):
-    scale, window = _PLACEHOLDER_CORNERS[corner]
+    """Placeholder periods scaled to the corner, with the corner's measured lock window."""
+    scale, window = _PLACEHOLDER_SCALE[corner], LOCK_WINDOWS[corner]
     bands = []
     for zero_ns, step_ps, fine_ps in _PLACEHOLDER_TT:
         zero = zero_ns * 1e-9 * scale
         full = zero + COARSE_TOP * step_ps * 1e-12 * scale
         middle = zero + (full - zero) * (COARSE_MID / COARSE_TOP + 0.004)
         bands.append(BandPeriods(zero, middle, full, fine_ps * 1e-12 * scale, 1.01, 1.01))
-    return CornerParams(corner, tuple(bands), window * 1e-9, placeholder=True, source='placeholder')
+    return CornerParams(corner, tuple(bands), window, placeholder=True, source='placeholder')
 
 
 def _band_from_row(row, where):

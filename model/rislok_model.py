@@ -1,12 +1,13 @@
 """Edge-by-edge model of the Rislok loop: rings, counters, replicas, divider, detectors and the logic."""
+import heapq
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from model import calibration as cal
 from model import fea
-from model.dco_table import COARSE_MID, COARSE_TOP, FINE_MID, FINE_TOP, BANDS
+from model.dco_table import COARSE_MID, COARSE_TOP, FINE_MID, FINE_TOP, BANDS, placeholder
 
 REF_PERIOD = 40e-9
 SETTLE_BAND = 25e-12
@@ -19,15 +20,15 @@ CALIBRATION_SETTINGS = ((0, FINE_MID), (COARSE_MID, FINE_MID), (COARSE_TOP, FINE
 class LogicSettings:
     lock_count: int = 2            # K
     loss_count: int = 4            # L
-    acquisition_gear: int = 3
+    first_kp: float = 3.0          # fine LSB, 0.3% of the period at a 0.1% fine step
+    integral_shift: int = 2        # Ki = Kp/4 in every gear
+    acquisition_gear: int = 0      # the first gear holds until the flag, see the note on the gear floors
     tracking_gear: int = 5
-    fine_low: int = 4
-    fine_high: int = 27
-    sync_edges: int = 3            # pointer synchroniser and buffer take-over on sdm_clk
-    integral_shift: int = 3        # Ki = Kp >> integral_shift below the acquisition gear
-    tracking_integral_shift: int = 4
-    integral_from_start: bool = True
-    early_sign: int = 1            # -1 feeds the filter the inverted detector
+    fine_low: int = 8
+    fine_high: int = 55
+    status_flops: int = 2          # synchroniser of the lock flag and the loss into clk_ref
+    latency: float = None          # ring cycles from feedback edge to bank; None follows sdm_clk
+    prescaler_phase: int = 0       # ring cycles from a restart to the first rising sdm_clk, less one half
 
 
 # Schedule of a relock, in reference edges after the ratio change
@@ -52,9 +53,11 @@ def window_count(start_phase, period, window):
 # logic: estimate
 
 def fea_code(ratio, count_low, count_high, calibration, band):
-    """The logic's estimate in a band: (status, coarse, fine word) with status ok, fast or slow."""
-    return fea.estimate(count_low, count_high, ratio, calibration.k_low[band], calibration.k_high[band],
-                        calibration.cf_ratio[band])
+    """The logic's estimate in a band: (status, coarse, fine word 6.6) with status ok, fast or slow."""
+    status, coarse, word = fea.estimate(count_low, count_high, ratio, calibration.k_low[band],
+                                        calibration.k_high[band], calibration.cf_ratio[band])
+    # re-based on the bank's mid-code, whatever fine width the estimator reference was built for
+    return status, coarse, word - fea.FINE_MID + (FINE_MID << 6)
 
 
 def live_count(start_phase, period):
@@ -117,34 +120,33 @@ class PiFilter:
 
     def __init__(self, settings):
         self.settings = settings
-        self.load(0, fea.FINE_MID)
+        self.first = round(settings.first_kp * (1 << self.FRAC))
+        self.load(0, FINE_MID << 6)
 
     def load(self, coarse, fine_word):
         self.coarse = coarse
         self.integral = fine_word << (self.FRAC - 6)
         self.proportional = 0
         self.gear = 0
-        self.integral_on = False
         self.last_valid = False
         self.last_early = False
 
     def sync(self):
         self.proportional = 0
         self.gear = 0
-        self.integral_on = False
         self.last_valid = False
+
+    def gains(self, gear):
+        kp = self.first >> gear
+        return kp, kp >> self.settings.integral_shift
 
     def sample(self, early, lock, cf_ratio):
         s = self.settings
         change = self.last_valid and early != self.last_early
         floor_gear = s.tracking_gear if lock else s.acquisition_gear
         gear = self.gear + 1 if change and self.gear < floor_gear else self.gear
-        kp = (2 << self.FRAC) >> gear
-        ki = kp >> (s.tracking_integral_shift if gear >= s.acquisition_gear else s.integral_shift)
-        error_p = kp if early else -kp
-        integrate = self.integral_on or change or s.integral_from_start
-        error_i = (ki if early else -ki) if integrate else 0
-        stepped = self.integral + error_i
+        kp, ki = self.gains(gear)
+        stepped = self.integral + (ki if early else -ki)
 
         # re-centring swap of one coarse step
         swap = cf_ratio << (self.FRAC - 6)
@@ -156,41 +158,43 @@ class PiFilter:
             stepped += swap
 
         self.gear = gear
-        self.integral_on = self.integral_on or change
         self.last_valid = True
         self.last_early = early
-        self.proportional = error_p
+        self.proportional = kp if early else -kp
         self.integral = stepped
 
     @property
     def word(self):
         total = self.integral + self.proportional
         rounded = (total + (1 << (self.FRAC - 7))) >> (self.FRAC - 6)
-        return min(max(rounded, 0), 2047)
+        return min(max(rounded, 0), (FINE_TOP << 6) + 63)
 
 
-# sigma-delta, MASH 1-1 on sdm_clk
+# sigma-delta, MASH 1-1 on falling sdm_clk
 
 class SigmaDelta:
-    def __init__(self):
-        self.load(fea.FINE_MID)
+    """Registered output delta; the bank latch adds it to the integer part of the word."""
 
-    def load(self, word):
-        """Direct load while the ring is stopped: the output is the word's integer part, the state is cleared."""
-        self.word = word
+    def __init__(self):
+        self.load()
+
+    def load(self):
         self.acc1 = 0
         self.acc2 = 0
         self.carry2 = 0
-        self.output = min(word >> 6, FINE_TOP)
+        self.delta = 0
 
-    def step(self):
-        integer, fraction = self.word >> 6, self.word & 63
-        total1 = self.acc1 + fraction
+    def step(self, word):
+        total1 = self.acc1 + (word & 63)
         carry1, self.acc1 = total1 >> 6, total1 & 63
         total2 = self.acc2 + self.acc1
         carry2, self.acc2 = total2 >> 6, total2 & 63
-        self.output = min(max(integer + carry1 + carry2 - self.carry2, 0), FINE_TOP)
+        self.delta = carry1 + carry2 - self.carry2
         self.carry2 = carry2
+
+
+def bank_fine(word, delta):
+    return min(max((word >> 6) + delta, 0), FINE_TOP)
 
 
 # the loop
@@ -204,136 +208,250 @@ class Trace:
     band: list = field(default_factory=list)
     coarse: list = field(default_factory=list)
     fine: list = field(default_factory=list)
+    gear: list = field(default_factory=list)
     events: list = field(default_factory=list)
+    decisions: list = field(default_factory=list)   # (edge, ring cycles to strobe, ring cycles to bank)
 
 
 class Loop:
-    """Main ring, divider, detectors and logic, advanced one reference period at a time."""
+    """Main ring, divider, detectors and logic.
 
-    def __init__(self, params, settings, calibration, ratio, rng):
+    The ring is stepped from event to event in half ring cycles: feedback edges on whole cycles, sdm_clk
+    edges half a cycle off them. The sequencer runs on the reference edges, the fine loop on sdm_clk.
+    """
+
+    def __init__(self, params, settings, calibration, ratio, rng, ideal_bank=False):
         self.params = params
         self.settings = settings
         self.calibration = calibration
         self.ratio = ratio
         self.rng = rng
+        self.ideal_bank = ideal_bank
         self.filter = PiFilter(settings)
         self.modulator = SigmaDelta()
-        self.trace = Trace()
+        self.events = []
+        self.errors = {}
+        self.records = []
+        self.decisions = []
 
-        # ring and divider
+        # ring, divider and sdm_clk
         self.running = False
-        self.stop_after = None
         self.ring_time = 0.0
-        self.ring_cycle = 0
-        self.feedback = []
+        self.half = 0
+        self.half_period = 0.0
+        self.origin = 0
+        self.fb_count = 0
+        self.fb_next = 0
+        self.fb_half = 0
+        self.sdm_next = 0
+        self.sdm_rising = True
+        self.fb_waiting = None
+        self.fb_seen = None
+        self.decision = None
+        self.queue = []
+        self.sequence = 0
 
-        # bank latch and word handover
+        # bank latch, with the word of the last decision when the latency is fixed
+        self.forced = None
         self.band = 0
         self.bank_coarse = 0
         self.bank_fine = FINE_MID
-        self.mod_coarse = 0
-        self.pending = []
 
-        # sequencer
-        self.edge = 0
-        self.lock = False
+        # detector outputs: (ready time, early, in_window) of the latest edge and the values before it
+        self.detector = (0.0, 0, 0)
+        self.detector_before = (0, 0)
+
+        # lock filter, on the strobe
+        self.flag = False
+        self.lost = False
         self.hits = 0
         self.misses = 0
+        self.ignore = 0
+        self.hold = False
+
+        # sequencer, on clk_ref
+        self.edge = 0
+        self.run_from = 0
+        self.status = {}
         self.losses = 0
-        self.sampling_from = None
         self.estimate_at = None
-        self.restart_at = None
         self.stop_at = None
+        self.restart_at = None
         self.new_codes = None
-        self.last_early = 0
-        self.last_in_window = 0
-        self.last_valid = False
 
     # ring
 
-    def period(self):
+    def latch(self):
+        """Bank latch: coarse code and the word's integer part plus the modulator output."""
+        self.bank_coarse, word = self.forced or (self.filter.coarse, self.filter.word)
+        self.bank_fine = min(word / 64, FINE_TOP) if self.ideal_bank else bank_fine(word, self.modulator.delta)
         band = self.params.bands[self.band]
-        base = band.period(self.bank_coarse, self.bank_fine)
-        return base * (1 + self.params.drift) * (1 + self.params.tracking_error)
+        period = band.period(self.bank_coarse, self.bank_fine)
+        self.half_period = period * (1 + self.params.drift) * (1 + self.params.tracking_error) / 2
 
-    def start_ring(self, time, codes, phase_error=None):
-        self.band, coarse, word = codes
-        self.modulator.load(word)
-        self.mod_coarse = coarse
-        self.bank_coarse = coarse
-        self.bank_fine = self.modulator.output
-        self.pending = []
+    def direct_load(self):
+        """While run is low the modulator is cleared and the latch follows the word."""
+        self.modulator.load()
+        if self.settings.latency is not None:
+            self.forced = (self.filter.coarse, self.filter.word)
+        self.latch()
+
+    def start_ring(self, time, restart=True, phase_error=0.0):
+        """Ring and divider start together; a restart's own status is dropped, a free start is feedback edge 0."""
+        latency = self.settings.latency
+        if latency is not None and latency < 2:
+            raise ValueError(f'latency {latency} ring cycles puts the strobe ahead of the feedback edge')
+        self.direct_load()
         self.running = True
-        self.stop_after = None
-        self.ring_cycle = 0
-        if phase_error is None:
+        self.half = 0
+        self.origin = self.edge
+        self.fb_count = 0
+        self.fb_next = 2 * self.ratio
+        self.sdm_next = 1 + 2 * self.settings.prescaler_phase
+        self.sdm_rising = True
+        self.fb_waiting = None
+        self.fb_seen = None
+        self.decision = None
+        self.queue = []
+        if restart:
             self.ring_time = time
+            self.ignore = 1
+            self.restart_status()
         else:
             self.ring_time = time + phase_error - self.params.restart_skew
-            self.feedback.append(self.ring_time + self.params.restart_skew)
+            self.feedback_edge()
 
-    def sdm_edge(self, time):
-        self.bank_coarse = self.mod_coarse
-        self.bank_fine = self.modulator.output
-        self.modulator.step()
-        ready = []
-        for entry in self.pending:
-            if time > entry[0]:
-                entry[1] += 1
-            if entry[1] >= self.settings.sync_edges:
-                ready.append(entry)
-        for entry in ready:
-            self.pending.remove(entry)
-            self.mod_coarse, self.modulator.word = entry[2], entry[3]
+    def stop_ring(self):
+        """Run low: the ring stops and the ring-domain lock state clears."""
+        self.running = False
+        self.flag = self.lost = False
+        self.hits = self.misses = 0
+        self.direct_load()
+
+    def restart_status(self):
+        if self.settings.latency is None:
+            self.fb_waiting, self.fb_half = 0, 0
+        else:
+            self.schedule(round(2 * (self.settings.latency - 2)), 'strobe', (0, 0))
+
+    def schedule(self, half, kind, data):
+        self.sequence += 1
+        heapq.heappush(self.queue, (half, self.sequence, kind, data))
+
+    def feedback_edge(self):
+        time = self.ring_time + self.params.restart_skew
+        reference = (self.origin + self.fb_count) * REF_PERIOD
+        error = time - reference
+        if self.estimate_at is None:
+            self.errors[self.origin + self.fb_count] = error
+        self.detector_before = self.detector[1:]
+        self.detector = (max(time, reference), int(error < self.params.detector_offset),
+                         int(abs(error) < self.params.window))
+        if self.settings.latency is None:
+            self.fb_waiting, self.fb_half = self.fb_count, self.half
+        else:
+            self.schedule(self.half + round(2 * (self.settings.latency - 2)), 'strobe', (self.fb_count, self.half))
+
+    def sdm_edge(self):
+        if self.sdm_rising:
+            self.latch()
+            if self.decision is not None:
+                self.record_decision(*self.decision)
+                self.decision = None
+            if self.fb_waiting is not None:
+                self.fb_seen, self.fb_waiting = (self.fb_waiting, self.fb_half), None
+        else:
+            self.modulator.step((self.forced or (0, self.filter.word))[1])
+            if self.fb_seen is not None:
+                count, fb_half = self.fb_seen
+                self.fb_seen = None
+                if self.strobe():
+                    self.decision = (self.origin + count, fb_half, self.half)
+        self.sdm_next += 4
+        self.sdm_rising = not self.sdm_rising
+
+    def queued_event(self):
+        """Strobe and bank latch of a fixed latency."""
+        _, _, kind, data = heapq.heappop(self.queue)
+        latency = self.settings.latency
+        if kind == 'strobe':
+            count, fb_half = data
+            if self.strobe():
+                word = (self.filter.coarse, self.filter.word)
+                self.schedule(fb_half + round(2 * latency), 'latch', (word, self.origin + count, fb_half, self.half))
+        else:
+            self.forced, edge, fb_half, strobe_half = data
+            self.latch()
+            self.record_decision(edge, fb_half, strobe_half)
+
+    def record_decision(self, edge, fb_half, strobe_half):
+        self.decisions.append((edge, (strobe_half - fb_half) / 2, (self.half - fb_half) / 2))
 
     def advance(self, until):
-        while self.running and self.ring_time < until:
-            if self.stop_after is not None and self.ring_time > self.stop_after:
-                self.running = False
-                break
-            if self.ring_cycle > 0 and self.ring_cycle % 4 == 0:
-                self.sdm_edge(self.ring_time)
-            self.ring_time += self.period()
-            self.ring_cycle += 1
-            if self.ring_cycle % self.ratio == 0:
-                self.feedback.append(self.ring_time + self.params.restart_skew)
+        while self.running:
+            half = min(self.fb_next, self.sdm_next, self.queue[0][0] if self.queue else self.sdm_next)
+            time = self.ring_time + (half - self.half) * self.half_period
+            if time >= until:
+                return
+            self.ring_time, self.half = time, half
+            if half == self.fb_next:
+                self.fb_count += 1
+                self.fb_next += 2 * self.ratio
+                self.feedback_edge()
+            while self.queue and self.queue[0][0] == half:
+                self.queued_event()
+            if half == self.sdm_next:
+                self.sdm_edge()
 
-    # detectors
+    # fine loop and lock filter, on the strobe
 
-    def detect(self, time):
-        candidates = [t for t in self.feedback if abs(t - time) < REF_PERIOD / 2]
-        if not candidates:
-            return math.nan, 0, 0
-        error = min(candidates, key=lambda t: abs(t - time)) - time
-        early = int(error < self.params.detector_offset)
-        in_window = int(abs(error) < self.params.window)
-        return error, early, in_window
+    def strobe(self):
+        """Lock filter and PI filter update; False when the status is dropped."""
+        if self.ignore:
+            self.ignore -= 1
+            return False
+        if self.hold:
+            return False
+        ready, early, in_window = self.detector
+        if self.ring_time < ready:
+            early, in_window = self.detector_before
+        s = self.settings
+        lock = self.flag
+
+        if not self.lost:
+            if in_window:
+                self.hits += 1
+                self.misses = 0
+                self.flag = self.flag or self.hits >= s.lock_count
+            else:
+                self.hits = 0
+                self.misses += 1
+                if not self.flag or self.misses >= s.loss_count:
+                    self.flag = False
+                    self.lost = True
+
+        self.filter.sample(early, lock, self.calibration.cf_ratio[self.band])
+        return True
 
     # sequencer
 
     def begin_estimate(self, edge):
-        self.lock = False
         self.losses = 0
-        self.hits = 0
-        self.sampling_from = None
+        self.hold = True
         self.estimate_at = edge
         self.stop_at = edge + STOP_EDGE
         self.restart_at = edge + RESTART_EDGE
-        self.trace.events.append((edge, 'estimate'))
+        self.events.append((edge, 'estimate'))
 
     def begin_sync(self, edge):
-        self.lock = False
-        self.hits = 0
-        self.sampling_from = None
         self.stop_at = edge
         self.restart_at = edge + 1
-        self.filter.sync()
-        self.trace.events.append((edge, 'sync'))
+        self.events.append((edge, 'sync'))
 
     def run_estimate(self):
         band = self.calibration.band_for(self.ratio)
         if band is None:
-            self.trace.events.append((self.edge, 'cal_fail'))
+            self.events.append((self.edge, 'cal_fail'))
             return None
         periods = self.params.bands[band]
         common = 1 + self.params.drift
@@ -343,79 +461,76 @@ class Loop:
         high = live_count(start, periods.period(0, FINE_MID) * periods.replica_high_ratio * common)
         status, coarse, fine_word = fea_code(self.ratio, low, high, self.calibration, band)
         if status != 'ok':
-            self.trace.events.append((self.edge, status))
+            self.events.append((self.edge, status))
             return None
         return band, coarse, fine_word
 
-    def logic_edge(self, time):
+    def sequencer(self, time):
         k = self.edge
-        s = self.settings
         if self.estimate_at is not None and k == self.estimate_at + CAPTURE_LAST + 1:
             self.new_codes = self.run_estimate()
 
         if k == self.stop_at:
-            self.stop_after = time
             self.stop_at = None
+            self.filter.sync()
+            self.stop_ring()
         if k == self.restart_at:
             self.restart_at = None
             if self.estimate_at is not None:
                 self.estimate_at = None
                 if self.new_codes is None:
                     return
-                band, coarse, fine = self.new_codes
-                self.filter.load(coarse, fine)
-                self.band = band
-            self.advance(time)
-            self.running = False
-            self.start_ring(time, (self.band, self.filter.coarse, self.filter.word))
-            self.sampling_from = k + 2
+                self.band, coarse, word = self.new_codes
+                self.filter.load(coarse, word)
+                self.hold = False
+            self.run_from = k
+            self.start_ring(time)
+            return
+        if not self.running or self.hold:
             return
 
-        if self.sampling_from is None or k < self.sampling_from or not self.last_valid:
+        seen = k - self.settings.status_flops
+        if seen < self.run_from:
             return
-
-        # lock detector
-        if self.last_in_window:
-            self.hits += 1
-            self.misses = 0
-            if self.hits >= s.lock_count and not self.lock:
-                self.lock = True
-        else:
-            self.hits = 0
-            self.misses += 1
-            lost = self.misses >= s.loss_count if self.lock else True
-            if lost:
-                self.losses += 1
-                if self.losses >= 2:
-                    self.begin_estimate(k)
-                else:
-                    self.begin_sync(k)
-                return
-
-        # fine loop
-        early = self.last_early if s.early_sign > 0 else 1 - self.last_early
-        self.filter.sample(early, self.lock, self.calibration.cf_ratio[self.band])
-        self.pending.append([time, 0, self.filter.coarse, self.filter.word])
+        flag, lost = self.status[seen]
+        if flag:
+            self.losses = 0
+        if lost:
+            self.losses += 1
+            if self.losses >= 2:
+                self.begin_estimate(k)
+            else:
+                self.begin_sync(k)
+                self.sequencer(time)
 
     def step(self):
-        """One reference edge: the logic registers, then the ring runs on and the detectors sample."""
+        """One reference edge: the ring runs up to it, then the sequencer registers."""
         time = self.edge * REF_PERIOD
-        self.logic_edge(time)
-        self.advance(time + REF_PERIOD / 2)
-        error, early, in_window = self.detect(time)
-        self.last_valid = not math.isnan(error)
-        self.last_early, self.last_in_window = early, in_window
-        self.advance(time + REF_PERIOD)
-        self.feedback = [t for t in self.feedback if t > time - REF_PERIOD]
-
-        self.trace.phase_error.append(error)
-        self.trace.early.append(early)
-        self.trace.in_window.append(in_window)
-        self.trace.lock.append(int(self.lock))
-        self.trace.band.append(self.band)
-        self.trace.coarse.append(self.filter.coarse)
-        self.trace.fine.append(self.filter.word)
+        self.advance(time)
+        self.status[self.edge] = (self.flag, self.lost)
+        self.records.append((int(self.flag), self.band, self.filter.coarse, self.filter.word, self.filter.gear))
+        self.sequencer(time)
         self.edge += 1
+
+    def run(self, last_edge):
+        while self.edge <= last_edge:
+            self.step()
+        self.advance(self.edge * REF_PERIOD - REF_PERIOD / 2)
+
+    @property
+    def trace(self):
+        trace = Trace(events=list(self.events), decisions=list(self.decisions))
+        for k, (lock, band, coarse, word, gear) in enumerate(self.records):
+            error = self.errors.get(k, math.nan)
+            trace.phase_error.append(error)
+            trace.early.append(int(error < self.params.detector_offset) if not math.isnan(error) else 0)
+            trace.in_window.append(int(abs(error) < self.params.window) if not math.isnan(error) else 0)
+            trace.lock.append(lock)
+            trace.band.append(band)
+            trace.coarse.append(coarse)
+            trace.fine.append(word)
+            trace.gear.append(gear)
+        return trace
 
 
 # figures
@@ -443,19 +558,31 @@ def held_lock_cycle(lock):
 
 
 def exact_codes(params, ratio, band=None):
-    """Band, coarse and fine word whose period is exactly 40 ns / N on the parameter table."""
+    """Band, coarse and fine word whose period is exactly 40 ns / N on the parameter table.
+
+    The band is the one that holds the target deepest inside its range, as the band table chooses it.
+    """
     target = REF_PERIOD / ratio
     if band is None:
-        candidates = [b for b, p in enumerate(params.bands) if p.period(0, FINE_MID) < target < p.period(COARSE_TOP, FINE_MID)]
-        if not candidates:
+        def margin(p):
+            return min(target / p.period(0, FINE_MID), p.period(COARSE_TOP, FINE_MID) / target)
+        band = max(range(len(params.bands)), key=lambda b: margin(params.bands[b]))
+        if margin(params.bands[band]) <= 1:
             raise ValueError(f'no band reaches N = {ratio}')
-        band = candidates[len(candidates) // 2]
     periods = params.bands[band]
     coarse = 0
     while coarse < COARSE_TOP and periods.period(coarse + 1, FINE_MID) <= target:
         coarse += 1
     fine = FINE_MID + (target - periods.period(coarse, FINE_MID)) / periods.fine_step
     return band, coarse, int(round(fine * 64))
+
+
+def fine_offset_word(params, codes, offset):
+    """Fine word moved by a fraction of the period, in whole fine codes."""
+    band, coarse, word = codes
+    periods = params.bands[band]
+    steps = offset * periods.period(coarse, word / 64) / periods.fine_step
+    return band, coarse, word + 64 * round(steps)
 
 
 # entry points
@@ -467,36 +594,64 @@ def relock(n_from, n_to, params, seed, settings=LogicSettings(), cycles=40):
 
 
 def relock_trace(n_from, n_to, params, seed, settings=LogicSettings(), cycles=40):
+    """Ratio change at edge 0 from a loop in lock at n_from: estimate, stop at 7, restart at 8."""
     rng = np.random.default_rng(seed)
     calibration = calibrate(params.bands, rng)
     loop = Loop(params, settings, calibration, n_from, rng)
     codes = exact_codes(params, n_from)
+    loop.band = codes[0]
     loop.filter.load(codes[1], codes[2])
-    loop.start_ring(-REF_PERIOD, codes, phase_error=0.0)
-    loop.advance(0.0)
-    loop.lock = True
+    loop.edge = -1
+    loop.start_ring(-REF_PERIOD, restart=False)
+    loop.flag = True
+    loop.hits = settings.lock_count
+    loop.edge = 0
     loop.ratio = n_to
     loop.begin_estimate(0)
-    for _ in range(cycles + 1):
-        loop.step()
+    loop.run(cycles)
     return loop.trace
 
 
-def loop_run(ratio, codes, phase_error, params, seed=1, settings=LogicSettings(), cycles=40, calibration=None):
-    """Closed loop from preset codes (band, coarse, fine word 5.6) and a phase error at reference edge 0.
+def restart_trace(ratio, params, residual=0.0, settings=LogicSettings(), cycles=40, seed=1, calibration=None):
+    """Relock from the restart at edge 8 with exact codes and the ring off by the estimate's residual.
 
-    The ring runs at the preset codes with the feedback edge phase_error after reference edge 0; the logic
-    starts in acquisition with its filter loaded from the preset. Returns the per-edge trace.
+    The calibration only serves the re-centring swap; the estimate itself is replaced by its residual.
     """
     rng = np.random.default_rng(seed)
     if calibration is None:
         calibration = calibrate(params.bands, rng)
+    params = params.with_changes(tracking_error=params.tracking_error + residual)
     loop = Loop(params, settings, calibration, ratio, rng)
+    band, coarse, word = exact_codes(params, ratio)
+    loop.band = band
+    loop.filter.load(coarse, word)
+    loop.edge = RESTART_EDGE
+    loop.records = [(0, band, coarse, word, 0)] * RESTART_EDGE
+    loop.run_from = RESTART_EDGE
+    loop.start_ring(RESTART_EDGE * REF_PERIOD)
+    loop.run(cycles)
+    return loop.trace
+
+
+def loop_run(ratio, codes, phase_error, params, seed=1, settings=LogicSettings(), cycles=40, calibration=None,
+             frequency_offset=0.0):
+    """Closed loop from preset codes (band, coarse, fine word 6.6) and a phase error at reference edge 0.
+
+    The ring runs at the preset codes, moved by frequency_offset (a fraction of the period, in whole fine
+    codes), with its feedback edge phase_error after reference edge 0; the logic starts in acquisition
+    with its filter loaded from those codes. A start outside the window is taken out by the phase sync.
+    Returns the per-edge trace.
+    """
+    rng = np.random.default_rng(seed)
+    if calibration is None:
+        calibration = calibrate(params.bands, rng)
+    if frequency_offset:
+        codes = fine_offset_word(params, codes, frequency_offset)
+    loop = Loop(params, settings, calibration, ratio, rng)
+    loop.band = codes[0]
     loop.filter.load(codes[1], codes[2])
-    loop.start_ring(0.0, codes, phase_error=phase_error)
-    loop.sampling_from = 1
-    for _ in range(cycles + 1):
-        loop.step()
+    loop.start_ring(0.0, restart=False, phase_error=phase_error)
+    loop.run(cycles)
     return loop.trace
 
 
@@ -504,3 +659,151 @@ def cold_start(params, seed, ratio=24, settings=LogicSettings(), cycles=40):
     """Reference cycles from reset release to the lock flag held, band table filled first; None if never."""
     first = relock(ratio, ratio, params, seed, settings, cycles)
     return None if first is None else cold_start_length() + first
+
+
+# budget sweep of the relock
+
+BUDGET_RATIOS = tuple(range(12, 25))
+BUDGET_RESIDUALS = tuple(k * 0.00105 for k in range(-4, 5))
+BUDGET_SKEWS = (-50e-12, -25e-12, 0.0, 25e-12, 50e-12)
+BUDGET_LATENCIES = (4, 4.5, 5, 5.5, 6, 6.5, 7, 7.5)
+HELD_BY = 11
+
+
+@dataclass
+class SweepResult:
+    corner: str
+    cases: int = 0
+    lost: int = 0
+    late_flag: int = 0
+    worst_peak: float = 0.0
+    worst_case: tuple = None
+
+
+def relock_case(trace, window):
+    """Peak phase error from edge 9 on, whether the window was kept, and whether the flag was held by edge 11."""
+    errors = np.asarray(trace.phase_error[RESTART_EDGE + 1:], dtype=float)
+    if errors.size == 0 or np.isnan(errors).all():
+        raise ValueError('no feedback edge after the restart')
+    peak = float(np.nanmax(np.abs(errors)))
+    kept = not trace.events and not np.isnan(errors).any() and peak < window
+    held = held_lock_cycle(trace.lock)
+    return peak, kept, held is not None and held <= HELD_BY
+
+
+def budget_sweep(tables, settings=LogicSettings(), ratios=BUDGET_RATIOS, residuals=BUDGET_RESIDUALS,
+                 skews=BUDGET_SKEWS, latencies=BUDGET_LATENCIES, cycles=40):
+    """Relock from the restart over the budget's residual, skew and latency, one result per corner table."""
+    results = []
+    for params in tables:
+        result = SweepResult(params.corner)
+        calibration = calibrate(params.bands, np.random.default_rng(1))
+        for ratio in ratios:
+            for skew in skews:
+                skewed = params.with_changes(restart_skew=skew)
+                for residual in residuals:
+                    for latency in latencies:
+                        trace = restart_trace(ratio, skewed, residual, replace(settings, latency=latency), cycles,
+                                              calibration=calibration)
+                        peak, kept, held = relock_case(trace, params.window)
+                        result.cases += 1
+                        result.lost += not kept
+                        result.late_flag += not held
+                        if peak > result.worst_peak:
+                            result.worst_peak = peak
+                            result.worst_case = (ratio, residual, skew, latency)
+        results.append(result)
+    return results
+
+
+def budget_tables():
+    """Placeholder periods with each corner's measured lock window."""
+    return [placeholder(corner) for corner in ('tt', 'ss', 'ff')]
+
+
+# tracking figures
+
+TRACKING_SETTLE = 100
+TRACKING_CYCLES = 300
+WANDER_CYCLES = 128
+WANDER_START = 4
+
+
+def tracking_trace(params, ratio, settings=LogicSettings(), cycles=TRACKING_CYCLES, word=None, phase_error=0.0,
+                   ideal_bank=True, hold=False):
+    """Loop in lock at the tracking gains from the exact codes (or the given fine word).
+
+    With ideal_bank the bank takes the word with its fraction, so the trace holds the bang-bang limit cycle
+    alone; with hold the filter never moves, so it holds the modulator's own wander.
+    """
+    rng = np.random.default_rng(1)
+    band, coarse, exact = exact_codes(params, ratio)
+    loop = Loop(params, settings, calibrate(params.bands, rng), ratio, rng, ideal_bank=ideal_bank)
+    loop.band = band
+    loop.filter.load(coarse, exact if word is None else word)
+    loop.filter.gear = settings.tracking_gear
+    loop.flag = True
+    loop.hits = settings.lock_count
+    loop.hold = hold
+    loop.start_ring(0.0, restart=False, phase_error=phase_error)
+    loop.run(cycles)
+    return loop.trace
+
+
+def limit_cycle(params, ratio, settings=LogicSettings()):
+    """Peak phase error (s) at the detector of the bang-bang loop at tracking gains, worst sdm_clk phase."""
+    worst = 0.0
+    for phase in range(4):
+        trace = tracking_trace(params, ratio, replace(settings, prescaler_phase=phase, latency=None))
+        errors = np.asarray(trace.phase_error[TRACKING_SETTLE:], dtype=float)
+        if trace.events or np.isnan(errors).any():
+            raise ValueError(f'tracking run at N = {ratio} left the window: {trace.events}')
+        worst = max(worst, float(np.abs(errors).max()))
+    return worst
+
+
+def wander(params, ratio, word):
+    """Half the peak-to-peak phase of the feedback edge (s) about its mean rate, filter held at a word.
+
+    The first edges are left out because the modulator starts from its loaded state.
+    """
+    trace = tracking_trace(params, ratio, cycles=WANDER_CYCLES, word=word, ideal_bank=False, hold=True)
+    band, coarse, _ = exact_codes(params, ratio)
+    mean = params.bands[band].period(coarse, word / 64) * (1 + params.drift) * (1 + params.tracking_error)
+    edges = np.arange(len(trace.phase_error))
+    residual = np.asarray(trace.phase_error, dtype=float) - edges * (ratio * mean - REF_PERIOD)
+    if np.isnan(residual).any():
+        raise ValueError('feedback edge missing in the wander run')
+    residual = residual[WANDER_START:]
+    return float(residual.max() - residual.min()) / 2
+
+
+def tracking_figures(params, ratio, settings=LogicSettings()):
+    """(limit cycle, wander) in ps at ratio N on a period table.
+
+    The limit cycle is the peak error at the detector with an unquantised bank; the wander is the worst over
+    every fraction of the fine word at the integer fine code of the exact word, with the filter held.
+    """
+    cycle = limit_cycle(params, ratio, settings)
+    integer = exact_codes(params, ratio)[2] >> 6
+    worst = max(wander(params, ratio, (integer << 6) + fraction) for fraction in range(64))
+    return cycle * 1e12, worst * 1e12
+
+
+def main():
+    """Budget sweep and tracking figures on the placeholder periods with the measured lock windows."""
+    tables = budget_tables()
+    for result in budget_sweep(tables):
+        ratio, residual, skew, latency = result.worst_case
+        print(f'model sweep {result.corner} (placeholder periods): {result.cases} cases, {result.lost} lose the '
+              f'window, {result.late_flag} flag after edge {HELD_BY}, worst peak {result.worst_peak * 1e12:.0f} ps '
+              f'at N = {ratio}, residual {residual * 100:+.3f}%, skew {skew * 1e12:+.0f} ps, latency {latency}')
+    for params in tables:
+        for ratio in (12, 24):
+            cycle, wander_ps = tracking_figures(params, ratio)
+            print(f'model tracking {params.corner} N = {ratio} (placeholder periods): limit cycle {cycle:.1f} ps, '
+                  f'wander {wander_ps:.1f} ps')
+
+
+if __name__ == '__main__':
+    main()

@@ -25,7 +25,19 @@ restart, and the error at edge 10 is close to 2 x residual x 40 ns: 400 ps for 0
 
 ## Fix
 
-The filter now runs its integral from the first detector sample, with Ki = Kp/8 below the acquisition gear
-(the note "Loop filter gears and integral" has the change and its runs). The delay of the first correction is
-structural and stays, so a 0.5% residual still loses the window at ff, and the model test stays a listed miss
-until the relock is shown on the DCO tables measured at each corner.
+The filter first ran its integral from the first detector sample, with Ki = Kp/8 below the acquisition gear
+(the note "Loop filter gears and integral" has the change and its runs). That did not remove the delay of
+the first correction, which was structural.
+
+The fine loop now runs in the ring's domain, so a decision reaches the bank 4.5 to 7.5 ring cycles after its
+feedback edge, and the first gear is 3 fine codes (0.3% of the period) with Ki = Kp/4 from the first sample
+(see "Fine loop in the ring domain"). On the straight placeholder tables with the lockdet windows, every step
+among N = 12, 18 and 24 now holds the flag from edge 11 with +0.5% and -0.5% at tt and ss.
+
+## Still open
+
+At ff (window 395.3 ps) four of the twelve relocks lose the window: 12 to 18 and 24 to 18 at +0.5% peak at
+432 ps, and 18 to 12 and 24 to 12 at -0.5% peak at 468 ps. The flag set at edge 11 clears after four misses,
+the sync at edge 17 recovers the loop, and the flag holds from edge 21. These cases stay listed misses in
+tests/test_model.py. A residual of 0.5% is above the budget's 0.42%, inside which the budget sweep keeps
+every case.

@@ -27,14 +27,13 @@ Verilator applied Kp/8 at gear 3, so the compare now uses a named 3-bit constant
 
 ## Still open
 
+The gears above belonged to the clk_ref loop. The ring-domain loop replaced them with a first gear of 3 fine
+codes, Ki = Kp/4 in every gear, halving only at sign changes, a floor of gear 0 before the flag and gear 5
+after it (see "Gear floors of the PI filter"). What is left of the table below is from that loop (model,
+placeholder tables with the lockdet windows).
+
 | case (model) | result |
 |---|---|
-| settling to +-25 ps within 40 cycles, +-0.42% residual | not reached in any of the runs above; median settling near 90 cycles |
-| N = 12 from a 100 ps start, 150 cycles, tt | one sync at cycle 11, then within 28 ps |
-| N = 12 from a 100 ps start, 150 cycles, ff | 67 ps peak after cycle 100 (was 29 ps) |
-| relock with a 0.5% residual within 12 cycles | met at ss +0.5% only |
-
-With a fine LSB of 0.2% the tracking gear alone swings 27 to 60 ps peak at N = 12 from exact codes,
-mostly the MASH 1-1 dither at f/4 (four ring periods of one LSB), so the 25 ps band needs a smaller
-fine LSB or a faster modulator clock as well as a filter change. A wider window M during acquisition was
-not tried because the window count is a register outside the loop logic.
+| settling to +-25 ps within 40 cycles, +-0.42% residual, 50 ps skew, 24 to 12 and 12 to 24 | met at tt (18 to 29 cycles) and ff (21 to 25); at ss 24 to 12 at -0.42% settles at cycle 38 |
+| N = 12 from a 100 ps start, 150 cycles | within 18 ps (tt), 19 ps (ss) and 21 ps (ff) after cycle 100, no sync |
+| relock with a 0.5% residual within 12 cycles | met at tt and ss; four of twelve steps re-sync at ff |

@@ -17,5 +17,10 @@ either side, plus the slow integral, which sits right at the 25 ps band.
 
 ## Fix
 
-None applied yet. The figure must be checked again with the measured DCO table. If it holds, the tracking
-gear at N = 12 needs one more halving, or the handover must be shortened.
+The handover was shortened. The fine loop now runs in the ring's domain, with a decision at the bank 4.5 to
+7.5 ring cycles after its feedback edge, and the sixth fine bit brings the fine step to about 0.1% of the
+period (see "Fine loop in the ring domain"). With the tracking gear at Kp = 3/32 and Ki = 3/128 fine code,
+the limit cycle at N = 12 alone is 8.0 ps at tt, 7.4 ps at ss and 6.5 ps at ff, and a 150-cycle run from a
+100 ps start stays within 18 to 21 ps after cycle 100 at every corner (model, straight placeholder tables).
+The modulator's own wander at N = 12 is still 11.2 to 12.6 ps on the placeholder tables, which the note on
+the ring-domain loop keeps open.
