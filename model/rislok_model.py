@@ -730,14 +730,14 @@ WANDER_START = 4
 
 
 def tracking_trace(params, ratio, settings=LogicSettings(), cycles=TRACKING_CYCLES, word=None, phase_error=0.0,
-                   ideal_bank=True, hold=False):
+                   ideal_bank=True, hold=False, band=None):
     """Loop in lock at the tracking gains from the exact codes (or the given fine word).
 
     With ideal_bank the bank takes the word with its fraction, so the trace holds the bang-bang limit cycle
     alone; with hold the filter never moves, so it holds the modulator's own wander.
     """
     rng = np.random.default_rng(1)
-    band, coarse, exact = exact_codes(params, ratio)
+    band, coarse, exact = exact_codes(params, ratio, band)
     loop = Loop(params, settings, calibrate(params.bands, rng), ratio, rng, ideal_bank=ideal_bank)
     loop.band = band
     loop.filter.load(coarse, exact if word is None else word)
@@ -750,11 +750,11 @@ def tracking_trace(params, ratio, settings=LogicSettings(), cycles=TRACKING_CYCL
     return loop.trace
 
 
-def limit_cycle(params, ratio, settings=LogicSettings()):
+def limit_cycle(params, ratio, settings=LogicSettings(), band=None):
     """Peak phase error (s) at the detector of the bang-bang loop at tracking gains, worst sdm_clk phase."""
     worst = 0.0
     for phase in range(4):
-        trace = tracking_trace(params, ratio, replace(settings, prescaler_phase=phase, latency=None))
+        trace = tracking_trace(params, ratio, replace(settings, prescaler_phase=phase, latency=None), band=band)
         errors = np.asarray(trace.phase_error[TRACKING_SETTLE:], dtype=float)
         if trace.events or np.isnan(errors).any():
             raise ValueError(f'tracking run at N = {ratio} left the window: {trace.events}')
@@ -762,13 +762,13 @@ def limit_cycle(params, ratio, settings=LogicSettings()):
     return worst
 
 
-def wander(params, ratio, word):
+def wander(params, ratio, word, band=None):
     """Half the peak-to-peak phase of the feedback edge (s) about its mean rate, filter held at a word.
 
     The first edges are left out because the modulator starts from its loaded state.
     """
-    trace = tracking_trace(params, ratio, cycles=WANDER_CYCLES, word=word, ideal_bank=False, hold=True)
-    band, coarse, _ = exact_codes(params, ratio)
+    trace = tracking_trace(params, ratio, cycles=WANDER_CYCLES, word=word, ideal_bank=False, hold=True, band=band)
+    band, coarse, _ = exact_codes(params, ratio, band)
     mean = params.bands[band].period(coarse, word / 64) * (1 + params.drift) * (1 + params.tracking_error)
     edges = np.arange(len(trace.phase_error))
     residual = np.asarray(trace.phase_error, dtype=float) - edges * (ratio * mean - REF_PERIOD)
@@ -778,15 +778,15 @@ def wander(params, ratio, word):
     return float(residual.max() - residual.min()) / 2
 
 
-def tracking_figures(params, ratio, settings=LogicSettings()):
-    """(limit cycle, wander) in ps at ratio N on a period table.
+def tracking_figures(params, ratio, settings=LogicSettings(), band=None):
+    """(limit cycle, wander) in ps at ratio N on a period table, in the given band or the band table's.
 
     The limit cycle is the peak error at the detector with an unquantised bank; the wander is the worst over
     every fraction of the fine word at the integer fine code of the exact word, with the filter held.
     """
-    cycle = limit_cycle(params, ratio, settings)
-    integer = exact_codes(params, ratio)[2] >> 6
-    worst = max(wander(params, ratio, (integer << 6) + fraction) for fraction in range(64))
+    cycle = limit_cycle(params, ratio, settings, band)
+    integer = exact_codes(params, ratio, band)[2] >> 6
+    worst = max(wander(params, ratio, (integer << 6) + fraction, band) for fraction in range(64))
     return cycle * 1e12, worst * 1e12
 
 

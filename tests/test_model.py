@@ -415,6 +415,13 @@ def test_tracking_limit_cycle_within_10_ps_at_n12():
         assert model.limit_cycle(params, 12) <= 10e-12, corner
 
 
+def test_tracking_figures_take_the_band_they_are_given():
+    params = dco_table.placeholder('tt')
+    chosen = model.exact_codes(params, 24)[0]
+    assert model.tracking_figures(params, 24, band=chosen) == model.tracking_figures(params, 24)
+    assert model.exact_codes(params, 24, band=chosen - 1)[0] == chosen - 1
+
+
 def test_tracking_figures_fail_when_the_loop_leaves_the_window():
     params = dco_table.placeholder('tt').with_changes(tracking_error=0.05)
     with pytest.raises(ValueError):
