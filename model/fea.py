@@ -3,7 +3,9 @@
 T = 127
 COUNT_BITS = 13
 RATIO_ONE = 1 << 14          # kL and kH are Q2.14
-FINE_MID = 16 << 6           # fine word 5.6 at mid-code
+FINE_BITS = 6
+FINE_MID = 32 << 6           # fine word 6.6 at mid-code
+CF_RATIO = 141               # coarse step in fine LSB, Q2.6, as rislok_ctrl's default
 
 # ring order after a p0 rise, as (ph0, ph1, ph2, ph3, ph4)
 PHASE_PATTERN = (
@@ -53,11 +55,11 @@ def window_count(reads):
     return total % (1 << COUNT_BITS)
 
 
-def estimate(count_l, count_h, n, k_l=RATIO_ONE, k_h=RATIO_ONE, cf_ratio=112):
+def estimate(count_l, count_h, n, k_l=RATIO_ONE, k_h=RATIO_ONE, cf_ratio=CF_RATIO):
     """Codes for ratio n from the window counts of replica L (code T) and H (code 0).
 
     Returns (status, coarse, fine) with status "ok", "fast" (40N at or above Rmax) or "slow"
-    (40N at or below Rmin), coarse 0..T and fine as the 5.6 word.
+    (40N at or below Rmin), coarse 0..T and fine as the 6.6 word.
     """
     if not 12 <= n <= 24:
         raise ValueError(f"ratio {n} outside 12..24")

@@ -4,7 +4,9 @@
 // over four reference periods. The sums are scaled by the band's ratios kL and kH, the product is
 // registered, and a restoring division runs in two halves: the integer code in the first period and
 // seven fraction bits in the second, whose remainder goes to the fine word through the coarse/fine ratio.
-module fea (
+module fea #(
+    parameter int FINE_BITS = 6
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        first_read,     // read the start position (edge 2)
@@ -22,7 +24,7 @@ module fea (
     output logic        too_fast,       // 40N at or above Rmax, valid with product
     output logic        too_slow,       // 40N at or below Rmin, valid with product
     output logic [6:0]  coarse,         // valid in the cycle after divide
-    output logic [10:0] fine            // 5.6, valid in the cycle after divide
+    output logic [FINE_BITS+5:0] fine   // FINE_BITS.6, valid in the cycle after divide
 );
     localparam int T = 127;
     localparam int COUNT_W = 13;
@@ -145,10 +147,11 @@ module fea (
             {quot_frac[6-i], rem_second} = div_step(rem_second, 1'b0, den);
     end
 
-    // remainder into the fine word around mid-code 16
+    // remainder into the fine word around mid-code
+    localparam int FINE_W = FINE_BITS + 6;
     logic [14:0] fine_offset;
 
     assign fine_offset = 15'(quot_frac) * 15'(cf_ratio);
     assign coarse = slow_held ? 7'(T) : code_int;
-    assign fine   = 11'd1024 + 11'(fine_offset >> 7);
+    assign fine   = FINE_W'(1 << (FINE_W - 1)) + FINE_W'(fine_offset >> 7);
 endmodule

@@ -1,24 +1,28 @@
 `timescale 1ns/1ps
-// Lock flag from the window detector: K hits in a row set it, L misses in a row clear it
+// Lock flag on the detector strobe: K hits in a row set it, L misses in a row clear it.
+// A miss while the flag is low sets missed, which stays until the next clear and tells the
+// sequencer (through its synchroniser) that the window was lost. clear is asynchronous because
+// sdm_clk stops with the ring, and it must only be released while the ring is stopped.
 module lock_filter #(
     parameter int K = 2,
     parameter int L = 4
 ) (
-    input  logic clk,
-    input  logic rst_n,
+    input  logic sdm_clk,
     input  logic clear,
-    input  logic sample,
+    input  logic strobe,
     input  logic in_window,
-    output logic lock
+    output logic lock,
+    output logic missed
 );
     logic [2:0] hits, misses;
 
-    always_ff @(posedge clk) begin
-        if (!rst_n || clear) begin
+    always_ff @(negedge sdm_clk or posedge clear) begin
+        if (clear) begin
             hits   <= '0;
             misses <= '0;
             lock   <= 1'b0;
-        end else if (sample) begin
+            missed <= 1'b0;
+        end else if (strobe) begin
             if (in_window) begin
                 misses <= '0;
                 if (hits < 3'(K))
@@ -31,6 +35,8 @@ module lock_filter #(
                     misses <= misses + 3'd1;
                 if (4'(misses) + 4'd1 >= 4'(L))
                     lock <= 1'b0;
+                if (!lock)
+                    missed <= 1'b1;
             end
         end
     end

@@ -1,118 +1,136 @@
 `timescale 1ns/1ps
-// Bang-bang PI filter on the fine word with gear shifting.
-// After a sync it starts at Kp = 2 fine LSB and halves Kp at every sign change of early. The integral
-// runs from the first sample with Ki = Kp/8 in the gears below ACQ_GEAR and Kp/16 from there on, so it
-// takes up the estimate's residual while the proportional gear comes down. Before lock the gears stop
-// at ACQ_GEAR; once lock is flagged they go on down to the tracking gear (Kp 1/16, Ki 1/256 fine LSB).
-// When the integral nears either end of the fine range, one coarse step is swapped for CF_RATIO fine LSB.
+// Bang-bang PI filter on the fine word, updated on the detector strobe in the ring's domain.
+// After a sync it starts at KP_FIRST fine LSB with Ki = Kp/4, the integral running from the first
+// sample, and both gains halve at each sign change of early down to a floor: ACQ_GEAR before lock,
+// TRACK_GEAR once lock is flagged. The flag only lowers the floor and never halves the gains itself.
+// The integral is kept relative to the estimate's word (base), which the reference side changes only
+// while the ring is stopped. When the fine level nears either end of the bank, one coarse step is
+// swapped for cf_ratio fine LSB.
 module pi_filter #(
-    parameter int ACQ_GEAR = 3,
+    parameter int KP_FIRST = 3,         // fine LSB
+    parameter int KI_SHIFT = 2,
+    parameter int ACQ_GEAR = 2,
     parameter int TRACK_GEAR = 5,
-    parameter int KI_SHIFT = 3,
-    parameter int TRACK_KI_SHIFT = 4,
-    parameter int FINE_LOW = 4,         // integer fine codes that start a re-centring swap
-    parameter int FINE_HIGH = 27
+    parameter int FINE_LOW = 8,         // integer fine codes that start a re-centring swap
+    parameter int FINE_HIGH = 55
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        load,           // new codes from preset or estimate, first gear
-    input  logic [6:0]  load_coarse,
-    input  logic [10:0] load_fine,      // 5.6
-    input  logic        sync,           // first gear, integral kept
-    input  logic        sample,         // early is valid on this edge
+    input  logic        sdm_clk,
+    input  logic        clear,          // first gear, proportional off, word taken directly
+    input  logic        reload,         // new estimate, integral and coarse offset to zero
+    input  logic        strobe,
     input  logic        early,
     input  logic        lock,
     input  logic [7:0]  cf_ratio,       // Q2.6
-    output logic [6:0]  coarse_next,    // codes after this edge, for the modulator buffer
-    output logic [10:0] fine_next,      // 5.6
+    input  logic [6:0]  base_coarse,
+    input  logic [11:0] base_fine,      // 6.6
+    output logic [6:0]  coarse,         // registered on every falling sdm_clk
+    output logic [11:0] fine,           // 6.6, registered on every falling sdm_clk
+    output logic [6:0]  direct_coarse,  // the same word from the present state
+    output logic [11:0] direct_fine,
     output logic [2:0]  gear
 );
     localparam int FRAC = 12;
-    localparam int W = 19;              // sign, headroom, 5 integer and 12 fraction bits
+    localparam int W = 21;              // sign, headroom, 6 integer and 12 fraction bits
     localparam int T = 127;
-    localparam logic [2:0] ACQ_FLOOR = 3'(ACQ_GEAR);
 
     logic signed [W-1:0] integral, proportional;
-    logic [6:0]          coarse;
+    logic signed [7:0]   offset;
     logic                last_valid, last_early;
 
-    // gear step
-    logic       change;
-    logic [2:0] floor_gear, shifted_gear;
+    // word from a state
+    function automatic logic [11:0] word(input logic [11:0] base, input logic signed [W-1:0] sum);
+        logic signed [W-1:0] total, rounded;
+        total   = (W'(base) <<< (FRAC - 6)) + sum;
+        rounded = (total + W'(1 <<< (FRAC - 7))) >>> (FRAC - 6);
+        if (rounded < 0)
+            return 12'd0;
+        if (rounded > 4095)
+            return 12'd4095;
+        return rounded[11:0];
+    endfunction
 
-    assign change       = last_valid && (early != last_early);
-    assign floor_gear   = lock ? 3'(TRACK_GEAR) : 3'(ACQ_GEAR);
-    assign shifted_gear = (change && gear < floor_gear) ? gear + 3'd1 : gear;
+    logic [6:0] coarse_now;
 
-    // gains
-    logic signed [W-1:0] kp, ki, error_p, error_i, stepped;
+    assign coarse_now    = 7'(8'(base_coarse) + offset);
+    assign direct_coarse = coarse_now;
+    assign direct_fine   = word(base_fine, integral + proportional);
 
-    assign kp      = W'(2 << FRAC) >>> shifted_gear;
-    assign ki      = (shifted_gear < ACQ_FLOOR) ? (kp >>> KI_SHIFT) : (kp >>> TRACK_KI_SHIFT);
-    assign error_p = early ? kp : -kp;
-    assign error_i = early ? ki : -ki;
-    assign stepped = integral + error_i;
+    // both outcomes of the next strobe, ahead of it
+    logic [2:0] floor_gear;
 
-    // re-centring
-    logic signed [W-1:0] swap;
-    logic                swap_up, swap_down;
+    assign floor_gear = lock ? 3'(TRACK_GEAR) : 3'(ACQ_GEAR);
 
-    assign swap      = W'(cf_ratio) <<< (FRAC - 6);
-    assign swap_up   = 32'(stepped >>> FRAC) > FINE_HIGH && coarse < 7'(T);
-    assign swap_down = 32'(stepped >>> FRAC) < FINE_LOW && coarse > 7'd0;
+    for (genvar e = 0; e < 2; e++) begin : outcome
+        logic                change, swap_up, swap_down;
+        logic [2:0]          gear_next;
+        logic signed [W-1:0] kp, ki, error_p, error_i, stepped, level, swap;
+        logic signed [W-1:0] integral_next, proportional_next;
+        logic signed [7:0]   offset_next;
+        logic [6:0]          coarse_next;
+        logic [11:0]         fine_next;
 
-    // next state
-    logic signed [W-1:0] integral_next, proportional_next;
-    logic [2:0]          gear_next;
-    logic                last_valid_next, last_early_next;
+        assign change    = last_valid && (last_early != 1'(e));
+        assign gear_next = (change && gear < floor_gear) ? gear + 3'd1 : gear;
 
-    always_comb begin
-        coarse_next       = coarse;
-        integral_next     = integral;
-        proportional_next = proportional;
-        gear_next         = gear;
-        last_valid_next   = last_valid;
-        last_early_next   = last_early;
+        assign kp      = W'(KP_FIRST <<< FRAC) >>> gear_next;
+        assign ki      = kp >>> KI_SHIFT;
+        assign error_p = e ? kp : -kp;
+        assign error_i = e ? ki : -ki;
+        assign stepped = integral + error_i;
 
-        if (!rst_n || load) begin
-            coarse_next       = load_coarse;
-            integral_next     = W'(load_fine) <<< (FRAC - 6);
-            proportional_next = '0;
-            gear_next         = '0;
-            last_valid_next   = 1'b0;
-        end else if (sync) begin
-            proportional_next = '0;
-            gear_next         = '0;
-            last_valid_next   = 1'b0;
-        end else if (sample) begin
-            gear_next         = shifted_gear;
-            last_valid_next   = 1'b1;
-            last_early_next   = early;
-            proportional_next = error_p;
-            integral_next     = stepped;
+        // re-centring
+        assign level     = ((W'(base_fine) <<< (FRAC - 6)) + stepped) >>> FRAC;
+        assign swap      = W'(cf_ratio) <<< (FRAC - 6);
+        assign swap_up   = level > W'(FINE_HIGH) && coarse_now < 7'(T);
+        assign swap_down = level < W'(FINE_LOW) && coarse_now > 7'd0;
+
+        always_comb begin
+            integral_next = stepped;
+            offset_next   = offset;
             if (swap_up) begin
-                coarse_next   = coarse + 7'd1;
                 integral_next = stepped - swap;
+                offset_next   = offset + 8'sd1;
             end else if (swap_down) begin
-                coarse_next   = coarse - 7'd1;
                 integral_next = stepped + swap;
+                offset_next   = offset - 8'sd1;
             end
+        end
+
+        assign proportional_next = error_p;
+        assign coarse_next       = 7'(8'(base_coarse) + offset_next);
+        assign fine_next         = word(base_fine, integral_next + proportional_next);
+    end
+
+    // integral, kept through a sync
+    always_ff @(negedge sdm_clk or posedge reload) begin
+        if (reload) begin
+            integral <= '0;
+            offset   <= '0;
+        end else if (strobe) begin
+            integral <= early ? outcome[1].integral_next : outcome[0].integral_next;
+            offset   <= early ? outcome[1].offset_next : outcome[0].offset_next;
         end
     end
 
-    always_ff @(posedge clk) begin
-        coarse       <= coarse_next;
-        integral     <= integral_next;
-        proportional <= proportional_next;
-        gear         <= gear_next;
-        last_valid   <= last_valid_next;
-        last_early   <= last_early_next;
+    // gears and the registered word
+    always_ff @(negedge sdm_clk or posedge clear) begin
+        if (clear) begin
+            gear         <= '0;
+            proportional <= '0;
+            last_valid   <= 1'b0;
+            last_early   <= 1'b0;
+            coarse       <= '0;
+            fine         <= '0;
+        end else if (strobe) begin
+            gear         <= early ? outcome[1].gear_next : outcome[0].gear_next;
+            proportional <= early ? outcome[1].proportional_next : outcome[0].proportional_next;
+            last_valid   <= 1'b1;
+            last_early   <= early;
+            coarse       <= early ? outcome[1].coarse_next : outcome[0].coarse_next;
+            fine         <= early ? outcome[1].fine_next : outcome[0].fine_next;
+        end else begin
+            coarse       <= direct_coarse;
+            fine         <= direct_fine;
+        end
     end
-
-    // word out, rounded to 6 fraction bits and held inside the fine range
-    logic signed [W-1:0] sum, rounded;
-
-    assign sum       = integral_next + proportional_next;
-    assign rounded   = (sum + W'(1 <<< (FRAC - 7))) >>> (FRAC - 6);
-    assign fine_next = rounded < 0 ? 11'd0 : (rounded > 2047 ? 11'd2047 : 11'(rounded));
 endmodule

@@ -1,24 +1,29 @@
 `timescale 1ns/1ps
-// Rislok loop logic, clocked by the reference except for the modulator.
-// In tracking, a window miss without lock first re-syncs the ring (run low for one reference period,
-// restart on the next reference edge, PI back to its first gear with the integral kept), and a second
-// miss starts an estimate. A new ratio or that second miss runs the relock sequence: replica counts
-// over edges 1 to 5, product at 6, division at 7 and 8, ring stopped from 6 and restarted at 8.
+// Rislok loop logic. The sequencer and the estimator run on the reference, the fine loop (strobe,
+// PI filter, lock filter and modulator) on the ring's sdm_clk, so that a detector decision reaches
+// the bank 4.5 to 7.5 ring cycles after its feedback edge. A new ratio runs the relock sequence:
+// replica counts over edges 1 to 5, product at 6, division at 7 and 8, ring stopped from 6 and
+// restarted at 8. In tracking, a lost window first re-syncs the ring with the integral kept, and a
+// second loss starts an estimate.
 module rislok_ctrl #(
     parameter int          LOCK_K = 2,
     parameter int          LOCK_L = 4,
-    parameter logic [15:0] K_RATIO = 16'd16384,    // kL and kH stand-in, Q2.14
-    parameter logic [7:0]  CF_RATIO = 8'd112       // coarse step in fine LSB, Q2.6
+    parameter int          KP_FIRST = 3,        // first gear Kp, fine LSB
+    parameter int          ACQ_GEAR = 2,        // floor of the gear shift before lock
+    parameter int          TRACK_GEAR = 5,      // floor once lock is flagged
+    parameter logic [15:0] K_RATIO = 16'd16384, // kL and kH stand-in, Q2.14
+    parameter logic [7:0]  CF_RATIO = 8'd141    // coarse step in fine LSB, Q2.6
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        sdm_clk,
+    input  logic        fb,
     input  logic        early,
     input  logic        in_window,
     input  logic [4:0]  n_ratio,
     input  logic [2:0]  preset_band,
     input  logic [6:0]  preset_coarse,
-    input  logic [10:0] preset_fine,
+    input  logic [11:0] preset_fine,
     input  logic [9:0]  cnt_main,
     input  logic [4:0]  ph_main,
     input  logic [9:0]  cnt_l,
@@ -27,7 +32,7 @@ module rislok_ctrl #(
     input  logic [4:0]  ph_h,
     output logic [2:0]  band,
     output logic [6:0]  coarse,
-    output logic [4:0]  fine,
+    output logic [5:0]  fine,
     output logic        run,
     output logic        rep_en,
     output logic [2:0]  rep_band,
@@ -39,7 +44,7 @@ module rislok_ctrl #(
     state_t     state;
     logic [3:0] step;
     logic [4:0] n;
-    logic       hold, resynced;
+    logic       resynced;
     logic [1:0] stepped;            // band steps of this estimate: up, down
 
     // cold-start tables, stand-ins until calibration exists
@@ -49,20 +54,53 @@ module rislok_ctrl #(
     assign k_l = K_RATIO;
     assign k_h = K_RATIO;
 
-    // events
-    logic ratio_valid, new_ratio, sample, miss;
+    // Ring-domain controls. Both are registered here and clear the ring side asynchronously.
+    // ring_clear rises at the start of a sync or an estimate and stays high through cal_fail;
+    // ring_reload is high while the estimate's word goes in. Both fall only on the restarting
+    // reference edge, while the ring is still stopped, and the first sdm_clk edge comes a ring
+    // cycle or more later: that recovery margin is a path the flow must check. Only the release
+    // after reset can meet a running ring.
+    logic ring_clear, ring_reload;
 
-    assign ratio_valid = n_ratio >= 5'd12 && n_ratio <= 5'd24;
-    assign new_ratio   = state == TRACK && ratio_valid && n_ratio != n;
-    assign sample      = state == TRACK && !cal_fail;
-    assign miss        = sample && !in_window && !lock;
+    // Status from the ring side, two-flop synchronisers. missed is cleared with the ring side at a
+    // sync or an estimate, so lost is low again by the restarting edge.
+    logic missed, lost_meta, lost, lock_meta, lock_seen;
+
+    always_ff @(posedge clk_ref) begin
+        if (!rst_n) begin
+            lost_meta <= 1'b0;
+            lost      <= 1'b0;
+        end else begin
+            lost_meta <= missed;
+            lost      <= lost_meta;
+        end
+    end
+
+    always_ff @(posedge clk_ref) begin
+        if (!rst_n) begin
+            lock_meta <= 1'b0;
+            lock_seen <= 1'b0;
+        end else begin
+            lock_meta <= lock;
+            lock_seen <= lock_meta;
+        end
+    end
+
+    // events
+    logic ratio_valid, new_ratio, start_sync, start_estimate, fea_done;
+
+    assign ratio_valid    = n_ratio >= 5'd12 && n_ratio <= 5'd24;
+    assign new_ratio      = state == TRACK && ratio_valid && n_ratio != n;
+    assign start_sync     = state == TRACK && !cal_fail && lost && !resynced;
+    assign start_estimate = new_ratio || (state == TRACK && !cal_fail && lost && resynced);
+    assign fea_done       = state == ESTIMATE && step == 4'd7;
 
     // estimate
     logic        too_fast, too_slow;
     logic [6:0]  fea_coarse;
-    logic [10:0] fea_fine;
+    logic [11:0] fea_fine;
 
-    fea estimator (
+    fea #(.FINE_BITS(6)) estimator (
         .clk(clk_ref), .rst_n,
         .first_read(state == ESTIMATE && step == 4'd1),
         .accumulate(state == ESTIMATE && step >= 4'd2 && step <= 4'd4),
@@ -74,81 +112,86 @@ module rislok_ctrl #(
         .coarse(fea_coarse), .fine(fea_fine)
     );
 
-    // fine loop
-    logic        start_sync, start_estimate, fea_done;
-    logic [6:0]  pi_coarse;
-    logic [10:0] pi_fine;
-    logic [2:0]  gear;
+    // Word of the estimate. It changes only while the ring is stopped: in the second half of the
+    // division the estimator drives it directly, and the restarting edge registers the same value.
+    logic [6:0]  base_coarse, word_coarse;
+    logic [11:0] base_fine, word_fine;
 
-    assign start_sync     = miss && !resynced;
-    assign start_estimate = new_ratio || (miss && resynced);
-    assign fea_done       = state == ESTIMATE && step == 4'd7;
+    assign word_coarse = fea_done ? fea_coarse : base_coarse;
+    assign word_fine   = fea_done ? fea_fine : base_fine;
 
-    pi_filter loop_filter (
-        .clk(clk_ref), .rst_n,
-        .load(fea_done),
-        .load_coarse(rst_n ? fea_coarse : preset_coarse),
-        .load_fine(rst_n ? fea_fine : preset_fine),
-        .sync(start_sync),
-        .sample, .early, .lock,
-        .cf_ratio(CF_RATIO),
-        .coarse_next(pi_coarse), .fine_next(pi_fine), .gear
+    // fine loop, ring domain
+    logic       strobe;
+    logic [6:0] pi_coarse, direct_coarse;
+    logic [11:0] pi_fine, direct_fine;
+    logic [2:0] gear;
+
+    fb_strobe detector_strobe (
+        .sdm_clk, .clear(ring_clear), .fb, .strobe
     );
 
     lock_filter #(.K(LOCK_K), .L(LOCK_L)) lock_flag (
-        .clk(clk_ref), .rst_n,
-        .clear(start_sync || start_estimate),
-        .sample, .in_window, .lock
+        .sdm_clk, .clear(ring_clear), .strobe, .in_window, .lock, .missed
     );
 
-    // Codes to the banks. The modulator buffers take the filter's next codes, which saves a period
-    // of loop latency. In the second half of the division the estimate drives them directly, so they
-    // settle while the ring is stopped and are in place when it restarts at edge 8.
+    pi_filter #(.KP_FIRST(KP_FIRST), .ACQ_GEAR(ACQ_GEAR), .TRACK_GEAR(TRACK_GEAR)) loop_filter (
+        .sdm_clk, .clear(ring_clear), .reload(ring_reload),
+        .strobe, .early, .lock,
+        .cf_ratio(CF_RATIO),
+        .base_coarse(word_coarse), .base_fine(word_fine),
+        .coarse(pi_coarse), .fine(pi_fine),
+        .direct_coarse, .direct_fine, .gear
+    );
+
     sigma_delta modulator (
-        .clk_ref, .rst_n, .sdm_clk, .hold,
-        .word_coarse(fea_done ? fea_coarse : pi_coarse),
-        .word_fine(fea_done ? fea_fine : pi_fine),
+        .sdm_clk, .clear(ring_clear),
+        .word_coarse(pi_coarse), .word_fine(pi_fine),
+        .direct_coarse, .direct_fine,
         .coarse, .fine
     );
 
     // sequencer
     always_ff @(posedge clk_ref) begin
         if (!rst_n) begin
-            state    <= BLANK;
-            step     <= '0;
-            n        <= ratio_valid ? n_ratio : 5'd24;
-            hold     <= 1'b1;
-            run      <= 1'b1;
-            rep_en   <= 1'b0;
-            rep_band <= preset_band;
-            band     <= preset_band;
-            resynced <= 1'b0;
-            stepped  <= '0;
-            cal_fail <= 1'b0;
+            state       <= BLANK;
+            step        <= '0;
+            n           <= ratio_valid ? n_ratio : 5'd24;
+            ring_clear  <= 1'b1;
+            ring_reload <= 1'b1;
+            run         <= 1'b1;
+            rep_en      <= 1'b0;
+            rep_band    <= preset_band;
+            band        <= preset_band;
+            base_coarse <= preset_coarse;
+            base_fine   <= preset_fine;
+            resynced    <= 1'b0;
+            stepped     <= '0;
+            cal_fail    <= 1'b0;
             for (int i = 12; i <= 24; i++)
                 band_table[i] <= preset_band;
         end else begin
-            if (lock)
+            if (lock_seen)
                 resynced <= 1'b0;
 
             case (state)
                 TRACK: begin
                     if (start_estimate) begin
-                        state    <= ESTIMATE;
-                        step     <= '0;
-                        rep_en   <= 1'b1;
-                        rep_band <= band_table[new_ratio ? n_ratio : n];
-                        stepped  <= '0;
-                        resynced <= 1'b0;
-                        cal_fail <= 1'b0;
+                        state      <= ESTIMATE;
+                        step       <= '0;
+                        ring_clear <= 1'b1;
+                        rep_en     <= 1'b1;
+                        rep_band   <= band_table[new_ratio ? n_ratio : n];
+                        stepped    <= '0;
+                        resynced   <= 1'b0;
+                        cal_fail   <= 1'b0;
                         if (new_ratio)
                             n <= n_ratio;
                     end else if (start_sync) begin
-                        state    <= SYNC;
-                        step     <= '0;
-                        run      <= 1'b0;
-                        hold     <= 1'b1;
-                        resynced <= 1'b1;
+                        state      <= SYNC;
+                        step       <= '0;
+                        ring_clear <= 1'b1;
+                        run        <= 1'b0;
+                        resynced   <= 1'b1;
                     end
                 end
 
@@ -157,8 +200,8 @@ module rislok_ctrl #(
                     if (step == 4'd0)
                         run <= 1'b1;
                     else begin
-                        hold  <= 1'b0;
-                        state <= BLANK;
+                        ring_clear <= 1'b0;
+                        state      <= TRACK;
                     end
                 end
 
@@ -169,7 +212,6 @@ module rislok_ctrl #(
                         4'd5: begin
                             if (!too_fast && !too_slow) begin
                                 run    <= 1'b0;
-                                hold   <= 1'b1;
                                 rep_en <= 1'b0;
                             end else if (too_fast && rep_band != 3'd7 && !stepped[1]) begin
                                 rep_band   <= rep_band + 3'd1;
@@ -180,6 +222,7 @@ module rislok_ctrl #(
                                 stepped[1] <= 1'b1;
                                 step       <= '0;
                             end else begin
+                                // the ring runs on, frozen, until the next ratio
                                 rep_en   <= 1'b0;
                                 cal_fail <= 1'b1;
                                 state    <= TRACK;
@@ -187,21 +230,26 @@ module rislok_ctrl #(
                         end
                         4'd6: begin
                             run           <= 1'b1;
+                            ring_reload   <= 1'b1;
                             band          <= rep_band;
                             band_table[n] <= rep_band;
                         end
                         4'd7: begin
-                            hold  <= 1'b0;
-                            state <= BLANK;
+                            base_coarse <= fea_coarse;
+                            base_fine   <= fea_fine;
+                            ring_clear  <= 1'b0;
+                            ring_reload <= 1'b0;
+                            state       <= TRACK;
                         end
                         default: ;
                     endcase
                 end
 
-                // the detectors saw no feedback edge on the restarting reference edge
+                // first edge after reset
                 BLANK: begin
-                    hold  <= 1'b0;
-                    state <= TRACK;
+                    ring_clear  <= 1'b0;
+                    ring_reload <= 1'b0;
+                    state       <= TRACK;
                 end
             endcase
         end

@@ -76,7 +76,7 @@ def test_midpoint_known_answer():
     # Rmin 400, Rmax 600 and 40N 480: F = 127 * 400 * 120 / (480 * 200) = 63.5
     status, coarse, fine = fea.estimate(400, 600, 12)
     assert (status, coarse) == ("ok", 63)
-    assert fine == fea.FINE_MID + ((64 * 112) >> 7)
+    assert fine == fea.FINE_MID + ((64 * fea.CF_RATIO) >> 7)
 
 
 def test_code_falls_as_the_ratio_rises():
@@ -94,7 +94,7 @@ def test_ratio_correction_moves_the_right_end(k_l, k_h):
     plain = fea.estimate(400, 600, 12)
     corrected = fea.estimate(400, 600, 12, round(k_l * fea.RATIO_ONE), round(k_h * fea.RATIO_ONE))
     exact = fea.exact_code(400 * k_l, 600 * k_h, 12)
-    whole = corrected[1] + (corrected[2] - fea.FINE_MID) / 112
+    whole = corrected[1] + (corrected[2] - fea.FINE_MID) / fea.CF_RATIO
     assert abs(whole - exact) < 0.05
     assert corrected != plain
 
@@ -116,9 +116,22 @@ def test_bench_cases_agree_with_the_real_formula():
         exact = fea.exact_code(count_l, count_h, int(row["n"]))
         if status == "ok":
             # integer code plus the fine remainder within one fine LSB of the real code
-            assert abs(coarse + (fine - fea.FINE_MID) / 112 - exact) < 64 / 112 / 64 * 2, row["name"]
+            assert abs(coarse + (fine - fea.FINE_MID) / fea.CF_RATIO - exact) < 2 / fea.CF_RATIO, row["name"]
         else:
             assert (exact < 0) == (status == "fast"), row["name"]
+
+
+def test_fine_word_is_six_point_six_around_mid_code():
+    # mid-code 32 of a 6-bit bank with six fraction bits, and a remainder of just under one coarse step
+    # lands less than cf_ratio / 64 fine codes above it
+    assert fea.FINE_BITS == 6 and fea.FINE_MID == 2048
+    _, _, fine = fea.estimate(400, 600, 12, cf_ratio=141)
+    assert fine == 2048 + ((64 * 141) >> 7) == 2118
+    for n in range(12, 25):
+        status, _, fine = fea.estimate(420, 1100, n)
+        if status == "ok":
+            assert fea.FINE_MID <= fine < fea.FINE_MID + fea.CF_RATIO
+            assert fine < 1 << (fea.FINE_BITS + 6)
 
 
 def test_ratio_outside_range_fails():

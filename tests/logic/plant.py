@@ -2,37 +2,43 @@
 
 import math
 
+import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 from model.fea import capture
 
 REF_NS = 40.0
-SDM_HALF_NS = 5.0
-COARSE_STEP = 0.0035        # period per coarse code, fraction of the band's shortest period
-FINE_STEP = 0.002           # period per fine code
+COARSE_STEP = 0.0022        # period per coarse code, fraction of the band's shortest period
+FINE_STEP = 0.001           # period per fine code
+FINE_MID = 32
 SPAN = 1 + 127 * COARSE_STEP
 
 
 def shortest_period_ns(band):
-    """Ring period at coarse 0 and fine 16 in a band; bands 0..7 reach 290 MHz x 1.25^band."""
+    """Ring period at coarse 0 and fine mid-code in a band; bands 0..7 reach 290 MHz x 1.25^band."""
     return 1e3 / (290.0 * 1.25 ** band)
 
 
 def period_ns(band, coarse, fine):
-    return shortest_period_ns(band) * (1 + COARSE_STEP * coarse + FINE_STEP * (fine - 16))
+    return shortest_period_ns(band) * (1 + COARSE_STEP * coarse + FINE_STEP * (fine - FINE_MID))
 
 
 def ideal_codes(band, n):
-    """Coarse code and fine word (5.6) that put the ring at n x 25 MHz."""
+    """Coarse code and fine word (6.6) that put the ring at n x 25 MHz."""
     code = (REF_NS / n / shortest_period_ns(band) - 1) / COARSE_STEP
     whole = math.floor(code)
-    fine = 16 + (code - whole) * COARSE_STEP / FINE_STEP
+    fine = FINE_MID + (code - whole) * COARSE_STEP / FINE_STEP
     return whole, round(fine * 64)
 
 
+def fall_point(n):
+    """Divider count at which fb falls: fb is high for n - (n // 2 + 1) ring cycles."""
+    return n // 2 + 1
+
+
 class Ring:
-    """A ring that counts transitions from a given starting fraction of a cycle."""
+    """A replica that counts transitions from a given starting fraction of a cycle."""
 
     def __init__(self, offset=0.37):
         self.cycles = offset
@@ -42,70 +48,182 @@ class Ring:
 
 
 class Plant:
-    """Main ring with divider and detectors, and the two replicas with their counters.
+    """Main ring with prescaler, divider, bank latch and detectors, and the two replicas.
 
-    Everything is evaluated once a reference period, at the falling edge after reference edge k,
-    from the codes that the logic held during the period that just ended. The detector results of
-    edge k and the counter readings of edge k are driven then, so the logic takes them at edge k+1.
+    The main ring runs edge by edge: the divider switches fb on falling p0, the prescaler makes
+    sdm_clk (ring / 4) on rising p0, and the bank latch takes the logic's codes on rising sdm_clk
+    (transparent while the ring is stopped). run low stops the ring after its current cycle and forces
+    fb high; the ring restarts on the first reference edge that finds run high, its restart edge being
+    falling p0 number 0. The detectors compare each reference edge with the nearest fb rise. Replica
+    counts and the per-edge log are taken at the falling reference edge after edge k.
     """
 
-    def __init__(self, dut, n, phase_error_ns=0.0, window_ns=0.5, replica_mismatch=(1.0, 1.0), speed=1.0):
+    def __init__(self, dut, n, phase_error_ns=0.0, window_ns=0.5, replica_mismatch=(1.0, 1.0), speed=1.0,
+                 fixed_period_ns=None, prescaler_at_restart=None, drive_replicas=True):
         self.dut = dut
-        self.speed = speed
-        self.sdm_log = []
         self.n = n
         self.window_ns = window_ns
         self.mismatch = replica_mismatch
-        self.edge = 0
-        self.running = True
-        self.restart_edge = None
-        self.stop_pending = False
-        self.cycles = None
+        self.speed = speed
+        self.fixed_period_ns = fixed_period_ns
+        self.prescaler_at_restart = prescaler_at_restart
+        self.drive_replicas = drive_replicas
         self.initial_error_ns = phase_error_ns
-        self.fine_sum = 0.0
-        self.fine_samples = 0
-        self.replica_low = None
-        self.replica_high = None
+        self.forced = None               # (early, in_window) in place of the detectors
+        self.restart_status = None       # (early, in_window) reported on the restarting edge
+        self.stall = False               # ring and sdm_clk frozen, as if stopped without run
+
+        self.edge = 0
         self.log = []
         self.last_rise_ns = 0.0
+        self.replica_low = None
+        self.replica_high = None
 
-    # codes the logic held over the last period
-    def codes(self):
-        band = int(self.dut.band.value)
-        coarse = int(self.dut.coarse.value)
-        if self.fine_samples:
-            fine = self.fine_sum / self.fine_samples
+        # main ring
+        self.running = True
+        self.restart_at = None
+        self.restart_event = Event()
+        self.restarts = []               # restart times
+        self.position = 0                # falling p0 edges since the last restart
+        self.prescaler = prescaler_at_restart or 0
+        self.sdm_level = 1 if self.prescaler in (0, 1) else 0
+        self.fb_level = 0
+        self.remaining = None            # falling p0 edges to the next fb rise
+        self.latched = None
+        self.fb_rises = []               # (time, restart index, position, ring side live)
+        self.strobes = []                # (time, restart index, position, falls since restart)
+        self.latches = []                # (time, restart index, position, falls since restart, coarse, fine, live)
+        self.falls = 0
+        self.errors = {}                 # reference edge index: phase error in ns, positive when fb is early
+
+    # codes
+
+    def bank(self):
+        return int(self.dut.band.value), int(self.dut.coarse.value), int(self.dut.fine.value)
+
+    def ring_period_ns(self):
+        if self.fixed_period_ns is not None:
+            return self.fixed_period_ns
+        return period_ns(*self.latched) / self.speed
+
+    # main ring, edge by edge
+
+    def fb_rises_of(self, restart):
+        return [row[2] for row in self.fb_rises if row[1] == restart]
+
+    def live(self):
+        """The logic's ring side is running, not held clear."""
+        return not int(self.dut.ring_clear.value)
+
+    def set_fb(self, level, now, forced=False):
+        if level and not self.fb_level and not forced:
+            self.fb_rises.append((now, len(self.restarts) - 1, self.position, self.live()))
+        self.fb_level = level
+        self.dut.fb.value = level
+
+    def falling_p0(self, now):
+        self.remaining -= 1
+        if self.remaining == 0:
+            self.set_fb(1, now)
+            self.remaining = self.n
+        elif self.remaining == fall_point(self.n) and self.fb_level:
+            self.set_fb(0, now)
+
+    def rising_p0(self, now):
+        self.prescaler = (self.prescaler + 1) % 4
+        level = 1 if self.prescaler in (0, 1) else 0
+        if level == self.sdm_level:
+            return
+        restart = len(self.restarts) - 1
+        if level:
+            self.latched = self.bank()
+            self.latches.append((now, restart, self.position + 0.5, self.falls, self.latched[1], self.latched[2],
+                                 self.live()))
         else:
-            fine = int(self.dut.fine.value)
-        self.fine_sum = 0.0
-        self.fine_samples = 0
-        return band, coarse, fine
+            self.falls += 1
+            if int(self.dut.detector_strobe.strobe.value):
+                self.strobes.append((now, restart, self.position + 0.5, self.falls))
+        self.sdm_level = level
+        self.dut.sdm_clk.value = level
 
-    def detect(self, period):
-        nearest = max(1, round(self.cycles / self.n))
-        error_ns = (self.cycles - nearest * self.n) * period
-        return error_ns > 0, abs(error_ns) < self.window_ns, error_ns
+    def stop(self, now):
+        """run low: the divider forces fb high at once and the ring stops after its cycle."""
+        self.set_fb(1, now, forced=True)
+        self.running = False
+        if self.prescaler_at_restart is not None:
+            # the logic's ring side is held clear by now, so this edge is not seen
+            self.prescaler = self.prescaler_at_restart
+            self.sdm_level = 1 if self.prescaler in (0, 1) else 0
+            self.dut.sdm_clk.value = self.sdm_level
 
-    def step(self):
-        """Advance one reference period and drive the results of edge k."""
-        band, coarse, fine = self.codes()
-        period = period_ns(band, coarse, fine) / self.speed
-        error_ns = None
-        early, in_window = False, False
+    async def wait_until(self, target):
+        delay = round((target - get_sim_time("ns")) * 1000)
+        if delay > 0:
+            await Timer(delay, unit="ps")
 
-        if self.restart_edge == self.edge:
-            self.cycles = 0.0
+    async def run_ring(self, start_ns):
+        """Ring started at start_ns with fb low, then restarted on reference edges after each stop."""
+        self.dut.sdm_clk.value = self.sdm_level
+        self.dut.fb.value = 0
+        await self.wait_until(start_ns)
+        now = start_ns
+        while True:
+            self.restarts.append(now)
+            self.position = 0
+            self.falls = 0
+            self.remaining = self.n
+            self.latched = self.bank()
             self.running = True
-        elif self.running:
-            if self.cycles is None:
-                self.cycles = self.n - self.initial_error_ns / period
-            else:
-                self.cycles += REF_NS / period
-            early, in_window, error_ns = self.detect(period)
+            target = now
+            while True:
+                period = self.ring_period_ns()
+                target += period / 2
+                await self.wait_until(target)
+                while self.stall:
+                    await Timer(1, unit="ns")
+                    target = get_sim_time("ns")
+                if not int(self.dut.run.value):
+                    break
+                self.rising_p0(target)
+                target += period / 2
+                await self.wait_until(target)
+                if not int(self.dut.run.value):
+                    break
+                self.position += 1
+                self.falling_p0(target)
+            self.stop(target)
+            await self.restart_event.wait()
+            self.restart_event.clear()
+            now = get_sim_time("ns")
 
-        # replicas
+    # detectors, once a reference edge
+
+    async def detect(self, edge, rise_ns, restarting):
+        fb_at_edge = bool(self.fb_level)
+        await Timer(round(self.window_ns * 1000) + 10, unit="ps")
+        error_ns = None
+        if self.forced is not None:
+            early, in_window = self.forced
+        elif restarting:
+            early, in_window = self.restart_status or (True, False)
+        else:
+            nearby = [row[0] for row in self.fb_rises[-3:] if abs(row[0] - rise_ns) < REF_NS / 2]
+            if nearby:
+                fb_ns = min(nearby, key=lambda t: abs(t - rise_ns))
+                error_ns = rise_ns - fb_ns
+                early, in_window = error_ns > 0, abs(error_ns) < self.window_ns
+            else:
+                early, in_window = fb_at_edge, False
+        self.errors[edge] = error_ns
+        self.dut.early.value = int(early)
+        self.dut.in_window.value = int(in_window)
+
+    # once a reference period
+
+    def step(self, lock_seen):
+        """Drive the replica counts of edge k and log what the logic registered there."""
         rep_band = int(self.dut.rep_band.value)
-        if self.replica_low is not None:
+        if self.replica_low is not None and self.drive_replicas:
             low = shortest_period_ns(rep_band) * SPAN * self.mismatch[0] / self.speed
             high = shortest_period_ns(rep_band) * self.mismatch[1] / self.speed
             self.replica_low.cycles += REF_NS / low
@@ -113,30 +231,26 @@ class Plant:
             self.dut.cnt_l.value, self.dut.ph_l.value = self.replica_low.reading()
             self.dut.cnt_h.value, self.dut.ph_h.value = self.replica_high.reading()
 
-        self.dut.early.value = int(early)
-        self.dut.in_window.value = int(in_window)
         dut = self.dut
         replicas = None
         if self.replica_low is not None:
             replicas = (self.replica_low.reading(), self.replica_high.reading())
+        band, coarse, fine = self.bank()
         self.log.append(dict(
-            edge=self.edge, rise_ns=self.last_rise_ns, early=early, in_window=in_window, error_ns=error_ns, band=band,
-            coarse=coarse, fine=fine, running=self.running, replicas=replicas,
-            run=int(dut.run.value), rep_en=int(dut.rep_en.value), rep_band=rep_band,
-            lock=int(dut.lock.value), cal_fail=int(dut.cal_fail.value), hold=int(dut.hold.value),
-            out_coarse=int(dut.coarse.value), out_fine=int(dut.fine.value),
-            word_coarse=int(dut.pi_coarse.value), word_fine=int(dut.pi_fine.value),
-            filter_coarse=int(dut.loop_filter.coarse.value),
-            filter_integral=dut.loop_filter.integral.value.to_signed()))
+            edge=self.edge, rise_ns=self.last_rise_ns, early=int(dut.early.value),
+            in_window=int(dut.in_window.value), error_ns=self.errors.get(self.edge), running=self.running,
+            replicas=replicas, band=band, out_coarse=coarse, out_fine=fine, latched=self.latched,
+            run=int(dut.run.value), rep_en=int(dut.rep_en.value), rep_band=rep_band, lock=lock_seen,
+            lock_now=int(dut.lock.value), cal_fail=int(dut.cal_fail.value),
+            clear=int(dut.ring_clear.value), word_coarse=int(dut.word_coarse.value),
+            word_fine=int(dut.word_fine.value), base_coarse=int(dut.base_coarse.value),
+            base_fine=int(dut.base_fine.value), gear=int(dut.loop_filter.gear.value),
+            integral=dut.loop_filter.integral.value.to_signed()))
 
-        # what the logic registered at edge k decides the next period
-        run = int(self.dut.run.value)
-        if run == 0:
-            self.running = False
-            self.restart_edge = None
-        elif not self.running and self.restart_edge is None:
-            self.restart_edge = self.edge + 1
-        if int(self.dut.rep_en.value):
+        run = int(dut.run.value)
+        if run and not self.running and self.restart_at is None:
+            self.restart_at = self.last_rise_ns + REF_NS
+        if int(dut.rep_en.value):
             if self.replica_low is None:
                 self.replica_low = Ring(0.37)
                 self.replica_high = Ring(0.81)
@@ -145,37 +259,17 @@ class Plant:
             self.replica_high = None
         self.edge += 1
 
-    def ring_on(self, now_ns):
-        if self.running:
-            return True
-        return self.restart_edge is not None and now_ns >= self.next_rise_ns()
-
-    def next_rise_ns(self):
-        return self.last_rise_ns + REF_NS * (self.restart_edge - self.edge + 1)
-
     async def run_reference(self):
-        self.step()
+        self.step(int(self.dut.lock.value))
         while True:
             await RisingEdge(self.dut.clk_ref)
-            self.last_rise_ns = get_sim_time("ns")
-            await FallingEdge(self.dut.clk_ref)
-            self.step()
-
-    async def run_sdm_clock(self):
-        """sdm_clk runs at ring / 4 only while the ring runs, off the reference grid."""
-        self.dut.sdm_clk.value = 0
-        await Timer(2.5, unit="ns")
-        level = 0
-        while True:
-            await Timer(SDM_HALF_NS, unit="ns")
             now = get_sim_time("ns")
-            if self.ring_on(now):
-                level ^= 1
-                if level == 0 and self.edge > 0:
-                    fine = int(self.dut.fine.value)
-                    self.fine_sum += fine
-                    self.fine_samples += 1
-                    self.sdm_log.append((now, fine, int(self.dut.coarse.value)))
-            else:
-                level = 0
-            self.dut.sdm_clk.value = level
+            self.last_rise_ns = now
+            lock_seen = int(self.dut.lock.value)
+            restarting = self.restart_at is not None and abs(self.restart_at - now) < 1e-6
+            if restarting:
+                self.restart_at = None
+                self.restart_event.set()
+            cocotb.start_soon(self.detect(self.edge, now, restarting))
+            await FallingEdge(self.dut.clk_ref)
+            self.step(lock_seen)

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Failures and reset unknowns of the logic bench, from the runners' result files."""
+"""Failures, reset unknowns and CPU time of the logic bench, from the runners' result files."""
 
 import re
+import resource
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 SIMULATORS = ("icarus", "verilator")
-OUTPUT_BITS = 22          # band 3, coarse 7, fine 5, run, rep_en, rep_band 3, lock, cal_fail
+OUTPUT_BITS = 23          # band 3, coarse 7, fine 6, run, rep_en, rep_band 3, lock, cal_fail
 
 
 def expected_tests(bench):
@@ -43,6 +44,20 @@ def reset_unknowns(path):
     return int(match.group(1)) if match else None
 
 
+def bench_cpu_seconds(path):
+    """CPU seconds of the simulator runs from bash's times (shell, then children), or None when unreadable."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError:
+        return None
+    lines = [line for line in lines if line.strip()]
+    pattern = r"(\d+)m(\d+(?:\.\d+)?)s (\d+)m(\d+(?:\.\d+)?)s"
+    matches = [re.fullmatch(pattern, line.strip()) for line in lines]
+    if len(lines) != 2 or not all(matches):
+        return None
+    return sum(60 * int(m.group(i)) + float(m.group(i + 1)) for m in matches for i in (1, 3))
+
+
 def main(build, bench):
     names = expected_tests(bench)
     failures = 0
@@ -56,8 +71,15 @@ def main(build, bench):
         print("miss: reset record missing or unreadable, every output bit counted as unknown")
         failures += 1
         unknowns = OUTPUT_BITS
+    cpu = bench_cpu_seconds(Path(build) / "times.txt")
+    if cpu is None:
+        print("miss: CPU record of the simulator runs missing or unreadable")
+        failures += 1
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    if cpu is not None:
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        print(f"cpu_min = {(cpu + own.ru_utime + own.ru_stime) / 60:.2f}")
     # The figures carry every miss; a non-zero exit would read as a bench that could not run
     return 0
 
