@@ -58,9 +58,27 @@ module rislok_ctrl #(
     // ring_clear rises at the start of a sync or an estimate and stays high through cal_fail;
     // ring_reload is high while the estimate's word goes in. Both fall only on the restarting
     // reference edge, while the ring is still stopped, and the first sdm_clk edge comes a ring
-    // cycle or more later: that recovery margin is a path the flow must check. Only the release
-    // after reset can meet a running ring.
-    logic ring_clear, ring_reload;
+    // cycle or more later: that recovery margin is a path the flow must check.
+    logic ring_clear, ring_reload, ring_hold;
+
+    // The ring may run when reset ends, so the ring side also waits for a release synchronised to
+    // sdm_clk. ring_reload needs none: with the strobe held off, its flops keep their cleared value.
+    logic in_reset, ring_reset_meta, ring_reset_n;
+
+    always_ff @(posedge clk_ref)
+        in_reset <= !rst_n;
+
+    always_ff @(posedge sdm_clk or posedge in_reset) begin
+        if (in_reset) begin
+            ring_reset_meta <= 1'b0;
+            ring_reset_n    <= 1'b0;
+        end else begin
+            ring_reset_meta <= 1'b1;
+            ring_reset_n    <= ring_reset_meta;
+        end
+    end
+
+    assign ring_hold = ring_clear || !ring_reset_n;
 
     // Status from the ring side, two-flop synchronisers. missed is cleared with the ring side at a
     // sync or an estimate, so lost is low again by the restarting edge.
@@ -127,15 +145,15 @@ module rislok_ctrl #(
     logic [2:0] gear;
 
     fb_strobe detector_strobe (
-        .sdm_clk, .clear(ring_clear), .fb, .strobe
+        .sdm_clk, .clear(ring_hold), .fb, .strobe
     );
 
     lock_filter #(.K(LOCK_K), .L(LOCK_L)) lock_flag (
-        .sdm_clk, .clear(ring_clear), .strobe, .in_window, .lock, .missed
+        .sdm_clk, .clear(ring_hold), .strobe, .in_window, .lock, .missed
     );
 
     pi_filter #(.KP_FIRST(KP_FIRST), .ACQ_GEAR(ACQ_GEAR), .TRACK_GEAR(TRACK_GEAR)) loop_filter (
-        .sdm_clk, .clear(ring_clear), .reload(ring_reload),
+        .sdm_clk, .clear(ring_hold), .reload(ring_reload),
         .strobe, .early, .lock,
         .cf_ratio(CF_RATIO),
         .base_coarse(word_coarse), .base_fine(word_fine),
@@ -144,7 +162,7 @@ module rislok_ctrl #(
     );
 
     sigma_delta modulator (
-        .sdm_clk, .clear(ring_clear),
+        .sdm_clk, .clear(ring_hold),
         .word_coarse(pi_coarse), .word_fine(pi_fine),
         .direct_coarse, .direct_fine,
         .coarse, .fine

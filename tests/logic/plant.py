@@ -113,7 +113,7 @@ class Plant:
 
     def live(self):
         """The logic's ring side is running, not held clear."""
-        return not int(self.dut.ring_clear.value)
+        return not int(self.dut.ring_hold.value)
 
     def set_fb(self, level, now, forced=False):
         if level and not self.fb_level and not forced:

@@ -37,7 +37,8 @@ sync or an estimate and stays high while cal_fail is set, and it holds the first
 modulator cleared, with the bank on the direct word. ring_reload is high from edge 7 to edge 8 of an estimate
 and clears the integral and the coarse offset, so the estimate's word goes in by direct load. Both fall on the
 restarting reference edge, while the ring is still stopped. The integral is kept relative to the estimate's
-word, which therefore never changes while the ring runs.
+word, which therefore never changes while the ring runs. Reset is the one release that can meet a running
+ring, so the ring side also waits for a reset release synchronised to sdm_clk.
 
 The divider holds fb high while run is low, so the first rising sdm_clk after a restart sees a rise that
 belongs to no feedback edge. That first strobe is dropped, which is the first status after a restart. The
@@ -71,5 +72,5 @@ From `make -s logic-bench` (cocotb on Icarus and on Verilator, around the plant 
 | flag with sdm_clk stopped, then a hit reported on the restarting edge | cleared at edge 0, first seen at edge 11 |
 | failures, reset unknowns | 0 of 9 tests on each simulator, 0 unknown output bits |
 
-Yosys (read_slang, synth, check) gives 8,207 generic cells with 382 flip-flops and no latch, against 7,622
+Yosys (read_slang, synth, check) gives 8,189 generic cells with 384 flip-flops and no latch, against 7,622
 cells before the change.
