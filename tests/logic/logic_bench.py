@@ -209,7 +209,8 @@ async def set_ratio(dut, n):
 
 
 async def check_fea_rows(dut, n_wanted):
-    rows = [row for row in csv.DictReader(CASES.open()) if int(row["n"]) in n_wanted]
+    with CASES.open() as cases:
+        rows = [row for row in csv.DictReader(cases) if int(row["n"]) in n_wanted]
     assert rows, f"no cases for N in {n_wanted}"
     misses = []
     await bring_up_manual(dut, n=20)
