@@ -154,3 +154,118 @@ Second reading
        restart, so edge 10 sits near 390 ps at ff. Starting the integral at the first sample made a held lock far
        more likely after the re-sync, but it does not reach the flag at edge 11 there.
      - ``tests/test_model.py`` residual tests, listed misses
+
+Review of the first loop
+------------------------
+
+The first loop was read as built, with its netlists, benches, logic, notes and the figures of its runs, and with one
+whole sign-off run in a clean clone. The FEA datapath was checked on 400 random cases against an exact-rational form
+of the estimate, worst error 0.016 LSB, which is the fine word's quantisation. A last reading of the revised plan with
+a sign-only model of the acquisition and the slow sky130hd gate delays added L10 to L14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - serious
+     - The loop bench does not finish in 30 minutes at any corner. The preset steps on transistor replicas take
+       about 30 minutes, the settling run 33 (its output buffer switches 500 fF at 600 MHz), and the in-lock run of
+       rislok_main costs 3.1 s a simulated ns.
+     - Two-run form rebuilt: short fit decks of the loaded main ring, the FEA preset from counts of the fitted
+       replica periods, the settling run without the output buffer, and the in-lock run beside it.
+     - ``loop`` bench at tt, ss and ff (lock_typical, lock_corners) and its printed cpu_min
+   * - L2
+     - serious
+     - The detector result of edge k is read at edge k+1 and then crosses two synchroniser edges, the modulator and
+       the latch, about two reference periods in all. A 0.5% residual leaves the 0.35 ns window at ff before the
+       first correction acts, and the tracking limit cycle at N = 12 is 26 to 29 ps.
+     - Fine loop in the ring's domain: a strobe on sdm_clk 2.5 to 5.5 ring cycles after the feedback edge, the PI
+       filter and modulator updated on it, the bank latch half an sdm_clk later.
+     - cocotb latency test in ``tests/logic``; model latency tests; the settling run's per-cycle log
+   * - L3
+     - serious
+     - A first gear of 2 fine LSB (0.3 to 0.4%) cannot turn the budgeted residual of 0.42%, so the detector never
+       changes sign, the integral never starts and every re-sync restores the same frequency.
+     - First gear Kp of 0.3% of the period with Ki = Kp/4, the integral from the first sample, both gains halved at
+       each sign change.
+     - Model relock over the residual budget at each corner's window in ``tests/test_model.py``
+   * - L4
+     - serious
+     - Behavioural settling run at tt locks at cycle 7, then the error runs to +359 ps and is still +69 ps at
+       cycle 40, because the gain shift at the flag hands the residual to an integral that moves 0.08 ps a cycle.
+     - The flag no longer shifts the gains. It only lowers the floor of the halving to the tracking gains.
+     - ``loop`` bench settling figure; lock transient plot
+   * - L5
+     - moderate
+     - Settling is held to ±25 ps, but the tracking limit cycle at N = 12 is 26 to 29 ps, so settling is never
+       reached and settle_error_pct can't be measured. That limit cycle is also about 15 ps rms of dither against
+       the 6 ps allowed.
+     - Band kept at ±25 ps. The limit cycle at the tracking gains is held within ±10 ps at every N.
+     - Own row on the model's limit cycle at N = 12 and 24, printed by the ``loop`` bench on the fitted lines
+   * - L6
+     - moderate
+     - The matched reference copy holds stage 0 at one code, so the restart skew is +105 ps at 342 MHz and -66 ps
+       at 898 MHz (tt) against ±50 ps.
+     - The copy's legs and banks take the latched band and codes.
+     - ``phasesync`` bench over bands and codes (restart_skew)
+   * - L7
+     - moderate
+     - The fine range is ±1.73% at the slow end of band 7 (tt) against ±2.5%, so drift and the FEA residual can
+       saturate the fine bank before band stepping.
+     - A sixth fine bit.
+     - ``dco`` bench, own row fine_range
+   * - L8
+     - serious
+     - The whole CI run in a clean clone took 129 minutes wall and 717 CPU minutes on 8 cores and ended in a
+       failure, because the fea bench did not finish in 90 minutes at tt and ff. Benches started their own runs two
+       at a time while signoff ran every bench and corner side by side.
+     - One ngspice run per bench at a time (the loop bench's two runs excepted), every bench cut to what its
+       figure needs, cpu_min printed by every bench and its time limit set to about twice that.
+     - The printed cpu_min figures and the CI run's wall time, recorded in the README
+   * - L9
+     - moderate
+     - Leaf schematics were written by a generator as grids of devices joined by labels, so a reader edited a
+       table instead of the schematic.
+     - The schematics are the source, drawn and edited in xschem with the reason for each size beside the device.
+       The generator and its staleness test are gone.
+     - Reading; ``make netlists``
+   * - L10
+     - serious
+     - N = 24 at ff, residual -0.36%, skew +50 ps, four ring cycles of latency, first gear 0.6% with Ki = Kp/4: the
+       halving at the flag and a sign change one edge later leave the ring 0.19% fast, and the error peaks at
+       -625 ps. Over the whole budget 612 of 22,440 cases lose the window.
+     - Gains halve only at sign changes, the flag lowers the floor of the halving, first gear Kp 0.3% and Ki = Kp/4.
+     - Model sweep over the budget's extremes of residual, skew and latency at each corner's measured window
+   * - L11
+     - moderate
+     - At N = 12 the strobe after edge 10 comes up to 16.7 ns later and two synchroniser flops put the flag at edge
+       12, or 13 with one first edge outside the window. A flag set before park still reads set through the wake.
+     - Lock filter on the strobe with its flag as the output, cleared while run is low, the first status after a
+       restart ignored, read by the sequencer through synchronisers.
+     - cocotb relock schedule test at N = 12 with the latest strobe
+   * - L12
+     - moderate
+     - Strobe to bank latch in half an sdm_clk is 3.17 ns at N = 24 after the 5% derate, against at least 5 ns
+       for a registered PI word and the modulator's carries at the slow corner. A pipeline register instead puts
+       edge 10 at 366 ps at N = 12 on ff.
+     - Both PI words computed ahead and selected by early, the modulator output registered on every sdm_clk, and
+       the latch fed the registered integer part plus that output.
+     - Flow slack at the slow corner on that path (to come with the flow); model latency test
+   * - L13
+     - moderate
+     - At N = 12 a fine step of 0.16 to 0.2% held for one sdm_clk sample gives ±21 to ±27 ps of modulator wander,
+       so with a ±10 ps limit cycle 2 to 5% of cycles fall outside the ±25 ps band.
+     - Sixth fine bit with a step near 0.1%, and the wander budgeted apart from the limit cycle.
+     - ``dco`` bench fine step and range rows; own row on the model's wander
+   * - L14
+     - moderate
+     - The in-lock run of 400 ns at the measured 3.1 s a ns needs 20.7 minutes against 15 allocated, and the
+       settling run's allocation assumed a rate 3.7 times the measured one.
+     - Both rates measured at tt before the split was frozen.
+     - ``loop`` bench cpu_min; the loop run-time note
