@@ -9,7 +9,7 @@
 module pi_filter #(
     parameter int KP_FIRST = 3,         // fine LSB
     parameter int KI_SHIFT = 2,
-    parameter int ACQ_GEAR = 2,
+    parameter int ACQ_GEAR = 0,
     parameter int TRACK_GEAR = 5,
     parameter int FINE_LOW = 8,         // integer fine codes that start a re-centring swap
     parameter int FINE_HIGH = 55

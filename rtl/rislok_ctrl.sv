@@ -9,7 +9,7 @@ module rislok_ctrl #(
     parameter int          LOCK_K = 2,
     parameter int          LOCK_L = 4,
     parameter int          KP_FIRST = 3,        // first gear Kp, fine LSB
-    parameter int          ACQ_GEAR = 2,        // floor of the gear shift before lock
+    parameter int          ACQ_GEAR = 0,        // floor of the gear shift before lock
     parameter int          TRACK_GEAR = 5,      // floor once lock is flagged
     parameter logic [15:0] K_RATIO = 16'd16384, // kL and kH stand-in, Q2.14
     parameter logic [7:0]  CF_RATIO = 8'd141    // coarse step in fine LSB, Q2.6

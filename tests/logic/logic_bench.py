@@ -18,7 +18,7 @@ OUTPUTS = ("band", "coarse", "fine", "run", "rep_en", "rep_band", "lock", "cal_f
 FRAC = 12
 KP_FIRST = 3                  # fine LSB, rislok_ctrl's defaults
 KI_SHIFT = 2
-ACQ_GEAR = 2
+ACQ_GEAR = 0
 TRACK_GEAR = 5
 FIRST_EDGE_NS = 180.0         # reference edge that the first feedback edge is aimed at, from the test's start
 
