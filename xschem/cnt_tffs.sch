@@ -11,6 +11,8 @@ T {forward inverters: counter unit} 160 -200 0 0 0.2 0.2 {}
 T {keepers: minimum, the pass gates override them} 160 460 0 0 0.2 0.2 {}
 T {pass gates: nfet minimum, pfet twice as wide} -60 -160 0 0 0.2 0.2 {}
 T {wire loads, estimate} -80 -300 0 0 0.2 0.2 {}
+T {clock inverter: counter unit, clkb drives four pass-gate devices} -300 -240 0 0 0.2 0.2 {}
+T {qb inverter: counter unit, also feeds the input pass gate} 760 180 0 0 0.2 0.2 {}
 N -300 -400 -220 -400 {lab=clk}
 N -220 -480 -220 -320 {lab=clk}
 N -180 -450 -180 -350 {lab=clkb}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Supply header of a replica DCO} -160 -260 0 0 0.3 0.3 {}
 T {about 10 mV drop at 3.2 mA (band 7, code 0), so replica ratios barely drift} 40 -150 0 0 0.2 0.2 {}
-T {decoupling, about 17 pF, holds the rail through the ring current pulses} 100 140 0 0 0.2 0.2 {}
+T {decoupling, about 17 pF, holds the rail through the ring current pulses} 100 190 0 0 0.2 0.2 {}
 T {replica supply rail, estimate} 310 100 0 0 0.2 0.2 {}
 N -120 -160 340 -160 {lab=vdd}
 N -120 160 340 160 {lab=vss}

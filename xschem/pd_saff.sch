@@ -6,10 +6,10 @@ S {}
 E {}
 T {Sense-amplifier flop of the bang-bang detector, set when d is above db at the rising clk} -300 -680 0 0 0.3 0.3 {}
 T {cross-coupled pfets and precharge pfets at 1.0, x1 and x2 precharge at 0.5} -300 -620 0 0 0.2 0.2 {}
-T {input pair and cross-coupled nfets at 2.0, tail at their sum} -300 260 0 0 0.2 0.2 {}
+T {input pair and cross-coupled nfets at 2.0, tail at their sum so that it does not limit the pair} -300 260 0 0 0.2 0.2 {}
 T {M12: always-on nfet between x1 and x2 keeps a path to ground,
 so a late data change cannot undo a decision} -300 320 0 0 0.2 0.2 {}
-T {SR latch NANDs at 0.8} 420 -640 0 0 0.2 0.2 {}
+T {SR latch NANDs at 0.8, equal on both sides so that the latch adds no offset} 420 -640 0 0 0.2 0.2 {}
 T {M23, M24: spare inverter on q matches the load of the early inverter on qb} 820 -600 0 0 0.2 0.2 {}
 T {early inverter: p/n 2.4 for equal edges} 820 400 0 0 0.2 0.2 {}
 T {wire loads, estimate} 700 -300 0 0 0.2 0.2 {}
