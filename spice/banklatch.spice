@@ -1,5 +1,5 @@
-* Bank latch, coarse d0..d6 and fine d7..d11 taken together on a rising sdm_clk
-.subckt banklatch vdd vss clk run d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
+* Bank latch, coarse d0..d6 and fine d7..d12 taken together on a rising sdm_clk
+.subckt banklatch vdd vss clk run d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
 xg vdd vss clk run em emb es esb latch_clkgen
 * wire loads, estimate
 cg1 em vss 10f
@@ -18,4 +18,5 @@ xb8 vdd vss d8 em emb es esb q8 latch_bit
 xb9 vdd vss d9 em emb es esb q9 latch_bit
 xb10 vdd vss d10 em emb es esb q10 latch_bit
 xb11 vdd vss d11 em emb es esb q11 latch_bit
+xb12 vdd vss d12 em emb es esb q12 latch_bit
 .ends

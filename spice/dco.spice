@@ -1,6 +1,6 @@
 * Rislok DCO, five-stage NAND ring with band legs and capacitor banks
 
-.subckt dco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 p0 p1 p2 p3 p4
+.subckt dco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4
 
 * band switch complements
 xbandb0 vdd vss band0 bandb0 dco_inv
@@ -13,7 +13,7 @@ xleg0_0 vdd vss p4 en band0 bandb0 p0 dco_leg m=4   $ 15+4, +9, +20 legs: no ban
 xleg0_1 vdd vss p4 en band1 bandb1 p0 dco_leg m=9
 xleg0_2 vdd vss p4 en band2 bandb2 p0 dco_leg m=20
 xcoarse0 vss p0 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine0 vss p0 f0 f1 f2 f3 f4 dco_fine
+xfine0 vss p0 f0 f1 f2 f3 f4 f5 dco_fine
 cwire0 p0 vss 8f   $ wire load, estimate
 
 * stage 1
@@ -22,7 +22,7 @@ xleg1_0 vdd vss p0 vdd band0 bandb0 p1 dco_leg m=4
 xleg1_1 vdd vss p0 vdd band1 bandb1 p1 dco_leg m=9
 xleg1_2 vdd vss p0 vdd band2 bandb2 p1 dco_leg m=20
 xcoarse1 vss p1 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine1 vss p1 f0 f1 f2 f3 f4 dco_fine
+xfine1 vss p1 f0 f1 f2 f3 f4 f5 dco_fine
 cwire1 p1 vss 8f   $ wire load, estimate
 
 * stage 2
@@ -31,7 +31,7 @@ xleg2_0 vdd vss p1 vdd band0 bandb0 p2 dco_leg m=4
 xleg2_1 vdd vss p1 vdd band1 bandb1 p2 dco_leg m=9
 xleg2_2 vdd vss p1 vdd band2 bandb2 p2 dco_leg m=20
 xcoarse2 vss p2 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine2 vss p2 f0 f1 f2 f3 f4 dco_fine
+xfine2 vss p2 f0 f1 f2 f3 f4 f5 dco_fine
 cwire2 p2 vss 8f   $ wire load, estimate
 
 * stage 3
@@ -40,7 +40,7 @@ xleg3_0 vdd vss p2 vdd band0 bandb0 p3 dco_leg m=4
 xleg3_1 vdd vss p2 vdd band1 bandb1 p3 dco_leg m=9
 xleg3_2 vdd vss p2 vdd band2 bandb2 p3 dco_leg m=20
 xcoarse3 vss p3 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine3 vss p3 f0 f1 f2 f3 f4 dco_fine
+xfine3 vss p3 f0 f1 f2 f3 f4 f5 dco_fine
 cwire3 p3 vss 8f   $ wire load, estimate
 
 * stage 4
@@ -49,7 +49,7 @@ xleg4_0 vdd vss p3 vdd band0 bandb0 p4 dco_leg m=4
 xleg4_1 vdd vss p3 vdd band1 bandb1 p4 dco_leg m=9
 xleg4_2 vdd vss p3 vdd band2 bandb2 p4 dco_leg m=20
 xcoarse4 vss p4 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine4 vss p4 f0 f1 f2 f3 f4 dco_fine
+xfine4 vss p4 f0 f1 f2 f3 f4 f5 dco_fine
 cwire4 p4 vss 8f   $ wire load, estimate
 
 .ends dco

@@ -1,13 +1,13 @@
 * Rislok analog top: main ring with its latch, counter, divider, detectors and output buffer, two replicas
 
-.subckt rislok_analog vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 rep_en
+.subckt rislok_analog vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 rep_en
 + rep_band0 rep_band1 rep_band2 run n0 n1 n2 n3 n4 m0 m1 m2 m3 early in_window clk_ref sdm_clk cnt_main0
 + cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5 cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1
 + ph_main2 ph_main3 ph_main4 cnt_l0 cnt_l1 cnt_l2 cnt_l3 cnt_l4 cnt_l5 cnt_l6 cnt_l7 cnt_l8 cnt_l9 ph_l0 ph_l1
 + ph_l2 ph_l3 ph_l4 cnt_h0 cnt_h1 cnt_h2 cnt_h3 cnt_h4 cnt_h5 cnt_h6 cnt_h7 cnt_h8 cnt_h9 ph_h0 ph_h1 ph_h2
 + ph_h3 ph_h4
 
-xmain vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 run n0 n1 n2 n3 n4
+xmain vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 run n0 n1 n2 n3 n4
 + m0 m1 m2 m3 early in_window clk_ref sdm_clk cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4 rislok_main
 xreplicas vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cnt_l0 cnt_l1 cnt_l2 cnt_l3 cnt_l4
@@ -17,15 +17,15 @@ xreplicas vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cn
 .ends rislok_analog
 
 * Main ring with everything around it
-.subckt rislok_main vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 run n0 n1 n2 n3 n4
+.subckt rislok_main vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 run n0 n1 n2 n3 n4
 + m0 m1 m2 m3 early in_window clk_ref sdm_clk cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4
 
-xio vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 cq0 cq1 cq2 cq3
-+ cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fb m0 m1 m2 m3 early in_window clk_out rislok_periphery
+xio vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3
++ cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window clk_out rislok_periphery
 
 * main ring, counter and divider
-xdco vdd vss en band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 p0 p1 p2 p3 p4 dco
+xdco vdd vss en band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 p0 p1 p2 p3 p4 dco
 xcnt vdd vss clk_ref p0 p1 p2 p3 p4 sdm_clk cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4 counter
 xdiv vdd vss p0 run n0 n1 n2 n3 n4 fb divider
@@ -44,11 +44,11 @@ xhigh vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cnt_h0
 + cnt_h5 cnt_h6 cnt_h7 cnt_h8 cnt_h9 ph_h0 ph_h1 ph_h2 ph_h3 ph_h4 replica_high
 .ends rislok_replicas
 
-* Replica L: coarse T, fine mid-code 16, the main ring's loads
+* Replica L: coarse T, fine mid-code 32, the main ring's loads
 .subckt replica_low vdd vss clk_ref rep_en band0 band1 band2 n0 n1 n2 n3 n4 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6
 + cnt7 cnt8 cnt9 ph0 ph1 ph2 ph3 ph4
 xhead vdd vss rep_en vddr dco_header
-xdco vddr vss vddr band0 band1 band2 vddr vddr vddr vddr vddr vddr vddr vss vss vss vss vddr ring0 ring1 ring2
+xdco vddr vss vddr band0 band1 band2 vddr vddr vddr vddr vddr vddr vddr vss vss vss vss vss vddr ring0 ring1 ring2
 + ring3 ring4 dco
 xcnt vddr vss clk_ref ring0 ring1 ring2 ring3 ring4 sdm cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
 + ph0 ph1 ph2 ph3 ph4 counter
@@ -58,11 +58,11 @@ cp ring0 vss 5f
 * wire load, estimate
 .ends replica_low
 
-* Replica H: coarse 0, fine mid-code 16, the main ring's loads
+* Replica H: coarse 0, fine mid-code 32, the main ring's loads
 .subckt replica_high vdd vss clk_ref rep_en band0 band1 band2 n0 n1 n2 n3 n4 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6
 + cnt7 cnt8 cnt9 ph0 ph1 ph2 ph3 ph4
 xhead vdd vss rep_en vddr dco_header
-xdco vddr vss vddr band0 band1 band2 vss vss vss vss vss vss vss vss vss vss vss vddr ring0 ring1 ring2
+xdco vddr vss vddr band0 band1 band2 vss vss vss vss vss vss vss vss vss vss vss vss vddr ring0 ring1 ring2
 + ring3 ring4 dco
 xcnt vddr vss clk_ref ring0 ring1 ring2 ring3 ring4 sdm cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
 + ph0 ph1 ph2 ph3 ph4 counter
@@ -75,8 +75,8 @@ cp ring0 vss 5f
 
 * Everything around the main ring: reference path, phase sync, bank latch, detectors and output buffer.
 * The loop bench's settling run places this with a behavioural ring and divider in place of the transistor ones.
-.subckt rislok_periphery vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fb m0 m1 m2 m3 early in_window clk_out
+.subckt rislok_periphery vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window clk_out
 
 * reference
 xrefbuf vdd vss ref_in clk_ref refbuf
@@ -88,7 +88,7 @@ cref_m ref_m vss 6f
 
 * phase sync and bank latch
 xsync vdd vss clk_ref run p0 en clamp phasesync
-xlatch vdd vss sdm_clk run c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4
+xlatch vdd vss sdm_clk run c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5
 + banklatch
 cen en vss 3f
 * wire load, estimate
