@@ -7,30 +7,53 @@ from pathlib import Path
 
 BANDS = range(8)
 CODES = (0, 32, 64, 95, 127)
+FINE_BANDS = (0, 7)
+FINE_ENDS = (0, 63)
 FIGURE = re.compile(r'^f_b(\d+)_c(\d+)_mhz = (\S+)\s*$')
+FINE = re.compile(r'^f_b(\d+)_c(\d+)_f(\d+)_mhz = (\S+)\s*$')
+
+
+def read_lines(path):
+    """Returns ({(band, code): MHz} at fine mid-code, {(band, code, fine): MHz} at the fine ends)."""
+    points = {}
+    ends = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith('f_b'):
+            continue
+        match = FIGURE.match(line)
+        if match:
+            table, key, text = points, (int(match[1]), int(match[2])), match[3]
+        else:
+            match = FINE.match(line)
+            if not match:
+                raise ValueError(f'{path}: unreadable line: {line!r}')
+            table, key, text = ends, (int(match[1]), int(match[2]), int(match[3])), match[4]
+        value = float(text)
+        if key in table:
+            raise ValueError(f'{path}: point {key} printed twice')
+        if not value > 0:
+            raise ValueError(f'{path}: point {key} has frequency {value}')
+        table[key] = value
+    return points, ends
 
 
 def read_log(path):
     """Returns {(band, code): MHz}; any missing, repeated or unreadable point is an error."""
-    text = Path(path).read_text()
-    points = {}
-    for line in text.splitlines():
-        if not line.startswith('f_b'):
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise ValueError(f'{path}: unreadable line: {line!r}')
-        key = (int(match[1]), int(match[2]))
-        value = float(match[3])
-        if key in points:
-            raise ValueError(f'{path}: band {key[0]} code {key[1]} printed twice')
-        if not value > 0:
-            raise ValueError(f'{path}: band {key[0]} code {key[1]} has frequency {value}')
-        points[key] = value
+    points, _ = read_lines(path)
     missing = [(b, c) for b in BANDS for c in CODES if (b, c) not in points]
     if missing:
         raise ValueError(f'{path}: {len(missing)} points missing, first band {missing[0][0]} code {missing[0][1]}')
     return points
+
+
+def read_fine(path):
+    """Returns {(band, code, fine): MHz} at both fine ends, both coarse ends of bands 0 and 7."""
+    _, ends = read_lines(path)
+    wanted = [(b, c, f) for b in FINE_BANDS for c in (CODES[0], CODES[-1]) for f in FINE_ENDS]
+    missing = [key for key in wanted if key not in ends]
+    if missing:
+        raise ValueError(f'{path}: {len(missing)} fine ends missing, first {missing[0]}')
+    return ends
 
 
 def write_csv(path, corners):
@@ -40,7 +63,7 @@ def write_csv(path, corners):
     Path(path).write_text('\n'.join(rows) + '\n')
 
 
-def plot(path, name, points):
+def plot(path, name, points, ends=None):
     import matplotlib
     matplotlib.use('Agg')
     import matplotlib.pyplot as plt
@@ -48,8 +71,11 @@ def plot(path, name, points):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for band in BANDS:
         axes.plot(CODES, [points[(band, c)] for c in CODES], marker='o', markersize=3, label=f'band {band}')
+    for (band, code, fine), value in (ends or {}).items():
+        if fine == FINE_ENDS[0]:
+            axes.plot([code, code], [value, ends[(band, code, FINE_ENDS[1])]], color='k', linewidth=2)
     axes.axhspan(300, 600, color='0.9', zorder=0)
-    axes.set_xlabel('coarse code (fine at 16)')
+    axes.set_xlabel('coarse code (fine at 32, bars: fine 0 to 63)')
     axes.set_ylabel('frequency (MHz)')
     axes.set_title(f'DCO tuning, schematic, {name}')
     axes.set_xticks(CODES)
@@ -76,8 +102,8 @@ def main(argv=None):
     if args.csv:
         write_csv(args.csv, corners)
     if args.png:
-        name = next(iter(corners))
-        plot(args.png, name, corners[name])
+        name, path = args.logs[0].partition('=')[::2]
+        plot(args.png, name, corners[name], read_fine(path))
 
 
 if __name__ == '__main__':

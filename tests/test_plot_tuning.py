@@ -15,6 +15,11 @@ def write_log(path, skip=None, extra=''):
         for code in plot_tuning.CODES:
             if (band, code) != skip:
                 lines.append(f'f_b{band}_c{code}_mhz = {100 * (band + 1) + code / 127:.6f}')
+    for band in plot_tuning.FINE_BANDS:
+        for code in (0, 127):
+            for fine in plot_tuning.FINE_ENDS:
+                if (band, code, fine) != skip:
+                    lines.append(f'f_b{band}_c{code}_f{fine}_mhz = {100 * (band + 1) + code / 127 - fine / 63:.6f}')
     path.write_text('\n'.join(lines) + '\n' + extra)
 
 
@@ -24,6 +29,34 @@ def test_known_values(tmp_path):
     assert points[(0, 0)] == pytest.approx(100.0)
     assert points[(7, 127)] == pytest.approx(801.0)
     assert points[(3, 64)] == pytest.approx(400 + 64 / 127, rel=1e-6)
+
+
+def test_fine_ends_known_values(tmp_path):
+    write_log(tmp_path / 'run.log')
+    ends = plot_tuning.read_fine(tmp_path / 'run.log')
+    assert len(ends) == 8
+    assert ends[(0, 0, 0)] == pytest.approx(100.0)
+    assert ends[(7, 127, 63)] == pytest.approx(800.0)
+    assert ends[(7, 0, 63)] == pytest.approx(799.0)
+    assert plot_tuning.read_log(tmp_path / 'run.log')[(7, 127)] == pytest.approx(801.0)
+
+
+def test_missing_fine_end_fails(tmp_path):
+    write_log(tmp_path / 'run.log', skip=(7, 127, 0))
+    with pytest.raises(ValueError, match='fine ends missing'):
+        plot_tuning.read_fine(tmp_path / 'run.log')
+
+
+def test_garbled_fine_line_fails(tmp_path):
+    write_log(tmp_path / 'run.log', extra='f_b0_c0_fx_mhz = 300\n')
+    with pytest.raises(ValueError, match='unreadable'):
+        plot_tuning.read_fine(tmp_path / 'run.log')
+
+
+def test_repeated_fine_end_fails(tmp_path):
+    write_log(tmp_path / 'run.log', extra='f_b0_c127_f63_mhz = 300\n')
+    with pytest.raises(ValueError, match='twice'):
+        plot_tuning.read_fine(tmp_path / 'run.log')
 
 
 def test_csv_keeps_corners_apart(tmp_path):
