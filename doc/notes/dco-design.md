@@ -8,16 +8,17 @@ frequency while the drive still spans 3.2 to 1. Because band 0 is made of the sa
 the corners. Stage 0 takes `en` on the second NAND input, and stages 1 to 4 tie it to vdd so that every stage loads
 alike.
 
-Each stage output also carries a coarse bank (`dco_coarse`, 7 bits) and a fine bank (`dco_fine`, 5 bits). A unit
+Each stage output also carries a coarse bank (`dco_coarse`, 7 bits) and a fine bank (`dco_fine`, 6 bits). A unit
 is a long nfet_01v8_lvt whose gate sits on the ring node, with a minimum switch from its channel side to vss.
-Binary weights come from the device multiplier. A bit at vdd adds capacitance, so a higher code is slower, and the
+Binary weights come from the device multiplier. The fine unit (W 0.42 µm, L 0.41 µm) is smaller than the
+coarse one, and the fine mid-code is 32 (f5 high). A bit at vdd adds capacitance, so a higher code is slower, and the
 period grows close to linearly with the code. Three `dco_inv` cells make the band switch complements.
 
 ## Ports
 
 | subcircuit | ports |
 |---|---|
-| dco | vdd vss en band0 band1 band2 c0 .. c6 f0 .. f4 p0 p1 p2 p3 p4 |
+| dco | vdd vss en band0 band1 band2 c0 .. c6 f0 .. f5 p0 p1 p2 p3 p4 |
 | dco_header | vdd vss en vddr |
 
 While `en` is low the ring is stopped with p0 high, p1 low, p2 high, p3 low and p4 high, and draws only leakage.
@@ -25,24 +26,36 @@ After `en` rises the first transition is p0 falling, one stage delay later.
 
 ## Results
 
-All figures come from the dco bench on the schematic, with junction areas and estimated wire loads, with p0
-loaded by kit-device gates in place of the counter, divider, phase sync and output buffer inputs, and p1 to p4 by
-one capture flop input each. The fine code is 16. INL is taken from the five codes that the bench runs.
+All figures come from the dco bench on the schematic, with junction areas and estimated wire loads
+(`signoff sim signoff/rislok.toml dco --corner C`). The phases carry the input stages that hang on them in
+rislok_main: the counter's tap inverters and capture flops (clock held low, the transparent state), the
+divider's p0 tap, the phase sync's stop inverter and enable gate, and the output buffer's NOR2, each with the
+gate it drives. The fine code is 32. INL is taken from the five codes that the bench runs, and each period is
+the first one after the start, which reads the code 0 points up to about 0.5% slow (see the note on the start
+drift).
 
-| figure | tt | ss | ff | ss, -40 °C | ff, 1.71 V, 125 °C |
-|---|---|---|---|---|---|
-| fmin_mhz (band 0, code 127) | 214.8 | 157.0 | 278.6 | 164.5 | 226.3 |
-| fmax_mhz (band 7, code 0) | 910.7 | 664.9 | 1211.6 | 654.4 | 1032.3 |
-| overlap_pct (smallest pair) | 10.4 | 8.7 | 13.9 | 5.2 | 13.5 |
-| period ratio in a band | 1.35 to 1.40 | 1.33 to 1.38 | 1.39 to 1.44 | 1.29 to 1.33 | |
-| largest coarse step | 0.314% | 0.300% | 0.348% | 0.259% | |
-| period INL, straight line | 0.14% | 0.18% | 0.17% | | |
-| period INL after a bow fit at 0, T/2, T | 0.06% | 0.09% | 0.03% | | |
-| frequency against tt | | 0.722 to 0.739 | 1.294 to 1.338 | | |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmin_mhz (band 0, code 127) | 200.2 | 146.5 | 259.6 |
+| fmax_mhz (band 7, code 0) | 827.9 | 604.1 | 1099.9 |
+| overlap_pct (smallest pair) | 6.48 | 4.83 | 9.74 |
+| period ratio in a band | 1.31 to 1.36 | 1.30 to 1.34 | 1.35 to 1.40 |
+| largest coarse step | 0.284% | 0.271% | 0.315% |
+| period INL, straight line | 0.24% | 0.21% | 0.26% |
+| period INL after a bow fit at 0, T/2, T | 0.14% | 0.15% | 0.19% |
+| frequency against tt | | 0.721 to 0.739 | 1.293 to 1.335 |
+| fine_step_pct | 0.127 | 0.119 | 0.143 |
+| fine_range_pct | 2.70 | 2.57 | 2.96 |
 
-At tt, 600 MHz lies in band 4 (near code 48) and in band 5 (near code 90). The DCO draws 4.3 mW in band 4 and
-4.8 mW in band 5, nearly constant across a band because the period follows the switched capacitance. The fine
-step is 0.12% to 0.20% of the period (see the note on the fine range).
+The high end at ss and the smallest overlap at ss are below the frequency plan's 650 MHz and 5% (see the note
+on the real loads), and the fine step is over 0.12% at tt and ff (see the note on the fine range). The
+crossings of ss with -40 °C and of ff with 1.71 V and 125 °C have not been run with the real loads and the
+six-bit bank. Their earlier figures, with stand-in loads and the five-bit bank, are in the note on the cold
+overlap.
+
+At tt, 600 MHz lies in band 4 (near code 12), band 5 (near code 56) and band 6 (near code 110). The DCO
+draws 4.3 mW in band 4 and 4.8 mW in band 5 at code 64, nearly constant across a band because the period
+follows the switched capacitance.
 
 The replica header (`dco_header`) is 1,600 µm of pfet with about 17 pF of MOS decoupling on `vddr`. With a replica
 at band 7, code 0 (3.2 mA) the rail sits 10 mV below vdd and the replica runs 0.55% slower than the main ring (tt,
