@@ -34,24 +34,24 @@ gate it drives. The fine code is 32. INL is taken from the five codes that the b
 the first one after the start, which reads the code 0 points up to about 0.5% slow (see the note on the start
 drift).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| fmin_mhz (band 0, code 127) | 200.2 | 146.5 | 259.6 |
-| fmax_mhz (band 7, code 0) | 827.9 | 604.1 | 1099.9 |
-| overlap_pct (smallest pair) | 6.48 | 4.83 | 9.74 |
-| period ratio in a band | 1.31 to 1.36 | 1.30 to 1.34 | 1.35 to 1.40 |
-| largest coarse step | 0.284% | 0.271% | 0.315% |
-| period INL, straight line | 0.24% | 0.21% | 0.26% |
-| period INL after a bow fit at 0, T/2, T | 0.14% | 0.15% | 0.19% |
-| frequency against tt | | 0.721 to 0.739 | 1.293 to 1.335 |
-| fine_step_pct | 0.127 | 0.119 | 0.143 |
-| fine_range_pct | 2.70 | 2.57 | 2.96 |
+| figure | tt | ss | ff | ss, -40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|---|---|---|
+| fmin_mhz (band 0, code 127) | 200.2 | 146.5 | 259.6 | 153.1 | 211.6 |
+| fmax_mhz (band 7, code 0) | 827.9 | 604.1 | 1099.9 | 597.3 | 935.5 |
+| overlap_pct (smallest pair) | 6.48 | 4.83 | 9.74 | 2.04 | 9.32 |
+| period ratio in a band | 1.31 to 1.36 | 1.30 to 1.34 | 1.35 to 1.40 | 1.26 to 1.29 | 1.36 to 1.40 |
+| largest coarse step | 0.284% | 0.271% | 0.315% | | |
+| period INL, straight line | 0.24% | 0.21% | 0.26% | | |
+| period INL after a bow fit at 0, T/2, T | 0.14% | 0.15% | 0.19% | | |
+| frequency against tt | | 0.721 to 0.739 | 1.293 to 1.335 | | |
+| fine_step_pct | 0.127 | 0.119 | 0.143 | 0.102 | 0.143 |
+| fine_range_pct | 2.70 | 2.57 | 2.96 | 2.27 | 3.06 |
 
 The high end at ss and the smallest overlap at ss are below the frequency plan's 650 MHz and 5% (see the note
 on the real loads), and the fine step is over 0.12% at tt and ff (see the note on the fine range). The
-crossings of ss with -40 °C and of ff with 1.71 V and 125 °C have not been run with the real loads and the
-six-bit bank. Their earlier figures, with stand-in loads and the five-bit bank, are in the note on the cold
-overlap.
+crossing of ss with -40 °C misses the 600 MHz high end, the 3% overlap and the fine reach (see the note on the
+cold crossing with the real loads). The crossings were run with `--at temp=-40` at ss and with
+`--at vdd=1.71 --at temp=125` at ff.
 
 At tt, 600 MHz lies in band 4 (near code 12), band 5 (near code 56) and band 6 (near code 110). The DCO
 draws 4.3 mW in band 4 and 4.8 mW in band 5 at code 64, nearly constant across a band because the period

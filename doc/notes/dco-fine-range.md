@@ -32,7 +32,9 @@ From the dco bench on the schematic with the loads of rislok_main (`signoff sim 
 
 So fine_range_pct is 2.70 at tt, 2.57 at ss and 2.96 at ff, and fine_step_pct is 0.127 at tt, 0.119 at ss
 and 0.143 at ff. The range row (at least 2.5%) is met at every corner. The step row (at most 0.12%) is met at
-ss only.
+ss only. At the crossings the bench gives a step of 0.102% and a reach of 2.27% at ss and -40 °C, and 0.143% and
+3.06% at ff with 1.71 V and 125 °C, so the reach also misses at the cold crossing (see the note on the cold
+crossing with the real loads).
 
 ## Which bands bound the figures
 
