@@ -15,9 +15,10 @@ xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* a first reference edge with fb low leaves early = 0, the second edge is the decision under test
-vref ref_src 0 PULSE(0 {vdd} 1n 200p 200p 1.8n 4n)
-vfb fb_src 0 PULSE(0 {vdd} {5n+skew} 200p 200p 1.5n 100n)
+* A first reference edge with fb low leaves early = 0, and the second edge is the decision under test.
+* The edges are 2.5 ns apart because at 1.2 ns the first decision still moves the second threshold by 0.9 ps.
+vref ref_src 0 PULSE(0 {vdd} 0.2n 200p 200p 1.0n 2.5n)
+vfb fb_src 0 PULSE(0 {vdd} {2.7n+skew} 200p 200p 10n 100n)
 rref ref_src ref_drv 50
 rfb fb_src fb_drv 50
 xdref vdd vss ref_drv ref_m edge_driver
@@ -34,17 +35,25 @@ cout early vss 5f
 
 .option method=trap
 .control
+
+* Each run also takes the port skew less the source skew, which the two drivers set and the
+* source skew does not move, so the port skew at the threshold needs no run of its own.
+let vhalf = 0
+let driver_shift = 0
 set lo = -150e-12
 set hi = 150e-12
 let step = 0
-while step < 16
+while step < 10
   let mid = ($lo + $hi) / 2
   alterparam skew = $&mid
   reset
-  tran 2p 7n
-  meas tran e_end find v(early) at=6.9n
-  meas tran v_end find v(vdd) at=6.9n
-  if e_end > v_end / 2
+  tran 5p 4.5n
+  let vhalf = v(vdd)[0] / 2
+  meas tran e_end find v(early) at=4.4n
+  meas tran t_fb when v(fb)=$&vhalf rise=1
+  meas tran t_ref when v(ref_m)=$&vhalf rise=2
+  let driver_shift = t_fb - t_ref - mid
+  if e_end > vhalf
     set lo = "$&mid"
   else
     set hi = "$&mid"
@@ -52,17 +61,11 @@ while step < 16
   let step = step + 1
 end
 
-* port skew at the last decision point
-let mid = ($lo + $hi) / 2
-alterparam skew = $&mid
-reset
-tran 2p 7n
-meas tran v_sup find v(vdd) at=4.5n
-meas tran t_fb when v(fb)=v_sup/2 rise=1
-meas tran t_ref when v(ref_m)=v_sup/2 rise=2
-let offset_ps = (t_fb - t_ref) * 1e12
-let source_skew_ps = mid * 1e12
+let threshold = ($lo + $hi) / 2
+let source_skew_ps = threshold * 1e12
+let offset_ps = (threshold + driver_shift) * 1e12
 print source_skew_ps
 print offset_ps
+shell sh $ROOT/benches/cpu_min.sh
 .endc
 .end

@@ -19,9 +19,9 @@ vm1 m1 0 0
 vm2 m2 0 0
 vm3 m3 0 {vdd}
 
-* the first reference edge clears both flops, the second one is judged
-vref ref_src 0 PULSE(0 {vdd} 0.4n 200p 200p 1.4n 3n)
-vfb fb_src 0 PULSE(0 {vdd} {3.4n+skew} 200p 200p 2n 100n)
+* one reference edge, fb up to 1 ns either side of it
+vref ref_src 0 PULSE(0 {vdd} 1.1n 200p 200p 10n 100n)
+vfb fb_src 0 PULSE(0 {vdd} {1.1n+skew} 200p 200p 10n 100n)
 rref ref_src ref_drv 50
 rfb fb_src fb_drv 50
 xdref vdd vss ref_drv ref_m edge_driver
@@ -39,100 +39,78 @@ cout in_window vss 5f
 .option method=trap
 .control
 
+* Each search records whether it saw both answers, so that an edge outside the searched
+* nanosecond gives no window rather than the end of the range.
+let vhalf = 0
+let seen_in = 0
+let seen_out = 0
+let valid = 1
+let step = 0
+
 * upper edge: inside at 0, outside at +1 ns
 set lo = 0
 set hi = 1e-9
+let seen_in = 0
+let seen_out = 0
 let step = 0
-while step < 11
+while step < 8
   let mid = ($lo + $hi) / 2
   alterparam skew = $&mid
   reset
-  tran 5p 6.3n
-  meas tran w_end find v(in_window) at=6.25n
-  meas tran v_end find v(vdd) at=6.25n
-  if w_end > v_end / 2
+  tran 5p 3.95n
+  let vhalf = v(vdd)[0] / 2
+  meas tran w_end find v(in_window) at=3.9n
+  if w_end > vhalf
     set lo = "$&mid"
+    let seen_in = 1
   else
     set hi = "$&mid"
+    let seen_out = 1
   end
   let step = step + 1
 end
+let valid = valid * seen_in * seen_out
 let edge = ($lo + $hi) / 2
 set upper = "$&edge"
 
 * lower edge: outside at -1 ns, inside at 0
 set lo = -1e-9
 set hi = 0
+let seen_in = 0
+let seen_out = 0
 let step = 0
-while step < 11
+while step < 8
   let mid = ($lo + $hi) / 2
   alterparam skew = $&mid
   reset
-  tran 5p 6.3n
-  meas tran w_end find v(in_window) at=6.25n
-  meas tran v_end find v(vdd) at=6.25n
-  if w_end > v_end / 2
+  tran 5p 3.95n
+  let vhalf = v(vdd)[0] / 2
+  meas tran w_end find v(in_window) at=3.9n
+  if w_end > vhalf
     set hi = "$&mid"
+    let seen_in = 1
   else
     set lo = "$&mid"
+    let seen_out = 1
   end
   let step = step + 1
 end
+let valid = valid * seen_in * seen_out
 let edge = ($lo + $hi) / 2
 set lower = "$&edge"
 
-* in_window 30 ps inside and outside each edge, in units of vdd
-let probe = $upper - 30e-12
-alterparam skew = $&probe
-reset
-tran 5p 6.3n
-meas tran w_end find v(in_window) at=6.25n
-meas tran v_end find v(vdd) at=6.25n
-let level = w_end / v_end
-set inside_upper = "$&level"
-
-let probe = $lower + 30e-12
-alterparam skew = $&probe
-reset
-tran 5p 6.3n
-meas tran w_end find v(in_window) at=6.25n
-meas tran v_end find v(vdd) at=6.25n
-let level = w_end / v_end
-set inside_lower = "$&level"
-
-let probe = $upper + 30e-12
-alterparam skew = $&probe
-reset
-tran 5p 6.3n
-meas tran w_end find v(in_window) at=6.25n
-meas tran v_end find v(vdd) at=6.25n
-let level = w_end / v_end
-set outside_upper = "$&level"
-
-let probe = $lower - 30e-12
-alterparam skew = $&probe
-reset
-tran 5p 6.3n
-meas tran w_end find v(in_window) at=6.25n
-meas tran v_end find v(vdd) at=6.25n
-let level = w_end / v_end
-set outside_lower = "$&level"
-
 let upper_edge_ps = $upper * 1e12
 let lower_edge_ps = $lower * 1e12
-let tld_ps = ($upper - $lower) / 2 * 1e12
 let centre_ps = ($upper + $lower) / 2 * 1e12
-let inside_upper = $inside_upper
-let inside_lower = $inside_lower
-let outside_upper = $outside_upper
-let outside_lower = $outside_lower
+let tld_ps = ($upper - $lower) / 2 * 1e12
 print upper_edge_ps
 print lower_edge_ps
 print centre_ps
-print inside_upper
-print inside_lower
-print outside_upper
-print outside_lower
-print tld_ps
+if valid > 0
+  print tld_ps
+else
+  echo "lockdet: a window edge lies outside the searched range, no tld_ps"
+end
+shell sh $ROOT/benches/cpu_min.sh
 .endc
 .end

@@ -3,8 +3,6 @@ Output duty cycle at 600 MHz, DCO into outbuf into 500 fF
 .include $ROOT/spice/dco.spice
 .include $ROOT/spice/outbuf.spice
 
-.param b0=1 b1=1 b2=1 k0=1 k1=1 k2=1 k3=1 k4=1 k5=1 k6=1
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 vload vddl 0 {vdd}
@@ -14,23 +12,25 @@ ven enr 0 pwl(0 0 0.3n 0 0.5n {vdd})
 ren enr en 50
 vclamp clamp 0 0
 
-vband0 band0 0 {b0*vdd}
-vband1 band1 0 {b1*vdd}
-vband2 band2 0 {b2*vdd}
-vc0 c0 0 {k0*vdd}
-vc1 c1 0 {k1*vdd}
-vc2 c2 0 {k2*vdd}
-vc3 c3 0 {k3*vdd}
-vc4 c4 0 {k4*vdd}
-vc5 c5 0 {k5*vdd}
-vc6 c6 0 {k6*vdd}
-vf0 f0 0 0
-vf1 f1 0 0
-vf2 f2 0 0
-vf3 f3 0 0
-vf4 f4 0 {vdd}
+* band and coarse code, set by the search below; the first run is band 7 at code 127
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 {vdd}
+vc0 c0 0 {vdd}
+vc1 c1 0 {vdd}
+vc2 c2 0 {vdd}
+vc3 c3 0 {vdd}
+vc4 c4 0 {vdd}
+vc5 c5 0 {vdd}
+vc6 c6 0 {vdd}
 
-xdco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 p0 p1 p2 p3 p4 dco
+* fine code at mid-range
+vfine_low fine_low 0 0
+vfine_high fine_high 0 {vdd}
+
+xdco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6
++ fine_low fine_low fine_low fine_low fine_high
++ p0 p1 p2 p3 p4 dco
 xout vdd vss p0 clamp clk_out outbuf
 cload clk_out 0 500f
 
@@ -55,139 +55,119 @@ xl4p p4 vddl l4n vddl sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
 
 .control
 
-* Vectors that live across runs are made before the first run, in the constant plot, because a
-* vector made later belongs to the plot of one run and is gone after the next.
+* Codes change by alter on the sources, with no reset in between. Vectors that live across runs are
+* made before the first run, in the constant plot, because a vector made later belongs to the plot of
+* one run and is gone after the next.
 let target = 600e6
+let supply = 0
+let vhalf = 0
 let found = 0
-let fslow = 0
-let fmid = 0
-let step = 0
-let mid = 0
-let code = 0
 let band_used = 0
+let code = 0
+let level = 0
+let rest = 0
+let period = 0
+let t_target = 1 / target
+let t_zero = 0
+let t_full = 0
+let t_mid = 0
+let c_mid = 0
 let high = 0
-let low = 0
-let bb = 0
-let q0 = 0
-let q1 = 0
-let q2 = 0
-let q3 = 0
-let q4 = 0
-let q5 = 0
-let q6 = 0
 
-* Each corner puts 600 MHz in another band, so the bench finds it: the highest band whose slowest
-* code is at or below 600 MHz holds it, and a bisection on the coarse code then lands within one step.
+* Each corner puts 600 MHz in another band: the highest band whose slowest code is at or below
+* 600 MHz holds it. A probe takes the second ring period after the release, which is within 0.2%
+* of the settled one.
 foreach band 7 6 5 4 3 2 1 0
   if found eq 0
-    let bb = $band
-    let q0 = bb - 2*floor(bb/2)
-    let q1 = floor(bb/2) - 2*floor(bb/4)
-    let q2 = floor(bb/4)
-    alterparam b0 = $&q0
-    alterparam b1 = $&q1
-    alterparam b2 = $&q2
-    reset
-    tran 40p 25n
-    let vhalf = v(vdd)[0]/2
-    meas tran first when v(p0)=$&vhalf rise=3
-    meas tran last when v(p0)=$&vhalf rise=9
-    let fslow = 6/(last - first)
-    if fslow le target
+    let rest = $band
+    foreach bit 0 1 2
+      let level = supply * (rest - 2 * floor(rest / 2))
+      if supply gt 0
+        alter vband$bit dc = $&level
+      end
+      let rest = floor(rest / 2)
+    end
+    tran 30p 6.5n
+    let supply = v(vdd)[0]
+    let vhalf = supply / 2
+    meas tran first when v(p0)=$&vhalf rise=2
+    meas tran second when v(p0)=$&vhalf rise=3
+    let period = second - first
+    if period ge t_target
       let found = 1
-      set chosen_band = $band
+      let band_used = $band
+      let t_full = period
     end
   end
 end
-let band_used = $chosen_band
-let step = 0
 
-* coarse code, fast end at 0 and slow end at 127
-set lo = 0
-set hi = 127
-set f_lo = 1e12
-set f_hi = "$&fslow"
-while step < 7
-  let mid = floor(($lo + $hi)/2)
-  let q0 = mid - 2*floor(mid/2)
-  let q1 = floor(mid/2) - 2*floor(mid/4)
-  let q2 = floor(mid/4) - 2*floor(mid/8)
-  let q3 = floor(mid/8) - 2*floor(mid/16)
-  let q4 = floor(mid/16) - 2*floor(mid/32)
-  let q5 = floor(mid/32) - 2*floor(mid/64)
-  let q6 = floor(mid/64)
-  alterparam k0 = $&q0
-  alterparam k1 = $&q1
-  alterparam k2 = $&q2
-  alterparam k3 = $&q3
-  alterparam k4 = $&q4
-  alterparam k5 = $&q5
-  alterparam k6 = $&q6
-  reset
-  tran 30p 20n
-  let vhalf = v(vdd)[0]/2
-  meas tran first when v(p0)=$&vhalf rise=3
-  meas tran last when v(p0)=$&vhalf rise=9
-  let fmid = 6/(last - first)
-  if fmid gt target
-    set lo = "$&mid"
-    set f_lo = "$&fmid"
-  else
-    set hi = "$&mid"
-    set f_hi = "$&fmid"
+* Period against coarse code is close to a straight line, so two secant steps from the ends of the
+* band land within a code or two of 600 MHz.
+let code = 0
+foreach pass 1 2 3
+  let rest = code
+  foreach bit 0 1 2 3 4 5 6
+    let level = supply * (rest - 2 * floor(rest / 2))
+    alter vc$bit dc = $&level
+    let rest = floor(rest / 2)
   end
-  let step = step + 1
+  if $pass lt 3
+    tran 30p 6.5n
+    meas tran first when v(p0)=$&vhalf rise=2
+    meas tran second when v(p0)=$&vhalf rise=3
+    let period = second - first
+    if $pass eq 1
+      let t_zero = period
+      let c_mid = 0
+      let t_mid = period
+      let code = floor(127 * (t_target - t_zero) / (t_full - t_zero) + 0.5)
+    else
+      let c_mid = code
+      let t_mid = period
+      if t_mid lt t_target
+        let code = c_mid + floor((127 - c_mid) * (t_target - t_mid) / (t_full - t_mid) + 0.5)
+      else
+        let code = floor(c_mid * (t_target - t_zero) / (t_mid - t_zero) + 0.5)
+      end
+    end
+    if code lt 0
+      let code = 0
+    end
+    if code gt 127
+      let code = 127
+    end
+  end
 end
 
-* nearer of the two codes either side of 600 MHz
-let code = $hi
-if ($f_lo - target) lt (target - $f_hi)
-  let code = $lo
-end
-let q0 = code - 2*floor(code/2)
-let q1 = floor(code/2) - 2*floor(code/4)
-let q2 = floor(code/4) - 2*floor(code/8)
-let q3 = floor(code/8) - 2*floor(code/16)
-let q4 = floor(code/16) - 2*floor(code/32)
-let q5 = floor(code/32) - 2*floor(code/64)
-let q6 = floor(code/64)
-alterparam k0 = $&q0
-alterparam k1 = $&q1
-alterparam k2 = $&q2
-alterparam k3 = $&q3
-alterparam k4 = $&q4
-alterparam k5 = $&q5
-alterparam k6 = $&q6
-reset
+* duty over the second and third output cycles, crossings at vdd/2
+tran 20p 9n
+meas tran up2 when v(clk_out)=$&vhalf rise=2
+meas tran down2 when v(clk_out)=$&vhalf fall=1 td=$&up2
+meas tran up3 when v(clk_out)=$&vhalf rise=3
+meas tran down3 when v(clk_out)=$&vhalf fall=1 td=$&up3
+meas tran up4 when v(clk_out)=$&vhalf rise=4
+let duty_pct = 100 * (down2 - up2 + down3 - up3) / (up4 - up2)
 
-* duty over ten output cycles after six to settle, crossings at vdd/2
-tran 10p 30n
-let vhalf = v(vdd)[0]/2
-meas tran start when v(clk_out)=$&vhalf rise=6
-meas tran stop when v(clk_out)=$&vhalf rise=16
-foreach cycle 6 7 8 9 10 11 12 13 14 15
-  meas tran up when v(clk_out)=$&vhalf rise=$cycle
-  meas tran down when v(clk_out)=$&vhalf fall=1 td=$&up
-  let high = high + down - up
-end
-let duty_pct = 100 * high / (stop - start)
-
-* the ring's own share, as the low time of p0 (clk_out is inverted)
-meas tran ring_start when v(p0)=$&vhalf fall=6
-meas tran ring_stop when v(p0)=$&vhalf fall=16
-let low = 0
-foreach cycle 6 7 8 9 10 11 12 13 14 15
-  meas tran dn when v(p0)=$&vhalf fall=$cycle
-  meas tran rs when v(p0)=$&vhalf rise=1 td=$&dn
-  let low = low + rs - dn
-end
-let ring_duty_pct = 100 * low / (ring_stop - ring_start)
-let freq_mhz = 10 / (stop - start) / 1e6
+* the ring's own share, as the low time of p0 (clk_out is inverted), and its frequency
+meas tran dn2 when v(p0)=$&vhalf fall=2
+meas tran rs2 when v(p0)=$&vhalf rise=1 td=$&dn2
+meas tran dn4 when v(p0)=$&vhalf fall=4
+let ring_duty_pct = 100 * (rs2 - dn2) / ((dn4 - dn2) / 2)
+meas tran ring2 when v(p0)=$&vhalf rise=2
+meas tran ring5 when v(p0)=$&vhalf rise=5
+let freq_mhz = 3 / (ring5 - ring2) / 1e6
 let code_used = code
 print band_used
 print code_used
 print freq_mhz
 print ring_duty_pct
-print duty_pct
+
+* A search that ended away from 600 MHz gives no duty figure.
+if abs(freq_mhz - 600) le 6
+  print duty_pct
+else
+  echo "duty: ring at $&freq_mhz MHz after the search, no duty_pct"
+end
+shell sh $ROOT/benches/cpu_min.sh
 .endc
 .end

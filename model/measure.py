@@ -1,5 +1,6 @@
-"""Waveform measurements shared by the benches: crossings, periods, phase error and duty cycle."""
+"""Waveform measurements shared by the benches (crossings, periods, phase error, duty cycle), and deck text helpers."""
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -120,3 +121,32 @@ def read_columns(path, columns):
     if not rows:
         raise ValueError(f'{path} holds no data')
     return np.array(rows)
+
+
+def subckt_ports(text, name):
+    """Port names of subcircuit name in a SPICE text, continuation lines joined."""
+    joined = re.sub(r'\n\+', ' ', text)
+    found = re.findall(rf'^\.subckt\s+{re.escape(name)}\s+(.*)$', joined, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f'{len(found)} definitions of subcircuit {name}')
+    ports = [word for word in found[0].split() if '=' not in word]
+    if not ports or len(set(ports)) != len(ports):
+        raise ValueError(f'subcircuit {name} has no ports or a port twice')
+    return ports
+
+
+def printed_values(text, expected):
+    """Last value printed as 'name = number' for each expected name; a missing or non-finite one is an error."""
+    values = {}
+    for match in re.finditer(r'^\s*(\w+)\s*=\s*(\S+)', text, re.MULTILINE):
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    result = {}
+    for name in expected:
+        value = values.get(name.lower())
+        if value is None or not math.isfinite(value):
+            raise ValueError(f'{name} was not printed as a number')
+        result[name] = value
+    return result

@@ -254,3 +254,44 @@ def test_deck_runs_to_the_end_of_the_last_segment():
     assert sum(line.split()[-1] == 'dco' for line in text.splitlines()) == 3
     assert 'vrep_low rep_low 0 pwl(0.0000e+00 {vdd*0})' in text
     assert 'vband0 band0 0 {vdd*1}' in text and 'vband1 band1 0 {vdd*0}' in text
+
+
+# deck text
+
+TOP = """* two blocks
+.subckt inner vdd vss a y
+x1 vdd vss a y inv
+.ends
+.subckt outer vdd vss ref_in clk_out band0 band1
++ f0 f1 f2 early
+x2 vdd vss ref_in early inner
+.ends outer
+"""
+
+
+def test_subckt_ports_joins_continuation_lines():
+    assert measure.subckt_ports(TOP, 'outer') == ['vdd', 'vss', 'ref_in', 'clk_out', 'band0', 'band1',
+                                                 'f0', 'f1', 'f2', 'early']
+    assert measure.subckt_ports(TOP, 'inner') == ['vdd', 'vss', 'a', 'y']
+
+
+@pytest.mark.parametrize('text, name', [
+    (TOP, 'missing'),
+    (TOP + TOP, 'inner'),
+    ('.subckt twice a b a\n.ends\n', 'twice'),
+])
+def test_subckt_ports_refuses_a_missing_doubled_or_garbled_block(text, name):
+    with pytest.raises(ValueError):
+        measure.subckt_ports(text, name)
+
+
+def test_printed_values_takes_the_last_print_of_each_name():
+    log = 'supply_current      =  -4.27e-03 from=  6.0e-09 to=  4.6e-08\nmain_mw = 7.69\nmain_mw = 7.70\n'
+    assert measure.printed_values(log, ('supply_current', 'main_mw')) == {'supply_current': -4.27e-3,
+                                                                           'main_mw': 7.70}
+
+
+@pytest.mark.parametrize('log', ['other = 1\n', 'main_mw = failed\n', 'main_mw = nan\n', ''])
+def test_printed_values_refuses_a_missing_or_garbled_figure(log):
+    with pytest.raises(ValueError):
+        measure.printed_values(log, ('main_mw',))

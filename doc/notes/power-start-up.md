@@ -17,3 +17,6 @@ latches and ripple counters is the slow and fragile part.
 The bench starts from zero with the supply and every high input ramped over 1 ns (uic) and averages the supply
 power over one whole reference period, 15 to 55 ns. The power bench at tt (schematic) then ran in about 19
 minutes and gave 7.64 mW with the ring at 587 MHz.
+
+The bench has since been split into a deck for the main macro and one for the idle replicas, which is described in
+the note "power: main macro and idle replicas on separate decks". Both decks still start from zero.
