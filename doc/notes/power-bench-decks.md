@@ -34,3 +34,7 @@ the same window.
 The decks connect to the blocks by port name, read from the .subckt lines. A code port gets its bit of the
 setting, fine ports get mid-range for however many fine bits there are, and a port the bench does not know stops
 the run. The bench fails when the ring is more than 2% off 600 MHz.
+
+At tt (schematic) the power bench gives total_mw = 7.69 (main 7.69, replicas at most 0.0016, replica clock load
+5.8 fF) in 3.7 minutes of CPU. The ring reads 595.4 MHz at the 40 ps step, where the same deck at 20 ps gave
+597.2 MHz, so part of the offset from 600 MHz is the step.
