@@ -46,7 +46,7 @@ cen enm vss 3f
 xst vdd vss vdd enm vdd vss p0m ref_nand2 m=35
 xstoff vdd vss vdd enm vss vdd p0m ref_nand2 m=13
 xcoarse vss p0m vss vss vss vss vss vss vdd dco_coarse
-xfine vss p0m vss vss vss vss vdd dco_fine
+xfine vss p0m vss vss vss vss vss vdd dco_fine
 * wire load, estimate
 cp0 p0m vss 8f
 xl1 vdd vss p0m vdd vdd vss nl1 ref_nand2 m=48
