@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
-"""FEA code error on the transistor DCO: ring periods, counts in tenths, the logic's arithmetic, the ring at F."""
-import argparse
-import json
+"""FEA code error on the transistor DCO: band ends, replicas and the main ring at the logic's estimate."""
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,305 +14,524 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import fea  # noqa: E402
 from model import measure  # noqa: E402
-from model.dco_table import COARSE_MID, COARSE_TOP, FINE_MID, FINE_TOP, BANDS, BandPeriods, band_rows  # noqa: E402
-from model.rislok_model import (CALIBRATION_SETTINGS, ESTIMATE_PERIODS, REF_PERIOD, calibrate,  # noqa: E402
-                                fea_code)
+from model.calibration import cf_ratio_q6, ratio_q14  # noqa: E402
+from model.dco_table import BANDS, COARSE_MID, COARSE_TOP, FINE_MID, FINE_TOP, BandPeriods  # noqa: E402
+from model.rislok_model import (CALIBRATION_PERIODS, ESTIMATE_PERIODS, REF_PERIOD, Calibration,  # noqa: E402
+                                fea_code, window_count)
 
 RATIOS = range(12, 25)
-CYCLES = 12
-SKIP = 3
-SETTLE = 30e-9
+FINE_BITS = FINE_TOP.bit_length()
+COARSE_BITS = COARSE_TOP.bit_length()
+BAND_BITS = (BANDS - 1).bit_length()
+
+# Every run starts parked and counts over the window around one reference edge, so the capture flops load the
+# ring in each clock state for the same time, as in a count over whole reference periods. The replica header
+# turns on slowly through its small gate driver, so the replicas are counted later than the main ring.
+ENABLE = 0.5e-9
+WINDOW = 16e-9
+REPLICA_WINDOW = 12e-9
+MAIN_START = 4e-9
+REPLICA_START = 12e-9
+REF_EDGE = 200e-12
+# A 50th of the period still lengthens it by about 0.3%, and by less at finer steps, so every run that a
+# figure rests on takes its step from its own expected period. A uniform bias cancels in the estimate.
 STEPS_PER_CYCLE = 50
-CODE_EDGE = 100e-12
-PROBE_WINDOWS = (40e-9, 80e-9, 160e-9, 320e-9)
-PROBE_SETTING = (COARSE_TOP, FINE_TOP)
-BAND_SPAN = 1.8
-# Two decks take different time steps, which moves a period by up to about 0.02% at ff; a wrong ring or
-# load moves it by far more.
-MATCH_TOLERANCE = 5e-4
+STEP_SPREAD = 0.06
+PROBE_STEP = 10e-12
+PROBE_STOP = 10e-9
+SPAN_GUESS = 1.35
+# Runs of one ring in two decks agree to a few parts per million; a different ring or load moves the period
+# by far more.
+MATCH_TOLERANCE = 1e-4
+
+# The ring sees the cells on its taps and, through them, the next stage; the rest of each block sits behind
+# those gates. Each list is taken from the block's own netlist, so a change there reaches this bench.
+FRONTS = (
+    ('counter_front', 'counter', 'vdd vss ref p0 p1 p2 p3 p4',
+     ('xtap0', 'xck', 'cck', 'xtap1', 'xtap2', 'xtap3', 'xtap4', 'xref0', 'xref1', 'crefc',
+      'xcap0', 'xcap1', 'xcap2', 'xcap3', 'xcap4')),
+    ('divider_front', 'divider', 'vdd vss clk', ('xtap', 'cck')),
+    ('phasesync_front', 'phasesync', 'vdd vss p0 qab qb2b', ('xpb', 'xen')),
+    ('outbuf_front', 'outbuf', 'vdd vss in clamp', ('xs1', 'cn1', 'xs2', 'cn2')),
+)
+REPLICAS = {'low': ('replica_low', COARSE_TOP), 'high': ('replica_high', 0)}
+
+ERROR_LINE = re.compile(r'^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|source stepping failed|'
+                        r'no such vector|failed!', re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
     pass
 
 
-# deck
+# netlist pieces
+
+def fine_ports(prefix=''):
+    return [f'{prefix}f{k}' for k in range(FINE_BITS)]
+
+
+def dco_ports(prefix=''):
+    return ([f'{prefix}band{k}' for k in range(BAND_BITS)] + [f'{prefix}c{k}' for k in range(COARSE_BITS)]
+            + fine_ports(prefix))
+
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def bit_source(name, node, levels, starts):
-    """PWL source for one code bit, stepping at the segment starts with 100 ps edges."""
-    points = [(0.0, levels[0])]
-    for level, start in zip(levels[1:], starts[1:]):
-        previous = points[-1][1]
-        if level != previous:
-            points += [(start, previous), (start + CODE_EDGE, level)]
-    text = ' '.join(f'{t:.4e} {{vdd*{v}}}' for t, v in points)
-    return f'v{name} {node} 0 pwl({text})'
-
-
-RINGS = ('main', 'low', 'high')
-
-
-def ring_lines(ring, supply):
-    band = ' '.join(f'band{k}' for k in range(3))
-    coarse = ' '.join(f'{ring}_c{k}' for k in range(7))
-    fine = ' '.join(f'{ring}_f{k}' for k in range(5))
-    taps = ' '.join(f'{ring}_p{k}' for k in range(5))
-    enable = f'en_{ring}'
-    lines = [f'x{ring} {supply} 0 {enable} {band} {coarse} {fine} {taps} dco']
-    # next stages: counter taps and clock buffer, divider tap
-    lines.append(f'x{ring}_cnt0 {supply} 0 {ring}_p0 {ring}_p0n cnt_inv m=2')
-    lines.append(f'x{ring}_cntck {supply} 0 {ring}_p0n {ring}_ck cnt_inv m=8')
-    for k in range(1, 5):
-        lines.append(f'x{ring}_cnt{k} {supply} 0 {ring}_p{k} {ring}_dummy{k} cnt_inv m=2')
-    lines.append(f'x{ring}_div {supply} 0 {ring}_p0 {ring}_divck div_tap')
+def spice_lines(text):
+    """Logical lines of a SPICE file: continuations joined, comments dropped, blank lines skipped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split('$')[0].rstrip()
+        if not line.strip() or line.lstrip().startswith('*'):
+            continue
+        if line.startswith('+'):
+            if not lines:
+                raise BenchError('continuation line before any line')
+            lines[-1] += ' ' + line[1:].strip()
+        else:
+            lines.append(line.strip())
     return lines
 
 
-def deck(title, includes, segments, starts, step, replicas_on, waveform):
-    """Three rings on one deck; every deck has the same devices in the same order, so a mismatch
-    sample draws the same values in each run and the main ring stays the same ring throughout."""
-    stop = starts[-1]
-    lines = [f'* {title}'] + [f'.include {path}' for path in includes]
-    lines += ['.options method=trap', 'vsupply vdd 0 {vdd}']
+def subcircuit(text, name):
+    """(ports, body lines) of one .subckt in a SPICE text."""
+    lines = spice_lines(text)
+    for start, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == '.subckt' and words[1].lower() == name:
+            for stop in range(start + 1, len(lines)):
+                if lines[stop].split()[0].lower() == '.ends':
+                    return words[2:], lines[start + 1:stop]
+            raise BenchError(f'subcircuit {name} has no .ends')
+    raise BenchError(f'subcircuit {name} not found')
 
-    # Every ring starts from its stopped state with en low, because a ring held at its
-    # mid-rail operating point can take many nanoseconds to break out. A replica is powered
-    # only in the segments that measure it, as in an estimate, and its ring starts 1 ns later.
-    lines.append('vrun_main en_main 0 pwl(0 0 1n 0 1.1n {vdd})')
-    for ring in ('low', 'high'):
-        power = [int(replicas_on and s.get(f'{ring}_on', True)) for s in segments]
-        lines.append(bit_source(f'rep_{ring}', f'rep_{ring}', power, starts))
-        lines.append(bit_source(f'run_{ring}', f'en_{ring}', [0] + power, [0.0] + [t + 1e-9 for t in starts]))
-    lines.append('xheader_low vdd 0 rep_low vddr_low dco_header')
-    lines.append('xheader_high vdd 0 rep_high vddr_high dco_header')
 
-    lines += ring_lines('main', 'vdd') + ring_lines('low', 'vddr_low') + ring_lines('high', 'vddr_high')
+def pick(body, names, where):
+    """The lines of the named instances, in the order asked."""
+    found = {line.split()[0].lower(): line for line in body}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f'{where} has no {", ".join(missing)}')
+    return [found[name] for name in names]
 
-    band = segments[0]['band']
-    for k, level in enumerate(bits(band, 3)):
-        lines.append(f'vband{k} band{k} 0 {{vdd*{level}}}')
-    starts = starts[:-1]
-    for ring in RINGS:
-        for k in range(7):
-            levels = [bits(s[ring][0], 7)[k] for s in segments]
-            lines.append(bit_source(f'{ring}_c{k}', f'{ring}_c{k}', levels, starts))
-        for k in range(5):
-            levels = [bits(s[ring][1], 5)[k] for s in segments]
-            lines.append(bit_source(f'{ring}_f{k}', f'{ring}_f{k}', levels, starts))
 
-    lines += [f'.tran {step:.4e} {stop:.4e} 0 {step:.4e}', '.control', 'set num_threads=1', 'run',
-              'set wr_singlescale', f'wrdata {waveform} v(main_p0) v(low_p0) v(high_p0)', '.endc', '.end']
+def block_text(name):
+    path = ROOT / 'spice' / f'{name}.spice'
+    if not path.is_file():
+        raise BenchError(f'{path} is missing')
+    return path.read_text()
+
+
+def fronts():
+    lines = []
+    for front, block, ports, names in FRONTS:
+        _, body = subcircuit(block_text(block), block)
+        lines += [f'.subckt {front} {ports}'] + pick(body, names, f'spice/{block}.spice') + [f'.ends {front}']
+    return lines
+
+
+def dco_source(netlist):
+    """The DCO text to include, unless the cell netlist defines it, and the dco port list."""
+    own = Path(netlist).read_text()
+    if re.search(r'^\s*\.subckt\s+dco\s', own, re.IGNORECASE | re.MULTILINE):
+        includes, text = [], own
+    else:
+        path = ROOT / 'spice' / 'dco.spice'
+        includes, text = [str(path)], block_text('dco')
+    ports, body = subcircuit(text, 'dco')
+    expected = ['vdd', 'vss', 'en'] + dco_ports() + [f'p{k}' for k in range(5)]
+    if [p.lower() for p in ports] != expected:
+        raise BenchError(f'dco ports are {" ".join(ports)}, the model constants give {" ".join(expected)}')
+    return includes, ports, band_drives(body)
+
+
+def band_drives(body):
+    """Legs of stage 0 that each band switches on; the ring period goes nearly as their inverse."""
+    always, switched = 0, {}
+    for line in body:
+        words = line.lower().split()
+        if 'dco_leg' not in words:
+            continue
+        cell = words.index('dco_leg')
+        nodes, legs = words[1:cell], [int(w[2:]) for w in words[cell + 1:] if w.startswith('m=')]
+        if nodes[-1] != 'p0':
+            continue
+        count = legs[0] if legs else 1
+        if nodes[4] == 'vdd':
+            always += count
+        elif re.fullmatch(r'band\d', nodes[4]):
+            switched[int(nodes[4][4:])] = switched.get(int(nodes[4][4:]), 0) + count
+    if not always or sorted(switched) != list(range(BAND_BITS)):
+        raise BenchError('stage 0 of the dco has no recognisable band legs')
+    return [always + sum(switched[k] for k, bit in enumerate(bits(band, BAND_BITS)) if bit) for band in range(BANDS)]
+
+
+def replica_lines(side, dco_port_names):
+    """Replica of the analog top behind its header, with the same ring loads as the main DCO."""
+    name, coarse = REPLICAS[side]
+    _, body = subcircuit(block_text('rislok_analog'), name)
+    header, ring, wire = pick(body, ('xhead', 'xdco', 'cp'), f'{name} in spice/rislok_analog.spice')
+
+    # the tied codes must be the ones the logic assumes
+    nodes = dict(zip([p.lower() for p in dco_port_names], ring.split()[1:-1]))
+    level = {'vddr': 1, 'vss': 0}
+    try:
+        tied = [level[nodes[port]] for port in dco_ports()[BAND_BITS:]]
+    except KeyError as error:
+        raise BenchError(f'{name}: code input not tied to vddr or vss ({error})') from None
+    held = (sum(b << k for k, b in enumerate(tied[:COARSE_BITS])),
+            sum(b << k for k, b in enumerate(tied[COARSE_BITS:])))
+    if held != (coarse, FINE_MID):
+        raise BenchError(f'{name} holds coarse {held[0]}, fine {held[1]}; the logic assumes {coarse}, {FINE_MID}')
+
+    return [f'.subckt fea_{name} vdd vss clk_ref rep_en band0 band1 band2', header, ring,
+            'xcnt vddr vss clk_ref ring0 ring1 ring2 ring3 ring4 counter_front',
+            'xdiv vddr vss ring0 divider_front',
+            'xout vddr vss ring0 vddr outbuf_front',
+            wire, f'.ends fea_{name}']
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    band: int
+    coarse: int = 0
+    fine: int = FINE_MID
+    period: object = None          # expected period (s), or an ngspice expression of earlier runs' periods
+    probe: bool = False            # a short run at a fixed fine step, only to set later steps
+
+
+def stop_time(start, window=WINDOW):
+    return start + window + 0.2e-9
+
+
+def deck(title, includes, circuit, runs, sources, probes, threshold, start, window=WINDOW):
+    """One deck, one ngspice run: every run is a fresh operating point at its codes and a transient.
+    Each run's first period after the window start is kept as fea_period_NAME for later steps."""
+    lines = [f'* {title}'] + [f'.include {path}' for path in includes] + circuit
+    lines += ['.options method=trap', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
+              f'save {" ".join(probes)}']
+    edge = f'{probes[0]} VAL={threshold:.4g} TD={start:.4e}'
+    for run in runs:
+        for source, value in sources(run):
+            lines.append(f'alter {source} dc = {value:.4g}')
+        if run.probe:
+            lines += [f'let fea_step = {PROBE_STEP:.4e}', f'tran $&fea_step {PROBE_STOP:.4e} 0 $&fea_step']
+        else:
+            period = run.period if isinstance(run.period, str) else f'{run.period:.6e}'
+            lines += [f'let fea_step = {period} / {STEPS_PER_CYCLE}',
+                      f'tran $&fea_step {stop_time(start, window):.4e} 0 $&fea_step']
+        lines += [f'echo fea_step {run.name} $&fea_step', f'wrdata {run.name}.txt {" ".join(probes)}',
+                  f'meas tran fea_period TRIG {edge} RISE=1 TARG {edge} RISE=2',
+                  f'set fea_period_{run.name} = $&fea_period']
+    lines += ['.endc', '.end']
     return '\n'.join(lines) + '\n'
 
 
-def run_deck(text, name, workdir):
+def main_lines():
+    """The main DCO with the loads it has in rislok_main."""
+    _, body = subcircuit(block_text('rislok_analog'), 'rislok_main')
+    wire = pick(body, ('cp0',), 'rislok_main in spice/rislok_analog.spice')
+    codes = ' '.join(dco_ports())
+    return ([f'.subckt fea_main vdd vss en ref {codes}', f'xdco vdd vss en {codes} p0 p1 p2 p3 p4 dco',
+             'xcnt vdd vss ref p0 p1 p2 p3 p4 counter_front',
+             'xdiv vdd vss p0 divider_front',
+             'xsync vdd vss p0 vss vss phasesync_front',
+             'xout vdd vss p0 vss outbuf_front']
+            + wire + ['.ends fea_main'])
+
+
+def enable_source(node):
+    return [f'ven en_source 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 100e-12:.4e} {{vdd}})', f'ren en_source {node} 50']
+
+
+def reference_source(start, window=WINDOW):
+    """A reference edge in the middle of the window, with real edges through 50 ohm."""
+    edge = start + window / 2 - REF_EDGE / 2
+    return [f'vref ref_source 0 pwl(0 0 {edge:.4e} 0 {edge + REF_EDGE:.4e} {{vdd}})', 'rref ref_source ref 50']
+
+
+def code_sources(vdd):
+    def sources(run):
+        values = bits(run.band, BAND_BITS) + bits(run.coarse, COARSE_BITS) + bits(run.fine, FINE_BITS)
+        return [(f'v{port}', vdd * value) for port, value in zip(dco_ports(), values)]
+    return sources
+
+
+def band_sources(vdd):
+    def sources(run):
+        return [(f'vband{k}', vdd * value) for k, value in enumerate(bits(run.band, BAND_BITS))]
+    return sources
+
+
+# runs and waveforms
+
+def run_deck(text, name, workdir, runs):
     path = workdir / f'{name}.sp'
     path.write_text(text)
+    for run in runs:
+        (workdir / f'{run.name}.txt').unlink(missing_ok=True)
     log = workdir / f'{name}.log'
     with log.open('w') as handle:
         result = subprocess.run(['ngspice', '-b', path.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
+                                stderr=subprocess.STDOUT)
     output = log.read_text()
-    if result.returncode != 0 or re.search(r'^\s*error', output, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or ERROR_LINE.search(output):
         raise BenchError(f'ngspice failed on {name} (see {log})')
-    return workdir / f'{name}.txt'
+    steps = dict(re.findall(r'^fea_step (\S+) (\S+)\s*$', output, re.MULTILINE))
+    if sorted(steps) != sorted(run.name for run in runs):
+        raise BenchError(f'{name}: not every run reported its step (see {log})')
+    return {run: float(steps[run.name]) for run in runs}
 
 
-def segment_starts(lengths):
-    """Segment boundaries from their lengths, the end of the run last."""
-    return [float(x) for x in np.concatenate([[0.0], np.cumsum(lengths)])]
+def window_period(time, wave, threshold, start, after, window=WINDOW):
+    """Mean period over the window from the ring's phase at both ends. The phase is linear in time between
+    rising edges after the given instant, and goes on at the nearest whole period beyond the outer ones."""
+    edges = measure.crossings(time, wave, threshold, 'rising')
+    edges = edges[edges > after]
+    stop = start + window
+    inside = np.count_nonzero((edges > start) & (edges < stop))
+    if inside < 2:
+        raise BenchError(f'{inside} ring edges in the window, the ring is stopped or far too slow')
+    count = np.arange(edges.size, dtype=float)
+
+    def phase(t):
+        if t <= edges[0]:
+            return (t - edges[0]) / (edges[1] - edges[0])
+        if t >= edges[-1]:
+            return count[-1] + (t - edges[-1]) / (edges[-1] - edges[-2])
+        return float(np.interp(t, edges, count))
+
+    return window / (phase(stop) - phase(start))
 
 
-def segment_periods(waveform, starts, threshold, settle=CODE_EDGE):
-    """Mean p0 period of each ring in each segment, from settle after its start and SKIP edges on."""
-    table = measure.read_columns(waveform, 4)
+def run_periods(workdir, run, step, columns, threshold, start, after=0.0, window=WINDOW):
+    """Period of each probed ring in one run, after checking that the run reached its end and that its step
+    was the 50th of the fastest ring's period that every run keeps."""
+    table = measure.read_columns(workdir / f'{run.name}.txt', 1 + columns)
     time = table[:, 0]
-    if time[-1] < 0.99 * starts[-1]:
-        raise BenchError(f'{waveform} ends at {time[-1]:.3e} s, before the last segment')
-    result = []
-    for lo, hi in zip(starts[:-1], starts[1:]):
-        row = {}
-        for column, ring in enumerate(RINGS, 1):
-            edges = measure.crossings(time, table[:, column], threshold, 'rising')
-            edges = edges[(edges > lo + settle) & (edges < hi)]
-            if edges.size < SKIP + 8:
-                row[ring] = math.nan
-            else:
-                row[ring] = measure.mean_period(edges, skip=SKIP)
-        result.append(row)
-    return result
+    if time[-1] < stop_time(start, window) * (1 - 1e-6):
+        raise BenchError(f'{run.name} ends at {time[-1]:.4e} s, before {stop_time(start, window):.4e} s')
+    periods = [window_period(time, table[:, column], threshold, start, after, window)
+               for column in range(1, 1 + columns)]
+    fastest = min(periods)
+    if not abs(fastest / step / STEPS_PER_CYCLE - 1) < STEP_SPREAD:
+        raise BenchError(f'{run.name}: time step {step:.4e} s is {fastest / step:.1f} steps a cycle, '
+                         f'not {STEPS_PER_CYCLE}')
+    return periods
+
+
+# cold start and estimate
+
+def cold_start(ends, details, replicas, rng):
+    """The logic's cold-start table from counts over 64 periods: main ring ends of every band, and the
+    ratios and the coarse/fine step ratio of the bands that the table picks."""
+    window = CALIBRATION_PERIODS * REF_PERIOD
+    table = Calibration([], [], [None] * BANDS, [None] * BANDS, [None] * BANDS)
+    for band in range(BANDS):
+        table.main_zero.append(window_count(rng.random(), ends[band][0], window))
+        table.main_full.append(window_count(rng.random(), ends[band][1], window))
+    for band in sorted(details):
+        middle, fine_zero = (window_count(rng.random(), p, window) for p in details[band])
+        low, high = (window_count(rng.random(), p, window) for p in replicas[band])
+        table.k_low[band] = ratio_q14(table.main_full[band], low)
+        table.k_high[band] = ratio_q14(table.main_zero[band], high)
+        table.cf_ratio[band] = cf_ratio_q6(table.main_zero[band], table.main_full[band], middle, fine_zero,
+                                           FINE_MID)
+    return table
+
+
+def chosen_bands(ends, seed):
+    """Band of each ratio by the band table's rule, and the ratios that no band holds."""
+    table = cold_start(ends, {}, {}, np.random.default_rng(seed))
+    choice, short = {}, []
+    for ratio in RATIOS:
+        band = table.band_for(ratio)
+        if band is None:
+            band = table.nearest_band(ratio)
+            short.append(ratio)
+        choice[ratio] = band
+    return choice, short
+
+
+def estimates(ratio, band, table, replicas):
+    """Every code the logic can reach: each live count is the floor or the ceiling of its exact value."""
+    window = ESTIMATE_PERIODS * REF_PERIOD * 10
+    low, high = (window / period for period in replicas[band])
+    cases = []
+    for count_low in sorted({math.floor(low), math.ceil(low)}):
+        for count_high in sorted({math.floor(high), math.ceil(high)}):
+            status, coarse, word = fea_code(ratio, count_low, count_high, table, band)
+            cases.append((count_low, count_high, status, coarse, word))
+    return cases
+
+
+def split_word(word):
+    """Integer fine code the modulator starts from, and the fraction it averages to."""
+    fine = min(word >> 6, FINE_TOP)
+    return fine, (word & 63) / 64 if fine < FINE_TOP else 0.0
+
+
+def fine_code(word):
+    fine, fraction = split_word(word)
+    return fine + fraction
 
 
 # bench
 
-def find_blocks(netlist):
-    """Include the DCO block files unless the cell netlist already defines them."""
-    text = Path(netlist).read_text()
-    includes = []
-    for name in ('dco', 'dco_header'):
-        if re.search(rf'^\s*\.subckt\s+{name}\s', text, re.IGNORECASE | re.MULTILINE):
-            continue
-        for path in (ROOT / 'spice' / 'dco.spice', ROOT / 'spice' / f'{name}.spice'):
-            if path.is_file() and re.search(rf'^\s*\.subckt\s+{name}\s', path.read_text(),
-                                            re.IGNORECASE | re.MULTILINE):
-                if path not in includes:
-                    includes.append(path)
-                break
-        else:
-            raise BenchError(f'subcircuit {name} is in neither the cell netlist nor spice/')
-    return includes
+def environment():
+    try:
+        return dict(header=os.environ['SIGNOFF_HEADER'], netlist=os.environ['SIGNOFF_NETLIST'],
+                    workdir=Path(os.environ['SIGNOFF_DIR']), vdd=float(os.environ['SIGNOFF_VDD']),
+                    corner=os.environ.get('SIGNOFF_CORNER', ''), seed=int(os.environ.get('SIGNOFF_SEED') or 1))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f'signoff environment incomplete: {error}') from None
 
 
-def parallel(jobs, function):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(function, jobs))
+def settings(runs):
+    return {(run.band, run.coarse, run.fine): period for run, (period, _) in runs.items()}
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument('--bands', default=','.join(str(b) for b in range(BANDS)))
-    arguments = parser.parse_args()
-
-    try:
-        header = os.environ['SIGNOFF_HEADER']
-        netlist = os.environ['SIGNOFF_NETLIST']
-        workdir = Path(os.environ['SIGNOFF_DIR'])
-        vdd = float(os.environ['SIGNOFF_VDD'])
-        corner = os.environ.get('SIGNOFF_CORNER', '')
-        seed = int(os.environ.get('SIGNOFF_SEED') or 1)
-    except (KeyError, ValueError) as error:
-        raise BenchError(f'signoff environment incomplete: {error}') from None
-    includes = [header, netlist] + [str(p) for p in find_blocks(netlist)]
+    if fea.FINE_MID != FINE_MID << 6:
+        raise BenchError(f'model.fea mid-code word {fea.FINE_MID} is not FINE_MID {FINE_MID} of model.dco_table')
+    env = environment()
+    vdd, workdir, seed = env['vdd'], env['workdir'], env['seed']
     threshold = vdd / 2
-    bands = [int(b) for b in arguments.bands.split(',')]
+    dco_includes, dco_port_names, drives = dco_source(env['netlist'])
+    includes = [env['header'], env['netlist']] + dco_includes
+    main_ring = (fronts() + main_lines() + ['vsupply vdd 0 {vdd}'] + enable_source('en')
+                 + reference_source(MAIN_START) + [f'v{port} {port} 0 0' for port in dco_ports()]
+                 + [f'xmain vdd 0 en ref {" ".join(dco_ports())} fea_main'])
+    codes = code_sources(vdd)
 
-    # probe at the slowest code sets the segment length; the step is set for a ring BAND_SPAN faster
-    def probe(band):
-        segments = [dict(band=band, main=PROBE_SETTING, low=PROBE_SETTING, high=PROBE_SETTING)]
-        for window in PROBE_WINDOWS:
-            starts = [0.0, window]
-            text = deck(f'fea probe, band {band}', includes, segments, starts, window / 1000, True,
-                        f'probe{band}.txt')
-            slow = segment_periods(run_deck(text, f'probe{band}', workdir), starts, threshold)[0]['main']
-            if not math.isnan(slow):
-                return slow / BAND_SPAN, slow
-        raise BenchError(f'band {band}: ring too slow or stopped in the probe')
+    def main_runs(name, title, runs):
+        text = deck(title, includes, main_ring, runs, codes, ['v(xmain.p0)'], threshold, MAIN_START)
+        steps = run_deck(text, name, workdir, runs)
+        return {run: (run_periods(workdir, run, steps[run], 1, threshold, MAIN_START)[0], steps[run])
+                for run in runs if not run.probe}
 
-    limits = dict(zip(bands, parallel(bands, probe)))
-
-    # cold-start points of every band, all three rings
-    def cold_start(band):
-        fast, slow = limits[band]
-        segments = [dict(band=band, main=s, low=s, high=s, low_on=s == (COARSE_TOP, FINE_MID),
-                         high_on=s == (0, FINE_MID)) for s in CALIBRATION_SETTINGS]
-        starts = segment_starts([SETTLE + (CYCLES + 1) * slow] * len(segments))
-        text = deck(f'fea cold-start periods, band {band}', includes, segments, starts,
-                    fast / STEPS_PER_CYCLE, True, f'band{band}.txt')
-        result = segment_periods(run_deck(text, f'band{band}', workdir), starts, threshold, SETTLE)
-        for setting, row in zip(CALIBRATION_SETTINGS, result):
-            wanted = [row['main']] + [row[ring] for ring, code in (('low', (COARSE_TOP, FINE_MID)),
-                                                                  ('high', (0, FINE_MID))) if setting == code]
-            if any(math.isnan(v) for v in wanted):
-                raise BenchError(f'band {band} at {setting}: too few ring edges')
-        return dict(zip(CALIBRATION_SETTINGS, result))
-
-    measured = dict(zip(bands, parallel(bands, cold_start)))
-    table = []
+    # Band ends, from a short probe of the fastest ring. Each step follows from rings already run: band b at
+    # code 0 from band b + 1 by the ratio of their legs, and at code T from its code 0 by the span of the band
+    # above.
+    scan = [Run('scan_probe', BANDS - 1, 0, probe=True)]
+    previous = 'scan_probe'
+    for band in reversed(range(BANDS)):
+        scale = drives[band + 1] / drives[band] if band < BANDS - 1 else 1.0
+        scan.append(Run(f'scan_b{band}_zero', band, 0, period=f'$fea_period_{previous} * {scale:.6f}'))
+        previous = f'scan_b{band}_zero'
+    for band in reversed(range(BANDS)):
+        span = (f'$fea_period_scan_b{band + 1}_full / $fea_period_scan_b{band + 1}_zero' if band < BANDS - 1
+                else f'{SPAN_GUESS}')
+        scan.append(Run(f'scan_b{band}_full', band, COARSE_TOP, period=f'$fea_period_scan_b{band}_zero * {span}'))
+    scanned = main_runs('scan', 'fea main ring, band ends', scan)
+    periods = settings(scanned)
+    ends = {band: (periods[(band, 0, FINE_MID)], periods[(band, COARSE_TOP, FINE_MID)]) for band in range(BANDS)}
     for band in range(BANDS):
-        if band not in measured:
-            raise BenchError(f'band {band} not simulated')
-        m = measured[band]
-        zero, middle, full = (m[(c, FINE_MID)]['main'] for c in (0, COARSE_MID, COARSE_TOP))
-        fine_step = (middle - m[(COARSE_MID, 0)]['main']) / FINE_MID
-        table.append(BandPeriods(zero, middle, full, fine_step,
-                                 m[(COARSE_TOP, FINE_MID)]['low'] / full,
-                                 m[(0, FINE_MID)]['high'] / zero))
+        if not ends[band][0] < ends[band][1]:
+            raise BenchError(f'band {band}: the ring is not slower at coarse {COARSE_TOP} than at 0')
+    choice, short = chosen_bands(ends, seed)
+    bands = sorted(set(choice.values()))
 
-    # estimate for every ratio at both counter outcomes of each replica
-    rng = np.random.default_rng(seed)
-    calibration = calibrate(table, rng)
-    # A ratio outside every band raises cal_fail in the logic. We still run the estimate in the
-    # nearest band, whose clamped code shows how far the DCO falls short, so the row fails with a figure.
-    cases = {}
-    short = []
+    # mid-code and fine step in the bands that the table picks
+    detail = []
+    for band in bands:
+        zero, full = ends[band]
+        line = zero + (full - zero) * COARSE_MID / COARSE_TOP
+        detail += [Run(f'detail_b{band}_middle', band, COARSE_MID, period=line),
+                   Run(f'detail_b{band}_fine0', band, COARSE_MID, 0, period=line)]
+    periods.update(settings(main_runs('detail', 'fea main ring, mid-code and fine step', detail)))
+
+    # both replicas together, as in an estimate
+    replica_runs = [Run(f'replica_b{band}', band, period=ends[band][0]) for band in bands]
+    circuit = (fronts() + replica_lines('low', dco_port_names) + replica_lines('high', dco_port_names)
+               + ['vsupply vdd 0 {vdd}'] + enable_source('rep_en') + reference_source(REPLICA_START, REPLICA_WINDOW)
+               + [f'vband{k} band{k} 0 0' for k in range(BAND_BITS)]
+               + ['xlow vdd 0 ref rep_en band0 band1 band2 fea_replica_low',
+                  'xhigh vdd 0 ref rep_en band0 band1 band2 fea_replica_high'])
+    probes = ['v(xlow.ring0)', 'v(xhigh.ring0)']
+    text = deck('fea replicas L and H behind their headers', includes, circuit, replica_runs, band_sources(vdd),
+                probes, threshold, REPLICA_START, REPLICA_WINDOW)
+    steps = run_deck(text, 'replicas', workdir, replica_runs)
+    replicas = {run.band: tuple(run_periods(workdir, run, steps[run], 2, threshold, REPLICA_START,
+                                            REPLICA_START, REPLICA_WINDOW)) for run in replica_runs}
+
+    details = {band: (periods[(band, COARSE_MID, FINE_MID)], periods[(band, COARSE_MID, 0)]) for band in bands}
+    table = cold_start(ends, details, replicas, np.random.default_rng(seed))
+    lines = {band: BandPeriods(ends[band][0], details[band][0], ends[band][1],
+                               (details[band][0] - details[band][1]) / FINE_MID) for band in bands}
+
+    # The main ring runs at the code of the count outcome that the band's period curve puts furthest from
+    # 40 ns / N. The other outcomes of the same N lie within about one coarse step of it, and take the
+    # curve's difference from there.
+    cases = {ratio: estimates(ratio, choice[ratio], table, replicas) for ratio in RATIOS}
+    simulated = {}
     for ratio in RATIOS:
-        band = calibration.band_for(ratio)
-        if band is None:
-            band = calibration.nearest_band(ratio)
-            short.append(ratio)
-        periods = table[band]
-        window = ESTIMATE_PERIODS * REF_PERIOD
-        low = window * 10 / (periods.full * periods.replica_low_ratio)
-        high = window * 10 / (periods.zero * periods.replica_high_ratio)
-        for count_low in sorted({math.floor(low), math.ceil(low)}):
-            for count_high in sorted({math.floor(high), math.ceil(high)}):
-                status, coarse, word = fea_code(ratio, count_low, count_high, calibration, band)
-                cases[(ratio, count_low, count_high)] = (status, band, coarse, word)
-
-    # The main ring at F, replicas off. We simulate the integer fine code below the word and add the
-    # fraction with the fine step measured in the same band, which is what the modulator averages to.
-    points = {}
-    for status, band, coarse, word in cases.values():
-        points.setdefault(band, set()).add((coarse, word >> 6))
-
-    def at_code(band):
-        fast, slow = limits[band]
-        codes = [(0, FINE_MID)] + sorted(points[band])
-        segments = [dict(band=band, main=c, low=(COARSE_TOP, FINE_MID), high=(0, FINE_MID)) for c in codes]
-        # The first segment repeats the cold-start deck's first segment exactly, for the identity check.
-        lengths = [SETTLE + (CYCLES + 1) * slow] + [SETTLE + (CYCLES + 2) * table[band].period(*c)
-                                                    for c in codes[1:]]
-        starts = segment_starts(lengths)
-        text = deck(f'fea main ring at the estimate, band {band}', includes, segments, starts,
-                    fast / STEPS_PER_CYCLE, False, f'code{band}.txt')
-        result = segment_periods(run_deck(text, f'code{band}', workdir), starts, threshold, SETTLE)
-        return dict(zip(codes, (row['main'] for row in result)))
-
-    code_bands = sorted(points)
-    at = dict(zip(code_bands, parallel(code_bands, at_code)))
-
-    # the same ring in both decks
-    for band in code_bands:
-        again, first = at[band][(0, FINE_MID)], table[band].zero
-        if not abs(again / first - 1) < MATCH_TOLERANCE:
-            raise BenchError(f'band {band}: main ring at code 0 gives {again:.5e} s here and {first:.5e} s '
-                             'in the cold-start deck, so the decks hold different rings')
+        band = choice[ratio]
+        worst = max(cases[ratio], key=lambda case: abs(REF_PERIOD / ratio / lines[band].period(
+            case[3], fine_code(case[4])) - 1))
+        simulated[ratio] = (band, worst[3], split_word(worst[4])[0])
+    first = next(run for run in scan if run.band == bands[0] and run.coarse == 0 and not run.probe)
+    repeat = Run('code_repeat', first.band, first.coarse, first.fine, period=scanned[first][1] * STEPS_PER_CYCLE)
+    code_runs = [repeat] + [Run(f'code_b{band}_c{coarse}_f{fine}', band, coarse, fine,
+                                period=lines[band].period(coarse, fine))
+                            for band, coarse, fine in sorted(set(simulated.values()))]
+    at_code = main_runs('code', 'fea main ring at the estimates', code_runs)
+    again = at_code.pop(repeat)[0]
+    if not abs(again / scanned[first][0] - 1) < MATCH_TOLERANCE:
+        raise BenchError(f'band {first.band} at code 0 gives {again:.6e} s in the code deck and '
+                         f'{scanned[first][0]:.6e} s in the scan, so the decks hold different rings')
+    periods.update(settings(at_code))
+    for band, coarse, fine in [key for key in periods if key[0] in bands]:
+        if periods[(band, coarse, fine)] > WINDOW / 4:
+            raise BenchError(f'band {band}, coarse {coarse}, fine {fine}: the ring is too slow for the window')
 
     # figures
-    print(f'corner {corner}, seed {seed}, transistor DCO')
-    print('N band coarse fine_word count_l count_h error_pct')
+    print(f'# fea bench, corner {env["corner"]}, seed {seed}: transistor DCO, replicas and ring loads')
+    for band in range(BANDS):
+        zero, full = ends[band]
+        text = f'# band {band}: {1e-6 / full:.1f} to {1e-6 / zero:.1f} MHz'
+        if band in bands:
+            text += (f', bow {100 * lines[band].bow_fraction():+.3f}% of the span, replica L/main '
+                     f'{replicas[band][0] / full:.4f}, H/main {replicas[band][1] / zero:.4f}, '
+                     f'kL {table.k_low[band] / fea.RATIO_ONE:.5f}, kH {table.k_high[band] / fea.RATIO_ONE:.5f}, '
+                     f'cf_ratio {table.cf_ratio[band] / 64:.3f}')
+        print(text)
+    print(f'# main ring runs {len(scan) + len(detail) + len(code_runs)}, replica runs {len(replica_runs)}')
+    print('# N band count_l count_h status coarse fine_word error_pct (* the main ring at this code)')
+    errors = []
     for ratio in RATIOS:
-        errors = []
-        for (n, count_low, count_high), (status, band, coarse, word) in cases.items():
-            if n != ratio:
-                continue
-            fine = word >> 6
-            weight = (word & 63) / 64 if fine < FINE_TOP else 0.0
-            period = at[band][(coarse, fine)] + weight * table[band].fine_step
-            if math.isnan(period):
-                raise BenchError(f'N = {ratio}: ring gave too few edges at the estimate')
-            error = (REF_PERIOD / ratio / period - 1) * 100
-            errors.append(error)
-            print(f'  {ratio} {band} {coarse} {word / 64:.4f} {count_low} {count_high} {error:+.3f} {status}')
-        if ratio in short:
-            print(f'  {ratio}: no band holds 40N, the logic raises cal_fail; nearest band shown')
-        print(f'error_pct = {measure.worst_signed(errors):.4f}')
+        band, coarse_run, fine_run = simulated[ratio]
+        curve = lines[band]
+        each = []
+        for count_low, count_high, status, coarse, word in cases[ratio]:
+            period = (periods[simulated[ratio]] + curve.period(coarse, fine_code(word))
+                      - curve.period(coarse_run, fine_run))
+            each.append((REF_PERIOD / ratio / period - 1) * 100)
+            mark = '*' if (coarse, split_word(word)[0]) == (coarse_run, fine_run) else ''
+            print(f'# {ratio} {band} {count_low} {count_high} {status} {coarse} {word / 64:.4f} '
+                  f'{each[-1]:+.3f}{mark}')
+        print(f'# N = {ratio}: {min(each):+.3f} to {max(each):+.3f}%'
+              + (', no band holds 40N, the logic raises cal_fail; nearest band shown' if ratio in short else ''))
+        errors += each
+    print(f'error_pct = {measure.worst_signed(errors):+.4f}')
 
-    for band, periods in enumerate(table):
-        print(f'bow_pct = {100 * periods.bow_fraction():.4f}')
-    rows = band_rows(type('P', (), {'bands': table})())
-    (workdir / 'dco_table.json').write_text(json.dumps(dict(
-        corner=corner, source=f'fea bench, corner {corner}, seed {seed}', bands=rows), indent=1))
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 if __name__ == '__main__':
     try:
         main()
-    except (BenchError, ValueError, FileNotFoundError, subprocess.TimeoutExpired) as error:
+    except (BenchError, ValueError, FileNotFoundError) as error:
         print(f'fea bench failed: {error}', file=sys.stderr)
+        print(f'cpu_min = {cpu_minutes():.3f}')
         sys.exit(1)
+    print(f'cpu_min = {cpu_minutes():.3f}')

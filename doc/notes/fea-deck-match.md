@@ -15,4 +15,6 @@ tenths of a percent or more.
 
 ## Fix
 
-The match tolerance is 0.05%. It still catches a deck that differs in its ring or its loads.
+The match tolerance was first raised to 0.05%. The bench now repeats one scan run at the start of the deck that
+runs the ring at the estimates, with the scan's own time step and window, so the two runs differ only by
+rounding and the check allows 0.01%. A different ring or load still moves the period by far more.
