@@ -30,7 +30,7 @@ BAND_BITS = (BANDS - 1).bit_length()
 # ring in each clock state for the same time, as in a count over whole reference periods. The replica header
 # turns on slowly through its small gate driver, so the replicas are counted later than the main ring.
 ENABLE = 0.5e-9
-WINDOW = 16e-9
+WINDOW = 18e-9
 REPLICA_WINDOW = 12e-9
 MAIN_START = 4e-9
 REPLICA_START = 12e-9

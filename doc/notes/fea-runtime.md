@@ -26,10 +26,14 @@ operating point:
 | replicas | one run a picked band, L and H powered together | both replicas of the analog top with their headers and loads |
 | code | a repeat of one scan run, then one code for each N | main DCO with its loads |
 
-Every run starts parked (enable low at the operating point, codes applied) and counts over 16 ns around one
-reference edge, so the capture flops load the ring in each clock state for half the window, as in a count over
-whole reference periods. The ring period moves by 1.2 to 1.7% with the clock state of the capture flops (main
-ring, tt), so a window that is not split evenly around the edge would show up directly in the figure.
+Every run starts parked (enable low at the operating point, codes applied) and counts from 4 to 22 ns, with
+one reference edge at 13 ns, so the capture flops load the ring in each clock state for half the window, as in
+a count over whole reference periods. The main ring's period moves by 1.2 to 1.8% with the clock state of the
+capture flops (scan runs at tt), so a window that is not split evenly around the edge would show up directly in
+the figure. The phase at each end of the window is taken between rising edges, or beyond the last edge at the
+last whole period. That period lies on one side of the reference edge only while the ring period is below a
+quarter of the window, and the bench stops on a ring in a picked band that is slower. A first cut with a 16 ns
+window stopped there at ss, where band 2, which the table picks for N = 12, runs at 4.05 ns at coarse 127.
 
 The loads are the cells on the ring taps and the stage after them, taken line by line from the block netlists
 (counter taps, clock buffer, reference buffer and the five capture flops, divider tap, stop-flop inverter and
@@ -43,8 +47,9 @@ and take the curve's difference from the simulated code. The fine step comes fro
 mid-code.
 
 The time step matters more than expected. With trap at a fixed 50th of the period, a ring reads about 0.3%
-slow, and less at finer steps (band 4, coarse 37, tt: +0.27% at 50 steps a cycle, +0.17% at 60 and +0.07% at
-80, against 120). A bias that is the same in every run cancels in the estimate, but steps taken from a faster
+slow, and less at finer steps (a one-off deck of the loaded main ring at tt, against 120 steps a cycle:
+band 4, coarse 37, +0.27% at 50 steps, +0.17% at 60 and +0.07% at 80; band 1, coarse 76, +0.33%, +0.21% and
++0.09%). A bias that is the same in every run cancels in the estimate, but steps taken from a faster
 neighbouring ring would have left the ends 0.1 to 0.15% less biased than the runs at the estimate. Every run
 therefore takes its step from its own expected period: the scan from the ring before it (band b at code 0 from
 band b + 1 by the ratio of their stage-0 legs, band b at code T from its code 0 by the span of the band above),
@@ -53,4 +58,19 @@ period.
 
 ## Result
 
-See the table in the datasheet for the figures of each corner. cpu_min per corner is printed by the bench.
+From `signoff sim signoff/rislok.toml fea --corner C` (schematic, seed 1), one corner at a time on the shared
+8-core machine (load average about 5):
+
+| corner | error_pct | per-N range (%) | bands picked | main ring runs | replica runs | cpu_min | wall (s) |
+|---|---|---|---|---|---|---|---|
+| tt | +0.190 | -0.189 to +0.190 | 1 to 4 | 39 | 4 | 6.4 | 388 |
+| ss | +0.220 | -0.167 to +0.220 | 2 to 7 | 43 | 6 | 7.3 | 447 |
+| ff | +0.197 | -0.097 to +0.197 | 0 to 3 | 39 | 4 | 9.0 | 561 |
+
+At ff the scan is the largest part (233 s wall of 561), because its fast bands take the most steps, and the
+cpu time sits close to the 10 minutes that the bench may take a corner. The bench's time limit is 19 minutes.
+
+Every ring starts parked and is counted over the same window, so the row compares rings that have held their
+code for the same time. The creep of the bank's floating nodes after a start (see the note on the DCO period
+creep) is therefore common to the ends and the estimate, and the figure moved by about 0.1% when the window was
+moved by 2 ns during this work.
