@@ -72,5 +72,6 @@ cpu time sits close to the 10 minutes that the bench may take a corner. The benc
 
 Every ring starts parked and is counted over the same window, so the row compares rings that have held their
 code for the same time. The creep of the bank's floating nodes after a start (see the note on the DCO period
-creep) is therefore common to the ends and the estimate, and the figure moved by about 0.1% when the window was
-moved by 2 ns during this work.
+creep) is common to the ends and the estimate as far as it is linear in code. Lengthening the window from 16
+to 18 ns moved the tt figure from +0.187 to +0.190%. How much of the creep a real relock sees depends on how
+long the ring held its previous code, which this bench does not model.
