@@ -233,3 +233,27 @@ def codes_for_period(target, tmin, coarse_step, fine_step, top_coarse=127, top_f
     if not 0 <= fine <= top_fine:
         raise MeasureError(f'no code reaches {target * 1e12:.1f} ps (fine {fine:.2f} at coarse {coarse})')
     return coarse, int(round(fine * 64))
+
+
+def decision_latency(feedback, strobes, bank_edges, period):
+    """Ring cycles from each feedback edge to the next strobe and to the first bank-latch change after it.
+
+    Returns (strobe, bank) arrays, nan where no such edge follows before the next feedback edge.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    strobes = np.asarray(strobes, dtype=float)
+    bank_edges = np.asarray(bank_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError('period must be positive')
+    strobe = np.full(len(feedback), math.nan)
+    bank = np.full(len(feedback), math.nan)
+    for k, edge in enumerate(feedback):
+        limit = feedback[k + 1] if k + 1 < len(feedback) else math.inf
+        after = strobes[(strobes > edge) & (strobes < limit)]
+        if len(after) == 0:
+            continue
+        strobe[k] = (after[0] - edge) / period
+        changes = bank_edges[(bank_edges > after[0]) & (bank_edges < limit)]
+        if len(changes):
+            bank[k] = (changes[0] - edge) / period
+    return strobe, bank

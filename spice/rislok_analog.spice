@@ -22,7 +22,10 @@ xreplicas vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cn
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4
 
 xio vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 cq0 cq1 cq2 cq3
-+ cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fb m0 m1 m2 m3 early in_window clk_out rislok_periphery
++ cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fb m0 m1 m2 m3 early in_window rislok_periphery
+
+* forwarded clock
+xout vdd vss p0 clamp clk_out outbuf
 
 * main ring, counter and divider
 xdco vdd vss en band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 p0 p1 p2 p3 p4 dco
@@ -73,10 +76,11 @@ cp ring0 vss 5f
 .ends replica_high
 
 
-* Everything around the main ring: reference path, phase sync, bank latch, detectors and output buffer.
-* The loop bench's settling run places this with a behavioural ring and divider in place of the transistor ones.
+* Everything around the main ring that acts at the reference rate: reference path, phase sync, bank latch and
+* detectors. The loop bench's settling run places this with a behavioural ring and divider in place of the
+* transistor ones.
 .subckt rislok_periphery vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fb m0 m1 m2 m3 early in_window clk_out
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fb m0 m1 m2 m3 early in_window
 
 * reference
 xrefbuf vdd vss ref_in clk_ref refbuf
@@ -100,8 +104,5 @@ xbbpd vdd vss ref_m fb early bbpd
 xlockdet vdd vss ref_m fb m0 m1 m2 m3 in_window lockdet
 cfb fb vss 8f
 * wire load, estimate
-
-* forwarded clock
-xout vdd vss p0 clamp clk_out outbuf
 
 .ends rislok_periphery

@@ -212,3 +212,23 @@ def test_codes_for_period():
         lm.codes_for_period(1400e-12, 1500e-12, 4e-12, 2e-12)
     with pytest.raises(lm.MeasureError):
         lm.codes_for_period(1666.5e-12, 1500e-12, -4e-12, 2e-12)
+
+
+def test_decision_latency_known_answer():
+    period = 1.6e-9
+    feedback = np.array([10e-9, 50e-9])
+    strobes = np.array([5e-9, 10e-9 + 4 * period, 50e-9 + 3 * period])
+    banks = np.array([10e-9 + 1 * period, 10e-9 + 6 * period, 50e-9 + 5 * period])
+    strobe, bank = lm.decision_latency(feedback, strobes, banks, period)
+    assert strobe == pytest.approx([4.0, 3.0])
+    assert bank == pytest.approx([6.0, 5.0])
+    # a bank change before the strobe is not the decision's
+    strobe, bank = lm.decision_latency(feedback[:1], strobes, banks[:1], period)
+    assert strobe == pytest.approx([4.0]) and np.isnan(bank[0])
+
+
+def test_decision_latency_missing_and_garbled():
+    strobe, bank = lm.decision_latency(np.array([10e-9, 50e-9]), np.array([]), np.array([]), 1.6e-9)
+    assert np.all(np.isnan(strobe)) and np.all(np.isnan(bank))
+    with pytest.raises(lm.MeasureError):
+        lm.decision_latency(np.array([10e-9]), np.array([11e-9]), np.array([12e-9]), 0.0)

@@ -6,7 +6,7 @@
 * phase fraction 0.47) and waits there, so a stop always keeps a whole phase. en is read through a steep
 * threshold at mid-rail because a transistor enable sits a few tens of mV off the rail, and any slowing from
 * that would also let the divider's start node creep.
-.subckt beh_dco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 p0 p1 p2 p3 p4 phase
+.subckt beh_dco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4 phase
 + tmin0=3.79n tmin1=3.05n tmin2=2.46n tmin3=1.98n tmin4=1.60n tmin5=1.29n tmin6=1.04n tmin7=0.84n
 + dcoarse0=10.0p dcoarse1=8.1p dcoarse2=6.5p dcoarse3=5.2p dcoarse4=4.2p dcoarse5=3.4p dcoarse6=2.7p dcoarse7=2.2p
 + dfine0=7.6p dfine1=6.1p dfine2=4.9p dfine3=4.0p dfine4=3.2p dfine5=2.6p dfine6=2.1p dfine7=1.7p
@@ -15,7 +15,7 @@
 * codes
 bband bidx vss v='(v(band0) + 2*v(band1) + 4*v(band2))/v(vdd)'
 bcoarse cidx vss v='(v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6))/v(vdd)'
-bfine fidx vss v='(v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4))/v(vdd)'
+bfine fidx vss v='(v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5))/v(vdd)'
 bperiod period vss v='pwl(v(bidx), 0,tmin0, 1,tmin1, 2,tmin2, 3,tmin3, 4,tmin4, 5,tmin5, 6,tmin6, 7,tmin7)
 + + v(cidx)*pwl(v(bidx), 0,dcoarse0, 1,dcoarse1, 2,dcoarse2, 3,dcoarse3, 4,dcoarse4, 5,dcoarse5, 6,dcoarse6, 7,dcoarse7)
 + + v(fidx)*pwl(v(bidx), 0,dfine0, 1,dfine1, 2,dfine2, 3,dfine3, 4,dfine4, 5,dfine5, 6,dfine6, 7,dfine7)'

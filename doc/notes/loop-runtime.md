@@ -4,7 +4,11 @@ The closed-loop bench runs the two-run form that the specification allows where 
 minutes a corner. The full form, 40 cycles with every analog block on transistors, misses that by a wide margin
 on this machine, as the numbers below show.
 
-## What the bench runs
+## What the bench ran in its first form
+
+The first form of the bench took its FEA preset from transistor replicas and ran these decks. The bench has
+since been restructured (see the note on the two-run rates), and the measurements below are those of the first
+form.
 
 | step | deck | what is transistors |
 |---|---|---|
@@ -15,9 +19,6 @@ on this machine, as the numbers below show.
 | restart | rislok_main at the FEA preset, stopped and restarted on reference edge 1 | all of rislok_main |
 | settling run | rislok_periphery with a behavioural ring, prescaler and divider, logic through d_cosim, 43 reference cycles | reference buffer, matched reference, phase sync, bank latch, detectors, output buffer |
 | in-lock run | rislok_main with the logic through d_cosim, 13 reference cycles, the last 10 after a 60 ps offset | all of rislok_main |
-
-The replicas are gated off for the whole closed loop and their counts are not read, so the in-lock run leaves
-them out of the deck. The decks run two at a time, one thread each.
 
 ## Measurements
 
