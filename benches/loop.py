@@ -481,7 +481,7 @@ def settling_deck(work, vvp, fit, preset):
                                          'sdm_clk', *latched)]
     deck = work / 'settling.sp'
     write_deck(deck, 'Rislok loop settling run, behavioural ring and divider, periphery on transistors', body,
-               FIRST_EDGE + (edges - 1) * REF_PERIOD + START_ERROR + 1.5e-9, probes, deck.with_suffix('.dat'))
+               FIRST_EDGE + (edges - 1) * REF_PERIOD + START_ERROR + 3e-9, probes, deck.with_suffix('.dat'))
     return deck
 
 
@@ -501,7 +501,7 @@ def in_lock_deck(work, vvp, codes, offset):
                                          'early', 'in_window')]
     deck = work / 'in_lock.sp'
     write_deck(deck, 'Rislok loop in-lock run, rislok_main on transistors', body,
-               FIRST_EDGE + (edges - 1) * REF_PERIOD + offset + 1.5e-9, probes, deck.with_suffix('.dat'))
+               FIRST_EDGE + (edges - 1) * REF_PERIOD + offset + 3e-9, probes, deck.with_suffix('.dat'))
     return deck
 
 

@@ -53,5 +53,7 @@ btrack vss start i='1e-9*(1 - v(go))*1e10*(v(phase) - v(start))'
 cstart start vss 1n
 rleak start vss 1e12
 bcycles cycles vss v='v(phase) - v(start) - latency'
-bfb fb vss v='v(vdd)*(0.5 + 0.5*tanh(sharp*sin(2*pi*v(cycles)/v(ratio))))*(0.5 + 0.5*tanh(sharp*(v(cycles)/v(ratio) - 0.5)))'
+* The fb edges take about 50 ps, as the transistor divider's output flop gives them. With the ring's own
+* sharpness they took over 1 ns, and the detector's threshold then read as a phase offset of over 100 ps.
+bfb fb vss v='v(vdd)*(0.5 + 0.5*tanh(20*v(ratio)*sin(2*pi*v(cycles)/v(ratio))))*(0.5 + 0.5*tanh(sharp*(v(cycles)/v(ratio) - 0.5)))'
 .ends beh_divider

@@ -38,7 +38,7 @@ fb, restarted near the lock code of N = 24, gives the offset, the restart latenc
 takes the offset scaled by its coarse step, because both follow the band's drive. The deck now runs 5 ns past
 reference edge 1.
 
-The loaded deck still costs about 7 cpu minutes at tt (on a machine running six other simulations), and the
-eight bare decks about 2, against the 3 minutes that the bench's budget gives the fits. A lighter loaded deck
+The loaded deck still costs about 8 cpu minutes at tt (on a machine running five other simulations), and the
+nine bare decks about 2, against the 3 minutes that the bench's budget gives the fits. A lighter loaded deck
 would have to leave out the parts of the counter and divider behind their p0 taps, which changes what the
 deck measures, so that is left open.

@@ -1,0 +1,48 @@
+# Loop: run rates of the two-run form
+
+The loop bench now runs short fit decks, then the settling run and the in-lock run side by side, one thread
+each. Before the split between the two runs is frozen, both rates were measured at tt on the schematic, on the
+8-core machine while six to eight other simulations ran on it (load average about 5), so cpu time includes
+the slowdown of a shared machine.
+
+| run | simulated ns | cpu s | s a ns |
+|---|---|---|---|
+| fit decks, nine bare DCO decks and one loaded-ring deck | 286 | 611 | (mostly parsing, see below) |
+| settling run, 43 reference cycles, behavioural ring and divider, rislok_periphery on transistors | 820 of 1,685 | 1,483 (parsing included) | 1.8 |
+| in-lock run, 13 reference cycles, rislok_main on transistors | at least 201 of 483 | 2,530 (195 s of parsing and operating point, then 2,334 s of transient) | at most 11.6 |
+
+The settling rate was read from ngspice's progress output part way through the run. The in-lock rate was read
+from the logic's waveform file, which Icarus writes in blocks, so it is a bound: the in-lock run had simulated
+at least 201 ns after 2,334 cpu seconds of transient. The in-lock run was stopped unfinished
+after 44 cpu minutes, because the bench's time limit would have ended it a few minutes later.
+
+## The split
+
+At these rates the two runs do not fit the budget of 30 cpu minutes a corner:
+
+| part | cpu minutes |
+|---|---|
+| fit decks | 10.2 |
+| settling run (1,685 ns at 1.8 s a ns, with parsing) | about 51 |
+| in-lock run (483 ns at up to 11.6 s a ns, with parsing) | up to 96 |
+| total | up to 157 |
+
+The budget assumed 0.37 s a ns for the settling run and 3.1 s a ns for the in-lock run, the rates measured on the
+first loop. Leaving the output buffer out of the settling run did not bring its rate below the 1.1 s a ns of the
+first loop's settling run on this machine, so the cost of that run is in the transistor periphery (about 930
+devices) at a 20 ps step over 1.7 µs, not in the buffer. Both runs step at the 20 ps limit almost everywhere
+(about 2,400 accepted points for 45 ns of the settling deck), so their cost is devices times steps.
+
+The bench's own lead-in is already at its shortest. The logic needs a reference edge in reset to raise run
+(edge 0), the phase sync restarts the ring on the next edge (edge 1), and the logic must be out of reset and
+in its blank state by edge 2, so cycle 0 is edge 2 in both runs. The in-lock run stops 1.5 ns after the edge
+that carries the correction of its tenth cycle (483 ns, where the first form ran 523 ns).
+
+## Open
+
+The form still misses its time budget by a wide margin. Ways that keep the figures, none yet shown:
+
+- a larger maximum step in the settling run, whose ring and divider are phase integrators that trap
+  integrates exactly, with the transistor periphery's edges left to the truncation-error control, to be
+  checked against this 20 ps run on the same start;
+- a rate measurement on an idle machine, to separate the load of the shared machine from the runs' own cost.
