@@ -8,10 +8,11 @@ the slowdown of a shared machine.
 | run | simulated ns | cpu s | s a ns |
 |---|---|---|---|
 | fit decks, nine bare DCO decks and one loaded-ring deck | 286 | 611 | (mostly parsing, see below) |
-| settling run, 43 reference cycles, behavioural ring and divider, rislok_periphery on transistors | 820 of 1,685 | 1,483 (parsing included) | 1.8 |
+| settling run, 43 reference cycles, behavioural ring and divider, rislok_periphery on transistors | 1,685 | 2,942 (50.1 min wall, parsing included) | 1.75 |
 | in-lock run, 13 reference cycles, rislok_main on transistors | at least 201 of 483 | 2,530 (195 s of parsing and operating point, then 2,334 s of transient) | at most 11.6 |
 
-The settling rate was read from ngspice's progress output part way through the run. The in-lock rate was read
+The settling run was finished by hand from the bench's own deck after the bench had been stopped, and ran
+alone for its last 25 minutes. The in-lock rate was read
 from the logic's waveform file, which Icarus writes in blocks, so it is a bound: the in-lock run had simulated
 at least 201 ns after 2,334 cpu seconds of transient. The in-lock run was stopped unfinished
 after 44 cpu minutes, because the bench's time limit would have ended it a few minutes later.
@@ -23,9 +24,9 @@ At these rates the two runs do not fit the budget of 30 cpu minutes a corner:
 | part | cpu minutes |
 |---|---|
 | fit decks | 10.2 |
-| settling run (1,685 ns at 1.8 s a ns, with parsing) | about 51 |
+| settling run (measured) | 49 |
 | in-lock run (483 ns at up to 11.6 s a ns, with parsing) | up to 96 |
-| total | up to 157 |
+| total | up to 155 |
 
 The budget assumed 0.37 s a ns for the settling run and 3.1 s a ns for the in-lock run, the rates measured on the
 first loop. Leaving the output buffer out of the settling run did not bring its rate below the 1.1 s a ns of the
