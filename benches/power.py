@@ -16,9 +16,10 @@ BLOCKS = ('dco', 'counter', 'divider', 'phasesync', 'refbuf', 'banklatch', 'bbpd
           'rislok_analog')
 TOP = ROOT / 'spice' / 'rislok_analog.spice'
 
-# Band 5 and coarse 82 with the fine code at mid-range put the ring at about 597 MHz at tt.
+# Band 5 and coarse 54 with the fine code at mid-range put the ring near 600 MHz at tt (coarse 82 gave 566.5 MHz
+# once the six-bit fine bank and the real loads were in).
 BAND = 5
-COARSE = 82
+COARSE = 54
 RATIO = 24
 WINDOW_COUNT = 8
 TARGET_MHZ = 600
@@ -43,7 +44,7 @@ def fine_mid(ports):
 
 
 CODES = re.compile(r'(band|rep_band|c|f|n|m)(\d+)')
-OUTPUTS = re.compile(r'early|in_window|sdm_clk|(cnt|ph)_(main|l|h)\d+')
+OUTPUTS = re.compile(r'early|in_window|sdm_clk|fb|(cnt|ph)_(main|l|h)\d+')
 
 
 def code_inputs(ports, ramp):
