@@ -73,7 +73,7 @@ cph4 ph4 0 5f
 set num_threads=1
 set filetype=binary
 
-* The slowest replica case runs where leakage is worst (hot corners), the fastest ring case everywhere.
+* The slowest replica runs where leakage is worst (hot corners), the fastest ring everywhere else.
 op
 let celsius = v(celsius)
 set hot = 0
@@ -82,230 +82,193 @@ if celsius > 100
 end
 echo runs hot $hot > counter_runs.txt
 
-* runs: slowest replica, fastest ring, then short fastest-ring runs for the carries of 7, 6 and 5 stages
-* The ripple preset starts each run a few groups below the carries under test. Carry reads follow every
-* carry until the copy reaches the value in carries (0 for none).
-foreach index 0 1 2 3 4
-  set active = 1
+* runs: the corner's ring with the carries of 1, 2, 3, 4 and 8 stages, then short runs on the same ring
+* for the carries of 7, 6 and 5 stages
+* The first read of a run comes at the first or second carry after the ripple preset, and a read follows
+* every carry until the copy reaches the value in carries. The reads step in tenths through the ring
+* period around the carry (from 0.45 before to 0.45 after), where every read still returns the count that
+* the carry made, so the ten reads of the first run are the ten-step sweep and each shows its carry length.
+foreach index 0 1 2 3
   set pilot = 0
   if $index = 0
-    set name = slow
-    set rawfile = counter_slow.raw
-    alterparam band0v=0
-    alterparam band1v=0
-    alterparam band2v=0
-    alterparam codev=1
-    alterparam preset=120
-    set carries = 0
+    if $hot = 1
+      set name = slow
+      set rawfile = counter_slow.raw
+      alterparam band0v=0
+      alterparam band1v=0
+      alterparam band2v=0
+      alterparam codev=1
+      set pilot = 60e-9
+    else
+      set name = fast
+      set rawfile = counter_fast.raw
+      alterparam band0v=1
+      alterparam band1v=1
+      alterparam band2v=1
+      alterparam codev=0
+      set pilot = 15e-9
+    end
+    alterparam preset=118
+    set carries = 128
     set sweeps = 10
-    set bounds = 15
-    set spacing = 40e-9
-    set pilot = 110e-9
-    set active = $hot
   end
   if $index = 1
-    set name = fast
-    set rawfile = counter_fast.raw
-    alterparam band0v=1
-    alterparam band1v=1
-    alterparam band2v=1
-    alterparam codev=0
-    alterparam preset=120
-    set carries = 133
-    set sweeps = 10
-    set bounds = 15
-    set spacing = 0
-    set pilot = 30e-9
-  end
-  if $index = 2
     set name = carry7
     set rawfile = counter_carry7.raw
-    alterparam preset=56
-    set carries = 73
+    alterparam preset=63
+    set carries = 64
     set sweeps = 0
-    set bounds = 0
   end
-  if $index = 3
+  if $index = 2
     set name = carry6
     set rawfile = counter_carry6.raw
-    alterparam preset=25
-    set carries = 34
+    alterparam preset=31
+    set carries = 32
     set sweeps = 0
-    set bounds = 0
   end
-  if $index = 4
+  if $index = 3
     set name = carry5
     set rawfile = counter_carry5.raw
-    alterparam preset=9
-    set carries = 18
+    alterparam preset=15
+    set carries = 16
     set sweeps = 0
-    set bounds = 0
   end
 
-  if $active = 1
-    reset
+  reset
 
-    * coarse pilot for the ring period, which sets the time step (50 a cycle) and the first pause
-    if $pilot > 0
-      let pilot_step = $pilot/500
-      tran $&pilot_step $pilot
-      let half = mean(v(vdd))/2
-      meas tran pilot_rise4 when v(p0)=$&half rise=4
-      meas tran pilot_rise12 when v(p0)=$&half rise=12
-      let estimate = (pilot_rise12 - pilot_rise4)/8
-      set estimate = "$&estimate"
-      reset
-    end
-
-    * one early reference edge gives the reference latency, then the run pauses to read the ring
-    op
-    let vsup = v(vdd)
-    let estimate = $estimate
-    let step = estimate/50
-    let first = 16*estimate
-    set first = "$&first"
-    alter @vref[pwl] = [ 0 0 3e-9 0 3.2e-9 $&vsup 6e-9 $&vsup 6.2e-9 0 ]
-    delete all
-    stop when time > $first
-    tran $&step 5e-6
+  * coarse pilot for the ring period, which sets the time step (40 a cycle) and the first pause
+  if $pilot > 0
+    let pilot_step = $pilot/150
+    tran $&pilot_step $pilot
     let half = mean(v(vdd))/2
-    let high = 2*half
-    meas tran rise4 when v(p0)=$&half rise=4
-    meas tran rise12 when v(p0)=$&half rise=12
-    meas tran ref_src when v(refgen)=$&half rise=1
-    meas tran ref_cap when v(xc.refc)=$&half rise=1
-    let period = (rise12 - rise4)/8
-    let latency = ref_cap - ref_src
-    let copy_stop = $carries
-    let sweep_reads = $sweeps
-    let boundary_reads = $bounds
-    let spacing = $spacing
-    let slots = 5 + 4*(60 + sweep_reads + boundary_reads + 1)
-    let edges = 0*vector(2*slots)
-    let p = 1
-    while p < slots
-      let edges[2*p] = 1e-4 + p*1e-9
-      let p = p + 1
-    end
-    let edges[2] = 3e-9
-    let edges[4] = 3.2e-9
-    let edges[5] = high
-    let edges[6] = 6e-9
-    let edges[7] = high
-    let edges[8] = 6.2e-9
-    let pause = $first
-    let capture = 0
+    meas tran pilot_rise3 when v(p0)=$&half rise=3
+    meas tran pilot_rise7 when v(p0)=$&half rise=7
+    let estimate = (pilot_rise7 - pilot_rise3)/4
+    set estimate = "$&estimate"
+    reset
+  end
 
-    * each reference edge is placed from the last ring rise before a pause, then the run resumes
-    * Reads are at least 3.6 ring cycles apart, so that the read logic has re-armed, and the source edge
-    * must start after the pause.
-    let kind = 0
-    if copy_stop = 0
-      let kind = 1
-    end
-    let carry_reads = 0
-    let sweep_done = 0
-    let boundary_done = 0
-    let k = 0
-    let finished = 0
-    while finished = 0
-      if kind = 1
-        if sweep_done = sweep_reads
+  * one early reference edge gives the reference latency, then the run pauses to read the ring
+  op
+  let vsup = v(vdd)
+  let estimate = $estimate
+  let step = estimate/40
+  let first = 2e-9 + 5*estimate
+  set first = "$&first"
+  alter @vref[pwl] = [ 0 0 3e-9 0 3.2e-9 $&vsup 4.5e-9 $&vsup 4.7e-9 0 ]
+  delete all
+  stop when time > $first
+  tran $&step 5e-6
+  let half = mean(v(vdd))/2
+  let high = 2*half
+  meas tran rise2 when v(p0)=$&half rise=2
+  meas tran rise4 when v(p0)=$&half rise=4
+  meas tran ref_src when v(refgen)=$&half rise=1
+  meas tran ref_cap when v(xc.refc)=$&half rise=1
+  let period = (rise4 - rise2)/2
+  let latency = ref_cap - ref_src
+  let copy_stop = $carries
+  let sweep_reads = $sweeps
+  let slots = 5 + 4*(60 + 1)
+  let edges = 0*vector(2*slots)
+  let p = 1
+  while p < slots
+    let edges[2*p] = 1e-4 + p*1e-9
+    let p = p + 1
+  end
+  let edges[2] = 3e-9
+  let edges[4] = 3.2e-9
+  let edges[5] = high
+  let edges[6] = 4.5e-9
+  let edges[7] = high
+  let edges[8] = 4.7e-9
+  let pause = $first
+  let capture = 0
+
+  * each reference edge is placed from the last ring rise before a pause, then the run resumes
+  * Reads are at least 3.6 ring cycles apart, so that the read logic has re-armed, and the source edge
+  * must start after the pause.
+  let kind = 0
+  let carry_reads = 0
+  let k = 0
+  let finished = 0
+  while finished = 0
+    let since = pause - 3.5*period
+    meas tran early_rise when v(p0)=$&half rise=1 td=$&since
+    let since = pause - 1.5*period
+    meas tran last_rise when v(p0)=$&half rise=1 td=$&since
+    let period = (last_rise - early_rise)/floor((last_rise - early_rise)/period + 0.5)
+    let earliest = pause + latency + 0.2e-9
+    let width = 1.6*period
+    let after = 2.2*period
+    if kind = 0
+      let probe = last_rise - period/2
+      meas tran pre0_at find v(xc.pre0) at=$&probe
+      meas tran pre1_at find v(xc.pre1) at=$&probe
+      meas tran copy0 find v(xc.s0) at=$&probe
+      meas tran copy1 find v(xc.s1) at=$&probe
+      meas tran copy2 find v(xc.s2) at=$&probe
+      meas tran copy3 find v(xc.s3) at=$&probe
+      meas tran copy4 find v(xc.s4) at=$&probe
+      meas tran copy5 find v(xc.s5) at=$&probe
+      meas tran copy6 find v(xc.s6) at=$&probe
+      meas tran copy7 find v(xc.s7) at=$&probe
+      let prescale = (pre0_at gt half) + 2*(pre1_at gt half)
+      let copy = (copy0 gt half) + 2*(copy1 gt half) + 4*(copy2 gt half) + 8*(copy3 gt half)
+      let copy = copy + 16*(copy4 gt half) + 32*(copy5 gt half) + 64*(copy6 gt half) + 128*(copy7 gt half)
+      let phase = -0.45 + 0.1*(carry_reads - 10*floor(carry_reads/10))
+      let carry_rise = last_rise + (3 - prescale)*period
+      let copy = copy + 1
+      while carry_rise + phase*period lt earliest
+        let carry_rise = carry_rise + 4*period
+        let copy = copy + 1
+      end
+      while carry_rise + phase*period lt capture + 3.6*period
+        let carry_rise = carry_rise + 4*period
+        let copy = copy + 1
+      end
+      let capture = carry_rise + phase*period
+      let carry_reads = carry_reads + 1
+      if copy ge copy_stop
+        if carry_reads ge sweep_reads
           let kind = 2
         end
       end
-      if kind = 2
-        if boundary_done = boundary_reads
-          let kind = 3
-        end
+      if carry_reads ge 60
+        let kind = 2
       end
-      let since = pause - 5.5*period
-      meas tran early_rise when v(p0)=$&half rise=1 td=$&since
-      let since = pause - 1.5*period
-      meas tran last_rise when v(p0)=$&half rise=1 td=$&since
-      let period = (last_rise - early_rise)/floor((last_rise - early_rise)/period + 0.5)
-      let earliest = pause + latency + 0.2e-9
-      let width = 1.6*period
-      let after = 2.2*period
-      if kind = 0
-        let probe = last_rise - period/2
-        meas tran pre0_at find v(xc.pre0) at=$&probe
-        meas tran pre1_at find v(xc.pre1) at=$&probe
-        meas tran copy0 find v(xc.s0) at=$&probe
-        meas tran copy1 find v(xc.s1) at=$&probe
-        meas tran copy2 find v(xc.s2) at=$&probe
-        meas tran copy3 find v(xc.s3) at=$&probe
-        meas tran copy4 find v(xc.s4) at=$&probe
-        meas tran copy5 find v(xc.s5) at=$&probe
-        meas tran copy6 find v(xc.s6) at=$&probe
-        meas tran copy7 find v(xc.s7) at=$&probe
-        let prescale = (pre0_at gt half) + 2*(pre1_at gt half)
-        let copy = (copy0 gt half) + 2*(copy1 gt half) + 4*(copy2 gt half) + 8*(copy3 gt half)
-        let copy = copy + 16*(copy4 gt half) + 32*(copy5 gt half) + 64*(copy6 gt half) + 128*(copy7 gt half)
-        let phase = -0.3 + 0.125*(6 - abs(carry_reads - 12*floor(carry_reads/12) - 6))
-        let carry_rise = last_rise + (3 - prescale)*period
-        let copy = copy + 1
-        while carry_rise + phase*period lt earliest
-          let carry_rise = carry_rise + 4*period
-          let copy = copy + 1
-        end
-        while carry_rise + phase*period lt capture + 3.6*period
-          let carry_rise = carry_rise + 4*period
-          let copy = copy + 1
-        end
-        let capture = carry_rise + phase*period
-        let carry_reads = carry_reads + 1
-        if copy ge copy_stop
-          let kind = 1
-        end
-        if carry_reads ge 60
-          let kind = 1
-        end
-      else
-        if kind = 1
-          let phase = 0.05 + 0.1*sweep_done
-          let sweep_done = sweep_done + 1
-          if spacing > 0
-            let width = spacing/2
-            let after = spacing - 1.5*period
-          end
-        end
-        if kind = 2
-          let phase = (5*boundary_done - 35)*1e-12/period
-          let boundary_done = boundary_done + 1
-        end
-        if kind = 3
-          let phase = 0.25
-          let finished = 1
-        end
-        let rise = last_rise + period
-        while rise + phase*period lt earliest
-          let rise = rise + period
-        end
-        while rise + phase*period lt capture + 3.6*period
-          let rise = rise + period
-        end
-        let capture = rise + phase*period
+    else
+      let phase = 0.25
+      let finished = 1
+      let after = 0.5*period
+      let rise = last_rise + period
+      while rise + phase*period lt earliest
+        let rise = rise + period
       end
-      let edge = capture - latency - 1e-10
-      let p = 5 + 4*k
-      let edges[2*p] = edge
-      let edges[2*p+2] = edge + 2e-10
-      let edges[2*p+3] = high
-      let edges[2*p+4] = edge + width
-      let edges[2*p+5] = high
-      let edges[2*p+6] = edge + width + 2e-10
-      let pause = capture + after
-      alter @vref[pwl] = edges
-      delete all
-      stop when time > $&pause
-      resume
-      let k = k + 1
+      while rise + phase*period lt capture + 3.6*period
+        let rise = rise + period
+      end
+      let capture = rise + phase*period
     end
-
-    echo $name period "$&period" latency "$&latency" carry "$&carry_reads" sweep "$&sweep_reads" boundary "$&boundary_reads" >> counter_runs.txt
-    write $rawfile v(vdd) v(refgen) v(xc.refc) v(p0) v(p1) v(p2) v(p3) v(p4) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6) v(cnt7) v(cnt8) v(cnt9) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(sdm_clk)
+    let edge = capture - latency - 1e-10
+    let p = 5 + 4*k
+    let edges[2*p] = edge
+    let edges[2*p+2] = edge + 2e-10
+    let edges[2*p+3] = high
+    let edges[2*p+4] = edge + width
+    let edges[2*p+5] = high
+    let edges[2*p+6] = edge + width + 2e-10
+    let pause = capture + after
+    alter @vref[pwl] = edges
+    delete all
+    stop when time > $&pause
+    resume
+    let k = k + 1
   end
+
+  echo $name period "$&period" latency "$&latency" carry "$&carry_reads" sweep "$&sweep_reads" >> counter_runs.txt
+  write $rawfile v(vdd) v(refgen) v(xc.refc) v(p0) v(p1) v(p2) v(p3) v(p4) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6) v(cnt7) v(cnt8) v(cnt9) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(sdm_clk)
 end
+shell sh $ROOT/benches/cpu_min.sh
 .endc
 .end

@@ -9,8 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.counts import crossings, merge_tenths, read_errors, spread, true_tenths, worst  # noqa: E402
 
-RUNS = ("slow", "fast", "carry7", "carry6", "carry5")
-RINGS = ("slow", "fast")
+CARRY_RUNS = ("carry7", "carry6", "carry5")
 SAMPLE_BEFORE_NEXT = 100e-12
 
 
@@ -50,7 +49,10 @@ def read_raw(path):
 
 
 def read_runs(path):
-    """Run lines that the deck echoed: name, ring period, reference latency and read counts."""
+    """Run lines that the deck echoed: name, ring period, reference latency and read counts.
+
+    Every read follows a carry; the first `sweep` of them also step through one ring period in tenths.
+    """
     lines = Path(path).read_text().splitlines()
     header = lines[0].split() if lines else []
     if len(header) != 3 or header[:2] != ["runs", "hot"] or header[2] not in ("0", "1"):
@@ -58,11 +60,13 @@ def read_runs(path):
     runs = {"hot": header[2] == "1"}
     for line in lines[1:]:
         words = line.split()
-        if len(words) != 11 or words[1::2] != ["period", "latency", "carry", "sweep", "boundary"]:
+        if len(words) != 9 or words[1::2] != ["period", "latency", "carry", "sweep"]:
             raise ValueError(f"{path}: unreadable run line {line!r}")
         run = dict(period=float(words[2]), latency=float(words[4]), carry=int(float(words[6])),
-                   sweep=int(float(words[8])), boundary=int(float(words[10])))
-        run["reads"] = run["carry"] + run["sweep"] + run["boundary"] + 1
+                   sweep=int(float(words[8])))
+        if run["sweep"] > run["carry"]:
+            raise ValueError(f"{path}: more sweep reads than reads in {line!r}")
+        run["reads"] = run["carry"] + 1
         runs[words[0]] = run
     return runs
 
@@ -116,53 +120,37 @@ def analyse(waves, run):
     width = spread(np.asarray(merged)[defined], true[defined])
 
     carry = slice(0, run["carry"])
-    sweep = slice(run["carry"], run["carry"] + run["sweep"])
-    boundary = slice(run["carry"] + run["sweep"], run["carry"] + run["sweep"] + run["boundary"])
-    if run["boundary"] == 0:
-        offsets = np.array([])
-    else:
-        offsets = boundary_offsets(p0_rises, captures[boundary])
+    sweep = slice(0, run["sweep"])
     lengths = {carry_length(counts[index] >> 2) for index in range(run["carry"])
                if index not in undefined and counts[index] % 4 == 0}
     periods = np.diff(p0_rises[len(p0_rises) // 4:])
     return dict(
-        errors=errors, carry=errors[carry], sweep=errors[sweep], boundary=errors[boundary],
-        undefined=len(undefined), offsets=offsets, lengths=lengths, spread=width,
+        errors=errors, carry=errors[carry], sweep=errors[sweep],
+        undefined=len(undefined), lengths=lengths, spread=width,
         sweep_phases=len(set((true[sweep] % 10).tolist())),
         mhz=1e-6 / float(np.median(periods)))
-
-
-def boundary_offsets(p0_rises, instants):
-    """Signed time from the nearest p0 rise to each instant."""
-    after = np.clip(np.searchsorted(p0_rises, instants), 1, len(p0_rises) - 1)
-    later = instants - p0_rises[after]
-    earlier = instants - p0_rises[after - 1]
-    return np.where(np.abs(earlier) < np.abs(later), earlier, later)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     runs = read_runs(folder / "counter_runs.txt")
-    expected = RUNS if runs["hot"] else RUNS[1:]
+    ring = "slow" if runs["hot"] else "fast"
+    expected = (ring,) + CARRY_RUNS
     missing = [name for name in expected if name not in runs]
     if missing:
         raise SystemExit(f"counter_post: no run line for {', '.join(missing)}")
     results = {name: analyse(read_raw(folder / f"counter_{name}.raw"), runs[name]) for name in expected}
-    rings = [name for name in RINGS if name in results]
 
-    for name in rings:
-        result = results[name]
-        print(f"ring_{name}_mhz = {result['mhz']:.1f}")
-        print(f"sweep_error_{name}_tenths = {worst(result['sweep'])}")
-        print(f"sweep_phases_{name} = {result['sweep_phases']}")
-        print(f"boundary_error_{name}_tenths = {worst(result['boundary'])}")
-        print(f"boundary_offset_{name}_min_ps = {1e12 * float(np.min(result['offsets'])):.1f}")
-        print(f"boundary_offset_{name}_max_ps = {1e12 * float(np.max(result['offsets'])):.1f}")
+    result = results[ring]
+    print(f"ring_{ring}_mhz = {result['mhz']:.1f}")
+    print(f"sweep_error_{ring}_tenths = {worst(result['sweep'])}")
+    print(f"sweep_phases_{ring} = {result['sweep_phases']}")
     carries = [name for name in expected if runs[name]["carry"] > 0]
+    if not carries:
+        raise SystemExit("counter_post: no run has carry reads")
     lengths = set().union(*(results[name]["lengths"] for name in carries))
     print(f"carry_error_tenths = {max(worst(results[name]['carry']) for name in carries)}")
     print(f"carry_lengths_covered = {len(lengths & set(range(1, 9)))}")
-    print(f"boundary_error_tenths = {max(worst(results[name]['boundary']) for name in rings)}")
     print(f"undefined_reads = {sum(results[name]['undefined'] for name in expected)}")
     print(f"reads = {sum(len(results[name]['errors']) for name in expected)}")
     print(f"count_spread_tenths = {max(results[name]['spread'] for name in expected)}")

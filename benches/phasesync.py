@@ -1,4 +1,4 @@
-"""Figures of the phase-sync bench, read from phasesync.dat in $SIGNOFF_DIR."""
+"""Figures of the phase-sync bench, read from phasesync_runs.txt and phasesync_CODE.dat in $SIGNOFF_DIR."""
 import math
 import os
 import sys
@@ -8,6 +8,7 @@ import numpy as np
 COLUMNS = ("time", "v(vdd)", "v(ref)", "v(run)", "v(en)", "v(p0)", "xdiv.ck", "v(drv)", "v(fb)", "v(ref_m)",
            "xrm.enm", "xrm.p0m", "xrm.ckm", "v(n0)", "v(n1)", "v(n2)", "v(n3)", "v(n4)")
 PULSE_NODES = ("v(p0)", "xdiv.ck", "v(drv)")
+RUNS = ("low", "mid", "high")
 
 
 class BenchError(Exception):
@@ -84,19 +85,28 @@ def analyse(wave):
         narrowest[name] = 100.0 * min(widths) / half
 
     # every restart: reference edge, tap edges, first fb rise, matched reference
+    # A restart that is stopped again well before its ratio is up gives no feedback edge; it serves
+    # the stop and restart pulses only.
     ref_rises = edges["v(ref)"][0]
     ck_rises = edges["xdiv.ck"][0]
     fb_rises = edges["v(fb)"][0]
     rows = []
+    short = 0
     for up in run_rises:
         edge = first_after(ref_rises, up)
+        if wave["v(en)"][np.searchsorted(t, edge)] > level:
+            raise BenchError("the ring is still running at the restart edge at %.3f ns" % (edge * 1e9))
         stop = first_after(np.append(run_falls, math.inf), edge)
         at = np.searchsorted(t, edge)
         ratio = sum(int(wave["v(n%d)" % bit][at] > level) << bit for bit in range(5))
         tap0 = first_after(ck_rises, edge)
-        fb1 = first_after(fb_rises, tap0)
+        fb1 = first_after(np.append(fb_rises, math.inf), tap0)
         if fb1 > stop:
-            raise BenchError("no fb edge before the stop after the restart at %.3f ns" % (edge * 1e9))
+            counted = np.count_nonzero((ck_rises > tap0) & (ck_rises < stop))
+            if counted >= ratio - 1:
+                raise BenchError("no fb edge before the stop after the restart at %.3f ns" % (edge * 1e9))
+            short += 1
+            continue
         taps = ck_rises[(ck_rises > tap0) & (ck_rises < fb1)]
         if taps.size == 0:
             raise BenchError("no tap edge before fb at %.3f ns" % (fb1 * 1e9))
@@ -118,6 +128,8 @@ def analyse(wave):
             "refm_p0": first_after(edges["xrm.p0m"][1], edge) - edge,
             "refm_tap": first_after(edges["xrm.ckm"][0], edge) - edge,
         })
+    if not rows:
+        raise BenchError("no restart runs on to its first feedback edge")
 
     # stop: en must fall while p0 is high, well before the ring would have moved on
     stop_delays = []
@@ -135,7 +147,8 @@ def analyse(wave):
         "half_period_ps": half * 1e12,
         "restart_skew_ps": max((r["skew"] for r in rows), key=abs) * 1e12,
         "div_ratio_error": max((r["count_error"] for r in rows), key=abs),
-        "restarts": len(rows),
+        "restarts": len(rows) + short,
+        "feedback_restarts": len(rows),
         "ratios_seen": len({r["ratio"] for r in rows}),
     }
     for key in ("en", "p0", "tap", "fb", "refm", "refm_en", "refm_p0", "refm_tap"):
@@ -145,13 +158,67 @@ def analyse(wave):
     return figures
 
 
+def read_runs(path):
+    """Codes and ring periods that the deck echoed, one line a run, by run name."""
+    if not os.path.isfile(path):
+        raise BenchError("no run list %s" % path)
+    with open(path) as f:
+        lines = f.read().splitlines()
+    if not lines or lines[0].split() != ["runs"]:
+        raise BenchError("%s: missing header line" % path)
+    runs = {}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != 9 or words[1::2] != ["band", "coarse", "fine", "period"]:
+            raise BenchError("%s: unreadable run line %r" % (path, line))
+        try:
+            runs[words[0]] = dict(band=int(words[2]), coarse=int(words[4]), fine=int(words[6]),
+                                  period=float(words[8]))
+        except ValueError:
+            raise BenchError("%s: unreadable run line %r" % (path, line))
+    missing = [name for name in RUNS if name not in runs]
+    if missing:
+        raise BenchError("%s: no run line for %s" % (path, ", ".join(missing)))
+    return runs
+
+
+def combine(results):
+    """Worst of each figure over the runs, by run name; skew and count keep their sign."""
+    if not results:
+        raise BenchError("no runs to combine")
+    values = list(results.values())
+    figures = {
+        "narrowest_pulse_pct": min(r["narrowest_pulse_pct"] for r in values),
+        "narrowest_p0_pct": min(r["narrowest_p0_pct"] for r in values),
+        "narrowest_tap_pct": min(r["narrowest_tap_pct"] for r in values),
+        "narrowest_drv_pct": min(r["narrowest_drv_pct"] for r in values),
+        "restart_skew_ps": max((r["restart_skew_ps"] for r in values), key=abs),
+        "div_ratio_error": max((r["div_ratio_error"] for r in values), key=abs),
+        "restarts": sum(r["restarts"] for r in values),
+    }
+    if all("stop_en_after_p0_ps" in r for r in values):
+        figures["stop_en_after_p0_ps"] = max(r["stop_en_after_p0_ps"] for r in values)
+    for name, result in results.items():
+        figures["ring_%s_mhz" % name] = 1e6 / (2 * result["half_period_ps"])
+        for key in ("restart_skew_ps", "narrowest_pulse_pct", "div_ratio_error", "restarts", "ratios_seen",
+                    "latency_fb_ps", "latency_refm_ps", "latency_p0_ps", "latency_refm_p0_ps"):
+            figures["%s_%s" % (name, key)] = result[key]
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = analyse(load(os.path.join(folder, "phasesync.dat")))
+        runs = read_runs(os.path.join(folder, "phasesync_runs.txt"))
+        results = {name: analyse(load(os.path.join(folder, "phasesync_%s.dat" % name))) for name in RUNS}
+        figures = combine(results)
     except BenchError as err:
         print("phasesync.py: %s" % err, file=sys.stderr)
         return 1
+    for name in RUNS:
+        run = runs[name]
+        print("# %s: band %d, coarse %d, fine %d, pilot period %.1f ps"
+              % (name, run["band"], run["coarse"], run["fine"], run["period"] * 1e12))
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     return 0

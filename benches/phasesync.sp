@@ -1,38 +1,53 @@
-Rislok phase-sync bench: stop and restart of the ring at eight ring phases, N = 12 and 24
-* Run falls 0.35 ns later in each segment, so the stops walk over more than one ring
-* period. Even segments run at N = 12, odd ones at N = 24. benches/phasesync.py reads
-* phasesync.dat and prints the figures.
+Rislok phase-sync bench: stop and restart of the ring at three DCO codes, two stop phases each
+* Each code gets a short pilot run for the ring period, then one run of two restarts whose stops
+* fall half a ring period apart; the codes shift them by a sixth. benches/phasesync.py reads
+* phasesync_runs.txt and the phasesync_CODE.dat files and prints the figures.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference, 50 ohm, 200 ps edges
-vref src 0 pulse(0 {vdd} 5n 200p 200p 19.8n 40n)
+* reference, 50 ohm, 200 ps edges; one pulse for each restart
+vref src 0 pwl(0 0 2n 0 2.2n {vdd} 4.2n {vdd} 4.4n 0)
 rref src ref_in 50
 xrb vdd vss ref_in ref refbuf
 
 * run from the logic, through a gate
-vrunb runb_src 0 pwl(0 {vdd} 25.10n {vdd} 25.20n 0 120.10n 0 120.20n {vdd} 145.10n {vdd} 145.20n 0
-+ 240.45n 0 240.55n {vdd} 265.10n {vdd} 265.20n 0 360.80n 0 360.90n {vdd} 385.10n {vdd} 385.20n 0
-+ 481.15n 0 481.25n {vdd} 505.10n {vdd} 505.20n 0 601.50n 0 601.60n {vdd} 625.10n {vdd} 625.20n 0
-+ 721.85n 0 721.95n {vdd} 745.10n {vdd} 745.20n 0 842.20n 0 842.30n {vdd} 865.10n {vdd} 865.20n 0
-+ 962.55n 0 962.65n {vdd})
+vrunb runb_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xrun vdd vss runb_src run sync_inv
 
 * ratio, changed while run is low
-vn2b n2b_src 0 pulse({vdd} 0 10.1n 100p 100p 120n 240n)
-vn4b n4b_src 0 pulse(0 {vdd} 10.1n 100p 100p 120n 240n)
+vn0b n0b_src 0 pwl(0 {vdd})
+vn1b n1b_src 0 pwl(0 {vdd})
+vn2b n2b_src 0 pwl(0 {vdd})
+vn3b n3b_src 0 pwl(0 0)
+vn4b n4b_src 0 pwl(0 0)
+xn0 vdd vss n0b_src n0 div_inv
+xn1 vdd vss n1b_src n1 div_inv
 xn2 vdd vss n2b_src n2 div_inv
+xn3 vdd vss n3b_src n3 div_inv
 xn4 vdd vss n4b_src n4 div_inv
-vn0 n0 0 0
-vn1 n1 0 0
-vn3 n3 0 {vdd}
+
+* band and codes, shared by the ring and the reference copy as the band pins and bank latch feed them
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vc6 c6 0 0
+vf0 f0 0 0
+vf1 f1 0 0
+vf2 f2 0 0
+vf3 f3 0 0
+vf4 f4 0 0
 
 * ring, phase sync, divider and reference copy
-* band 4, coarse 64, fine 16: the code at which refmatch copies stage 0
-xdco vdd vss en vss vss vdd vss vss vss vss vss vss vdd vss vss vss vss vdd p0 p1 p2 p3 p4 dco
+xdco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 p0 p1 p2 p3 p4 dco
 xps vdd vss ref run p0 en clamp phasesync
-xrm vdd vss ref ref_m refmatch
+xrm vdd vss ref ref_m band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 refmatch
 xdiv vdd vss p0 run n0 n1 n2 n3 n4 fb divider
 
 * next stages: output buffer front (nor with the clamp), counter input, detector inputs
@@ -42,19 +57,200 @@ xcnt vdd vss p0 cntl div_inv m=2
 xfbl vdd vss fb fbl div_inv m=3
 xrml vdd vss ref_m rml div_inv m=3
 
+* stopped ring at time zero
+* The stop flops and the copy's start flop may take either state at the operating point, and a ring
+* left running there sits at its metastable point, so each run starts from the state that a finished
+* stop leaves.
+.ic v(en)=0 v(p0)={vdd}
+.ic v(xps.xb1.s)={vdd} v(xps.qb1)=0 v(xps.qb1b)={vdd}
+.ic v(xps.xb2.s)={vdd} v(xps.qb2)=0 v(xps.qb2b)={vdd}
+.ic v(xrm.xa.s)={vdd} v(xrm.qa)=0 v(xrm.qab)={vdd}
+
 .include $ROOT/spice/dco.spice
 .include $ROOT/spice/refbuf.spice
 .include $ROOT/spice/phasesync.spice
 .include $ROOT/spice/divider.spice
 
 .options method=trap
-.tran 5p 985n 0 25p
 
 .control
-run
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata phasesync.dat v(vdd) v(ref) v(run) v(en) v(p0) xdiv.ck v(drv) v(fb) v(ref_m) xps.qa xrm.enm xrm.p0m xrm.ckm v(n0) v(n1) v(n2) v(n3) v(n4)
+
+let supply = @vdd[dc]
+set vsup = "$&supply"
+let middle = supply/2
+set half = "$&middle"
+echo runs > phasesync_runs.txt
+
+* codes: band 2 at full code, a middle band at mid code, the top band at code 0
+* slowest is the longest ring period that the code gives at any corner; it sizes the pilot.
+foreach index 0 1 2
+  if $index = 0
+    set name = low
+    set datfile = phasesync_low.dat
+    set band = 2
+    set coarse = 127
+    set fine = 31
+    set slowest = 4.6e-9
+    set ratio = 12
+  end
+  if $index = 1
+    set name = mid
+    set datfile = phasesync_mid.dat
+    set band = 3
+    set coarse = 64
+    set fine = 16
+    set slowest = 3.4e-9
+    set ratio = 13
+  end
+  if $index = 2
+    set name = high
+    set datfile = phasesync_high.dat
+    set band = 7
+    set coarse = 0
+    set fine = 0
+    set slowest = 1.7e-9
+    set ratio = 12
+  end
+
+  alter vband0 dc = $vsup*(floor($band/1) % 2)
+  alter vband1 dc = $vsup*(floor($band/2) % 2)
+  alter vband2 dc = $vsup*(floor($band/4) % 2)
+  alter vc0 dc = $vsup*(floor($coarse/1) % 2)
+  alter vc1 dc = $vsup*(floor($coarse/2) % 2)
+  alter vc2 dc = $vsup*(floor($coarse/4) % 2)
+  alter vc3 dc = $vsup*(floor($coarse/8) % 2)
+  alter vc4 dc = $vsup*(floor($coarse/16) % 2)
+  alter vc5 dc = $vsup*(floor($coarse/32) % 2)
+  alter vc6 dc = $vsup*(floor($coarse/64) % 2)
+  alter vf0 dc = $vsup*(floor($fine/1) % 2)
+  alter vf1 dc = $vsup*(floor($fine/2) % 2)
+  alter vf2 dc = $vsup*(floor($fine/4) % 2)
+  alter vf3 dc = $vsup*(floor($fine/8) % 2)
+  alter vf4 dc = $vsup*(floor($fine/16) % 2)
+
+  * pilot: one restart at N = 24, ring period over two cycles
+  alter @vref[pwl] = [ 0 0 2e-9 0 2.2e-9 $vsup 3.2e-9 $vsup 3.4e-9 0 ]
+  alter @vrunb[pwl] = [ 0 $vsup 1e-9 $vsup 1.1e-9 0 ]
+  alter @vn0b[pwl] = [ 0 $vsup ]
+  alter @vn1b[pwl] = [ 0 $vsup ]
+  alter @vn2b[pwl] = [ 0 $vsup ]
+  alter @vn3b[pwl] = [ 0 0 ]
+  alter @vn4b[pwl] = [ 0 0 ]
+  let pilot = 3e-9 + 4*$slowest
+  let pilot_step = $slowest/15
+  tran $&pilot_step $&pilot 0 $&pilot_step
+  meas tran pilot_fall2 when v(p0)=$half fall=2 td=2e-9
+  meas tran pilot_fall4 when v(p0)=$half fall=4 td=2e-9
+  let period = (pilot_fall4 - pilot_fall2)/2
+  set period = "$&period"
+  destroy all
+
+  * schedule: a short restart at N = 24, then one at the code's own ratio that runs past its first
+  * feedback edge
+  * run rises 1 ns ahead of each restart edge. It falls two cycles after the short restart and one
+  * cycle after the first feedback edge of the other, at stop phases half a period apart. The ratio
+  * changes while run is low. A stop takes up to two and a half ring cycles (two stop flops on
+  * falling p0, then the p0 rise), so run stays low for three.
+  let restarts = 2
+  let ref_pwl = vector(2 + 8*restarts)
+  let run_pwl = vector(2 + 8*restarts)
+  let n0_pwl = vector(6)
+  let n1_pwl = vector(6)
+  let n2_pwl = vector(6)
+  let n3_pwl = vector(6)
+  let n4_pwl = vector(6)
+  let ref_pwl[0] = 0
+  let ref_pwl[1] = 0
+  let run_pwl[0] = 0
+  let run_pwl[1] = $vsup
+  let edge = 2e-9
+  let stop = 0
+  let r = 0
+  while r < restarts
+    let cycles = 2 + (r + $index/3)/restarts
+    if r = restarts - 1
+      let cycles = cycles + $ratio - 1
+    end
+    let stop = edge + 0.8e-9 + cycles*$period
+    let p = 2 + 8*r
+    let ref_pwl[p] = edge
+    let ref_pwl[p + 1] = 0
+    let ref_pwl[p + 2] = edge + 0.2e-9
+    let ref_pwl[p + 3] = $vsup
+    let ref_pwl[p + 4] = edge + 1.2e-9
+    let ref_pwl[p + 5] = $vsup
+    let ref_pwl[p + 6] = edge + 1.4e-9
+    let ref_pwl[p + 7] = 0
+    let run_pwl[p] = edge - 1e-9
+    let run_pwl[p + 1] = $vsup
+    let run_pwl[p + 2] = edge - 0.9e-9
+    let run_pwl[p + 3] = 0
+    let run_pwl[p + 4] = stop
+    let run_pwl[p + 5] = 0
+    let run_pwl[p + 6] = stop + 0.1e-9
+    let run_pwl[p + 7] = $vsup
+    if r = restarts - 2
+      let change = stop + 0.5e-9
+    end
+    let edge = stop + 3*$period + 1.3e-9
+    let r = r + 1
+  end
+  let finish = stop + 3*$period + 0.3e-9
+
+  * ratio bits, inverted at the sources: 24 for the short restart, then the code's own
+  let n0_pwl[0] = 0
+  let n0_pwl[1] = $vsup
+  let n0_pwl[2] = change
+  let n0_pwl[3] = $vsup
+  let n0_pwl[4] = change + 0.1e-9
+  let n0_pwl[5] = $vsup*(1 - (floor($ratio/1) % 2))
+  let n1_pwl[0] = 0
+  let n1_pwl[1] = $vsup
+  let n1_pwl[2] = change
+  let n1_pwl[3] = $vsup
+  let n1_pwl[4] = change + 0.1e-9
+  let n1_pwl[5] = $vsup*(1 - (floor($ratio/2) % 2))
+  let n2_pwl[0] = 0
+  let n2_pwl[1] = $vsup
+  let n2_pwl[2] = change
+  let n2_pwl[3] = $vsup
+  let n2_pwl[4] = change + 0.1e-9
+  let n2_pwl[5] = $vsup*(1 - (floor($ratio/4) % 2))
+  let n3_pwl[0] = 0
+  let n3_pwl[1] = 0
+  let n3_pwl[2] = change
+  let n3_pwl[3] = 0
+  let n3_pwl[4] = change + 0.1e-9
+  let n3_pwl[5] = $vsup*(1 - (floor($ratio/8) % 2))
+  let n4_pwl[0] = 0
+  let n4_pwl[1] = 0
+  let n4_pwl[2] = change
+  let n4_pwl[3] = 0
+  let n4_pwl[4] = change + 0.1e-9
+  let n4_pwl[5] = $vsup*(1 - (floor($ratio/16) % 2))
+  alter @vref[pwl] = ref_pwl
+  alter @vrunb[pwl] = run_pwl
+  alter @vn0b[pwl] = n0_pwl
+  alter @vn1b[pwl] = n1_pwl
+  alter @vn2b[pwl] = n2_pwl
+  alter @vn3b[pwl] = n3_pwl
+  alter @vn4b[pwl] = n4_pwl
+
+  * A thirtieth of the ring period, but at most 60 ps: flop output edges take about two steps of
+  * 100 ps at a slow code, which puts their crossings 15 ps out.
+  let step = $period/30
+  if step > 60e-12
+    let step = 60e-12
+  end
+  tran $&step $&finish 0 $&step
+  wrdata $datfile v(vdd) v(ref) v(run) v(en) v(p0) xdiv.ck v(drv) v(fb) v(ref_m) xps.qa xrm.enm xrm.p0m xrm.ckm v(n0) v(n1) v(n2) v(n3) v(n4)
+  echo $name band $band coarse $coarse fine $fine period $period >> phasesync_runs.txt
+  destroy all
+end
+shell sh $ROOT/benches/cpu_min.sh
 .endc
 .end

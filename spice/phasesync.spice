@@ -28,8 +28,10 @@ cen en vss 3f
 
 * Reference copy of the restart path: start flop, enable gate, stage 0 with the p0 load,
 * p0 tap and divider output flop. Each ref edge gives one ref_m pulse; ref_m clears itself
-* through ref_dly about 1.5 ns later.
-.subckt refmatch vdd vss ref ref_m
+* through ref_dly about 1.5 ns later. Stage 0 and the stage-1 inputs take the ring's band and
+* latched codes, so the copy's restart edge moves with the ring's stage delay.
+.subckt refmatch vdd vss ref ref_m band0 band1 band2 c0 c1 c2 c3 c4 c5 c6
++ f0 f1 f2 f3 f4
 xa vdd vss ref vdd vdd clrn qa qab sync_dffsr
 xen vdd vss qab vdd vdd ennm sync_nand3
 xeb vdd vss ennm enbm sync_inv
@@ -38,18 +40,27 @@ xcl vdd vss enm clampm sync_inv
 * wire load, estimate
 cen enm vss 3f
 
-* stage 0 and its p0 load (stage 1, stop-flop inverter, enable gate, counter and output
-* buffer inputs), copied at band 4 (35 of the 48 legs on) with coarse 64 and fine 16
-* The copy holds the ring's legs, both banks and the stage-1 inputs, so it tracks the
-* dco cells, but only at this one code: away from it the restart edge of the ring moves
-* by the change of one stage delay.
-xst vdd vss vdd enm vdd vss p0m ref_nand2 m=35
-xstoff vdd vss vdd enm vss vdd p0m ref_nand2 m=13
-xcoarse vss p0m vss vss vss vss vss vss vdd dco_coarse
-xfine vss p0m vss vss vss vss vdd dco_fine
+* band switch complements
+xbandb0 vdd vss band0 bandb0 dco_inv
+xbandb1 vdd vss band1 bandb1 dco_inv
+xbandb2 vdd vss band2 bandb2 dco_inv
+
+* stage 0, leg for leg and bank for bank as in the ring
+* The p4 input is high while the ring is stopped and stays high past the restart edge.
+xbase0 vdd vss vdd enm vdd vss p0m dco_leg m=15
+xleg0_0 vdd vss vdd enm band0 bandb0 p0m dco_leg m=4
+xleg0_1 vdd vss vdd enm band1 bandb1 p0m dco_leg m=9
+xleg0_2 vdd vss vdd enm band2 bandb2 p0m dco_leg m=20
+xcoarse0 vss p0m c0 c1 c2 c3 c4 c5 c6 dco_coarse
+xfine0 vss p0m f0 f1 f2 f3 f4 dco_fine
 * wire load, estimate
 cp0 p0m vss 8f
-xl1 vdd vss p0m vdd vdd vss nl1 ref_nand2 m=48
+
+* p0 load: stage 1, stop-flop inverter, enable gate, counter and output buffer inputs
+xbase1 vdd vss p0m vdd vdd vss nl1 dco_leg m=15
+xleg1_0 vdd vss p0m vdd band0 bandb0 nl1 dco_leg m=4
+xleg1_1 vdd vss p0m vdd band1 bandb1 nl1 dco_leg m=9
+xleg1_2 vdd vss p0m vdd band2 bandb2 nl1 dco_leg m=20
 xl2 vdd vss p0m nl2 sync_inv
 xl5 vdd vss vdd vdd p0m nl5 sync_nand3
 xl3 vdd vss p0m nl3 div_inv m=4

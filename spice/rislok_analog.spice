@@ -80,7 +80,7 @@ cp ring0 vss 5f
 
 * reference
 xrefbuf vdd vss ref_in clk_ref refbuf
-xmatch vdd vss clk_ref ref_m refmatch
+xmatch vdd vss clk_ref ref_m band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 refmatch
 cref clk_ref vss 15f
 * wire load, estimate
 cref_m ref_m vss 6f

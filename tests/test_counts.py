@@ -233,26 +233,27 @@ def test_raw_reader_refuses_text_file(tmp_path):
 def test_run_lines(tmp_path):
     post = load_post()
     path = tmp_path / "runs.txt"
-    path.write_text("runs hot 0\nfast period 1.2e-09 latency 1.5e-10 carry 8 sweep 10 boundary 13\n")
+    path.write_text("runs hot 0\nfast period 1.2e-09 latency 1.5e-10 carry 11 sweep 10\n")
     assert not post.read_runs(path)["hot"]
-    assert post.read_runs(path)["fast"] == dict(period=1.2e-9, latency=1.5e-10, carry=8, sweep=10, boundary=13,
-                                                reads=32)
+    assert post.read_runs(path)["fast"] == dict(period=1.2e-9, latency=1.5e-10, carry=11, sweep=10, reads=12)
+    path.write_text("runs hot 1\nslow period 6.4e-09 latency 1.6e-10 carry 3 sweep 0\n")
+    assert post.read_runs(path)["hot"]
+    assert post.read_runs(path)["slow"]["reads"] == 4
+    path.write_text("runs hot 1\nslow period 6.4e-09 latency 1.6e-10 carry 8 sweep 10\n")
+    with pytest.raises(ValueError):
+        post.read_runs(path)
     path.write_text("runs hot 1\nfast period 1.2e-09 latency\n")
     with pytest.raises(ValueError):
         post.read_runs(path)
-    path.write_text("fast period 1.2e-09 latency 1.5e-10 carry 8 sweep 10 boundary 13\n")
+    path.write_text("runs hot 0\nfast period 1.2e-09 latency 1.5e-10 carry 8 sweep 10 boundary 13\n")
+    with pytest.raises(ValueError):
+        post.read_runs(path)
+    path.write_text("fast period 1.2e-09 latency 1.5e-10 carry 8 sweep 10\n")
     with pytest.raises(ValueError):
         post.read_runs(path)
     path.write_text("runs hot 2\n")
     with pytest.raises(ValueError):
         post.read_runs(path)
-
-
-def test_boundary_offsets_take_the_nearest_rise_with_sign():
-    post = load_post()
-    rises = np.array([0.0, 1.0, 2.0, 3.0])
-    offsets = post.boundary_offsets(rises, np.array([0.98, 1.03, 2.4, 2.7]))
-    assert np.allclose(offsets, [-0.02, 0.03, 0.4, -0.3])
 
 
 def test_missing_run_file_fails(tmp_path):
@@ -265,3 +266,14 @@ def test_carry_lengths():
     post = load_post()
     assert [post.carry_length(value) for value in (1, 2, 4, 8, 16, 32, 64, 128, 0, 3, 6)] == \
         [1, 2, 3, 4, 5, 6, 7, 8, 8, 1, 2]
+
+
+def test_post_needs_every_run_of_the_corner(tmp_path, monkeypatch):
+    post = load_post()
+    (tmp_path / "counter_runs.txt").write_text("runs hot 1\nfast period 1.2e-09 latency 1.5e-10 carry 11 sweep 10\n"
+                                              "carry7 period 1.2e-09 latency 1.5e-10 carry 3 sweep 0\n"
+                                              "carry6 period 1.2e-09 latency 1.5e-10 carry 3 sweep 0\n"
+                                              "carry5 period 1.2e-09 latency 1.5e-10 carry 3 sweep 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="slow"):
+        post.main()

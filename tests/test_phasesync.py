@@ -25,14 +25,17 @@ def wave_from_edges(t, edges, high_first=False):
     return y
 
 
-def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12):
-    """Restarts on 40 ns reference edges; each restart's fb edge moved by its own skew."""
+def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12, short=()):
+    """Restarts on 40 ns reference edges; each restart's fb edge moved by its own skew.
+
+    Restarts listed in short are stopped again three cycles after the restart, before any fb edge.
+    """
     t = np.arange(0, 100e-9 * len(skews) + 60e-9, STEP)
     ref, run, en, p0, ck, drv, fb, refm = ([] for _ in range(8))
     tap_delay, refm_delay = 0.6e-9, 0.95e-9
     for i, skew in enumerate(skews):
         edge = 45e-9 + 100e-9 * i
-        run += [edge - 20e-9, edge + 50e-9]
+        run += [edge - 20e-9, edge + (0.6e-9 + 3 * period if i in short else 50e-9)]
         en += [edge + 0.3e-9, edge + 51e-9]
         refm += [edge + refm_delay, edge + refm_delay + 1.5e-9]
         tap0 = edge + tap_delay
@@ -45,7 +48,8 @@ def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12):
             last = k
         cycles = ratio + fb_late_cycles
         fb_rise = tap0 + cycles * period + (refm_delay - tap_delay) + skew
-        fb += [fb_rise - 0.1e-9 - ratio * period / 2, fb_rise]
+        if i not in short:
+            fb += [fb_rise - 0.1e-9 - ratio * period / 2, fb_rise]
         assert last > cycles
     for k in range(60):
         ref += [5e-9 + 40e-9 * k, 25e-9 + 40e-9 * k]
@@ -162,6 +166,19 @@ def test_repeated_time_point_is_kept_once_and_a_reversed_one_fails(tmp_path):
         phasesync.load(str(path))
 
 
+def test_short_restart_serves_the_pulses_only():
+    figures = phasesync.analyse(scenario(skews=(-80e-12, 35e-12), short=(0,)))
+    assert figures["restarts"] == 2
+    assert figures["feedback_restarts"] == 1
+    assert figures["restart_skew_ps"] == pytest.approx(35, abs=0.5)
+    assert figures["div_ratio_error"] == 0
+
+
+def test_only_short_restarts_fail():
+    with pytest.raises(phasesync.BenchError):
+        phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0, 1)))
+
+
 def test_feedback_missing_before_the_stop_fails():
     columns = scenario()
     columns["v(fb)"] = np.full(columns["time"].shape, VDD)
@@ -169,14 +186,73 @@ def test_feedback_missing_before_the_stop_fails():
         phasesync.analyse(columns)
 
 
+def write_runs(folder, names=phasesync.RUNS):
+    lines = ["runs"] + ["%s band 3 coarse 64 fine 16 period 2e-09" % name for name in names]
+    (folder / "phasesync_runs.txt").write_text("\n".join(lines) + "\n")
+
+
 def test_script_prints_figures_and_fails_without_data(tmp_path):
     script = os.path.join(BENCHES, "phasesync.py")
     empty = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                            capture_output=True, text=True)
     assert empty.returncode != 0
-    write(tmp_path / "phasesync.dat", scenario(skews=(30e-12,)))
+    write_runs(tmp_path)
+    for name, skew in zip(phasesync.RUNS, (10e-12, 30e-12, -20e-12)):
+        write(tmp_path / ("phasesync_%s.dat" % name), scenario(skews=(skew,)))
     done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                           capture_output=True, text=True)
-    assert done.returncode == 0
+    assert done.returncode == 0, done.stderr
     value = [line for line in done.stdout.splitlines() if line.startswith("restart_skew_ps = ")]
     assert value and float(value[0].split("=")[1]) == pytest.approx(30, abs=1)
+    (tmp_path / "phasesync_high.dat").unlink()
+    missing = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                             capture_output=True, text=True)
+    assert missing.returncode != 0
+
+
+# runs over the codes
+
+def test_run_list_is_read_and_checked(tmp_path):
+    write_runs(tmp_path)
+    runs = phasesync.read_runs(str(tmp_path / "phasesync_runs.txt"))
+    assert runs["mid"] == dict(band=3, coarse=64, fine=16, period=2e-9)
+    write_runs(tmp_path, names=("low", "mid"))
+    with pytest.raises(phasesync.BenchError):
+        phasesync.read_runs(str(tmp_path / "phasesync_runs.txt"))
+    (tmp_path / "phasesync_runs.txt").write_text("runs\nlow band 0 coarse 127 fine\n")
+    with pytest.raises(phasesync.BenchError):
+        phasesync.read_runs(str(tmp_path / "phasesync_runs.txt"))
+    (tmp_path / "phasesync_runs.txt").write_text("low band 0 coarse 127 fine 31 period 5e-09\n")
+    with pytest.raises(phasesync.BenchError):
+        phasesync.read_runs(str(tmp_path / "phasesync_runs.txt"))
+    with pytest.raises(phasesync.BenchError):
+        phasesync.read_runs(str(tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_worst_over_codes_keeps_sign_in_either_order(order):
+    results = {
+        "low": phasesync.analyse(scenario(skews=(-45e-12,), period=3e-9)),
+        "high": phasesync.analyse(scenario(skews=(30e-12,), period=1.2e-9, runt=("drv", 120e-9, 0.3e-9))),
+    }
+    figures = phasesync.combine({name: results[name] for name in order})
+    assert figures["restart_skew_ps"] == pytest.approx(-45, abs=0.5)
+    assert figures["high_restart_skew_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["narrowest_pulse_pct"] == pytest.approx(50, abs=2)
+    assert figures["ring_low_mhz"] == pytest.approx(333.3, rel=0.01)
+    assert figures["restarts"] == 2
+
+
+def test_each_run_keeps_its_own_half_period():
+    # the same 1.2 ns pulse is 80% of the half period of a 3 ns ring and longer than that of a 1.2 ns ring
+    slow = phasesync.analyse(scenario(skews=(0.0, 0.0), period=3e-9, runt=("ck", 120e-9, 1.2e-9)))
+    fast = phasesync.analyse(scenario(skews=(0.0, 0.0), period=1.2e-9, runt=("ck", 120e-9, 1.2e-9)))
+    assert slow["narrowest_tap_pct"] == pytest.approx(80, abs=1)
+    assert fast["narrowest_tap_pct"] == pytest.approx(100, abs=1)
+
+
+def test_restart_on_a_running_ring_fails():
+    columns = scenario()
+    columns["v(en)"] = np.full(columns["time"].shape, VDD)
+    with pytest.raises(phasesync.BenchError):
+        phasesync.analyse(columns)
