@@ -36,6 +36,6 @@ on the shared machine:
 
 | corner | ring | reads | count_error_tenths | carry_lengths_covered | sweep_phases | cpu_min | wall (min) |
 |---|---|---|---|---|---|---|---|
-| tt | fastest, 896.7 MHz | 13 | 1 | 8 | 10 | 4.26 | 4.3 |
+| tt | fastest, 896.7 MHz | 13 | 1 | 8 | 10 | 3.65 | 3.7 |
 | ss | slowest replica, 154.3 MHz | 13 | 1 | 8 | 10 | 4.50 | 4.5 |
 | ff | fastest, 1191.9 MHz | 13 | 1 | 8 | 10 | 5.24 | 5.3 |
