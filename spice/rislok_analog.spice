@@ -21,7 +21,7 @@ xreplicas vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cn
 + m0 m1 m2 m3 early in_window clk_ref sdm_clk fb cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4
 
-xio vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3
+xio vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3
 + cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window rislok_periphery
 
 * forwarded clock
@@ -79,12 +79,12 @@ cp ring0 vss 5f
 * Everything around the main ring that acts at the reference rate: reference path, phase sync, bank latch and
 * detectors. The loop bench's settling run places this with a behavioural ring and divider in place of the
 * transistor ones.
-.subckt rislok_periphery vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5
+.subckt rislok_periphery vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window
 
 * reference
 xrefbuf vdd vss ref_in clk_ref refbuf
-xmatch vdd vss clk_ref ref_m refmatch
+xmatch vdd vss clk_ref ref_m band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 refmatch
 cref clk_ref vss 15f
 * wire load, estimate
 cref_m ref_m vss 6f
