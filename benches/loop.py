@@ -32,6 +32,10 @@ WINDOW_COUNT = 8
 TOP_COARSE = 127
 FINE_FRACTION = 6
 STEP = 20e-12
+# The settling run's ring and divider are phase integrators, which trap integrates exactly, so that run's step
+# is left to the truncation-error control of the transistor periphery up to this limit (0.83 against 1.43 s a
+# simulated ns at 20 ps without KLU, over the first 150 ns of the settling run at tt).
+SETTLING_STEP = 100e-12
 # fit decks: run rises before reference edge 0, which restarts the ring
 RUN_RISE = 0.5e-9
 # In the loop runs the logic raises run in reset on reference edge 0, the ring restarts on edge 1, and the
@@ -45,8 +49,6 @@ STOP_PHASE = 0.47
 ESTIMATE_PERIODS = 4
 ESTIMATE_SEED = 1
 BARE_SETTLE = 2e-9
-MODEL_WINDOW = 500e-12
-TRACKING_CYCLES = 300
 
 SPICE_BLOCKS = ('dco', 'counter', 'divider', 'phasesync', 'refbuf', 'banklatch', 'bbpd', 'lockdet', 'outbuf',
                 'rislok_analog')
@@ -156,11 +158,11 @@ def parked(en='en', p0='p0'):
     return f'.nodeset v({en})=0 v({p0})={{vdd}}'
 
 
-def write_deck(path, title, body, stop, probes, data):
+def write_deck(path, title, body, stop, probes, data, step=STEP):
     deck = [title] + header() + body
-    deck += ['.options method=trap', '.control', 'set num_threads=1',
+    deck += ['.options method=trap klu', '.control', 'set num_threads=1',
              f'save {" ".join(probes)}',
-             f'tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}',
+             f'tran {step:.3e} {stop:.4e} 0 {step:.3e}',
              'set wr_singlescale', 'set wr_vecnames', 'option numdgt=12',
              f'wrdata {data} {" ".join(probes)}',
              'echo loop_run_done',
@@ -452,16 +454,17 @@ def logic_signals(vcd):
 
 # the two runs
 
-def settling_deck(work, vvp, fit, preset):
+def settling_deck(work, vvp, fit, preset, start_error=START_ERROR, cycles=CYCLES):
     """40 cycles from a 2 ns error: behavioural ring, prescaler and divider fitted at the corner, with
     rislok_periphery (reference buffer, matched reference, phase sync, bank latch, detectors) on transistors.
-    The output buffer is not in the loop, and its load on the ring is in the fit."""
+    The output buffer is not in the loop, and its load on the ring is in the fit. The step bench runs the
+    same deck from its own start."""
     bits_fine = fine_bits()
     band = fit['band']
     tmin = fit['zero'] + fit['offset'] - fit['fine_mid'] * fit['dfine']
-    edges = LEAD_EDGES + CYCLES + 1
+    edges = LEAD_EDGES + cycles + 1
     body = [f'.include {ROOT}/benches/behavioural/ring.spice'] + includes()
-    body += ['vdd vdd 0 {vdd}', f'vref ref_src 0 pwl({reference_pwl(edges, LEAD_EDGES, START_ERROR)})',
+    body += ['vdd vdd 0 {vdd}', f'vref ref_src 0 pwl({reference_pwl(edges, LEAD_EDGES, start_error)})',
              'rref ref_src ref_in 50']
     body += levels('n', RATIO, 5) + levels('m', WINDOW_COUNT, 4)
     body.append(instance('io', 'rislok_periphery'))
@@ -481,7 +484,8 @@ def settling_deck(work, vvp, fit, preset):
                                          'sdm_clk', *latched)]
     deck = work / 'settling.sp'
     write_deck(deck, 'Rislok loop settling run, behavioural ring and divider, periphery on transistors', body,
-               FIRST_EDGE + (edges - 1) * REF_PERIOD + START_ERROR + 3e-9, probes, deck.with_suffix('.dat'))
+               FIRST_EDGE + (edges - 1) * REF_PERIOD + start_error + 3e-9, probes, deck.with_suffix('.dat'),
+               step=SETTLING_STEP)
     return deck
 
 
@@ -530,7 +534,8 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
     errors = loopmeasure.phase_errors(reference, feedback, REF_PERIOD)
     lock = loopmeasure.levels_at(t, data['v(lock)'], reference - 1e-9, level)
     run = loopmeasure.levels_at(t, data['v(run)'], reference - 1e-9, level)
-    changes = loopmeasure.read_vcd(vcd, ['fine_next', 'coarse_next'])
+    # the filter's registered word, which the bank takes half an sdm_clk after each strobe
+    changes = loopmeasure.read_vcd(vcd, ['loop_filter.fine', 'loop_filter.coarse'])
     values = {}
     for name, (change_times, words) in changes.items():
         index = np.searchsorted(change_times, reference + 1e-9, side='right') - 1
@@ -540,8 +545,8 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
         if any(w is None for w in picked):
             raise loopmeasure.MeasureError(f'{name} unknown at a reference edge')
         values[name] = np.array(picked)
-    word = values['fine_next'] / 64
-    coarse = values['coarse_next']
+    word = values['loop_filter.fine'] / 64
+    coarse = values['loop_filter.coarse']
     figures = dict(reference=reference, feedback=feedback, ring=ring, errors=errors, lock=lock, run=run,
                    word=word, coarse=coarse, code=coarse * logic_cf_ratio() / 64 + word)
 
@@ -551,7 +556,7 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
         changed = np.nonzero(np.any(states[1:] != states[:-1], axis=1))[0]
         figures['bank_edges'] = t[changed + 1]
         if 'strobe' in logic_signals(vcd):
-            strobe_times, strobe_values = loopmeasure.read_vcd(vcd, ['strobe'])['strobe']
+            strobe_times, strobe_values = loopmeasure.read_vcd(vcd, ['core.strobe'])['core.strobe']
             rises = [x for x, (a, b) in zip(strobe_times[1:], zip(strobe_values, strobe_values[1:]))
                      if a == 0 and b == 1]
             figures['strobes'] = np.array(rises)
@@ -604,7 +609,7 @@ def model_params(fits, corner):
         zero = fit['zero'] + fit.get('offset', 0.0)
         bands[fit['band']] = BandPeriods(zero, zero + COARSE_MID * fit['dcoarse'], zero + TOP_COARSE * fit['dcoarse'],
                                          fit['dfine'])
-    return base.with_changes(bands=tuple(bands), window=MODEL_WINDOW, restart_skew=fits[RATIO].get('skew', 0.0),
+    return base.with_changes(bands=tuple(bands), restart_skew=fits[RATIO].get('skew', 0.0),
                              placeholder=False, source='loop bench fit')
 
 
@@ -616,29 +621,19 @@ def model_settling(params, preset, start_error):
 
 
 def model_tracking(params, fits, corner):
-    """Tracking limit cycle and modulator wander of the model at N = 12 and 24 on the fitted lines: the worst
-    phase error over the second half of a long run from the lock code, and the phase that the modulator alone
-    adds at the reference edges with the word held."""
+    """Tracking limit cycle and modulator wander of the model at N = 12 and 24 on the fitted lines, the worst
+    of the two printed as the figures of their own rows."""
     from model import rislok_model
+    worst_cycle, worst_wander = 0.0, 0.0
     for ratio, fit in sorted(fits.items()):
-        band, coarse, word = rislok_model.exact_codes(params, ratio, fit['band'])
-        trace = rislok_model.loop_run(ratio, (band, coarse, word), 0.0, params, cycles=TRACKING_CYCLES)
-        tail = np.array(trace.phase_error[TRACKING_CYCLES // 2:])
-        modulator = rislok_model.SigmaDelta()
-        modulator.load(word)
-        phase, samples, error = 0.0, [], []
-        for cycle in range(ratio * 100):
-            if cycle % 4 == 0:
-                modulator.step()
-            phase += (modulator.output - word / 64) * fit['dfine']
-            if (cycle + 1) % ratio == 0:
-                samples.append(phase)
-        samples = np.array(samples)
-        wander = np.max(np.abs(samples - samples.mean()))
-        print(f'# model, {corner}: N = {ratio} on the fitted band {band} line, tracking phase error within '
-              f'{np.nanmin(tail) * 1e12:+.1f} to {np.nanmax(tail) * 1e12:+.1f} ps over cycles '
-              f'{TRACKING_CYCLES // 2} to {TRACKING_CYCLES}, modulator wander alone +-{wander * 1e12:.1f} ps '
-              f'(lock code {coarse}, fine {word / 64:.3f})')
+        cycle, wander = rislok_model.tracking_figures(params, ratio, band=fit['band'])
+        print(f'# model on the fitted band {fit["band"]} line, {corner}: N = {ratio}, limit cycle at the tracking '
+              f'gains {cycle:.1f} ps, modulator wander {wander:.1f} ps')
+        worst_cycle, worst_wander = max(worst_cycle, cycle), max(worst_wander, wander)
+    print(f'# model on the fitted lines of N = 12 and 24, {corner}')
+    print(f'limit_cycle_ps = {worst_cycle:.2f}')
+    print(f'# model on the fitted lines of N = 12 and 24, {corner}')
+    print(f'wander_ps = {worst_wander:.2f}')
 
 
 class Ledger:

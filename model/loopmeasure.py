@@ -119,12 +119,17 @@ def settle_error_pct(model_cycles, transistor_cycles):
 
 
 def read_vcd(path, wanted):
-    """Value changes of the named signals in a VCD file: {name: (times in s, integer values)}."""
+    """Value changes of the named signals in a VCD file: {name: (times in s, integer values)}.
+
+    A name is a signal's own name or the end of its dotted scope path (loop_filter.fine). It must pick one
+    signal: a name that two signals of different identifier codes share fails, so a path is needed there.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f'{path}: no such file')
     scale = None
-    codes = {}
+    scope = []
+    found = {}
     changes = {}
     now = 0.0
     lines = iter(path.read_text().split('\n'))
@@ -141,27 +146,41 @@ def read_vcd(path, wanted):
             if unit not in units:
                 raise MeasureError(f'{path}: timescale {text!r}')
             scale = int(number) * units[unit]
-        elif words[0] == '$var' and len(words) >= 5 and words[4] in wanted:
-            codes.setdefault(words[3], words[4])
-            changes.setdefault(words[4], ([], []))
+        elif words[0] == '$scope' and len(words) >= 3:
+            scope.append(words[2])
+        elif words[0] == '$upscope':
+            scope = scope[:-1]
+        elif words[0] == '$var' and len(words) >= 5:
+            full = '.'.join(scope + [words[4]])
+            for name in wanted:
+                if full == name or full.endswith('.' + name):
+                    if name in found and found[name] != words[3]:
+                        raise MeasureError(f'{path}: {name} names more than one signal')
+                    found[name] = words[3]
+        elif words[0] == '$enddefinitions':
+            missing = [name for name in wanted if name not in found]
+            if missing:
+                raise MeasureError(f'{path}: no signal {", ".join(missing)}')
+            for name, code in found.items():
+                changes.setdefault(code, ([], []))
         elif words[0].startswith('#'):
             if scale is None:
                 raise MeasureError(f'{path}: no timescale')
             now = int(words[0][1:]) * scale
-        elif words[0][0] in 'bB' and len(words) == 2 and words[1] in codes:
+        elif words[0][0] in 'bB' and len(words) == 2 and words[1] in changes:
             text = words[0][1:]
             value = int(text, 2) if set(text) <= {'0', '1'} else None
-            times, values = changes[codes[words[1]]]
+            times, values = changes[words[1]]
             times.append(now)
             values.append(value)
-        elif words[0][0] in '01xz' and words[0][1:] in codes:
-            times, values = changes[codes[words[0][1:]]]
+        elif words[0][0] in '01xz' and words[0][1:] in changes:
+            times, values = changes[words[0][1:]]
             times.append(now)
             values.append(int(words[0][0]) if words[0][0] in '01' else None)
-    missing = [name for name in wanted if name not in changes]
+    missing = [name for name in wanted if name not in found]
     if missing:
         raise MeasureError(f'{path}: no signal {", ".join(missing)}')
-    return {name: (np.array(t), v) for name, (t, v) in changes.items()}
+    return {name: (np.array(changes[found[name]][0]), changes[found[name]][1]) for name in wanted}
 
 
 def mean_period(edges, after=-math.inf, before=math.inf):

@@ -117,6 +117,23 @@ def test_read_vcd(tmp_path):
         lm.read_vcd(tmp_path / 'none.vcd', ['word'])
 
 
+
+def test_read_vcd_by_scope_path(tmp_path):
+    # two signals named fine in different scopes: the bare name is refused, each path picks its own
+    path = tmp_path / 'logic.vcd'
+    path.write_text('$timescale 1ns $end\n$scope module top $end\n$var wire 12 ! fine [11:0] $end\n'
+                    '$scope module loop_filter $end\n$var wire 12 # fine [11:0] $end\n$upscope $end\n'
+                    '$upscope $end\n$enddefinitions $end\n#0\nb100000000000 !\nb100000000001 #\n'
+                    '#3\nb100000000010 #\n')
+    inner = lm.read_vcd(path, ['loop_filter.fine'])['loop_filter.fine']
+    assert list(inner[0]) == pytest.approx([0.0, 3e-9]) and inner[1] == [2049, 2050]
+    outer = lm.read_vcd(path, ['top.fine'])['top.fine']
+    assert outer[1] == [2048]
+    with pytest.raises(lm.MeasureError):
+        lm.read_vcd(path, ['fine'])
+    with pytest.raises(lm.MeasureError):
+        lm.read_vcd(path, ['filter.fine'])
+
 def test_mean_period():
     edges = 1e-9 + 1.6e-9 * np.arange(12)
     assert lm.mean_period(edges) == pytest.approx(1.6e-9)
