@@ -501,7 +501,7 @@ def in_lock_deck(work, vvp, codes, offset):
     analog = {'clk_ref', 'sdm_clk', 'fb', 'early', 'in_window', 'rst_n', *counts}
     logic, outputs = logic_interface(vvp, codes, RATIO, analog, work / 'logic.vcd')
     body += logic
-    probes = [f'v({node})' for node in ('xmain.ref_m', 'xmain.fb', 'xmain.p0', 'xmain.en', 'run', 'lock',
+    probes = [f'v({node})' for node in ('xmain.ref_m', 'fb', 'xmain.p0', 'xmain.en', 'run', 'lock',
                                          'early', 'in_window')]
     deck = work / 'in_lock.sp'
     write_deck(deck, 'Rislok loop in-lock run, rislok_main on transistors', body,
@@ -522,6 +522,8 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
     """Per-cycle phase error, lock flag, run, filter word and coarse code, cycle 0 at reference edge LEAD_EDGES."""
     probe = {name: f'v({node})' for name, node in nodes.items()}
     names = list(probe.values()) + ['v(run)', 'v(lock)'] + [f'v({node})' for node in latched]
+    if latched:
+        names.append('v(sdm_clk)')
     data = loopmeasure.read_wrdata(deck.with_suffix('.dat'), names)
     t = data['time']
     level = vdd / 2
@@ -550,16 +552,27 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
     figures = dict(reference=reference, feedback=feedback, ring=ring, errors=errors, lock=lock, run=run,
                    word=word, coarse=coarse, code=coarse * logic_cf_ratio() / 64 + word)
 
-    # decision to bank: the strobe, where the logic has one, and the next change of the latched codes
-    if latched:
-        states = np.stack([data[f'v({node})'] >= level for node in latched], axis=1)
-        changed = np.nonzero(np.any(states[1:] != states[:-1], axis=1))[0]
-        figures['bank_edges'] = t[changed + 1]
-        if 'strobe' in logic_signals(vcd):
-            strobe_times, strobe_values = loopmeasure.read_vcd(vcd, ['core.strobe'])['core.strobe']
-            rises = [x for x, (a, b) in zip(strobe_times[1:], zip(strobe_values, strobe_values[1:]))
-                     if a == 0 and b == 1]
-            figures['strobes'] = np.array(rises)
+    # Decision to bank, where the logic has a strobe. The strobe signal rises with the rising sdm_clk that
+    # first sees fb high and acts on the falling edge after it; the latch takes the word on the next rising
+    # edge. The latched codes themselves change on every rising edge with the modulator's dither, so they
+    # can't mark the decision.
+    if latched and 'strobe' in logic_signals(vcd):
+        sdm = data['v(sdm_clk)']
+        sdm_rises = loopmeasure.rising_edges(t, sdm, level)
+        sdm_falls = loopmeasure.rising_edges(t, 2 * level - sdm, level)
+        strobe_times, strobe_values = loopmeasure.read_vcd(vcd, ['core.strobe'])['core.strobe']
+        rises = [x for x, (a, b) in zip(strobe_times[1:], zip(strobe_values, strobe_values[1:])) if a == 0 and b == 1]
+        actions, banks = [], []
+        for rise in rises:
+            falls = sdm_falls[sdm_falls > rise]
+            if len(falls) == 0:
+                continue
+            latches = sdm_rises[sdm_rises > falls[0]]
+            actions.append(falls[0])
+            if len(latches):
+                banks.append(latches[0])
+        figures['strobes'] = np.array(actions)
+        figures['bank_edges'] = np.array(banks)
     return figures
 
 
@@ -749,7 +762,7 @@ def main():
               f'{lock_codes[2] / 64:.3f} (40 ns / N on the fitted line), {IN_LOCK_OFFSET * 1e12:.0f} ps offset')
         try:
             in_lock = cycle_figures(runs['in_lock'], work / 'in_lock' / 'logic.vcd', vdd,
-                                    dict(ref_m='xmain.ref_m', fb='xmain.fb', p0='xmain.p0'), IN_LOCK_CYCLES)
+                                    dict(ref_m='xmain.ref_m', fb='fb', p0='xmain.p0'), IN_LOCK_CYCLES)
             save_cycles(work / 'in_lock_cycles.txt', in_lock)
             report(label, in_lock, REF_PERIOD / RATIO)
             _, count, wrong = loopmeasure.in_lock_figures(in_lock['reference'], in_lock['feedback'], in_lock['ring'],
