@@ -33,9 +33,12 @@ build/rtl/rislok_ctrl.vvp: $(RTL)
 -include mk/*.mk
 
 # Main job: the closed loop at one corner and its lock transient
+LOOP_RUN = build/signoff/loop-$(CORNER)/spec/loop/$(CORNER)
 loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py
+	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out build/signoff/loop-$(CORNER)
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles.txt \
+	  --title 'settling run, $(CORNER): behavioural ring and divider, periphery on transistors' \
+	  --in-lock $(LOOP_RUN)/in_lock_cycles.txt --in-lock-title 'in-lock run, $(CORNER): rislok_main on transistors'
 
 # One bench at one corner while designing: make bench BENCH=dco CORNER=ss
 bench: all

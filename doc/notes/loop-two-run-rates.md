@@ -39,11 +39,29 @@ The bench's own lead-in is already at its shortest. The logic needs a reference 
 in its blank state by edge 2, so cycle 0 is edge 2 in both runs. The in-lock run stops 1.5 ns after the edge
 that carries the correction of its tenth cycle (483 ns, where the first form ran 523 ns).
 
+## KLU and the settling run's step
+
+Two changes were then measured on the first 150 ns of the same decks at tt (old five-bit logic, ten ngspice
+runs sharing the 8 cores), cpu seconds after the 32 s of parsing and operating point:
+
+| run | solver and step limit | s a ns |
+|---|---|---|
+| settling | default solver, 20 ps | 1.43 |
+| settling | KLU, 20 ps | 1.22 |
+| settling | KLU, 100 ps | 0.83 |
+| in-lock, first 44 to 61 ns | default solver, 20 ps | about 4.7 |
+| in-lock, first 44 to 61 ns | KLU, 20 ps | about 3.7 |
+| in-lock, first 44 to 61 ns | KLU, 33 ps | about 3.4 |
+
+Every loop deck now uses KLU. The settling run's step limit is 100 ps, because its ring and divider are phase
+integrators and the periphery's edges are left to the truncation-error control. With 100 ps the run takes
+about 3,900 points for 150 ns, so its steps are no longer set by the limit. The transistor decks (fit decks and
+the in-lock run) keep 20 ps, because 33 ps gained only 8% and would move the ring period by about 0.15% against
+the fits. On the ring-domain logic a short in-lock run of rislok_main (164 ns) then took 15 cpu minutes, about
+4.3 s a ns after 195 s of parsing, so the ten-cycle in-lock run needs about 38 cpu minutes.
+
 ## Open
 
-The form still misses its time budget by a wide margin. Ways that keep the figures, none yet shown:
-
-- a larger maximum step in the settling run, whose ring and divider are phase integrators that trap
-  integrates exactly, with the transistor periphery's edges left to the truncation-error control, to be
-  checked against this 20 ps run on the same start;
-- a rate measurement on an idle machine, to separate the load of the shared machine from the runs' own cost.
+The in-lock run alone is over the loop bench's budget of 30 cpu minutes a corner. Its cost is the device count
+of rislok_main (the reference copy now carries a whole stage 0 with its banks) times the steps of a transistor
+ring at 20 ps, and neither can be cut without changing what the run shows.
