@@ -44,10 +44,10 @@ First reading
      - serious
      - Gains shifted at the K = 2 flag leave the FEA residual of 0.2 to 0.4% to the tracking gains, the window is
        lost a few cycles later and the sequence repeats.
-     - Proportional-only start at 2 fine LSB, a gear shift at each detector sign change, integral from the first
-       change, tracking gains only after the flag, re-sync before re-estimate.
-     - ``loop`` bench at tt (lock_typical, still open), cocotb gear test, model test of a residual of 0.5% (a
-       listed miss at tt and ff)
+     - Gear shift at each detector sign change, tracking gains only after the flag, re-sync before re-estimate.
+       The first gear and the integral's start were changed again after the first loop (L3, L4, L10).
+     - ``loop`` bench (lock_typical, lock_corners), cocotb gain test, model relock at ±0.5% (passes at tt and ss,
+       a listed miss at ff, above the 0.42% budget)
    * - R5
      - serious
      - sdm_clk stops with the ring at a sync, so the new fine word never reaches the modulator before the restart.
@@ -89,7 +89,8 @@ First reading
      - moderate
      - A 3 MHz acquisition bandwidth with the f/4 handover latency at N = 12 is unstable.
      - First gear keeps the linearised bandwidth below 2 MHz.
-     - Model stability test at N = 12 in ``tests/test_model.py``, a listed miss at tt and ff
+     - Model stability test at N = 12 in ``tests/test_model.py``, which passes at tt and ff since the fine loop
+       moved into the ring's domain
    * - R12
      - moderate
      - Only N is range-checked, so M = 0, K = 0, L = 0 or Ki = 0 break the loop.
@@ -150,10 +151,10 @@ Second reading
    * - S5
      - At ff and N = 12 the budgeted FEA error of 0.42% moves the feedback edge out of the 0.35 ns window before the
        first correction can act, and the first gear cannot reverse it.
-     - Still open. The case holds on the model: the first correction lands about two reference periods after the
-       restart, so edge 10 sits near 390 ps at ff. Starting the integral at the first sample made a held lock far
-       more likely after the re-sync, but it does not reach the flag at edge 11 there.
-     - ``tests/test_model.py`` residual tests, listed misses
+     - Fixed in the model by the fine loop in the ring's domain and the new first gear (L2, L3, L10). Over the
+       budget's extremes (N = 12 to 24, ±0.42%, ±50 ps, 4 to 7.5 ring cycles) every case sets a held flag by
+       edge 11 at each corner's measured window, worst peak 361 ps at ff, on the model's placeholder periods.
+     - Budget sweep in ``tests/test_model.py`` and ``python3 -m model.rislok_model``
 
 Review of the first loop
 ------------------------
