@@ -662,6 +662,25 @@ class Ledger:
         row[2] += wall
         row[3] += cpu
 
+    def report(self, bench, wall):
+        for kind, (count, simulated, run_wall, cpu) in self.rows.items():
+            print(f'# {bench} {kind}: {count} ngspice runs, {simulated * 1e9:.0f} ns simulated, {cpu / 60:.1f} cpu '
+                  f'min, {run_wall / 60:.1f} wall min')
+        print(f'# {bench}: {wall / 60:.1f} wall min')
+        print(f'cpu_min = {cpu_minutes():.2f}')
+
+
+def settle_agreement(label, settled, model_cycle, cycles):
+    """settle_error_pct of a run against the model on its start, or why it can't be given."""
+    if settled is None or model_cycle is None:
+        which = ' and '.join(name for name, cycle in ((label, settled), ('model', model_cycle)) if cycle is None)
+        print(f'# settle_error_pct not measured: the {which} did not settle within +-25 ps in {cycles} cycles')
+    elif settled == 0:
+        print(f'# settle_error_pct not measured: the {label} started inside +-25 ps and stayed there')
+    else:
+        print(f'# {label} against the model on the same start')
+        print(f'settle_error_pct = {loopmeasure.settle_error_pct(model_cycle, settled):.1f}')
+
 
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -746,14 +765,7 @@ def main():
     else:
         print(f'# {label}')
         print(f'lock_cycle = {lock_at}')
-    if settled is None or model_cycle is None:
-        which = ' and '.join(name for name, cycle in ((label, settled), ('model', model_cycle)) if cycle is None)
-        print(f'# settle_error_pct not measured: the {which} did not settle within +-25 ps in {CYCLES} cycles')
-    elif settled == 0:
-        print(f'# settle_error_pct not measured: the {label} started inside +-25 ps')
-    else:
-        print(f'# {label} against the model on the same start')
-        print(f'settle_error_pct = {loopmeasure.settle_error_pct(model_cycle, settled):.1f}')
+    settle_agreement(label, settled, model_cycle, CYCLES)
 
     # in-lock run
     if not args.settling_only:
@@ -776,11 +788,7 @@ def main():
             print(f'# {label}')
             print(f'wrong_sign_corrections = {wrong}')
 
-    for kind, (count, simulated, wall, cpu) in ledger.rows.items():
-        print(f'# {corner} {kind}: {count} ngspice runs, {simulated * 1e9:.0f} ns simulated, {cpu / 60:.1f} cpu min, '
-              f'{wall / 60:.1f} wall min')
-    print(f'# loop bench, {corner}: {(time.time() - start) / 60:.1f} wall min')
-    print(f'cpu_min = {cpu_minutes():.2f}')
+    ledger.report(f'loop bench, {corner}', time.time() - start)
 
 
 if __name__ == '__main__':

@@ -65,20 +65,8 @@ def main():
           f'cycle {settled}')
     print(f'# model on the same start, {corner}: settled from cycle {model_cycle}, lock held from cycle '
           f'{loopmeasure.lock_cycle(trace.lock)}')
-    if settled is None or model_cycle is None:
-        which = ' and '.join(name for name, cycle in ((label, settled), ('model', model_cycle)) if cycle is None)
-        print(f'# settle_error_pct not measured: the {which} did not settle within +-25 ps in {CYCLES} cycles')
-    elif settled == 0:
-        print(f'# settle_error_pct not measured: the {label} started inside +-25 ps and stayed there')
-    else:
-        print(f'# {label} against the model on the same start')
-        print(f'settle_error_pct = {loopmeasure.settle_error_pct(model_cycle, settled):.1f}')
-
-    for kind, (count, simulated, wall, cpu) in ledger.rows.items():
-        print(f'# {corner} {kind}: {count} ngspice runs, {simulated * 1e9:.0f} ns simulated, {cpu / 60:.1f} cpu min, '
-              f'{wall / 60:.1f} wall min')
-    print(f'# step bench, {corner}: {(time.time() - start) / 60:.1f} wall min')
-    print(f'cpu_min = {loop.cpu_minutes():.2f}')
+    loop.settle_agreement(label, settled, model_cycle, CYCLES)
+    ledger.report(f'step bench, {corner}', time.time() - start)
 
 
 if __name__ == '__main__':
