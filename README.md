@@ -5,19 +5,21 @@ reference by N = 12 to 24 and forwards the 300 to 600 MHz result at half the bit
 often, every wake or ratio change must relock within a few reference cycles, so the loop is built around the
 frequency estimation algorithm (FEA): two replica rings measure the ring's period range at the present supply and
 temperature, the logic computes the code for the new ratio, a phase-sync gate restarts the ring on a reference
-edge, and a bang-bang loop then holds phase.
+edge, and a bang-bang loop then holds phase. The fine loop runs on the ring's own clock, so a detector decision
+reaches the bank within the same reference period.
 
 ```
             +------------------------------- rislok_ctrl (SystemVerilog) ------------------------------+
  n_ratio -> | sequencer + band search | FEA (4-period counts, 2-period divide) | PI filter | sigma-delta |
-            +-----------+----------------------+---------------------+--------------+-------+---------+
-                        | band, coarse         | rep_en, rep_band    | early        | in_window | fine
-                        v                      v                     ^              ^            v
- ref_in -> refbuf -+-> phasesync -> DCO main (5-stage ring, 8 bands, 7-bit coarse, 5-bit fine) -> outbuf -> clk_out
-                   |                 |  p0..p4                                               (500 fF)
-                   |                 +-> counter (prescaler, ripple, phase capture) -> cnt_main, ph_main, sdm_clk
-                   |                 +-> divider /N -> fb --+-> bbpd ----> early
-                   +-> refmatch (copy of the restart path) -+-> lockdet --> in_window
+            |        on clk_ref                                                |   on sdm_clk, strobe    |
+            +-----------+----------------------+----------------+--------------+---+---------+-------+---+
+                        | band, coarse         | rep_en, rep_band | early, in_window  | fb      | fine  |
+                        v                      v                  ^                   ^         v       v
+ ref_in -> refbuf -+-> phasesync -> bank latch -> DCO main (5-stage ring, 8 bands, 7-bit coarse, 6-bit fine)
+                   |                                 |  p0..p4                   -> outbuf -> clk_out (500 fF)
+                   |                                 +-> counter (prescaler, ripple, phase capture) -> counts, sdm_clk
+                   |                                 +-> divider /N -> fb --+-> bbpd ----> early
+                   +-> refmatch (restart path, stage 0 on the latched codes) +-> lockdet --> in_window
                    DCO replica L (code 127) + counter    DCO replica H (code 0) + counter   (header on only to estimate)
 ```
 
@@ -28,30 +30,74 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures on the schematic (transistors with junction areas and estimated wire loads) from `signoff sim
-signoff/rislok.toml BENCH --corner C`; nothing has been drawn and extracted yet. The datasheet
-(`doc/datasheet.md`) holds the full table and the open items.
+Figures from the whole sign-off run of commit 59d3e4a in a clean clone with an empty HOME (`bash .ci/run`, which
+runs `signoff run signoff/rislok.toml`). Block figures are on the schematic (transistors with junction areas
+and estimated wire loads); nothing has been drawn and extracted yet. The loop rows name their run: the settling
+run has a behavioural ring, prescaler and divider fitted to transistor decks at the corner, with every block
+that acts at the reference rate on transistors; the in-lock run is rislok_main on transistors alone; the
+tracking rows come from the model on the period lines fitted at the corner. The datasheet (`doc/datasheet.md`)
+explains each figure.
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| DCO lowest frequency (MHz) | dco | 214.8 | 157.0 | 278.6 | at most 300 |
-| DCO highest frequency (MHz) | dco | 910.7 | 664.9 | 1211.6 | at least 600 |
-| smallest band overlap (%) | dco | 10.4 | 8.7 | 13.9 | at least 3 |
-| FEA code alone, N = 12 to 24 (%) | fea | -0.24 to +0.36 | -0.06 to +0.57 | not yet measured | within ±1 |
-| merged count error (tenths) | counter | 1 | 1 | 1 | at most 1 |
-| detector offset, 30 samples at ±3σ (ps) | bbpd | -22.0 / +11.9 | | | within ±40 |
-| duty cycle at 600 MHz, 30 samples at ±3σ (%) | duty | 47.8 / 52.3 | | | 46 to 54 |
-| power at 597 MHz, replicas off (mW) | power | 7.63 | | | at most 20 |
-| restart skew against the matched reference (ps) | phasesync | -7.4 | +9.3 | +4.6 | own: within ±50 |
-| logic bench failures, Icarus and Verilator | logic | 0 of 16 | | | 0 |
+| DCO lowest frequency (MHz) | dco | 200.2 | 146.5 | 259.6 | at most 300 |
+| DCO highest frequency (MHz) | dco | 827.9 | 604.1 | 1099.9 | at least 600 |
+| smallest band overlap (%) | dco | 6.48 | 4.83 | 9.74 | at least 3 |
+| fine step, largest (% of the period) | dco | 0.127 | 0.119 | 0.143 | own: at most 0.12 |
+| fine reach from mid-code, smallest (% of the period) | dco | 2.70 | 2.57 | 2.96 | own: at least 2.5 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.20 | +0.19 | within ±1 |
+| merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
+| restart skew, worst over three codes (ps) | phasesync | +26.5 | -9.0 | -4.2 | own: within ±50 |
+| narrowest pulse at stop and restart (% of the half period) | phasesync | 96.0 | 97.0 | 93.1 | own: at least 80 |
+| lock window at M = 8 (ps) | lockdet | 502.0 | 658.2 | 396.5 | own: at least 350 |
+| detector offset (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
+| output duty cycle at 600 MHz into 500 fF (%) | duty | 49.9 | 49.8 | 50.6 | 46 to 54 |
+| supply power at 603.7 MHz, replicas off (mW) | power | 7.69 | | | at most 20 |
+| lock flag held from cycle, settling run | loop | 10 | 10 | 10 | at most 25 |
+| count error, in-lock run (cycles) | loop | 0 | not measured | 0 | 0 |
+| wrong-sign corrections, in-lock run | loop | 0 | not measured | 0 | 0 |
+| settling, model against the settling run (%) | loop | -20.8 | -52.5 | -45.5 | within ±20 |
+| settling, model against the step run (%) | step | +3.8 | not measured | -45.5 | within ±20 |
+| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.47 | 8.02 | 8.68 | own: at most 10 |
+| modulator wander, worst of N = 12 and 24 (ps, model) | loop | 12.68 | 13.04 | 13.57 | own: at most 11 |
+| logic bench failures, Icarus and Verilator | logic | 0 of 18 | | | 0 |
+| unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
-The closed loop is not signed off yet. Its bench (`benches/loop.py`) takes the FEA preset from the transistor
-replicas and counters through the logic's arithmetic, then runs the settling run and ten in-lock cycles on
-transistors, but at every corner it does not finish within its time limit, so the lock rows stay open in
-`signoff/pending`. The lock-transient plot (`doc/plots/lock_transient.png`) is still the one of the behavioural
-loop (behavioural ring, divider and detectors with the logic through d_cosim, before the loop filter's integral
-was started at the first sample). There the loop at N = 24 flags lock at cycle 7 from a 2 ns error and holds it
-to cycle 40, but it does not settle within 25 ps in the run (`doc/notes/loop-tracking-settle.md`).
+Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
+(bbpd, within ±40) and output duty cycle 47.8 / 51.7% (duty, 46 to 54).
+
+The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error, the
+flag is set at cycle 10 and held to cycle 40, and each decision reaches the bank 5.1 ring cycles after its
+feedback edge (strobe at 3.1). The model on the same start settles earlier than the runs at tt and ss, so
+agree_phase_step is not met, and at ss the settling run sits near +30 ps and never settles within ±25 ps.
+The in-lock run at ss started 1.4 ns early and about 0.6% fast against the code fitted on the N = 24 band's line,
+so the loop re-synced and held the flag only from cycle 9, and its count and correction figures were not taken.
+The model's wander at N = 12 is over its own row, because one fine step at the slow end of the range is still
+0.11% of the period. Everything that is not met is listed in `signoff/pending` with its reason.
+
+## Run time
+
+The whole `.ci/run` of that check took 75.8 minutes of wall time and 495 CPU minutes on this 8-core
+machine, against an aim of 45 and 240, and ended in SIGNOFF FAIL only because two rows of `signoff/pending` (lock_typical and
+lock_corners) had nothing failing under them. Both rows are met, and they were taken off the list after that run. Every bench prints its own cpu_min:
+
+| bench | tt | ss | ff | budget a corner |
+|---|---|---|---|---|
+| dco | 1.72 | 1.67 | 2.78 | 3 |
+| counter | 3.44 | 4.25 | 4.16 | 6 |
+| phasesync | 4.66 | 4.61 | 9.90 | 8 |
+| lockdet | 1.64 | 1.53 | 1.79 | 3 |
+| bbpd, corners (30 samples at tt: mean 0.13, at most 0.15) | 0.13 | 0.13 | 0.13 | 1 |
+| duty, corners (30 samples at tt: mean 0.20, at most 0.27) | 0.19 | 0.17 | 0.29 | 1 |
+| power | 3.39 | | | 5 |
+| fea | 7.84 | 6.55 | 8.39 | 10 |
+| loop | 94.1 | 85.1 | 106.0 | 30 |
+| step | 36.7 | 41.0 | 43.0 | |
+| logic | 0.50 | | | |
+
+The loop bench is three times its budget. Its in-lock run of rislok_main on transistors alone takes 36 to 48 CPU
+minutes for ten reference cycles, and the settling run 35 to 41, because the transistor periphery (with the
+reference copy's whole stage 0) is evaluated at every step. The design note "Loop: run rates of the two-run form" gives the rates.
 
 ## Getting started
 

@@ -19,11 +19,12 @@ drawn yet, so no figure comes from an extracted layout. Corners are tt (1.8 V, 2
 | vdd, vss | supply | 1.8 V ±5% |
 | ref_in | in | 25 MHz reference |
 | clk_out | out | forwarded clock into 500 fF (inverse of the ring's p0) |
-| band[2:0], coarse[6:0], fine[4:0] | in (from the logic) | DCO codes, latched together on sdm_clk |
+| band[2:0], coarse[6:0], fine[5:0] | in (from the logic) | DCO codes, coarse and fine latched together on sdm_clk |
 | rep_en, rep_band[2:0] | in | replica supply and band; replica L at coarse 127, replica H at 0 |
 | run | in | phase-sync request: low stops the ring after a whole phase, high restarts it on the next reference edge |
 | n[4:0], m[3:0] | in | ratio N and lock-detector buffer count M |
 | early, in_window | out | detector results, valid after each reference edge |
+| fb | out | divider output, sampled by the logic on sdm_clk to place its strobe |
 | clk_ref, sdm_clk | out | buffered reference for the logic, ring/4 for the modulator |
 | cnt_*[9:0], ph_*[4:0] | out | count and captured phase of the main ring and both replicas |
 
@@ -46,64 +47,96 @@ least half a ring period from the reference edge, so count and phase always desc
 code decodes to a position in tenths of a cycle (ph1 and ph3 inverted, then a count of ones), and a four-period
 window resolves 1/(40N) of the period.
 
-After the restart the PI filter starts proportional with 2 fine LSB and the integral on from the first sample. Kp
-halves at every sign change of the detector. Once lock is flagged the gears go on down to the tracking gains
-(Kp = 1/16 and Ki = 1/256 fine LSB), which is the shift to a lower gain. A miss without lock re-syncs the ring with
-the integral kept, and a second miss starts a new estimate.
+The fine loop runs in the ring's domain. The logic samples fb on the rising edge of sdm_clk (ring / 4), which
+is safe without a synchroniser because the divider's flops switch on the falling edge of p0 and the prescaler on
+the rising one. The falling sdm_clk edge after the first one that sees fb high is the strobe, 2.5 to 5.5 ring
+cycles after the feedback edge, when the detector and the lock detector have long decided. On the strobe the PI
+filter takes early (both of its next words are computed ahead), and the lock filter takes in_window. The MASH
+1-1 modulator steps on every falling sdm_clk with its output registered, and the bank latch takes the integer
+part plus that output on the next rising edge. A decision therefore reaches the bank 4.5 to 7.5 ring cycles
+after its feedback edge, within the same reference period even at N = 12.
+
+After a restart the filter starts at its first gear, Kp = 3 fine LSB (about 0.3% of the period) and Ki = Kp/4,
+with the integral running from the first sample. Before lock the first gear holds. Once the flag is set, both
+gains halve at each sign change of early down to the tracking gear, Kp = 3/32 and Ki = 3/128 fine LSB, which is
+the shift to a lower gain. The flag itself never changes the gains. The lock filter's flag is the logic's output
+directly, it clears while run is low, and the first status after a restart is ignored. A miss without lock
+re-syncs the ring with the integral kept, and a second miss starts a new estimate.
 
 ## Results
 
-Figures from `signoff sim signoff/rislok.toml BENCH --corner C` on the schematic unless a row says otherwise.
-Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed samples at tt.
+Figures from the whole sign-off run of commit 59d3e4a in a clean clone (`bash .ci/run`), on the schematic unless
+a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed samples at tt.
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| lowest frequency (MHz, band 0, code 127) | dco | 214.8 | 157.0 | 278.6 | at most 300 |
-| highest frequency (MHz, band 7, code 0) | dco | 910.7 | 664.9 | 1211.6 | at least 600 |
-| smallest band overlap (%) | dco | 10.4 | 8.7 | 13.9 | at least 3 |
-| largest coarse step (% of period) | dco | 0.314 | 0.300 | 0.348 | plan: 0.35 |
-| period INL in a band, after a bow fit at 0, T/2, T (%) | dco | 0.06 | 0.09 | 0.03 | plan: 0.1 |
-| merged count error (tenths) | counter | 1 | 1 | 1 | at most 1 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | -0.24 to +0.36 | -0.06 to +0.57 | see below | within ±1 |
-| detector static phase error (ps) | bbpd | -2.8 | +3.1 | -7.7 | within ±40 |
-| detector static phase error, 30 samples (ps) | bbpd | -22.0 / +11.9 | | | within ±40 |
-| lock window at M = 8 (ps) | lockdet | 502.9 | 658.2 | 395.3 | own row: at least 350 |
-| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.0 | 49.7 | 50.6 | 46 to 54 |
-| output duty cycle, 30 samples (%) | duty | 47.8 / 52.3 | | | 46 to 54 |
-| narrowest pulse at stop and restart (% of half period) | phasesync | 97.6 | 97.2 | 94.8 | own row: at least 80 |
-| first feedback edge after restart against the matched reference (ps) | phasesync | -7.4 | +9.3 | +4.6 | own row: within ±50 |
-| supply power, ring at 597 MHz, replicas off, 500 fF load (mW) | power | 7.63 | | | at most 20 (tt) |
-| logic bench failures, Icarus and Verilator | logic | 0 of 16 | | | 0 |
+| lowest frequency (MHz, band 0, code 127) | dco | 200.2 | 146.5 | 259.6 | at most 300 |
+| highest frequency (MHz, band 7, code 0) | dco | 827.9 | 604.1 | 1099.9 | at least 600 |
+| smallest band overlap (%) | dco | 6.48 | 4.83 | 9.74 | at least 3 |
+| largest fine step (% of the period) | dco | 0.127 | 0.119 | 0.143 | own: at most 0.12 |
+| smallest fine reach from mid-code (% of the period) | dco | 2.70 | 2.57 | 2.96 | own: at least 2.5 |
+| merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.20 | +0.19 | within ±1 |
+| detector static phase error (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
+| lock window at M = 8 (ps) | lockdet | 502.0 | 658.2 | 396.5 | own: at least 350 |
+| output duty cycle at 600 MHz into 500 fF (%) | duty | 49.9 | 49.8 | 50.6 | 46 to 54 |
+| narrowest pulse at stop and restart (% of half period) | phasesync | 96.0 | 97.0 | 93.1 | own: at least 80 |
+| first feedback edge after restart against the matched reference, worst of three codes (ps) | phasesync | +26.5 | -9.0 | -4.2 | own: within ±50 |
+| supply power, ring at 603.7 MHz, replicas off, 500 fF load (mW) | power | 7.69 | | | at most 20 (tt) |
+| logic bench failures, Icarus and Verilator | logic | 0 of 18 | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
-Two crossings of the specification's ranges were run once on the dco bench outside CI. At ss and -40 C the DCO
-covers 164.5 to 654.4 MHz with a smallest overlap of 5.2%, and at ff, 1.71 V and 125 C it covers 226.3 to
-1032.3 MHz with 13.5%. The other blocks have not been run at the crossings yet.
+Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
+(bbpd, within ±40) and output duty cycle 47.8 / 51.7% (duty, 46 to 54).
 
-The fea bench takes about 24 minutes alone at tt. At ss it gave -0.06 to +0.57% over the 13 ratios. At ff the
-first run stopped on the bench's check that both decks hold the same ring (doc/notes/fea-deck-match.md), and the
-run after the fix timed out in a whole sign-off beside the other benches, so the ff figure is not measured yet.
+The dco bench loads the ring with the real input stages of the counter, divider, phase sync and output buffer.
+The fine bank has six bits. Its unit is sized for the reach, and because a fixed unit changes its share of the
+period by 1.71 times over a band and the corners, the step is 0.127% at tt and 0.143% at ff, over the 0.12% of
+its own row. A seventh bit would meet both rows. At ss the top of the range is 604 MHz, short of the plan's
+650 MHz margin, and at ss and -40 C (a crossing run once outside CI) the DCO reaches only 597.3 MHz with 2.04%
+overlap, so the band plan needs more drive before the layout costs its share.
 
-The restart skew holds at the code that the reference copy mirrors (band 4, coarse 64). At tt it measured +105 ps at 342 MHz and -66 ps at 898 MHz in a trimmed copy of the
-phasesync bench, so the copy must follow the DCO code before the whole range is inside ±50 ps.
-
-The fine bank reaches ±1.73% at the slow end of band 7 at tt (from fine codes 0, 16 and 31 in a copy of the dco
-deck), short of the ±2.5% that the plan asks for. Its step is 0.12 to 0.20% of the period.
+The reference copy of the restart path now holds a whole stage 0 on the latched band and codes, so the first
+feedback edge after a restart lands within ±27 ps of the matched reference over the three swept codes (band 2 at
+full code, band 3 near mid-code and band 7 at code 0) at every corner.
 
 ## Closed loop
 
-The loop bench (`benches/loop.py`) first takes the FEA preset on transistors. It runs the loaded main ring at
-codes 0 and 127 and both replicas with their counters in the band for N = 24, merges the counts by the tenths
-rule and computes F with the logic's arithmetic. It then runs the 40-cycle settling run from a 2 ns error and ten
-in-lock cycles on transistors.
+The loop bench (`benches/loop.py`) runs the two-run form at each corner. Short transistor decks of the main ring
+fit the period line of the bands for N = 24 and N = 12, the loads on p0 and the restart latency. The FEA preset
+comes from four-period counts in tenths of the fitted replica periods through the logic's own arithmetic. The
+settling run then has a behavioural ring, prescaler and divider on those lines, every block that acts at the
+reference rate on transistors and the logic through d_cosim, 40 cycles at N = 24 from a 2 ns error. Beside it
+the in-lock run takes rislok_main on transistors alone for ten cycles from the fitted lock code with a 60 ps
+offset.
 
-The closed loop is not signed off yet, because the bench does not finish in time. A five-cycle run of the whole
-transistor macro with the logic through d_cosim at tt was stopped unfinished after 2 h 37 min of CPU, far beyond
-the 30 minutes a corner that the full form allows, so the bench takes the two-run form. Even so, the preset steps
-take about 30 minutes at tt and the settling run with the behavioural ring 33 more, so every lock row stays
-open. `doc/notes/loop-runtime.md` gives the time of each step and why the decks are slow. Speeding up the decks (fewer devices in the in-lock run, the replicas only in the preset
-step, a coarser step outside the edges) is the next piece of work.
+| figure | run | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| FEA preset against 40 ns / 24 on the fitted line (%) | fit decks | +0.046 | -0.022 | +0.037 | |
+| phase sync on the 2 ns error | settling run | cycle 5 | cycle 5 | cycle 5 | |
+| lock flag held from cycle | settling run | 10 | 10 | 10 | at most 25 |
+| settled within ±25 ps from cycle | settling run | 24 | not within 40 | 22 | |
+| model on the same start, settled from cycle | model | 19 | 19 | 12 | |
+| settling agreement, (model - run) / run (%) | both | -20.8 | -52.5 | -45.5 | within ±20 |
+| decision to bank (ring cycles after fb) | settling run | 5.1 | 5.1 | 5.1 | plan: 4.5 to 7.5 |
+| count error (cycles) | in-lock run | 0 | not measured | 0 | 0 |
+| wrong-sign corrections | in-lock run | 0 | not measured | 0 | 0 |
+| frequency step, (model - run) / run (%) | step bench | +3.8 | not measured | -45.5 | within ±20 |
+| tracking limit cycle, worst of N = 12 and 24 (ps) | model on the fitted lines | 7.47 | 8.02 | 8.68 | own: at most 10 |
+| modulator wander, worst of N = 12 and 24 (ps) | model on the fitted lines | 12.68 | 13.04 | 13.57 | own: at most 11 |
 
+The lock rows are met at every corner. The model settles a few cycles earlier than the settling runs, and at
+ss the settling run holds about +30 ps and never settles within ±25 ps, so both agreement rows stay open. At ss
+the in-lock run started 1.4 ns early and about 0.6% fast against the lock code fitted on the band 7 line, which
+sits 45 tenths inside the band's end, so the loop re-synced at cycle 5 and held the flag only from cycle 9 and
+its count and sign figures were not taken. The frequency step (a fine-code offset of +0.3% of the period, no
+phase error) settles at cycle 26 at tt where the model settles at 27. At ff the run settles at 22 and the model
+at 12, and at ss the run holds about +30 ps again.
+
+The bench is far over its run-time budget. Its fit decks take 6 to 14 CPU minutes, the settling run 35 to 41
+and the in-lock run 36 to 48 (5.9 s a simulated ns at tt with ten runs sharing eight cores), 85 to 94 CPU minutes
+a corner in all, against 30. The design note "Loop: run rates of the two-run form" gives the measured rates and
+why neither run can be cut further without changing what it shows.
 
 ## Changes from the 0.18 µm original
 
@@ -113,7 +146,7 @@ the code, F = T·Rmin·(Rmax − 4N)/(4N·(Rmax − Rmin)), and changes the part
 
 | change | cause | measured effect |
 |---|---|---|
-| Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within -0.24 to +0.36% of N·fref for every N from 12 to 24 at tt (fea bench, transistors). |
-| Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | F is registered at edge 8 and the lock flag at edge 11 in every one of the six ratio steps of the cocotb relock test, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
+| Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within 0.20% of N·fref for every N from 12 to 24 at tt, ss and ff (fea bench, transistors, worst +0.19, +0.20 and +0.19%). |
+| Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | F is registered at edge 8 and the lock flag seen at edge 11 in every one of the six ratio steps of the cocotb relock test, N = 12 with the latest strobe included, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
 | Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold-start table is not built yet. A band search stands in, and the cost of a missing entry was measured in the cocotb relock test: a step from 24 to 12 locks at cycle 29 when the band must be searched, and at cycle 11 when it is known. |
-| Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | After the flag the gears go on down to Kp = 1/16 and Ki = 1/256 fine LSB. Its effect on jitter has not been measured yet, because the jitter bench is not built. |
+| Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | The flag lowers the floor of the gear halving from the first gear (Kp 3 fine LSB, Ki = Kp/4) to the tracking gear (Kp 3/32, Ki 3/128). On the fitted period lines the model's limit cycle at the tracking gains is 7.5 to 8.7 ps at the three corners. Its effect on jitter has not been measured, because the jitter bench is not built. |
