@@ -67,8 +67,8 @@ Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: det
 (bbpd, within ±40) and output duty cycle 47.8 / 51.7% (duty, 46 to 54).
 
 The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error, the
-flag is set at cycle 10 and held to cycle 40, and each decision reaches the bank 5.1 ring cycles after its
-feedback edge (strobe at 3.1). The model on the same start settles earlier than the runs at tt and ss, so
+flag is set at cycle 10 and held to cycle 40, and each decision reaches the bank 5.0 to 6.2 ring cycles after its
+feedback edge (strobe at 3.0 to 4.2), apart from the first edge after a restart, whose status is ignored. The model on the same start settles earlier than the runs at tt and ss, so
 agree_phase_step is not met, and at ss the settling run sits near +30 ps and never settles within ±25 ps.
 The in-lock run at ss started 1.4 ns early and about 0.6% fast against the code fitted on the N = 24 band's line,
 so the loop re-synced and held the flag only from cycle 9, and its count and correction figures were not taken.

@@ -118,7 +118,7 @@ offset.
 | settled within ±25 ps from cycle | settling run | 24 | not within 40 | 22 | |
 | model on the same start, settled from cycle | model | 19 | 19 | 12 | |
 | settling agreement, (model - run) / run (%) | both | -20.8 | -52.5 | -45.5 | within ±20 |
-| decision to bank (ring cycles after fb) | settling run | 5.1 | 5.1 | 5.1 | plan: 4.5 to 7.5 |
+| decision to bank (ring cycles after fb) | settling run | 5.1 | 5.0 | 6.1 to 6.2 | plan: 4.5 to 7.5 |
 | count error (cycles) | in-lock run | 0 | not measured | 0 | 0 |
 | wrong-sign corrections | in-lock run | 0 | not measured | 0 | 0 |
 | frequency step, (model - run) / run (%) | step bench | +3.8 | not measured | -45.5 | within ±20 |
