@@ -68,7 +68,7 @@ Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: det
 
 The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error, the
 flag is set at cycle 10 and held to cycle 40, and each decision reaches the bank 5.0 to 6.2 ring cycles after its
-feedback edge (strobe at 3.0 to 4.2), apart from the first edge after a restart, whose status is ignored. The model on the same start settles earlier than the runs at tt and ss, so
+feedback edge (strobe at 3.0 to 4.2), apart from the first edge after a restart, whose status is ignored. The model on the same start settles earlier than the runs at every corner, so
 agree_phase_step is not met, and at ss the settling run sits near +30 ps and never settles within ±25 ps.
 The in-lock run at ss started 1.4 ns early and about 0.6% fast against the code fitted on the N = 24 band's line,
 so the loop re-synced and held the flag only from cycle 9, and its count and correction figures were not taken.
@@ -95,8 +95,8 @@ lock_corners) had nothing failing under them. Both rows are met, and they were t
 | step | 36.7 | 41.0 | 43.0 | |
 | logic | 0.50 | | | |
 
-The loop bench is three times its budget. Its in-lock run of rislok_main on transistors alone takes 36 to 48 CPU
-minutes for ten reference cycles, and the settling run 35 to 41, because the transistor periphery (with the
+The loop bench is three times its budget. Its in-lock run of rislok_main on transistors alone takes 36 to 55 CPU
+minutes for ten reference cycles, and the settling run 35 to 45, because the transistor periphery (with the
 reference copy's whole stage 0) is evaluated at every step. The design note "Loop: run rates of the two-run form" gives the rates.
 
 ## Getting started
