@@ -134,7 +134,7 @@ phase error) settles at cycle 26 at tt where the model settles at 27. At ff the 
 at 12, and at ss the run holds about +30 ps again.
 
 The bench is far over its run-time budget. Its fit decks take 6 to 14 CPU minutes, the settling run 35 to 45
-and the in-lock run 36 to 55 (5.9 s a simulated ns at tt with ten runs sharing eight cores), 85 to 94 CPU minutes
+and the in-lock run 36 to 55 (5.9 s a simulated ns at tt with ten runs sharing eight cores), 85 to 106 CPU minutes
 a corner in all, against 30. The design note "Loop: run rates of the two-run form" gives the measured rates and
 why neither run can be cut further without changing what it shows.
 
