@@ -32,10 +32,18 @@ WINDOW_COUNT = 8
 TOP_COARSE = 127
 FINE_FRACTION = 6
 STEP = 20e-12
+# ngspice drops trtol from 7 to 1 in a deck with XSPICE devices. The in-lock run keeps the 7 of the fit decks
+# that its lock code comes from: at the 20 ps limit that moved the ring period by 0.025% and the first edges by
+# 3 to 12 ps against trtol 1, and saved a quarter of the run. The settling run keeps trtol 1, because at its
+# longer step limit trtol 7 put the reference copy's edge 55 to 80 ps late.
+IN_LOCK_TRTOL = 7
 # The settling run's ring and divider are phase integrators, which trap integrates exactly, so that run's step
 # is left to the truncation-error control of the transistor periphery up to this limit (0.83 against 1.43 s a
 # simulated ns at 20 ps without KLU, over the first 150 ns of the settling run at tt).
 SETTLING_STEP = 100e-12
+# Gates of the 48 stage-0 legs on en, which the behavioural ring does not load. Without them en rose in 49 ps
+# against 221 ps in the transistor decks at tt and started the ring about 80 ps early; 95 fF gives 221 ps.
+RING_ENABLE_LOAD = 95e-15
 # fit decks: run rises before reference edge 0, which restarts the ring
 RUN_RISE = 0.5e-9
 # In the loop runs the logic raises run in reset on reference edge 0, the ring restarts on edge 1, and the
@@ -158,10 +166,12 @@ def parked(en='en', p0='p0'):
     return f'.nodeset v({en})=0 v({p0})={{vdd}}'
 
 
-def write_deck(path, title, body, stop, probes, data, step=STEP):
+def write_deck(path, title, body, stop, probes, data, step=STEP, xspice_trtol=None):
     deck = [title] + header() + body
-    deck += ['.options method=trap klu', '.control', 'set num_threads=1',
-             f'save {" ".join(probes)}',
+    deck += ['.options method=trap klu', '.control', 'set num_threads=1']
+    if xspice_trtol is not None:
+        deck += [f'set xtrtol={xspice_trtol}']
+    deck += [f'save {" ".join(probes)}',
              f'tran {step:.3e} {stop:.4e} 0 {step:.3e}',
              'set wr_singlescale', 'set wr_vecnames', 'option numdgt=12',
              f'wrdata {data} {" ".join(probes)}',
@@ -262,7 +272,8 @@ def fit_figures(deck, ratio, vdd):
         raise BenchError(f'{deck.name}: the ring did not restart')
     period, latency, skew = loopmeasure.restart_timing(edges['en'], edges['ref_m'], edges['fb'], edges['p0'],
                                                        ratio, REF_PERIOD)
-    return dict(period=period, latency=latency, skew=skew)
+    rise = loopmeasure.rise_time(data['time'], data['v(fb)'], vdd, after=edges['en'][0])
+    return dict(period=period, latency=latency, skew=skew, fb_rise=rise)
 
 
 def band_margins(periods, ratio):
@@ -316,12 +327,12 @@ def run_fits(work, vdd, corner, ledger):
     figures = fit_figures(deck, RATIO, vdd)
     line = fit['zero'] + coarse * fit['dcoarse']
     fit.update(offset=figures['period'] - line, latency=figures['latency'], skew=figures['skew'],
-               anchor=(coarse, fine_mid, figures['period']))
+               fb_rise=figures['fb_rise'], anchor=(coarse, fine_mid, figures['period']))
     fits[LOW_RATIO]['offset'] = fit['offset'] * fits[LOW_RATIO]['dcoarse'] / fit['dcoarse']
     print(f'# fit decks, {corner}: loaded ring restarted at band {fit["band"]}, coarse {coarse}, fine {fine_mid}: '
           f'{figures["period"] * 1e12:.2f} ps over the first reference period, bare {line * 1e12:.2f} ps, so the loads '
           f'add {fit["offset"] * 1e12:.2f} ps; restart latency {figures["latency"] * 1e12:.0f} ps, skew against the '
-          f'matched reference {figures["skew"] * 1e12:+.1f} ps')
+          f'matched reference {figures["skew"] * 1e12:+.1f} ps, fb rise {figures["fb_rise"] * 1e12:.0f} ps')
     for ratio, line in fits.items():
         zero = line['zero'] + line['offset']
         print(f'# fit decks, {corner}: N = {ratio} band {line["band"]} loaded line, {zero * 1e12:.1f} ps at coarse 0, '
@@ -474,7 +485,9 @@ def settling_deck(work, vvp, fit, preset, start_error=START_ERROR, cycles=CYCLES
              f'xdco vdd 0 en {codes} p0 p1 p2 p3 p4 phase beh_dco tmin{band}={tmin:.6e} '
              f'dcoarse{band}={fit["dcoarse"]:.6e} dfine{band}={fit["dfine"]:.6e} phase0={STOP_PHASE}',
              'xpre vdd 0 phase sdm_clk beh_prescale',
-             f'xdiv vdd 0 phase en n0 n1 n2 n3 n4 fb beh_divider latency={fit["latency"] / period_at(fit, preset[1], preset[2] / 64):.5f}',
+             f'xdiv vdd 0 phase en n0 n1 n2 n3 n4 fb beh_divider latency={fit["latency"] / period_at(fit, preset[1], preset[2] / 64):.5f} '
+             f'tref={REF_PERIOD:.4e} rise={fit["fb_rise"]:.4e}',
+             f'cring en 0 {RING_ENABLE_LOAD:.3e}',
              parked()]
     analog = {'clk_ref', 'sdm_clk', 'early', 'in_window', 'fb', 'rst_n'}
     logic, outputs = logic_interface(vvp, preset, RATIO, analog, work / 'logic.vcd')
@@ -505,7 +518,8 @@ def in_lock_deck(work, vvp, codes, offset):
                                          'early', 'in_window')]
     deck = work / 'in_lock.sp'
     write_deck(deck, 'Rislok loop in-lock run, rislok_main on transistors', body,
-               FIRST_EDGE + (edges - 1) * REF_PERIOD + offset + 3e-9, probes, deck.with_suffix('.dat'))
+               FIRST_EDGE + (edges - 1) * REF_PERIOD + offset + 3e-9, probes, deck.with_suffix('.dat'),
+               xspice_trtol=IN_LOCK_TRTOL)
     return deck
 
 
@@ -627,9 +641,13 @@ def model_params(fits, corner):
 
 
 def model_settling(params, preset, start_error):
-    """Settling cycle of the loop model on the settling run's start."""
+    """Settling cycle of the loop model on the settling run's start.
+
+    In both runs the logic's ring side leaves reset after the feedback edge of cycle 0, so the model drops
+    that edge's status too.
+    """
     from model import rislok_model
-    trace = rislok_model.loop_run(RATIO, preset, start_error, params, cycles=CYCLES)
+    trace = rislok_model.loop_run(RATIO, preset, start_error, params, cycles=CYCLES, first_status=False)
     return rislok_model.settling_cycle(trace.phase_error), trace
 
 

@@ -53,7 +53,8 @@ def main():
         latched = [f'cq{k}' for k in range(7)] + [f'fq{k}' for k in range(loop.fine_bits())]
         figures = loop.cycle_figures(deck, work / 'settling' / 'logic.vcd', vdd, dict(ref_m='ref_m', fb='fb', p0='p0'),
                                      CYCLES, latched)
-        trace = rislok_model.loop_run(loop.RATIO, begin, figures['errors'][0], params, cycles=CYCLES)
+        trace = rislok_model.loop_run(loop.RATIO, begin, figures['errors'][0], params, cycles=CYCLES,
+                                      first_status=False)
     except (loop.BenchError, loopmeasure.MeasureError) as error:
         loop.fail(f'{label}: {error}')
 

@@ -192,6 +192,23 @@ def mean_period(edges, after=-math.inf, before=math.inf):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
+def rise_time(time, value, full, after=-math.inf):
+    """Median 10 to 90% rise time of the rising edges after a given time; full is the high level."""
+    if not full > 0:
+        raise MeasureError('the high level must be positive')
+    low = rising_edges(time, value, 0.1 * full)
+    high = rising_edges(time, value, 0.9 * full)
+    low = low[low > after]
+    rises = []
+    for start in low:
+        later = high[high > start]
+        if len(later) and not np.any((low > start) & (low < later[0])):
+            rises.append(later[0] - start)
+    if not rises:
+        raise MeasureError('no whole rising edge')
+    return float(np.median(rises))
+
+
 def bus_value(time, columns, instant, level):
     """Integer on a bus at one instant, columns LSB first."""
     if not columns:

@@ -36,6 +36,7 @@ CAPTURE_FIRST = 1
 CAPTURE_LAST = 5
 STOP_EDGE = 7
 RESTART_EDGE = 8
+SYNC_EDGES = 2                     # a re-sync, from the edge that sees the loss to the restart
 
 
 # counters
@@ -444,8 +445,10 @@ class Loop:
         self.events.append((edge, 'estimate'))
 
     def begin_sync(self, edge):
+        # The logic lowers run on this edge and raises it on the next, and the phase sync restarts the ring
+        # on the edge after that.
         self.stop_at = edge
-        self.restart_at = edge + 1
+        self.restart_at = edge + SYNC_EDGES
         self.events.append((edge, 'sync'))
 
     def run_estimate(self):
@@ -634,13 +637,14 @@ def restart_trace(ratio, params, residual=0.0, settings=LogicSettings(), cycles=
 
 
 def loop_run(ratio, codes, phase_error, params, seed=1, settings=LogicSettings(), cycles=40, calibration=None,
-             frequency_offset=0.0):
+             frequency_offset=0.0, first_status=True):
     """Closed loop from preset codes (band, coarse, fine word 6.6) and a phase error at reference edge 0.
 
     The ring runs at the preset codes, moved by frequency_offset (a fraction of the period, in whole fine
     codes), with its feedback edge phase_error after reference edge 0; the logic starts in acquisition
     with its filter loaded from those codes. A start outside the window is taken out by the phase sync.
-    Returns the per-edge trace.
+    Without first_status the logic drops the status of edge 0, as it does when its ring side is released
+    after that feedback edge. Returns the per-edge trace.
     """
     rng = np.random.default_rng(seed)
     if calibration is None:
@@ -651,6 +655,8 @@ def loop_run(ratio, codes, phase_error, params, seed=1, settings=LogicSettings()
     loop.band = codes[0]
     loop.filter.load(codes[1], codes[2])
     loop.start_ring(0.0, restart=False, phase_error=phase_error)
+    if not first_status:
+        loop.ignore = 1
     loop.run(cycles)
     return loop.trace
 

@@ -104,6 +104,14 @@ module rislok_ctrl #(
         end
     end
 
+    // The phase sync's start flop is clocked by the rising reference edge and cleared by run, so run
+    // leaves on the falling edge. Launched on the rising edge, its clear was released within the start
+    // flop's removal time at ss, and the ring started one edge early.
+    logic run_request;
+
+    always_ff @(negedge clk_ref)
+        run <= run_request;
+
     // events
     logic ratio_valid, new_ratio, start_sync, start_estimate, fea_done;
 
@@ -176,7 +184,7 @@ module rislok_ctrl #(
             n           <= ratio_valid ? n_ratio : 5'd24;
             ring_clear  <= 1'b1;
             ring_reload <= 1'b1;
-            run         <= 1'b1;
+            run_request <= 1'b1;
             rep_en      <= 1'b0;
             rep_band    <= preset_band;
             band        <= preset_band;
@@ -205,18 +213,18 @@ module rislok_ctrl #(
                         if (new_ratio)
                             n <= n_ratio;
                     end else if (start_sync) begin
-                        state      <= SYNC;
-                        step       <= '0;
-                        ring_clear <= 1'b1;
-                        run        <= 1'b0;
-                        resynced   <= 1'b1;
+                        state       <= SYNC;
+                        step        <= '0;
+                        ring_clear  <= 1'b1;
+                        run_request <= 1'b0;
+                        resynced    <= 1'b1;
                     end
                 end
 
                 SYNC: begin
                     step <= step + 4'd1;
                     if (step == 4'd0)
-                        run <= 1'b1;
+                        run_request <= 1'b1;
                     else begin
                         ring_clear <= 1'b0;
                         state      <= TRACK;
@@ -229,8 +237,8 @@ module rislok_ctrl #(
                     case (step)
                         4'd5: begin
                             if (!too_fast && !too_slow) begin
-                                run    <= 1'b0;
-                                rep_en <= 1'b0;
+                                run_request <= 1'b0;
+                                rep_en      <= 1'b0;
                             end else if (too_fast && rep_band != 3'd7 && !stepped[1]) begin
                                 rep_band   <= rep_band + 3'd1;
                                 stepped[0] <= 1'b1;
@@ -247,7 +255,7 @@ module rislok_ctrl #(
                             end
                         end
                         4'd6: begin
-                            run           <= 1'b1;
+                            run_request   <= 1'b1;
                             ring_reload   <= 1'b1;
                             band          <= rep_band;
                             band_table[n] <= rep_band;

@@ -249,3 +249,26 @@ def test_decision_latency_missing_and_garbled():
     assert np.all(np.isnan(strobe)) and np.all(np.isnan(bank))
     with pytest.raises(lm.MeasureError):
         lm.decision_latency(np.array([10e-9]), np.array([11e-9]), np.array([12e-9]), 0.0)
+
+
+def test_rise_time_known_answer():
+    # ramps of 100 ps and 40 ps from 0 to 1.8 V: 10 to 90% is 80 and 32 ps, median over 100, 40, 100
+    time, value = [0.0], [0.0]
+    for start, ramp in ((1e-9, 100e-12), (3e-9, 40e-12), (5e-9, 100e-12)):
+        time += [start, start + ramp, start + 1e-9, start + 1e-9 + ramp]
+        value += [0.0, 1.8, 1.8, 0.0]
+    time, value = np.array(time), np.array(value)
+    assert lm.rise_time(time, value, 1.8) == pytest.approx(80e-12)
+    assert lm.rise_time(time, value, 1.8, after=2e-9) == pytest.approx(56e-12)
+    assert lm.rise_time(time, value, 1.8, after=4e-9) == pytest.approx(80e-12)
+
+
+def test_rise_time_failures():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(lm.MeasureError):
+        lm.rise_time(time, np.array([0.0, 0.0, 0.0]), 1.8)
+    with pytest.raises(lm.MeasureError):
+        lm.rise_time(time, np.array([0.0, 1.8, 1.8]), 0.0)
+    # reaches 10% but never 90%
+    with pytest.raises(lm.MeasureError):
+        lm.rise_time(time, np.array([0.0, 0.5, 0.5]), 1.8)

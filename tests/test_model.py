@@ -287,12 +287,12 @@ def test_restart_status_is_dropped_and_the_flag_clears_while_run_is_low():
     loop.run(4)
     assert loop.detector[2] == 1 and loop.flag
 
-    # run low at edge 5, restart at 6: edges 7 and 8 set the flag, seen at 9
+    # run low at edge 5, restart at 7: edges 8 and 9 set the flag, seen at 10
     loop.begin_sync(5)
     loop.run(12)
     trace = loop.trace
     assert trace.lock[:6] == [0, 0, 1, 1, 1, 1]
-    assert trace.lock[6:10] == [0, 0, 0, 1]
+    assert trace.lock[6:11] == [0, 0, 0, 0, 1]
     assert trace.events == [(5, 'sync')]
 
 
@@ -478,9 +478,14 @@ def test_phase_start_outside_the_window_resyncs_with_the_integral_kept():
     codes = model.exact_codes(params, 24)
     trace = model.loop_run(24, codes, 2e-9, params, seed=1)
     assert trace.events == [(3, 'sync')]
-    assert math.isnan(trace.phase_error[4]) and abs(trace.phase_error[5]) < 100e-12
-    assert model.held_lock_cycle(trace.lock) == 7
+    assert math.isnan(trace.phase_error[5]) and abs(trace.phase_error[6]) < 100e-12
+    assert model.held_lock_cycle(trace.lock) == 8
     assert model.settling_cycle(trace.phase_error) is not None
+
+    # with edge 0's status dropped, the loss and the sync come one edge later
+    late = model.loop_run(24, codes, 2e-9, params, seed=1, first_status=False)
+    assert late.events == [(4, 'sync')]
+    assert late.phase_error[7:12] == pytest.approx(trace.phase_error[6:11], abs=1e-15)
 
 
 def test_frequency_start_moves_the_fine_word_only():

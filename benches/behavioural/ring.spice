@@ -45,15 +45,17 @@ bsdm sdm_clk vss v='v(vdd)*(0.5 + 0.5*tanh(sharp*sin(2*pi*v(phase)/4)))'
 
 * Divider by N. Node start samples the ring phase while en is low, so the first fb rise comes N ring cycles
 * after the restart, plus latency (in ring cycles) for the stage, tap and output flop of the transistor path;
-* fb is then high for the first half of every N cycles.
-.subckt beh_divider vdd vss phase en n0 n1 n2 n3 n4 fb sharp=10 latency=0
+* fb is then high for the first half of every N cycles. rise is the 10 to 90% edge of the transistor
+* divider's output into the detectors, over N ring cycles of about tref.
+.subckt beh_divider vdd vss phase en n0 n1 n2 n3 n4 fb sharp=10 latency=0 tref=40n rise=30p
 bratio ratio vss v='(v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4))/v(vdd)'
 bgo go vss v='0.5 + 0.5*tanh(50*(v(en)/v(vdd) - 0.5))'
 btrack vss start i='1e-9*(1 - v(go))*1e10*(v(phase) - v(start))'
 cstart start vss 1n
 rleak start vss 1e12
 bcycles cycles vss v='v(phase) - v(start) - latency'
-* The fb edges take about 50 ps, as the transistor divider's output flop gives them. With the ring's own
-* sharpness they took over 1 ns, and the detector's threshold then read as a phase offset of over 100 ps.
-bfb fb vss v='v(vdd)*(0.5 + 0.5*tanh(20*v(ratio)*sin(2*pi*v(cycles)/v(ratio))))*(0.5 + 0.5*tanh(sharp*(v(cycles)/v(ratio) - 0.5)))'
+* The fb edge takes the transistor divider's rise time at the corner, fitted like the period, because the
+* detector's decision point moves with the slope of its data. With the ring's own sharpness the edge took
+* over 1 ns, and the detector's threshold then read as a phase offset of over 100 ps.
+bfb fb vss v='v(vdd)*(0.5 + 0.5*tanh(0.35*tref/rise*sin(2*pi*v(cycles)/v(ratio))))*(0.5 + 0.5*tanh(sharp*(v(cycles)/v(ratio) - 0.5)))'
 .ends beh_divider

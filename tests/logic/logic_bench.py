@@ -275,7 +275,7 @@ async def closed_loop_from_phase_error(dut):
     locks = [row["lock"] for row in plant.log[1:41]]
     first = locks.index(1) if 1 in locks else None
     dut._log.info("lock by cycle: %s", "".join(str(v) for v in locks))
-    assert 0 in [row["run"] for row in plant.log[1:8]], "the 2 ns error did not start a sync"
+    assert 0 in [row["run"] for row in plant.log[1:9]], "the 2 ns error did not start a sync"
     assert first is not None and first < 25, f"no lock within 25 cycles: {locks}"
     assert all(locks[first:]), f"lock dropped after cycle {first}: {locks}"
 
@@ -328,7 +328,7 @@ async def relock_schedule(dut):
         hits.add(step)
 
         expect_rep = [1] * 6 + [0] * 6
-        expect_run = [1] * 6 + [0] + [1] * 5
+        expect_run = [1] * 7 + [0] + [1] * 4
         if [row["rep_en"] for row in rows[:12]] != expect_rep:
             misses.append(f"N {n}: rep_en {[row['rep_en'] for row in rows[:12]]}")
         if runs[:12] != expect_run:
@@ -407,7 +407,7 @@ async def lock_cleared_and_first_status_ignored(dut):
     for _ in range(30):
         await next_edge(dut)
     rows = plant.log[first:first + 30]
-    assert rows[8]["run"] == 1 and rows[6]["run"] == 0, "not the relock sequence: " + str([r["run"] for r in rows])
+    assert rows[8]["run"] == 1 and rows[7]["run"] == 0, "not the relock sequence: " + str([r["run"] for r in rows])
     assert not any(row["lock_now"] for row in rows[:10]), "flag up before edge 10"
     assert all(int(row["clear"]) for row in rows[:8]), "ring side not held from edge 0 to the restart"
     locks = [row["lock"] for row in rows]
@@ -487,10 +487,10 @@ async def lock_filter_k_and_l(dut):
     plant.forced = (1, 1)
     assert int(dut.loop_filter.gear.value) == 0 and int(dut.lock.value) == 0
     integral = dut.loop_filter.integral.value.to_signed()
-    await next_edge(dut)
-    assert int(dut.run.value) == 1 and int(dut.ring_clear.value) == 1
+    assert int(dut.ring_clear.value) == 1
     assert int(dut.lock_flag.hits.value) == 0 and int(dut.lock.value) == 0
     await next_edge(dut)                 # restart edge
+    assert int(dut.run.value) == 1
     assert int(dut.ring_clear.value) == 0 and int(dut.rep_en.value) == 0
     assert dut.loop_filter.integral.value.to_signed() == integral, "integral not kept through the sync"
     for _ in range(2):                   # the restart's own status, then one hit: no flag yet

@@ -81,7 +81,7 @@ class Plant:
 
         # main ring
         self.running = True
-        self.restart_at = None
+        self.run_seen = 1
         self.restart_event = Event()
         self.restarts = []               # restart times
         self.position = 0                # falling p0 edges since the last restart
@@ -240,16 +240,13 @@ class Plant:
             edge=self.edge, rise_ns=self.last_rise_ns, early=int(dut.early.value),
             in_window=int(dut.in_window.value), error_ns=self.errors.get(self.edge), running=self.running,
             replicas=replicas, band=band, out_coarse=coarse, out_fine=fine, latched=self.latched,
-            run=int(dut.run.value), rep_en=int(dut.rep_en.value), rep_band=rep_band, lock=lock_seen,
+            run=self.run_seen, rep_en=int(dut.rep_en.value), rep_band=rep_band, lock=lock_seen,
             lock_now=int(dut.lock.value), cal_fail=int(dut.cal_fail.value),
             clear=int(dut.ring_clear.value), word_coarse=int(dut.word_coarse.value),
             word_fine=int(dut.word_fine.value), base_coarse=int(dut.base_coarse.value),
             base_fine=int(dut.base_fine.value), gear=int(dut.loop_filter.gear.value),
             integral=dut.loop_filter.integral.value.to_signed()))
 
-        run = int(dut.run.value)
-        if run and not self.running and self.restart_at is None:
-            self.restart_at = self.last_rise_ns + REF_NS
         if int(dut.rep_en.value):
             if self.replica_low is None:
                 self.replica_low = Ring(0.37)
@@ -266,9 +263,10 @@ class Plant:
             now = get_sim_time("ns")
             self.last_rise_ns = now
             lock_seen = int(self.dut.lock.value)
-            restarting = self.restart_at is not None and abs(self.restart_at - now) < 1e-6
+            # The phase sync's start flop samples run on this edge. run moves only on falling edges.
+            self.run_seen = int(self.dut.run.value)
+            restarting = bool(self.run_seen) and not self.running
             if restarting:
-                self.restart_at = None
                 self.restart_event.set()
             cocotb.start_soon(self.detect(self.edge, now, restarting))
             await FallingEdge(self.dut.clk_ref)

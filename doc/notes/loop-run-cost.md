@@ -1,0 +1,46 @@
+# Loop: where the cost of the two runs goes
+
+## What failed
+
+In the whole sign-off run of the two-run form the loop bench took 85 to 106 cpu minutes a corner against 30:
+fit decks 6 to 14, settling run 35 to 45, in-lock run 36 to 55. The whole CI run took 76 minutes, nearly all
+of it the loop bench's wall time at the slowest corner.
+
+## What the time is
+
+The tt decks of that run were rerun from their own folder, on the 8-core machine with three to five other
+simulations on it, cutting each to a shorter stop time.
+
+| deck | what | cpu s |
+|---|---|---|
+| in-lock (rislok_main, 2,307 transistors) | parsing alone | 139 |
+| in-lock | parsing, operating point and one step | 221 |
+| settling (periphery, 986 transistors) | parsing alone | 23 |
+| kit header alone | parsing | 0.3 |
+
+Parsing grows with the square of the transistor count, because every instance of a kit transistor carries its
+own copy of the model's bins, and the operating point of rislok_main needs true gmin stepping. After that,
+samples of the running in-lock deck sit in the transistor model evaluation nearly every time, about 60 ms a
+time point for rislok_main.
+
+## Attempts on the step control
+
+| run | solver, trtol, step limit | cpu s | points | ring period | first edges |
+|---|---|---|---|---|---|
+| in-lock, 120 ns | KLU, trtol 1, 20 ps (as built) | 703 | 7,328 | 1664.84 ps | reference |
+| in-lock, 120 ns | KLU, trtol 7, 20 ps | 584 | 6,152 | +0.025% | 3 to 12 ps |
+| in-lock, 120 ns | KLU, trtol 7, 40 ps | 438 | 3,290 | +0.32% | 130 ps |
+| settling, 400 ns | KLU, trtol 1, 100 ps (as built) | 400 | 11,196 | | reference |
+| settling, 400 ns | KLU, trtol 7, 100 ps | 203 | 4,792 | | matched reference 80 ps late |
+| settling, 400 ns | KLU, trtol 7, 60 ps | 237 | 7,036 | | matched reference 55 ps late |
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, while the fit decks, which
+have none, run at 7. The in-lock run now sets trtol 7 back (set xtrtol), which keeps it on the step control of
+the fit decks that its lock code comes from and saves about a quarter of its transient. The settling run keeps
+trtol 1, since looser control moved the transistor reference path by more than the 25 ps settling band. Both
+longer step limits were rejected for the same reason.
+
+Together with the earlier attempts (KLU, the settling run's 100 ps limit, the output buffer out of the settling
+run) that makes three recorded rounds on the loop bench's cost. The in-lock run is still about 35 cpu minutes
+a corner, over the loop bench's whole budget on its own, and what is left is transistors times time points.
+The row stays listed.
