@@ -550,6 +550,8 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
     errors = loopmeasure.phase_errors(reference, feedback, REF_PERIOD)
     lock = loopmeasure.levels_at(t, data['v(lock)'], reference - 1e-9, level)
     run = loopmeasure.levels_at(t, data['v(run)'], reference - 1e-9, level)
+    # With run low at an edge the ring is stopped and fb is the divider's held level, not a feedback edge.
+    errors = np.where(run, errors, np.nan)
     # the filter's registered word, which the bank takes half an sdm_clk after each strobe
     changes = loopmeasure.read_vcd(vcd, ['loop_filter.fine', 'loop_filter.coarse'])
     values = {}

@@ -270,3 +270,52 @@ a sign-only model of the acquisition and the slow sky130hd gate delays added L10
        settling run's allocation assumed a rate 3.7 times the measured one.
      - Both rates measured at tt before the split was frozen.
      - ``loop`` bench cpu_min; the loop run-time note
+
+Found on the loop runs
+----------------------
+
+The whole sign-off runs of the two-run loop bench and the reruns of their decks showed the faults below. Each is
+a fault of the design or of the benches, and each has a note in ``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - serious
+     - In-lock run at ss: the ring's enable rose on reference edge 0 for one ring cycle, before the intended
+       restart on edge 1, and the first feedback edge came 1.4 ns early. run, the clear of the phase sync's start
+       flop, left the logic 300 ps after the same rising edge that clocks that flop, inside its removal time at
+       ss. Every re-sync and relock has the same race.
+     - run leaves the logic on the falling reference edge, half a period from the start flop's clock. The ring
+       restarts on the same edge as before.
+     - ``loop`` bench in-lock run at ss (count_in_lock, correction_sign); cocotb relock schedule and sync tests
+   * - C2
+     - moderate
+     - The model restarted the ring one edge after a re-sync began, the logic two (run low on one edge, high on
+       the next, the start flop restarting the ring on the one after), so the model settled one or two cycles
+       early against every settling run. The loop bench also counted the status of cycle 0, which the logic
+       drops because its ring side leaves reset after that edge.
+     - The model's re-sync takes two edges, and the bench's model run drops the status of cycle 0.
+     - ``tests/test_model.py`` restart tests; ``loop`` and ``step`` bench agreement rows
+   * - C3
+     - moderate
+     - Settling run: the behavioural fb edge rose in 30 ps against 84 ps from the transistor divider (tt), and the
+       ring's enable, which no transistor stage loaded, in 49 ps against 221 ps. The ring restarted about 100 ps
+       early against the fitted restart skew, and the first edge after each restart disagreed with the model by
+       that much.
+     - The fb edge takes the rise time measured in the loaded fit deck, and en carries 95 fF for the 48 stage-0
+       legs, which restores the 221 ps edge.
+     - ``loop`` and ``step`` bench agreement rows
+   * - C4
+     - moderate
+     - An off coarse or fine unit leaves its MOS capacitor on a floating node. The ring's period depended on how
+       it was started (3.3% between a supply ramp and an operating-point start at tt) and rises by about 0.4% over
+       the first cycles after each restart, which the FEA cannot see.
+     - Open: a pull-up on each unit's node, gated by the unit's code bit.
+     - Listed in ``signoff/pending`` (dco-bank-float)

@@ -44,18 +44,24 @@ bsdm sdm_clk vss v='v(vdd)*(0.5 + 0.5*tanh(sharp*sin(2*pi*v(phase)/4)))'
 .ends beh_prescale
 
 * Divider by N. Node start samples the ring phase while en is low, so the first fb rise comes N ring cycles
-* after the restart, plus latency (in ring cycles) for the stage, tap and output flop of the transistor path;
-* fb is then high for the first half of every N cycles. rise is the 10 to 90% edge of the transistor
-* divider's output into the detectors, over N ring cycles of about tref.
-.subckt beh_divider vdd vss phase en n0 n1 n2 n3 n4 fb sharp=10 latency=0 tref=40n rise=30p
+* after the restart, plus latency (in ring cycles) for the stage, tap and output flop of the transistor path.
+* As in the transistor divider, fb is held high while the ring is stopped and until N/2 cycles after the
+* restart, then high for the first half of every N cycles; the logic drops the strobe of that held level.
+* rise is the 10 to 90% edge of the transistor divider's output into the detectors, over N ring cycles of
+* about tref.
+.subckt beh_divider vdd vss phase en n0 n1 n2 n3 n4 fb latency=0 tref=40n rise=30p
 bratio ratio vss v='(v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4))/v(vdd)'
 bgo go vss v='0.5 + 0.5*tanh(50*(v(en)/v(vdd) - 0.5))'
-btrack vss start i='1e-9*(1 - v(go))*1e10*(v(phase) - v(start))'
+* While en is low, start follows the phase in about 1 ns and fb is held high, so the count back to zero does
+* not toggle fb.
+btrack vss start i='1e-9*(1 - v(go))*1e9*(v(phase) - v(start))'
 cstart start vss 1n
 rleak start vss 1e12
 bcycles cycles vss v='v(phase) - v(start) - latency'
 * The fb edge takes the transistor divider's rise time at the corner, fitted like the period, because the
-* detector's decision point moves with the slope of its data. With the ring's own sharpness the edge took
-* over 1 ns, and the detector's threshold then read as a phase offset of over 100 ps.
-bfb fb vss v='v(vdd)*(0.5 + 0.5*tanh(0.35*tref/rise*sin(2*pi*v(cycles)/v(ratio))))*(0.5 + 0.5*tanh(sharp*(v(cycles)/v(ratio) - 0.5)))'
+* detector's decision point moves with the slope of its data. The held level falls on the same slope as the
+* square wave. With the ring's own sharpness the edge took over 1 ns, and the detector's threshold then read
+* as a phase offset of over 100 ps.
+bfb fb vss v='v(vdd)*max(1 - v(go), max(0.5 + 0.5*tanh(0.35*tref/rise*sin(2*pi*v(cycles)/v(ratio))),
++ 0.5 + 0.5*tanh(2*pi*0.35*tref/rise*(0.5 - v(cycles)/v(ratio)))))'
 .ends beh_divider

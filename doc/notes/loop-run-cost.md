@@ -33,12 +33,14 @@ time point for rislok_main.
 | settling, 400 ns | KLU, trtol 1, 100 ps (as built) | 400 | 11,196 | | reference |
 | settling, 400 ns | KLU, trtol 7, 100 ps | 203 | 4,792 | | matched reference 80 ps late |
 | settling, 400 ns | KLU, trtol 7, 60 ps | 237 | 7,036 | | matched reference 55 ps late |
+| settling, 400 ns | KLU, trtol 1, 100 ps, abstol 1e-10, vntol 1e-5 | 457 (busier machine) | 11,225 | | within 0.3 ps |
 
 ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, while the fit decks, which
 have none, run at 7. The in-lock run now sets trtol 7 back (set xtrtol), which keeps it on the step control of
 the fit decks that its lock code comes from and saves about a quarter of its transient. The settling run keeps
 trtol 1, since looser control moved the transistor reference path by more than the 25 ps settling band. Both
-longer step limits were rejected for the same reason.
+longer step limits were rejected for the same reason. Looser Newton tolerances left the number of time points
+as it was, so they gain nothing.
 
 Together with the earlier attempts (KLU, the settling run's 100 ps limit, the output buffer out of the settling
 run) that makes three recorded rounds on the loop bench's cost. The in-lock run is still about 35 cpu minutes
