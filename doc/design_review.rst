@@ -306,11 +306,13 @@ a fault of the design or of the benches, and each has a note in ``doc/notes``.
    * - C3
      - moderate
      - Settling run: the behavioural fb edge rose in 30 ps against 84 ps from the transistor divider (tt), and the
-       ring's enable, which no transistor stage loaded, in 49 ps against 221 ps. The ring restarted about 100 ps
-       early against the fitted restart skew, and the first edge after each restart disagreed with the model by
-       that much.
-     - The fb edge takes the rise time measured in the loaded fit deck, and en carries 95 fF for the 48 stage-0
-       legs, which restores the 221 ps edge.
+       ring's enable, which no transistor stage loaded, in 49 ps against 221 ps, so the ring restarted about
+       80 ps early. The behavioural divider also let fb fall while the ring was stopped, where the transistor
+       divider holds it high, so the logic dropped the first real feedback edge after each restart instead of
+       the held level.
+     - The fb edge takes the rise time measured in the loaded fit deck, en carries 95 fF for the 48 stage-0
+       legs, which restores the 221 ps edge, and the behavioural divider holds fb high while stopped and until
+       N/2 cycles after the restart.
      - ``loop`` and ``step`` bench agreement rows
    * - C4
      - moderate

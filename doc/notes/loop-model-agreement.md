@@ -1,4 +1,4 @@
-# Loop: model settles earlier than the settling runs
+# Loop: model and settling runs disagree on the settling cycle
 
 ## What failed
 
@@ -10,18 +10,41 @@ corner, settled within ±25 ps earlier than the transistor-periphery settling ru
 | 2 ns phase step, run / model settling cycle | 24 / 19 | 40 / 19 | 22 / 12 |
 | +0.3% fine-code step, run / model settling cycle | 26 / 27 | none in 30 / 15 | 22 / 12 |
 
-Only the frequency step at tt is inside ±20%.
+Only the frequency step at tt was inside ±20%.
 
-## Cause
+## Causes
 
-Not established. Two differences show in the per-cycle logs. At ss both runs hold a static error of about
-+30 ps after lock, which the model, with no detector offset at that corner, does not have; the detector bench
-measures only +2.8 ps there, so the offset belongs to the settling deck, where the behavioural divider's fb edge
-meets the transistor detector and lock detector. At ff the runs overshoot to about +130 ps around cycle 15 and
-come back more slowly than the model, which points at the loop delay or the gain of the fine step that the model
-takes from the fitted line.
+The runs were read cycle by cycle against the model on the same start. Before the first phase sync the two agree
+within 2 ps at every corner, so the fitted period lines and the FEA preset are right. The differences all come at
+and after the restart, and three of them belong to the benches and the model, not to the loop:
+
+1. The model restarted the ring one edge after a re-sync began, the logic two (design review C2). The loop bench
+   also counted the status of cycle 0, which the logic drops, because its ring side leaves reset after that
+   feedback edge.
+2. In the settling deck the behavioural fb edge rose in 30 ps against 84 ps from the transistor divider (tt),
+   and the ring's enable, with no transistor stage on it, in 49 ps against 221 ps, so the behavioural ring
+   restarted about 80 ps early (C3).
+3. The behavioural divider did not hold fb high while the ring was stopped, as the transistor divider does. The
+   logic drops the strobe of that held level after a restart (its fb_strobe), so without it the settling run
+   dropped the first real feedback edge after each restart instead. The model, run with that edge dropped on
+   purpose, follows the tt run's errors after the restart within about 45 ps, decaying, and settles at 18
+   against the run's 17; run as the logic works, it settles at 21.
+
+With 1 and 2 fixed (a rerun of the loop bench at each corner, schematic, this machine shared with seven other
+runs) the figures were:
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| 2 ns phase step, run / model settling cycle | 17 / 21 | 30 / 21 | 25 / 14 |
+| +0.3% fine-code step, run / model settling cycle | 22 / 6 | not run | 9 / 6 |
 
 ## Fix
 
-Open. The next runs are the settling deck with the transistor divider's output stage in place of the
-behavioural fb edge, and the model with the detector offset and the decision latency read from the run's log.
+The model's re-sync takes two edges and the benches' model runs drop the status of cycle 0. The settling deck's
+fb edge takes the rise time measured in the loaded fit deck, en carries 95 fF for the stage-0 legs, and the
+behavioural divider holds fb high while the ring is stopped and until N/2 cycles after the restart.
+
+A settling cycle against a ±25 ps band is a fragile figure for a bang-bang loop: once the error is within a few
+ps, the next sign decides the path. On these starts a detector offset of ±10 ps moves the model's settling cycle by
+up to 7 cycles, and one of 20 ps by up to 18. At ss the runs also hold about +10 to +30 ps late for several cycles after lock, which a
+model without detector offset does not show; the detector bench gives only +2.8 ps at ss.

@@ -43,6 +43,8 @@ longer step limits were rejected for the same reason. Looser Newton tolerances l
 as it was, so they gain nothing.
 
 Together with the earlier attempts (KLU, the settling run's 100 ps limit, the output buffer out of the settling
-run) that makes three recorded rounds on the loop bench's cost. The in-lock run is still about 35 cpu minutes
+run) that makes three recorded rounds on the loop bench's cost. The in-lock run is still 30 to 35 cpu minutes
 a corner, over the loop bench's whole budget on its own, and what is left is transistors times time points.
-The row stays listed.
+With trtol 7 the loop bench at tt, ss and ff, run side by side with four other benches, took 33.3, 30.0 and 35.4
+cpu minutes for the in-lock run (47.6, 36.2 and 54.5 in the whole sign-off run before), 33 to 44 for the settling
+run and 76 to 85 in all. The budget row stays listed.
