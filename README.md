@@ -30,7 +30,7 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures from the whole sign-off run of commit 59d3e4a in a clean clone with an empty HOME (`bash .ci/run`, which
+Figures from the whole sign-off run of commit 98184bf in a clean clone with an empty HOME (`bash .ci/run`, which
 runs `signoff run signoff/rislok.toml`). Block figures are on the schematic (transistors with junction areas
 and estimated wire loads); nothing has been drawn and extracted yet. The loop rows name their run: the settling
 run has a behavioural ring, prescaler and divider fitted to transistor decks at the corner, with every block
@@ -53,11 +53,11 @@ explains each figure.
 | detector offset (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
 | output duty cycle at 600 MHz into 500 fF (%) | duty | 49.9 | 49.8 | 50.6 | 46 to 54 |
 | supply power at 603.7 MHz, replicas off (mW) | power | 7.69 | | | at most 20 |
-| lock flag held from cycle, settling run | loop | 10 | 10 | 10 | at most 25 |
-| count error, in-lock run (cycles) | loop | 0 | not measured | 0 | 0 |
-| wrong-sign corrections, in-lock run | loop | 0 | not measured | 0 | 0 |
-| settling, model against the settling run (%) | loop | -20.8 | -52.5 | -45.5 | within ±20 |
-| settling, model against the step run (%) | step | +3.8 | not measured | -45.5 | within ±20 |
+| lock flag held from cycle, settling run | loop | 9 | 9 | 9 | at most 25 |
+| count error, in-lock run (cycles) | loop | 0 | 0 | 0 | 0 |
+| wrong-sign corrections, in-lock run | loop | 0 | 0 | 0 | 0 |
+| settling, model against the settling run (%) | loop | +23.5 | -47.5 | +7.7 | within ±20 |
+| settling, model against the step run (%) | step | -15.4 | -35.7 | -45.0 | within ±20 |
 | tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.47 | 8.02 | 8.68 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps, model) | loop | 12.68 | 13.04 | 13.57 | own: at most 11 |
 | logic bench failures, Icarus and Verilator | logic | 0 of 18 | | | 0 |
@@ -67,37 +67,41 @@ Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: det
 (bbpd, within ±40) and output duty cycle 47.8 / 51.7% (duty, 46 to 54).
 
 The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error, the
-flag is set at cycle 10 and held to cycle 40, and each decision reaches the bank 5.0 to 6.2 ring cycles after its
-feedback edge (strobe at 3.0 to 4.2), apart from the first edge after a restart, whose status is ignored. The model on the same start settles earlier than the runs at every corner, so
-agree_phase_step is not met, and at ss the settling run sits near +30 ps and never settles within ±25 ps.
-The in-lock run at ss started 1.4 ns early and about 0.6% fast against the code fitted on the N = 24 band's line,
-so the loop re-synced and held the flag only from cycle 9, and its count and correction figures were not taken.
-The model's wander at N = 12 is over its own row, because one fine step at the slow end of the range is still
-0.11% of the period. Everything that is not met is listed in `signoff/pending` with its reason.
+flag is set at cycle 9 and held to cycle 40, and each decision reaches the bank 5.0 to 6.2 ring cycles after its
+feedback edge (strobe at 3.0 to 4.2), apart from the first edge after a restart, whose status is ignored. The
+in-lock run of rislok_main on transistors gives no count error and no wrong-sign correction at any corner, now
+that the logic raises run on the falling reference edge (the design note on the in-lock run at ss). The model on
+the same start agrees with the settling run at ff but not at tt and ss, and with the step run at tt but not at
+ss and ff, so both agreement rows stay open (the design note on the model agreement). The model's wander at
+N = 12 is over its own row, because one fine step at the slow end of the range is still 0.11% of the period.
+Everything that is not met is listed in `signoff/pending` with its reason.
 
 ## Run time
 
-The whole `.ci/run` of that check took 75.8 minutes of wall time and 495 CPU minutes on this 8-core
-machine, against an aim of 45 and 240, and ended in SIGNOFF FAIL only because two rows of `signoff/pending` (lock_typical and
-lock_corners) had nothing failing under them. Both rows are met, and they were taken off the list after that run. Every bench prints its own cpu_min:
+The whole `.ci/run` of that check took 76 minutes of wall time on this 8-core machine and 525 CPU minutes (the
+benches' own cpu_min, 516.5, and the faults' reruns, 8.1), against an aim of 45 and 240. It ended in SIGNOFF OPEN:
+everything that failed is on `signoff/pending`. Every bench prints its own cpu_min, here with every bench and
+corner sharing the eight cores:
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| dco | 1.72 | 1.67 | 2.78 | 3 |
-| counter | 3.44 | 4.25 | 4.16 | 6 |
-| phasesync | 4.66 | 4.61 | 9.90 | 8 |
-| lockdet | 1.64 | 1.53 | 1.79 | 3 |
-| bbpd, corners (30 samples at tt: mean 0.13, at most 0.15) | 0.13 | 0.13 | 0.13 | 1 |
-| duty, corners (30 samples at tt: mean 0.20, at most 0.27) | 0.19 | 0.17 | 0.29 | 1 |
-| power | 3.39 | | | 5 |
-| fea | 7.84 | 6.55 | 8.39 | 10 |
-| loop | 94.1 | 85.1 | 106.0 | 30 |
-| step | 36.7 | 41.0 | 43.0 | |
-| logic | 0.50 | | | |
+| dco | 1.67 | 2.11 | 3.25 | 3 |
+| counter | 4.16 | 5.38 | 5.36 | 6 |
+| phasesync | 6.99 | 7.15 | 14.57 | 8 |
+| lockdet | 2.06 | 2.05 | 2.34 | 3 |
+| bbpd, corners (30 samples at tt: mean 0.13, at most 0.15) | 0.13 | 0.14 | 0.16 | 1 |
+| duty, corners (30 samples at tt: mean 0.23, at most 0.29) | 0.27 | 0.22 | 0.52 | 1 |
+| power | 3.69 | | | 5 |
+| fea | 5.93 | 5.30 | 8.97 | 10 |
+| loop | 92.0 | 93.5 | 102.4 | 30 |
+| step | 40.8 | 46.1 | 48.0 | |
+| logic | 0.64 | | | |
 
-The loop bench is three times its budget. Its in-lock run of rislok_main on transistors alone takes 36 to 55 CPU
-minutes for ten reference cycles, and the settling run 35 to 45, because the transistor periphery (with the
-reference copy's whole stage 0) is evaluated at every step. The design note "Loop: run rates of the two-run form" gives the rates.
+The loop bench is three times its budget. Its in-lock run of rislok_main on transistors alone took 37 to 44 CPU
+minutes for ten reference cycles and the settling run 43 to 53, because every transistor is evaluated at every
+time step, and parsing grows with the square of the transistor count. The in-lock run now keeps the fit decks'
+truncation-error control, which saved about a quarter of its transient on the first 120 ns at tt. The design notes "Loop: run rates of
+the two-run form" and "Loop: where the cost of the two runs goes" give the measurements and the attempts.
 
 ## Getting started
 

@@ -21,7 +21,7 @@ drawn yet, so no figure comes from an extracted layout. Corners are tt (1.8 V, 2
 | clk_out | out | forwarded clock into 500 fF (inverse of the ring's p0) |
 | band[2:0], coarse[6:0], fine[5:0] | in (from the logic) | DCO codes, coarse and fine latched together on sdm_clk |
 | rep_en, rep_band[2:0] | in | replica supply and band; replica L at coarse 127, replica H at 0 |
-| run | in | phase-sync request: low stops the ring after a whole phase, high restarts it on the next reference edge |
+| run | in | phase-sync request, driven on the falling reference edge: low stops the ring after a whole phase, high restarts it on the next rising reference edge |
 | n[4:0], m[3:0] | in | ratio N and lock-detector buffer count M |
 | early, in_window | out | detector results, valid after each reference edge |
 | fb | out | divider output, sampled by the logic on sdm_clk to place its strobe |
@@ -65,7 +65,7 @@ re-syncs the ring with the integral kept, and a second miss starts a new estimat
 
 ## Results
 
-Figures from the whole sign-off run of commit 59d3e4a in a clean clone (`bash .ci/run`), on the schematic unless
+Figures from the whole sign-off run of commit 98184bf in a clean clone (`bash .ci/run`), on the schematic unless
 a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed samples at tt.
 
 | figure | bench | tt | ss | ff | limit |
@@ -114,29 +114,29 @@ offset.
 |---|---|---|---|---|---|
 | FEA preset against 40 ns / 24 on the fitted line (%) | fit decks | +0.046 | -0.022 | +0.037 | |
 | phase sync on the 2 ns error | settling run | cycle 5 | cycle 5 | cycle 5 | |
-| lock flag held from cycle | settling run | 10 | 10 | 10 | at most 25 |
-| settled within ±25 ps from cycle | settling run | 24 | not within 40 | 22 | |
-| model on the same start, settled from cycle | model | 19 | 19 | 12 | |
-| settling agreement, (model - run) / run (%) | both | -20.8 | -52.5 | -45.5 | within ±20 |
+| lock flag held from cycle | settling run | 9 | 9 | 9 | at most 25 |
+| settled within ±25 ps from cycle | settling run | 17 | 40 | 13 | |
+| model on the same start, settled from cycle | model | 21 | 21 | 14 | |
+| settling agreement, (model - run) / run (%) | both | +23.5 | -47.5 | +7.7 | within ±20 |
 | decision to bank (ring cycles after fb) | settling run | 5.1 | 5.0 | 6.1 to 6.2 | plan: 4.5 to 7.5 |
-| count error (cycles) | in-lock run | 0 | not measured | 0 | 0 |
-| wrong-sign corrections | in-lock run | 0 | not measured | 0 | 0 |
-| frequency step, (model - run) / run (%) | step bench | +3.8 | not measured | -45.5 | within ±20 |
+| count error (cycles) | in-lock run | 0 | 0 | 0 | 0 |
+| wrong-sign corrections | in-lock run | 0 | 0 | 0 | 0 |
+| frequency step, (model - run) / run (%) | step bench | -15.4 | -35.7 | -45.0 | within ±20 |
 | tracking limit cycle, worst of N = 12 and 24 (ps) | model on the fitted lines | 7.47 | 8.02 | 8.68 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps) | model on the fitted lines | 12.68 | 13.04 | 13.57 | own: at most 11 |
 
-The lock rows are met at every corner. The model settles a few cycles earlier than the settling runs, and at
-ss the settling run holds about +30 ps and never settles within ±25 ps, so both agreement rows stay open. At ss
-the in-lock run started 1.4 ns early and about 0.6% fast against the lock code fitted on the band 7 line, which
-sits 45 tenths inside the band's end, so the loop re-synced at cycle 5 and held the flag only from cycle 9 and
-its count and sign figures were not taken. The frequency step (a fine-code offset of +0.3% of the period, no
-phase error) settles at cycle 26 at tt where the model settles at 27. At ff the run settles at 22 and the model
-at 12, and at ss the run holds about +30 ps again.
+The lock rows are met at every corner, and the in-lock run gives no count error and no wrong-sign correction at
+any corner. The model agrees with the settling run at ff only. At tt the run's first feedback edge after the
+phase sync lands about 50 ps earlier than the fitted restart skew puts it in the model, and the paths part from
+there; at ss the run drifts from -79 ps at cycle 23 to +47 ps at cycle 36 in the tracking gear and is +23 ps at
+cycle 40. The frequency step (a fine-code offset of +0.3% of the period, no phase error) settles at cycle 13 at tt
+where the model settles at 11; at ss and ff the run's integral undershoots in tracking and the error touches the
+±25 ps band a few cycles after the model has settled.
 
-The bench is far over its run-time budget. Its fit decks take 6 to 14 CPU minutes, the settling run 35 to 45
-and the in-lock run 36 to 55 (5.9 s a simulated ns at tt with ten runs sharing eight cores), 85 to 106 CPU minutes
-a corner in all, against 30. The design note "Loop: run rates of the two-run form" gives the measured rates and
-why neither run can be cut further without changing what it shows.
+The bench is far over its run-time budget. In the whole sign-off run, with every bench and corner sharing the eight
+cores, its fit decks took 5 to 13 CPU minutes, the settling run 43 to 53 and the in-lock run 37 to 44, 92 to 102 CPU
+minutes a corner in all, against 30. The design notes "Loop: run rates of the two-run form" and "Loop: where the
+cost of the two runs goes" give the measured rates and the attempts to cut them.
 
 ## Changes from the 0.18 µm original
 
