@@ -34,7 +34,7 @@ FINE_FRACTION = 6
 STEP = 20e-12
 # ngspice drops trtol from 7 to 1 in a deck with XSPICE devices. The in-lock run keeps the 7 of the fit decks
 # that its lock code comes from: at the 20 ps limit that moved the ring period by 0.025% and the first edges by
-# 3 to 12 ps against trtol 1, and saved a quarter of the run. The settling run keeps trtol 1, because at its
+# 3 to 12 ps against trtol 1, and saved about a quarter of the transient (first 120 ns at tt). The settling run keeps trtol 1, because at its
 # longer step limit trtol 7 put the reference copy's edge 55 to 80 ps late.
 IN_LOCK_TRTOL = 7
 # The settling run's ring and divider are phase integrators, which trap integrates exactly, so that run's step
@@ -42,7 +42,9 @@ IN_LOCK_TRTOL = 7
 # simulated ns at 20 ps without KLU, over the first 150 ns of the settling run at tt).
 SETTLING_STEP = 100e-12
 # Gates of the 48 stage-0 legs on en, which the behavioural ring does not load. Without them en rose in 49 ps
-# against 221 ps in the transistor decks at tt and started the ring about 80 ps early; 95 fF gives 221 ps.
+# against 221 ps in the transistor decks at tt and started the ring about 80 ps early. 95 fF was interpolated
+# from runs with 80 and 110 fF; in the whole sign-off run it gave 222, 308 and 175 ps at tt, ss and ff against
+# 221, 343 and 170 ps in the in-lock run, so a fixed capacitor is 35 ps fast at ss.
 RING_ENABLE_LOAD = 95e-15
 # fit decks: run rises before reference edge 0, which restarts the ring
 RUN_RISE = 0.5e-9

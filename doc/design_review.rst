@@ -311,8 +311,9 @@ a fault of the design or of the benches, and each has a note in ``doc/notes``.
        divider holds it high, so the logic dropped the first real feedback edge after each restart instead of
        the held level.
      - The fb edge takes the rise time measured in the loaded fit deck, en carries 95 fF for the 48 stage-0
-       legs, which restores the 221 ps edge, and the behavioural divider holds fb high while stopped and until
-       N/2 cycles after the restart.
+       legs, and the behavioural divider holds fb high while stopped and until N/2 cycles after the restart. In
+       the whole sign-off run en then rose in 222, 308 and 175 ps at tt, ss and ff against 221, 343 and 170 ps
+       in the in-lock run on transistors, so at ss a fixed capacitor still leaves the edge 35 ps fast.
      - ``loop`` and ``step`` bench agreement rows
    * - C4
      - moderate

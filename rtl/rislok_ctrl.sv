@@ -2,8 +2,8 @@
 // Rislok loop logic. The sequencer and the estimator run on the reference, the fine loop (strobe,
 // PI filter, lock filter and modulator) on the ring's sdm_clk, so that a detector decision reaches
 // the bank 4.5 to 7.5 ring cycles after its feedback edge. A new ratio runs the relock sequence:
-// replica counts over edges 1 to 5, product at 6, division at 7 and 8, ring stopped from 6 and
-// restarted at 8. In tracking, a lost window first re-syncs the ring with the integral kept, and a
+// replica counts over edges 1 to 5, product at 6, division at 7 and 8, ring stopped from the falling
+// edge after 6 and restarted at 8. In tracking, a lost window first re-syncs the ring with the integral kept, and a
 // second loss starts an estimate.
 module rislok_ctrl #(
     parameter int          LOCK_K = 2,
