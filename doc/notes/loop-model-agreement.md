@@ -48,3 +48,17 @@ A settling cycle against a ±25 ps band is a fragile figure for a bang-bang loop
 ps, the next sign decides the path. On these starts a detector offset of ±10 ps moves the model's settling cycle by
 up to 7 cycles, and one of 20 ps by up to 18. At ss the runs also hold about +10 to +30 ps late for several cycles after lock, which a
 model without detector offset does not show; the detector bench gives only +2.8 ps at ss.
+
+## Attempts
+
+| attempt | what changed | phase step, run / model (tt, ss, ff) | frequency step, run / model (tt, ss, ff) |
+|---|---|---|---|
+| 1 | whole sign-off run of commit 59d3e4a, as first built | 24 / 19, 40 / 19, 22 / 12 | 26 / 27, none in 30 / 15, 22 / 12 |
+| 2 | causes 1 and 2 fixed; loop and step benches rerun at each corner, schematic | 17 / 21, 30 / 21, 25 / 14 | 22 / 6, not run, 9 / 6 |
+| 3 | cause 3 fixed as well; whole sign-off run of commit 98184bf | 17 / 21, 40 / 21, 13 / 14 | 13 / 11, 14 / 9, 20 / 11 |
+
+After three attempts the phase step agrees at ff alone and the frequency step at tt alone. Both rows stay
+listed with the third attempt's figures. What is left is not a single fault: at ss the run's error makes a slow
+excursion in the tracking gear that the model does not show, at tt the first feedback edge after the phase sync
+comes about 50 ps earlier in the run than the fitted restart skew puts it, and in the frequency steps the runs'
+integral undershoots in tracking. Each moves a settling cycle against a ±25 ps band by several cycles.
