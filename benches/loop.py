@@ -411,7 +411,8 @@ def logic_interface(vvp, preset, ratio, analog_inputs, vcd):
     that the operating point holds the preset banks.
     """
     band, coarse, fine = preset
-    constants = dict(n_ratio=ratio, preset_band=band, preset_coarse=coarse, preset_fine=fine)
+    constants = dict(n_ratio=ratio, preset_band=band, preset_coarse=coarse, preset_fine=fine, cal_bypass=1, reg_we=0,
+                     reg_addr=0, reg_wdata=0)
     idle = re.compile(r'(cnt|ph)_(main|l|h)$')
     reset_levels = dict(band=band, coarse=coarse, fine=fine >> FINE_FRACTION, rep_band=band)
     inputs, outputs, lines = [], [], ['* logic', f'vrst rst_n 0 pwl(0 0 {RESET_TIME:.4e} 0 '

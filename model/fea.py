@@ -1,5 +1,7 @@
 """Integer reference of the estimator arithmetic in rtl/fea.sv, bit for bit."""
 
+from model import calibration
+
 T = 127
 COUNT_BITS = 13
 RATIO_ONE = 1 << 14          # kL and kH are Q2.14
@@ -55,19 +57,27 @@ def window_count(reads):
     return total % (1 << COUNT_BITS)
 
 
-def estimate(count_l, count_h, n, k_l=RATIO_ONE, k_h=RATIO_ONE, cf_ratio=CF_RATIO):
+def estimate(count_l, count_h, n, k_l=RATIO_ONE, k_h=RATIO_ONE, cf_ratio=CF_RATIO, bow=0):
     """Codes for ratio n from the window counts of replica L (code T) and H (code 0).
 
     Returns (status, coarse, fine) with status "ok", "fast" (40N at or above Rmax) or "slow"
     (40N at or below Rmin), coarse 0..T and fine as the 6.6 word.
     """
-    if not 12 <= n <= 24:
-        raise ValueError(f"ratio {n} outside 12..24")
     for name, value in (("count_l", count_l), ("count_h", count_h)):
         if not 0 <= value < (1 << COUNT_BITS):
             raise ValueError(f"{name} {value} outside the counter width")
-    r_min = (count_l * k_l) >> 10
-    r_max = (count_h * k_h) >> 10
+    return estimate_range(*corrected_range(count_l, count_h, k_l, k_h), n, cf_ratio, bow)
+
+
+def corrected_range(count_l, count_h, k_l=RATIO_ONE, k_h=RATIO_ONE):
+    """Rmin and Rmax in sixteenths of a tenth, the replica counts times the band's ratios."""
+    return (count_l * k_l) >> 10, (count_h * k_h) >> 10
+
+
+def estimate_range(r_min, r_max, n, cf_ratio=CF_RATIO, bow=0):
+    """Codes for ratio n from a corrected range, with the band's bow taken off the quotient."""
+    if not 12 <= n <= 24:
+        raise ValueError(f"ratio {n} outside 12..24")
     target = 640 * n
     if target >= r_max:
         return "fast", 0, FINE_MID
@@ -76,6 +86,7 @@ def estimate(count_l, count_h, n, k_l=RATIO_ONE, k_h=RATIO_ONE, cf_ratio=CF_RATI
     num = T * r_min * (r_max - target)
     den = target * (r_max - r_min)
     quotient = (num << 7) // den
+    quotient = min(max(quotient - calibration.bow_shift(bow, quotient), 0), 16383)
     code, frac = divmod(quotient, 128)
     return "ok", code, FINE_MID + ((frac * cf_ratio) >> 7)
 
@@ -83,3 +94,28 @@ def estimate(count_l, count_h, n, k_l=RATIO_ONE, k_h=RATIO_ONE, cf_ratio=CF_RATI
 def exact_code(count_l, count_h, n):
     """Real-valued code from the same counts, for error checks."""
     return T * count_l * (count_h - 40 * n) / (40 * n * (count_h - count_l))
+
+
+def estimate_in_table(count_l, count_h, n, band, bands):
+    """The estimate as the sequencer runs it from band `band`, with the stored ratios of every band.
+
+    bands maps each name of calibration.band_counts and calibration.adjacent_ratios to a list by band.
+    When 40N lies outside the corrected range, the range is moved to the adjacent band by the stored
+    ratios and tried there, one band an edge, never turning back. Returns (status, band, coarse, fine,
+    steps) with status "ok" or "fail".
+    """
+    r_min, r_max = corrected_range(count_l, count_h, bands["k_low"][band], bands["k_high"][band])
+    direction = 0
+    for steps in range(8):
+        status, coarse, fine = estimate_range(r_min, r_max, n, bands["cf_ratio"][band], bands["bow"][band])
+        if status == "ok":
+            return "ok", band, coarse, fine, steps
+        step = 1 if status == "fast" else -1
+        if direction == -step or not 0 <= band + step < 8:
+            return "fail", band, coarse, fine, steps
+        direction = step
+        prefix = "up" if step > 0 else "down"
+        r_min, r_max = calibration.scale_to_band(r_min, r_max, bands[prefix + "_low"][band],
+                                                 bands[prefix + "_high"][band])
+        band += step
+    raise AssertionError("band steps did not end")

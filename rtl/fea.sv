@@ -3,7 +3,10 @@
 // Each replica position is merged into tenths and the differences of consecutive reads are summed
 // over four reference periods. The sums are scaled by the band's ratios kL and kH, the product is
 // registered, and a restoring division runs in two halves: the integer code in the first period and
-// seven fraction bits in the second, whose remainder goes to the fine word through the coarse/fine ratio.
+// seven fraction bits in the second. The quotient gets the band's bow correction, and its part below
+// one coarse step goes to the fine word through the coarse/fine ratio. When 40N lies outside the
+// band, the corrected counts are scaled to the adjacent band by the stored band ratios, and the
+// product is taken again on the next edge from those scaled counts.
 module fea #(
     parameter int FINE_BITS = 6
 ) (
@@ -13,10 +16,16 @@ module fea #(
     input  logic        accumulate,     // add one period (edges 3 to 5)
     input  logic        product,        // last period, scale and multiply (edge 6)
     input  logic        divide,         // first half of the division (edge 7)
+    input  logic        use_scaled,     // product from the counts scaled to the adjacent band
     input  logic [4:0]  n,
     input  logic [15:0] k_l,            // Q2.14
     input  logic [15:0] k_h,            // Q2.14
     input  logic [7:0]  cf_ratio,       // fine LSB per coarse step, Q2.6
+    input  logic signed [11:0] bow,     // mid-code bow, 2^-14 of the band span
+    input  logic [15:0] up_low,         // Rmin and Rmax of the next band up over this band's, Q2.14
+    input  logic [15:0] up_high,
+    input  logic [15:0] down_low,       // the same for the next band down
+    input  logic [15:0] down_high,
     input  logic [9:0]  cnt_l,
     input  logic [4:0]  ph_l,
     input  logic [9:0]  cnt_h,
@@ -75,15 +84,23 @@ module fea #(
     end
 
     // ratio correction, counts in sixteenths of a tenth
-    logic [R_W-1:0] r_min, r_max;
+    logic [R_W-1:0] r_min, r_max, live_min, live_max, held_min, held_max;
     logic [13:0]    target;
     logic [28:0]    scaled_l, scaled_h;
 
     assign scaled_l = 29'(count_l) * 29'(k_l);
     assign scaled_h = 29'(count_h) * 29'(k_h);
-    assign r_min    = R_W'(scaled_l >> 10);
-    assign r_max    = R_W'(scaled_h >> 10);
+    assign live_min = R_W'(scaled_l >> 10);
+    assign live_max = R_W'(scaled_h >> 10);
+    assign r_min    = use_scaled ? held_min : live_min;
+    assign r_max    = use_scaled ? held_max : live_max;
     assign target   = 14'(n) * 14'd640;
+
+    // counts moved to the adjacent band
+    logic [R_W+15:0] moved_min, moved_max;
+
+    assign moved_min = (R_W+16)'(r_min) * (R_W+16)'(too_fast ? up_low : down_low);
+    assign moved_max = (R_W+16)'(r_max) * (R_W+16)'(too_fast ? up_high : down_high);
 
     // product
     logic [NUM_W-1:0] num;
@@ -98,11 +115,15 @@ module fea #(
             num       <= '0;
             den       <= '0;
             slow_held <= 1'b0;
+            held_min  <= '0;
+            held_max  <= '0;
         end else if (product) begin
             slow_held <= too_slow;
             if (too_fast || too_slow) begin
-                num <= '0;
-                den <= DEN_W'(1);
+                num      <= '0;
+                den      <= DEN_W'(1);
+                held_min <= R_W'(moved_min >> 14);
+                held_max <= R_W'(moved_max >> 14);
             end else begin
                 num <= NUM_W'(T) * NUM_W'(r_min) * NUM_W'(r_max - R_W'(target));
                 den <= DEN_W'(target) * DEN_W'(r_max - r_min);
@@ -147,11 +168,26 @@ module fea #(
             {quot_frac[6-i], rem_second} = div_step(rem_second, 1'b0, den);
     end
 
+    // Bow correction on the quotient q in 1/128 code: q - 4 bow q (T - q) / T, with 1/(2^14 T)
+    // taken as 16513 / 2^40. A zero bow leaves q as it is.
+    localparam int SPAN = T * 128;
+    logic [13:0]        quotient;
+    logic [27:0]        bow_shape;
+    logic signed [55:0] bow_shift;
+    logic signed [15:0] corrected;
+    logic [13:0]        code_word;
+
+    assign quotient  = {code_int, quot_frac};
+    assign bow_shape = quotient < 14'(SPAN) ? 28'(quotient) * 28'(14'(SPAN) - quotient) : '0;
+    assign bow_shift = (56'(bow) * 56'(signed'({1'b0, bow_shape})) * 56'sd16513) >>> 40;
+    assign corrected = 16'(signed'({2'b00, quotient})) - 16'(bow_shift);
+    assign code_word = corrected < 0 ? '0 : (corrected > 16'sd16383 ? 14'd16383 : corrected[13:0]);
+
     // remainder into the fine word around mid-code
     localparam int FINE_W = FINE_BITS + 6;
     logic [14:0] fine_offset;
 
-    assign fine_offset = 15'(quot_frac) * 15'(cf_ratio);
-    assign coarse = slow_held ? 7'(T) : code_int;
+    assign fine_offset = 15'(code_word[6:0]) * 15'(cf_ratio);
+    assign coarse = slow_held ? 7'(T) : code_word[13:7];
     assign fine   = FINE_W'(1 << (FINE_W - 1)) + FINE_W'(fine_offset >> 7);
 endmodule

@@ -1,18 +1,19 @@
 `timescale 1ns/1ps
 // Bang-bang PI filter on the fine word, updated on the detector strobe in the ring's domain.
-// After a sync it starts at KP_FIRST fine LSB with Ki = Kp/4, the integral running from the first
+// After a sync it starts at kp_first fine LSB with Ki = Kp/4, the integral running from the first
 // sample, and both gains halve at each sign change of early down to a floor: ACQ_GEAR before lock,
-// TRACK_GEAR once lock is flagged. The flag only lowers the floor and never halves the gains itself.
+// track_gear once lock is flagged. The flag only lowers the floor and never halves the gains itself.
 // The integral is kept relative to the estimate's word (base), which the reference side changes only
 // while the ring is stopped. When the fine level nears either end of the bank, one coarse step is
-// swapped for cf_ratio fine LSB.
+// swapped for cf_ratio fine LSB, and a swap in lock raises the gains by BOOST_GEARS for BOOST_STROBES
+// strobes, because the swap's step ratio can leave up to 0.1% of frequency error.
 module pi_filter #(
-    parameter int KP_FIRST = 3,         // fine LSB
     parameter int KI_SHIFT = 2,
     parameter int ACQ_GEAR = 0,
-    parameter int TRACK_GEAR = 5,
     parameter int FINE_LOW = 8,         // integer fine codes that start a re-centring swap
-    parameter int FINE_HIGH = 55
+    parameter int FINE_HIGH = 55,
+    parameter int BOOST_GEARS = 2,
+    parameter int BOOST_STROBES = 16
 ) (
     input  logic        sdm_clk,
     input  logic        clear,          // first gear, proportional off, word taken directly
@@ -20,6 +21,8 @@ module pi_filter #(
     input  logic        strobe,
     input  logic        early,
     input  logic        lock,
+    input  logic [2:0]  kp_first,       // fine LSB
+    input  logic [2:0]  track_gear,
     input  logic [7:0]  cf_ratio,       // Q2.6
     input  logic [6:0]  base_coarse,
     input  logic [11:0] base_fine,      // 6.6
@@ -27,7 +30,9 @@ module pi_filter #(
     output logic [11:0] fine,           // 6.6, registered on every falling sdm_clk
     output logic [6:0]  direct_coarse,  // the same word from the present state
     output logic [11:0] direct_fine,
-    output logic [2:0]  gear
+    output logic [2:0]  gear,
+    output logic        band_low,       // coarse at T with the fine level still high
+    output logic        band_high       // coarse at 0 with the fine level still low
 );
     localparam int FRAC = 12;
     localparam int W = 21;              // sign, headroom, 6 integer and 12 fraction bits
@@ -36,6 +41,7 @@ module pi_filter #(
     logic signed [W-1:0] integral, proportional;
     logic signed [7:0]   offset;
     logic                last_valid, last_early;
+    logic [4:0]          boost;
 
     // word from a state
     function automatic logic [11:0] word(input logic [11:0] base, input logic signed [W-1:0] sum);
@@ -58,11 +64,11 @@ module pi_filter #(
     // both outcomes of the next strobe, ahead of it
     logic [2:0] floor_gear;
 
-    assign floor_gear = lock ? 3'(TRACK_GEAR) : 3'(ACQ_GEAR);
+    assign floor_gear = lock ? track_gear : 3'(ACQ_GEAR);
 
     for (genvar e = 0; e < 2; e++) begin : outcome
-        logic                change, swap_up, swap_down;
-        logic [2:0]          gear_next;
+        logic                change, swap_up, swap_down, end_up, end_down;
+        logic [2:0]          gear_next, shift;
         logic signed [W-1:0] kp, ki, error_p, error_i, stepped, level, swap;
         logic signed [W-1:0] integral_next, proportional_next;
         logic signed [7:0]   offset_next;
@@ -71,8 +77,9 @@ module pi_filter #(
 
         assign change    = last_valid && (last_early != 1'(e));
         assign gear_next = (change && gear < floor_gear) ? gear + 3'd1 : gear;
+        assign shift     = boost == '0 ? gear_next : (gear_next > 3'(BOOST_GEARS) ? gear_next - 3'(BOOST_GEARS) : '0);
 
-        assign kp      = W'(KP_FIRST <<< FRAC) >>> gear_next;
+        assign kp      = (W'(kp_first) <<< FRAC) >>> shift;
         assign ki      = kp >>> KI_SHIFT;
         assign error_p = e ? kp : -kp;
         assign error_i = e ? ki : -ki;
@@ -83,6 +90,8 @@ module pi_filter #(
         assign swap      = W'(cf_ratio) <<< (FRAC - 6);
         assign swap_up   = level > W'(FINE_HIGH) && coarse_now < 7'(T);
         assign swap_down = level < W'(FINE_LOW) && coarse_now > 7'd0;
+        assign end_up    = level > W'(FINE_HIGH) && coarse_now == 7'(T);
+        assign end_down  = level < W'(FINE_LOW) && coarse_now == 7'd0;
 
         always_comb begin
             integral_next = stepped;
@@ -109,6 +118,22 @@ module pi_filter #(
         end else if (strobe) begin
             integral <= early ? outcome[1].integral_next : outcome[0].integral_next;
             offset   <= early ? outcome[1].offset_next : outcome[0].offset_next;
+        end
+    end
+
+    // gain boost after a swap in lock, and the band ends for the sequencer
+    always_ff @(negedge sdm_clk or posedge clear) begin
+        if (clear) begin
+            boost     <= '0;
+            band_low  <= 1'b0;
+            band_high <= 1'b0;
+        end else if (strobe) begin
+            if (lock && (early ? outcome[1].offset_next != offset : outcome[0].offset_next != offset))
+                boost <= 5'(BOOST_STROBES);
+            else if (boost != '0)
+                boost <= boost - 5'd1;
+            band_low  <= band_low || (early ? outcome[1].end_up : outcome[0].end_up);
+            band_high <= band_high || (early ? outcome[1].end_down : outcome[0].end_down);
         end
     end
 

@@ -9,25 +9,41 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.fea import capture, estimate, window_count
+from model import calibration
+from model.fea import capture, estimate, estimate_in_table, window_count
 from plant import REF_NS, Plant, ideal_codes, period_ns
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "fea_windows.csv"
-OUTPUTS = ("band", "coarse", "fine", "run", "rep_en", "rep_band", "lock", "cal_fail")
+OUTPUTS = ("band", "coarse", "fine", "run", "rep_en", "rep_band", "lock", "cal_fail", "reg_rdata", "reg_error", "lock_m")
 FRAC = 12
 KP_FIRST = 3                  # fine LSB, rislok_ctrl's defaults
 KI_SHIFT = 2
 ACQ_GEAR = 0
 TRACK_GEAR = 5
+STATE_TRACK, STATE_SYNC, STATE_ESTIMATE, STATE_BLANK, STATE_CALIBRATE, STATE_PARK = range(6)
+ADDR_N, ADDR_M, ADDR_K, ADDR_L, ADDR_KP, ADDR_GEAR, ADDR_PARK, ADDR_STATUS = range(8)
 FIRST_EDGE_NS = 180.0         # reference edge that the first feedback edge is aimed at, from the test's start
 
 
-def drive_presets(dut, n, band, coarse, fine):
-    dut.n_ratio.value = n
+def drive_presets(dut, n, band, coarse, fine, bypass=1):
+    """Presets and strap; a ratio other than the reset value is written on the first edge after reset."""
+    dut.cal_bypass.value = bypass
     dut.preset_band.value = band
     dut.preset_coarse.value = coarse
     dut.preset_fine.value = fine
+    if n == 24:
+        registers_idle(dut)
+    else:
+        dut.reg_we.value = 1
+        dut.reg_addr.value = ADDR_N
+        dut.reg_wdata.value = n
+
+
+def registers_idle(dut):
+    dut.reg_we.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
 
 
 async def start(dut, plant, n, period):
@@ -45,7 +61,14 @@ async def start(dut, plant, n, period):
     await FallingEdge(dut.clk_ref)
     dut.rst_n.value = 1
     cocotb.start_soon(plant.run_reference())
+    cocotb.start_soon(release_write(dut))
     return plant
+
+
+async def release_write(dut):
+    await RisingEdge(dut.clk_ref)
+    await FallingEdge(dut.clk_ref)
+    registers_idle(dut)
 
 
 async def bring_up(dut, n=24, band=4, coarse=None, fine=None, phase_error_ns=0.0, **plant_options):
@@ -56,6 +79,34 @@ async def bring_up(dut, n=24, band=4, coarse=None, fine=None, phase_error_ns=0.0
     plant = Plant(dut, n, phase_error_ns=phase_error_ns, **plant_options)
     period = period_ns(band, coarse, fine / 64) / plant.speed
     return await start(dut, plant, n, period)
+
+
+async def bring_up_cold(dut, n=24, band=4, limit=2400, **plant_options):
+    """Reset with the strap low: cold start, then the relock sequence on n. Returns the plant and the
+    edges from the first edge after reset, which starts the cold start, to edge 0 of that relock."""
+    coarse, fine = 51, 2144
+    drive_presets(dut, n, band, coarse, fine, bypass=0)
+    plant = Plant(dut, n, **plant_options)
+    await start(dut, plant, n, period_ns(band, coarse, fine / 64) / plant.speed)
+    ended = await run_until(dut, lambda: int(dut.state.value) not in (STATE_BLANK, STATE_CALIBRATE), limit)
+    assert ended, f"cold start not over after {limit} edges"
+    begin = next(row["edge"] for row in plant.log if row["state"] == STATE_CALIBRATE)
+    return plant, plant.edge - begin
+
+
+def dut_tables(dut):
+    """Band data that the cold start stored, by name and band."""
+    cal = dut.calibration
+    names = dict(k_low="k_low", k_high="k_high", cf_ratio="cf", bow="bows", up_low="ratio_up_low",
+                 up_high="ratio_up_high", down_low="ratio_down_low", down_high="ratio_down_high",
+                 zero="zero", full="full")
+    tables = {}
+    for name, signal in names.items():
+        array = getattr(cal, signal)
+        values = [array[b].value for b in range(8)]
+        tables[name] = [v.to_signed() if name == "bow" else int(v) for v in values]
+    tables["band_table"] = {n: (int(cal.band_table[n].value), int(cal.holds[n].value)) for n in range(12, 25)}
+    return tables
 
 
 async def bring_up_manual(dut, n=16, band=4, coarse=51, fine=2144):
@@ -84,11 +135,33 @@ async def run_until(dut, condition, limit):
     return False
 
 
+def post_write(dut, address, value):
+    """Drive one register write, taken by the next rising edge, and release the port after it."""
+    dut.reg_we.value = 1
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    cocotb.start_soon(release_write(dut))
+
+
+async def write_register(dut, address, value):
+    """One write from a falling edge; returns after the rising edge that takes it, registers settled."""
+    await FallingEdge(dut.clk_ref)
+    post_write(dut, address, value)
+    await next_edge(dut)
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.clk_ref)
+    dut.reg_addr.value = address
+    await next_edge(dut)
+    return int(dut.reg_rdata.value)
+
+
 async def change_ratio(dut, plant, n):
-    """Set a new ratio just after the plant's step, so the next rising edge is edge 0."""
+    """Write a new ratio just after the plant's step, so the next rising edge, which takes it, is edge 0."""
     await RisingEdge(dut.clk_ref)
     await Timer(30, unit="ns")
-    dut.n_ratio.value = n
+    post_write(dut, ADDR_N, n)
     plant.n = n
     return plant.edge
 
@@ -201,10 +274,10 @@ async def set_ratio(dut, n):
     """Present a new ratio so that the next rising edge is edge 0 of an estimate."""
     if int(dut.n.value) == n:
         await to_falling(dut)
-        dut.n_ratio.value = 13 if n != 13 else 14
+        post_write(dut, ADDR_N, 13 if n != 13 else 14)
         await settle_to_track(dut)
     await to_falling(dut)
-    dut.n_ratio.value = n
+    post_write(dut, ADDR_N, n)
     await next_edge(dut)
 
 
@@ -293,12 +366,13 @@ async def closed_loop_from_phase_error(dut):
 
 @cocotb.test()
 async def relock_schedule(dut):
-    """Ratio steps among 12, 18 and 24: edge by edge once the band table holds each ratio.
+    """Ratio steps among 12, 18 and 24 from the band table of a cold start, edge by edge.
 
     The ring restarts with the prescaler placed for the latest strobe at N = 12 and 24.
     """
-    plant = await bring_up(dut, n=24, band=4, window_ns=0.35, prescaler_at_restart=0)
+    plant, _ = await bring_up_cold(dut, n=24, window_ns=0.35, prescaler_at_restart=0)
     assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
+    tables = dut_tables(dut)
     for _ in range(10):
         await next_edge(dut)
 
@@ -315,7 +389,7 @@ async def relock_schedule(dut):
         lock_edges = [i for i, row in enumerate(rows) if row["lock"] and i > 0]
         lock_at = lock_edges[0] if lock_edges else None
         held = lock_at is not None and all(row["lock"] for row in rows[lock_at:])
-        stepped = rows[0]["rep_band"] != rows[7]["band"] or rows[6]["rep_en"] == 1
+        stepped = any(row["rep_band"] != rows[0]["rep_band"] for row in rows[:10])
         dut._log.info("N %d: runs %s, lock at %s, band %d, table %s", n, "".join(map(str, runs)),
                       lock_at, rows[-1]["band"], "searched" if stepped else "hit")
         if not held:
@@ -334,7 +408,11 @@ async def relock_schedule(dut):
         if runs[:12] != expect_run:
             misses.append(f"N {n}: run {runs[:12]}")
         low, high = window_reads(rows, 0)
-        status, coarse, fine = estimate(window_count(low), window_count(high), n)
+        band = rows[0]["rep_band"]
+        status, coarse, fine = estimate(window_count(low), window_count(high), n, tables["k_low"][band],
+                                        tables["k_high"][band], tables["cf_ratio"][band], tables["bow"][band])
+        if band != tables["band_table"][n][0]:
+            misses.append(f"N {n}: estimate in band {band}, table {tables['band_table'][n]}")
         if status != "ok":
             misses.append(f"N {n}: reference status {status}")
         at_stop = rows[7]
@@ -501,8 +579,9 @@ async def lock_filter_k_and_l(dut):
 
 
 @cocotb.test()
-async def calibration_fails_outside_every_band(dut):
-    """A ring far too slow for N = 12 in every band: band search, then cal_fail and a frozen loop."""
+async def estimate_outside_every_band(dut):
+    """A ring far too slow for N = 12 in every band, on the stand-in table: one count, the range moved
+    band by band up to 7 without a second count, then cal_fail and a frozen loop."""
     plant = await bring_up(dut, n=12, band=4, coarse=51, fine=2048, speed=0.2)
     failed = await run_until(dut, lambda: int(dut.cal_fail.value) == 1, 80)
     rows = plant.log
@@ -510,11 +589,397 @@ async def calibration_fails_outside_every_band(dut):
     dut._log.info("rep_en %s", "".join(str(row["rep_en"]) for row in rows))
     dut._log.info("rep_band %s", "".join(str(row["rep_band"]) for row in rows))
     assert failed, "cal_fail never rose"
-    bands = sorted({row["rep_band"] for row in rows if row["rep_en"]})
-    assert bands == [4, 5, 6, 7], f"band search {bands}"
+    counted = [row["rep_band"] for row in rows if row["rep_en"]]
+    assert counted == [4] * 6, f"replicas counted in bands {counted}, expected one count in band 4"
+    estimate_rows = [row for row in rows if row["state"] == STATE_ESTIMATE]
+    assert [row["rep_band"] for row in estimate_rows][-4:] == [4, 5, 6, 7], "range not moved band by band"
     codes = (int(dut.band.value), int(dut.coarse.value), int(dut.fine.value))
     for _ in range(30):
         await next_edge(dut)
         assert int(dut.cal_fail.value) == 1 and int(dut.rep_en.value) == 0 and int(dut.run.value) == 1
         assert (int(dut.band.value), int(dut.coarse.value), int(dut.fine.value)) == codes
         assert int(dut.lock.value) == 0
+
+
+@cocotb.test()
+async def calibration_fails_for_one_ratio(dut):
+    """A ring at 0.4 of its speed reaches 553 MHz at most: after the cold start no band holds N = 24, so
+    cal_fail rises and nothing locks. N = 20 then locks, and a write of 24 is refused with the loop kept
+    on 20."""
+    plant, _ = await bring_up_cold(dut, n=24, speed=0.4)
+    misses = []
+    tables = dut_tables(dut)
+    held = [n for n in range(12, 25) if tables["band_table"][n][1]]
+    if held != [n for n in range(12, 25) if ideal_band(n, 0.4)[1]] or 24 in held or 20 not in held:
+        misses.append(f"table holds N {held}")
+    codes = (int(dut.band.value), int(dut.coarse.value), int(dut.fine.value))
+    for index in range(60):
+        await next_edge(dut)
+        seen = (int(dut.cal_fail.value), int(dut.lock.value), int(dut.rep_en.value), int(dut.run.value))
+        if seen != (1, 0, 0, 1) or (int(dut.band.value), int(dut.coarse.value), int(dut.fine.value)) != codes:
+            misses.append(f"edge {index} after the cold start: cal_fail, lock, rep_en, run {seen}")
+            break
+
+    # a ratio that a band holds
+    first = await change_ratio(dut, plant, 20)
+    for _ in range(30):
+        await next_edge(dut)
+    locks = [row["lock"] for row in plant.log[first:first + 30]]
+    if 1 not in locks or locks.index(1) != 11 or not all(locks[11:]) or int(dut.cal_fail.value):
+        misses.append(f"N 20: lock by edge {locks}, cal_fail {int(dut.cal_fail.value)}")
+
+    # refused: the loop stays on 20, locked, with no estimate
+    state = (int(dut.n.value), int(dut.band.value))
+    await to_falling(dut)
+    post_write(dut, ADDR_N, 24)
+    for index in range(30):
+        await next_edge(dut)
+        seen = (int(dut.cal_fail.value), int(dut.lock.value), int(dut.rep_en.value), int(dut.run.value))
+        if index > 0 and (seen != (1, 1, 0, 1) or (int(dut.n.value), int(dut.band.value)) != state):
+            misses.append(f"edge {index} after writing 24: cal_fail, lock, rep_en, run {seen}")
+            break
+    if await read_register(dut, ADDR_N) != 24:
+        misses.append("the register does not read back the refused ratio")
+    status = await read_register(dut, ADDR_STATUS)
+    if status & 3 != 3:
+        misses.append(f"status {status:08b} does not show lock and cal_fail")
+    await write_register(dut, ADDR_N, 20)
+    await next_edge(dut)
+    if int(dut.cal_fail.value) or not int(dut.lock.value):
+        misses.append("writing the old ratio back did not clear cal_fail")
+    assert not misses, "; ".join(misses)
+
+
+# cold start
+
+def tenths_of(read):
+    cnt, ph = read
+    return 10 * cnt + calibration_phase(ph)
+
+
+def calibration_phase(ph):
+    from model.fea import decode_phase
+    return decode_phase(ph) - (0 if ph & 1 else 10)
+
+
+def span_count(reads):
+    """Tenths over consecutive (cnt, ph) reads, summed as the logic does."""
+    positions = [tenths_of(read) for read in reads]
+    return sum((b - a) % 10240 for a, b in zip(positions, positions[1:]))
+
+
+def cold_start_reference(plant, begin):
+    """Band data and band table from the counter reads that the logic saw, through model/calibration.py.
+
+    The window of band b and setting w has its codes set at edge begin + 260 b + 65 w, and the logic
+    reads the instants from one to 65 edges later.
+    """
+    rows = {row["edge"]: row for row in plant.log}
+    counts = []
+    for band in range(8):
+        windows = []
+        for window in range(4):
+            first = begin + 260 * band + 65 * window + 1
+            windows.append(span_count([rows[first + i]["main"] for i in range(65)]))
+        first = begin + 260 * band + 1
+        low = span_count([rows[first + i]["replicas"][0] for i in range(65)])
+        high = span_count([rows[first + i]["replicas"][1] for i in range(65)])
+        counts.append((*windows, low, high))
+    tables = {name: [] for name in ("k_low", "k_high", "cf_ratio", "bow")}
+    for zero, mid, full, fine_zero, low, high in counts:
+        for name, value in calibration.band_counts(zero, mid, full, fine_zero, low, high).items():
+            tables[name].append(value)
+    zeros = [c[0] for c in counts]
+    fulls = [c[2] for c in counts]
+    tables.update(calibration.adjacent_ratios(zeros, fulls))
+    tables["zero"], tables["full"] = zeros, fulls
+    tables["band_table"] = {n: (band, int(holds)) for n, (band, holds) in calibration.band_table(zeros, fulls).items()}
+    return tables
+
+
+def ideal_band(n, speed=1.0):
+    """Band of the largest margin on the plant's own periods, and whether it holds n x 25 MHz."""
+    from plant import SPAN, shortest_period_ns
+    target = REF_NS / n
+
+    def margin(band):
+        fast = shortest_period_ns(band) / speed
+        return min(target / fast - 1, 1 - target / (fast * SPAN))
+    best = max(range(8), key=margin)
+    return best, margin(best) > 0
+
+
+@cocotb.test()
+async def cold_start_fills_band_table(dut):
+    """Cold start against model/calibration.py from the reads the logic saw, and against the plant.
+
+    N = 18 (450 MHz) lies inside bands 2 and 3 of the plant, so the table must take the band of the
+    larger margin. Replica L runs 2% slow and H 3% fast, which kL and kH must take out.
+    """
+    plant, length = await bring_up_cold(dut, n=18, replica_mismatch=(1.02, 0.97))
+    dut._log.info("cold start: %d reference cycles from the first edge after reset to edge 0 of the relock", length)
+    begin = next(row["edge"] for row in plant.log if row["state"] == STATE_CALIBRATE)
+    seen = dut_tables(dut)
+    expect = cold_start_reference(plant, begin)
+    misses = [f"{name}: logic {seen[name]}, reference {expect[name]}" for name in expect if seen[name] != expect[name]]
+
+    # against the plant's own periods
+    for band in range(8):
+        if abs(seen["k_low"][band] / 2 ** 14 - 1.02) > 0.002 or abs(seen["k_high"][band] / 2 ** 14 - 0.97) > 0.002:
+            misses.append(f"band {band}: kL {seen['k_low'][band]}, kH {seen['k_high'][band]} miss the replica offsets")
+        if abs(seen["cf_ratio"][band] / 64 - 2.2) > 0.1 or abs(seen["bow"][band]) > 20:
+            misses.append(f"band {band}: step ratio {seen['cf_ratio'][band]}, bow {seen['bow'][band]} on a straight band")
+    for n in range(12, 25):
+        if seen["band_table"][n] != (*ideal_band(n)[:1], 1):
+            misses.append(f"N {n}: table {seen['band_table'][n]}, plant {ideal_band(n)}")
+    both = [band for band in range(8) if calibration.margin(18, seen["zero"][band], seen["full"][band]) > 0]
+    if both != [2, 3] or seen["band_table"][18][0] != 3:
+        misses.append(f"N 18 held by bands {both}, table {seen['band_table'][18]}: not the overlap case")
+    if length != calibration.cold_start_cycles():
+        misses.append(f"cold start took {length} cycles, the reference says {calibration.cold_start_cycles()}")
+
+    # then the relock on N = 18 from the table
+    for _ in range(40):
+        await next_edge(dut)
+    rows = [row for row in plant.log if row["edge"] >= begin + length]
+    locks = [row["lock"] for row in rows[:40]]
+    if 1 not in locks or locks.index(1) != 11 or not all(locks[11:]):
+        misses.append(f"relock after the cold start: lock by edge {locks}")
+    if rows[8]["band"] != 3:
+        misses.append(f"relock in band {rows[8]['band']}")
+    assert not misses, "; ".join(misses)
+
+
+# registers
+
+FIELDS = (   # address, name, reset value, lowest, highest, where the field goes
+    (ADDR_N, "N", 24, 12, 24, None),
+    (ADDR_M, "M", 8, 1, 15, "lock_m"),
+    (ADDR_K, "K", 2, 1, 7, "lock_flag.k"),
+    (ADDR_L, "L", 4, 1, 7, "lock_flag.l"),
+    (ADDR_KP, "first-gear Kp", 3, 1, 7, "loop_filter.kp_first"),
+    (ADDR_GEAR, "tracking gear", 5, 1, 7, "loop_filter.track_gear"),
+    (ADDR_PARK, "park", 0, 0, 1, None),
+)
+
+
+def signal(dut, path):
+    for name in path.split("."):
+        dut = getattr(dut, name)
+    return int(dut.value)
+
+
+@cocotb.test()
+async def registers_in_and_out_of_range(dut):
+    """Every field: reset value, both ends taken, both neighbours outside refused with the old value kept
+    and reg_error set, then cleared by a write of 1 to its status bit."""
+    await bring_up_manual(dut, n=24)
+    misses = []
+
+    async def error_bit():
+        return (await read_register(dut, ADDR_STATUS) >> 2) & 1
+
+    for address, name, reset, lowest, highest, target in FIELDS:
+        if await read_register(dut, address) != reset:
+            misses.append(f"{name}: reset value {await read_register(dut, address)}, expected {reset}")
+        refused = [value for value in (lowest - 1, highest + 1, 255) if 0 <= value <= 255]
+        for value in (lowest, highest) if address != ADDR_PARK else ():
+            await write_register(dut, address, value)
+            seen = await read_register(dut, address)
+            if seen != value or int(dut.reg_error.value) or (target and signal(dut, target) != value):
+                misses.append(f"{name}: write of {value} read {seen}, reg_error {int(dut.reg_error.value)}")
+        kept = await read_register(dut, address)
+        for value in refused:
+            await write_register(dut, address, value)
+            seen = await read_register(dut, address)
+            if seen != kept or not int(dut.reg_error.value) or not await error_bit():
+                misses.append(f"{name}: out-of-range {value} read {seen}, reg_error {int(dut.reg_error.value)}")
+            await write_register(dut, ADDR_STATUS, 0)
+            if not int(dut.reg_error.value):
+                misses.append(f"{name}: reg_error cleared by a write of 0")
+            await write_register(dut, ADDR_STATUS, 4)
+            if int(dut.reg_error.value):
+                misses.append(f"{name}: reg_error not cleared")
+        if target and signal(dut, target) != kept:
+            misses.append(f"{name}: {target} {signal(dut, target)} after refused writes, kept {kept}")
+        if address == ADDR_N:
+            await settle_to_track(dut)
+    assert int(dut.registers.park.value) == 0, "left parked"
+    assert not misses, "; ".join(misses)
+
+
+# park and wake
+
+@cocotb.test()
+async def park_and_wake(dut):
+    """Park stops the ring through run, holds it with the replicas off and the flag down. A wake runs the
+    relock sequence from edge 0, on a ratio written while parked and then on the same ratio."""
+    plant, _ = await bring_up_cold(dut, n=24)
+    assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
+    for _ in range(10):
+        await next_edge(dut)
+    misses = []
+    for wake_ratio in (12, 12):
+        await to_falling(dut)
+        post_write(dut, ADDR_PARK, 1)
+        parked_at = plant.edge
+        for _ in range(3):
+            await next_edge(dut)
+        if int(dut.run.value) or int(dut.lock.value) or int(dut.state.value) != STATE_PARK:
+            misses.append(f"park: run {int(dut.run.value)}, lock {int(dut.lock.value)}, state {int(dut.state.value)}")
+        if wake_ratio != plant.n:
+            await write_register(dut, ADDR_N, wake_ratio)
+            plant.n = wake_ratio
+        for _ in range(20):
+            await next_edge(dut)
+        held = plant.log[parked_at + 2:]
+        if any(row["run"] or row["rep_en"] or row["lock_now"] or row["running"] for row in held):
+            misses.append("ring, replicas or flag not held while parked")
+        if len({(row["band"], row["out_coarse"], row["out_fine"]) for row in held}) != 1:
+            misses.append("codes moved while parked")
+        if int((await read_register(dut, ADDR_STATUS)) >> 6) != 3:
+            misses.append("status does not read parked")
+
+        first = await wake_write(dut, plant)
+        for _ in range(30):
+            await next_edge(dut)
+        rows = plant.log[first:first + 30]
+        runs = [row["run"] for row in rows]
+        locks = [row["lock"] for row in rows]
+        dut._log.info("wake to N %d: rep_en %s, run %s, lock %s", wake_ratio,
+                      "".join(str(row["rep_en"]) for row in rows[:12]), "".join(map(str, runs[:12])),
+                      "".join(map(str, locks)))
+        if [row["rep_en"] for row in rows[:12]] != [1] * 6 + [0] * 6:
+            misses.append(f"wake to {wake_ratio}: replicas {[row['rep_en'] for row in rows[:12]]}")
+        if runs[:12] != [0] * 8 + [1] * 4:
+            misses.append(f"wake to {wake_ratio}: run {runs[:12]}")
+        if 1 not in locks or locks.index(1) != 11 or not all(locks[11:]):
+            misses.append(f"wake to {wake_ratio}: lock by edge {locks}")
+        if rows[8]["band"] != ideal_band(wake_ratio)[0]:
+            misses.append(f"wake to {wake_ratio}: band {rows[8]['band']}")
+    assert not misses, "; ".join(misses)
+
+
+async def wake_write(dut, plant):
+    """Clear park just after the plant's step, so the next rising edge, which takes it, is edge 0."""
+    await RisingEdge(dut.clk_ref)
+    await Timer(30, unit="ns")
+    post_write(dut, ADDR_PARK, 0)
+    return plant.edge
+
+
+# re-centring swap in lock
+
+@cocotb.test()
+async def swap_in_lock_with_gain_boost(dut):
+    """A coarse/fine swap in lock raises the gains by two gears for 16 strobes, then they fall back."""
+    plant = await bring_up_manual(dut, n=16, coarse=51, fine=55 * 64 + 10)
+    for _ in range(2):              # edge 2's feedback rise is the dropped first status
+        await to_falling(dut)
+    filt = dut.loop_filter
+
+    async def status(early):
+        plant.forced = (early, 1)
+        await to_falling(dut)
+        return (int(filt.gear.value), filt.integral.value.to_signed(), filt.proportional.value.to_signed(),
+                int(filt.boost.value), filt.offset.value.to_signed())
+
+    # lock, then sign changes down to the tracking gear
+    for index in range(12):
+        seen = await status(index & 1)
+    assert int(dut.lock.value) == 1 and seen[0] == 5, f"not locked at the tracking gear: {seen}"
+    assert seen[3] == 0 and seen[4] == 0, "swap before the push"
+
+    # early until the fine level passes the top
+    for count in range(200):
+        last = seen
+        before = (int(filt.coarse.value), int(filt.direct_fine.value))
+        seen = await status(1)
+        if seen[4] != last[4]:
+            break
+    assert seen[4] == 1, "no swap up within 200 strobes"
+    kp_track = (3 << FRAC) >> 5
+    assert seen[3] == 16, f"boost {seen[3]} after a swap in lock"
+    assert abs(seen[2]) == kp_track, "the swap's own strobe already boosted"
+    after = (int(filt.coarse.value), int(filt.direct_fine.value))
+    assert after[0] == before[0] + 1, f"coarse {before[0]} to {after[0]}"
+    drop = (before[1] - after[1]) / 64
+    assert 1.9 < drop < 2.2, f"fine word fell by {drop:.2f} codes, the step ratio 2.2 less one integral step"
+
+    # boosted strobes, then back to the tracking gains
+    misses = []
+    for index in range(20):
+        early = index & 1
+        last = seen
+        seen = await status(early)
+        kp = (3 << FRAC) >> (3 if index < 16 else 5)
+        step = seen[1] - last[1]
+        if seen[4] != last[4]:
+            continue
+        if abs(seen[2]) != kp or abs(step) != kp >> 2 or (step > 0) != bool(early):
+            misses.append(f"strobe {index} after the swap: Kp {seen[2]}, integral step {step}, expected {kp}")
+    assert int(dut.lock.value) == 1, "lock lost"
+    assert not misses, "; ".join(misses)
+
+
+# temperature ramp
+
+PERIOD_PER_KELVIN = 0.001     # ring and replica periods grow by 0.1% a kelvin from the cold start at 25 C
+
+
+def speed_at(celsius):
+    return 1 / (1 + PERIOD_PER_KELVIN * (celsius - 25))
+
+
+@cocotb.test()
+async def temperature_ramp_band_steps(dut):
+    """N = 18 after a cold start at 25 C, then -40 C, then a ramp to 125 C over 3,000 cycles and 300 held.
+
+    At -40 C band 3 of the table no longer reaches 450 MHz, and the estimate moves its counts to band 2
+    without a second count. On the way up the coarse code reaches 0 in band 2 near 32 C and the loop
+    steps to band 3. The tracking gear is set to 2 so that the integral can follow a ramp that a
+    simulation can afford.
+    """
+    plant, length = await bring_up_cold(dut, n=18)
+    assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
+    await write_register(dut, ADDR_GEAR, 2)
+    for _ in range(20):
+        await next_edge(dut)
+    start = plant.edge
+    ramp = 3000
+    temperatures = []
+
+    for index in range(60 + ramp + 300):
+        celsius = -40.0 if index < 60 else min(125.0, -40.0 + 165.0 * (index - 60) / ramp)
+        plant.speed = speed_at(celsius)
+        temperatures.append(celsius)
+        await next_edge(dut)
+    rows = plant.log[start:]
+
+    # estimates and band steps
+    events = []
+    for previous, row in zip(rows, rows[1:]):
+        if row["state"] == STATE_ESTIMATE and previous["state"] != STATE_ESTIMATE:
+            events.append(dict(edge=row["edge"], celsius=temperatures[min(row["edge"] - start, len(temperatures) - 1)],
+                               band=previous["band"], first=row["rep_band"], rows=[]))
+        if events and row["state"] == STATE_ESTIMATE:
+            events[-1]["rows"].append(row["rep_band"])
+    for event in events:
+        dut._log.info("estimate at %.1f C from band %d: bands %s", event["celsius"], event["band"],
+                      sorted(set(event["rows"]), key=event["rows"].index))
+    moved = [e for e in events if e["first"] == e["band"] and len(set(e["rows"])) > 1]
+    stepped = [e for e in events if e["first"] == e["band"] + 1]
+    locks = [row["lock"] for row in rows]
+    misses = []
+    if not any(e["band"] == 3 and 2 in e["rows"] for e in moved):
+        misses.append("no estimate moved its counts from band 3 to band 2 at -40 C")
+    if not any(e["band"] == 2 for e in stepped):
+        misses.append("no step from band 2 to 3 when the coarse code reached 0")
+    if any(row["cal_fail"] for row in rows):
+        misses.append("cal_fail raised")
+    if rows[-1]["band"] != 3 or int(dut.calibration.band_table[18].value) != 3:
+        misses.append(f"at 125 C in band {rows[-1]['band']}, table {int(dut.calibration.band_table[18].value)}")
+    if not all(locks[-100:]):
+        misses.append("not locked over the last 100 cycles at 125 C")
+    dut._log.info("locked on %d of %d cycles", sum(locks), len(locks))
+    assert not misses, "; ".join(misses)

@@ -1,6 +1,7 @@
 """Phase model of the analog side that the logic bench closes its loops around."""
 
 import math
+from collections import deque
 
 import cocotb
 from cocotb.simtime import get_sim_time
@@ -95,6 +96,8 @@ class Plant:
         self.latches = []                # (time, restart index, position, falls since restart, coarse, fine, live)
         self.falls = 0
         self.errors = {}                 # reference edge index: phase error in ns, positive when fb is early
+        self.halves = 0                  # half cycles of the main ring since the start, for its counter
+        self.ring_marks = deque(maxlen=256)
 
     # codes
 
@@ -128,6 +131,17 @@ class Plant:
             self.remaining = self.n
         elif self.remaining == fall_point(self.n) and self.fb_level:
             self.set_fb(0, now)
+
+    def mark(self, now, period):
+        self.halves += 1
+        self.ring_marks.append((now, self.halves, period))
+
+    def main_cycles(self, when):
+        """Main ring cycles at a time: the last half cycle before it, plus the running part of the next."""
+        for time, halves, period in reversed(self.ring_marks):
+            if time <= when:
+                return halves / 2 + min((when - time) / period, 0.5)
+        return 0.0
 
     def rising_p0(self, now):
         self.prescaler = (self.prescaler + 1) % 4
@@ -184,11 +198,13 @@ class Plant:
                     target = get_sim_time("ns")
                 if not int(self.dut.run.value):
                     break
+                self.mark(target, period)
                 self.rising_p0(target)
                 target += period / 2
                 await self.wait_until(target)
                 if not int(self.dut.run.value):
                     break
+                self.mark(target, period)
                 self.position += 1
                 self.falling_p0(target)
             self.stop(target)
@@ -223,15 +239,23 @@ class Plant:
     def step(self, lock_seen):
         """Drive the replica counts of edge k and log what the logic registered there."""
         rep_band = int(self.dut.rep_band.value)
+        rep_en = int(self.dut.rep_en.value)
+        fresh = rep_en and self.replica_low is None
+        if fresh:
+            self.replica_low = Ring(0.37)
+            self.replica_high = Ring(0.81)
         if self.replica_low is not None and self.drive_replicas:
-            low = shortest_period_ns(rep_band) * SPAN * self.mismatch[0] / self.speed
-            high = shortest_period_ns(rep_band) * self.mismatch[1] / self.speed
-            self.replica_low.cycles += REF_NS / low
-            self.replica_high.cycles += REF_NS / high
+            if not fresh:
+                low = shortest_period_ns(rep_band) * SPAN * self.mismatch[0] / self.speed
+                high = shortest_period_ns(rep_band) * self.mismatch[1] / self.speed
+                self.replica_low.cycles += REF_NS / low
+                self.replica_high.cycles += REF_NS / high
             self.dut.cnt_l.value, self.dut.ph_l.value = self.replica_low.reading()
             self.dut.cnt_h.value, self.dut.ph_h.value = self.replica_high.reading()
 
         dut = self.dut
+        main = capture(math.floor(10 * self.main_cycles(self.last_rise_ns)))
+        dut.cnt_main.value, dut.ph_main.value = main
         replicas = None
         if self.replica_low is not None:
             replicas = (self.replica_low.reading(), self.replica_high.reading())
@@ -239,19 +263,15 @@ class Plant:
         self.log.append(dict(
             edge=self.edge, rise_ns=self.last_rise_ns, early=int(dut.early.value),
             in_window=int(dut.in_window.value), error_ns=self.errors.get(self.edge), running=self.running,
-            replicas=replicas, band=band, out_coarse=coarse, out_fine=fine, latched=self.latched,
+            replicas=replicas, main=main, band=band, out_coarse=coarse, out_fine=fine, latched=self.latched,
             run=self.run_seen, rep_en=int(dut.rep_en.value), rep_band=rep_band, lock=lock_seen,
             lock_now=int(dut.lock.value), cal_fail=int(dut.cal_fail.value),
             clear=int(dut.ring_clear.value), word_coarse=int(dut.word_coarse.value),
             word_fine=int(dut.word_fine.value), base_coarse=int(dut.base_coarse.value),
-            base_fine=int(dut.base_fine.value), gear=int(dut.loop_filter.gear.value),
+            base_fine=int(dut.base_fine.value), gear=int(dut.loop_filter.gear.value), state=int(dut.state.value),
             integral=dut.loop_filter.integral.value.to_signed()))
 
-        if int(dut.rep_en.value):
-            if self.replica_low is None:
-                self.replica_low = Ring(0.37)
-                self.replica_high = Ring(0.81)
-        else:
+        if not rep_en:
             self.replica_low = None
             self.replica_high = None
         self.edge += 1

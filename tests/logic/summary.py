@@ -8,7 +8,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 SIMULATORS = ("icarus", "verilator")
-OUTPUT_BITS = 23          # band 3, coarse 7, fine 6, run, rep_en, rep_band 3, lock, cal_fail
+OUTPUT_BITS = 36          # band 3, coarse 7, fine 6, run, rep_en, rep_band 3, lock, cal_fail, reg_rdata 8, reg_error, lock_m 4
 
 
 def expected_tests(bench):
