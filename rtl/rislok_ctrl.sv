@@ -136,7 +136,6 @@ module rislok_ctrl #(
 
     // Status from the ring side, two-flop synchronisers. missed is cleared with the ring side at a
     // sync or an estimate, so lost is low again by the restarting edge.
-
     always_ff @(posedge clk_ref) begin
         if (!rst_n) begin
             lost_meta <= 1'b0;

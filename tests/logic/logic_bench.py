@@ -368,11 +368,15 @@ async def closed_loop_from_phase_error(dut):
 async def relock_schedule(dut):
     """Ratio steps among 12, 18 and 24 from the band table of a cold start, edge by edge.
 
-    The ring restarts with the prescaler placed for the latest strobe at N = 12 and 24.
+    The ring restarts with the prescaler placed for the latest strobe at N = 12 and 24. Its period sits
+    0.4% of the band span below the straight line at mid-code, so the estimates carry a bow correction.
     """
-    plant, _ = await bring_up_cold(dut, n=24, window_ns=0.35, prescaler_at_restart=0)
+    plant, _ = await bring_up_cold(dut, n=24, window_ns=0.35, prescaler_at_restart=0, bow=-0.004)
     assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
     tables = dut_tables(dut)
+    bows = tables["bow"]
+    # one tenth in the span of a slow band is 9 in 2^-14
+    assert all(abs(bow + 0.004 * 2 ** 14) < 12 for bow in bows), f"bows {bows} for a bow of -66"
     for _ in range(10):
         await next_edge(dut)
 

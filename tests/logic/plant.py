@@ -21,8 +21,11 @@ def shortest_period_ns(band):
     return 1e3 / (290.0 * 1.25 ** band)
 
 
-def period_ns(band, coarse, fine):
-    return shortest_period_ns(band) * (1 + COARSE_STEP * coarse + FINE_STEP * (fine - FINE_MID))
+def period_ns(band, coarse, fine, bow=0.0):
+    """Ring period; bow moves the period at mid-code off the straight line by that share of the span."""
+    u = coarse / 127
+    bend = 4 * bow * (SPAN - 1) * u * (1 - u)
+    return shortest_period_ns(band) * (1 + COARSE_STEP * coarse + bend + FINE_STEP * (fine - FINE_MID))
 
 
 def ideal_codes(band, n):
@@ -60,8 +63,9 @@ class Plant:
     """
 
     def __init__(self, dut, n, phase_error_ns=0.0, window_ns=0.5, replica_mismatch=(1.0, 1.0), speed=1.0,
-                 fixed_period_ns=None, prescaler_at_restart=None, drive_replicas=True):
+                 fixed_period_ns=None, prescaler_at_restart=None, drive_replicas=True, bow=0.0):
         self.dut = dut
+        self.bow = bow
         self.n = n
         self.window_ns = window_ns
         self.mismatch = replica_mismatch
@@ -107,7 +111,7 @@ class Plant:
     def ring_period_ns(self):
         if self.fixed_period_ns is not None:
             return self.fixed_period_ns
-        return period_ns(*self.latched) / self.speed
+        return period_ns(*self.latched, bow=self.bow) / self.speed
 
     # main ring, edge by edge
 

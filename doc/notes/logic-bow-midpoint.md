@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first cold start gave a bow of +24 to +64 (in 2^-14 of the band span) on the logic bench plant, whose period
+The first cold start gave bows of +24 to +62 (in 2^-14 of the band span) in five of the eight bands of the logic bench plant, whose period
 is exactly linear in the coarse code. The bow correction would then have moved a mid-band estimate by up to half
 a coarse code.
 
