@@ -103,7 +103,7 @@ module cold_start #(
     logic [2:0]  post_band;
     logic        post_start, post_busy;
 
-    // serial divider: QBITS quotient bits of (dividend / divisor), one a cycle
+    // serial divider, one quotient bit a cycle
     localparam int AW = 62;
     localparam int DW = 57;
 

@@ -61,14 +61,19 @@ async def start(dut, plant, n, period):
     await FallingEdge(dut.clk_ref)
     dut.rst_n.value = 1
     cocotb.start_soon(plant.run_reference())
-    cocotb.start_soon(release_write(dut))
+    WRITES[0] += 1
+    cocotb.start_soon(release_write(dut, WRITES[0]))
     return plant
 
 
-async def release_write(dut):
+WRITES = [0]                  # writes posted so far, so that a release never idles a later write
+
+
+async def release_write(dut, token=None):
     await RisingEdge(dut.clk_ref)
     await FallingEdge(dut.clk_ref)
-    registers_idle(dut)
+    if token is None or token == WRITES[0]:
+        registers_idle(dut)
 
 
 async def bring_up(dut, n=24, band=4, coarse=None, fine=None, phase_error_ns=0.0, **plant_options):
@@ -140,7 +145,8 @@ def post_write(dut, address, value):
     dut.reg_we.value = 1
     dut.reg_addr.value = address
     dut.reg_wdata.value = value
-    cocotb.start_soon(release_write(dut))
+    WRITES[0] += 1
+    cocotb.start_soon(release_write(dut, WRITES[0]))
 
 
 async def write_register(dut, address, value):
@@ -813,6 +819,35 @@ async def registers_in_and_out_of_range(dut):
 
 
 # park and wake
+
+@cocotb.test()
+async def lock_filter_from_registers(dut):
+    """K = 3 and L = 2 written while the loop runs: three hits set the flag, two misses clear it, and the
+    first-gear Kp of 5 and tracking gear of 3 reach the filter."""
+    plant = await bring_up_manual(dut, n=16)
+    for address, value in ((ADDR_K, 3), (ADDR_L, 2), (ADDR_KP, 5), (ADDR_GEAR, 3)):
+        await write_register(dut, address, value)
+    plant.forced = (1, 1)
+    for _ in range(3):
+        await to_falling(dut)
+    assert int(dut.lock.value) == 1, "no lock before the pattern"
+    pattern = [0, 0, 1, 1, 1, 0, 1, 0, 1, 0, 0]
+    expect = [1, 0, 0, 0, 1, 1, 1, 1, 1, 1, 0]
+    seen, gears = [], []
+    for index, window in enumerate(pattern):
+        plant.forced = (index & 1, window)
+        await to_falling(dut)
+        seen.append(int(dut.lock.value))
+        gears.append(int(dut.loop_filter.gear.value))
+    misses = []
+    if seen != expect:
+        misses.append(f"lock {seen}, expected {expect}")
+    if max(gears) != 3:
+        misses.append(f"gears {gears}, the tracking floor is 3")
+    if abs(dut.loop_filter.proportional.value.to_signed()) != (5 << FRAC) >> gears[-1]:
+        misses.append("proportional gain is not Kp 5 at its gear")
+    assert not misses, "; ".join(misses)
+
 
 @cocotb.test()
 async def park_and_wake(dut):
