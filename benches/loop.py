@@ -410,8 +410,14 @@ def logic_interface(vvp, preset, ratio, analog_inputs, vcd):
     are unknown, and their bridges give the levels of a long reset (preset codes, run low, replicas off), so
     that the operating point holds the preset banks.
     """
+    # N comes from the register block, whose reset value is the only ratio a deck without register writes can run
+    reset_ratio = re.search(r'\bn\s*<=\s*5\'d(\d+);', (ROOT / 'rtl' / 'regs.sv').read_text())
+    if reset_ratio is None:
+        raise BenchError('reset value of N not found in rtl/regs.sv')
+    if int(reset_ratio.group(1)) != ratio:
+        raise BenchError(f'the logic resets to N = {reset_ratio.group(1)}, not the N = {ratio} of this run')
     band, coarse, fine = preset
-    constants = dict(n_ratio=ratio, preset_band=band, preset_coarse=coarse, preset_fine=fine, cal_bypass=1, reg_we=0,
+    constants = dict(preset_band=band, preset_coarse=coarse, preset_fine=fine, cal_bypass=1, reg_we=0,
                      reg_addr=0, reg_wdata=0)
     idle = re.compile(r'(cnt|ph)_(main|l|h)$')
     reset_levels = dict(band=band, coarse=coarse, fine=fine >> FINE_FRACTION, rep_band=band)
