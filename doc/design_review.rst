@@ -67,7 +67,9 @@ First reading
        never rises.
      - Step to the adjacent band when the coarse code reaches an end or an estimate falls outside, and rewrite the
        band table entry.
-     - To come with the sequencer and band table
+     - cocotb ``temperature_ramp_band_steps`` (N = 18, cold start at 25 C, -40 to 125 C: the stale-band scaling
+       moves band 3 to 2 at -40 C and the coarse-end step moves band 2 to 3 at 57 C, locked at the end), and
+       ``estimate_outside_every_band``
    * - R8
      - serious
      - The 40-cycle transistor loop needs 36 to 75 minutes a corner.
@@ -84,7 +86,8 @@ First reading
      - moderate
      - A 3% overlap with a 2% table margin raises cal_fail for a covered ratio.
      - Overlap designed at 5% or more, cal_fail only when no band contains the target.
-     - To come with the band table
+     - cocotb ``cold_start_fills_band_table`` (N = 18 inside the overlap of bands 2 and 3, band 3 chosen by the
+       larger margin, table against ``model/calibration.py`` bit for bit) and ``calibration_fails_for_one_ratio``
    * - R11
      - moderate
      - A 3 MHz acquisition bandwidth with the f/4 handover latency at N = 12 is unstable.
@@ -95,7 +98,7 @@ First reading
      - moderate
      - Only N is range-checked, so M = 0, K = 0, L = 0 or Ki = 0 break the loop.
      - Every register field refused outside its range, old value kept, reg_error set.
-     - To come with the register block
+     - cocotb ``registers_in_and_out_of_range`` and ``lock_filter_from_registers``
    * - R13
      - moderate
      - run taken straight from clk_ref forces stage 0 at any phase and sends runts to clk_out, the counter and the
@@ -136,18 +139,19 @@ Second reading
    * - S3
      - A coarse/fine swap during tracking can step the frequency by up to the 0.1% INL allowance, which the tracking
        gains take about 110 cycles to absorb while the phase error passes the window.
-     - Not built yet. Rule for the re-centring swap: the filter raises Kp and Ki for the cycles after a swap until
-       the detector changes sign twice, then returns to the tracking gains, and a model run drifts through swaps
-       (major carries included) with the simulated code steps.
-     - To come with the swap (``review-S3`` in ``signoff/pending``)
+     - Built in the logic. A swap in lock lowers the gear by two, so Kp and Ki are four times the tracking
+       gains, for the next 16 strobes, after which the filter's own gear applies again. The model does not
+       mirror the boost yet.
+     - cocotb ``swap_in_lock_with_gain_boost``; the model run through swaps is still open
+       (``review-S3`` in ``signoff/pending``)
    * - S4
      - After drift since cold start, a stored band for another ratio can be stale, so a ratio change needs a second
        four-period count and the flag comes at about edge 17.
-     - Not built yet. Rule for the band table: it also stores the period ratio between adjacent bands, so that
-       when a target falls outside the stored band the counts just taken are scaled to the next band and divided
-       there without a second count. Relock cases with the cold start at another temperature and supply go with
-       the model bench.
-     - To come with the band table (``review-S4`` in ``signoff/pending``)
+     - Built in the logic. Cold start stores the Q2.14 period ratios between adjacent bands. When 40N falls
+       outside the stored band, the corrected range is scaled to the next band, one band an edge, and divided
+       there without a second count; one step moves the restart to edge 9 and the flag to edge 12.
+     - cocotb ``estimate_outside_every_band`` and ``temperature_ramp_band_steps``; relock cases with the cold
+       start at another temperature and supply in the model (``review-S4`` in ``signoff/pending``)
    * - S5
      - At ff and N = 12 the budgeted FEA error of 0.42% moves the feedback edge out of the 0.35 ns window before the
        first correction can act, and the first gear cannot reverse it.
