@@ -10,7 +10,7 @@ reaches the bank within the same reference period.
 
 ```
             +------------------------------- rislok_ctrl (SystemVerilog) ------------------------------+
- n_ratio -> | sequencer + band search | FEA (4-period counts, 2-period divide) | PI filter | sigma-delta |
+ regs ----> | cold start, band table  | FEA (4-period counts, 2-period divide) | PI filter | sigma-delta |
             |        on clk_ref                                                |   on sdm_clk, strobe    |
             +-----------+----------------------+----------------+--------------+---+---------+-------+---+
                         | band, coarse         | rep_en, rep_band | early, in_window  | fb      | fine  |
