@@ -2,10 +2,13 @@
 // Control registers on clk_ref. A write outside a field's range is refused: the field keeps its
 // value and the sticky reg_error is set, until a write of 1 to its bit in the status register.
 // n_next and park_next show an accepted write on the edge that takes it, so that the sequencer
-// can start a relock on that same edge.
+// can start a relock on that same edge. K, L and the two gains reach the filters on sdm_clk through
+// copies that follow the fields only while the ring side is held (sync, estimate, park, cold start).
+// A write while the loop runs therefore reads back at once but acts from the next sync or relock.
 module regs (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       ring_held,
     input  logic       we,
     input  logic [2:0] addr,
     input  logic [7:0] wdata,
@@ -16,7 +19,7 @@ module regs (
     input  logic [1:0] state,
     output logic [4:0] n,
     output logic [3:0] m,
-    output logic [2:0] k,
+    output logic [2:0] k,               // ring-domain copies
     output logic [2:0] l,
     output logic [2:0] kp_first,
     output logic [2:0] track_gear,
@@ -44,7 +47,8 @@ module regs (
         endcase
     end
 
-    logic accept;
+    logic [2:0] k_field, l_field, kp_field, gear_field;
+    logic       accept;
 
     assign accept    = we && in_range;
     assign n_next    = accept && addr == ADDR_N ? wdata[4:0] : n;
@@ -54,10 +58,10 @@ module regs (
         if (!rst_n) begin
             n          <= 5'd24;
             m          <= 4'd8;
-            k          <= 3'd2;
-            l          <= 3'd4;
-            kp_first   <= 3'd3;
-            track_gear <= 3'd5;
+            k_field    <= 3'd2;
+            l_field    <= 3'd4;
+            kp_field   <= 3'd3;
+            gear_field <= 3'd5;
             park       <= 1'b0;
             reg_error  <= 1'b0;
         end else if (we) begin
@@ -67,13 +71,29 @@ module regs (
                 case (addr)
                     ADDR_N:      n          <= wdata[4:0];
                     ADDR_M:      m          <= wdata[3:0];
-                    ADDR_K:      k          <= wdata[2:0];
-                    ADDR_L:      l          <= wdata[2:0];
-                    ADDR_KP:     kp_first   <= wdata[2:0];
-                    ADDR_GEAR:   track_gear <= wdata[2:0];
+                    ADDR_K:      k_field    <= wdata[2:0];
+                    ADDR_L:      l_field    <= wdata[2:0];
+                    ADDR_KP:     kp_field   <= wdata[2:0];
+                    ADDR_GEAR:   gear_field <= wdata[2:0];
                     ADDR_PARK:   park       <= wdata[0];
                     ADDR_STATUS: if (wdata[2]) reg_error <= 1'b0;
                 endcase
+        end
+    end
+
+    // Copies for the ring domain. They change only while its flops are held clear, and the release of
+    // that hold is the restarting reference edge, so no strobe can take a value half-changed.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            k          <= 3'd2;
+            l          <= 3'd4;
+            kp_first   <= 3'd3;
+            track_gear <= 3'd5;
+        end else if (ring_held) begin
+            k          <= k_field;
+            l          <= l_field;
+            kp_first   <= kp_field;
+            track_gear <= gear_field;
         end
     end
 
@@ -85,10 +105,10 @@ module regs (
             case (addr)
                 ADDR_N:      rdata <= 8'(n);
                 ADDR_M:      rdata <= 8'(m);
-                ADDR_K:      rdata <= 8'(k);
-                ADDR_L:      rdata <= 8'(l);
-                ADDR_KP:     rdata <= 8'(kp_first);
-                ADDR_GEAR:   rdata <= 8'(track_gear);
+                ADDR_K:      rdata <= 8'(k_field);
+                ADDR_L:      rdata <= 8'(l_field);
+                ADDR_KP:     rdata <= 8'(kp_field);
+                ADDR_GEAR:   rdata <= 8'(gear_field);
                 ADDR_PARK:   rdata <= 8'(park);
                 ADDR_STATUS: rdata <= {state, band, reg_error, cal_fail, lock};
             endcase

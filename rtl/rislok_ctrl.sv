@@ -67,13 +67,13 @@ module rislok_ctrl #(
     logic       park_next;
     logic [1:0] activity;
     logic [2:0] band_q, rep_band_q;
-    logic       rep_en_q;
+    logic       rep_en_q, ring_clear;
 
     assign activity = state == TRACK ? 2'd0 : (state == PARK ? 2'd3
                       : (state == BLANK || state == CALIBRATE ? 2'd2 : 2'd1));
 
     regs registers (
-        .clk(clk_ref), .rst_n,
+        .clk(clk_ref), .rst_n, .ring_held(ring_clear),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
         .lock(lock_seen), .cal_fail, .band(band_q), .state(activity),
         .n(), .m(lock_m), .k(lock_k), .l(lock_l), .kp_first, .track_gear,
@@ -113,7 +113,7 @@ module rislok_ctrl #(
     // ring_reload is high while the estimate's word goes in. Both fall only on the restarting
     // reference edge, while the ring is still stopped, and the first sdm_clk edge comes a ring
     // cycle or more later: that recovery margin is a path the flow must check.
-    logic ring_clear, ring_reload, ring_hold;
+    logic ring_reload, ring_hold;
 
     // The ring may run when reset ends, so the ring side also waits for a release synchronised to
     // sdm_clk. ring_reload needs none: with the strobe held off, its flops keep their cleared value.
@@ -233,8 +233,7 @@ module rislok_ctrl #(
         .sdm_clk, .clear(ring_hold), .fb, .strobe
     );
 
-    // K, L and the gains cross into the ring domain unsynchronised. They are static in use, and a
-    // write while the loop runs can only upset the strobe on which it lands.
+    // K, L and the gains come from copies that change only while the ring side is held
     lock_filter lock_flag (
         .sdm_clk, .k(lock_k), .l(lock_l), .clear(ring_hold), .strobe, .in_window, .lock, .missed
     );

@@ -782,7 +782,12 @@ def signal(dut, path):
 @cocotb.test()
 async def registers_in_and_out_of_range(dut):
     """Every field: reset value, both ends taken, both neighbours outside refused with the old value kept
-    and reg_error set, then cleared by a write of 1 to its status bit."""
+    and reg_error set, then cleared by a write of 1 to its status bit.
+
+    The plant drives no replica counts, so the estimates of the N writes find no band and the loop is left
+    frozen with the ring side held. The ring-domain copies of K, L and the gains then follow their fields
+    an edge later, which the read-back gives them.
+    """
     await bring_up_manual(dut, n=24)
     misses = []
 
@@ -814,23 +819,70 @@ async def registers_in_and_out_of_range(dut):
             misses.append(f"{name}: {target} {signal(dut, target)} after refused writes, kept {kept}")
         if address == ADDR_N:
             await settle_to_track(dut)
+            assert int(dut.ring_clear.value) == 1, "ring side not held after the N writes"
     assert int(dut.registers.park.value) == 0, "left parked"
     assert not misses, "; ".join(misses)
 
 
 # park and wake
 
+RING_COPIES = ((ADDR_K, "lock_flag.k"), (ADDR_L, "lock_flag.l"), (ADDR_KP, "loop_filter.kp_first"),
+               (ADDR_GEAR, "loop_filter.track_gear"))
+
+
+def ring_copies(dut):
+    return [signal(dut, path) for _, path in RING_COPIES]
+
+
 @cocotb.test()
 async def lock_filter_from_registers(dut):
-    """K = 3 and L = 2 written while the loop runs: three hits set the flag, two misses clear it, and the
-    first-gear Kp of 5 and tracking gear of 3 reach the filter."""
+    """K = 3, L = 2, first-gear Kp 5 and tracking gear 3 written in lock act only from the next sync.
+
+    Until the sync the flag survives three misses (L = 4) and the tracking gains stay Kp 3 at gear 5.
+    After it three hits set the flag, two misses clear it, and the gains are Kp 5 down to gear 3.
+    """
     plant = await bring_up_manual(dut, n=16)
-    for address, value in ((ADDR_K, 3), (ADDR_L, 2), (ADDR_KP, 5), (ADDR_GEAR, 3)):
+    for _ in range(2):              # edge 2's feedback rise is the dropped first status
+        await to_falling(dut)
+    for index in range(10):
+        plant.forced = (index & 1, 1)
+        await to_falling(dut)
+    assert int(dut.lock.value) == 1 and int(dut.loop_filter.gear.value) == TRACK_GEAR, "not locked at gear 5"
+
+    written = (3, 2, 5, 3)
+    for (address, _), value in zip(RING_COPIES, written):
         await write_register(dut, address, value)
+    misses = []
+    for (address, _), value in zip(RING_COPIES, written):
+        if await read_register(dut, address) != value:
+            misses.append(f"register {address} does not read back {value}")
+
+    # the old settings while the loop runs
+    pattern = [0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 1]
+    for index, window in enumerate(pattern):
+        plant.forced = (index & 1, window)
+        await to_falling(dut)
+        state = (int(dut.lock.value), int(dut.run.value), ring_copies(dut), int(dut.loop_filter.gear.value),
+                 abs(dut.loop_filter.proportional.value.to_signed()))
+        if state != (1, 1, [2, 4, 3, 5], TRACK_GEAR, (KP_FIRST << FRAC) >> TRACK_GEAR):
+            misses.append(f"status {index} before the sync: lock, run, copies, gear, Kp {state}")
+    assert not misses, "; ".join(misses)
+
+    # a sync, after which the new settings hold
+    plant.forced = (0, 0)
+    assert await run_until(dut, lambda: int(dut.run.value) == 0, 12), "no sync"
     plant.forced = (1, 1)
+    restarts = len(plant.restarts)
+    while len(plant.restarts) == restarts:
+        await to_falling(dut)
+    if ring_copies(dut) != list(written):
+        misses.append(f"copies {ring_copies(dut)} after the sync")
+    seen = []
     for _ in range(3):
         await to_falling(dut)
-    assert int(dut.lock.value) == 1, "no lock before the pattern"
+        seen.append(int(dut.lock.value))
+    if seen != [0, 0, 1]:
+        misses.append(f"lock {seen} on three hits after the sync")
     pattern = [0, 0, 1, 1, 1, 0, 1, 0, 1, 0, 0]
     expect = [1, 0, 0, 0, 1, 1, 1, 1, 1, 1, 0]
     seen, gears = [], []
@@ -839,13 +891,57 @@ async def lock_filter_from_registers(dut):
         await to_falling(dut)
         seen.append(int(dut.lock.value))
         gears.append(int(dut.loop_filter.gear.value))
-    misses = []
     if seen != expect:
         misses.append(f"lock {seen}, expected {expect}")
     if max(gears) != 3:
         misses.append(f"gears {gears}, the tracking floor is 3")
     if abs(dut.loop_filter.proportional.value.to_signed()) != (5 << FRAC) >> gears[-1]:
         misses.append("proportional gain is not Kp 5 at its gear")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def settings_wait_for_relock(dut):
+    """K = 7, L = 1, first-gear Kp 4 and tracking gear 4 written in lock at N = 24 act only from the
+    relock to N = 23: the flag is held with Kp 3 at gear 5 until then, and after it is seen at edge 16."""
+    plant = await bring_up(dut, n=24, band=4)
+    assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
+    for _ in range(10):
+        await next_edge(dut)
+    written = (7, 1, 4, 4)
+    for (address, _), value in zip(RING_COPIES, written):
+        await write_register(dut, address, value)
+
+    misses = []
+    filt = dut.loop_filter
+    for index in range(20):
+        await next_edge(dut)
+        state = (int(dut.lock.value), int(dut.run.value), ring_copies(dut))
+        if state != (1, 1, [2, 4, 3, 5]):
+            misses.append(f"edge {index} after the writes: lock, run, copies {state}")
+        if int(filt.boost.value) == 0 and abs(filt.proportional.value.to_signed()) != (KP_FIRST << FRAC) >> int(filt.gear.value):
+            misses.append(f"edge {index} after the writes: Kp {filt.proportional.value.to_signed()}")
+    if int(filt.gear.value) != TRACK_GEAR:
+        misses.append(f"gear {int(filt.gear.value)} before the relock")
+
+    first = await change_ratio(dut, plant, 23)
+    gears = []
+    for _ in range(40):
+        await next_edge(dut)
+        gears.append(int(filt.gear.value))
+    rows = plant.log[first:first + 40]
+    locks = [row["lock"] for row in rows]
+    dut._log.info("relock with K = 7: lock by edge %s, gears %s", "".join(map(str, locks)), gears)
+    if [row["run"] for row in rows[:12]] != [1] * 7 + [0] + [1] * 4:
+        misses.append(f"not the relock sequence: run {[row['run'] for row in rows[:12]]}")
+    if ring_copies(dut) != list(written):
+        misses.append(f"copies {ring_copies(dut)} after the relock")
+    if 1 not in locks[1:] or locks.index(1, 1) != 16 or not all(locks[16:]):
+        misses.append(f"lock by edge {locks}, K = 7 sets it on the strobe after edge 15")
+    if max(gears) != 4 or gears[-1] != 4:
+        misses.append(f"gears {gears}, the tracking floor is 4")
+    if int(filt.boost.value) == 0 and abs(filt.proportional.value.to_signed()) != (4 << FRAC) >> gears[-1]:
+        misses.append(f"Kp {filt.proportional.value.to_signed()} is not 4 at gear {gears[-1]}")
     assert not misses, "; ".join(misses)
 
 
@@ -1022,3 +1118,4 @@ async def temperature_ramp_band_steps(dut):
         misses.append("not locked over the last 100 cycles at 125 C")
     dut._log.info("locked on %d of %d cycles", sum(locks), len(locks))
     assert not misses, "; ".join(misses)
+
