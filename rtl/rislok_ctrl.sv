@@ -6,7 +6,8 @@
 // counts over edges 1 to 5, product at 6, division at 7 and 8, ring stopped from the falling edge
 // after 6 and restarted at 8. In tracking, a lost window first re-syncs the ring with the integral
 // kept, a second loss starts an estimate, and a coarse code stuck at either end of the band
-// starts one in the adjacent band.
+// starts one in the adjacent band. An estimate that would go back to the band the loop has just
+// left, before the flag is seen in the new one, raises cal_fail and holds the loop until the next ratio.
 module rislok_ctrl #(
     parameter int          ACQ_GEAR = 0,        // floor of the gear shift before lock
     parameter logic [15:0] K_RATIO = 16'd16384, // kL and kH stand-in, Q2.14
@@ -54,6 +55,8 @@ module rislok_ctrl #(
     logic [1:0] stepped;            // band steps of this estimate: up, down
     logic       scaled;             // the product is taken from counts moved to another band
     logic       frozen;             // an estimate found no band, the loop is held until the next ratio
+    logic [2:0] left_band;          // band last stepped out of, until the flag is seen again
+    logic       left_valid;
     logic       bypass;
     logic       missed, lost_meta, lost, lock_meta, lock_seen;
 
@@ -197,6 +200,13 @@ module rislok_ctrl #(
     assign start_estimate = new_ratio || band_step || (state == TRACK && !frozen && lost && resynced);
     assign fea_done       = state == ESTIMATE && step == 4'd7;
 
+    // moves back into the band just left
+    logic back_step, back_up, back_down;
+
+    assign back_step = left_valid && step_band == left_band;
+    assign back_up   = left_valid && rep_band_q + 3'd1 == left_band;
+    assign back_down = left_valid && rep_band_q - 3'd1 == left_band;
+
     // estimate
     logic        too_fast, too_slow;
     logic [6:0]  fea_coarse;
@@ -272,10 +282,16 @@ module rislok_ctrl #(
             stepped     <= '0;
             scaled      <= 1'b0;
             frozen      <= 1'b0;
+            left_band   <= '0;
+            left_valid  <= 1'b0;
             cal_fail    <= 1'b0;
         end else begin
             if (lock_seen)
                 resynced <= 1'b0;
+
+            // The flag is still seen for two edges after an estimate has cleared it.
+            if (lock_seen && state == TRACK)
+                left_valid <= 1'b0;
 
             case (state)
                 TRACK: begin
@@ -294,8 +310,13 @@ module rislok_ctrl #(
                         resynced   <= 1'b0;
                         frozen     <= 1'b0;
                         cal_fail   <= 1'b0;
-                        if (new_ratio)
-                            n <= n_next;
+                        if (new_ratio) begin
+                            n          <= n_next;
+                            left_valid <= 1'b0;
+                        end else if (band_step && !back_step) begin
+                            left_band  <= band_q;
+                            left_valid <= 1'b1;
+                        end
                     end else if (start_sync) begin
                         state       <= SYNC;
                         step        <= '0;
@@ -320,6 +341,7 @@ module rislok_ctrl #(
                         scaled     <= 1'b0;
                         resynced   <= 1'b0;
                         frozen     <= 1'b0;
+                        left_valid <= 1'b0;
                         cal_fail   <= refused;
                         if (holds)
                             n <= n_next;
@@ -342,23 +364,35 @@ module rislok_ctrl #(
                     step <= step + 4'd1;
                     case (step)
                         4'd5: begin
-                            if (!too_fast && !too_slow) begin
+                            if (left_valid && rep_band_q == left_band) begin
+                                // a coarse-end step back into the band just left
+                                rep_en_q <= 1'b0;
+                                cal_fail <= 1'b1;
+                                frozen   <= 1'b1;
+                                state    <= TRACK;
+                            end else if (!too_fast && !too_slow) begin
                                 run_request <= 1'b0;
                                 rep_en_q    <= 1'b0;
-                            end else if (too_fast && rep_band_q != 3'd7 && !stepped[1]) begin
+                            end else if (too_fast && rep_band_q != 3'd7 && !stepped[1] && !back_up) begin
+                                left_band  <= rep_band_q;
+                                left_valid <= 1'b1;
                                 rep_band_q <= rep_band_q + 3'd1;
                                 rep_en_q   <= 1'b0;
                                 stepped[0] <= 1'b1;
                                 scaled     <= 1'b1;
                                 step       <= 4'd5;
-                            end else if (too_slow && rep_band_q != 3'd0 && !stepped[0]) begin
+                            end else if (too_slow && rep_band_q != 3'd0 && !stepped[0] && !back_down) begin
+                                left_band  <= rep_band_q;
+                                left_valid <= 1'b1;
                                 rep_band_q <= rep_band_q - 3'd1;
                                 rep_en_q   <= 1'b0;
                                 stepped[1] <= 1'b1;
                                 scaled     <= 1'b1;
                                 step       <= 4'd5;
                             end else begin
-                                // the ring runs on, frozen, until the next ratio
+                                // The ring runs on, frozen, until the next ratio. A step back into the band
+                                // just left ends here too, because that band has failed this ratio as well
+                                // and going back would only repeat the two relocks.
                                 rep_en_q <= 1'b0;
                                 cal_fail <= 1'b1;
                                 frozen   <= 1'b1;

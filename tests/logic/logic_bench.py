@@ -1119,3 +1119,89 @@ async def temperature_ramp_band_steps(dut):
     dut._log.info("locked on %d of %d cycles", sum(locks), len(locks))
     assert not misses, "; ".join(misses)
 
+
+# band gap
+
+GAP_SCALE = (1.0, 1.0, 1.0, 1.0, 0.93, 1.0, 1.0, 1.0)
+GAP_SLOW = 0.985
+
+
+def estimates_of(rows):
+    """(edge, band the loop was in, first replica band) of each estimate started in rows."""
+    return [(row["edge"], previous["band"], row["rep_band"]) for previous, row in zip(rows, rows[1:])
+            if row["state"] == STATE_ESTIMATE and previous["state"] != STATE_ESTIMATE]
+
+
+def log_bands(dut, rows):
+    for name in ("band", "rep_band", "state", "lock", "cal_fail"):
+        dut._log.info("%-8s %s", name, "".join(str(row[name]) for row in rows))
+
+
+@cocotb.test()
+async def band_step_into_a_gap(dut):
+    """N = 23 (575 MHz) in a gap between bands 3 and 4 of a plant whose band 4 runs 7% faster than the
+    stand-in band ratio of 1.25 says. The loop locks in band 3 at coarse 0, then the ring slows by 1.5%
+    over 300 cycles and band 3 no longer reaches. The coarse-end rule steps to band 4, whose estimate
+    finds 575 MHz below its range and would move the counts back to band 3. That return raises
+    cal_fail and the loop stays frozen in band 3, where it used to step to and fro for good.
+    A new ratio inside band 3 then relocks.
+    """
+    plant = await bring_up(dut, n=23, band=3, coarse=0, fine=1091, band_scale=GAP_SCALE)
+    assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
+    start = plant.edge
+    for index in range(1000):
+        plant.speed = 1.0 - (1.0 - GAP_SLOW) * min(1.0, index / 300)
+        await next_edge(dut)
+    rows = plant.log[start:]
+    events = estimates_of(rows)
+    dut._log.info("estimates (edge, band, first replica band): %s", events)
+    misses = []
+    if len(events) != 1 or events[0][1:] != (3, 4):
+        log_bands(dut, rows[150:300])
+        misses.append(f"estimates {events}, expected one coarse-end step from band 3 to 4")
+    else:
+        after = [row for row in rows if row["edge"] > events[0][0] + 6]
+        if not all(row["cal_fail"] and row["band"] == 3 and row["run"] and not row["rep_en"] for row in after):
+            misses.append("not frozen in band 3 with cal_fail after the estimate")
+        if len({(row["out_coarse"], row["out_fine"]) for row in after}) != 1:
+            misses.append("codes moved while frozen")
+    if any(row["cal_fail"] for row in rows if not events or row["edge"] < events[0][0]):
+        misses.append("cal_fail before the band step")
+
+    # 550 MHz is inside band 3
+    first = await change_ratio(dut, plant, 22)
+    for _ in range(30):
+        await next_edge(dut)
+    rows = plant.log[first:first + 30]
+    locks = [row["lock"] for row in rows]
+    if 1 not in locks[1:] or locks.index(1, 1) != 11 or not all(locks[11:]) or rows[-1]["cal_fail"] or rows[-1]["band"] != 3:
+        misses.append(f"N 22: lock by edge {locks}, cal_fail {rows[-1]['cal_fail']}, band {rows[-1]['band']}")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def estimate_back_into_band_left(dut):
+    """The same gap, entered by the estimates of a lost window. The ring starts 5.6% slow in band 3 at
+    coarse 0: its estimate moves the counts to band 4, whose code is wrong by the band ratio, so the
+    window is lost again, and the next estimate, in band 4, would move them back to band 3. That return
+    raises cal_fail and the loop stays frozen in band 4.
+    """
+    plant = await bring_up(dut, n=23, band=3, coarse=0, fine=2048, band_scale=GAP_SCALE, speed=GAP_SLOW)
+    for _ in range(300):
+        await next_edge(dut)
+    rows = plant.log
+    events = estimates_of(rows)
+    dut._log.info("estimates (edge, band, first replica band): %s", events)
+    misses = []
+    if [event[1:] for event in events] != [(3, 3), (4, 4)]:
+        log_bands(dut, rows[:120])
+        misses.append(f"estimates {events}, expected one in band 3 that moves to 4 and one in band 4")
+    else:
+        if rows[events[0][0] + 8]["band"] != 4:
+            misses.append("the first estimate did not restart the ring in band 4")
+        after = rows[events[1][0] + 6:]
+        if not all(row["cal_fail"] and row["band"] == 4 and row["run"] and not row["rep_en"] for row in after):
+            misses.append("not frozen in band 4 with cal_fail after the second estimate")
+    if any(row["lock"] for row in rows[5:]):
+        misses.append("lock flagged in the gap")
+    assert not misses, "; ".join(misses)

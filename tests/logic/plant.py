@@ -63,9 +63,10 @@ class Plant:
     """
 
     def __init__(self, dut, n, phase_error_ns=0.0, window_ns=0.5, replica_mismatch=(1.0, 1.0), speed=1.0,
-                 fixed_period_ns=None, prescaler_at_restart=None, drive_replicas=True, bow=0.0):
+                 fixed_period_ns=None, prescaler_at_restart=None, drive_replicas=True, bow=0.0, band_scale=None):
         self.dut = dut
         self.bow = bow
+        self.band_scale = band_scale or (1.0,) * 8   # period of each band against the plant's 1.25 ladder
         self.n = n
         self.window_ns = window_ns
         self.mismatch = replica_mismatch
@@ -111,7 +112,7 @@ class Plant:
     def ring_period_ns(self):
         if self.fixed_period_ns is not None:
             return self.fixed_period_ns
-        return period_ns(*self.latched, bow=self.bow) / self.speed
+        return period_ns(*self.latched, bow=self.bow) * self.band_scale[self.latched[0]] / self.speed
 
     # main ring, edge by edge
 
@@ -250,8 +251,9 @@ class Plant:
             self.replica_high = Ring(0.81)
         if self.replica_low is not None and self.drive_replicas:
             if not fresh:
-                low = shortest_period_ns(rep_band) * SPAN * self.mismatch[0] / self.speed
-                high = shortest_period_ns(rep_band) * self.mismatch[1] / self.speed
+                shortest = shortest_period_ns(rep_band) * self.band_scale[rep_band]
+                low = shortest * SPAN * self.mismatch[0] / self.speed
+                high = shortest * self.mismatch[1] / self.speed
                 self.replica_low.cycles += REF_NS / low
                 self.replica_high.cycles += REF_NS / high
             self.dut.cnt_l.value, self.dut.ph_l.value = self.replica_low.reading()
