@@ -2,6 +2,8 @@
 
 Runs of `bash benches/crossings.sh` started 2026-12-21 02:22 UTC,
 each `signoff sim CONFIG BENCH --corner CORNER [--at ...] --samples 0 -j 1` on the schematic.
+The counter row at ff_hot_1v71 is a rerun of that case alone, started 2026-12-21 03:11 UTC, after ripple
+stages 1 to 3 became static toggle flops. The other counter rows were run with those stages still TSPC.
 
 | case | configuration | corner | conditions |
 |---|---|---|---|
@@ -30,7 +32,7 @@ each `signoff sim CONFIG BENCH --corner CORNER [--at ...] --samples 0 -j 1` on t
 | phasesync | ff_hot_1v71 | restart_skew | -15.2143 ps | at least -50, at most 50 | met on the schematic | 4.771 | 288 |
 | phasesync | ff_hot_1v71 | divider_restart | 0 cycles | at most 0 | met on the schematic | 4.771 | 288 |
 | fea | ff_hot_1v71 | fea_error | 0.1437 % | at least -1, at most 1 | met on the schematic | 6.530 | 394 |
-| counter | ff_hot_1v71 | count_merge | 3201 tenths | at most 1 | missed on the schematic | 5.636 | 342 |
+| counter | ff_hot_1v71 | count_merge | 1 tenths | at most 1 | met on the schematic | 5.372 | 330 |
 | dco | ff_hot_1v71 | dco_low_end | 211.559 MHz | at most 300 | met on the schematic | 2.002 | 122 |
 | dco | ff_hot_1v71 | dco_high_end | 935.46 MHz | at least 600 | met on the schematic | 2.002 | 122 |
 | dco | ff_hot_1v71 | band_overlap | 9.32499 % | at least 3 | met on the schematic | 2.002 | 122 |

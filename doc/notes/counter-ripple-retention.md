@@ -24,3 +24,6 @@ Stages 0 to 3 stay TSPC (longest phase 16 cycles, about 120 ns at 130 MHz). Stag
 master-slave toggle flop (cnt_tffs) with clocked keepers, which holds its state for any clock phase. Speed
 is no concern there because those stages toggle at most every 64 ring cycles. The settled copy of the ripple
 bits and the count register are refreshed every 4 and every 1 ring cycles, so they stay TSPC.
+
+At ff and 125 C a TSPC stage lasted far less than this droop suggests, and stages 1 to 3 became static as
+well (see "Counter: ripple stages at the hot fast crossing").

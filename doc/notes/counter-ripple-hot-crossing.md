@@ -1,0 +1,72 @@
+# Counter: ripple stages at the hot fast crossing
+
+## What failed
+
+The counter bench at ff, 125 C and 1.71 V, a crossing of the specification's ranges that CI does not run,
+read count errors of -3200 to +3201 tenths against a limit of one tenth (slowest replica at 213.5 MHz,
+schematic with wire loads). Every other corner and crossing read one tenth.
+
+## Cause
+
+Stages 0 to 3 of the ripple counter were TSPC toggle flops (cnt_tff), sized from a droop measured at ss and
+125 C, where a floating node lasts about 300 ns. The fast process leaks far more at 125 C. Stage 2 is clocked
+by q1, which stays high for eight ring cycles (37.5 ns) behind the slowest replica. In that phase node a
+floats low and leaks up until the evaluate nfet conducts, the precharged node b falls, and q2 flips with
+its clock still high. The stages behind it take that as a carry, so the count jumps by tens to hundreds.
+
+We measured the retention on one cnt_tff, clocked from a 50 ohm source through two inverters and loaded
+like a ripple stage (the clock of the next stage and a copy flop input), with clock phases of 200 ns. The
+same deck held a cnt_tffs beside it. Both ran on the schematic with the kit's models at each condition:
+
+| condition | node b, clock high | q flips, clock high | qb drift, clock low | q flips, clock low |
+|---|---|---|---|---|
+| ff, 125 C, 1.71 V | 0.1 V down at 16.8 ns, below mid-supply at 28.1 ns | 28.6 ns | 0.10 V at 9.4 ns, 0.24 V at 18.8 ns | 139 ns |
+| ss, 125 C, 1.71 V | within 0.1 V for 200 ns | no | at most 0.16 V in 200 ns | no |
+| tt, 25 C, 1.8 V | within 0.1 V for 200 ns | no | at most 0.01 V in 200 ns | no |
+
+The clock-low row is the state with qb floating low, which is the only one the deck reached. The static
+flop toggled once on each rising edge and never otherwise at all three conditions.
+
+Stage k sees a clock phase of 2^(k+1) ring cycles. Behind the slowest ring of each condition the phases of
+stages 0 and 1 are:
+
+| condition | slowest ring (MHz) | from | stage 0 phase (ns) | stage 1 phase (ns) |
+|---|---|---|---|---|
+| tt, 25 C, 1.8 V | 200.2 | dco bench, tt | 10.0 | 20.0 |
+| ss, 125 C, 1.71 V | 146.5 | dco bench, ss | 13.7 | 27.3 |
+| ff, -40 C, 1.89 V | 259.6 | dco bench, ff | 7.7 | 15.4 |
+| ff, 125 C, 1.71 V | 213.4 | counter bench, slowest replica | 9.4 | 18.8 |
+
+The other crossings are either cold (-40 C), where leakage is far below that at tt, or ss at 125 C and
+1.71 V, which is the ss row. Only the hot fast crossing comes near the TSPC retention. There stage 1 is
+high for 18.8 ns, just past the 16.8 ns at which node b starts to fall, and stage 2 for 37.5 ns, past the
+28.6 ns at which the flop flips.
+
+## Fix
+
+Stages 1 to 3 now use the static toggle flop cnt_tffs, like stages 4 to 7, so every stage whose clock
+phase can reach 18.8 ns holds its state for any phase. Stage 0 stays TSPC. Its longest phase is 9.4 ns at
+the hot fast crossing, a third of the 28.6 ns at which a TSPC stage flips there and about half of the
+16.8 ns at which node b starts to fall. Keeping it also keeps the hold timing against the copy register
+(see "Counter: copy register takes the new ripple bit"). The prescaler, the copy and count registers and
+the read path are unchanged. The bench presets the stored nodes of the static stages in the same way as
+for stages 4 to 7.
+
+A static stage is slower than a TSPC one, so we checked that the ripple still settles before the copy
+register takes it. In a run of the counter deck at ff (-40 C, 1.89 V) on its fastest ring, 1122 MHz, with
+only the first of its four runs and the ripple bits written out, an eight-stage carry settled 1161 ps after
+the ckq rise, and the next ckq rise came 2398 ps later (copy period 3565 ps). Bit 0 moves 227 ps after ckq
+and each static stage adds 128 to 153 ps.
+
+With the change the counter bench gave (`signoff sim signoff/rislok.toml counter --corner C`, schematic):
+
+| corner | ring | count_error_tenths | carry_lengths_covered | undefined_reads | cpu_min | wall (min) |
+|---|---|---|---|---|---|---|
+| tt | fastest, 846.9 MHz | 1 | 8 | 0 | 4.22 | 4.3 |
+| ss | slowest replica, 147.8 MHz | 1 | 8 | 0 | 4.95 | 5.0 |
+| ff | fastest, 1124.1 MHz | 1 | 8 | 0 | 5.28 | 5.4 |
+| ff, 125 C, 1.71 V | slowest replica, 213.4 MHz | 1 | 8 | 0 | 5.37 | 5.5 |
+
+The last row was run with `--corner ff --at temp=125 --at vdd=1.71`, as in the crossing script. The dco
+bench at tt, whose ring carries the counter's taps and capture flops as loads, gave 200.2 MHz, 827.9 MHz and
+a band overlap of 6.48%, the same as before the change, because the change is behind the prescaler.
