@@ -67,6 +67,18 @@ With the change the counter bench gave (`signoff sim signoff/rislok.toml counter
 | ff | fastest, 1124.1 MHz | 1 | 8 | 0 | 5.28 | 5.4 |
 | ff, 125 C, 1.71 V | slowest replica, 213.4 MHz | 1 | 8 | 0 | 5.37 | 5.5 |
 
-The last row was run with `--corner ff --at temp=125 --at vdd=1.71`, as in the crossing script. The dco
-bench at tt, whose ring carries the counter's taps and capture flops as loads, gave 200.2 MHz, 827.9 MHz and
-a band overlap of 6.48%, the same as before the change, because the change is behind the prescaler.
+The last row was run with `--corner ff --at temp=125 --at vdd=1.71`, as in the crossing script. The
+counter bench at the other crossings of that script (one run at a time, `--samples 0 -j 1`) also gave one
+tenth with every carry length covered and no undefined read:
+
+| crossing | ring | count_error_tenths | cpu_min | wall (min) |
+|---|---|---|---|---|
+| ss, -40 C | fastest, 610.4 MHz | 1 | 3.80 | 3.9 |
+| ss, -40 C, 1.89 V | fastest, 754.5 MHz | 1 | 3.00 | 3.1 |
+| ff, -40 C, 1.89 V, passives high | fastest, 1124.1 MHz | 1 | 5.05 | 5.1 |
+| ss, 125 C, 1.71 V, passives low | slowest replica, 147.8 MHz | 1 | 4.48 | 4.5 |
+
+The dco bench at tt (`--corner tt`), whose ring carries the counter's taps and capture flops as loads,
+gave a lowest frequency of 200.2 MHz, a highest of 827.9 MHz and a smallest band overlap of 6.48%, the
+same as in the last whole sign-off run. The change sits behind the prescaler, so the ring does not see it.
+
