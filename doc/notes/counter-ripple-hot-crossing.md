@@ -3,7 +3,7 @@
 ## What failed
 
 The counter bench at ff, 125 C and 1.71 V, a crossing of the specification's ranges that CI does not run,
-read count errors of -3200 to +3201 tenths against a limit of one tenth (slowest replica at 213.5 MHz,
+read a count error of 3201 tenths against a limit of one tenth (slowest replica at 213.5 MHz,
 schematic with wire loads). Every other corner and crossing read one tenth.
 
 ## Cause
@@ -24,7 +24,7 @@ same deck held a cnt_tffs beside it. Both ran on the schematic with the kit's mo
 | ss, 125 C, 1.71 V | within 0.1 V for 200 ns | no | at most 0.16 V in 200 ns | no |
 | tt, 25 C, 1.8 V | within 0.1 V for 200 ns | no | at most 0.01 V in 200 ns | no |
 
-The clock-low row is the state with qb floating low, which is the only one the deck reached. The static
+The clock-low columns are for qb floating low, the only state the deck reached in that phase. The static
 flop toggled once on each rising edge and never otherwise at all three conditions.
 
 Stage k sees a clock phase of 2^(k+1) ring cycles. Behind the slowest ring of each condition the phases of
