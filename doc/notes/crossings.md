@@ -56,10 +56,9 @@ gets to 0.43 V on a and 1.61 V on b and still holds. The note on the upper rippl
 from a droop measured at ss and 125 °C, which left about 300 ns. At ff and 125 °C the leakage is far higher,
 and a floating node lasts about 30 ns.
 
-We would make stages 2 and 3 static toggle flops (cnt_tffs) like stages 4 to 7. Their clocks run at a
-sixteenth of the ring at most, so speed is no concern there. Stage 1 holds, but its node a already reaches
-0.43 V against the 0.52 V at which stage 2 let go, so it should follow as well. The carry timing changes with
-the flop, so the counter bench has to be rerun at every corner and at this crossing.
+Stages 1 to 3 are now static toggle flops (cnt_tffs) like stages 4 to 7, and the counter bench gives 1 tenth
+again at tt, ss, ff and at every crossing, this one included. The note on the counter at the hot fast crossing
+gives the retention measured against the longest clock phase and the reruns.
 
 ## DCO at ss and -40 °C
 
