@@ -28,7 +28,7 @@ listed below was met.
 
 | bench | case | row | figure | limit |
 |---|---|---|---|---|
-| counter | ff_hot_1v71 | count_merge | 3201 tenths | at most 1 |
+| counter | ff_hot_1v71 | count_merge | 3201 tenths before the mend, 1 after | at most 1 |
 | dco | ss_cold | dco_high_end | 597.3 MHz | at least 600 |
 | dco | ss_cold | band_overlap | 2.04% | at least 3 |
 | dco | ss_cold | fine_range | 2.27% | at least 2.5 |
