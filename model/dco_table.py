@@ -13,6 +13,8 @@ BANDS = 8
 
 BAND_COLUMNS = ('band', 'zero_ns', 'middle_ns', 'full_ns', 'fine_step_ps', 'replica_low_ratio',
                 'replica_high_ratio')
+# columns that older tables lack, read as 1
+START_COLUMNS = ('replica_low_start', 'replica_high_start')
 
 
 @dataclass(frozen=True)
@@ -20,7 +22,10 @@ class BandPeriods:
     """Main ring periods (s) at coarse 0, COARSE_MID and COARSE_TOP with the fine code at FINE_MID.
 
     replica_low_ratio is the period of replica L over the main ring's at coarse COARSE_TOP, and
-    replica_high_ratio that of replica H over the main ring's at coarse 0 (header drop and mismatch).
+    replica_high_ratio that of replica H over the main ring's at coarse 0 (header drop and mismatch), both
+    with the header on long enough for its supply to settle, as at cold start. replica_low_start and
+    replica_high_start are each replica's period in the live count, soon after its header turns on, over
+    its settled period.
     """
     zero: float
     middle: float
@@ -28,9 +33,12 @@ class BandPeriods:
     fine_step: float
     replica_low_ratio: float = 1.0
     replica_high_ratio: float = 1.0
+    replica_low_start: float = 1.0
+    replica_high_start: float = 1.0
 
     def __post_init__(self):
-        for name in ('zero', 'middle', 'full', 'fine_step', 'replica_low_ratio', 'replica_high_ratio'):
+        for name in ('zero', 'middle', 'full', 'fine_step', 'replica_low_ratio', 'replica_high_ratio',
+                     'replica_low_start', 'replica_high_start'):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f'{name} must be a positive finite number, not {value!r}')
@@ -111,6 +119,7 @@ def _band_from_row(row, where):
             fine_step=float(row['fine_step_ps']) * 1e-12,
             replica_low_ratio=float(row['replica_low_ratio']),
             replica_high_ratio=float(row['replica_high_ratio']),
+            **{name: float(row[name]) for name in START_COLUMNS if row.get(name) not in (None, '')},
         )
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f'{where}: {error}') from None
@@ -159,4 +168,5 @@ def band_rows(params):
     """Rows for load_json or load_csv from a parameter set."""
     return [dict(band=b, zero_ns=p.zero * 1e9, middle_ns=p.middle * 1e9, full_ns=p.full * 1e9,
                  fine_step_ps=p.fine_step * 1e12, replica_low_ratio=p.replica_low_ratio,
-                 replica_high_ratio=p.replica_high_ratio) for b, p in enumerate(params.bands)]
+                 replica_high_ratio=p.replica_high_ratio, replica_low_start=p.replica_low_start,
+                 replica_high_start=p.replica_high_start) for b, p in enumerate(params.bands)]

@@ -53,10 +53,18 @@ def window_count(start_phase, period, window):
 
 # logic: estimate
 
-def fea_code(ratio, count_low, count_high, calibration, band):
-    """The logic's estimate in a band: (status, coarse, fine word 6.6) with status ok, fast or slow."""
-    status, coarse, word = fea.estimate(count_low, count_high, ratio, calibration.k_low[band],
-                                        calibration.k_high[band], calibration.cf_ratio[band])
+def fea_code(ratio, count_low, count_high, calibration, band, target=None):
+    """The logic's estimate in a band: (status, coarse, fine word 6.6) with status ok, fast or slow.
+
+    With a target band, the counts taken in band are scaled to it by the cold-start count ratios of the
+    two bands and divided there, so a band step needs no second count.
+    """
+    k_low, k_high = calibration.k_low[band], calibration.k_high[band]
+    if target is not None:
+        k_low = calibration.scaled(k_low, calibration.main_full, band, target)
+        k_high = calibration.scaled(k_high, calibration.main_zero, band, target)
+        band = target
+    status, coarse, word = fea.estimate(count_low, count_high, ratio, k_low, k_high, calibration.cf_ratio[band])
     # re-based on the bank's mid-code, whatever fine width the estimator reference was built for
     return status, coarse, word - fea.FINE_MID + (FINE_MID << 6)
 
@@ -75,6 +83,22 @@ class Calibration:
     k_low: list
     k_high: list
     cf_ratio: list
+    table: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.fill_table()
+
+    def fill_table(self):
+        """Band table entry of every ratio, as cold start leaves it; None where no band holds 40N."""
+        if len(self.main_zero) == BANDS:
+            self.table = {ratio: self.band_for(ratio) for ratio in range(12, 25)}
+
+    @staticmethod
+    def scaled(ratio_q14, counts, band, target):
+        """A replica correction ratio carried from band to target by the main ring's cold-start counts."""
+        if not 0 <= target < BANDS:
+            raise ValueError(f'band {target} does not exist')
+        return (ratio_q14 * counts[target] + counts[band] // 2) // counts[band]
 
     def margin(self, ratio, band):
         """Margin of 40N inside the band, in sixteenths of a tenth of a four-period count."""
@@ -106,6 +130,7 @@ def calibrate(bands, rng):
         result.k_high.append(cal.ratio_q14(zero, high))
         result.cf_ratio.append(cal.cf_ratio_q6(zero, full, main[(COARSE_MID, FINE_MID)],
                                                     main[(COARSE_MID, 0)], FINE_MID))
+    result.fill_table()
     return result
 
 
@@ -131,6 +156,7 @@ class PiFilter:
         self.gear = 0
         self.last_valid = False
         self.last_early = False
+        self.pinned = 0
 
     def sync(self):
         self.proportional = 0
@@ -157,6 +183,15 @@ class PiFilter:
         elif (stepped >> self.FRAC) < s.fine_low and self.coarse > 0:
             self.coarse -= 1
             stepped += swap
+
+        # coarse at an end with the fine word past its swap point: the band cannot follow, +1 asks for a
+        # faster band and -1 for a slower one
+        if (stepped >> self.FRAC) > s.fine_high and self.coarse == COARSE_TOP:
+            self.pinned = -1
+        elif (stepped >> self.FRAC) < s.fine_low and self.coarse == 0:
+            self.pinned = 1
+        else:
+            self.pinned = 0
 
         self.gear = gear
         self.last_valid = True
@@ -452,21 +487,43 @@ class Loop:
         self.events.append((edge, 'sync'))
 
     def run_estimate(self):
-        band = self.calibration.band_for(self.ratio)
+        """Replica counts in the band of the table entry and the estimate there, or in the adjacent band when
+        40N lies outside; the entry follows a band step, and cal_fail is raised when neither band holds 40N."""
+        band = self.calibration.table.get(self.ratio)
         if band is None:
             self.events.append((self.edge, 'cal_fail'))
             return None
         periods = self.params.bands[band]
         common = 1 + self.params.drift
         start = 1000 + self.rng.random()
-        low = live_count(start, periods.period(COARSE_TOP, FINE_MID) * periods.replica_low_ratio * common)
+        low = live_count(start, periods.period(COARSE_TOP, FINE_MID) * periods.replica_low_ratio
+                         * periods.replica_low_start * common)
         start = 1000 + self.rng.random()
-        high = live_count(start, periods.period(0, FINE_MID) * periods.replica_high_ratio * common)
+        high = live_count(start, periods.period(0, FINE_MID) * periods.replica_high_ratio
+                          * periods.replica_high_start * common)
         status, coarse, fine_word = fea_code(self.ratio, low, high, self.calibration, band)
         if status != 'ok':
-            self.events.append((self.edge, status))
-            return None
+            target = band + (1 if status == 'fast' else -1)
+            if 0 <= target < BANDS:
+                status, coarse, fine_word = fea_code(self.ratio, low, high, self.calibration, band, target)
+            if status != 'ok':
+                self.events.append((self.edge, 'cal_fail'))
+                return None
+            self.events.append((self.edge, f'band {band} to {target}'))
+            self.calibration.table[self.ratio] = band = target
         return band, coarse, fine_word
+
+    def begin_band_step(self, edge, direction):
+        """Coarse code pinned at an end while tracking: the table entry moves one band and a new estimate
+        starts there."""
+        target = self.band + direction
+        if not 0 <= target < BANDS:
+            return False
+        self.calibration.table[self.ratio] = target
+        self.filter.pinned = 0
+        self.events.append((edge, f'band {self.band} to {target}'))
+        self.begin_estimate(edge)
+        return True
 
     def sequencer(self, time):
         k = self.edge
@@ -490,6 +547,8 @@ class Loop:
             self.start_ring(time)
             return
         if not self.running or self.hold:
+            return
+        if self.filter.pinned and self.begin_band_step(k, self.filter.pinned):
             return
 
         seen = k - self.settings.status_flops
@@ -590,16 +649,20 @@ def fine_offset_word(params, codes, offset):
 
 # entry points
 
-def relock(n_from, n_to, params, seed, settings=LogicSettings(), cycles=40):
+def relock(n_from, n_to, params, seed, settings=LogicSettings(), cycles=40, cold=None):
     """Reference cycles from the ratio change to the lock flag set and held to the end of the run; None if never."""
-    trace = relock_trace(n_from, n_to, params, seed, settings, cycles)
+    trace = relock_trace(n_from, n_to, params, seed, settings, cycles, cold)
     return held_lock_cycle(trace.lock)
 
 
-def relock_trace(n_from, n_to, params, seed, settings=LogicSettings(), cycles=40):
-    """Ratio change at edge 0 from a loop in lock at n_from: estimate, stop at 7, restart at 8."""
+def relock_trace(n_from, n_to, params, seed, settings=LogicSettings(), cycles=40, cold=None):
+    """Ratio change at edge 0 from a loop in lock at n_from: estimate, stop at 7, restart at 8.
+
+    cold is the table at the cold start, where the supply or temperature has drifted since; the
+    calibration is taken from it and the rings run on params.
+    """
     rng = np.random.default_rng(seed)
-    calibration = calibrate(params.bands, rng)
+    calibration = calibrate((cold or params).bands, rng)
     loop = Loop(params, settings, calibration, n_from, rng)
     codes = exact_codes(params, n_from)
     loop.band = codes[0]

@@ -1,0 +1,117 @@
+"""Measurement code of the model bench: replica settling, band fit and choice, worst relock, detector offset."""
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location('model_bench', ROOT / 'benches' / 'model.py')
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+CENTRES = (16.75e-9, 30.75e-9, 44.75e-9)
+
+
+def relaxing(final, amplitude, tau):
+    return [final + amplitude * math.exp(-(t - CENTRES[2]) / tau) for t in CENTRES]
+
+
+# replica settling
+
+@pytest.mark.parametrize('amplitude', [40e-12, -40e-12])
+def test_settling_recovers_an_exponential_either_way(amplitude):
+    final, tau = 2.0e-9, 60e-9
+    settled, mean = bench.settling(relaxing(final, amplitude, tau), CENTRES)
+    assert settled == pytest.approx(final, rel=1e-9)
+    start, stop = bench.COUNT_START, bench.COUNT_STOP
+    exact = final + amplitude * tau * (math.exp(-(start - CENTRES[2]) / tau)
+                                       - math.exp(-(stop - CENTRES[2]) / tau)) / (stop - start)
+    assert mean == pytest.approx(exact, rel=1e-9)
+    # over the 160 ns count a 60 ns relaxation leaves about a third of its value at the count start
+    assert (mean - final) / amplitude == pytest.approx(0.36, abs=0.02)
+
+
+def test_settled_replica_is_its_last_window():
+    assert bench.settling([2.0e-9, 2.0005e-9, 2.0002e-9], CENTRES) == (2.0002e-9, 2.0002e-9)
+
+
+def test_settling_that_turns_back_fails():
+    with pytest.raises(ValueError):
+        bench.settling([2.0e-9, 2.02e-9, 2.0e-9], CENTRES)
+
+
+def test_settling_that_does_not_slow_down_fails():
+    with pytest.raises(ValueError):
+        bench.settling([2.0e-9, 2.01e-9, 2.03e-9], CENTRES)
+
+
+@pytest.mark.parametrize('periods', [[2e-9, float('nan'), 2e-9], [2e-9, -2e-9, 2e-9], [0.0, 2e-9, 2e-9]])
+def test_garbled_replica_periods_fail(periods):
+    with pytest.raises(ValueError):
+        bench.settling(periods, CENTRES)
+
+
+def test_unequal_window_spacing_fails():
+    with pytest.raises(ValueError):
+        bench.settling(relaxing(2e-9, 40e-12, 60e-9), (15e-9, 29e-9, 50e-9))
+
+
+# band fit and choice
+
+def test_fit_line_over_drive():
+    fit = bench.fit_line([15, 24, 48], [0.4e-9 + 30e-9 / c for c in (15, 24, 48)])
+    assert fit(35) == pytest.approx(0.4e-9 + 30e-9 / 35, rel=1e-9)
+
+
+def test_fit_line_needs_two_drives():
+    with pytest.raises(ValueError):
+        bench.fit_line([24, 24], [2e-9, 2e-9])
+    with pytest.raises(ValueError):
+        bench.fit_line([15, 24], [2e-9, float('nan')])
+
+
+def test_band_choice_takes_the_largest_margin():
+    # 40 ns / 18 = 2.222 ns: 4.6% inside band 1 at its fast end, 12% inside band 2 at its slow end, and
+    # 1.667 ns for N = 24 lies 2% inside band 3 but only 1% inside band 2
+    ends = {0: (2.9e-9, 3.9e-9), 1: (2.125e-9, 2.9e-9), 2: (1.65e-9, 2.5e-9), 3: (1.2e-9, 1.7e-9)}
+    choice, short = bench.choose_bands(ends, ratios=(12, 18, 24))
+    assert choice == {12: 0, 18: 2, 24: 3} and short == []
+
+
+def test_band_choice_without_a_band_names_the_ratio():
+    assert bench.choose_bands({0: (1.0e-9, 1.3e-9), 1: (2.0e-9, 2.6e-9)}, ratios=(12,)) == ({12: 1}, [12])
+
+
+# figures
+
+@pytest.mark.parametrize('results', [[11, 13, 12], [12, 13, 11], [13, 11, 12]])
+def test_worst_relock_in_any_order(results):
+    assert bench.worst_relock(results) == 13
+
+
+@pytest.mark.parametrize('results', [[11, None], [None, 11]])
+def test_a_step_that_never_holds_the_flag_is_the_worst(results):
+    assert bench.worst_relock(results) == bench.NEVER
+
+
+def test_worst_relock_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.worst_relock([])
+
+
+def test_detector_offset_from_the_deck_output():
+    text = 'source_skew_ps = 1.0e+00\noffset_ps = -2.800000e+00\ncpu_min = 0.1\n'
+    assert bench.bbpd_offset(text) == pytest.approx(-2.8e-12)
+
+
+@pytest.mark.parametrize('text', ['source_skew_ps = 1.0\n', 'offset_ps = nan\n', 'offset_ps = n/a\n'])
+def test_missing_detector_offset_fails(text):
+    with pytest.raises(ValueError):
+        bench.bbpd_offset(text)
