@@ -5,6 +5,8 @@ Runs the model bench three times at the tt process (one ngspice run at a time), 
 table and ratios of the cold start and the rings of the drifted table. Not part of CI.
 """
 import argparse
+import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -33,13 +35,16 @@ CONDITIONS = {
 }
 
 
-def measure(name, out):
-    """The model bench at the tt process and one temperature and supply; returns its parameter table."""
+def measure(name, out, bands=(), replica_band=None):
+    """The model bench at the tt process and one temperature and supply, simulating the given bands and
+    replica band besides its own picks; returns its parameter table."""
     condition = CONDITIONS[name]
     folder = out / name
     command = ['signoff', 'sim', 'signoff/rislok.toml', 'model', '--corner', 'tt', '--samples', '0', '-j', '1',
                '--at', f'temp={condition["temp"]}', '--at', f'vdd={condition["vdd"]}', '--out', str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    environment = dict(os.environ, MODEL_BANDS=','.join(str(b) for b in bands),
+                       MODEL_REPLICA_BAND='' if replica_band is None else str(replica_band))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     tables = sorted(folder.glob('**/model_table.json'))
     if len(tables) != 1:
         sys.stdout.write(result.stdout + result.stderr)
@@ -57,7 +62,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument('--out', default='build/drift', help='folder for the three model bench runs')
     out = ROOT / parser.parse_args().out
-    tables = {name: measure(name, out) for name in CONDITIONS}
+    # The drifted runs simulate the bands of the cold start's table and its replica band as well as their own,
+    # so that the rings the stored entries point at are measured, not filled.
+    tables = {'cold-start': measure('cold-start', out)}
+    stored = json.loads(tables['cold-start'][1].read_text())
+    bands = sorted(set(stored['choice'].values()))
+    for name in ('hot', 'cold'):
+        tables[name] = measure(name, out, bands, stored['replica_band'])
     cold_start_params = tables['cold-start'][0]
 
     for name, (params, path, log) in tables.items():

@@ -59,6 +59,9 @@ REPLICA_WINDOWS = (12.5e-9, 26.5e-9, 40.5e-9)
 REPLICA_WINDOW = 8.5e-9
 COUNT_START = REPLICA_ON + loop_model.REF_PERIOD
 COUNT_STOP = REPLICA_ON + (loop_model.CAPTURE_LAST) * loop_model.REF_PERIOD
+# Outside CI the drift cases ask for the bands of an earlier run's band table, and its replica band.
+EXTRA_BANDS = 'MODEL_BANDS'
+REPLICA_BAND = 'MODEL_REPLICA_BAND'
 # Window periods of one ring 14 ns apart that agree to this share are taken as settled. The nominal
 # replicas at tt move by about 0.04% between the last two windows, up and down.
 SETTLED = 1e-3
@@ -219,7 +222,15 @@ def run_bbpd(env):
 
 # bench
 
-def measure_table(env):
+def band_list(text):
+    """Bands named in an environment setting such as '1,3,5'; an empty setting names none."""
+    bands = sorted({int(word) for word in text.replace(',', ' ').split()})
+    if any(not 0 <= band < BANDS for band in bands):
+        raise ValueError(f'bands {bands} outside 0 to {BANDS - 1}')
+    return bands
+
+
+def measure_table(env, extra=(), replica_band=None):
     includes_dco, ports, drives = fea_bench.dco_source(env['netlist'])
     includes = [env['header'], env['netlist']] + includes_dco
 
@@ -237,7 +248,7 @@ def measure_table(env):
         ends = {band: measured.get(band, (zero_fit(drives[band]), zero_fit(drives[band]) * span_fit(drives[band])))
                 for band in range(BANDS)}
         choice, short = choose_bands(ends)
-        missing = sorted(set(choice.values()) - set(measured))
+        missing = sorted((set(choice.values()) | set(extra)) - set(measured))
         if not missing:
             break
         if round_number == DETAIL_ROUNDS - 1:
@@ -261,7 +272,10 @@ def measure_table(env):
             only = next(iter(spans.values()))
             span_fit = lambda count, only=only: only  # noqa: E731
 
-    replica_band = choice[min(RATIOS)]
+    if replica_band is None:
+        replica_band = choice[min(RATIOS)]
+    elif replica_band not in measured:
+        raise BenchError(f'replica band {replica_band} is not among the measured bands {sorted(measured)}')
     expected = detail[(replica_band, 'zero')]
     windows = run_replicas(env, includes, ports, replica_band, expected)
     centres = [start + REPLICA_WINDOW / 2 for start in REPLICA_WINDOWS]
@@ -334,7 +348,11 @@ def main():
     env = fea_bench.environment()
     corner, seed = env['corner'], env['seed']
     offset = run_bbpd(env)
-    found = measure_table(env)
+    extra = band_list(os.environ.get(EXTRA_BANDS, ''))
+    asked = band_list(os.environ.get(REPLICA_BAND, ''))
+    if len(asked) > 1:
+        raise ValueError(f'{REPLICA_BAND} names more than one band')
+    found = measure_table(env, extra + asked, asked[0] if asked else None)
     window = LOCK_WINDOWS.get(corner)
     if window is None:
         raise BenchError(f'no lock window for corner {corner!r}')
@@ -342,9 +360,12 @@ def main():
                           source=f'model bench at {corner}, seed {seed}')
     (env['workdir'] / 'model_table.json').write_text(json.dumps(dict(
         corner=corner, window_ps=window * 1e12, detector_offset_ps=offset * 1e12, filled=found['filled'],
+        choice=found['choice'], replica_band=found['replica_band'],
         temp=float(os.environ.get('SIGNOFF_TEMP', 'nan')), vdd=env['vdd'], seed=seed, bands=band_rows(params)), indent=1) + '\n')
 
     print(f'# model bench, corner {corner}, seed {seed}: transistor DCO, replicas and detector, then the model')
+    if extra or asked:
+        print(f'# asked for bands {extra} besides the picked ones, replica band {asked or "as picked"}')
     for band, periods in enumerate(params.bands):
         state = 'filled from the fit over band drive' if band in found['filled'] else 'measured'
         print(f'# band {band} ({state}): {periods.zero * 1e12:.1f} ps at coarse 0, {periods.middle * 1e12:.1f} at '

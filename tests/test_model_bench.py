@@ -115,3 +115,16 @@ def test_detector_offset_from_the_deck_output():
 def test_missing_detector_offset_fails(text):
     with pytest.raises(ValueError):
         bench.bbpd_offset(text)
+
+
+# bands asked for outside CI
+
+def test_band_list_reads_commas_and_spaces():
+    assert bench.band_list('5, 1,3') == [1, 3, 5]
+    assert bench.band_list('') == []
+
+
+@pytest.mark.parametrize('text', ['8', '-1', 'one', '1;3'])
+def test_band_list_refuses_a_band_outside_or_garbled(text):
+    with pytest.raises(ValueError):
+        bench.band_list(text)
