@@ -2,12 +2,10 @@
 """Relock and cold start on the model, with the DCO, replica and detector figures of this corner and sample."""
 import importlib.util
 import json
-import os
 import math
-import re
+import os
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -52,7 +50,7 @@ DETAIL_ROUNDS = 3
 # Replicas: header on at 0.5 ns (reference edge 0), counted from edge 1 to edge 5. Three windows 14 ns apart,
 # the last at the start of the count, give the settling of the replica period. The reference stays low,
 # because the capture flops move a replica's period by about 1% with the clock state, and a short window
-# would not split it evenly. They run in the band of N = 12 only, because 47 ns of two rings is the largest
+# would not split it evenly. They run in the band of N = 12 only, because 49 ns of two rings is the largest
 # cost of the bench and that band has the fewest cycles.
 REPLICA_ON = 0.5e-9
 REPLICA_WINDOWS = (12.5e-9, 26.5e-9, 40.5e-9)

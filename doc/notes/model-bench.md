@@ -80,7 +80,7 @@ level in each (see the open item on the floating bank nodes).
 The bench is over its 2 cpu minutes in 8 of the 21 runs (two samples at tt, the nominal run and five samples
 at ff), with up to eight other simulations on the machine. The same nominal run at ff took 1.46 cpu minutes on a quieter machine.
 
-The bow depends on where the window sits after the ring starts. A first cut that counted from 3 to 12 ns
+The bow depends on where the window sits after the ring starts. A first cut that counted from 3 to 13 ns
 gave +0.28% for band 1 at tt, against -0.60% from 1.5 to 9.7 ns, because the creep of the floating bank nodes
 after a start is not the same at every code. The model takes the bow of the bench's own window.
 
