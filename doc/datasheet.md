@@ -28,6 +28,27 @@ drawn yet, so no figure comes from an extracted layout. Corners are tt (1.8 V, 2
 | clk_ref, sdm_clk | out | buffered reference for the logic, ring/4 for the modulator |
 | cnt_*[9:0], ph_*[4:0] | out | count and captured phase of the main ring and both replicas |
 
+## Registers
+
+The register port runs on clk_ref: a write (reg_we, reg_addr[2:0], reg_wdata[7:0]) is taken on a rising edge,
+and reg_rdata shows the addressed register one edge after the address. A write outside a field's range is
+refused, the field keeps its value and reg_error is set until a write of 1 to bit 2 of the status register.
+
+| address | field | range | reset | acts |
+|---|---|---|---|---|
+| 0 | N, the ratio | 12 to 24 | 24 | at once: a new N starts a relock |
+| 1 | M, lock-detector buffers (lock_m) | 1 to 15 | 8 | at once |
+| 2 | K, in-window edges to set the flag | 1 to 7 | 2 | at the next sync, relock or wake |
+| 3 | L, misses to clear the flag | 1 to 7 | 4 | at the next sync, relock or wake |
+| 4 | first-gear Kp, fine LSB | 1 to 7 | 3 | at the next sync, relock or wake |
+| 5 | tracking gear (Kp halvings at lock) | 1 to 7 | 5 | at the next sync, relock or wake |
+| 6 | park | 0 or 1 | 0 | at once |
+| 7 | status: lock (bit 0), cal_fail (1), reg_error (2), band (5:3), state (7:6) | read only | | |
+
+K, L and the gains reach the filters on the ring's clock through copies that are loaded only while the ring
+side is held, so a write while the loop runs takes effect at the next sync, relock or wake. The state field
+reads 0 tracking, 1 relocking, 2 calibrating and 3 parked.
+
 ## Operation
 
 A relock takes the schedule below, counted in reference edges from the ratio change.
@@ -62,6 +83,21 @@ gains halve at each sign change of early down to the tracking gear, Kp = 3/32 an
 the shift to a lower gain. The flag itself never changes the gains. The lock filter's flag is the logic's output
 directly, it clears while run is low, and the first status after a restart is ignored. A miss without lock
 re-syncs the ring with the integral kept, and a second miss starts a new estimate.
+
+After reset the logic calibrates the rings once. For each band it counts the main ring at coarse 0, 64 and 127
+with the fine bank at mid-code, and at coarse 64 with fine 0, and both replicas, each over 64 reference periods.
+From these counts it keeps kL and kH, the coarse/fine step ratio, the mid-code bow and the period ratios
+between adjacent bands, and it fills the band table with the band in which 40N sits deepest for each N. A ratio
+that no band holds raises cal_fail and is never entered. The cold start takes 2,228 reference cycles (89 us). A
+strap input, cal_bypass, skips it and starts from preset codes; the transistor loop benches use that path.
+
+When an estimate finds 40N outside its stored band, the logic scales the counts just taken to the adjacent band
+by the stored ratios and divides there, one band an edge, without a second count; each step moves the restart
+and the flag one edge later. In tracking, a coarse code stuck at 0 or 127 while the fine level is past its swap
+point starts an estimate in the adjacent band. An estimate that would step back into the band just left raises
+cal_fail instead, so a target in a gap between bands cannot make the loop hop. A coarse/fine swap in lock
+lowers the gear by two for 16 strobes. Park stops the ring through the phase sync with the replicas off and
+clk_out low; clearing it runs the relock sequence from edge 0.
 
 ## Results
 
@@ -137,6 +173,30 @@ The bench is far over its run-time budget. In the whole sign-off run, with every
 cores, its fit decks took 5 to 13 CPU minutes, the settling run 43 to 53 and the in-lock run 37 to 44, 92 to 102 CPU
 minutes a corner in all, against 30. The design notes "Loop: run rates of the two-run form" and "Loop: where the
 cost of the two runs goes" give the measured rates and the attempts to cut them.
+
+## Relock
+
+The model bench (`benches/model.py`) measures at each corner and mismatch sample the blocks that a relock
+rests on: the main ring's periods at coarse 0, 64 and 127 in the bands of N = 12, 18 and 24 with its fine step,
+both replicas from their header turning on, and the detector offset by its threshold search, all on
+transistors. It then runs the edge-by-edge model, cold start first, through the six ratio steps, each at restart
+skews of -50, 0 and +50 ps, and prints the worst. A figure is the reference edge from which the lock flag stays
+set to the end of 40 cycles.
+
+| step | tt | ss | ff | limit |
+|---|---|---|---|---|
+| 12 to 18, 18 to 12, 12 to 24, 24 to 12, 18 to 24, 24 to 18 | 11 | 11 | 11 | at most 12 (stretch 8) |
+| cold start, reset release to lock at N = 24 | 2,239 | 2,239 | 2,239 | recorded |
+
+Each relock figure is the worst over the nominal run and six mismatch samples (`signoff sim
+signoff/rislok.toml model`, schematic, nominal and samples 1 to 6 at each corner). The stretch goal of 8
+cycles is out of reach by structure, because F is ready at edge 8 at the earliest.
+
+After drift the band table and the replica ratios of the cold start meet rings that have moved. With the cold
+start at 25 C and 1.8 V (tt process), every step relocks at edge 11 at -40 C and 1.89 V, but every step fails
+at 125 C and 1.71 V: replica H against the main ring moves from 0.973 to 0.995, so kH from the cold start
+is 2.3% off and the estimate lands about 2% fast (`python3 benches/drift_relock.py`, model on measured
+tables). This is open, and the note "Relock after drift (model)" gives the analysis.
 
 ## Changes from the 0.18 µm original
 
