@@ -39,7 +39,8 @@ First reading
      - Retimed counts, a product stage and a two-step division put F at edge 9 and the flag at 13, over 12.
      - Merge, ratio correction and product in 5 to 6, division in 6 to 8, stop at 7, restart at 8, flag at 11
        with K = 2. The stretch goal of 8 is out of reach by structure.
-     - cocotb relock schedule test in ``tests/logic``; relock row of the model
+     - cocotb ``relock_schedule`` in ``tests/logic`` (six steps from a cold start, lock at edge 11); relock row
+       of the ``model`` bench (11 for every step at tt, ss and ff, nominal and six mismatch samples)
    * - R4
      - serious
      - Gains shifted at the K = 2 flag leave the FEA residual of 0.2 to 0.4% to the tracking gains, the window is
@@ -150,8 +151,9 @@ Second reading
      - Built in the logic. Cold start stores the Q2.14 period ratios between adjacent bands. When 40N falls
        outside the stored band, the corrected range is scaled to the next band, one band an edge, and divided
        there without a second count; one step moves the restart to edge 9 and the flag to edge 12.
-     - cocotb ``estimate_outside_every_band`` and ``temperature_ramp_band_steps``; relock cases with the cold
-       start at another temperature and supply in the model (``review-S4`` in ``signoff/pending``)
+     - cocotb ``estimate_outside_every_band`` and ``temperature_ramp_band_steps``; relock cases in the model with
+       the cold start at 25 C and 1.8 V (``benches/drift_relock.py``): 11 at -40 C and 1.89 V, every step missed
+       at 125 C and 1.71 V because the replica H ratio moves by 2.3% (``model-drift-hot`` in ``signoff/pending``)
    * - S5
      - At ff and N = 12 the budgeted FEA error of 0.42% moves the feedback edge out of the 0.35 ns window before the
        first correction can act, and the first gear cannot reverse it.
