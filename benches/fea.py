@@ -27,20 +27,32 @@ COARSE_BITS = COARSE_TOP.bit_length()
 BAND_BITS = (BANDS - 1).bit_length()
 
 # Every run starts parked and counts over the window around one reference edge, so the capture flops load the
-# ring in each clock state for the same time, as in a count over whole reference periods. The replica header
-# turns on slowly through its small gate driver, so the replicas are counted later than the main ring.
+# ring in each clock state for the same time, as in a count over whole reference periods.
 ENABLE = 0.5e-9
 WINDOW = 18e-9
 REPLICA_WINDOW = 12e-9
 MAIN_START = 4e-9
-REPLICA_START = 12e-9
 REF_EDGE = 200e-12
+
+# The replica header turns on slowly through its small gate driver, and later still when cold, so the replica
+# window opens at 12 ns or 2 ns after the replica supply has settled, whichever is later. Settled means above
+# 99% of its level at the instant the logic starts its counts, one reference period after rep_en, found by a
+# coarse run of the most loaded picked band. The window must open by that instant, and in every replica run
+# the supply must not move by more than 0.5% across the window.
+REPLICA_START = 12e-9
+SUPPLY_STOP = ENABLE + REF_PERIOD
+SUPPLY_STEP = 50e-12
+SUPPLY_TAIL = 5e-9
+SUPPLY_LEVEL = 0.99
+SUPPLY_WAIT = 2e-9
+SUPPLY_DRIFT = 0.005
 # A 50th of the period still lengthens it by about 0.3%, and by less at finer steps, so every run that a
 # figure rests on takes its step from its own expected period. A uniform bias cancels in the estimate.
 STEPS_PER_CYCLE = 50
 STEP_SPREAD = 0.06
 PROBE_STEP = 10e-12
 PROBE_STOP = 10e-9
+# span of band 7 at tt, for a first step where no probe has run
 SPAN_GUESS = 1.35
 # Runs of one ring in two decks agree to a few parts per million; a different ring or load moves the period
 # by far more.
@@ -209,12 +221,12 @@ def stop_time(start, window=WINDOW):
     return start + window + 0.2e-9
 
 
-def deck(title, includes, circuit, runs, sources, probes, threshold, start, window=WINDOW):
+def deck(title, includes, circuit, runs, sources, probes, threshold, start, window=WINDOW, supplies=()):
     """One deck, one ngspice run: every run is a fresh operating point at its codes and a transient.
     Each run's first period after the window start is kept as fea_period_NAME for later steps."""
     lines = [f'* {title}'] + [f'.include {path}' for path in includes] + circuit
     lines += ['.options method=trap', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
-              f'save {" ".join(probes)}']
+              f'save {" ".join([*probes, *supplies])}']
     edge = f'{probes[0]} VAL={threshold:.4g} TD={start:.4e}'
     for run in runs:
         for source, value in sources(run):
@@ -225,11 +237,60 @@ def deck(title, includes, circuit, runs, sources, probes, threshold, start, wind
             period = run.period if isinstance(run.period, str) else f'{run.period:.6e}'
             lines += [f'let fea_step = {period} / {STEPS_PER_CYCLE}',
                       f'tran $&fea_step {stop_time(start, window):.4e} 0 $&fea_step']
-        lines += [f'echo fea_step {run.name} $&fea_step', f'wrdata {run.name}.txt {" ".join(probes)}',
-                  f'meas tran fea_period TRIG {edge} RISE=1 TARG {edge} RISE=2',
+        lines += [f'echo fea_step {run.name} $&fea_step', f'wrdata {run.name}.txt {" ".join(probes)}']
+        if supplies:
+            lines.append(f'wrdata {run.name}_supply.txt {" ".join(supplies)}')
+        lines += [f'meas tran fea_period TRIG {edge} RISE=1 TARG {edge} RISE=2',
                   f'set fea_period_{run.name} = $&fea_period']
     lines += ['.endc', '.end']
     return '\n'.join(lines) + '\n'
+
+
+def supply_deck(title, includes, circuit, run, sources, supplies):
+    """One coarse run of the replica supplies from the operating point to the logic's first count."""
+    lines = [f'* {title}'] + [f'.include {path}' for path in includes] + circuit
+    lines += ['.options method=trap', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
+              f'save {" ".join(supplies)}']
+    lines += [f'alter {source} dc = {value:.4g}' for source, value in sources(run)]
+    lines += [f'let fea_step = {SUPPLY_STEP:.4e}', f'tran $&fea_step {SUPPLY_STOP:.4e} 0 $&fea_step',
+              f'echo fea_step {run.name} $&fea_step', f'wrdata {run.name}.txt {" ".join(supplies)}', '.endc', '.end']
+    return '\n'.join(lines) + '\n'
+
+
+def settle_time(time, supply, stop=SUPPLY_STOP):
+    """Instant from which the supply stays above SUPPLY_LEVEL of its mean over the last SUPPLY_TAIL."""
+    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+    if time.size < 2 or time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f'supply run ends at {time[-1] if time.size else 0:.4e} s, before {stop:.4e} s')
+    tail = time >= stop - SUPPLY_TAIL
+    if np.count_nonzero(tail) < 2:
+        raise BenchError('supply run has too few points in its last nanoseconds')
+    level = SUPPLY_LEVEL * float(np.mean(supply[tail]))
+    if not np.all(supply[tail] > level):
+        raise BenchError(f'replica supply still moves by more than {100 * (1 - SUPPLY_LEVEL):.0f}% at {stop:.4e} s')
+    below = np.nonzero(supply <= level)[0]
+    if below.size == 0:
+        return float(time[0])
+    return float(measure.crossings(time[below[-1]:], supply[below[-1]:], level, 'rising')[0])
+
+
+def replica_start(settle):
+    """Window start of the replica runs from the settled supply, within the time before the logic counts."""
+    start = max(REPLICA_START, settle + SUPPLY_WAIT)
+    if start > SUPPLY_STOP:
+        raise BenchError(f'replica supply settles at {settle * 1e9:.2f} ns, too late for a count that starts '
+                         f'{SUPPLY_STOP * 1e9:.1f} ns after turn-on')
+    return start
+
+
+def supply_drift(time, supply, start, window=REPLICA_WINDOW):
+    """Relative change of the supply mean from the first to the last quarter of the window."""
+    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+    first = (time >= start) & (time <= start + window / 4)
+    last = (time >= start + 3 * window / 4) & (time <= start + window)
+    if np.count_nonzero(first) < 2 or np.count_nonzero(last) < 2:
+        raise BenchError('supply trace does not cover the window')
+    return float(np.mean(supply[last]) / np.mean(supply[first]) - 1)
 
 
 def main_lines():
@@ -327,6 +388,23 @@ def run_periods(workdir, run, step, columns, threshold, start, after=0.0, window
 
 # cold start and estimate
 
+def scan_runs(drives):
+    """Band ends, from short probes of band 7 at both ends. Each step follows from rings already run: band b at
+    code 0 from band b + 1 by the ratio of their legs, and at code T from its code 0 by the span of the band
+    above, or for band 7 by the span of its probes."""
+    scan = [Run('scan_probe', BANDS - 1, 0, probe=True), Run('scan_probe_full', BANDS - 1, COARSE_TOP, probe=True)]
+    previous = 'scan_probe'
+    for band in reversed(range(BANDS)):
+        scale = drives[band + 1] / drives[band] if band < BANDS - 1 else 1.0
+        scan.append(Run(f'scan_b{band}_zero', band, 0, period=f'$fea_period_{previous} * {scale:.6f}'))
+        previous = f'scan_b{band}_zero'
+    for band in reversed(range(BANDS)):
+        span = (f'$fea_period_scan_b{band + 1}_full / $fea_period_scan_b{band + 1}_zero' if band < BANDS - 1
+                else '$fea_period_scan_probe_full / $fea_period_scan_probe')
+        scan.append(Run(f'scan_b{band}_full', band, COARSE_TOP, period=f'$fea_period_scan_b{band}_zero * {span}'))
+    return scan
+
+
 def cold_start(ends, details, replicas, rng):
     """The logic's cold-start table from counts over 64 periods: main ring ends of every band, and the
     ratios and the coarse/fine step ratio of the bands that the table picks."""
@@ -415,19 +493,7 @@ def main():
         return {run: (run_periods(workdir, run, steps[run], 1, threshold, MAIN_START)[0], steps[run])
                 for run in runs if not run.probe}
 
-    # Band ends, from a short probe of the fastest ring. Each step follows from rings already run: band b at
-    # code 0 from band b + 1 by the ratio of their legs, and at code T from its code 0 by the span of the band
-    # above.
-    scan = [Run('scan_probe', BANDS - 1, 0, probe=True)]
-    previous = 'scan_probe'
-    for band in reversed(range(BANDS)):
-        scale = drives[band + 1] / drives[band] if band < BANDS - 1 else 1.0
-        scan.append(Run(f'scan_b{band}_zero', band, 0, period=f'$fea_period_{previous} * {scale:.6f}'))
-        previous = f'scan_b{band}_zero'
-    for band in reversed(range(BANDS)):
-        span = (f'$fea_period_scan_b{band + 1}_full / $fea_period_scan_b{band + 1}_zero' if band < BANDS - 1
-                else f'{SPAN_GUESS}')
-        scan.append(Run(f'scan_b{band}_full', band, COARSE_TOP, period=f'$fea_period_scan_b{band}_zero * {span}'))
+    scan = scan_runs(drives)
     scanned = main_runs('scan', 'fea main ring, band ends', scan)
     periods = settings(scanned)
     ends = {band: (periods[(band, 0, FINE_MID)], periods[(band, COARSE_TOP, FINE_MID)]) for band in range(BANDS)}
@@ -446,19 +512,38 @@ def main():
                    Run(f'detail_b{band}_fine0', band, COARSE_MID, 0, period=line)]
     periods.update(settings(main_runs('detail', 'fea main ring, mid-code and fine step', detail)))
 
-    # both replicas together, as in an estimate
+    # both replicas together, as in an estimate, counted once their supply has settled
+    def replica_circuit(start):
+        return (fronts() + replica_lines('low', dco_port_names) + replica_lines('high', dco_port_names)
+                + ['vsupply vdd 0 {vdd}'] + enable_source('rep_en') + reference_source(start, REPLICA_WINDOW)
+                + [f'vband{k} band{k} 0 0' for k in range(BAND_BITS)]
+                + ['xlow vdd 0 ref rep_en band0 band1 band2 fea_replica_low',
+                   'xhigh vdd 0 ref rep_en band0 band1 band2 fea_replica_high'])
+
+    supplies = ['v(xlow.vddr)', 'v(xhigh.vddr)']
+    supply_run = Run(f'supply_b{bands[-1]}', bands[-1])
+    text = supply_deck('fea replica supplies after turn-on', includes, replica_circuit(REPLICA_START), supply_run,
+                       band_sources(vdd), supplies)
+    run_deck(text, 'supply', workdir, [supply_run])
+    trace = measure.read_columns(workdir / f'{supply_run.name}.txt', 1 + len(supplies))
+    settle = max(settle_time(trace[:, 0], trace[:, column]) for column in range(1, 1 + len(supplies)))
+    start = replica_start(settle)
+
     replica_runs = [Run(f'replica_b{band}', band, period=ends[band][0]) for band in bands]
-    circuit = (fronts() + replica_lines('low', dco_port_names) + replica_lines('high', dco_port_names)
-               + ['vsupply vdd 0 {vdd}'] + enable_source('rep_en') + reference_source(REPLICA_START, REPLICA_WINDOW)
-               + [f'vband{k} band{k} 0 0' for k in range(BAND_BITS)]
-               + ['xlow vdd 0 ref rep_en band0 band1 band2 fea_replica_low',
-                  'xhigh vdd 0 ref rep_en band0 band1 band2 fea_replica_high'])
     probes = ['v(xlow.ring0)', 'v(xhigh.ring0)']
-    text = deck('fea replicas L and H behind their headers', includes, circuit, replica_runs, band_sources(vdd),
-                probes, threshold, REPLICA_START, REPLICA_WINDOW)
+    text = deck('fea replicas L and H behind their headers', includes, replica_circuit(start), replica_runs,
+                band_sources(vdd), probes, threshold, start, REPLICA_WINDOW, supplies)
     steps = run_deck(text, 'replicas', workdir, replica_runs)
-    replicas = {run.band: tuple(run_periods(workdir, run, steps[run], 2, threshold, REPLICA_START,
-                                            REPLICA_START, REPLICA_WINDOW)) for run in replica_runs}
+    replicas, drifts = {}, {}
+    for run in replica_runs:
+        replicas[run.band] = tuple(run_periods(workdir, run, steps[run], 2, threshold, start, start,
+                                               REPLICA_WINDOW))
+        trace = measure.read_columns(workdir / f'{run.name}_supply.txt', 1 + len(supplies))
+        drifts[run.band] = max((supply_drift(trace[:, 0], trace[:, column], start)
+                                for column in range(1, 1 + len(supplies))), key=abs)
+        if not abs(drifts[run.band]) < SUPPLY_DRIFT:
+            raise BenchError(f'{run.name}: replica supply moves by {100 * drifts[run.band]:+.2f}% across the '
+                             f'window from {start * 1e9:.2f} ns')
 
     details = {band: (periods[(band, COARSE_MID, FINE_MID)], periods[(band, COARSE_MID, 0)]) for band in bands}
     table = cold_start(ends, details, replicas, np.random.default_rng(seed))
@@ -502,6 +587,9 @@ def main():
                      f'cf_ratio {table.cf_ratio[band] / 64:.3f}')
         print(text)
     print(f'# main ring runs {len(scan) + len(detail) + len(code_runs)}, replica runs {len(replica_runs)}')
+    print(f'# replica supply above {100 * SUPPLY_LEVEL:.0f}% from {settle * 1e9:.2f} ns (band {supply_run.band}), '
+          f'window {start * 1e9:.2f} to {(start + REPLICA_WINDOW) * 1e9:.2f} ns, drift across it at most '
+          f'{100 * max(map(abs, drifts.values())):.3f}%')
     print('# N band count_l count_h status coarse fine_word error_pct (* the main ring at this code)')
     errors = []
     for ratio in RATIOS:

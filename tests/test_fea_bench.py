@@ -150,3 +150,92 @@ def test_a_later_run_takes_its_step_from_an_earlier_one():
     text = bench.deck('probe', [], ['r1 a 0 1'], runs, bench.band_sources(1.8), ['v(a)'], 0.9, bench.MAIN_START)
     assert text.index('set fea_period_first') < text.index('let fea_step = $fea_period_first * 1.1 / 50')
     assert f'tran $&fea_step {bench.PROBE_STOP:.4e} 0 $&fea_step' in text
+
+
+# replica supply
+
+def header_supply(settled, tau, turn_on=8e-9, off=0.57, stop=None, points=20001):
+    """Supply held at its off level until turn_on, then rising to settled with time constant tau."""
+    time = np.linspace(0.0, stop or bench.SUPPLY_STOP, points)
+    rise = np.where(time < turn_on, 0.0, 1 - np.exp(-(time - turn_on) / tau))
+    return time, off + (settled - off) * rise
+
+
+@pytest.mark.parametrize('tau', [1e-9, 2e-9])
+def test_settle_time_of_a_header_start(tau):
+    time, supply = header_supply(1.70, tau)
+    expected = 8e-9 + tau * np.log((1.70 - 0.57) / ((1 - bench.SUPPLY_LEVEL) * 1.70))
+    assert bench.settle_time(time, supply) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_waits_for_a_late_dip():
+    time, supply = header_supply(1.70, 1e-9)
+    supply = np.where((time > 20e-9) & (time < 20.5e-9), 1.60, supply)
+    assert bench.settle_time(time, supply) == pytest.approx(20.5e-9, abs=0.01e-9)
+
+
+def test_settle_time_of_a_supply_up_from_the_start():
+    time, supply = header_supply(1.70, 1e-9, turn_on=0.0, off=1.70)
+    assert bench.settle_time(time, supply) == 0.0
+
+
+@pytest.mark.parametrize('tau, stop', [(12e-9, None), (1e-9, 20e-9)])
+def test_settle_time_fails_on_a_supply_still_rising_or_a_short_run(tau, stop):
+    time, supply = header_supply(1.70, tau, stop=stop)
+    with pytest.raises(bench.BenchError):
+        bench.settle_time(time, supply)
+
+
+@pytest.mark.parametrize('settle, start', [(5e-9, bench.REPLICA_START), (13e-9, 15e-9), (30e-9, 32e-9)])
+def test_replica_start_is_the_later_of_the_fixed_start_and_the_settled_supply(settle, start):
+    assert bench.replica_start(settle) == pytest.approx(start)
+
+
+def test_replica_start_fails_after_the_first_count():
+    with pytest.raises(bench.BenchError):
+        bench.replica_start(bench.SUPPLY_STOP - 1e-9)
+
+
+@pytest.mark.parametrize('slope', [0.01, -0.01])
+def test_supply_drift_has_the_sign_and_size_of_a_ramp(slope):
+    start, window = 15e-9, bench.REPLICA_WINDOW
+    time = np.linspace(0.0, 30e-9, 30001)
+    supply = 1.7 * (1 + slope * (time - start) / window)
+    expected = (1 + slope * 7 / 8) / (1 + slope / 8) - 1
+    assert bench.supply_drift(time, supply, start) == pytest.approx(expected, rel=1e-3)
+
+
+def test_supply_drift_fails_on_a_trace_that_misses_the_window():
+    time = np.linspace(0.0, 20e-9, 2001)
+    with pytest.raises(bench.BenchError):
+        bench.supply_drift(time, np.full_like(time, 1.7), 15e-9)
+
+
+def test_supply_deck_runs_to_the_first_count_and_writes_both_supplies():
+    run = bench.Run('supply_b3', 3)
+    text = bench.supply_deck('supply', [], ['r1 a 0 1'], run, bench.band_sources(1.8), ['v(a)', 'v(b)'])
+    assert 'alter vband0 dc = 1.8' in text and 'alter vband2 dc = 0' in text
+    assert f'tran $&fea_step {bench.SUPPLY_STOP:.4e} 0 $&fea_step' in text
+    assert 'wrdata supply_b3.txt v(a) v(b)' in text and 'echo fea_step supply_b3 $&fea_step' in text
+
+
+def test_deck_writes_the_supplies_of_every_run_apart():
+    runs = [bench.Run('one', 2, period=2e-9), bench.Run('two', 3, period=2e-9)]
+    text = bench.deck('replicas', [], ['r1 a 0 1'], runs, bench.band_sources(1.8), ['v(a)'], 0.9, 15e-9,
+                      bench.REPLICA_WINDOW, ['v(s)'])
+    assert 'save v(a) v(s)' in text
+    assert 'wrdata one_supply.txt v(s)' in text and 'wrdata two_supply.txt v(s)' in text
+    assert f'tran $&fea_step {bench.stop_time(15e-9, bench.REPLICA_WINDOW):.4e} 0 $&fea_step' in text
+
+
+def test_the_scan_takes_the_top_band_span_from_its_probes():
+    runs = {run.name: run for run in bench.scan_runs([15, 19, 24, 28, 35, 39, 44, 48])}
+    assert runs['scan_probe'].probe and runs['scan_probe_full'].probe
+    assert (runs['scan_probe_full'].band, runs['scan_probe_full'].coarse) == (7, bench.COARSE_TOP)
+    assert runs['scan_b7_full'].period == ('$fea_period_scan_b7_zero * $fea_period_scan_probe_full'
+                                           ' / $fea_period_scan_probe')
+    assert runs['scan_b6_full'].period == ('$fea_period_scan_b6_zero * $fea_period_scan_b7_full'
+                                           ' / $fea_period_scan_b7_zero')
+    assert runs['scan_b3_zero'].period == f'$fea_period_scan_b4_zero * {35 / 28:.6f}'
+    names = list(runs)
+    assert names.index('scan_probe_full') < names.index('scan_b7_full')
