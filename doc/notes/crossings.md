@@ -93,6 +93,9 @@ We would take band 7's step from a short probe at code 127, as the bench already
 and start the replica window from the settled replica supply rather than at a fixed 12 ns. The slow header
 also belongs to the open item on the replica header, which had not been measured at ss.
 
+The bench now does both (design note "fea bench: band 7 step and replica supply at ss and -40 °C"), and gives
+fea_error = +0.173% at this crossing.
+
 ## Passives against transistors
 
 High passives at ff and low ones at ss change nothing. The bbpd bench at ff, ff_hh, ss and ss_ll in one call
