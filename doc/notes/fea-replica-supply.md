@@ -45,6 +45,10 @@ From `signoff sim signoff/rislok.toml fea --corner C --out ...` on the schematic
 | ss | +0.210 | 14.53 | 16.53 to 28.53 | 0.373 | 42 | 5 | 8.42 | 508 |
 | ff | +0.188 | 7.78 | 12.00 to 24.00 | 0.065 | 40 | 4 | 10.04 | 604 |
 
-The supply run took 45 to 51 s of wall time a corner. The bench's time limit went from 19 to 21 minutes, about
-twice the wall time at ff. At ss and -40 °C, N = 24 sits in band 7 at coarse 2 and
-3, close to the top of the band (603.7 MHz with this bench's ring loads).
+The supply run took 45 to 51 s of wall time a corner. The bench before this change, run afterwards at ff on
+a nearly idle machine, gave the same +0.188% at 7.16 cpu_min and 431 s. Its detail and code decks, which are
+the same as in the new bench, took 59 and 95 s there against 77 and 126 s in the new run, so most of the
+difference in cpu_min comes from the load of the shared machine, and the new bench adds the supply run and the
+second probe. The bench's time limit went from 19 to 21 minutes, about
+twice the wall time at ff. At ss and -40 °C, N = 24 sits in band 7 at coarse 2 and 3, close to the top of the
+band (603.7 MHz with this bench's ring loads).
