@@ -35,7 +35,7 @@ listed below was met.
 | dco | ss_cold_1v89 | fine_range | 2.39% | at least 2.5 |
 | dco | ff_hot_1v71 | fine_step | 0.143% | at most 0.12 |
 | dco | ff_res_cap_high | fine_step | 0.143% | at most 0.12 |
-| fea | ss_cold | fea_error | none, the bench stopped | within ±1% |
+| fea | ss_cold | fea_error | none, the bench stopped; +0.173% after its fix | within ±1% |
 
 The fine step at ff_hot_1v71 and ff_res_cap_high is the step of the plain ff corner, which is already open
 (see the note on the fine range). The others are taken in turn below.
