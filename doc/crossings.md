@@ -2,8 +2,6 @@
 
 Runs of `bash benches/crossings.sh` started 2026-12-21 02:22 UTC,
 each `signoff sim CONFIG BENCH --corner CORNER [--at ...] --samples 0 -j 1` on the schematic.
-The counter rows are reruns of that bench alone, one at a time, started 2026-12-21 03:11 UTC, after ripple
-stages 1 to 3 became static toggle flops.
 
 | case | configuration | corner | conditions |
 |---|---|---|---|
@@ -19,7 +17,7 @@ stages 1 to 3 became static toggle flops.
 | phasesync | ss_cold | restart_skew | -6.49641 ps | at least -50, at most 50 | met on the schematic | 4.783 | 289 |
 | phasesync | ss_cold | divider_restart | 0 cycles | at most 0 | met on the schematic | 4.783 | 289 |
 | fea | ss_cold | fea_error | | | not measured: 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench fea exited with 1: cpu_min = 1.418; see build/crossings/runs/fea-ss_cold/spec/fea/ss_temp_-40.0/command.log fea bench failed: scan_b7_full: time step 4.5041e-11 s is 46.6 steps a cycle, not 50 | 1.418 | 87 |
-| counter | ss_cold | count_merge | 1 tenths | at most 1 | met on the schematic | 3.803 | 232 |
+| counter | ss_cold | count_merge | 1 tenths | at most 1 | met on the schematic | 2.806 | 171 |
 | dco | ss_cold | dco_low_end | 153.096 MHz | at most 300 | met on the schematic | 1.802 | 110 |
 | dco | ss_cold | dco_high_end | 597.301 MHz | at least 600 | missed on the schematic | 1.802 | 110 |
 | dco | ss_cold | band_overlap | 2.03996 % | at least 3 | missed on the schematic | 1.802 | 110 |
@@ -32,7 +30,7 @@ stages 1 to 3 became static toggle flops.
 | phasesync | ff_hot_1v71 | restart_skew | -15.2143 ps | at least -50, at most 50 | met on the schematic | 4.771 | 288 |
 | phasesync | ff_hot_1v71 | divider_restart | 0 cycles | at most 0 | met on the schematic | 4.771 | 288 |
 | fea | ff_hot_1v71 | fea_error | 0.1437 % | at least -1, at most 1 | met on the schematic | 6.530 | 394 |
-| counter | ff_hot_1v71 | count_merge | 1 tenths | at most 1 | met on the schematic | 5.372 | 330 |
+| counter | ff_hot_1v71 | count_merge | 3201 tenths | at most 1 | missed on the schematic | 5.636 | 342 |
 | dco | ff_hot_1v71 | dco_low_end | 211.559 MHz | at most 300 | met on the schematic | 2.002 | 122 |
 | dco | ff_hot_1v71 | dco_high_end | 935.46 MHz | at least 600 | met on the schematic | 2.002 | 122 |
 | dco | ff_hot_1v71 | band_overlap | 9.32499 % | at least 3 | met on the schematic | 2.002 | 122 |
@@ -41,7 +39,7 @@ stages 1 to 3 became static toggle flops.
 | lockdet | ff_hot_1v71 | lock_window | 490.2345 ps | at least 350 | met on the schematic | 1.560 | 95 |
 | duty | ff_hot_1v71 | duty_corners | 51.05413 % | at least 46, at most 54 | met on the schematic | 0.273 | 17 |
 | bbpd | ff_hot_1v71 | phase_offset_corners | -0.7475165 ps | at least -40, at most 40 | met on the schematic | 0.108 | 8 |
-| counter | ss_cold_1v89 | count_merge | 1 tenths | at most 1 | met on the schematic | 3.004 | 183 |
+| counter | ss_cold_1v89 | count_merge | 1 tenths | at most 1 | met on the schematic | 2.884 | 175 |
 | dco | ss_cold_1v89 | dco_low_end | 186.097 MHz | at most 300 | met on the schematic | 2.267 | 137 |
 | dco | ss_cold_1v89 | dco_high_end | 738.9 MHz | at least 600 | met on the schematic | 2.267 | 137 |
 | dco | ss_cold_1v89 | band_overlap | 3.76045 % | at least 3 | met on the schematic | 2.267 | 137 |
@@ -54,7 +52,7 @@ stages 1 to 3 became static toggle flops.
 | phasesync | ff_res_cap_high | restart_skew | -4.20061 ps | at least -50, at most 50 | met on the schematic | 9.058 | 547 |
 | phasesync | ff_res_cap_high | divider_restart | 0 cycles | at most 0 | met on the schematic | 9.058 | 547 |
 | fea | ff_res_cap_high | fea_error | 0.1878 % | at least -1, at most 1 | met on the schematic | 6.560 | 395 |
-| counter | ff_res_cap_high | count_merge | 1 tenths | at most 1 | met on the schematic | 5.054 | 307 |
+| counter | ff_res_cap_high | count_merge | 1 tenths | at most 1 | met on the schematic | 3.821 | 232 |
 | dco | ff_res_cap_high | dco_low_end | 259.569 MHz | at most 300 | met on the schematic | 2.601 | 158 |
 | dco | ff_res_cap_high | dco_high_end | 1099.9 MHz | at least 600 | met on the schematic | 2.601 | 158 |
 | dco | ff_res_cap_high | band_overlap | 9.73541 % | at least 3 | met on the schematic | 2.601 | 158 |
@@ -67,7 +65,7 @@ stages 1 to 3 became static toggle flops.
 | phasesync | ss_res_cap_low | restart_skew | -9.00097 ps | at least -50, at most 50 | met on the schematic | 4.921 | 298 |
 | phasesync | ss_res_cap_low | divider_restart | 0 cycles | at most 0 | met on the schematic | 4.921 | 298 |
 | fea | ss_res_cap_low | fea_error | 0.201 % | at least -1, at most 1 | met on the schematic | 5.866 | 354 |
-| counter | ss_res_cap_low | count_merge | 1 tenths | at most 1 | met on the schematic | 4.482 | 271 |
+| counter | ss_res_cap_low | count_merge | 1 tenths | at most 1 | met on the schematic | 4.240 | 257 |
 | dco | ss_res_cap_low | dco_low_end | 146.515 MHz | at most 300 | met on the schematic | 1.680 | 103 |
 | dco | ss_res_cap_low | dco_high_end | 604.123 MHz | at least 600 | met on the schematic | 1.680 | 103 |
 | dco | ss_res_cap_low | band_overlap | 4.83274 % | at least 3 | met on the schematic | 1.680 | 103 |

@@ -82,3 +82,17 @@ The dco bench at tt (`--corner tt`), whose ring carries the counter's taps and c
 gave a lowest frequency of 200.2 MHz, a highest of 827.9 MHz and a smallest band overlap of 6.48%, the
 same as in the last whole sign-off run. The change sits behind the prescaler, so the ring does not see it.
 
+## Withdrawn for now
+
+In the whole sign-off run of commit c4ea793 the loop and step benches stopped at ss with "fit_loaded.sp: the
+ring did not restart". The loaded fit deck holds the whole counter beside the ring. With the static stages its
+operating point at ss came out of true gmin stepping (dynamic gmin stepping failed) with en high and p0 at
+0.86 V, the ring's own DC point with stage 0 enabled, although run was low and the deck asks for a parked ring
+by a nodeset of en and p0. The ring then never restarted on edge 0. The start of the loop decks leans on a
+nodeset that a different counter was enough to lose.
+
+The static stages were taken out again so that the loop runs at ss, and the hot fast crossing is open once
+more. They come back together with a park that the operating point cannot lose (for example an initial
+condition on en and p0 instead of a nodeset), checked on the fit, settling and in-lock decks at every corner.
+The figures above are from the runs with the static stages.
+
