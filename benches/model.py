@@ -139,18 +139,20 @@ def bbpd_offset(text):
 
 # decks
 
-def table_runs(name, bands, zero_guess, span_guess, fine_band=None):
-    """Coarse 0, mid-code and T in each band, and fine 0 at mid-code in fine_band. Each run takes its step
-    from the band's coarse-0 run, as the fea bench's scan does."""
+def table_runs(name, bands, zero_guess, fine_band=None):
+    """Coarse 0, mid-code and T in each band, and fine 0 at mid-code in fine_band. The coarse-0 run takes its
+    step from the guess, the others from it and a short probe at code T, because a guessed span can miss the
+    step check where a band spans less (band 7 at ss, or a coarse bit drawn at the wrong weight)."""
     runs = []
     for band in bands:
-        first = f'{name}_b{band}_zero'
-        span = span_guess[band]
-        factors = dict(zero=None, middle=(1 + span) / 2, full=span)
+        first, probe = f'{name}_b{band}_zero', f'{name}_b{band}_probe'
+        middle = f'($fea_period_{first} + $fea_period_{probe}) / 2'
+        periods = dict(zero=zero_guess[band], full=f'$fea_period_{probe}', middle=middle)
         if band == fine_band:
-            factors['fine0'] = (1 + span) / 2 * 0.97
-        for setting, factor in factors.items():
-            period = zero_guess[band] if factor is None else f'$fea_period_{first} * {factor:.6f}'
+            periods['fine0'] = f'{middle} * 0.97'
+        runs.append(Run(first, band, *DETAIL['zero'], period=periods.pop('zero')))
+        runs.append(Run(probe, band, *DETAIL['full'], probe=True))
+        for setting, period in periods.items():
             runs.append(Run(f'{name}_b{band}_{setting}', band, *DETAIL[setting], period=period))
     return runs
 
@@ -166,7 +168,7 @@ def run_main(env, includes, runs, name, check_step=True):
     steps = fea_bench.run_deck(text, name, workdir, runs)
     if check_step:
         return {run: fea_bench.run_periods(workdir, run, steps[run], 1, vdd / 2, TABLE_START, window=TABLE_WINDOW)[0]
-                for run in runs}
+                for run in runs if not run.probe}
     periods = {}
     for run in runs:
         table = measure.read_columns(workdir / f'{run.name}.txt', 2)
@@ -253,8 +255,7 @@ def measure_table(env, extra=(), replica_band=None):
             raise BenchError(f'bands {missing} still unmeasured after {DETAIL_ROUNDS} rounds')
         if fine_band is None:
             fine_band = choice[18]
-        runs = table_runs(f'detail{round_number}', missing, {b: ends[b][0] for b in missing},
-                          {b: ends[b][1] / ends[b][0] for b in missing}, fine_band)
+        runs = table_runs(f'detail{round_number}', missing, {b: ends[b][0] for b in missing}, fine_band)
         for run, period in run_main(env, includes, runs, f'detail{round_number}').items():
             setting = next(name for name, codes in DETAIL.items() if codes == (run.coarse, run.fine))
             detail[(run.band, setting)] = period

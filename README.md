@@ -30,7 +30,7 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures from the whole sign-off run of commit 98184bf in a clean clone with an empty HOME (`bash .ci/run`, which
+Figures from the whole sign-off run of commit 337077e in a clean clone with an empty HOME (`bash .ci/run`, which
 runs `signoff run signoff/rislok.toml`). Block figures are on the schematic (transistors with junction areas
 and estimated wire loads); nothing has been drawn and extracted yet. The loop rows name their run: the settling
 run has a behavioural ring, prescaler and divider fitted to transistor decks at the corner, with every block
@@ -45,7 +45,7 @@ explains each figure.
 | smallest band overlap (%) | dco | 6.48 | 4.83 | 9.74 | at least 3 |
 | fine step, largest (% of the period) | dco | 0.127 | 0.119 | 0.143 | own: at most 0.12 |
 | fine reach from mid-code, smallest (% of the period) | dco | 2.70 | 2.57 | 2.96 | own: at least 2.5 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.20 | +0.19 | within ±1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.21 | +0.19 | within ±1 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
 | restart skew, worst over three codes (ps) | phasesync | +26.5 | -9.0 | -4.2 | own: within ±50 |
 | narrowest pulse at stop and restart (% of the half period) | phasesync | 96.0 | 97.0 | 93.1 | own: at least 80 |
@@ -56,11 +56,13 @@ explains each figure.
 | lock flag held from cycle, settling run | loop | 9 | 9 | 9 | at most 25 |
 | count error, in-lock run (cycles) | loop | 0 | 0 | 0 | 0 |
 | wrong-sign corrections, in-lock run | loop | 0 | 0 | 0 | 0 |
-| settling, model against the settling run (%) | loop | +23.5 | -47.5 | +7.7 | within ±20 |
-| settling, model against the step run (%) | step | -15.4 | -35.7 | -45.0 | within ±20 |
+| settling, model against the settling run (%) | loop | +16.7 | -47.5 | +7.7 | within ±20 |
+| settling, model against the step run (%) | step | -50.0 | -28.6 | -45.0 | within ±20 |
+| relock, worst of the six steps over nominal and six mismatch samples (cycles) | model | 11 | 11 | 11 | at most 12 |
+| cold start, reset release to lock at N = 24 (cycles) | model | 2,239 | 2,239 | 2,239 | recorded |
 | tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.47 | 8.02 | 8.68 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps, model) | loop | 12.68 | 13.04 | 13.57 | own: at most 11 |
-| logic bench failures, Icarus and Verilator | logic | 0 of 18 | | | 0 |
+| logic bench failures, Icarus and Verilator | logic | 0 of 19 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
@@ -71,31 +73,41 @@ flag is set at cycle 9 and held to cycle 40, and each decision reaches the bank 
 feedback edge (strobe at 3.0 to 4.2), apart from the first edge after a restart, whose status is ignored. The
 in-lock run of rislok_main on transistors gives no count error and no wrong-sign correction at any corner, now
 that the logic raises run on the falling reference edge (the design note on the in-lock run at ss). The model on
-the same start agrees with the settling run at ff but not at tt and ss, and with the step run at tt but not at
-ss and ff, so both agreement rows stay open (the design note on the model agreement). The model's wander at
-N = 12 is over its own row, because one fine step at the slow end of the range is still 0.11% of the period.
-Everything that is not met is listed in `signoff/pending` with its reason.
+the same start agrees with the settling run at tt and ff but not at ss, and with the step run at no corner, so
+both agreement rows stay open after three recorded attempts (the design note on the model agreement). The
+model's wander at N = 12 is over its own row, because one fine step at the slow end of the range is still 0.11%
+of the period.
+
+The model bench measures the main ring, both replicas and the detector on transistors at each corner and
+mismatch sample, then runs the model through the six ratio steps among N = 12, 18 and 24 from a cold start:
+every step relocks at edge 11 at every corner, nominal and on six samples each. After a cold start at 25 C
+the steps still relock at 11 at -40 C and 1.89 V but fail at 125 C and 1.71 V, because the replica H ratio
+moves by 2.3% (`benches/drift_relock.py`, outside CI). Everything that is not met is listed in
+`signoff/pending` with its reason.
 
 ## Run time
 
-The whole `.ci/run` of that check took 76 minutes of wall time on this 8-core machine and 525 CPU minutes (the
-benches' own cpu_min, 516.5, and the faults' reruns, 8.1), against an aim of 45 and 240. It ended in SIGNOFF OPEN:
-everything that failed is on `signoff/pending`. Every bench prints its own cpu_min, here with every bench and
-corner sharing the eight cores:
+The whole `.ci/run` of that check took 80 minutes of wall time on this 8-core machine and 547 CPU minutes,
+against an aim of 60 and 360 with the model bench. It ended in SIGNOFF FAIL. The spec check was open, with
+every failing row on `signoff/pending`, but the planted slip coarse_bit5_weight was not counted as caught: the
+patched DCO spans less, and the model bench stopped at ss on the step check of its full-code run, whose step
+came from a guessed span. The bench now takes that step from a short probe at full code. That change was
+checked by single bench runs at ss after the whole run, not by a second whole run. Every bench prints its own cpu_min, here with every bench and corner sharing the eight cores:
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| dco | 1.67 | 2.11 | 3.25 | 3 |
-| counter | 4.16 | 5.38 | 5.36 | 6 |
-| phasesync | 6.99 | 7.15 | 14.57 | 8 |
-| lockdet | 2.06 | 2.05 | 2.34 | 3 |
-| bbpd, corners (30 samples at tt: mean 0.13, at most 0.15) | 0.13 | 0.14 | 0.16 | 1 |
-| duty, corners (30 samples at tt: mean 0.23, at most 0.29) | 0.27 | 0.22 | 0.52 | 1 |
-| power | 3.69 | | | 5 |
-| fea | 5.93 | 5.30 | 8.97 | 10 |
-| loop | 92.0 | 93.5 | 102.4 | 30 |
-| step | 40.8 | 46.1 | 48.0 | |
-| logic | 0.64 | | | |
+| dco | 2.46 | 2.42 | 3.08 | 3 |
+| counter | 4.15 | 4.49 | 4.45 | 6 |
+| phasesync | 4.73 | 4.59 | 7.79 | 8 |
+| lockdet | 1.76 | 1.74 | 1.92 | 3 |
+| bbpd, corners (30 samples at tt: mean 0.10, at most 0.14) | 0.11 | 0.09 | 0.11 | 1 |
+| duty, corners (30 samples at tt: mean 0.21, at most 0.24) | 0.22 | 0.17 | 0.39 | 1 |
+| power | 3.84 | | | 5 |
+| fea | 9.72 | 8.94 | 11.14 | 10 |
+| model, nominal (six samples: mean) | 1.51 (1.61) | 1.44 (1.79) | 1.92 (1.97, at most 2.21) | 2 a sample |
+| loop | 85.6 | 84.8 | 94.2 | 30 |
+| step | 39.2 | 43.4 | 44.3 | |
+| logic | 2.23 | | | |
 
 The loop bench is three times its budget. Its in-lock run of rislok_main on transistors alone took 37 to 44 CPU
 minutes for ten reference cycles and the settling run 43 to 53, because every transistor is evaluated at every

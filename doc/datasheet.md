@@ -101,7 +101,7 @@ clk_out low; clearing it runs the relock sequence from edge 0.
 
 ## Results
 
-Figures from the whole sign-off run of commit 98184bf in a clean clone (`bash .ci/run`), on the schematic unless
+Figures from the whole sign-off run of commit 337077e in a clean clone (`bash .ci/run`), on the schematic unless
 a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed samples at tt.
 
 | figure | bench | tt | ss | ff | limit |
@@ -112,14 +112,14 @@ a row says otherwise. Mismatch figures are the mean plus and minus three sigma o
 | largest fine step (% of the period) | dco | 0.127 | 0.119 | 0.143 | own: at most 0.12 |
 | smallest fine reach from mid-code (% of the period) | dco | 2.70 | 2.57 | 2.96 | own: at least 2.5 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.20 | +0.19 | within ±1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.21 | +0.19 | within ±1 |
 | detector static phase error (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
 | lock window at M = 8 (ps) | lockdet | 502.0 | 658.2 | 396.5 | own: at least 350 |
 | output duty cycle at 600 MHz into 500 fF (%) | duty | 49.9 | 49.8 | 50.6 | 46 to 54 |
 | narrowest pulse at stop and restart (% of half period) | phasesync | 96.0 | 97.0 | 93.1 | own: at least 80 |
 | first feedback edge after restart against the matched reference, worst of three codes (ps) | phasesync | +26.5 | -9.0 | -4.2 | own: within ±50 |
 | supply power, ring at 603.7 MHz, replicas off, 500 fF load (mW) | power | 7.69 | | | at most 20 (tt) |
-| logic bench failures, Icarus and Verilator | logic | 0 of 18 | | | 0 |
+| logic bench failures, Icarus and Verilator | logic | 0 of 19 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
@@ -151,27 +151,25 @@ offset.
 | FEA preset against 40 ns / 24 on the fitted line (%) | fit decks | +0.046 | -0.022 | +0.037 | |
 | phase sync on the 2 ns error | settling run | cycle 5 | cycle 5 | cycle 5 | |
 | lock flag held from cycle | settling run | 9 | 9 | 9 | at most 25 |
-| settled within ±25 ps from cycle | settling run | 17 | 40 | 13 | |
+| settled within ±25 ps from cycle | settling run | 18 | 40 | 13 | |
 | model on the same start, settled from cycle | model | 21 | 21 | 14 | |
-| settling agreement, (model - run) / run (%) | both | +23.5 | -47.5 | +7.7 | within ±20 |
+| settling agreement, (model - run) / run (%) | both | +16.7 | -47.5 | +7.7 | within ±20 |
 | decision to bank (ring cycles after fb) | settling run | 5.1 | 5.0 | 6.1 to 6.2 | plan: 4.5 to 7.5 |
 | count error (cycles) | in-lock run | 0 | 0 | 0 | 0 |
 | wrong-sign corrections | in-lock run | 0 | 0 | 0 | 0 |
-| frequency step, (model - run) / run (%) | step bench | -15.4 | -35.7 | -45.0 | within ±20 |
+| frequency step, (model - run) / run (%) | step bench | -50.0 | -28.6 | -45.0 | within ±20 |
 | tracking limit cycle, worst of N = 12 and 24 (ps) | model on the fitted lines | 7.47 | 8.02 | 8.68 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps) | model on the fitted lines | 12.68 | 13.04 | 13.57 | own: at most 11 |
 
 The lock rows are met at every corner, and the in-lock run gives no count error and no wrong-sign correction at
-any corner. The model agrees with the settling run at ff only. At tt the run's first feedback edge after the
-phase sync lands about 50 ps earlier than the fitted restart skew puts it in the model, and the paths part from
-there; at ss the run drifts from -79 ps at cycle 23 to +47 ps at cycle 36 in the tracking gear and is +23 ps at
-cycle 40. The frequency step (a fine-code offset of +0.3% of the period, no phase error) settles at cycle 13 at tt
-where the model settles at 11; at ss and ff the run's integral undershoots in tracking and the error touches the
-±25 ps band a few cycles after the model has settled.
+any corner. The model agrees with the settling run at tt and ff. At ss the run drifts in the tracking gear,
+an excursion that the model does not show, and is still outside ±25 ps at cycle 39. The frequency step (a
+fine-code offset of +0.3% of the period, no phase error) settles at cycles 22, 14 and 20 at tt, ss and ff where
+the model settles at 11, 10 and 11: the runs' integral undershoots in tracking and the error touches the
+±25 ps band several cycles after the model has settled.
 
 The bench is far over its run-time budget. In the whole sign-off run, with every bench and corner sharing the eight
-cores, its fit decks took 5 to 13 CPU minutes, the settling run 43 to 53 and the in-lock run 37 to 44, 92 to 102 CPU
-minutes a corner in all, against 30. The design notes "Loop: run rates of the two-run form" and "Loop: where the
+cores, it took 85 to 94 CPU minutes a corner, against 30. The design notes "Loop: run rates of the two-run form" and "Loop: where the
 cost of the two runs goes" give the measured rates and the attempts to cut them.
 
 ## Relock
