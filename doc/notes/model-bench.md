@@ -109,3 +109,12 @@ A replica header drawn weak was tried first, as the pfet of dco_hdr at 0.5 and 1
 0.15 um. Both leave the replica without an edge in the first window 12.5 to 21 ns after the header turns on,
 so the bench stops rather than reporting a relock figure. A stop is no catch, and following the header over
 the whole count would take more than the bench's budget.
+
+## Stop on the planted slip at ss
+
+In the whole sign-off run of commit 337077e the coarse bit-5 slip was not counted as caught. Its six ss samples
+stopped with "detail0_b7_full: time step 4.3244e-11 s is 46.7 steps a cycle, not 50". The full-code run took
+its step from a span guessed before any band was measured, and band 7 of the patched DCO spans less than that
+guess at ss. The full-code and mid-code runs now take their steps from a short probe at full code, as the fea
+bench's band-7 scan does. After the fix, the patched copy at ss prints 29 to 41 and main at ss prints 11 for
+every step (`signoff sim signoff/rislok.toml model --corner ss --samples 0`, 1.29 and 1.40 cpu minutes).
