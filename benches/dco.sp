@@ -28,7 +28,7 @@ vf3 f3 0 0
 vf4 f4 0 0
 vf5 f5 0 0
 
-xdco vdd 0 en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4 dco
+xdco vdd 0 en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4 dco_main
 
 * p0 loads in rislok_main: counter tap and capture, divider tap, phase sync stop inverter and enable gate,
 * output buffer first stage, each with the gate it drives where that gate sets its output edge

@@ -30,7 +30,7 @@ vfine_high fine_high 0 {vdd}
 
 xdco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6
 + fine_low fine_low fine_low fine_low fine_low fine_high
-+ p0 p1 p2 p3 p4 dco
++ p0 p1 p2 p3 p4 dco_main
 xout vdd vss p0 clamp clk_out outbuf
 cload clk_out 0 500f
 

@@ -298,7 +298,7 @@ def main_lines():
     _, body = subcircuit(block_text('rislok_analog'), 'rislok_main')
     wire = pick(body, ('cp0',), 'rislok_main in spice/rislok_analog.spice')
     codes = ' '.join(dco_ports())
-    return ([f'.subckt fea_main vdd vss en ref {codes}', f'xdco vdd vss en {codes} p0 p1 p2 p3 p4 dco',
+    return ([f'.subckt fea_main vdd vss en ref {codes}', f'xdco vdd vss en {codes} p0 p1 p2 p3 p4 dco_main',
              'xcnt vdd vss ref p0 p1 p2 p3 p4 counter_front',
              'xdiv vdd vss p0 divider_front',
              'xsync vdd vss p0 vss vss phasesync_front',

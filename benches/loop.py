@@ -215,7 +215,7 @@ def bare_deck(work, tag, band, settings, corner):
         nodes = {f'c{k}': ('vdd' if b else '0') for k, b in enumerate(bits(coarse, 7))}
         nodes.update({f'f{k}': ('vdd' if b else '0') for k, b in enumerate(bits(fine, fine_bits()))})
         nodes.update({f'p{k}': f'{name}_p{k}' for k in range(5)})
-        body.append(instance(f'dco_{name}', 'dco', nodes))
+        body.append(instance(f'dco_{name}', 'dco_main', nodes))
     deck = work / f'bare_{tag}.sp'
     deck.with_suffix('.json').write_text(repr(dict(settle=BARE_SETTLE, run=4.5 * slowest, names=list(settings))))
     write_deck(deck, f'Rislok loop fit, bare main DCO in band {band}', body, BARE_SETTLE + 4.5 * slowest + 0.2e-9,
@@ -252,7 +252,7 @@ def fit_deck(work, tag, band, coarse, fine, ratio):
     body += [instance('refbuf', 'refbuf', dict(ref='clk_ref')), 'cref clk_ref 0 15f',
              instance('match', 'refmatch', dict(ref='clk_ref')), 'cref_m ref_m 0 6f',
              instance('sync', 'phasesync', dict(ref='clk_ref')), 'cen en 0 3f',
-             instance('dco', 'dco'),
+             instance('dco', 'dco_main'),
              instance('cnt', 'counter', dict(ref='clk_ref')), 'csdm sdm_clk 0 5f',
              instance('div', 'divider', dict(clk='p0')), 'cp0 p0 0 5f', 'cfb fb 0 8f',
              instance('out', 'outbuf', dict(**{'in': 'p0', 'out': 'clk_out'})), 'cload clk_out 0 500f',

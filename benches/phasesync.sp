@@ -46,7 +46,7 @@ vf4 f4 0 0
 vf5 f5 0 0
 
 * ring, phase sync, divider and reference copy
-xdco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4 dco
+xdco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4 dco_main
 xps vdd vss ref run p0 en clamp phasesync
 xrm vdd vss ref ref_m band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 refmatch
 xdiv vdd vss p0 run n0 n1 n2 n3 n4 fb divider

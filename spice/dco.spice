@@ -54,6 +54,12 @@ cwire4 p4 vss 8f   $ wire load, estimate
 
 .ends dco
 
+* Main ring behind a replica header held on, so that all three rings see the same drop at a given band and code
+.subckt dco_main vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4
+xhead vdd vss vdd vddm dco_header
+xdco vddm vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4 dco
+.ends dco_main
+
 * replica supply, on while en is high
 .subckt dco_header vdd vss en vddr
 xenb vdd vss en enb dco_inv

@@ -28,7 +28,7 @@ xio vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk band0 band1 band2 c0 c1
 xout vdd vss p0 clamp clk_out outbuf
 
 * main ring, counter and divider
-xdco vdd vss en band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 p0 p1 p2 p3 p4 dco
+xdco vdd vss en band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 p0 p1 p2 p3 p4 dco_main
 xcnt vdd vss clk_ref p0 p1 p2 p3 p4 sdm_clk cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4 counter
 xdiv vdd vss p0 run n0 n1 n2 n3 n4 fb divider
