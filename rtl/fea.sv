@@ -6,7 +6,8 @@
 // seven fraction bits in the second. The quotient gets the band's bow correction, and its part below
 // one coarse step goes to the fine word through the coarse/fine ratio. When 40N lies outside the
 // band, the corrected counts are scaled to the adjacent band by the stored band ratios, and the
-// product is taken again on the next edge from those scaled counts.
+// product is taken again on the next edge from those scaled counts. The codes depend only on registers
+// that divide loads, so they change on that edge alone and hold until the next division.
 module fea #(
     parameter int FINE_BITS = 6
 ) (
@@ -32,8 +33,8 @@ module fea #(
     input  logic [4:0]  ph_h,
     output logic        too_fast,       // 40N at or above Rmax, valid with product
     output logic        too_slow,       // 40N at or below Rmin, valid with product
-    output logic [6:0]  coarse,         // valid in the cycle after divide
-    output logic [FINE_BITS+5:0] fine   // FINE_BITS.6, valid in the cycle after divide
+    output logic [6:0]  coarse,         // from the cycle after divide to the next divide
+    output logic [FINE_BITS+5:0] fine   // FINE_BITS.6, as coarse
 );
     localparam int T = 127;
     localparam int COUNT_W = 13;
@@ -143,8 +144,12 @@ module fea #(
         return {1'b0, (DEN_W+1)'(trial)};
     endfunction
 
-    logic [DEN_W:0] rem_half, rem_first, rem_second;
-    logic [6:0]     code_int, quot_first, quot_frac;
+    logic [DEN_W:0]   rem_half, rem_first, rem_second;
+    logic [DEN_W-1:0] divisor;
+    logic [6:0]       code_int, quot_first, quot_frac;
+    logic [7:0]       word_cf_ratio;
+    logic signed [11:0] word_bow;
+    logic             slow_word;
 
     always_comb begin
         rem_first = (DEN_W+1)'(num >> 7);
@@ -152,20 +157,30 @@ module fea #(
             {quot_first[6-i], rem_first} = div_step(rem_first, num[6-i], den);
     end
 
+    // The second half and the corrections take copies made on divide, because den and slow_held are
+    // loaded again by the next product and the band's cf_ratio and bow move with the replica band.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            rem_half <= '0;
-            code_int <= '0;
+            rem_half      <= '0;
+            code_int      <= '0;
+            divisor       <= '0;
+            slow_word     <= 1'b0;
+            word_cf_ratio <= '0;
+            word_bow      <= '0;
         end else if (divide) begin
-            rem_half <= rem_first;
-            code_int <= quot_first;
+            rem_half      <= rem_first;
+            code_int      <= quot_first;
+            divisor       <= den;
+            slow_word     <= slow_held;
+            word_cf_ratio <= cf_ratio;
+            word_bow      <= bow;
         end
     end
 
     always_comb begin
         rem_second = rem_half;
         for (int i = 0; i < 7; i++)
-            {quot_frac[6-i], rem_second} = div_step(rem_second, 1'b0, den);
+            {quot_frac[6-i], rem_second} = div_step(rem_second, 1'b0, divisor);
     end
 
     // Bow correction on the quotient q in 1/128 code: q - 4 bow q (T - q) / T, with 1/(2^14 T)
@@ -179,7 +194,7 @@ module fea #(
 
     assign quotient  = {code_int, quot_frac};
     assign bow_shape = quotient < 14'(SPAN) ? 28'(quotient) * 28'(14'(SPAN) - quotient) : '0;
-    assign bow_shift = (56'(bow) * 56'(signed'({1'b0, bow_shape})) * 56'sd16513) >>> 40;
+    assign bow_shift = (56'(word_bow) * 56'(signed'({1'b0, bow_shape})) * 56'sd16513) >>> 40;
     assign corrected = 16'(signed'({2'b00, quotient})) - 16'(bow_shift);
     assign code_word = corrected < 0 ? '0 : (corrected > 16'sd16383 ? 14'd16383 : corrected[13:0]);
 
@@ -187,7 +202,7 @@ module fea #(
     localparam int FINE_W = FINE_BITS + 6;
     logic [14:0] fine_offset;
 
-    assign fine_offset = 15'(code_word[6:0]) * 15'(cf_ratio);
-    assign coarse = slow_held ? 7'(T) : code_word[13:7];
+    assign fine_offset = 15'(code_word[6:0]) * 15'(word_cf_ratio);
+    assign coarse = slow_word ? 7'(T) : code_word[13:7];
     assign fine   = FINE_W'(1 << (FINE_W - 1)) + FINE_W'(fine_offset >> 7);
 endmodule

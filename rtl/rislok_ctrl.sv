@@ -185,7 +185,7 @@ module rislok_ctrl #(
     end
 
     // events
-    logic new_ratio, refused, wake, band_step, start_sync, start_estimate, fea_done;
+    logic new_ratio, refused, wake, band_step, start_sync, start_estimate;
     logic [2:0] step_band;
 
     // A ratio that no band holds is refused: cal_fail rises and the loop stays on the old ratio.
@@ -198,7 +198,6 @@ module rislok_ctrl #(
     assign step_band      = need_higher ? band_q + 3'd1 : band_q - 3'd1;
     assign start_sync     = state == TRACK && !frozen && lost && !resynced;
     assign start_estimate = new_ratio || band_step || (state == TRACK && !frozen && lost && resynced);
-    assign fea_done       = state == ESTIMATE && step == 4'd7;
 
     // moves back into the band just left
     logic back_step, back_up, back_down;
@@ -225,13 +224,16 @@ module rislok_ctrl #(
         .coarse(fea_coarse), .fine(fea_fine)
     );
 
-    // Word of the estimate. It changes only while the ring is stopped: in the second half of the
-    // division the estimator drives it directly, and the restarting edge registers the same value.
-    logic [6:0]  base_coarse, word_coarse;
-    logic [11:0] base_fine, word_fine;
+    // Word of the estimate. From the edge of the first division on it is the estimator's output, which
+    // changes only on a division, while the ring is stopped, so nothing on its path moves on the
+    // restarting edge, where the bank latch closes. Before that it is the presets, or the cold start's
+    // codes while the ring side is held.
+    logic        estimated;
+    logic [6:0]  preset_coarse_q, word_coarse;
+    logic [11:0] preset_fine_q, word_fine;
 
-    assign word_coarse = fea_done ? fea_coarse : (calibrating ? cal_coarse : base_coarse);
-    assign word_fine   = fea_done ? fea_fine : (calibrating ? cal_fine : base_fine);
+    assign word_coarse = estimated ? fea_coarse : (calibrating ? cal_coarse : preset_coarse_q);
+    assign word_fine   = estimated ? fea_fine : (calibrating ? cal_fine : preset_fine_q);
 
     // fine loop, ring domain
     logic       strobe;
@@ -276,8 +278,9 @@ module rislok_ctrl #(
             rep_en_q    <= 1'b0;
             rep_band_q  <= preset_band;
             band_q      <= preset_band;
-            base_coarse <= preset_coarse;
-            base_fine   <= preset_fine;
+            preset_coarse_q <= preset_coarse;
+            preset_fine_q   <= preset_fine;
+            estimated   <= 1'b0;
             resynced    <= 1'b0;
             stepped     <= '0;
             scaled      <= 1'b0;
@@ -403,10 +406,9 @@ module rislok_ctrl #(
                             run_request <= 1'b1;
                             ring_reload <= 1'b1;
                             band_q      <= rep_band_q;
+                            estimated   <= 1'b1;
                         end
                         4'd7: begin
-                            base_coarse <= fea_coarse;
-                            base_fine   <= fea_fine;
                             ring_clear  <= 1'b0;
                             ring_reload <= 1'b0;
                             state       <= TRACK;
