@@ -322,8 +322,8 @@ async def check_fea_rows(dut, n_wanted):
         if (int(dut.coarse.value), int(dut.fine.value)) != (coarse, fine >> 6):
             misses.append(f"{row['name']}: bank bits {int(dut.coarse.value)} {int(dut.fine.value)} during the stop")
         await next_edge(dut)        # edge 8
-        if (int(dut.base_coarse.value), int(dut.base_fine.value)) != (coarse, fine):
-            misses.append(f"{row['name']}: estimate not registered at edge 8")
+        if (int(dut.word_coarse.value), int(dut.word_fine.value)) != (coarse, fine):
+            misses.append(f"{row['name']}: word not the estimate after edge 8")
         await settle_to_track(dut)
     assert not misses, "; ".join(misses)
 
@@ -429,8 +429,8 @@ async def relock_schedule(dut):
         if (at_stop["out_coarse"], at_stop["out_fine"]) != (coarse, fine >> 6):
             misses.append(f"N {n}: bank bits at edge 7 {at_stop['out_coarse']} {at_stop['out_fine']}")
         at_restart = rows[8]
-        if (at_restart["base_coarse"], at_restart["base_fine"]) != (coarse, fine):
-            misses.append(f"N {n}: F at edge 8 {at_restart['base_coarse']}, reference {coarse}")
+        if (at_restart["word_coarse"], at_restart["word_fine"]) != (coarse, fine):
+            misses.append(f"N {n}: word at edge 8 {at_restart['word_coarse']}, reference {coarse}")
         if lock_at != 11:
             misses.append(f"N {n}: lock at edge {lock_at}, not 11")
 
@@ -1117,6 +1117,132 @@ async def temperature_ramp_band_steps(dut):
     if not all(locks[-100:]):
         misses.append("not locked over the last 100 cycles at 125 C")
     dut._log.info("locked on %d of %d cycles", sum(locks), len(locks))
+    assert not misses, "; ".join(misses)
+
+
+# the estimate's word over the restart
+
+WORD_PATH = ("word_coarse", "word_fine", "band", "coarse", "fine")
+
+
+def word_snapshot(dut, plant):
+    return dict(word=(int(dut.word_coarse.value), int(dut.word_fine.value)),
+                estimate=(int(dut.estimator.coarse.value), int(dut.estimator.fine.value)),
+                bank=(int(dut.band.value), int(dut.coarse.value), int(dut.fine.value)),
+                rep_band=int(dut.rep_band.value), state=int(dut.state.value), step=int(dut.step.value),
+                running=plant.running)
+
+
+async def sample_word(dut, plant, samples, count):
+    """Word and bank 1 ns before each rising reference edge and once the edge has settled."""
+    for _ in range(count):
+        await FallingEdge(dut.clk_ref)
+        await Timer(round(REF_NS / 2) - 1, unit="ns")
+        before = word_snapshot(dut, plant)
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        samples.append(dict(time_ns=get_sim_time("ns"), before=before, after=word_snapshot(dut, plant)))
+
+
+async def watch_word(dut, name, changes, count):
+    """Changes of one signal on the word's path, zero-width glitches included, with their times."""
+    handle = getattr(dut, name)
+    for _ in range(count):
+        await handle.value_change
+        changes.append((get_sim_time("ns"), name, str(handle.value)))
+
+
+def word_hold_misses(samples, changes, clock, plant):
+    """Each estimate's word and band against the rule: the estimator's output and the estimate's band from
+    the edge of its division, held to the next division, with nothing on the word's path moving from that
+    edge to the first sdm_clk edge after the restart. Returns the misses and (division edge, edges from
+    edge 0, word) of each estimate."""
+    misses, estimates = [], []
+    if not changes:
+        misses.append("no change logged on the word's path")
+    starts = [i for i in range(1, len(samples)) if samples[i]["after"]["state"] == STATE_ESTIMATE
+              and samples[i - 1]["after"]["state"] != STATE_ESTIMATE]
+    divides = [i for i, row in enumerate(samples) if row["after"]["state"] == STATE_ESTIMATE and row["after"]["step"] == 7]
+    for number, divide in enumerate(divides):
+        end = divides[number + 1] if number + 1 < len(divides) else len(samples)
+        at = samples[divide]
+        held = at["after"]["word"]
+        band = at["after"]["rep_band"]
+        label = f"division at {at['time_ns']:.0f} ns"
+        begun = [divide - start for start in starts if start <= divide]
+        estimates.append((divide, begun[-1] if begun else None, held))
+        if at["after"]["running"]:
+            misses.append(f"{label}: ring running at the division")
+        if at["after"]["bank"] != (band, held[0], held[1] >> 6):
+            misses.append(f"{label}: bank {at['after']['bank']} while stopped, band {band}, word {held}")
+
+        # from the division to the next
+        for index in range(divide, end):
+            sides = [("after", samples[index]["after"])]
+            if index + 1 < len(samples):
+                sides.append(("before next", samples[index + 1]["before"]))
+            moved = [(side, seen["word"], seen["estimate"], seen["bank"][0]) for side, seen in sides
+                     if (seen["word"], seen["estimate"], seen["bank"][0]) != (held, held, band)]
+            if moved:
+                misses.append(f"{label}: word {held} in band {band}, then at edge {index - divide} "
+                              f"(word, estimator, band) {moved}")
+                break
+
+        # both sides of the restarting edge, and every change up to the first sdm_clk edge
+        restart = divide + 1
+        if restart >= len(samples):
+            misses.append(f"{label}: no restarting edge sampled")
+            continue
+        when = samples[restart]["time_ns"]
+        ring_start = [index for index, time in enumerate(plant.restarts) if abs(time - when) < 1e-3]
+        if not ring_start:
+            misses.append(f"{label}: the ring did not restart on the next edge")
+            continue
+        for key in ("word", "bank"):
+            if samples[restart]["before"][key] != samples[restart]["after"][key]:
+                misses.append(f"{label}: {key} {samples[restart]['before'][key]} before the restarting edge, "
+                              f"{samples[restart]['after'][key]} after it")
+        latches = [row for row in plant.latches if row[1] == ring_start[0]]
+        if not latches or (latches[0][4], latches[0][5]) != (held[0], held[1] >> 6):
+            misses.append(f"{label}: first latch {latches[0][4:6] if latches else None}, word {held}")
+        # The modulator starts on the first sdm_clk edge, which may be a falling one.
+        first = min((time for time, _, _ in clock if time > when), default=None)
+        if first is None:
+            misses.append(f"{label}: no sdm_clk edge after the restart")
+            continue
+        moved = [change for change in changes if at["time_ns"] + 1e-6 < change[0] < first - 1e-6]
+        if moved:
+            misses.append(f"{label}: changes on the word's path before the first sdm_clk edge {moved}")
+    return misses, estimates
+
+
+@cocotb.test()
+async def estimate_word_held_over_restart(dut):
+    """The estimate's word from the edge of its division (7, or 8 after a band step) to the next
+    division, over the relock of a cold start at N = 18, a relock at -40 C whose counts are moved from
+    band 3 to band 2, and a ratio step to N = 20. Word and bank are sampled on both sides of every
+    reference edge, and every change on their path, zero-width ones included, is logged from the
+    division to the first sdm_clk edge after the restart.
+    """
+    plant, _ = await bring_up_cold(dut, n=18)
+    samples, changes, clock = [], [], []
+    for name in WORD_PATH:
+        cocotb.start_soon(watch_word(dut, name, changes, 100000))
+    cocotb.start_soon(watch_word(dut, "sdm_clk", clock, 100000))
+    sampler = cocotb.start_soon(sample_word(dut, plant, samples, 200))
+    assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
+    for _ in range(5):
+        await next_edge(dut)
+    plant.speed = speed_at(-40.0)
+    for _ in range(100):
+        await next_edge(dut)
+    await change_ratio(dut, plant, 20)
+    await sampler
+
+    misses, estimates = word_hold_misses(samples, changes, clock, plant)
+    dut._log.info("estimates (division edge, edges from edge 0, word): %s", estimates)
+    if len(estimates) != 3 or [row[1] for row in estimates][1:] != [8, 7]:
+        misses.append(f"estimates {estimates}, expected the cold start's, one with a band step and one without")
     assert not misses, "; ".join(misses)
 
 

@@ -273,8 +273,9 @@ class Plant:
             run=self.run_seen, rep_en=int(dut.rep_en.value), rep_band=rep_band, lock=lock_seen,
             lock_now=int(dut.lock.value), cal_fail=int(dut.cal_fail.value),
             clear=int(dut.ring_clear.value), word_coarse=int(dut.word_coarse.value),
-            word_fine=int(dut.word_fine.value), base_coarse=int(dut.base_coarse.value),
-            base_fine=int(dut.base_fine.value), gear=int(dut.loop_filter.gear.value), state=int(dut.state.value),
+            word_fine=int(dut.word_fine.value), estimate_coarse=int(dut.estimator.coarse.value),
+            estimate_fine=int(dut.estimator.fine.value), gear=int(dut.loop_filter.gear.value),
+            state=int(dut.state.value), step=int(dut.step.value),
             integral=dut.loop_filter.integral.value.to_signed()))
 
         if not rep_en:
