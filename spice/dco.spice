@@ -8,48 +8,51 @@ xbandb1 vdd vss band1 bandb1 dco_inv
 xbandb2 vdd vss band2 bandb2 dco_inv
 
 * stage 0
-xbase0 vdd vss p4 en vdd vss p0 dco_leg m=15   $ band 0 drive from the same leg cell, so band ratios track over corners
-xleg0_0 vdd vss p4 en band0 bandb0 p0 dco_leg m=4   $ 15+4, +9, +20 legs: no band step above 1.30 in frequency
+xbase0 vdd vss p4 en vdd vss p0 dco_leg m=16   $ band 0 drive from the same leg cell, so band ratios track over corners
+xleg0_0 vdd vss p4 en band0 bandb0 p0 dco_leg m=4   $ 16+4, +9, +19 legs: every band overlaps the next by 6% or more
 xleg0_1 vdd vss p4 en band1 bandb1 p0 dco_leg m=9
-xleg0_2 vdd vss p4 en band2 bandb2 p0 dco_leg m=20
-xcoarse0 vss p0 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine0 vss p0 f0 f1 f2 f3 f4 f5 dco_fine
+xleg0_2 vdd vss p4 en band2 bandb2 p0 dco_leg m=19
+xcoarse0 vdd vss p0 c0 c1 c2 c3 c4 c5 c6 dco_coarse
+xfine0 vdd vss p0 f0 f1 f2 f3 f4 f5 dco_fine
 cwire0 p0 vss 8f   $ wire load, estimate
 
 * stage 1
-xbase1 vdd vss p0 vdd vdd vss p1 dco_leg m=15
-xleg1_0 vdd vss p0 vdd band0 bandb0 p1 dco_leg m=4
-xleg1_1 vdd vss p0 vdd band1 bandb1 p1 dco_leg m=9
-xleg1_2 vdd vss p0 vdd band2 bandb2 p1 dco_leg m=20
-xcoarse1 vss p1 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine1 vss p1 f0 f1 f2 f3 f4 f5 dco_fine
+* In stages 1 to 4 a band leg takes its band bit on the second input. An off leg then holds its pull-up node
+* on the output through that pfet, so no node of the leg floats and the first period after a start is a
+* steady one. Stage 0 needs en there, and its off legs start from the output level while en is low.
+xbase1 vdd vss p0 vdd vdd vss p1 dco_leg m=16
+xleg1_0 vdd vss p0 band0 band0 bandb0 p1 dco_leg m=4
+xleg1_1 vdd vss p0 band1 band1 bandb1 p1 dco_leg m=9
+xleg1_2 vdd vss p0 band2 band2 bandb2 p1 dco_leg m=19
+xcoarse1 vdd vss p1 c0 c1 c2 c3 c4 c5 c6 dco_coarse
+xfine1 vdd vss p1 f0 f1 f2 f3 f4 f5 dco_fine
 cwire1 p1 vss 8f   $ wire load, estimate
 
 * stage 2
-xbase2 vdd vss p1 vdd vdd vss p2 dco_leg m=15
-xleg2_0 vdd vss p1 vdd band0 bandb0 p2 dco_leg m=4
-xleg2_1 vdd vss p1 vdd band1 bandb1 p2 dco_leg m=9
-xleg2_2 vdd vss p1 vdd band2 bandb2 p2 dco_leg m=20
-xcoarse2 vss p2 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine2 vss p2 f0 f1 f2 f3 f4 f5 dco_fine
+xbase2 vdd vss p1 vdd vdd vss p2 dco_leg m=16
+xleg2_0 vdd vss p1 band0 band0 bandb0 p2 dco_leg m=4
+xleg2_1 vdd vss p1 band1 band1 bandb1 p2 dco_leg m=9
+xleg2_2 vdd vss p1 band2 band2 bandb2 p2 dco_leg m=19
+xcoarse2 vdd vss p2 c0 c1 c2 c3 c4 c5 c6 dco_coarse
+xfine2 vdd vss p2 f0 f1 f2 f3 f4 f5 dco_fine
 cwire2 p2 vss 8f   $ wire load, estimate
 
 * stage 3
-xbase3 vdd vss p2 vdd vdd vss p3 dco_leg m=15
-xleg3_0 vdd vss p2 vdd band0 bandb0 p3 dco_leg m=4
-xleg3_1 vdd vss p2 vdd band1 bandb1 p3 dco_leg m=9
-xleg3_2 vdd vss p2 vdd band2 bandb2 p3 dco_leg m=20
-xcoarse3 vss p3 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine3 vss p3 f0 f1 f2 f3 f4 f5 dco_fine
+xbase3 vdd vss p2 vdd vdd vss p3 dco_leg m=16
+xleg3_0 vdd vss p2 band0 band0 bandb0 p3 dco_leg m=4
+xleg3_1 vdd vss p2 band1 band1 bandb1 p3 dco_leg m=9
+xleg3_2 vdd vss p2 band2 band2 bandb2 p3 dco_leg m=19
+xcoarse3 vdd vss p3 c0 c1 c2 c3 c4 c5 c6 dco_coarse
+xfine3 vdd vss p3 f0 f1 f2 f3 f4 f5 dco_fine
 cwire3 p3 vss 8f   $ wire load, estimate
 
 * stage 4
-xbase4 vdd vss p3 vdd vdd vss p4 dco_leg m=15
-xleg4_0 vdd vss p3 vdd band0 bandb0 p4 dco_leg m=4
-xleg4_1 vdd vss p3 vdd band1 bandb1 p4 dco_leg m=9
-xleg4_2 vdd vss p3 vdd band2 bandb2 p4 dco_leg m=20
-xcoarse4 vss p4 c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine4 vss p4 f0 f1 f2 f3 f4 f5 dco_fine
+xbase4 vdd vss p3 vdd vdd vss p4 dco_leg m=16
+xleg4_0 vdd vss p3 band0 band0 bandb0 p4 dco_leg m=4
+xleg4_1 vdd vss p3 band1 band1 bandb1 p4 dco_leg m=9
+xleg4_2 vdd vss p3 band2 band2 bandb2 p4 dco_leg m=19
+xcoarse4 vdd vss p4 c0 c1 c2 c3 c4 c5 c6 dco_coarse
+xfine4 vdd vss p4 f0 f1 f2 f3 f4 f5 dco_fine
 cwire4 p4 vss 8f   $ wire load, estimate
 
 .ends dco

@@ -51,8 +51,8 @@ xbase0 vdd vss vdd enm vdd vss p0m dco_leg m=15
 xleg0_0 vdd vss vdd enm band0 bandb0 p0m dco_leg m=4
 xleg0_1 vdd vss vdd enm band1 bandb1 p0m dco_leg m=9
 xleg0_2 vdd vss vdd enm band2 bandb2 p0m dco_leg m=20
-xcoarse0 vss p0m c0 c1 c2 c3 c4 c5 c6 dco_coarse
-xfine0 vss p0m f0 f1 f2 f3 f4 f5 dco_fine
+xcoarse0 vdd vss p0m c0 c1 c2 c3 c4 c5 c6 dco_coarse
+xfine0 vdd vss p0m f0 f1 f2 f3 f4 f5 dco_fine
 * wire load, estimate
 cp0 p0m vss 8f
 
