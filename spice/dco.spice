@@ -18,8 +18,8 @@ cwire0 p0 vss 8f   $ wire load, estimate
 
 * stage 1
 * In stages 1 to 4 a band leg takes its band bit on the second input. An off leg then holds its pull-up node
-* on the output through that pfet, so no node of the leg floats and the first period after a start is a
-* steady one. Stage 0 needs en there, and its off legs start from the output level while en is low.
+* on the output through that pfet instead of leaving it floating, so the first period after a start is a
+* settled one. Stage 0 needs en there, and its off legs start from the output level while en is low.
 xbase1 vdd vss p0 vdd vdd vss p1 dco_leg m=16
 xleg1_0 vdd vss p0 band0 band0 bandb0 p1 dco_leg m=4
 xleg1_1 vdd vss p0 band1 band1 bandb1 p1 dco_leg m=9

@@ -23,4 +23,17 @@ error of the step cancels in their differences. The bench now takes 2.2 CPU minu
 2.7 at ff, and 2.2, 2.3 and 2.7 minutes wall, on a machine shared with other runs (dco bench, schematic,
 `signoff sim signoff/rislok.toml dco --corner C`).
 
-Note that the first period after a start is not quite the settled one (see the note on the start drift).
+## With the start drift
+
+The start drift run (bands 0 and 7, coarse 0, fine 0, eleven rising edges at 100 steps a period) would have
+added about a quarter to the bench. To pay for it the bench now runs coarse 0, T/2 and T in every band instead of
+five codes, with the fine ends and the start run in bands 0 and 7, 34 transients in all. The coarse step is then
+the mean step from code 0 to T/2 and the bow is read at T/2. In the five-code runs the step from 0 to T/2 was
+within 3% of the step from 0 to T/4. Each run now stops about 1.9 guessed periods after the enable, and the
+first run of a band takes the band below shortened by 1.2 as its guess. Run directly with ngspice one after the
+other on the shared machine, the deck of the bench before these changes and the new deck took 1.55 and 1.25 CPU
+minutes at ss, and 2.08 and 2.05 at ff. Through `signoff sim` with other runs beside it the new bench printed
+2.1 to 3.1 CPU minutes over the corners and crossings (see the design note's results), so the figure depends
+mostly on the load of the machine. If the bench has to shrink further for the code-step deck, the fine ends at
+coarse T in band 7 can go first, since the smallest reach sits at coarse T of band 0 and the largest step at
+coarse 0 of band 7.

@@ -20,3 +20,6 @@ cut to 0.375 µm (coarse) so that the ff step stays at 0.348% of the period. The
 +20 legs, which brings the largest band step down to 1.26. The leg widths went down to W 0.6 µm (n) and 1.2 µm
 (p) to put the lowest band back under 300 MHz at ff. The dco bench at ss and -40 °C now gives overlap_pct = 5.2,
 and every CI corner keeps at least 8.7%.
+
+The banks and the band plan changed again once the off units were pulled up, which also made the period ratio
+across a band nearly the same at every corner (see the notes on the bank pull-ups and on the band plan).

@@ -22,7 +22,7 @@ unit at L 0.41 µm then cost another 4% (827.9 MHz). These runs measured over di
 start (the old bench rising edges 4 to 12, the sizing run 2 to 6, the bench now 1 to 2), so each figure at
 coarse 0 carries up to about 0.5% of start drift (see the note on the start drift).
 
-## What is open
+## What was open
 
 The overlap is thin at ss between bands 0 and 1 (5.2%), bands 1 and 2 (4.8%) and bands 3 and 4 (5.7%), while
 the pairs above band 4 overlap by 16 to 20%, and the band drive steps (15, 19, 24, 28, 35, 39, 44 and 48 legs) set both. The top band needs
@@ -30,3 +30,12 @@ about 8% more frequency at ss. More legs in the upper bands raise the load of ev
 binary leg groups the step from band 3 to band 4 grows with them, so the band plan has to be split again
 over all three leg groups and checked at every corner and at the crossings. That has not been done, so the
 650 MHz at ss and the 5% overlap at ss stay open.
+
+## Fix
+
+Two changes closed both figures. The off bank units are now pulled to vdd instead of floating, which took a large
+part of their load off the ring and made code 0 of every band about 12% faster, and the legs were split again
+into 16 + 4, 9 and 19 with the bank units shortened to keep the span and the steps (see the notes on the bank
+pull-ups and on the band plan). The dco bench on `dco_main` with these loads now gives fmax_mhz = 712.7 and
+overlap_pct = 6.79 at ss (`signoff sim signoff/rislok.toml dco --corner ss`, schematic), and 704.6 MHz at ss and
+-40 °C.

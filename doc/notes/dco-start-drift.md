@@ -5,21 +5,25 @@
 A copy of the dco bench deck that printed ten rising edges of p0 after the enable (tt, band 0, coarse 0,
 fine 32, fine unit at L 0.27 µm, schematic) gave a first period of 3.556 ns and a ninth of 3.536 ns, still
 falling slowly, about 0.6% in all. At band 7, coarse 127 the periods stayed within 0.02% from the first one.
+Later the same kind of deck on the six-bit banks at coarse 0, fine 0 (100 steps a period, schematic, tt) gave
+-0.73% from the first to the tenth period in band 0 and -0.81% in band 7.
 
 ## Cause
 
-A bank unit that is switched off leaves its channel node floating. The node starts at its DC level, and
+A bank unit that is switched off left its channel node floating. The node starts at its DC level, and
 each swing of the ring node pumps charge into it through its junction until it settles at a new level, which
 takes several cycles. At coarse code 0 all 127 units of each stage float, at code 127 none does, so the drift
 is largest at the fast end of each band.
 
-## What we kept
+## Fix
 
-The dco bench measures the period between the first two rising edges to stay within its time budget, so
-its code 0 points read up to about 0.5% slow. That errs on the safe side for every locked figure: fmax and
-the overlap (top of the lower band at code 0) read low, and fmin (code 127) has no drift. In the fine
-figures the fine-0 run has more floating units than the fine-63 run. Scaled from the coarse drift by the
-count of floating units, that shortens the measured fine span at coarse 0 by about 0.1% of the period, about
-2% of the span (an estimate, not a run). A restart by the phase sync stops the ring for about one reference
-period, which the floating nodes should hold through, so in the loop the drift should only follow a code
-change that turns units off. That has not been simulated.
+Every unit of both banks now has a minimum pfet from its channel node to the ring's vdd, on while its bit is low
+(see the design note). The same deck then gave a first period within 0.1% of the tenth and no creep after the
+second period (band 0 +0.095%, band 7 +0.025% at tt). What was left in band 0 came from the off band legs and is
+gone too (see the note on the off legs at a start). The dco bench prints the tenth period against the first at
+coarse 0, fine 0 in bands 0 and 7 as restart_drift_pct, with its own row within ±0.05%, and gives at most 0.033%
+in size at every corner and at both crossings (see the design note's results).
+
+The bench still takes every figure from the first period after a start, which is now the settled one within
+that figure. The cold-start replica ratios and the drift cases of the relock model were taken while the nodes
+floated, and have to be taken again on these banks.
