@@ -16,10 +16,10 @@ BLOCKS = ('dco', 'counter', 'divider', 'phasesync', 'refbuf', 'banklatch', 'bbpd
           'rislok_analog')
 TOP = ROOT / 'spice' / 'rislok_analog.spice'
 
-# Band 5 and coarse 54 with the fine code at mid-range put the ring near 600 MHz at tt (coarse 82 gave 566.5 MHz
-# once the six-bit fine bank and the real loads were in).
+# Band 5 and coarse 82 with the fine code at mid-range put the ring at 602.8 MHz at tt on the band plan of 16 + 4,
+# 9 and 19 legs with the bank pull-ups.
 BAND = 5
-COARSE = 54
+COARSE = 82
 RATIO = 24
 WINDOW_COUNT = 8
 TARGET_MHZ = 600
