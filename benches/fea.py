@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import fea  # noqa: E402
 from model import measure  # noqa: E402
+from model import supply  # noqa: E402
 from model.calibration import cf_ratio_q6, ratio_q14  # noqa: E402
 from model.dco_table import BANDS, COARSE_MID, COARSE_TOP, FINE_MID, FINE_TOP, BandPeriods  # noqa: E402
 from model.rislok_model import (CALIBRATION_PERIODS, ESTIMATE_PERIODS, REF_PERIOD, Calibration,  # noqa: E402
@@ -34,17 +35,18 @@ REPLICA_WINDOW = 12e-9
 MAIN_START = 4e-9
 REF_EDGE = 200e-12
 
-# The replica header turns on slowly through its small gate driver, and later still when cold, so the replica
-# window opens at 12 ns or 2 ns after the replica supply has settled, whichever is later. Settled means above
-# 99% of its level at the instant the logic starts its counts, one reference period after rep_en, found by a
-# coarse run of the most loaded picked band. The window must open by that instant, and in every replica run
-# the supply must not move by more than 0.5% across the window.
+# The replica header turns on slowly through its small gate driver, and later still when cold. The logic counts
+# the replicas from one reference period after rep_en, and the count must see a supply that has settled within
+# 0.05%, so a coarse run of both replicas in the most loaded picked band finds the instant from which each
+# supply's mean over every ring cycle stays within 0.05% of its mean over the first 20 ns of the count. The
+# replica window opens at that instant or at 12 ns, whichever is later, and the bench stops if the instant comes
+# after the logic's first count.
 REPLICA_START = 12e-9
-SUPPLY_STOP = ENABLE + REF_PERIOD
+FIRST_COUNT = ENABLE + REF_PERIOD
+SUPPLY_TAIL = 20e-9
+SUPPLY_STOP = FIRST_COUNT + SUPPLY_TAIL
 SUPPLY_STEP = 50e-12
-SUPPLY_TAIL = 5e-9
-SUPPLY_LEVEL = 0.99
-SUPPLY_WAIT = 2e-9
+SUPPLY_TOLERANCE = 5e-4
 SUPPLY_DRIFT = 0.005
 # A 50th of the period still lengthens it by about 0.3%, and by less at finer steps, so every run that a
 # figure rests on takes its step from its own expected period. A uniform bias cancels in the estimate.
@@ -66,9 +68,11 @@ FRONTS = (
       'xcap0', 'xcap1', 'xcap2', 'xcap3', 'xcap4')),
     ('divider_front', 'divider', 'vdd vss clk', ('xtap', 'cck')),
     ('phasesync_front', 'phasesync', 'vdd vss p0 qab qb2b', ('xpb', 'xen')),
+    ('enable_front', 'phasesync', 'vdd vss enb en clamp', ('xed', 'xcl', 'cen')),
     ('outbuf_front', 'outbuf', 'vdd vss in clamp', ('xs1', 'cn1', 'xs2', 'cn2')),
 )
 REPLICAS = {'low': ('replica_low', COARSE_TOP), 'high': ('replica_high', 0)}
+REPLICA_LOADS = ('cp', 'xstop', 'xgate', 'xen', 'xclamp', 'cen', 'xbuf1', 'xbuf2', 'cbuf1', 'cbuf2')
 
 ERROR_LINE = re.compile(r'^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|source stepping failed|'
                         r'no such vector|failed!', re.IGNORECASE | re.MULTILINE)
@@ -183,10 +187,13 @@ def band_drives(body):
 
 
 def replica_lines(side, dco_port_names):
-    """Replica of the analog top behind its header, with the same ring loads as the main DCO."""
+    """Replica of the analog top behind its header, with its own copies of the main ring's loads and the
+    counter and divider cut to their fronts."""
     name, coarse = REPLICAS[side]
     _, body = subcircuit(block_text('rislok_analog'), name)
-    header, ring, wire = pick(body, ('xhead', 'xdco', 'cp'), f'{name} in spice/rislok_analog.spice')
+    where = f'{name} in spice/rislok_analog.spice'
+    header, ring, counter, divider = pick(body, ('xhead', 'xdco', 'xcnt', 'xdiv'), where)
+    loads = pick(body, REPLICA_LOADS, where)
 
     # the tied codes must be the ones the logic assumes
     nodes = dict(zip([p.lower() for p in dco_port_names], ring.split()[1:-1]))
@@ -199,12 +206,28 @@ def replica_lines(side, dco_port_names):
             sum(b << k for k, b in enumerate(tied[COARSE_BITS:])))
     if held != (coarse, FINE_MID):
         raise BenchError(f'{name} holds coarse {held[0]}, fine {held[1]}; the logic assumes {coarse}, {FINE_MID}')
+    running_ties(name, nodes.get('en'), loads)
 
-    return [f'.subckt fea_{name} vdd vss clk_ref rep_en band0 band1 band2', header, ring,
-            'xcnt vddr vss clk_ref ring0 ring1 ring2 ring3 ring4 counter_front',
-            'xdiv vddr vss ring0 divider_front',
-            'xout vddr vss ring0 vddr outbuf_front',
-            wire, f'.ends fea_{name}']
+    counter_nodes, divider_nodes = counter.split()[1:9], divider.split()[1:4]
+    return ([f'.subckt fea_{name} vdd vss clk_ref rep_en band0 band1 band2', header, ring,
+             f'xcnt {" ".join(counter_nodes)} counter_front', f'xdiv {" ".join(divider_nodes)} divider_front']
+            + loads + [f'.ends fea_{name}'])
+
+
+def running_ties(name, enable, loads):
+    """The replica's copies of the phase sync must sit as in a running main ring: the enable gate's other
+    inputs low, the enable driver's input low and its output on stage 0, the buffer front unclamped."""
+    words = {line.split()[0].lower(): line.lower().split() for line in loads}
+    gate, driver, clamp, front = words['xgate'], words['xen'], words['xclamp'], words['xbuf1']
+    faults = []
+    if gate[3:5] != ['vss', 'vss']:
+        faults.append('the enable gate copy has another input high, as in a stopped ring')
+    if driver[3] != 'vss' or driver[4] != enable:
+        faults.append('stage 0 is not enabled through the copy of the enable driver')
+    if clamp[3] != driver[4] or front[4] != clamp[4]:
+        faults.append('the buffer front is not clamped by the copy of the clamp inverter')
+    if faults:
+        raise BenchError(f'{name}: ' + '; '.join(faults))
 
 
 @dataclass(frozen=True)
@@ -246,41 +269,38 @@ def deck(title, includes, circuit, runs, sources, probes, threshold, start, wind
     return '\n'.join(lines) + '\n'
 
 
-def supply_deck(title, includes, circuit, run, sources, supplies):
-    """One coarse run of the replica supplies from the operating point to the logic's first count."""
+def supply_deck(title, includes, circuit, run, sources, probes):
+    """One coarse run of the replica supplies and rings from the operating point into the count."""
     lines = [f'* {title}'] + [f'.include {path}' for path in includes] + circuit
     lines += ['.options method=trap', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
-              f'save {" ".join(supplies)}']
+              f'save {" ".join(probes)}']
     lines += [f'alter {source} dc = {value:.4g}' for source, value in sources(run)]
     lines += [f'let fea_step = {SUPPLY_STEP:.4e}', f'tran $&fea_step {SUPPLY_STOP:.4e} 0 $&fea_step',
-              f'echo fea_step {run.name} $&fea_step', f'wrdata {run.name}.txt {" ".join(supplies)}', '.endc', '.end']
+              f'echo fea_step {run.name} $&fea_step', f'wrdata {run.name}.txt {" ".join(probes)}', '.endc', '.end']
     return '\n'.join(lines) + '\n'
 
 
-def settle_time(time, supply, stop=SUPPLY_STOP):
-    """Instant from which the supply stays above SUPPLY_LEVEL of its mean over the last SUPPLY_TAIL."""
-    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+def settle_time(time, level, ring, threshold, stop=SUPPLY_STOP):
+    """Instant from which the supply's mean over each ring cycle stays within SUPPLY_TOLERANCE of its mean over
+    the last SUPPLY_TAIL of the run, the start of the count."""
+    time = np.asarray(time, dtype=float)
     if time.size < 2 or time[-1] < stop * (1 - 1e-6):
         raise BenchError(f'supply run ends at {time[-1] if time.size else 0:.4e} s, before {stop:.4e} s')
-    tail = time >= stop - SUPPLY_TAIL
-    if np.count_nonzero(tail) < 2:
-        raise BenchError('supply run has too few points in its last nanoseconds')
-    level = SUPPLY_LEVEL * float(np.mean(supply[tail]))
-    if not np.all(supply[tail] > level):
-        raise BenchError(f'replica supply still moves by more than {100 * (1 - SUPPLY_LEVEL):.0f}% at {stop:.4e} s')
-    below = np.nonzero(supply <= level)[0]
-    if below.size == 0:
-        return float(time[0])
-    return float(measure.crossings(time[below[-1]:], supply[below[-1]:], level, 'rising')[0])
+    try:
+        edges = measure.crossings(time, ring, threshold, 'rising')
+        instant, _ = supply.settle_instant(time, level, edges, SUPPLY_TOLERANCE, stop - SUPPLY_TAIL)
+    except ValueError as error:
+        raise BenchError(f'replica supply: {error}') from None
+    return instant
 
 
 def replica_start(settle):
-    """Window start of the replica runs from the settled supply, within the time before the logic counts."""
-    start = max(REPLICA_START, settle + SUPPLY_WAIT)
-    if start > SUPPLY_STOP:
-        raise BenchError(f'replica supply settles at {settle * 1e9:.2f} ns, too late for a count that starts '
-                         f'{SUPPLY_STOP * 1e9:.1f} ns after turn-on')
-    return start
+    """Window start of the replica runs from the settled supply, which must come by the logic's first count."""
+    if settle > FIRST_COUNT:
+        raise BenchError(f'replica supply settles within {100 * SUPPLY_TOLERANCE:.2f}% only '
+                         f'{(settle - ENABLE) * 1e9:.2f} ns after rep_en, after the logic\'s first count at '
+                         f'{REF_PERIOD * 1e9:.0f} ns')
+    return max(REPLICA_START, settle)
 
 
 def supply_drift(time, supply, start, window=REPLICA_WINDOW):
@@ -294,20 +314,25 @@ def supply_drift(time, supply, start, window=REPLICA_WINDOW):
 
 
 def main_lines():
-    """The main DCO with the loads it has in rislok_main."""
+    """The main DCO with the loads it has in rislok_main, enabled through the phase sync's driver."""
     _, body = subcircuit(block_text('rislok_analog'), 'rislok_main')
     wire = pick(body, ('cp0',), 'rislok_main in spice/rislok_analog.spice')
+    _, periphery = subcircuit(block_text('rislok_analog'), 'rislok_periphery')
+    enable_wire = pick(periphery, ('cen',), 'rislok_periphery in spice/rislok_analog.spice')
     codes = ' '.join(dco_ports())
-    return ([f'.subckt fea_main vdd vss en ref {codes}', f'xdco vdd vss en {codes} p0 p1 p2 p3 p4 dco_main',
+    return ([f'.subckt fea_main vdd vss enb ref {codes}', f'xdco vdd vss en {codes} p0 p1 p2 p3 p4 dco_main',
              'xcnt vdd vss ref p0 p1 p2 p3 p4 counter_front',
              'xdiv vdd vss p0 divider_front',
              'xsync vdd vss p0 vss vss phasesync_front',
-             'xout vdd vss p0 vss outbuf_front']
-            + wire + ['.ends fea_main'])
+             'xenable vdd vss enb en clamp enable_front',
+             'xout vdd vss p0 clamp outbuf_front']
+            + wire + enable_wire + ['.ends fea_main'])
 
 
-def enable_source(node):
-    return [f'ven en_source 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 100e-12:.4e} {{vdd}})', f'ren en_source {node} 50']
+def enable_source(node, inverted=False):
+    low, high = ('{vdd}', 0) if inverted else (0, '{vdd}')
+    return [f'ven en_source 0 pwl(0 {low} {ENABLE:.4e} {low} {ENABLE + 100e-12:.4e} {high})',
+            f'ren en_source {node} 50']
 
 
 def reference_source(start, window=WINDOW):
@@ -482,9 +507,9 @@ def main():
     threshold = vdd / 2
     dco_includes, dco_port_names, drives = dco_source(env['netlist'])
     includes = [env['header'], env['netlist']] + dco_includes
-    main_ring = (fronts() + main_lines() + ['vsupply vdd 0 {vdd}'] + enable_source('en')
+    main_ring = (fronts() + main_lines() + ['vsupply vdd 0 {vdd}'] + enable_source('enb', inverted=True)
                  + reference_source(MAIN_START) + [f'v{port} {port} 0 0' for port in dco_ports()]
-                 + [f'xmain vdd 0 en ref {" ".join(dco_ports())} fea_main'])
+                 + [f'xmain vdd 0 enb ref {" ".join(dco_ports())} fea_main'])
     codes = code_sources(vdd)
 
     def main_runs(name, title, runs):
@@ -521,12 +546,17 @@ def main():
                    'xhigh vdd 0 ref rep_en band0 band1 band2 fea_replica_high'])
 
     supplies = ['v(xlow.vddr)', 'v(xhigh.vddr)']
+    rings = ['v(xlow.ring0)', 'v(xhigh.ring0)']
     supply_run = Run(f'supply_b{bands[-1]}', bands[-1])
     text = supply_deck('fea replica supplies after turn-on', includes, replica_circuit(REPLICA_START), supply_run,
-                       band_sources(vdd), supplies)
+                       band_sources(vdd), supplies + rings)
     run_deck(text, 'supply', workdir, [supply_run])
-    trace = measure.read_columns(workdir / f'{supply_run.name}.txt', 1 + len(supplies))
-    settle = max(settle_time(trace[:, 0], trace[:, column]) for column in range(1, 1 + len(supplies)))
+    trace = measure.read_columns(workdir / f'{supply_run.name}.txt', 1 + len(supplies) + len(rings))
+    settle = max(settle_time(trace[:, 0], trace[:, 1 + k], trace[:, 1 + len(supplies) + k], threshold)
+                 for k in range(len(supplies)))
+    print(f'# replica supply within {100 * SUPPLY_TOLERANCE:.2f}% of its final mean from {settle * 1e9:.2f} ns, '
+          f'rep_en rising at {ENABLE * 1e9:.1f} ns, band {supply_run.band}, mean over each ring cycle')
+    print(f'replica_settle_ns = {(settle - ENABLE) * 1e9:.3f}')
     start = replica_start(settle)
 
     replica_runs = [Run(f'replica_b{band}', band, period=ends[band][0]) for band in bands]
@@ -587,9 +617,8 @@ def main():
                      f'cf_ratio {table.cf_ratio[band] / 64:.3f}')
         print(text)
     print(f'# main ring runs {len(scan) + len(detail) + len(code_runs)}, replica runs {len(replica_runs)}')
-    print(f'# replica supply above {100 * SUPPLY_LEVEL:.0f}% from {settle * 1e9:.2f} ns (band {supply_run.band}), '
-          f'window {start * 1e9:.2f} to {(start + REPLICA_WINDOW) * 1e9:.2f} ns, drift across it at most '
-          f'{100 * max(map(abs, drifts.values())):.3f}%')
+    print(f'# replica window {start * 1e9:.2f} to {(start + REPLICA_WINDOW) * 1e9:.2f} ns, supply drift across it '
+          f'at most {100 * max(map(abs, drifts.values())):.3f}%')
     print('# N band count_l count_h status coarse fine_word error_pct (* the main ring at this code)')
     errors = []
     for ratio in RATIOS:

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:] = [str(ROOT)] + [p for p in sys.path if Path(p or '.').resolve() != ROOT / 'benches']
 
 from model import measure  # noqa: E402
+from model import supply  # noqa: E402
 from model import rislok_model as loop_model  # noqa: E402
 from model.dco_table import (BANDS, COARSE_MID, COARSE_TOP, FINE_MID, LOCK_WINDOWS, BandPeriods,  # noqa: E402
                              CornerParams, band_rows)
@@ -57,6 +58,10 @@ REPLICA_WINDOWS = (12.5e-9, 26.5e-9, 40.5e-9)
 REPLICA_WINDOW = 8.5e-9
 COUNT_START = REPLICA_ON + loop_model.REF_PERIOD
 COUNT_STOP = REPLICA_ON + (loop_model.CAPTURE_LAST) * loop_model.REF_PERIOD
+# The replica supplies are judged as in the fea bench, each on its mean over every ring cycle against its mean
+# over the first 20 ns of the count, which the replica run goes on to for this alone. The supply must be within
+# 0.05% of that from the logic's first count on.
+SUPPLY_TAIL = fea_bench.SUPPLY_TAIL
 # Outside CI the drift cases ask for the bands of an earlier run's band table, and its replica band.
 EXTRA_BANDS = 'MODEL_BANDS'
 REPLICA_BAND = 'MODEL_REPLICA_BAND'
@@ -160,9 +165,9 @@ def table_runs(name, bands, zero_guess, fine_band=None):
 def run_main(env, includes, runs, name, check_step=True):
     vdd, workdir = env['vdd'], env['workdir']
     circuit = (fea_bench.fronts() + fea_bench.main_lines() + ['vsupply vdd 0 {vdd}']
-               + fea_bench.enable_source('en') + fea_bench.reference_source(TABLE_START, TABLE_WINDOW)
+               + fea_bench.enable_source('enb', inverted=True) + fea_bench.reference_source(TABLE_START, TABLE_WINDOW)
                + [f'v{port} {port} 0 0' for port in fea_bench.dco_ports()]
-               + [f'xmain vdd 0 en ref {" ".join(fea_bench.dco_ports())} fea_main'])
+               + [f'xmain vdd 0 enb ref {" ".join(fea_bench.dco_ports())} fea_main'])
     text = fea_bench.deck(f'model bench, main ring, {name}', includes, circuit, runs, fea_bench.code_sources(vdd),
                           ['v(xmain.p0)'], vdd / 2, TABLE_START, TABLE_WINDOW)
     steps = fea_bench.run_deck(text, name, workdir, runs)
@@ -186,9 +191,11 @@ def run_replicas(env, includes, ports, band, expected):
                + ['xlow vdd 0 ref rep_en band0 band1 band2 fea_replica_low',
                   'xhigh vdd 0 ref rep_en band0 band1 band2 fea_replica_high'])
     run = Run(f'replicas_b{band}', band, period=expected)
-    first, span = REPLICA_WINDOWS[0], REPLICA_WINDOWS[-1] + REPLICA_WINDOW - REPLICA_WINDOWS[0]
+    first = REPLICA_WINDOWS[0]
+    span = COUNT_START + SUPPLY_TAIL - first
+    rings, supplies = ['v(xlow.ring0)', 'v(xhigh.ring0)'], ['v(xlow.vddr)', 'v(xhigh.vddr)']
     text = fea_bench.deck('model bench, replicas L and H from their header turning on', includes, circuit, [run],
-                          fea_bench.band_sources(vdd), ['v(xlow.ring0)', 'v(xhigh.ring0)'], vdd / 2, first, span)
+                          fea_bench.band_sources(vdd), rings, vdd / 2, first, span, supplies)
     steps = fea_bench.run_deck(text, 'replicas', workdir, [run])
     table = measure.read_columns(workdir / f'{run.name}.txt', 3)
     if table[-1, 0] < fea_bench.stop_time(first, span) * (1 - 1e-6):
@@ -200,7 +207,25 @@ def run_replicas(env, includes, ports, band, expected):
     fastest = min(min(values) for values in result.values())
     if not abs(fastest / steps[run] / fea_bench.STEPS_PER_CYCLE - 1) < fea_bench.STEP_SPREAD:
         raise BenchError(f'{run.name}: time step {steps[run]:.4e} s is not a 50th of the fastest replica')
-    return result
+
+    trace = measure.read_columns(workdir / f'{run.name}_supply.txt', 3)
+    if not np.array_equal(trace[:, 0], table[:, 0]):
+        raise BenchError(f'{run.name}: supply and ring traces have different time points')
+    settles = {}
+    for column, side in ((1, 'low'), (2, 'high')):
+        edges = measure.crossings(table[:, 0], table[:, column], vdd / 2, 'rising')
+        settles[side] = supply.settle_instant(trace[:, 0], trace[:, column], edges, fea_bench.SUPPLY_TOLERANCE,
+                                              COUNT_START)[0]
+    return result, settles
+
+
+def settle_figure(settles):
+    """Latest replica supply settling after rep_en (s); the logic's first count must come after it."""
+    latest = max(settles.values()) - REPLICA_ON
+    if latest > COUNT_START - REPLICA_ON:
+        raise BenchError(f'replica supply settles within {100 * fea_bench.SUPPLY_TOLERANCE:.2f}% only '
+                         f'{latest * 1e9:.2f} ns after rep_en, after the logic\'s first count')
+    return latest
 
 
 def run_bbpd(env):
@@ -276,7 +301,12 @@ def measure_table(env, extra=(), replica_band=None):
     elif replica_band not in measured:
         raise BenchError(f'replica band {replica_band} is not among the measured bands {sorted(measured)}')
     expected = detail[(replica_band, 'zero')]
-    windows = run_replicas(env, includes, ports, replica_band, expected)
+    windows, settles = run_replicas(env, includes, ports, replica_band, expected)
+    print(f'# replica supplies within {100 * fea_bench.SUPPLY_TOLERANCE:.2f}% of their mean over the count from '
+          + ', '.join(f'{(settles[side] - REPLICA_ON) * 1e9:.2f} ns ({name})' for side, name in (('low', 'L'), ('high', 'H')))
+          + f' after rep_en, band {replica_band}, mean over each ring cycle')
+    print(f'replica_settle_ns = {max(settles.values()) * 1e9 - REPLICA_ON * 1e9:.3f}')
+    settle = settle_figure(settles)
     centres = [start + REPLICA_WINDOW / 2 for start in REPLICA_WINDOWS]
     settled = {side: settling(windows[side], centres) for side in windows}
     replica = dict(replica_low_ratio=settled['low'][0] / detail[(replica_band, 'full')],
@@ -305,6 +335,7 @@ def measure_table(env, extra=(), replica_band=None):
         bands.append(BandPeriods(zero, middle, full, fine, **replica))
     return dict(bands=bands, filled=filled, choice=choice, short=short, anchors={r.band: anchor[r] for r in anchors},
                 zero_fit=zero_fit, drives=drives, replica_band=replica_band, fine_band=fine_band, windows=windows, settled=settled,
+                replica_settle=settle,
                 replica=replica, measured=measured)
 
 
@@ -359,7 +390,7 @@ def main():
                           source=f'model bench at {corner}, seed {seed}')
     (env['workdir'] / 'model_table.json').write_text(json.dumps(dict(
         corner=corner, window_ps=window * 1e12, detector_offset_ps=offset * 1e12, filled=found['filled'],
-        choice=found['choice'], replica_band=found['replica_band'],
+        choice=found['choice'], replica_band=found['replica_band'], replica_settle_ns=found['replica_settle'] * 1e9,
         temp=float(os.environ.get('SIGNOFF_TEMP', 'nan')), vdd=env['vdd'], seed=seed, bands=band_rows(params)), indent=1) + '\n')
 
     print(f'# model bench, corner {corner}, seed {seed}: transistor DCO, replicas and detector, then the model')

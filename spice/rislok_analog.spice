@@ -51,13 +51,33 @@ xhigh vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cnt_h0
 .subckt replica_low vdd vss clk_ref rep_en band0 band1 band2 n0 n1 n2 n3 n4 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6
 + cnt7 cnt8 cnt9 ph0 ph1 ph2 ph3 ph4
 xhead vdd vss rep_en vddr dco_header
-xdco vddr vss vddr band0 band1 band2 vddr vddr vddr vddr vddr vddr vddr vss vss vss vss vss vddr ring0 ring1 ring2
-+ ring3 ring4 dco
+xdco vddr vss en band0 band1 band2 vddr vddr vddr vddr vddr vddr vddr vss vss vss vss vss vddr ring0 ring1
++ ring2 ring3 ring4 dco
+
+* counter and divider, the divider counting as in a running ring
 xcnt vddr vss clk_ref ring0 ring1 ring2 ring3 ring4 sdm cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
 + ph0 ph1 ph2 ph3 ph4 counter
-xdiv vddr vss ring0 vss n0 n1 n2 n3 n4 fb divider
-xout vddr vss ring0 vddr out outbuf
+xdiv vddr vss ring0 vddr n0 n1 n2 n3 n4 fb divider
 cp ring0 vss 5f
+* wire load, estimate
+
+* phase sync's stop inverter and enable gate, tied as while the main ring runs
+xstop vddr vss ring0 stop sync_inv
+xgate vddr vss vss vss ring0 gate sync_nand3
+
+* stage 0 enable and output clamp
+* The phase sync's enable driver and clamp inverter run from vdd, as in the main ring, so that stage 0's enable
+* sits at vdd above the header's drop in every ring.
+xen vdd vss vss en sync_inv m=4
+xclamp vdd vss en clamp sync_inv
+cen en vss 6f
+* wire load, estimate (phase sync and its route)
+
+* output buffer front, unclamped
+xbuf1 vddr vss ring0 clamp buf1 ob_nor2
+xbuf2 vddr vss buf1 buf2 ob_inv m=3
+cbuf1 buf1 vss 1f
+cbuf2 buf2 vss 2f
 * wire load, estimate
 .ends replica_low
 
@@ -65,13 +85,33 @@ cp ring0 vss 5f
 .subckt replica_high vdd vss clk_ref rep_en band0 band1 band2 n0 n1 n2 n3 n4 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6
 + cnt7 cnt8 cnt9 ph0 ph1 ph2 ph3 ph4
 xhead vdd vss rep_en vddr dco_header
-xdco vddr vss vddr band0 band1 band2 vss vss vss vss vss vss vss vss vss vss vss vss vddr ring0 ring1 ring2
-+ ring3 ring4 dco
+xdco vddr vss en band0 band1 band2 vss vss vss vss vss vss vss vss vss vss vss vss vddr ring0 ring1
++ ring2 ring3 ring4 dco
+
+* counter and divider, the divider counting as in a running ring
 xcnt vddr vss clk_ref ring0 ring1 ring2 ring3 ring4 sdm cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
 + ph0 ph1 ph2 ph3 ph4 counter
-xdiv vddr vss ring0 vss n0 n1 n2 n3 n4 fb divider
-xout vddr vss ring0 vddr out outbuf
+xdiv vddr vss ring0 vddr n0 n1 n2 n3 n4 fb divider
 cp ring0 vss 5f
+* wire load, estimate
+
+* phase sync's stop inverter and enable gate, tied as while the main ring runs
+xstop vddr vss ring0 stop sync_inv
+xgate vddr vss vss vss ring0 gate sync_nand3
+
+* stage 0 enable and output clamp
+* The phase sync's enable driver and clamp inverter run from vdd, as in the main ring, so that stage 0's enable
+* sits at vdd above the header's drop in every ring.
+xen vdd vss vss en sync_inv m=4
+xclamp vdd vss en clamp sync_inv
+cen en vss 6f
+* wire load, estimate (phase sync and its route)
+
+* output buffer front, unclamped
+xbuf1 vddr vss ring0 clamp buf1 ob_nor2
+xbuf2 vddr vss buf1 buf2 ob_inv m=3
+cbuf1 buf1 vss 1f
+cbuf2 buf2 vss 2f
 * wire load, estimate
 .ends replica_high
 

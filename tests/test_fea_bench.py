@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import supply
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -116,12 +118,88 @@ def test_the_fronts_come_from_the_block_netlists():
     assert sum(line.split()[-1] == 'cnt_capture' for line in lines) == 5
 
 
+DCO_PORTS = ['vdd', 'vss', 'en'] + bench.dco_ports() + [f'p{k}' for k in range(5)]
+
+
+def cell_of(line):
+    """Cell and multiplier of an instance, or the value of a capacitor."""
+    words = line.split()
+    if words[0].startswith('c'):
+        return words[-1]
+    plain = [word for word in words[1:] if '=' not in word]
+    return ' '.join([plain[-1]] + [word for word in words if word.startswith('m=')])
+
+
 def test_replica_ties_are_checked_against_the_logic():
-    ports = ['vdd', 'vss', 'en'] + bench.dco_ports() + [f'p{k}' for k in range(5)]
-    lines = bench.replica_lines('low', ports)
+    lines = bench.replica_lines('low', DCO_PORTS)
     assert lines[0].startswith('.subckt fea_replica_low ')
     with pytest.raises(bench.BenchError):
-        bench.replica_lines('low', ports[:3] + ports[3:][::-1])
+        bench.replica_lines('low', DCO_PORTS[:3] + DCO_PORTS[3:][::-1])
+
+
+@pytest.mark.parametrize('side', ['low', 'high'])
+def test_replicas_carry_the_main_ring_loads_cut_like_the_main_ring(side):
+    lines = bench.replica_lines(side, DCO_PORTS)
+    cells = [cell_of(line) for line in lines[1:-1] if line.startswith('x')]
+    assert cells.count('counter_front') == 1 and cells.count('divider_front') == 1
+    assert 'counter' not in cells and 'divider' not in cells
+    for cell in ('sync_inv', 'sync_nand3', 'sync_inv m=4', 'ob_nor2', 'ob_inv m=3'):
+        assert cell in cells
+    counter = next(line for line in lines if line.startswith('xcnt'))
+    assert counter.split()[1:9] == ['vddr', 'vss', 'clk_ref', 'ring0', 'ring1', 'ring2', 'ring3', 'ring4']
+
+
+def test_replica_copies_of_the_phase_sync_and_buffer_match_the_blocks():
+    """The replicas hold their own copies of the cells that the main ring's p0 drives in the phase sync and
+    the output buffer; those copies must keep the blocks' cells and sizes."""
+    _, sync = bench.subcircuit(bench.block_text('phasesync'), 'phasesync')
+    _, buffer = bench.subcircuit(bench.block_text('outbuf'), 'outbuf')
+
+    blocks = {line.split()[0]: line for line in sync + buffer}
+    pairs = {'xstop': 'xpb', 'xgate': 'xen', 'xen': 'xed', 'xclamp': 'xcl', 'xbuf1': 'xs1', 'xbuf2': 'xs2',
+             'cbuf1': 'cn1', 'cbuf2': 'cn2'}
+    for side in ('low', 'high'):
+        _, body = bench.subcircuit(bench.block_text('rislok_analog'), bench.REPLICAS[side][0])
+        own = {line.split()[0]: line for line in body}
+        for copy, original in pairs.items():
+            assert cell_of(own[copy]) == cell_of(blocks[original]), (side, copy)
+
+
+def running_copy(**changes):
+    loads = {'xgate': 'xgate vddr vss vss vss ring0 gate sync_nand3', 'xen': 'xen vdd vss vss en sync_inv m=4',
+             'xclamp': 'xclamp vdd vss en clamp sync_inv', 'xbuf1': 'xbuf1 vddr vss ring0 clamp buf1 ob_nor2'}
+    loads.update(changes)
+    return list(loads.values())
+
+
+def test_running_ties_pass_the_replica_as_drawn():
+    bench.running_ties('replica', 'en', running_copy())
+
+
+@pytest.mark.parametrize('changes', [
+    dict(xgate='xgate vddr vss vddr vss ring0 gate sync_nand3'),
+    dict(xen='xen vdd vss vdd en sync_inv m=4'),
+    dict(xen='xen vdd vss vss enx sync_inv m=4'),
+    dict(xbuf1='xbuf1 vddr vss ring0 vddr buf1 ob_nor2'),
+])
+def test_running_ties_refuse_a_copy_held_as_in_a_stopped_ring(changes):
+    with pytest.raises(bench.BenchError):
+        bench.running_ties('replica', 'en', running_copy(**changes))
+
+
+def test_main_ring_is_enabled_through_the_phase_sync_driver():
+    lines = bench.main_lines()
+    assert lines[0].split()[2:5] == ['vdd', 'vss', 'enb']
+    assert 'xenable vdd vss enb en clamp enable_front' in lines
+    assert 'xout vdd vss p0 clamp outbuf_front' in lines
+    assert any(line.startswith('cen en vss') for line in lines)
+
+
+@pytest.mark.parametrize('inverted, levels', [(False, ('0', '{vdd}')), (True, ('{vdd}', '0'))])
+def test_enable_source_polarity(inverted, levels):
+    source = bench.enable_source('enb', inverted)[0]
+    values = source[source.index('(') + 1:-1].split()
+    assert (values[1], values[-1]) == levels
 
 
 def test_band_drives_count_the_stage_0_legs():
@@ -154,46 +232,66 @@ def test_a_later_run_takes_its_step_from_an_earlier_one():
 
 # replica supply
 
-def header_supply(settled, tau, turn_on=8e-9, off=0.57, stop=None, points=20001):
-    """Supply held at its off level until turn_on, then rising to settled with time constant tau."""
+def header_supply(settled, tau, turn_on=8e-9, off=0.57, stop=None, period=2e-9, ripple=2e-3, points=40001):
+    """Supply held at its off level until turn_on, then rising to settled with time constant tau, with a
+    triangular ripple of the given share once a cycle of the ring, whose rising edges come with it."""
     time = np.linspace(0.0, stop or bench.SUPPLY_STOP, points)
     rise = np.where(time < turn_on, 0.0, 1 - np.exp(-(time - turn_on) / tau))
-    return time, off + (settled - off) * rise
+    phase = (time / period) % 1.0
+    level = off + (settled - off) * rise
+    ring = np.where(phase < 0.5, 1.8, 0.0)
+    return time, level * (1 + ripple * (np.abs(2 * phase - 1) - 0.5)), ring
 
 
-@pytest.mark.parametrize('tau', [1e-9, 2e-9])
+@pytest.mark.parametrize('tau', [2e-9, 3.5e-9])
 def test_settle_time_of_a_header_start(tau):
-    time, supply = header_supply(1.70, tau)
-    expected = 8e-9 + tau * np.log((1.70 - 0.57) / ((1 - bench.SUPPLY_LEVEL) * 1.70))
-    assert bench.settle_time(time, supply) == pytest.approx(expected, rel=2e-3)
+    time, level, ring = header_supply(1.70, tau)
+    # a ring cycle's mean enters the band within one cycle of the exponential itself
+    reached = 8e-9 + tau * np.log((1.70 - 0.57) / (bench.SUPPLY_TOLERANCE * 1.70))
+    assert reached - 2e-9 < bench.settle_time(time, level, ring, 0.9) < reached + 2e-9
+
+
+def test_settle_time_looks_through_the_ring_ripple():
+    time, level, ring = header_supply(1.70, 1e-9, ripple=4e-3)
+    assert bench.settle_time(time, level, ring, 0.9) < 20e-9
 
 
 def test_settle_time_waits_for_a_late_dip():
-    time, supply = header_supply(1.70, 1e-9)
-    supply = np.where((time > 20e-9) & (time < 20.5e-9), 1.60, supply)
-    assert bench.settle_time(time, supply) == pytest.approx(20.5e-9, abs=0.01e-9)
+    time, level, ring = header_supply(1.70, 1e-9)
+    level = np.where((time > 30e-9) & (time < 30.5e-9), 1.60, level)
+    assert bench.settle_time(time, level, ring, 0.9) == pytest.approx(32e-9, abs=0.01e-9)
 
 
-def test_settle_time_of_a_supply_up_from_the_start():
-    time, supply = header_supply(1.70, 1e-9, turn_on=0.0, off=1.70)
-    assert bench.settle_time(time, supply) == 0.0
+@pytest.mark.parametrize('off', [1.50, 1.90])
+def test_settle_time_takes_a_sag_as_well_as_a_rise(off):
+    time, level, ring = header_supply(1.70, 3e-9, off=off)
+    reached = 8e-9 + 3e-9 * np.log(0.2 / (bench.SUPPLY_TOLERANCE * 1.70))
+    assert reached - 2e-9 < bench.settle_time(time, level, ring, 0.9) < reached + 2e-9
 
 
-@pytest.mark.parametrize('tau, stop', [(12e-9, None), (1e-9, 20e-9)])
+@pytest.mark.parametrize('tau, stop', [(25e-9, None), (1e-9, 60e-9)])
 def test_settle_time_fails_on_a_supply_still_rising_or_a_short_run(tau, stop):
-    time, supply = header_supply(1.70, tau, stop=stop)
+    time, level, ring = header_supply(1.70, tau, stop=stop)
     with pytest.raises(bench.BenchError):
-        bench.settle_time(time, supply)
+        bench.settle_time(time, level, ring, 0.9)
 
 
-@pytest.mark.parametrize('settle, start', [(5e-9, bench.REPLICA_START), (13e-9, 15e-9), (30e-9, 32e-9)])
+def test_settle_time_fails_on_a_stopped_ring():
+    time, level, _ = header_supply(1.70, 1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.settle_time(time, level, np.zeros_like(time), 0.9)
+
+
+@pytest.mark.parametrize('settle, start', [(5e-9, bench.REPLICA_START), (13e-9, 13e-9), (30e-9, 30e-9)])
 def test_replica_start_is_the_later_of_the_fixed_start_and_the_settled_supply(settle, start):
     assert bench.replica_start(settle) == pytest.approx(start)
 
 
 def test_replica_start_fails_after_the_first_count():
+    assert bench.FIRST_COUNT == pytest.approx(bench.ENABLE + 40e-9)
+    assert bench.replica_start(bench.FIRST_COUNT) == pytest.approx(bench.FIRST_COUNT)
     with pytest.raises(bench.BenchError):
-        bench.replica_start(bench.SUPPLY_STOP - 1e-9)
+        bench.replica_start(bench.FIRST_COUNT + 0.1e-9)
 
 
 @pytest.mark.parametrize('slope', [0.01, -0.01])
@@ -211,12 +309,13 @@ def test_supply_drift_fails_on_a_trace_that_misses_the_window():
         bench.supply_drift(time, np.full_like(time, 1.7), 15e-9)
 
 
-def test_supply_deck_runs_to_the_first_count_and_writes_both_supplies():
+def test_supply_deck_runs_into_the_count_and_writes_every_probe():
     run = bench.Run('supply_b3', 3)
-    text = bench.supply_deck('supply', [], ['r1 a 0 1'], run, bench.band_sources(1.8), ['v(a)', 'v(b)'])
+    text = bench.supply_deck('supply', [], ['r1 a 0 1'], run, bench.band_sources(1.8), ['v(a)', 'v(b)', 'v(r)'])
     assert 'alter vband0 dc = 1.8' in text and 'alter vband2 dc = 0' in text
+    assert bench.SUPPLY_STOP == pytest.approx(bench.ENABLE + 60e-9)
     assert f'tran $&fea_step {bench.SUPPLY_STOP:.4e} 0 $&fea_step' in text
-    assert 'wrdata supply_b3.txt v(a) v(b)' in text and 'echo fea_step supply_b3 $&fea_step' in text
+    assert 'wrdata supply_b3.txt v(a) v(b) v(r)' in text and 'echo fea_step supply_b3 $&fea_step' in text
 
 
 def test_deck_writes_the_supplies_of_every_run_apart():
@@ -239,3 +338,53 @@ def test_the_scan_takes_the_top_band_span_from_its_probes():
     assert runs['scan_b3_zero'].period == f'$fea_period_scan_b4_zero * {35 / 28:.6f}'
     names = list(runs)
     assert names.index('scan_probe_full') < names.index('scan_b7_full')
+
+
+# supply over ring cycles
+
+def test_cycle_means_of_a_ramp_sit_at_each_cycle_middle():
+    time = np.linspace(0.0, 10e-9, 10001)
+    starts, stops, means = supply.cycle_means(time, 1.0 + time / 10e-9, [1e-9, 3e-9, 6e-9])
+    assert list(starts) == [1e-9, 3e-9] and list(stops) == [3e-9, 6e-9]
+    assert means == pytest.approx([1.2, 1.45], rel=1e-9)
+
+
+def test_cycle_means_need_two_edges_on_the_trace():
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        supply.cycle_means(time, np.ones_like(time), [5e-9, 12e-9])
+
+
+@pytest.mark.parametrize('bad', [float('nan'), None])
+def test_cycle_means_refuse_a_garbled_trace(bad):
+    time = np.linspace(0.0, 10e-9, 101)
+    level = np.ones_like(time)
+    if bad is None:
+        time = time[::-1]
+    else:
+        level[50] = bad
+    with pytest.raises(ValueError):
+        supply.cycle_means(time, level, [1e-9, 3e-9, 5e-9])
+
+
+def test_settle_instant_ends_the_last_cycle_outside_the_band():
+    time = np.linspace(0.0, 40e-9, 40001)
+    level = np.where(time < 9.5e-9, 1.70 * (1 - 2e-3), 1.70)
+    edges = np.arange(1, 40) * 1e-9
+    instant, final = supply.settle_instant(time, level, edges, 5e-4, 30e-9)
+    assert final == pytest.approx(1.70, rel=1e-9)
+    # the cycle from 9 to 10 ns averages 0.1% low, the next one is clean
+    assert instant == pytest.approx(10e-9)
+
+
+def test_settle_instant_refuses_a_tail_still_moving():
+    time = np.linspace(0.0, 40e-9, 40001)
+    level = 1.70 * (1 + 2e-3 * time / 40e-9)
+    with pytest.raises(ValueError):
+        supply.settle_instant(time, level, np.arange(1, 40) * 1e-9, 5e-4, 20e-9)
+
+
+def test_settle_instant_needs_cycles_in_the_tail():
+    time = np.linspace(0.0, 40e-9, 40001)
+    with pytest.raises(ValueError):
+        supply.settle_instant(time, np.ones_like(time), np.arange(1, 40) * 1e-9, 5e-4, 37e-9)

@@ -128,3 +128,16 @@ def test_band_list_reads_commas_and_spaces():
 def test_band_list_refuses_a_band_outside_or_garbled(text):
     with pytest.raises(ValueError):
         bench.band_list(text)
+
+
+# replica supply
+
+@pytest.mark.parametrize('low, high', [(20.5e-9, 25.5e-9), (25.5e-9, 20.5e-9)])
+def test_settle_figure_is_the_later_replica_after_rep_en(low, high):
+    assert bench.settle_figure({'low': low, 'high': high}) == pytest.approx(25e-9)
+
+
+def test_settle_figure_fails_after_the_first_count():
+    assert bench.settle_figure({'low': bench.COUNT_START, 'high': 1e-9}) == pytest.approx(40e-9)
+    with pytest.raises(bench.BenchError):
+        bench.settle_figure({'low': 1e-9, 'high': bench.COUNT_START + 0.1e-9})
