@@ -39,20 +39,24 @@ def locked_corners():
     return {c['name']: (c['process'], c['temp'], c['vdd']) for c in data['corner']}
 
 
-def run_bench(process, temp, vdd, folder, bands=(), replica_band=None):
-    """The model bench at one process, temperature and supply; returns (table path, cpu_min, failure)."""
-    command = ['signoff', 'sim', 'signoff/rislok.toml', 'model', '--corner', process, '--samples', '0', '-j', '1',
-               '--at', f'temp={temp}', '--at', f'vdd={vdd}', '--out', str(folder)]
-    environment = dict(os.environ, MODEL_BANDS=','.join(str(b) for b in bands),
-                       MODEL_REPLICA_BAND='' if replica_band is None else str(replica_band))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    (folder.parent / f'{folder.name}.log').write_text(result.stdout + result.stderr)
+def run_bench(process, temp, vdd, folder, bands=(), replica_band=None, simulate=True):
+    """The model bench at one process, temperature and supply, or the run already in folder; returns (table path,
+    cpu_min, failure)."""
+    stderr = ''
+    if simulate:
+        command = ['signoff', 'sim', 'signoff/rislok.toml', 'model', '--corner', process, '--samples', '0', '-j',
+                   '1', '--at', f'temp={temp}', '--at', f'vdd={vdd}', '--out', str(folder)]
+        environment = dict(os.environ, MODEL_BANDS=','.join(str(b) for b in bands),
+                           MODEL_REPLICA_BAND='' if replica_band is None else str(replica_band))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
+        (folder.parent / f'{folder.name}.log').write_text(result.stdout + result.stderr)
+        stderr = result.stderr
     logs = sorted(folder.glob('spec/model/*/command.log'))
     text = logs[0].read_text() if len(logs) == 1 else ''
     cpu = re.findall(r'^cpu_min = (\S+)', text, re.MULTILINE)
     cpu_min = float(cpu[-1]) if cpu else float('nan')
     tables = sorted(folder.glob('spec/model/*/model_table.json'))
-    failed = re.search(r'^model bench failed: (.*)$', text + result.stderr, re.MULTILINE)
+    failed = re.search(r'^model bench failed: (.*)$', text + stderr, re.MULTILINE)
     if failed or len(tables) != 1:
         reason = failed.group(1) if failed else f'no model table under {folder} (see {folder.name}.log)'
         return None, cpu_min, reason
@@ -63,7 +67,7 @@ def worst(values):
     return max(CYCLES + 1 if v is None else v for v in values)
 
 
-def measure_process(process, out, corners):
+def measure_process(process, out, corners, simulate=True):
     """The three conditions of one process; each is a drift.Case, the cold start first."""
     cases, cold_params, stored = [], None, None
     for condition, temp, vdd in CONDITIONS:
@@ -75,7 +79,7 @@ def measure_process(process, out, corners):
         folder = out / f'{process}-{condition.replace(" ", "-")}'
         bands = sorted(set(stored['choice'].values())) if stored else ()
         path, case.cpu_min, case.failure = run_bench(process, temp, vdd, folder, bands,
-                                                     stored['replica_band'] if stored else None)
+                                                     stored['replica_band'] if stored else None, simulate)
         if case.failure:
             continue
         data = json.loads(path.read_text())
@@ -134,15 +138,26 @@ def main():
     parser.add_argument('--out', default='build/drift', help='folder for the model bench runs')
     parser.add_argument('--table', help='markdown table to write')
     parser.add_argument('--process', action='append', choices=PROCESSES, help='only these processes')
+    parser.add_argument('--from-runs', action='store_true',
+                        help='take the model bench runs already in --out instead of running them again')
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     corners = locked_corners()
-    on = made_on()
+
+    # The table names the commit that the runs were made on, which a rebuild from runs reads back.
+    stamp = out / 'made_on.txt'
+    if args.from_runs:
+        if not stamp.is_file():
+            raise SystemExit(f'{stamp} is missing, so the runs in {out} cannot be dated')
+        on = stamp.read_text().strip()
+    else:
+        on = made_on()
+        stamp.write_text(on + '\n')
 
     cases = []
     for process in args.process or PROCESSES:
-        cases += measure_process(process, out, corners)
+        cases += measure_process(process, out, corners, simulate=not args.from_runs)
 
     if args.table:
         command = ' '.join(['python3', 'benches/drift_relock.py'] + sys.argv[1:])

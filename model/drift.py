@@ -74,6 +74,17 @@ def movement_cell(value):
     return text if abs(value) < MOVEMENT_LIMIT else f'**{text}** over'
 
 
+def verdict(case):
+    """Result text of a drifted case: relock, then the ratios, then what the model's sequencer did."""
+    late = sum(value > RELOCK_LIMIT for value in case.relock.values())
+    parts = [f'relock missed in {late} of {len(case.relock)}' if late else 'relock met']
+    moved = [name for name, value in (('kL', case.k_low), ('kH', case.k_high)) if abs(value) >= MOVEMENT_LIMIT]
+    if moved:
+        parts.append(f'{" and ".join(moved)} over {MOVEMENT_LIMIT}%')
+    text = ', '.join(parts)
+    return text + (f' ({", ".join(case.events)})' if case.events else '')
+
+
 def markdown(cases, steps, command, made_on):
     """The drift table as markdown, the command that made it on top."""
     lines = ['# Relock after drift', '',
@@ -100,9 +111,7 @@ def markdown(cases, steps, command, made_on):
                    + ['0', '0', f'{case.settle_ns:.2f}', f'{case.cpu_min:.2f}',
                       f'first lock at N = 24 after {case.cold_start} cycles'])
         else:
-            result = 'missed' if case.missed() else 'met'
-            if case.events:
-                result += f' ({", ".join(case.events)})'
+            result = verdict(case)
             row = ([case.process, place, f'{case.window_ps:.1f} ps ({case.window})']
                    + [relock_cell(case.relock[step]) for step in steps]
                    + [movement_cell(case.k_low), movement_cell(case.k_high), f'{case.settle_ns:.2f}',

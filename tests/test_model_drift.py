@@ -235,6 +235,13 @@ def cases():
     return [start, met, late, broken]
 
 
+def test_verdict_names_the_relock_and_each_ratio_over_the_limit():
+    case = drift.Case('tt', 'cold', -40, 1.89, 'ff', 395.3, -0.4, 0.5, 14.0, 1.0, {(12, 18): 11, (24, 12): 11})
+    assert drift.verdict(case) == 'relock met, kL and kH over 0.3%'
+    case.k_low = 0.1
+    assert drift.verdict(case) == 'relock met, kH over 0.3%'
+
+
 def test_a_case_misses_on_relock_movement_or_failure():
     start, met, late, broken = cases()
     assert not start.missed() and not met.missed()
@@ -254,6 +261,7 @@ def test_table_names_its_command_and_every_miss():
     header = next(line for line in lines if line.startswith('| process'))
     assert '12 to 18' in header and '24 to 12' in header
     assert '2239' in rows[0]
-    assert '| 11 | 11 |' in rows[1] and rows[1].endswith('| met |')
-    assert '**41** missed' in rows[2] and '**+0.310** over' in rows[2] and 'band 3 to 4' in rows[2]
+    assert '| 11 | 11 |' in rows[1] and rows[1].endswith('| relock met |')
+    assert '**41** missed' in rows[2] and '**+0.310** over' in rows[2]
+    assert rows[2].endswith('| relock missed in 1 of 2, kH over 0.3% (band 3 to 4) |')
     assert 'bench failed: replica supply settles late' in rows[3]
