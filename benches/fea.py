@@ -47,6 +47,7 @@ SUPPLY_TAIL = 20e-9
 SUPPLY_STOP = FIRST_COUNT + SUPPLY_TAIL
 SUPPLY_STEP = 50e-12
 SUPPLY_TOLERANCE = 5e-4
+WINDOW_GRID = 10e-12
 SUPPLY_DRIFT = 0.005
 # A 50th of the period still lengthens it by about 0.3%, and by less at finer steps, so every run that a
 # figure rests on takes its step from its own expected period. A uniform bias cancels in the estimate.
@@ -300,7 +301,8 @@ def replica_start(settle):
         raise BenchError(f'replica supply settles within {100 * SUPPLY_TOLERANCE:.2f}% only '
                          f'{(settle - ENABLE) * 1e9:.2f} ns after rep_en, after the logic\'s first count at '
                          f'{REF_PERIOD * 1e9:.0f} ns')
-    return max(REPLICA_START, settle)
+    # on a 10 ps grid, so that the deck's four-digit stop time is the window's own
+    return max(REPLICA_START, math.ceil(settle / WINDOW_GRID - 1e-6) * WINDOW_GRID)
 
 
 def supply_drift(time, supply, start, window=REPLICA_WINDOW):

@@ -287,6 +287,14 @@ def test_replica_start_is_the_later_of_the_fixed_start_and_the_settled_supply(se
     assert bench.replica_start(settle) == pytest.approx(start)
 
 
+@pytest.mark.parametrize('settle', [27.6671e-9, 21.7049e-9, 33.12e-9])
+def test_replica_window_opens_on_the_grid_after_the_settled_supply(settle):
+    start = bench.replica_start(settle)
+    assert settle - 1e-15 <= start < settle + 10e-12
+    assert float(f'{bench.stop_time(start, bench.REPLICA_WINDOW):.4e}') == pytest.approx(
+        bench.stop_time(start, bench.REPLICA_WINDOW), rel=1e-9)
+
+
 def test_replica_start_fails_after_the_first_count():
     assert bench.FIRST_COUNT == pytest.approx(bench.ENABLE + 40e-9)
     assert bench.replica_start(bench.FIRST_COUNT) == pytest.approx(bench.FIRST_COUNT)
