@@ -21,20 +21,20 @@ a 60% drift where no band fits and cal_fail is raised.
 
 ## Drift cases
 
-`benches/drift_relock.py` runs the model bench three times at the tt process, at 25 C and 1.8 V (the cold start),
-at 125 C and 1.71 V, and at -40 C and 1.89 V (`signoff sim ... model --corner tt --samples 0 --at temp=T --at
-vdd=V`). The two drifted runs also simulate the bands that the cold start's table holds (1, 3 and 5) and run
+The first drift run took the tt process alone, at 25 C and 1.8 V (the cold start), 125 C and 1.71 V, and
+-40 C and 1.89 V, before the main ring ran behind its own header and before the replicas carried all of the
+main ring's loads. The drifted runs simulate the bands that the cold start's table holds (1, 3 and 5) and run
 the replicas in its replica band (1), so that the rings the stored entries point at are measured and not
-filled. The model then takes the band table and the replica ratios from the cold start and runs the rings
-and replicas of the drifted table. Each figure is the worst over restart skews of -50, 0 and +50 ps. The lock
-window is the lockdet figure at tt for the hot case and at ff for the cold case, the narrower of the two
-figures near each condition.
+filled. Each figure is the worst over restart skews of -50, 0 and +50 ps.
 
 | case | relock, each of the six steps | figure |
 |---|---|---|
 | cold start at 25 C, 1.8 V, first lock at N = 24 | | 2124 cycles |
 | 125 C, 1.71 V | 41 (flag not held) for every step; 12 to 18 and 24 to 18 hold the flag from 37 at -50 ps skew, after failed estimates and a band step from 3 to 4 | missed |
 | -40 C, 1.89 V | 11 for every step | met |
+
+The cases now run at the tt, ss and ff processes with `make drift`, which writes doc/drift.md. The note on the
+drift cases gives their design and figures.
 
 ## What failed
 
