@@ -30,17 +30,26 @@ first 20 ns of the count are a fair final value.
 
 ## Result
 
-| run | replica_settle_ns | band |
-|---|---|---|
-| fea bench at tt (`signoff sim signoff/rislok.toml fea --corner tt`) | 21.2 | 5 |
-| model bench at tt (`signoff sim signoff/rislok.toml model --corner tt --samples 0`) | 18.76 | 1 |
+| run | replica_settle_ns | band | error_pct |
+|---|---|---|---|
+| fea bench at tt (`signoff sim signoff/rislok.toml fea --corner tt`) | 21.2 | 5 | +0.1911 |
+| fea bench at tt, 125 C, 1.71 V (`... fea --corner tt --at temp=125 --at vdd=1.71 --samples 0`) | 27.17 | 6 | +0.1978 |
+| fea bench at tt, -40 C, 1.89 V (`... fea --corner tt --at temp=-40 --at vdd=1.89 --samples 0`) | 17.35 | 4 | -0.1294 |
+| model bench at tt (`signoff sim signoff/rislok.toml model --corner tt --samples 0`) | 18.76 | 1 | |
 
-Both are on the schematic with the header's gate driver as drawn today (one dco_inv of 0.84 µm and 0.42 µm),
-and both are within the 40 ns, with the fea bench's replica window opening at 21.7 ns. The drift table
-(doc/drift.md) gives the model bench's figure at every process and condition it ran. The fea bench was not
-run at ss or ff here. The header driver was measured to settle within 1% at 10.2 ns at tt and 14.5 ns at ss,
-and within 0.05% it takes about twice as long, so the row is tightest at ss and at cold.
+All are on the schematic with the header's gate driver as drawn today (one dco_inv of 0.84 µm and 0.42 µm),
+and all are within the 40 ns. The drift table (doc/drift.md) gives the model bench's figure at every process
+and condition it ran, up to 29.16 ns at ss, 125 C and 1.71 V in band 4. The fea bench was not run at ss or ff
+here. It runs in the most loaded picked band, band 7 at ss, where the drop and so the settling tail are
+largest, so the row is tightest at ss.
 
 The bench's replica runs now open at 21.7 ns instead of 12.2 ns at tt, and the supply run goes to 60.5 ns
 instead of 40.5 ns, so the fea bench took 10.37 cpu minutes at tt on a shared machine (load average about 3.5),
-against 9.16 for the previous bench.
+against 9.16 for the previous bench, and 12.5 to 12.8 at the two crossings with two fea runs side by side.
+
+## What failed
+
+The first run at tt, 125 C and 1.71 V stopped with "replica_b2 ends at 3.9870e-08 s, before 3.9870e-08 s". The
+window opened at the settled instant itself (27.67 ns), and the deck writes its stop time with four digits,
+which rounded it below the window's end. The window now opens on a 10 ps grid at or after the settled
+instant. The run at tt passed only because its stop time happened to round up.
