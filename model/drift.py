@@ -96,8 +96,9 @@ def markdown(cases, steps, command, made_on):
              'schematic, no mismatch, seed 1). Relock is the worst over restart skews of -50, 0 and +50 ps, '
              f'met within {RELOCK_LIMIT} cycles; 41 means the flag is not held at the end of the 40-cycle run. '
              'The movement of kL and kH is the ratio at the condition over the ratio at the cold start, less '
-             f'one; the plan allows {MOVEMENT_LIMIT}%. Settle is the later replica supply to stay within 0.05% '
-             'of its mean over the count, after rep_en.', '']
+             f'one; the plan allows {MOVEMENT_LIMIT}%. Settle is the time from rep_en until the later of the two '
+             'replica supplies stays within 0.05% of its mean over the first 20 ns of the count, in the model '
+             'bench\'s replica band.', '']
     header = (['process', 'condition', 'lock window'] + [f'{a} to {b}' for a, b in steps]
               + ['kL (%)', 'kH (%)', 'settle (ns)', 'cpu_min', 'result'])
     lines += ['| ' + ' | '.join(header) + ' |', '|' + '---|' * len(header)]
