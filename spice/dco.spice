@@ -65,6 +65,5 @@ xdco vddm vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 
 
 * replica supply, on while en is high
 .subckt dco_header vdd vss en vddr
-xenb vdd vss en enb dco_inv
-xswitch vdd vss enb vddr dco_hdr
+xswitch vdd vss en vddr dco_hdr
 .ends dco_header
