@@ -1,4 +1,4 @@
-DCO tuning range and fine bank: every band at coarse codes 0, T/4, T/2, 3T/4 and T, fine ends at 0 and T
+DCO tuning range, fine bank and start drift: every band at coarse codes 0, T/2 and T, fine ends at 0 and T
 
 .include $ROOT/spice/dco.spice
 
@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
 
 * enable from the phase sync, released after the ring has settled stopped
-ven enr 0 pwl(0 0 0.3n 0 0.5n {vdd})
+ven enr 0 pwl(0 0 0.1n 0 0.3n {vdd})
 ren enr en 50
 
 * band and code lines, static during a run and set by alter between runs
@@ -63,39 +63,42 @@ xcap4 vddl 0 0 p4 ph4 ph4x cnt_capture
 set num_threads=1
 let vd = @vdd[dc]
 
-* per band: the five coarse codes at fine mid-code; in bands 0 and 7 also the fine ends at coarse 0 and T
-let coarse = vector(9)
-let fine = vector(9)*0 + 32
+* per band: coarse 0, T/2 and T at fine mid-code; in bands 0 and 7 also the fine ends at coarse 0 and T, and
+* a start at coarse 0, fine 0 followed to its tenth period
+let coarse = vector(8)
+let fine = vector(8)*0 + 32
 let coarse[0] = 0
-let coarse[1] = 32
-let coarse[2] = 64
-let coarse[3] = 95
-let coarse[4] = 127
-let coarse[5] = 0
-let coarse[6] = 0
-let coarse[7] = 127
-let coarse[8] = 127
+let coarse[1] = 64
+let coarse[2] = 127
+let coarse[3] = 0
+let coarse[4] = 0
+let coarse[5] = 127
+let coarse[6] = 127
+let coarse[7] = 0
+let fine[3] = 0
+let fine[4] = 63
 let fine[5] = 0
 let fine[6] = 63
 let fine[7] = 0
-let fine[8] = 63
-let freq = vector(40)*0
-let period = vector(72)*0
+let freq = vector(24)*0
+let period = vector(64)*0
+let drift = vector(8)*0
 let failed = 0
 
-* The step of each run is a fiftieth of a period guess: the band's code 0 from the band below for the first
-* point, then the period of the run before. The runs at the two fine ends take the step of their mid-code
-* run, so that the integration error of the step cancels in the fine figures. The first guesses bound band 0
-* from above (ff) for the step and from below (ss) for the length.
+* The step of each run is a fiftieth of a period guess: for code 0 the band below shortened by a typical band
+* step (1.2), then the run before scaled by half the span (1.18 at every corner). Each run lasts until about
+* two periods of 1.1 times its guess after the enable. The runs at the two fine ends take the step of their
+* mid-code run, so that the integration error of the step cancels in the fine figures. The first guesses bound
+* band 0 from above (ff) for the step and from below (ss) for the length.
 let guess = 1/450e6
 let longest = 1/180e6
-let used = vector(9)*0
+let used = vector(8)*0
 
 foreach band 0 1 2 3 4 5 6 7
   let bb = $band
-  set points = ( 0 1 2 3 4 )
+  set points = ( 0 1 2 )
   if (bb eq 0) | (bb eq 7)
-    set points = ( 0 1 2 3 4 5 6 7 8 )
+    set points = ( 0 1 2 3 4 5 6 7 )
   end
   let q = vd*(bb - 2*floor(bb/2))
   alter @vband0[dc] = $&q
@@ -134,20 +137,33 @@ foreach band 0 1 2 3 4 5 6 7
     let q = vd*floor(ff/32)
     alter @vf5[dc] = $&q
 
-    if (ii gt 0) & (ii lt 5)
-      let longest = 1.15*guess
+    let cycles = 1.75
+    let steps = 50
+    if (ii eq 1) | (ii eq 2)
+      let guess = 1.18*guess
+      let longest = 1.1*guess
+    end
+    if ii eq 3
+      let guess = used[0]
+      let longest = 1.1*period[8*bb]
     end
     if ii eq 5
-      let guess = used[0]
-      let longest = 1.15*period[9*bb]
+      let guess = used[2]
+      let longest = 1.1*period[8*bb + 2]
     end
+
+    * The start run goes on to the eleventh rising edge, so that the tenth period can be held against the
+    * first. Single periods scatter by up to 0.05% with the phase of the steps at 50 steps a period and by
+    * about 0.01% at 100, so this run takes 100.
     if ii eq 7
-      let guess = used[4]
-      let longest = 1.15*period[9*bb + 4]
+      let guess = period[8*bb + 3]
+      let longest = guess
+      let cycles = 11
+      let steps = 100
     end
     let used[ii] = guess
-    let tstep = guess/50
-    let tstop = 0.5n + 1.85*longest
+    let tstep = guess/steps
+    let tstop = 0.3n + cycles*longest
     tran $&tstep $&tstop
     let vhalf = vd/2
 
@@ -167,21 +183,37 @@ foreach band 0 1 2 3 4 5 6 7
       let failed = failed + 1
     else
       let tau = last - first
-      let period[9*bb + ii] = tau
+      let period[8*bb + ii] = tau
       let fr = 1e-6/tau
-      if ii lt 5
+      if ii lt 3
         let guess = tau
-        let freq[5*bb + ii] = fr
+        let freq[3*bb + ii] = fr
         let pw = -1e3*current*vd
         echo "f_b{$band}_c{$&cc}_mhz = $&fr"
         echo "p_b{$band}_c{$&cc}_mw = $&pw"
-      else
+      end
+      if (ii gt 2) & (ii lt 7)
         echo "f_b{$band}_c{$&cc}_f{$&ff}_mhz = $&fr"
       end
     end
+
+    if ii eq 7
+      let tenth = 0
+      let eleventh = 0
+      meas tran tenth when v(p0)=$&vhalf rise=10
+      meas tran eleventh when v(p0)=$&vhalf rise=11
+      if (eleventh le tenth) | (tenth le last)
+        echo "error: band $band, coarse 0, fine 0 has no tenth period"
+        let failed = failed + 1
+      else
+        let shift = 100*((eleventh - tenth) - (last - first))/(last - first)
+        let drift[bb] = shift
+        echo "restart_drift_b{$band}_pct = $&shift"
+      end
+    end
   end
-  let guess = period[9*bb]
-  let longest = 1.15*guess
+  let guess = period[8*bb]/1.2
+  let longest = 1.1*guess
 end
 
 if failed gt 0
@@ -190,26 +222,43 @@ if failed gt 0
 end
 
 * range and overlap
-let fmin = freq[4]
-let fmax = freq[35]
+let fmin = freq[2]
+let fmax = freq[21]
 let overlap = 1e9
 foreach band 0 1 2 3 4 5 6
-  let top = freq[5*$band]
-  let bottom = freq[5*$band + 9]
+  let top = freq[3*$band]
+  let bottom = freq[3*$band + 5]
   let share = 100*(top - bottom)/bottom
   if share lt overlap
     let overlap = share
   end
 end
 
-* fine step and one-sided reach from mid-code, in % of the mid-code period, at both ends of every band
+* coarse step from code 0 to T/2 and bow at T/2 against the line from 0 to T, in % of the period there
 let step = 0
+let bow = 0
+foreach band 0 1 2 3 4 5 6 7
+  let zero = period[8*$band]
+  let middle = period[8*$band + 1]
+  let full = period[8*$band + 2]
+  let lsb = 100*(middle - zero)/(64*zero)
+  let off = 100*(middle - zero - (full - zero)*64/127)/middle
+  if lsb gt step
+    let step = lsb
+  end
+  if abs(off) gt abs(bow)
+    let bow = off
+  end
+end
+
+* fine step and one-sided reach from mid-code, in % of the mid-code period, at both ends of bands 0 and 7
+let fine_step = 0
 let reach = 1e9
 foreach band 0 7
-  foreach side 0 4
-    let mid = period[9*$band + $side]
-    let fast = period[9*$band + 5 + $side/2]
-    let slow = period[9*$band + 6 + $side/2]
+  foreach side 0 2
+    let mid = period[8*$band + $side]
+    let fast = period[8*$band + 3 + $side]
+    let slow = period[8*$band + 4 + $side]
     let lsb = 100*(slow - fast)/(63*mid)
     let up = 100*(slow - mid)/mid
     let down = 100*(mid - fast)/mid
@@ -217,8 +266,8 @@ foreach band 0 7
     echo "fine_b{$band}_c{$&cc}_lsb_pct = $&lsb"
     echo "fine_b{$band}_c{$&cc}_up_pct = $&up"
     echo "fine_b{$band}_c{$&cc}_down_pct = $&down"
-    if lsb gt step
-      let step = lsb
+    if lsb gt fine_step
+      let fine_step = lsb
     end
     if up lt reach
       let reach = up
@@ -229,11 +278,20 @@ foreach band 0 7
   end
 end
 
+* start drift, the larger of bands 0 and 7 with its sign
+let restart = drift[0]
+if abs(drift[7]) gt abs(restart)
+  let restart = drift[7]
+end
+
 echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "overlap_pct = $&overlap"
-echo "fine_step_pct = $&step"
+echo "coarse_step_pct = $&step"
+echo "coarse_bow_pct = $&bow"
+echo "fine_step_pct = $&fine_step"
 echo "fine_range_pct = $&reach"
+echo "restart_drift_pct = $&restart"
 shell sh $ROOT/benches/cpu_min.sh
 quit 0
 .endc

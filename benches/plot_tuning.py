@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 BANDS = range(8)
-CODES = (0, 32, 64, 95, 127)
+CODES = (0, 64, 127)
 FINE_BANDS = (0, 7)
 FINE_ENDS = (0, 63)
 FIGURE = re.compile(r'^f_b(\d+)_c(\d+)_mhz = (\S+)\s*$')

@@ -65,25 +65,25 @@ def test_csv_keeps_corners_apart(tmp_path):
     plot_tuning.main([f'tt={tmp_path / "a.log"}', f'ss={tmp_path / "b.log"}', '--csv', str(tmp_path / 'out.csv')])
     rows = (tmp_path / 'out.csv').read_text().splitlines()
     assert rows[0] == 'corner,band,code,mhz'
-    assert len(rows) == 1 + 2 * 40
+    assert len(rows) == 1 + 2 * 24
     assert rows[1] == 'tt,0,0,100.0000'
-    assert rows[41] == 'ss,0,0,100.0000'
+    assert rows[25] == 'ss,0,0,100.0000'
 
 
 def test_missing_point_fails(tmp_path):
-    write_log(tmp_path / 'run.log', skip=(5, 95))
+    write_log(tmp_path / 'run.log', skip=(5, 64))
     with pytest.raises(ValueError, match='missing'):
         plot_tuning.read_log(tmp_path / 'run.log')
 
 
 def test_garbled_line_fails(tmp_path):
-    write_log(tmp_path / 'run.log', extra='f_b2_c32_mhz = nan-ish\n')
+    write_log(tmp_path / 'run.log', extra='f_b2_c64_mhz = nan-ish\n')
     with pytest.raises(ValueError):
         plot_tuning.read_log(tmp_path / 'run.log')
 
 
 def test_repeated_point_fails(tmp_path):
-    write_log(tmp_path / 'run.log', extra='f_b2_c32_mhz = 300\n')
+    write_log(tmp_path / 'run.log', extra='f_b2_c64_mhz = 300\n')
     with pytest.raises(ValueError, match='twice'):
         plot_tuning.read_log(tmp_path / 'run.log')
 
