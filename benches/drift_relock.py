@@ -81,6 +81,7 @@ def measure_process(process, out, corners, simulate=True):
         path, case.cpu_min, case.failure = run_bench(process, temp, vdd, folder, bands,
                                                      stored['replica_band'] if stored else None, simulate)
         if case.failure:
+            print(f'{process}, {condition} ({temp} C, {vdd} V): model bench failed: {case.failure}')
             continue
         data = json.loads(path.read_text())
         case.settle_ns = float(data['replica_settle_ns'])

@@ -144,10 +144,31 @@ def bbpd_offset(text):
 
 # decks
 
+def zero_chain(name, missing, known, drives):
+    """(band, expected coarse-0 period) of each missing band, in the order to run them. Each band takes its
+    expected period from the nearest band already measured or run earlier in the same deck, scaled by the ratio
+    of their legs. From one band to the next that scaling holds within about 2.5%, while across three bands it
+    missed band 6 by 8%, past the step check."""
+    if not known:
+        raise ValueError('a chain of bands needs one measured band to start from')
+    available = dict(known)
+    chain, remaining = [], set(missing)
+    while remaining:
+        band, near = min(((b, r) for b in remaining for r in available), key=lambda p: (abs(p[0] - p[1]), p))
+        scale = drives[near] / drives[band]
+        source = available[near]
+        guess = f'{source} * {scale:.6f}' if isinstance(source, str) else source * scale
+        chain.append((band, guess))
+        available[band] = f'$fea_period_{name}_b{band}_zero'
+        remaining.remove(band)
+    return chain
+
+
 def table_runs(name, bands, zero_guess, fine_band=None):
-    """Coarse 0, mid-code and T in each band, and fine 0 at mid-code in fine_band. The coarse-0 run takes its
-    step from the guess, the others from it and a short probe at code T, because a guessed span can miss the
-    step check where a band spans less (band 7 at ss, or a coarse bit drawn at the wrong weight)."""
+    """Coarse 0, mid-code and T in each band, in the order given, and fine 0 at mid-code in fine_band. The
+    coarse-0 run takes its step from the guess, the others from it and a short probe at code T, because a
+    guessed span can miss the step check where a band spans less (band 7 at ss, or a coarse bit drawn at the
+    wrong weight)."""
     runs = []
     for band in bands:
         first, probe = f'{name}_b{band}_zero', f'{name}_b{band}_probe'
@@ -280,7 +301,9 @@ def measure_table(env, extra=(), replica_band=None):
             raise BenchError(f'bands {missing} still unmeasured after {DETAIL_ROUNDS} rounds')
         if fine_band is None:
             fine_band = choice[18]
-        runs = table_runs(f'detail{round_number}', missing, {b: ends[b][0] for b in missing}, fine_band)
+        known = {b: measured[b][0] for b in measured} or {ANCHOR_BAND: anchor[anchors[0]]}
+        chain = zero_chain(f'detail{round_number}', missing, known, drives)
+        runs = table_runs(f'detail{round_number}', [b for b, _ in chain], dict(chain), fine_band)
         for run, period in run_main(env, includes, runs, f'detail{round_number}').items():
             setting = next(name for name, codes in DETAIL.items() if codes == (run.coarse, run.fine))
             detail[(run.band, setting)] = period

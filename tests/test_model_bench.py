@@ -141,3 +141,30 @@ def test_settle_figure_fails_after_the_first_count():
     assert bench.settle_figure({'low': bench.COUNT_START, 'high': 1e-9}) == pytest.approx(40e-9)
     with pytest.raises(bench.BenchError):
         bench.settle_figure({'low': 1e-9, 'high': bench.COUNT_START + 0.1e-9})
+
+
+# expected coarse-0 periods along the bands
+
+DRIVES = [16, 20, 25, 29, 35, 39, 44, 48]
+
+
+def test_zero_chain_walks_out_from_the_anchor_one_band_at_a_time():
+    chain = bench.zero_chain('detail0', [1, 3, 4, 5, 6], {3: 1.8e-9}, DRIVES)
+    assert [band for band, _ in chain] == [3, 4, 5, 6, 1]
+    assert chain[0][1] == pytest.approx(1.8e-9)
+    assert chain[1][1] == f'$fea_period_detail0_b3_zero * {29 / 35:.6f}'
+    assert chain[3][1] == f'$fea_period_detail0_b5_zero * {39 / 44:.6f}'
+    # band 1 is two bands from 3, the nearest it has
+    assert chain[4][1] == f'$fea_period_detail0_b3_zero * {29 / 20:.6f}'
+
+
+@pytest.mark.parametrize('missing, first', [([2, 6], 2), ([6, 2], 2)])
+def test_zero_chain_starts_from_measured_bands_either_side(missing, first):
+    chain = bench.zero_chain('detail1', missing, {1: 2.8e-9, 5: 1.3e-9}, DRIVES)
+    assert chain[0] == (first, pytest.approx(2.8e-9 * 20 / 25))
+    assert chain[1] == (6, pytest.approx(1.3e-9 * 39 / 44))
+
+
+def test_zero_chain_needs_a_measured_band():
+    with pytest.raises(ValueError):
+        bench.zero_chain('detail0', [3], {}, DRIVES)
