@@ -45,8 +45,11 @@ and after the change:
 
 Replica L now reads within 0.1% of the main ring. Replica H is still 2.4% fast. That part is the start of the
 floating bank nodes, which take a different level in a ring started from its supply ramp (the replicas) and
-one started from an operating point with its supply on (the main ring), and which the pull-ups on the off bank
-units remove.
+one started from an operating point with its supply on (the main ring). With the pull-ups on the off bank
+units and the header's own gate inverter (the DCO as of commit 0d7e480, merged), the same command gives
+replica L/main 1.0010 and H/main 1.0060 in band 1, and the fea bench at tt (`signoff sim signoff/rislok.toml
+fea --corner tt`), which puts a reference edge in every window, gives 0.9982 and 0.9999 in band 1 and 0.9988
+and 1.0004 in band 4.
 
 ## What stays different
 

@@ -43,7 +43,12 @@ and condition it ran, up to 29.16 ns at ss, 125 C and 1.71 V in band 4. The fea 
 here. It runs in the most loaded picked band, band 7 at ss, where the drop and so the settling tail are
 largest, so the row is tightest at ss.
 
-The bench's replica runs now open at 21.7 ns instead of 12.2 ns at tt, and the supply run goes to 60.5 ns
+The DCO's header now holds its own gate inverter (W 3 µm and 1.5 µm, commit 0d7e480 of the DCO, merged). With it
+the fea bench at tt gives replica_settle_ns 6.63 in band 4 and error_pct +0.1758, the model bench at tt 6.25
+in band 1, and the drift cases 5 to 7 ns at every process and condition (doc/drift.md). The replica window
+then opens at its floor of 12 ns again.
+
+The bench's replica runs before that merge opened at 21.7 ns instead of 12.2 ns at tt, and the supply run goes to 60.5 ns
 instead of 40.5 ns, so the fea bench took 10.37 cpu minutes at tt on a shared machine (load average about 3.5),
 against 9.16 for the previous bench, and 12.5 to 12.8 at the two crossings with two fea runs side by side.
 
