@@ -31,8 +31,8 @@ def settle_instant(time, supply, edges, tolerance, tail_start):
         raise ValueError('tolerance must be positive')
     starts, stops, means = cycle_means(time, supply, edges)
     tail = starts >= tail_start
-    if np.count_nonzero(tail) < 4:
-        raise ValueError(f'fewer than four ring cycles after {tail_start:.4e} s to take the final supply from')
+    if np.count_nonzero(tail) < 2:
+        raise ValueError(f'fewer than two ring cycles after {tail_start:.4e} s to take the final supply from')
     weights = stops[tail] - starts[tail]
     final = float(np.average(means[tail], weights=weights))
     half = np.count_nonzero(tail) // 2

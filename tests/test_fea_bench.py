@@ -392,7 +392,10 @@ def test_settle_instant_refuses_a_tail_still_moving():
         supply.settle_instant(time, level, np.arange(1, 40) * 1e-9, 5e-4, 20e-9)
 
 
-def test_settle_instant_needs_cycles_in_the_tail():
+def test_settle_instant_needs_two_cycles_in_the_tail():
     time = np.linspace(0.0, 40e-9, 40001)
+    edges = np.arange(1, 40) * 1e-9
+    # the slow replica L at ff, 125 C holds under four cycles in the 20 ns tail, and two are enough
+    assert supply.settle_instant(time, np.ones_like(time), edges, 5e-4, 37e-9)[0] == pytest.approx(1e-9)
     with pytest.raises(ValueError):
-        supply.settle_instant(time, np.ones_like(time), np.arange(1, 40) * 1e-9, 5e-4, 37e-9)
+        supply.settle_instant(time, np.ones_like(time), edges, 5e-4, 38e-9)

@@ -118,3 +118,23 @@ its step from a span guessed before any band was measured, and band 7 of the pat
 guess at ss. The full-code and mid-code runs now take their steps from a short probe at full code, as the fea
 bench's band-7 scan does. After the fix, the patched copy at ss prints 29 to 41 and main at ss prints 11 for
 every step (`signoff sim signoff/rislok.toml model --corner ss --samples 0`, 1.29 and 1.40 cpu minutes).
+
+## Stop on band 6 after the band plan changed
+
+With the DCO's band plan of 16 + 4, 9 and 19 legs (merged from the DCO's commit 04d0c4b), the drift cases' model
+bench runs at tt and ss, 125 C and 1.71 V, stopped with "detail0_b6_zero: time step 2.7356e-11 s is 46.2 steps a
+cycle, not 50". The coarse-0 run of each band took its step from the anchor (band 3) scaled by the legs of
+the band, and band 6 runs about 8% faster than that scaling says. Each band's coarse-0 run now takes its
+step from the nearest band already measured or run earlier in the same deck, scaled by the legs of the two,
+which holds within about 2.5% from one band to the next. After the fix the run at tt, 125 C and 1.71 V went
+through (`make drift`).
+
+The same drift cases also passed the bench's 5-minute limit at tt, -40 C and 1.89 V, where the run simulates
+the cold start's bands as well as its own picks. With the pull-ups on every bank unit the bench took 4.1 to
+5.0 cpu minutes a run on a shared machine (load average about 4), against 1.24 for the nominal run at tt before
+them, so the limit is now 12 minutes. The bench is over its budget of 2 cpu minutes a sample. Part of it is a
+second detail round at tt: the anchor's first band choice picks band 5 for N = 24, and the measured table band 4.
+
+The replica run now also goes on to 60.5 ns, 20 ns into the count, so that the replica supplies can be held
+to 0.05% of their mean there (see the note on the replica supply settling). That added about 23% to the
+replica run's time points.
