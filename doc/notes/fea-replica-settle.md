@@ -45,7 +45,7 @@ largest, so the row is tightest at ss.
 
 The DCO's header now holds its own gate inverter (W 3 µm and 1.5 µm, commit 0d7e480 of the DCO, merged). With it
 the fea bench at tt gives replica_settle_ns 6.63 in band 4 and error_pct +0.1758, the model bench at tt 6.25
-in band 1, and the drift cases 5 to 7 ns at every process and condition (doc/drift.md). The replica window
+in band 1, and the drift cases 5.5 to 7.0 ns at every process and condition (doc/drift.md). The replica window
 then opens at its floor of 12 ns again.
 
 The bench's replica runs before that merge opened at 21.7 ns instead of 12.2 ns at tt, and the supply run goes to 60.5 ns

@@ -77,7 +77,40 @@ and +0.10% and kH -2.23% and +0.83%. kH agrees with the model bench, so the move
 not to the bench. Those fea runs gave error_pct +0.1978 (hot) and -0.1294 (cold) and replica_settle_ns 27.17 and
 17.35, because there kL and kH come from the same condition as the live counts.
 
-## Fix
+## After the bank pull-ups
 
-None in the replicas or the benches. The pull-up on each off bank unit, gated by its code bit, removes the
-start dependence, and the drift cases are run again once it is drawn.
+The DCO's commits up to 0d7e480 (off bank units pulled up by their code bits, the header's own gate inverter, a
+band plan of 16 + 4, 9 and 19 legs) were merged, and `make drift` ran again on commit 09acfa6. doc/drift.md
+holds that table. In short:
+
+| process | condition | relock, six steps | kL (%) | kH (%) | settle (ns) |
+|---|---|---|---|---|---|
+| tt | 125 C, 1.71 V | 11, except 12 to 24 and 18 to 24 at 22 | -0.160 | -0.039 | 6.55 |
+| tt | -40 C, 1.89 V | 11 | -0.198 | +0.006 | 5.52 |
+| ss | 125 C, 1.71 V | 11 | -0.110 | -0.069 | 6.97 |
+| ss | -40 C, 1.89 V | 11 | -0.191 | -0.040 | 5.74 |
+| ff | 125 C, 1.71 V | 11, except 18 to 12 and 24 to 12 at 18 | -0.162 | -0.055 | 6.25 |
+| ff | -40 C, 1.89 V | 11 | +0.125 | +0.033 | 5.63 |
+
+kH now moves by less than 0.07% and kL by less than 0.2% at every process and condition, within the 0.3% of
+the plan, and the replica supplies settle within 0.05% 5.5 to 7.0 ns after rep_en. The nine runs took 40.81 cpu
+minutes, 3.5 to 5.7 each, because the ring with the pull-ups is slower to simulate and the drifted runs
+simulate the cold start's bands too.
+
+## What still fails
+
+Four steps miss, each one whose target sits at the fast end of its stored band after the drift. At tt, N = 24
+(1666.7 ps) was stored in band 4, whose coarse-0 period goes from 1494.3 ps at 25 C to 1665.5 ps at 125 C,
+0.07% inside the target. The estimate finds 40N outside the corrected range and carries its counts to band 5
+by the cold start's ratio of the two bands. That ratio has moved by 0.58% since (both bands measured in both
+runs), so the ring restarts about 0.4% off, the error walks from -310 ps at edge 9 to -644 ps, the flag set at
+edge 11 is lost at edge 15, and a re-sync locks at 22. At ff, N = 12 leaves band 0 at 125 C (3408.3 ps at coarse
+0 against a target of 3333.3 ps) and steps to band 1 the same way, locking at 18. There band 1 was not
+simulated in the cold start run (the model bench fills it from its fit over the band drive), so part of that
+error is the bench's own, while the logic measures every band at cold start.
+
+Adjacent bands' coarse-0 periods move against each other by 0.4 to 0.9% from 25 to 125 C at the tt and ss
+processes, more than the 0.42% that the estimate's budget allows. A band step that scales the counts by a
+ratio from the cold start therefore cannot hold the relock row after a large temperature change. Counting
+again in the new band, or keeping the ratio of adjacent bands up to date while tracking, would. That is a
+change to the plan and the logic, and it is open.
