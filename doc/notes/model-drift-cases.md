@@ -109,8 +109,9 @@ edge 11 is lost at edge 15, and a re-sync locks at 22. At ff, N = 12 leaves band
 simulated in the cold start run (the model bench fills it from its fit over the band drive), so part of that
 error is the bench's own, while the logic measures every band at cold start.
 
-Adjacent bands' coarse-0 periods move against each other by 0.4 to 0.9% from 25 to 125 C at the tt and ss
-processes, more than the 0.42% that the estimate's budget allows. A band step that scales the counts by a
+Adjacent bands' coarse-0 periods move against each other by up to 0.9% from 25 to 125 C (0.86% between bands 3
+and 4 and 0.58% between bands 4 and 5 at tt, all measured in both runs), more than the 0.42% that the
+estimate's budget allows. A band step that scales the counts by a
 ratio from the cold start therefore cannot hold the relock row after a large temperature change. Counting
 again in the new band, or keeping the ratio of adjacent bands up to date while tracking, would. That is a
 change to the plan and the logic, and it is open.
