@@ -3,6 +3,6 @@ PYTHON ?= python3
 
 .PHONY: drift
 
-# nine model bench runs one after the other, about 20 cpu minutes
+# nine model bench runs one after the other, about 40 cpu minutes
 drift: all
 	$(PYTHON) benches/drift_relock.py --out build/drift --table doc/drift.md
