@@ -5,10 +5,14 @@ import sys
 
 import numpy as np
 
+COARSE = tuple("v(c%d)" % bit for bit in range(7))
+FINE = tuple("v(f%d)" % bit for bit in range(6))
 COLUMNS = ("time", "v(vdd)", "v(ref)", "v(run)", "v(en)", "v(p0)", "xdiv.ck", "v(drv)", "v(fb)", "v(ref_m)",
-           "xrm.enm", "xrm.p0m", "xrm.ckm", "v(n0)", "v(n1)", "v(n2)", "v(n3)", "v(n4)")
+           "xrm.enm", "xrm.p0m", "xrm.ckm", "v(n0)", "v(n1)", "v(n2)", "v(n3)", "v(n4)") + COARSE + FINE
 PULSE_NODES = ("v(p0)", "xdiv.ck", "v(drv)")
 RUNS = ("low", "mid", "high")
+# ring periods compared after a restart on a word that settled after run rose
+CODE_PERIODS = 4
 
 
 class BenchError(Exception):
@@ -62,6 +66,40 @@ def first_after(times, moment):
     return later[0]
 
 
+def word_at(wave, index, level):
+    """(coarse, fine) word at the bank latch's inputs at one sample."""
+    coarse = sum(int(wave[name][index] > level) << bit for bit, name in enumerate(COARSE))
+    fine = sum(int(wave[name][index] > level) << bit for bit, name in enumerate(FINE))
+    return coarse, fine
+
+
+def first_periods(falls, edge, stop, count):
+    """The first count ring periods after a restart edge, falling p0 to falling p0, all before the stop."""
+    later = falls[(falls > edge) & (falls < stop)]
+    if later.size < count + 1:
+        raise BenchError("only %d p0 falls between the restart at %.3f ns and its stop"
+                         % (later.size, edge * 1e9))
+    return np.diff(later[:count + 1])
+
+
+def code_errors(restarts, falls, count=CODE_PERIODS):
+    """Per cent error of the first periods after every restart whose word changed after run rose, each
+    against the same period after the latest earlier restart on that word with a steady word."""
+    errors = []
+    for i, late in enumerate(restarts):
+        if late["word_edge"] == late["word_rise"]:
+            continue
+        steady = [r for r in restarts[:i] if r["word_edge"] == late["word_edge"] and r["word_rise"] == r["word_edge"]]
+        if not steady:
+            raise BenchError("no earlier restart on word %s for the restart at %.3f ns"
+                             % (late["word_edge"], late["edge"] * 1e9))
+        reference = steady[-1]
+        measured = first_periods(falls, late["edge"], late["stop"], count)
+        expected = first_periods(falls, reference["edge"], reference["stop"], count)
+        errors += list(100.0 * (measured - expected) / expected)
+    return errors
+
+
 def analyse(wave):
     t = wave["time"]
     level = 0.5 * float(np.median(wave["v(vdd)"]))
@@ -91,13 +129,18 @@ def analyse(wave):
     ck_rises = edges["xdiv.ck"][0]
     fb_rises = edges["v(fb)"][0]
     rows = []
+    restarts = []
     short = 0
+    en_falls = np.append(edges["v(en)"][1], math.inf)
     for up in run_rises:
         edge = first_after(ref_rises, up)
         if wave["v(en)"][np.searchsorted(t, edge)] > level:
             raise BenchError("the ring is still running at the restart edge at %.3f ns" % (edge * 1e9))
         stop = first_after(np.append(run_falls, math.inf), edge)
         at = np.searchsorted(t, edge)
+        restarts.append({"edge": edge, "stop": first_after(en_falls, edge),
+                         "word_rise": word_at(wave, np.searchsorted(t, up), level),
+                         "word_edge": word_at(wave, at, level)})
         ratio = sum(int(wave["v(n%d)" % bit][at] > level) << bit for bit in range(5))
         tap0 = first_after(ck_rises, edge)
         fb1 = first_after(np.append(fb_rises, math.inf), tap0)
@@ -139,6 +182,8 @@ def analyse(wave):
         if before.size:
             stop_delays.append(down - before[-1])
 
+    errors = code_errors(restarts, edges["v(p0)"][1])
+
     figures = {
         "narrowest_pulse_pct": min(narrowest.values()),
         "narrowest_p0_pct": narrowest["v(p0)"],
@@ -155,6 +200,9 @@ def analyse(wave):
         figures["latency_%s_ps" % key] = float(np.mean([r[key] for r in rows])) * 1e12
     if stop_delays:
         figures["stop_en_after_p0_ps"] = max(stop_delays) * 1e12
+    if errors:
+        figures["restart_code_pct"] = max(errors, key=abs)
+        figures["restart_code_first_pct"] = errors[0]
     return figures
 
 
@@ -198,10 +246,15 @@ def combine(results):
     }
     if all("stop_en_after_p0_ps" in r for r in values):
         figures["stop_en_after_p0_ps"] = max(r["stop_en_after_p0_ps"] for r in values)
+    missing = [name for name, r in results.items() if "restart_code_pct" not in r]
+    if missing:
+        raise BenchError("no restart-code case in the %s run" % ", ".join(missing))
+    figures["restart_code_pct"] = max((r["restart_code_pct"] for r in values), key=abs)
     for name, result in results.items():
         figures["ring_%s_mhz" % name] = 1e6 / (2 * result["half_period_ps"])
         for key in ("restart_skew_ps", "narrowest_pulse_pct", "div_ratio_error", "restarts", "ratios_seen",
-                    "latency_fb_ps", "latency_refm_ps", "latency_p0_ps", "latency_refm_p0_ps"):
+                    "latency_fb_ps", "latency_refm_ps", "latency_p0_ps", "latency_refm_p0_ps",
+                    "restart_code_pct", "restart_code_first_pct"):
             figures["%s_%s" % (name, key)] = result[key]
     return figures
 

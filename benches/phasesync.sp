@@ -27,28 +27,53 @@ xn2 vdd vss n2b_src n2 div_inv
 xn3 vdd vss n3b_src n3 div_inv
 xn4 vdd vss n4b_src n4 div_inv
 
-* band and codes, shared by the ring and the reference copy as the band pins and bank latch feed them
+* band, shared by the ring and the reference copy as the band pins feed them
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 0
-vc5 c5 0 0
-vc6 c6 0 0
-vf0 f0 0 0
-vf1 f1 0 0
-vf2 f2 0 0
-vf3 f3 0 0
-vf4 f4 0 0
-vf5 f5 0 0
+
+* coarse and fine words from the logic, through gates, into the bank latch
+vc0b c0b_src 0 pwl(0 0)
+vc1b c1b_src 0 pwl(0 0)
+vc2b c2b_src 0 pwl(0 0)
+vc3b c3b_src 0 pwl(0 0)
+vc4b c4b_src 0 pwl(0 0)
+vc5b c5b_src 0 pwl(0 0)
+vc6b c6b_src 0 pwl(0 0)
+vf0b f0b_src 0 pwl(0 0)
+vf1b f1b_src 0 pwl(0 0)
+vf2b f2b_src 0 pwl(0 0)
+vf3b f3b_src 0 pwl(0 0)
+vf4b f4b_src 0 pwl(0 0)
+vf5b f5b_src 0 pwl(0 0)
+xc0 vdd vss c0b_src c0 div_inv
+xc1 vdd vss c1b_src c1 div_inv
+xc2 vdd vss c2b_src c2 div_inv
+xc3 vdd vss c3b_src c3 div_inv
+xc4 vdd vss c4b_src c4 div_inv
+xc5 vdd vss c5b_src c5 div_inv
+xc6 vdd vss c6b_src c6 div_inv
+xf0 vdd vss f0b_src f0 div_inv
+xf1 vdd vss f1b_src f1 div_inv
+xf2 vdd vss f2b_src f2 div_inv
+xf3 vdd vss f3b_src f3 div_inv
+xf4 vdd vss f4b_src f4 div_inv
+xf5 vdd vss f5b_src f5 div_inv
+
+* sdm_clk as the counter's output stage leaves it while the ring is stopped, high or low by run
+vsdmb sdm_src 0 0
+xsdm vdd vss sdm_src sdm_clk cnt_inv m=6
+csdm sdm_clk vss 5f
+* wire load, estimate
+
+* bank latch between the words and the ring and copy, as in rislok_periphery
+xlatch vdd vss sdm_clk run c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2
++ fq3 fq4 fq5 banklatch
 
 * ring, phase sync, divider and reference copy
-xdco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4 dco_main
+xdco vdd vss en band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 p0 p1 p2 p3 p4 dco_main
 xps vdd vss ref run p0 en clamp phasesync
-xrm vdd vss ref ref_m band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 refmatch
+xrm vdd vss ref ref_m band0 band1 band2 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 refmatch
 xdiv vdd vss p0 run n0 n1 n2 n3 n4 fb divider
 
 * next stages: output buffer front (nor with the clamp), counter input, detector inputs
@@ -71,6 +96,7 @@ xrml vdd vss ref_m rml div_inv m=3
 .include $ROOT/spice/refbuf.spice
 .include $ROOT/spice/phasesync.spice
 .include $ROOT/spice/divider.spice
+.include $ROOT/spice/banklatch.spice
 
 .options method=trap
 
@@ -88,6 +114,9 @@ echo runs > phasesync_runs.txt
 
 * codes: band 2 at full code, a middle band at mid code, the top band at code 0
 * slowest is the longest ring period that the code gives at any corner; it sizes the pilot.
+* Each run's second restart is the restart-code case: the word moves to another code (the first half's)
+* after the stop and back to the run's own code after run has risen, a few ns before the restart edge.
+* sdm_clk sits low in two runs and high in one, so that en rises on the latch in both clock states.
 foreach index 0 1 2
   if $index = 0
     set name = low
@@ -95,6 +124,9 @@ foreach index 0 1 2
     set band = 2
     set coarse = 127
     set fine = 63
+    set coarse_first = 64
+    set fine_first = 32
+    set sdm = 0
     set slowest = 4.6e-9
     set ratio = 12
   end
@@ -104,6 +136,9 @@ foreach index 0 1 2
     set band = 3
     set coarse = 64
     set fine = 32
+    set coarse_first = 63
+    set fine_first = 31
+    set sdm = 1
     set slowest = 3.4e-9
     set ratio = 13
   end
@@ -113,6 +148,9 @@ foreach index 0 1 2
     set band = 7
     set coarse = 0
     set fine = 0
+    set coarse_first = 1
+    set fine_first = 31
+    set sdm = 0
     set slowest = 1.7e-9
     set ratio = 12
   end
@@ -120,21 +158,22 @@ foreach index 0 1 2
   alter vband0 dc = $vsup*(floor($band/1) % 2)
   alter vband1 dc = $vsup*(floor($band/2) % 2)
   alter vband2 dc = $vsup*(floor($band/4) % 2)
-  alter vc0 dc = $vsup*(floor($coarse/1) % 2)
-  alter vc1 dc = $vsup*(floor($coarse/2) % 2)
-  alter vc2 dc = $vsup*(floor($coarse/4) % 2)
-  alter vc3 dc = $vsup*(floor($coarse/8) % 2)
-  alter vc4 dc = $vsup*(floor($coarse/16) % 2)
-  alter vc5 dc = $vsup*(floor($coarse/32) % 2)
-  alter vc6 dc = $vsup*(floor($coarse/64) % 2)
-  alter vf0 dc = $vsup*(floor($fine/1) % 2)
-  alter vf1 dc = $vsup*(floor($fine/2) % 2)
-  alter vf2 dc = $vsup*(floor($fine/4) % 2)
-  alter vf3 dc = $vsup*(floor($fine/8) % 2)
-  alter vf4 dc = $vsup*(floor($fine/16) % 2)
-  alter vf5 dc = $vsup*(floor($fine/32) % 2)
+  alter vsdmb dc = $vsup*(1 - $sdm)
 
-  * pilot: one restart at N = 24, ring period over two cycles
+  * pilot: one restart at N = 24, ring period over two cycles, the word steady at the code
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6
+    let level = vector(2)
+    let level[1] = $vsup*(1 - (floor($coarse/weight) % 2))
+    set source = @vc{$bit}b[pwl]
+    alter $source = level
+    if $bit < 6
+      let level[1] = $vsup*(1 - (floor($fine/weight) % 2))
+      set source = @vf{$bit}b[pwl]
+      alter $source = level
+    end
+    let weight = 2*weight
+  end
   alter @vref[pwl] = [ 0 0 2e-9 0 2.2e-9 $vsup 3.2e-9 $vsup 3.4e-9 0 ]
   alter @vrunb[pwl] = [ 0 $vsup 1e-9 $vsup 1.1e-9 0 ]
   alter @vn0b[pwl] = [ 0 $vsup ]
@@ -153,10 +192,16 @@ foreach index 0 1 2
 
   * schedule: a short restart at N = 24, then one at the code's own ratio that runs past its first
   * feedback edge
-  * run rises 1 ns ahead of each restart edge. It falls two cycles after the short restart and one
+  * run rises 1 ns ahead of the first restart edge. It falls three cycles after the short restart and one
   * cycle after the first feedback edge of the other, at stop phases half a period apart. The ratio
   * changes while run is low. A stop takes up to two and a half ring cycles (two stop flops on
-  * falling p0, then the p0 rise), so run stays low for three.
+  * falling p0, then the p0 rise), so run stays low for three. The short restart's first four periods
+  * are the reference for the restart-code case.
+  * The logic's second half of the division runs combinationally from the reference edge before the
+  * restart and may take most of that period at the slow corner, so the bench lets the word settle as
+  * late as the restart path allows: 3 ns ahead of the edge leaves the latch, the line drivers and the
+  * banks of the ring and the copy about 2 ns. run rises 5 ns ahead of that edge instead of half a
+  * reference period, and the first-half word arrives once the ring has stopped.
   let restarts = 2
   let ref_pwl = vector(2 + 8*restarts)
   let run_pwl = vector(2 + 8*restarts)
@@ -170,12 +215,13 @@ foreach index 0 1 2
   let run_pwl[0] = 0
   let run_pwl[1] = $vsup
   let edge = 2e-9
+  let lead = 1e-9
   let stop = 0
   let r = 0
   while r < restarts
-    let cycles = 2 + (r + $index/3)/restarts
+    let cycles = 3 + (r + $index/3)/restarts
     if r = restarts - 1
-      let cycles = cycles + $ratio - 1
+      let cycles = cycles + $ratio - 2
     end
     let stop = edge + 0.8e-9 + cycles*$period
     let p = 2 + 8*r
@@ -187,21 +233,52 @@ foreach index 0 1 2
     let ref_pwl[p + 5] = $vsup
     let ref_pwl[p + 6] = edge + 1.4e-9
     let ref_pwl[p + 7] = 0
-    let run_pwl[p] = edge - 1e-9
+    let run_pwl[p] = edge - lead
     let run_pwl[p + 1] = $vsup
-    let run_pwl[p + 2] = edge - 0.9e-9
+    let run_pwl[p + 2] = edge - lead + 0.1e-9
     let run_pwl[p + 3] = 0
     let run_pwl[p + 4] = stop
     let run_pwl[p + 5] = 0
     let run_pwl[p + 6] = stop + 0.1e-9
     let run_pwl[p + 7] = $vsup
+    let edge = stop + 3*$period + 1.3e-9
     if r = restarts - 2
       let change = stop + 0.5e-9
+      let first_half = stop + 3*$period
+      let lead = 5e-9
+      let edge = first_half + 1.3e-9 + lead
+      let settled = edge - 3e-9
     end
-    let edge = stop + 3*$period + 1.3e-9
     let r = r + 1
   end
   let finish = stop + 3*$period + 0.3e-9
+
+  * words, inverted at the sources: the code, the first half's from first_half, the code again from settled
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6
+    let word = vector(10)
+    let word[2] = first_half
+    let word[4] = first_half + 0.1e-9
+    let word[6] = settled
+    let word[8] = settled + 0.1e-9
+    let word[1] = $vsup*(1 - (floor($coarse/weight) % 2))
+    let word[3] = word[1]
+    let word[5] = $vsup*(1 - (floor($coarse_first/weight) % 2))
+    let word[7] = word[5]
+    let word[9] = word[1]
+    set source = @vc{$bit}b[pwl]
+    alter $source = word
+    if $bit < 6
+      let word[1] = $vsup*(1 - (floor($fine/weight) % 2))
+      let word[3] = word[1]
+      let word[5] = $vsup*(1 - (floor($fine_first/weight) % 2))
+      let word[7] = word[5]
+      let word[9] = word[1]
+      set source = @vf{$bit}b[pwl]
+      alter $source = word
+    end
+    let weight = 2*weight
+  end
 
   * ratio bits, inverted at the sources: 24 for the short restart, then the code's own
   let n0_pwl[0] = 0
@@ -249,7 +326,7 @@ foreach index 0 1 2
     let step = 60e-12
   end
   tran $&step $&finish 0 $&step
-  wrdata $datfile v(vdd) v(ref) v(run) v(en) v(p0) xdiv.ck v(drv) v(fb) v(ref_m) xps.qa xrm.enm xrm.p0m xrm.ckm v(n0) v(n1) v(n2) v(n3) v(n4)
+  wrdata $datfile v(vdd) v(ref) v(run) v(en) v(p0) xdiv.ck v(drv) v(fb) v(ref_m) xps.qa xrm.enm xrm.p0m xrm.ckm v(n0) v(n1) v(n2) v(n3) v(n4) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5)
   echo $name band $band coarse $coarse fine $fine period $period >> phasesync_runs.txt
   destroy all
 end

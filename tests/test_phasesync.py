@@ -25,23 +25,40 @@ def wave_from_edges(t, edges, high_first=False):
     return y
 
 
-def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12, short=()):
+MID = (64, 32)
+# a short restart on the mid word, then one whose word moved there 3 ns before its edge
+CHANGE = [(MID, MID), ((63, 31), MID)]
+
+
+def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12, short=(), codes=None,
+             period_errors=None, stops=None):
     """Restarts on 40 ns reference edges; each restart's fb edge moved by its own skew.
 
     Restarts listed in short are stopped again three cycles after the restart, before any fb edge.
+    codes gives each restart's (coarse, fine) word at its run rise and at its edge (the word moves 3 ns
+    before the edge); period_errors gives a restart's first ring periods as fractions off the period;
+    stops gives the time from a restart edge to the en fall that stops the ring.
     """
-    t = np.arange(0, 100e-9 * len(skews) + 60e-9, STEP)
+    codes = codes or [(MID, MID)] * len(skews)
+    period_errors = period_errors or {}
+    stops = stops or {}
+    t = np.arange(0, 120e-9 * len(skews) + 60e-9, STEP)
     ref, run, en, p0, ck, drv, fb, refm = ([] for _ in range(8))
+    words = []
     tap_delay, refm_delay = 0.6e-9, 0.95e-9
     for i, skew in enumerate(skews):
-        edge = 45e-9 + 100e-9 * i
+        edge = 45e-9 + 120e-9 * i
         run += [edge - 20e-9, edge + (0.6e-9 + 3 * period if i in short else 50e-9)]
-        en += [edge + 0.3e-9, edge + 51e-9]
+        en += [edge + 0.3e-9, edge + stops.get(i, 51e-9)]
+        words += [(edge - 25e-9, codes[i][0]), (edge - 3e-9, codes[i][1])]
         refm += [edge + refm_delay, edge + refm_delay + 1.5e-9]
         tap0 = edge + tap_delay
         last = 0
+        errors = period_errors.get(i, ())
         for k in range(int(50e-9 / period)):
-            fall = tap0 - 0.2e-9 + k * period
+            fall = tap0 - 0.2e-9 + k * period + period * sum(errors[:k])
+            if fall > edge + stops.get(i, 51e-9):
+                break
             p0 += [fall, fall + period / 2]
             drv += [fall + 0.05e-9, fall + 0.05e-9 + period / 2]
             ck += [tap0 + k * period, tap0 + k * period + period / 2]
@@ -50,7 +67,7 @@ def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12, s
         fb_rise = tap0 + cycles * period + (refm_delay - tap_delay) + skew
         if i not in short:
             fb += [fb_rise - 0.1e-9 - ratio * period / 2, fb_rise]
-        assert last > cycles
+            assert last > cycles
     for k in range(60):
         ref += [5e-9 + 40e-9 * k, 25e-9 + 40e-9 * k]
     if runt is not None:
@@ -74,6 +91,12 @@ def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12, s
     }
     for bit in range(5):
         columns["v(n%d)" % bit] = np.full(t.shape, VDD * ((ratio >> bit) & 1))
+    for bank, names in ((0, phasesync.COARSE), (1, phasesync.FINE)):
+        for bit, name in enumerate(names):
+            level = np.full(t.shape, VDD * ((codes[0][0][bank] >> bit) & 1))
+            for moment, word in words:
+                level[t >= moment] = VDD * ((word[bank] >> bit) & 1)
+            columns[name] = level
     return columns
 
 
@@ -198,12 +221,14 @@ def test_script_prints_figures_and_fails_without_data(tmp_path):
     assert empty.returncode != 0
     write_runs(tmp_path)
     for name, skew in zip(phasesync.RUNS, (10e-12, 30e-12, -20e-12)):
-        write(tmp_path / ("phasesync_%s.dat" % name), scenario(skews=(skew,)))
+        write(tmp_path / ("phasesync_%s.dat" % name), scenario(skews=(0.0, skew), short=(0,), codes=CHANGE))
     done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     value = [line for line in done.stdout.splitlines() if line.startswith("restart_skew_ps = ")]
     assert value and float(value[0].split("=")[1]) == pytest.approx(30, abs=1)
+    code = [line for line in done.stdout.splitlines() if line.startswith("restart_code_pct = ")]
+    assert code and float(code[0].split("=")[1]) == pytest.approx(0, abs=0.01)
     (tmp_path / "phasesync_high.dat").unlink()
     missing = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                              capture_output=True, text=True)
@@ -232,15 +257,19 @@ def test_run_list_is_read_and_checked(tmp_path):
 @pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
 def test_worst_over_codes_keeps_sign_in_either_order(order):
     results = {
-        "low": phasesync.analyse(scenario(skews=(-45e-12,), period=3e-9)),
-        "high": phasesync.analyse(scenario(skews=(30e-12,), period=1.2e-9, runt=("drv", 120e-9, 0.3e-9))),
+        "low": phasesync.analyse(scenario(skews=(0.0, -45e-12), period=3e-9, short=(0,), codes=CHANGE,
+                                          period_errors={1: (0.0, -0.002)})),
+        "high": phasesync.analyse(scenario(skews=(0.0, 30e-12), period=1.2e-9, runt=("drv", 220e-9, 0.3e-9),
+                                           short=(0,), codes=CHANGE, period_errors={1: (0.0015,)})),
     }
     figures = phasesync.combine({name: results[name] for name in order})
     assert figures["restart_skew_ps"] == pytest.approx(-45, abs=0.5)
     assert figures["high_restart_skew_ps"] == pytest.approx(30, abs=0.5)
     assert figures["narrowest_pulse_pct"] == pytest.approx(50, abs=2)
     assert figures["ring_low_mhz"] == pytest.approx(333.3, rel=0.01)
-    assert figures["restarts"] == 2
+    assert figures["restarts"] == 4
+    assert figures["restart_code_pct"] == pytest.approx(-0.2, abs=0.005)
+    assert figures["high_restart_code_pct"] == pytest.approx(0.15, abs=0.005)
 
 
 def test_each_run_keeps_its_own_half_period():
@@ -256,3 +285,63 @@ def test_restart_on_a_running_ring_fails():
     columns["v(en)"] = np.full(columns["time"].shape, VDD)
     with pytest.raises(phasesync.BenchError):
         phasesync.analyse(columns)
+
+
+# restart on a word that settled after run rose
+
+def test_restart_on_the_settled_word_matches_the_reference():
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE))
+    assert figures["restart_code_pct"] == pytest.approx(0, abs=0.005)
+
+
+@pytest.mark.parametrize("error", [0.004, -0.0025])
+def test_restart_code_error_keeps_its_sign(error):
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE,
+                                         period_errors={1: (error, error / 2)}))
+    assert figures["restart_code_pct"] == pytest.approx(100 * error, abs=0.005)
+    assert figures["restart_code_first_pct"] == pytest.approx(100 * error, abs=0.005)
+
+
+@pytest.mark.parametrize("errors", [(0.002, -0.004), (-0.004, 0.002)])
+def test_restart_code_takes_the_worst_period_in_either_order(errors):
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE,
+                                         period_errors={1: errors}))
+    assert figures["restart_code_pct"] == pytest.approx(-0.4, abs=0.005)
+
+
+def test_restart_code_counts_four_periods_and_no_more():
+    fourth = scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE, period_errors={1: (0, 0, 0, 0.003)})
+    fifth = scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE, period_errors={1: (0, 0, 0, 0, 0.003)})
+    assert phasesync.analyse(fourth)["restart_code_pct"] == pytest.approx(0.3, abs=0.005)
+    assert phasesync.analyse(fifth)["restart_code_pct"] == pytest.approx(0, abs=0.005)
+
+
+def test_an_error_in_the_reference_restart_reads_with_the_opposite_sign():
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE,
+                                         period_errors={0: (0.003,)}))
+    assert figures["restart_code_pct"] == pytest.approx(-0.3, abs=0.005)
+
+
+def test_restart_code_needs_a_steady_restart_on_the_same_word():
+    other = [((63, 31), (63, 31)), ((63, 31), MID)]
+    with pytest.raises(phasesync.BenchError):
+        phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=other))
+
+
+def test_a_reference_stopped_before_four_periods_fails():
+    with pytest.raises(phasesync.BenchError):
+        phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE, stops={0: 7.5e-9}))
+
+
+def test_words_are_read_bit_by_bit():
+    columns = scenario(codes=[((5, 33), (96, 18))])
+    level = VDD / 2
+    assert phasesync.word_at(columns, 0, level) == (5, 33)
+    assert phasesync.word_at(columns, len(columns["time"]) - 1, level) == (96, 18)
+
+
+def test_a_run_without_the_restart_code_case_fails_to_combine():
+    results = {"low": phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE)),
+               "high": phasesync.analyse(scenario())}
+    with pytest.raises(phasesync.BenchError):
+        phasesync.combine(results)
