@@ -67,7 +67,7 @@ csdm sdm_clk vss 5f
 * wire load, estimate
 
 * bank latch between the words and the ring and copy, as in rislok_periphery
-xlatch vdd vss sdm_clk run c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2
+xlatch vdd vss sdm_clk en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2
 + fq3 fq4 fq5 banklatch
 
 * ring, phase sync, divider and reference copy

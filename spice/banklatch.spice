@@ -1,6 +1,13 @@
-* Bank latch, coarse d0..d6 and fine d7..d12 taken together on a rising sdm_clk
-.subckt banklatch vdd vss clk run d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
-xg vdd vss clk run em emb es esb latch_clkgen
+* Bank latch, coarse d0..d6 and fine d7..d12 taken together on a rising sdm_clk, transparent while en is low
+.subckt banklatch vdd vss clk en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
+
+* enable buffer
+* en is the ring's own enable, with all 48 stage-0 legs on it and the copy's enable matched to that load,
+* so the latch puts one minimum inverter on it.
+xe0 vdd vss en enb latch_drv m=1
+xe1 vdd vss enb ent latch_drv m=4
+
+xg vdd vss clk ent em emb es esb latch_clkgen
 * wire loads, estimate
 cg1 em vss 10f
 cg2 emb vss 10f

@@ -92,7 +92,7 @@ cref_m ref_m vss 6f
 
 * phase sync and bank latch
 xsync vdd vss clk_ref run p0 en clamp phasesync
-xlatch vdd vss sdm_clk run c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5
+xlatch vdd vss sdm_clk en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5
 + banklatch
 cen en vss 3f
 * wire load, estimate

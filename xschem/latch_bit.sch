@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Master-slave bit of the bank latch} -200 -400 0 0 0.3 0.3 {}
-T {q follows d on a rising clk, or while both phases are open (run low).} -200 -360 0 0 0.2 0.2 {}
+T {q follows d on a rising clk, or while both phases are open (ring stopped, en low).} -200 -360 0 0 0.2 0.2 {}
 T {pass gates: minimum, twelve bits share the em and es lines} -60 -170 0 0 0.2 0.2 {}
 T {forward inverters: minimum nfet, p/n 2} 160 -200 0 0 0.2 0.2 {}
 T {keepers: minimum, the pass gates override them} 160 460 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Two-phase clock generator of the bank latch} -100 -560 0 0 0.3 0.3 {}
-T {Non-overlapping phases p1 (master) and p2 (slave); run low opens both latches.} -100 -520 0 0 0.2 0.2 {}
+T {Non-overlapping phases p1 (master) and p2 (slave); en low (ring stopped) opens both latches.} -100 -520 0 0 0.2 0.2 {}
 T {NOR pfets: three times the nfet for the two-high stack} 100 -280 0 0 0.2 0.2 {}
 T {inverters: minimum nfet, p/n 2; the two per phase set the non-overlap time} 440 -200 0 0 0.2 0.2 {}
 T {NAND and line drivers at 1.68: each of em, emb, es, esb drives the pass gates of twelve bits} 840 -480 0 0 0.2 0.2 {}
@@ -37,10 +37,10 @@ N 1100 -350 1100 -370 {lab=vdd}
 N 980 -290 980 -210 {lab=em}
 N 1100 -290 1100 -250 {lab=em}
 N 940 -320 940 -180 {lab=p1b}
-N 1060 -320 1060 -370 {lab=run}
+N 1060 -320 1060 -370 {lab=en}
 N 980 -150 980 -110 {lab=x3}
 N 980 -50 980 -30 {lab=vss}
-N 940 -80 900 -80 {lab=run}
+N 940 -80 900 -80 {lab=en}
 N 980 -250 1240 -250 {lab=em}
 N 1240 -330 1240 -170 {lab=em}
 N 1280 -300 1280 -200 {lab=emb}
@@ -82,10 +82,10 @@ N 1100 850 1100 830 {lab=vdd}
 N 980 910 980 990 {lab=es}
 N 1100 910 1100 950 {lab=es}
 N 940 880 940 1020 {lab=p2b}
-N 1060 880 1060 830 {lab=run}
+N 1060 880 1060 830 {lab=en}
 N 980 1050 980 1090 {lab=x4}
 N 980 1150 980 1170 {lab=vss}
-N 940 1120 900 1120 {lab=run}
+N 940 1120 900 1120 {lab=en}
 N 980 950 1240 950 {lab=es}
 N 1240 870 1240 1030 {lab=es}
 N 1280 900 1280 1000 {lab=esb}
@@ -136,9 +136,9 @@ C {lab_pin.sym} 720 130 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 780 0 0 1 {name=l10 lab=p1d}
 C {lab_pin.sym} 980 -370 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1100 -370 0 1 {name=l12 lab=vdd}
-C {lab_pin.sym} 1060 -370 0 0 {name=l13 lab=run}
+C {lab_pin.sym} 1060 -370 0 0 {name=l13 lab=en}
 C {lab_pin.sym} 980 -30 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 900 -80 0 0 {name=l15 lab=run}
+C {lab_pin.sym} 900 -80 0 0 {name=l15 lab=en}
 C {lab_pin.sym} 1280 -380 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 1280 -120 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} -100 700 0 0 {name=l18 lab=clk}
@@ -156,9 +156,9 @@ C {lab_pin.sym} 720 830 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 780 700 0 1 {name=l30 lab=p2d}
 C {lab_pin.sym} 980 830 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1100 830 0 1 {name=l32 lab=vdd}
-C {lab_pin.sym} 1060 830 0 0 {name=l33 lab=run}
+C {lab_pin.sym} 1060 830 0 0 {name=l33 lab=en}
 C {lab_pin.sym} 980 1170 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 900 1120 0 0 {name=l35 lab=run}
+C {lab_pin.sym} 900 1120 0 0 {name=l35 lab=en}
 C {lab_pin.sym} 1280 820 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1280 1080 0 1 {name=l37 lab=vss}
 C {lab_wire.sym} 420 0 0 0 {name=l38 lab=p1}
@@ -169,7 +169,7 @@ C {lab_wire.sym} 640 700 0 0 {name=l42 lab=p2b}
 C {iopin.sym} -100 -440 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -100 -410 0 1 {name=p2 lab=vss}
 C {ipin.sym} 80 0 0 0 {name=p3 lab=clk}
-C {ipin.sym} -100 -360 0 0 {name=p4 lab=run}
+C {ipin.sym} -100 -360 0 0 {name=p4 lab=en}
 C {opin.sym} 1400 -450 0 0 {name=p5 lab=em}
 C {opin.sym} 1400 -250 0 0 {name=p6 lab=emb}
 C {opin.sym} 1400 1200 0 0 {name=p7 lab=es}
