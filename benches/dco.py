@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""dco bench: the tuning-range deck, then the code-step deck, one ngspice run at a time."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import codestep  # noqa: E402
+
+DECKS = ('dco.sp', 'dco_step.sp')
+FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])')
+ERROR_LINE = re.compile(r'^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|source stepping failed|'
+                        r'no such vector|failed!|could not find|unknown subckt', re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck_text(path, header, netlist):
+    """The deck as written, behind the corner's models and cells, with $ROOT resolved."""
+    if not path.is_file():
+        raise BenchError(f'{path} is missing')
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchError(f'{path} is empty')
+    body = '\n'.join(lines[1:]).replace('$ROOT', str(ROOT))
+    return f'{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n'
+
+
+def run_deck(name, workdir, header, netlist):
+    """Runs one deck in workdir and returns its log; an ngspice error or a non-zero exit is a failure."""
+    deck = workdir / name
+    deck.write_text(deck_text(ROOT / 'benches' / name, header, netlist))
+    log = deck.with_suffix('.log')
+    with log.open('w') as handle:
+        result = subprocess.run(['ngspice', '-b', deck.name], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors='replace')
+    if result.returncode != 0:
+        raise BenchError(f'ngspice stopped with {result.returncode} on {name} (see {log})')
+    error = ERROR_LINE.search(text)
+    if error:
+        line = text[text.rfind('\n', 0, error.start()) + 1:text.find('\n', error.start())]
+        raise BenchError(f'{name}: {line.strip()} (see {log})')
+    return text
+
+
+def figures(text):
+    """'name = number' lines in the order printed, cpu_min left out."""
+    found = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) != 'cpu_min':
+            found.append((match.group(1), float(match.group(2))))
+    return found
+
+
+def step_lines(path):
+    steps, spread, period = codestep.step_figures(codestep.load(path))
+    lines = [f'# code steps in a ring of {period * 1e9:.3f} ns, against its twin stepped at once']
+    for name, step in steps.items():
+        lines.append(f'code_step_{name}_ps = {step["phase"] * 1e12:.4f}')
+        lines.append(f'code_skew_{name}_ps = {step["skew"] * 1e12:.3f}')
+    worst = max(abs(step['phase']) for step in steps.values())
+    lines.append(f'code_step_ps = {worst * 1e12:.4f}')
+    lines.append(f'code_skew_ps = {max(step["skew"] for step in steps.values()) * 1e12:.3f}')
+    lines.append(f'code_step_spread_ps = {spread * 1e12:.4f}')
+    return lines
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def main():
+    try:
+        header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
+        workdir = Path(os.environ['SIGNOFF_DIR'])
+    except KeyError as missing:
+        raise BenchError(f'{missing} is not set; run the bench through signoff') from None
+    output = []
+    for name in DECKS:
+        found = figures(run_deck(name, workdir, header, netlist))
+        if not found:
+            raise BenchError(f'{name} printed no figure')
+        output += [f'{key} = {value:.6g}' for key, value in found]
+    try:
+        output += step_lines(workdir / 'dco_step.dat')
+    except (codestep.StepError, ValueError) as error:
+        raise BenchError(f'code step: {error}') from None
+    print('\n'.join(output))
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except BenchError as error:
+        print(f'dco bench failed: {error}', file=sys.stderr)
+        print(f'cpu_min = {cpu_minutes():.3f}')
+        sys.exit(1)
+    print(f'cpu_min = {cpu_minutes():.3f}')

@@ -1,0 +1,134 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_codestep import scenario, write  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / 'benches' / 'dco.py'
+sys.path.insert(0, str(ROOT / 'benches'))
+import dco  # noqa: E402
+
+RANGE_LOG = '''Circuit: DCO tuning range
+first               =  1.145610e-09
+current             = -3.175000e-03 from=  1.0e-09 to=  2.0e-09
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 158
+f_b0_c0_mhz = 270.711
+fmin_mhz = 199.778
+
+cpu_min = 1.811
+'''
+STEP_LOG = '''pilot_r2            =  7.421524e-09
+step_period_ns = 4.39
+cpu_min = 0.9
+'''
+
+
+def fake_ngspice(folder, logs, codes=None, data=None):
+    """An ngspice stand-in on PATH that prints the given log for each deck and exits with its code."""
+    codes = codes or {}
+    lines = ['#!/bin/sh', 'case "$2" in']
+    for deck, text in logs.items():
+        lines += [f'  {deck})', f"    cat <<'EOF'\n{text}EOF"]
+        if deck == 'dco_step.sp' and data:
+            lines.append(f'    cp {data} dco_step.dat')
+        lines += [f'    exit {codes.get(deck, 0)};;']
+    lines += ['esac', 'exit 3']
+    path = folder / 'bin' / 'ngspice'
+    path.parent.mkdir()
+    path.write_text('\n'.join(lines) + '\n')
+    path.chmod(0o755)
+    return path.parent
+
+
+def run_bench(tmp_path, logs, codes=None, kick=2e-12):
+    data = tmp_path / 'step.dat'
+    write(data, scenario(coarse=(12e-9, kick, {'v(q0)': 9e-12})))
+    work = tmp_path / 'run'
+    work.mkdir()
+    binary = fake_ngspice(tmp_path, logs, codes, data)
+    env = dict(os.environ, PATH=f'{binary}:{os.environ["PATH"]}', SIGNOFF_DIR=str(work),
+               SIGNOFF_HEADER=str(tmp_path / 'header.spice'), SIGNOFF_NETLIST=str(tmp_path / 'cells.spice'))
+    return subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True, cwd=ROOT), work
+
+
+def printed(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        if '=' in line and not line.startswith('#'):
+            name, value = line.split('=')
+            values.setdefault(name.strip(), []).append(float(value))
+    return values
+
+
+def test_both_decks_figures_and_the_step_are_printed_with_one_cpu_min(tmp_path):
+    done, work = run_bench(tmp_path, {'dco.sp': RANGE_LOG, 'dco_step.sp': STEP_LOG})
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values['fmin_mhz'] == [199.778]
+    assert values['current'] == [-3.175e-3]
+    assert values['step_period_ns'] == [4.39]
+    assert values['code_step_coarse_ps'][0] == pytest.approx(2.0, abs=0.05)
+    assert values['code_step_ps'][0] == pytest.approx(2.0, abs=0.05)
+    assert values['code_skew_coarse_ps'][0] == pytest.approx(9.0, abs=0.3)
+    assert len(values['cpu_min']) == 1
+    assert 'TEMP' not in values and 'Doing analysis at TEMP' not in done.stdout
+    deck = (work / 'dco.sp').read_text().splitlines()
+    assert deck[1] == f'.include {tmp_path / "header.spice"}' and deck[2] == f'.include {tmp_path / "cells.spice"}'
+    assert '$ROOT' not in (work / 'dco_step.sp').read_text()
+
+
+@pytest.mark.parametrize('kick', [-3.5e-12, 3.5e-12])
+def test_row_figure_is_the_magnitude_and_the_step_keeps_its_sign(tmp_path, kick):
+    done, _ = run_bench(tmp_path, {'dco.sp': RANGE_LOG, 'dco_step.sp': STEP_LOG}, kick=kick)
+    values = printed(done.stdout)
+    assert values['code_step_ps'][0] == pytest.approx(3.5, abs=0.05)
+    assert values['code_step_coarse_ps'][0] == pytest.approx(kick * 1e12, abs=0.05)
+
+
+@pytest.mark.parametrize('logs,codes', [
+    ({'dco.sp': RANGE_LOG + 'Error: no such vector first\n', 'dco_step.sp': STEP_LOG}, None),
+    ({'dco.sp': RANGE_LOG, 'dco_step.sp': STEP_LOG}, {'dco.sp': 1}),
+    ({'dco.sp': 'Circuit: empty\n', 'dco_step.sp': STEP_LOG}, None),
+    ({'dco.sp': RANGE_LOG, 'dco_step.sp': STEP_LOG + 'doAnalyses: TRAN:  Timestep too small\n'}, None),
+])
+def test_an_ngspice_error_or_a_silent_deck_fails(tmp_path, logs, codes):
+    done, _ = run_bench(tmp_path, logs, codes)
+    assert done.returncode != 0
+    assert 'code_step_ps' not in done.stdout
+
+
+def test_missing_step_data_fails(tmp_path):
+    binary = fake_ngspice(tmp_path, {'dco.sp': RANGE_LOG, 'dco_step.sp': STEP_LOG})
+    work = tmp_path / 'run'
+    work.mkdir()
+    env = dict(os.environ, PATH=f'{binary}:{os.environ["PATH"]}', SIGNOFF_DIR=str(work),
+               SIGNOFF_HEADER='h.spice', SIGNOFF_NETLIST='n.spice')
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert 'code step' in done.stderr
+
+
+def test_without_the_signoff_environment_the_bench_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith('SIGNOFF_')}
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+
+
+def test_figure_lines_are_read_and_others_left():
+    text = 'a_b = 1.5\nx.y = -2e-3 at= 4\nvdd#branch -9e-08\nDoing analysis at TEMP = 25.0\nbad = 1.2.3\ncpu_min = 2\n'
+    assert dco.figures(text) == [('a_b', 1.5), ('x.y', -2e-3)]
+
+
+@pytest.mark.parametrize('coarse,fine', [(2e-12, -3e-12), (-3e-12, 2e-12)])
+def test_worst_of_the_two_steps_in_either_order(tmp_path, coarse, fine):
+    path = tmp_path / 'dco_step.dat'
+    write(path, scenario(coarse=(12e-9, coarse, {}), fine=(28e-9, fine, {})))
+    values = printed('\n'.join(dco.step_lines(path)))
+    assert values['code_step_ps'][0] == pytest.approx(3.0, abs=0.05)
+    assert values['code_step_fine_ps'][0] == pytest.approx(fine * 1e12, abs=0.05)
