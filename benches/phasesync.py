@@ -7,12 +7,13 @@ import numpy as np
 
 COARSE = tuple("v(c%d)" % bit for bit in range(7))
 FINE = tuple("v(f%d)" % bit for bit in range(6))
+RING = tuple("v(p%d)" % stage for stage in range(5))
 COLUMNS = ("time", "v(vdd)", "v(ref)", "v(run)", "v(en)", "v(p0)", "xdiv.ck", "v(drv)", "v(fb)", "v(ref_m)",
-           "xrm.enm", "xrm.p0m", "xrm.ckm", "v(n0)", "v(n1)", "v(n2)", "v(n3)", "v(n4)") + COARSE + FINE
+           "xrm.enm", "xrm.p0m", "xrm.ckm", "v(n0)", "v(n1)", "v(n2)", "v(n3)", "v(n4)") + RING[1:] + COARSE + FINE
 PULSE_NODES = ("v(p0)", "xdiv.ck", "v(drv)")
 RUNS = ("low", "mid", "high")
 # ring periods compared after a restart on a word that settled after run rose
-CODE_PERIODS = 4
+CODE_PERIODS = 3
 
 
 class BenchError(Exception):
@@ -73,29 +74,36 @@ def word_at(wave, index, level):
     return coarse, fine
 
 
-def first_periods(falls, edge, stop, count):
-    """The first count ring periods after a restart edge, falling p0 to falling p0, all before the stop."""
-    later = falls[(falls > edge) & (falls < stop)]
-    if later.size < count + 1:
-        raise BenchError("only %d p0 falls between the restart at %.3f ns and its stop"
-                         % (later.size, edge * 1e9))
-    return np.diff(later[:count + 1])
+def first_periods(wave, edges, start, stop, count, level):
+    """The first count ring periods after a restart edge, each the mean over the five ring nodes and both
+    edge directions of the time from one crossing to the next, every crossing before the stop."""
+    series = []
+    for name in RING:
+        for times in edges[name]:
+            later = times[(times > start) & (times < stop)]
+            if later.size < count + 1:
+                raise BenchError("only %d crossings of %s between the restart at %.3f ns and its stop"
+                                 % (later.size, name, start * 1e9))
+            series.append(np.diff(later[:count + 1]))
+    return np.mean(series, axis=0)
 
 
-def code_errors(restarts, falls, count=CODE_PERIODS):
+def code_errors(restarts, wave, edges, level, count=CODE_PERIODS):
     """Per cent error of the first periods after every restart whose word changed after run rose, each
-    against the same period after the latest earlier restart on that word with a steady word."""
+    against the same period after the latest earlier restart on that word with a steady word. Both must
+    follow a stop, because the first period after a restart moves with how long the ring was stopped."""
     errors = []
     for i, late in enumerate(restarts):
         if late["word_edge"] == late["word_rise"]:
             continue
-        steady = [r for r in restarts[:i] if r["word_edge"] == late["word_edge"] and r["word_rise"] == r["word_edge"]]
-        if not steady:
-            raise BenchError("no earlier restart on word %s for the restart at %.3f ns"
+        steady = [r for r in restarts[:i] if r["word_edge"] == late["word_edge"]
+                  and r["word_rise"] == r["word_edge"] and r["after_stop"]]
+        if not late["after_stop"] or not steady:
+            raise BenchError("no earlier restart after a stop on word %s for the restart at %.3f ns"
                              % (late["word_edge"], late["edge"] * 1e9))
         reference = steady[-1]
-        measured = first_periods(falls, late["edge"], late["stop"], count)
-        expected = first_periods(falls, reference["edge"], reference["stop"], count)
+        measured = first_periods(wave, edges, late["edge"], late["stop"], count, level)
+        expected = first_periods(wave, edges, reference["edge"], reference["stop"], count, level)
         errors += list(100.0 * (measured - expected) / expected)
     return errors
 
@@ -139,6 +147,7 @@ def analyse(wave):
         stop = first_after(np.append(run_falls, math.inf), edge)
         at = np.searchsorted(t, edge)
         restarts.append({"edge": edge, "stop": first_after(en_falls, edge),
+                         "after_stop": bool(np.any(en_falls < edge)),
                          "word_rise": word_at(wave, np.searchsorted(t, up), level),
                          "word_edge": word_at(wave, at, level)})
         ratio = sum(int(wave["v(n%d)" % bit][at] > level) << bit for bit in range(5))
@@ -182,7 +191,7 @@ def analyse(wave):
         if before.size:
             stop_delays.append(down - before[-1])
 
-    errors = code_errors(restarts, edges["v(p0)"][1])
+    errors = code_errors(restarts, wave, edges, level)
 
     figures = {
         "narrowest_pulse_pct": min(narrowest.values()),
@@ -246,16 +255,17 @@ def combine(results):
     }
     if all("stop_en_after_p0_ps" in r for r in values):
         figures["stop_en_after_p0_ps"] = max(r["stop_en_after_p0_ps"] for r in values)
-    missing = [name for name, r in results.items() if "restart_code_pct" not in r]
-    if missing:
-        raise BenchError("no restart-code case in the %s run" % ", ".join(missing))
-    figures["restart_code_pct"] = max((r["restart_code_pct"] for r in values), key=abs)
+    coded = [r["restart_code_pct"] for r in values if "restart_code_pct" in r]
+    if not coded:
+        raise BenchError("no run holds the restart-code case")
+    figures["restart_code_pct"] = max(coded, key=abs)
     for name, result in results.items():
         figures["ring_%s_mhz" % name] = 1e6 / (2 * result["half_period_ps"])
         for key in ("restart_skew_ps", "narrowest_pulse_pct", "div_ratio_error", "restarts", "ratios_seen",
-                    "latency_fb_ps", "latency_refm_ps", "latency_p0_ps", "latency_refm_p0_ps",
-                    "restart_code_pct", "restart_code_first_pct"):
-            figures["%s_%s" % (name, key)] = result[key]
+                    "latency_fb_ps", "latency_refm_ps", "latency_p0_ps", "latency_refm_p0_ps", "latency_en_ps",
+                    "latency_refm_en_ps", "restart_code_pct", "restart_code_first_pct"):
+            if key in result:
+                figures["%s_%s" % (name, key)] = result[key]
     return figures
 
 

@@ -1,6 +1,6 @@
 Rislok phase-sync bench: stop and restart of the ring at three DCO codes, two stop phases each
 * Each code gets a short pilot run for the ring period, then one run of two restarts whose stops
-* fall half a ring period apart; the codes shift them by a sixth. benches/phasesync.py reads
+* fall half a ring period apart (three a quarter apart at the mid code); the codes shift them by a sixth. benches/phasesync.py reads
 * phasesync_runs.txt and the phasesync_CODE.dat files and prints the figures.
 
 vdd vdd 0 {vdd}
@@ -114,9 +114,10 @@ echo runs > phasesync_runs.txt
 
 * codes: band 2 at full code, a middle band at mid code, the top band at code 0
 * slowest is the longest ring period that the code gives at any corner; it sizes the pilot.
-* Each run's second restart is the restart-code case: the word moves to another code (the first half's)
-* after the stop and back to the run's own code after run has risen, a few ns before the restart edge.
-* sdm_clk sits low in two runs and high in one, so that en rises on the latch in both clock states.
+* The mid-code run adds the restart-code case: its word moves to 63, 31 (the first half's) after a stop
+* and back to 64, 32 after run has risen, a few ns before the restart edge, so that every latch bit
+* changes both ways while the ring is stopped. sdm_clk sits low in two runs and high in one, so that en
+* rises on the latch in both clock states.
 foreach index 0 1 2
   if $index = 0
     set name = low
@@ -124,8 +125,9 @@ foreach index 0 1 2
     set band = 2
     set coarse = 127
     set fine = 63
-    set coarse_first = 64
-    set fine_first = 32
+    set coarse_first = 127
+    set fine_first = 63
+    set restarts = 2
     set sdm = 0
     set slowest = 4.6e-9
     set ratio = 12
@@ -138,6 +140,7 @@ foreach index 0 1 2
     set fine = 32
     set coarse_first = 63
     set fine_first = 31
+    set restarts = 3
     set sdm = 1
     set slowest = 3.4e-9
     set ratio = 13
@@ -148,8 +151,9 @@ foreach index 0 1 2
     set band = 7
     set coarse = 0
     set fine = 0
-    set coarse_first = 1
-    set fine_first = 31
+    set coarse_first = 0
+    set fine_first = 0
+    set restarts = 2
     set sdm = 0
     set slowest = 1.7e-9
     set ratio = 12
@@ -190,19 +194,21 @@ foreach index 0 1 2
   set period = "$&period"
   destroy all
 
-  * schedule: a short restart at N = 24, then one at the code's own ratio that runs past its first
-  * feedback edge
-  * run rises 1 ns ahead of the first restart edge. It falls three cycles after the short restart and one
-  * cycle after the first feedback edge of the other, at stop phases half a period apart. The ratio
-  * changes while run is low. A stop takes up to two and a half ring cycles (two stop flops on
-  * falling p0, then the p0 rise), so run stays low for three. The short restart's first four periods
-  * are the reference for the restart-code case.
-  * The logic's second half of the division runs combinationally from the reference edge before the
-  * restart and may take most of that period at the slow corner, so the bench lets the word settle as
-  * late as the restart path allows: 3 ns ahead of the edge leaves the latch, the line drivers and the
-  * banks of the ring and the copy about 2 ns. run rises 5 ns ahead of that edge instead of half a
-  * reference period, and the first-half word arrives once the ring has stopped.
-  let restarts = 2
+  * schedule: one or two short restarts at N = 24, then one at the code's own ratio that runs past its
+  * first feedback edge
+  * run rises 1 ns ahead of the first restart edge. It falls two cycles after a lone short restart and
+  * 1.5 cycles after the first feedback edge of the last, so the two stops fall half a period apart. The
+  * ratio changes while run is low. A stop takes up to two and a half ring cycles (two stop flops on
+  * falling p0, then the p0 rise), so run stays low for three.
+  * With three restarts the last is the restart-code case and the second its reference, and the stops
+  * fall a quarter period apart. Both follow a stop of the same length on the same word, because the first
+  * period after a restart moves with the time the ring was stopped. The logic's second half of the
+  * division runs combinationally from the reference edge before the restart and may take most of that
+  * period at the slow corner, so the bench lets the word settle as late as the restart path allows: 3 ns
+  * ahead of the edge leaves the latch, the line drivers and the banks of the ring and the copy about 2 ns.
+  * run rises 4 ns ahead of the last two edges instead of half a reference period, and the first-half word
+  * arrives once the ring has stopped.
+  let restarts = $restarts
   let ref_pwl = vector(2 + 8*restarts)
   let run_pwl = vector(2 + 8*restarts)
   let n0_pwl = vector(6)
@@ -219,9 +225,15 @@ foreach index 0 1 2
   let stop = 0
   let r = 0
   while r < restarts
-    let cycles = 3 + (r + $index/3)/restarts
+    let cycles = 2 + $index/6
+    if restarts = 3
+      let cycles = 1.75 + $index/6
+      if r = 1
+        let cycles = 3.25 + $index/6
+      end
+    end
     if r = restarts - 1
-      let cycles = cycles + $ratio - 2
+      let cycles = 1.5 + $index/6 + $ratio
     end
     let stop = edge + 0.8e-9 + cycles*$period
     let p = 2 + 8*r
@@ -241,12 +253,16 @@ foreach index 0 1 2
     let run_pwl[p + 5] = 0
     let run_pwl[p + 6] = stop + 0.1e-9
     let run_pwl[p + 7] = $vsup
-    let edge = stop + 3*$period + 1.3e-9
     if r = restarts - 2
       let change = stop + 0.5e-9
       let first_half = stop + 3*$period
-      let lead = 5e-9
-      let edge = first_half + 1.3e-9 + lead
+    end
+    let edge = stop + 3*$period + 1.3e-9
+    if restarts = 3
+      let lead = 4e-9
+      let edge = edge + lead
+    end
+    if r = restarts - 2
       let settled = edge - 3e-9
     end
     let r = r + 1
@@ -326,7 +342,7 @@ foreach index 0 1 2
     let step = 60e-12
   end
   tran $&step $&finish 0 $&step
-  wrdata $datfile v(vdd) v(ref) v(run) v(en) v(p0) xdiv.ck v(drv) v(fb) v(ref_m) xps.qa xrm.enm xrm.p0m xrm.ckm v(n0) v(n1) v(n2) v(n3) v(n4) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5)
+  wrdata $datfile v(vdd) v(ref) v(run) v(en) v(p0) v(p1) v(p2) v(p3) v(p4) xdiv.ck v(drv) v(fb) v(ref_m) xps.qa xrm.enm xrm.p0m xrm.ckm v(n0) v(n1) v(n2) v(n3) v(n4) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5)
   echo $name band $band coarse $coarse fine $fine period $period >> phasesync_runs.txt
   destroy all
 end

@@ -26,8 +26,8 @@ def wave_from_edges(t, edges, high_first=False):
 
 
 MID = (64, 32)
-# a short restart on the mid word, then one whose word moved there 3 ns before its edge
-CHANGE = [(MID, MID), ((63, 31), MID)]
+# two short restarts on the mid word, then one whose word moved there 3 ns before its edge
+CHANGE = [(MID, MID), (MID, MID), ((63, 31), MID)]
 
 
 def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12, short=(), codes=None,
@@ -81,6 +81,8 @@ def scenario(skews=(0.0,), fb_late_cycles=0, runt=None, period=2e-9, ratio=12, s
         "v(run)": wave_from_edges(t, run),
         "v(en)": wave_from_edges(t, en),
         "v(p0)": wave_from_edges(t, p0, high_first=True),
+        **{"v(p%d)" % stage: wave_from_edges(t, [x + stage * period / 10 for x in p0], high_first=stage % 2 == 0)
+           for stage in range(1, 5)},
         "xdiv.ck": wave_from_edges(t, ck),
         "v(drv)": wave_from_edges(t, drv),
         "v(fb)": wave_from_edges(t, fb, high_first=True),
@@ -221,7 +223,7 @@ def test_script_prints_figures_and_fails_without_data(tmp_path):
     assert empty.returncode != 0
     write_runs(tmp_path)
     for name, skew in zip(phasesync.RUNS, (10e-12, 30e-12, -20e-12)):
-        write(tmp_path / ("phasesync_%s.dat" % name), scenario(skews=(0.0, skew), short=(0,), codes=CHANGE))
+        write(tmp_path / ("phasesync_%s.dat" % name), scenario(skews=(0.0, 0.0, skew), short=(0, 1), codes=CHANGE))
     done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -257,17 +259,17 @@ def test_run_list_is_read_and_checked(tmp_path):
 @pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
 def test_worst_over_codes_keeps_sign_in_either_order(order):
     results = {
-        "low": phasesync.analyse(scenario(skews=(0.0, -45e-12), period=3e-9, short=(0,), codes=CHANGE,
-                                          period_errors={1: (0.0, -0.002)})),
-        "high": phasesync.analyse(scenario(skews=(0.0, 30e-12), period=1.2e-9, runt=("drv", 220e-9, 0.3e-9),
-                                           short=(0,), codes=CHANGE, period_errors={1: (0.0015,)})),
+        "low": phasesync.analyse(scenario(skews=(0.0, 0.0, -45e-12), period=3e-9, short=(0, 1), codes=CHANGE,
+                                          period_errors={2: (0.0, -0.002)})),
+        "high": phasesync.analyse(scenario(skews=(0.0, 0.0, 30e-12), period=1.2e-9, runt=("drv", 220e-9, 0.3e-9),
+                                           short=(0, 1), codes=CHANGE, period_errors={2: (0.0015,)})),
     }
     figures = phasesync.combine({name: results[name] for name in order})
     assert figures["restart_skew_ps"] == pytest.approx(-45, abs=0.5)
     assert figures["high_restart_skew_ps"] == pytest.approx(30, abs=0.5)
     assert figures["narrowest_pulse_pct"] == pytest.approx(50, abs=2)
     assert figures["ring_low_mhz"] == pytest.approx(333.3, rel=0.01)
-    assert figures["restarts"] == 4
+    assert figures["restarts"] == 6
     assert figures["restart_code_pct"] == pytest.approx(-0.2, abs=0.005)
     assert figures["high_restart_code_pct"] == pytest.approx(0.15, abs=0.005)
 
@@ -290,47 +292,54 @@ def test_restart_on_a_running_ring_fails():
 # restart on a word that settled after run rose
 
 def test_restart_on_the_settled_word_matches_the_reference():
-    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE))
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE))
     assert figures["restart_code_pct"] == pytest.approx(0, abs=0.005)
 
 
 @pytest.mark.parametrize("error", [0.004, -0.0025])
 def test_restart_code_error_keeps_its_sign(error):
-    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE,
-                                         period_errors={1: (error, error / 2)}))
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE,
+                                         period_errors={2: (error, error / 2)}))
     assert figures["restart_code_pct"] == pytest.approx(100 * error, abs=0.005)
     assert figures["restart_code_first_pct"] == pytest.approx(100 * error, abs=0.005)
 
 
 @pytest.mark.parametrize("errors", [(0.002, -0.004), (-0.004, 0.002)])
 def test_restart_code_takes_the_worst_period_in_either_order(errors):
-    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE,
-                                         period_errors={1: errors}))
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE,
+                                         period_errors={2: errors}))
     assert figures["restart_code_pct"] == pytest.approx(-0.4, abs=0.005)
 
 
-def test_restart_code_counts_four_periods_and_no_more():
-    fourth = scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE, period_errors={1: (0, 0, 0, 0.003)})
-    fifth = scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE, period_errors={1: (0, 0, 0, 0, 0.003)})
-    assert phasesync.analyse(fourth)["restart_code_pct"] == pytest.approx(0.3, abs=0.005)
-    assert phasesync.analyse(fifth)["restart_code_pct"] == pytest.approx(0, abs=0.005)
+def test_restart_code_counts_three_periods_and_no_more():
+    third = scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE, period_errors={2: (0, 0, 0.003)})
+    fourth = scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE, period_errors={2: (0, 0, 0, 0.003)})
+    assert phasesync.analyse(third)["restart_code_pct"] == pytest.approx(0.3, abs=0.005)
+    assert phasesync.analyse(fourth)["restart_code_pct"] == pytest.approx(0, abs=0.005)
 
 
 def test_an_error_in_the_reference_restart_reads_with_the_opposite_sign():
-    figures = phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE,
-                                         period_errors={0: (0.003,)}))
+    figures = phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE,
+                                         period_errors={1: (0.003,)}))
     assert figures["restart_code_pct"] == pytest.approx(-0.3, abs=0.005)
 
 
 def test_restart_code_needs_a_steady_restart_on_the_same_word():
-    other = [((63, 31), (63, 31)), ((63, 31), MID)]
+    other = [((63, 31), (63, 31)), ((63, 31), (63, 31)), ((63, 31), MID)]
     with pytest.raises(phasesync.BenchError):
-        phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=other))
+        phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=other))
 
 
-def test_a_reference_stopped_before_four_periods_fails():
+def test_the_reference_must_follow_a_stop_too():
+    # only the first restart, from the initial stopped state, holds the word steady
+    first_only = [(MID, MID), ((63, 31), (63, 31)), ((63, 31), MID)]
     with pytest.raises(phasesync.BenchError):
-        phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE, stops={0: 7.5e-9}))
+        phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=first_only))
+
+
+def test_a_reference_stopped_before_three_periods_fails():
+    with pytest.raises(phasesync.BenchError):
+        phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE, stops={1: 5.5e-9}))
 
 
 def test_words_are_read_bit_by_bit():
@@ -340,8 +349,17 @@ def test_words_are_read_bit_by_bit():
     assert phasesync.word_at(columns, len(columns["time"]) - 1, level) == (96, 18)
 
 
-def test_a_run_without_the_restart_code_case_fails_to_combine():
-    results = {"low": phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,), codes=CHANGE)),
+def test_restart_code_is_taken_from_the_runs_that_hold_it():
+    results = {"low": phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,))),
+               "mid": phasesync.analyse(scenario(skews=(0.0, 0.0, 0.0), short=(0, 1), codes=CHANGE,
+                                                 period_errors={2: (0.0008,)}))}
+    figures = phasesync.combine(results)
+    assert figures["restart_code_pct"] == pytest.approx(0.08, abs=0.005)
+    assert "low_restart_code_pct" not in figures
+
+
+def test_no_run_with_the_restart_code_case_fails_to_combine():
+    results = {"low": phasesync.analyse(scenario(skews=(0.0, 0.0), short=(0,))),
                "high": phasesync.analyse(scenario())}
     with pytest.raises(phasesync.BenchError):
         phasesync.combine(results)
