@@ -131,7 +131,12 @@ alter @vcoarse[pwl] = word
 let word[2] = fine_at
 let word[4] = fine_at + 0.1e-9
 alter @vfine[pwl] = word
+* A thirtieth of the period, but at most 100 ps: at ss a thirtieth (190 ps) put the fine kick 2 ps out
+* against a fiftieth.
 let step = period/30
+if step > 100e-12
+  let step = 100e-12
+end
 tran $&step $&stop 0 $&step
 wrdata dco_step.dat v(vdd) v(pa) v(pb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 let period_ns = period*1e9

@@ -60,12 +60,15 @@ case in all three runs, gave restart_code_pct +0.015% (low), +0.073% (mid) and +
 
 ## Still open on today's bank
 
-On the bank as it is, an unit that was on for the first half's word floats at ground once it turns off,
-so the first periods after the restart still differ from the reference. The final bench gives:
+On the bank as it is, a unit that was on for the first half's word floats at ground once it turns off,
+so the first periods after the restart still differ from the reference. The final bench, `signoff sim
+signoff/rislok.toml phasesync --corner C --out build/final_ps_C` on the schematic at commit db10b78:
 
-| corner | restart_code_pct (mid) | restart_skew_ps | narrowest_pulse_pct | div_ratio_error | cpu_min |
-|---|---|---|---|---|---|
-| tt | +1.13 | -6.3 | 95.9 | 0 | 9.99 |
+| corner | restart_code_pct (mid) | restart_skew_ps | narrowest_pulse_pct | div_ratio_error |
+|---|---|---|---|---|
+| tt | +1.13 | -6.3 | 95.9 | 0 |
+| ss | +1.18 | -6.1 | 97.1 | 0 |
+| ff | +1.25 | -5.6 | 92.9 | 0 |
 
-from `signoff sim signoff/rislok.toml phasesync --corner C --out build/final_ps_C` on the schematic at
-commit db10b78. The case must be read again after the bank gets its pull-ups.
+The skew, runt and divider rows hold. The restart-code row must be read again once the bank has its
+pull-ups, where the copies above gave +0.07% at tt.

@@ -38,8 +38,20 @@ other between steps, and the deck gave:
 | 40 | -0.80 | -0.49 | 15.9 | 13.2 |
 | 30 (final) | -0.56 | -0.44 | 13.1 | 14.0 |
 
-The step of 30 points a period is kept. Its kicks agree with the finer ones within about 0.5 ps, which
-is also the spread of a minus b inside a window.
+A step of a thirtieth of the period agrees with the finer ones within about 0.5 ps at tt, which is also
+the spread of a minus b inside a window. The deck at a thirtieth on the same pull-up copies at the three
+corners (the corner's header from the signoff runs below):
+
+| corner | code_step_coarse_ps | code_step_fine_ps | code_skew_coarse_ps | code_skew_fine_ps | code_step_spread_ps |
+|---|---|---|---|---|---|
+| tt | -0.56 | -0.44 | 13.1 | 14.0 | 0.56 |
+| ss | +1.22 | +2.23 | 14.6 | 16.7 | 0.83 |
+| ff | -0.39 | -0.14 | 14.3 | 7.6 | 0.17 |
+
+At ss the fine kick is larger than the 17 ps of skew explains (about 0.6 ps for 31 fine units). Its
+step of 190 ps was the coarsest of the three, and at a fiftieth of the period (111 ps) the same case gave
++0.44 ps coarse and -0.06 ps fine, with a spread of 0.06 ps. The step is therefore a thirtieth of the
+period but at most 100 ps.
 
 ## What failed: the operating point with the counter's prescaler
 
@@ -50,28 +62,34 @@ enables rise.
 
 ## Figures
 
-`signoff sim signoff/rislok.toml dco --corner C --out build/final_dco_C` on the schematic at commit f430812
-with the cell list of the next commit, today's bank:
+`signoff sim signoff/rislok.toml dco --corner C --out build/final_dco_C` on the schematic with the files of
+commit after e006077 (step of at most 100 ps), today's bank:
 
 | corner | code_step_ps | code_step_coarse_ps | code_step_fine_ps | code_skew_coarse_ps | code_skew_fine_ps | code_step_spread_ps |
 |---|---|---|---|---|---|---|
-| tt | 2.02 | -0.24 | -2.02 | 38.7 | 36.8 | 1.65 |
-| ss | 7.22 | -1.17 | -7.22 | 46.5 | 43.7 | 4.47 |
-| ff | 2.63 | -0.61 | -2.63 | 34.3 | 30.0 | 2.21 |
+| tt | 10.65 | -1.88 | -10.65 | 41.0 | 36.9 | 6.23 |
+| ss | 5.44 | +5.44 | +4.37 | 46.8 | 44.6 | 2.10 |
+| ff | 18.35 | -7.60 | -18.35 | 30.3 | 33.4 | 8.48 |
 
-The spreads of 1.7 to 4.5 ps show that the floating units still move the twin between the steps, so these
-kicks are not yet the latch's, and the row misses at ss. The case must be read again once the bank has
-its pull-ups.
+The spreads of 2 to 8 ps show that the floating units move the twin away from the ring between the steps,
+and the same deck at 137 ps step at tt gave 2.02 ps with a spread of 1.65 ps, so on today's bank the kick
+is set by where each floating node was left, not by the latch. That is itself a phase kick the loop will
+see at every code step until the bank has its pull-ups, and the row misses at every corner. The case must
+be read again once the pull-ups are in, where the copies above gave 0.4 to 1.0 ps.
+
+The tuning-range rows of the same runs: fmin_mhz 199.8, 146.3 and 259.1, fmax_mhz 822.5, 600.7 and
+1092.5, overlap_pct 6.52, 4.96 and 9.68, fine_step_pct 0.1266, 0.1187 and 0.1428, fine_range_pct 2.69,
+2.56 and 3.01 at tt, ss and ff.
 
 ## Cost
 
-| corner | dco.sp | dco_step.sp | bench cpu_min |
-|---|---|---|---|
-| tt | 2.68 | 1.77 | 4.47 |
-| ss | 2.76 | 1.56 | 4.35 |
-| ff | 3.48 | 4.16 | 7.66 |
+| corner | dco.sp | dco_step.sp | bench cpu_min | wall (min) |
+|---|---|---|---|---|
+| tt | 2.56 | 1.83 | 4.41 | 4.4 |
+| ss | 2.25 | 1.77 | 4.04 | 4.1 |
+| ff | 3.10 | 3.43 | 6.55 | 6.6 |
 
 The step deck was aimed at 1 cpu minute and the whole bench has 3. At tt, ngspice spends about 50 s of
 the step deck expanding the netlist (about 40 ms a transistor with the kit's models, 1,300 transistors),
-13 s on the pilot and 56 s on the run itself. At ff and -40 C it costs more than twice as much a time
-point, as the phasesync bench does.
+13 s on the pilot and the rest on the run itself. At ff and -40 C a time point costs about twice as much,
+as in the phasesync bench.
