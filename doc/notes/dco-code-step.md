@@ -63,7 +63,7 @@ enables rise.
 ## Figures
 
 `signoff sim signoff/rislok.toml dco --corner C --out build/final_dco_C` on the schematic with the files of
-commit after e006077 (step of at most 100 ps), today's bank:
+commit b1bb717, today's bank:
 
 | corner | code_step_ps | code_step_coarse_ps | code_step_fine_ps | code_skew_coarse_ps | code_skew_fine_ps | code_step_spread_ps |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The spreads of 2 to 8 ps show that the floating units move the twin away from th
 and the same deck at 137 ps step at tt gave 2.02 ps with a spread of 1.65 ps, so on today's bank the kick
 is set by where each floating node was left, not by the latch. That is itself a phase kick the loop will
 see at every code step until the bank has its pull-ups, and the row misses at every corner. The case must
-be read again once the pull-ups are in, where the copies above gave 0.4 to 1.0 ps.
+be read again once the pull-ups are in, where the copies above gave 0.4 to 0.6 ps.
 
 The tuning-range rows of the same runs: fmin_mhz 199.8, 146.3 and 259.1, fmax_mhz 822.5, 600.7 and
 1092.5, overlap_pct 6.52, 4.96 and 9.68, fine_step_pct 0.1266, 0.1187 and 0.1428, fine_range_pct 2.69,
