@@ -131,12 +131,9 @@ alter @vcoarse[pwl] = word
 let word[2] = fine_at
 let word[4] = fine_at + 0.1e-9
 alter @vfine[pwl] = word
-* A thirtieth of the period, but at most 100 ps: at ss a thirtieth (190 ps) put the fine kick 2 ps out
-* against a fiftieth.
-let step = period/30
-if step > 100e-12
-  let step = 100e-12
-end
+* A fiftieth of the period: a thirtieth put the kicks 2 ps out at ss and left the twin 1 ps apart from
+* edge to edge at ff, once the rings differ after the first step.
+let step = period/50
 tran $&step $&stop 0 $&step
 wrdata dco_step.dat v(vdd) v(pa) v(pb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 let period_ns = period*1e9
