@@ -36,7 +36,7 @@ other between steps, and the deck gave:
 |---|---|---|---|---|
 | 50 (first schedule) | -0.97 | -0.10 | 12.6 | 14.0 |
 | 40 | -0.80 | -0.49 | 15.9 | 13.2 |
-| 30 (final) | -0.56 | -0.44 | 13.1 | 14.0 |
+| 30 | -0.56 | -0.44 | 13.1 | 14.0 |
 
 A step of a thirtieth of the period agrees with the finer ones within about 0.5 ps at tt, which is also
 the spread of a minus b inside a window. The deck at a thirtieth on the same pull-up copies at the three
@@ -50,8 +50,10 @@ corners (the corner's header from the signoff runs below):
 
 At ss the fine kick is larger than the 17 ps of skew explains (about 0.6 ps for 31 fine units). Its
 step of 190 ps was the coarsest of the three, and at a fiftieth of the period (111 ps) the same case gave
-+0.44 ps coarse and -0.06 ps fine, with a spread of 0.06 ps. The step is therefore a thirtieth of the
-period but at most 100 ps.
++0.44 ps coarse and -0.06 ps fine, with a spread of 0.06 ps. A later bank with pull-ups and smaller units
+at ff, at a thirtieth capped at 100 ps, left the twin moving about 1 ps from edge to edge once the rings
+differed (spread 2.3 ps, coarse kick -3.3 ps), and at a fiftieth 0.3 ps (coarse kick -1.1 ps). The step
+is therefore a fiftieth of the period.
 
 ## What failed: the operating point with the counter's prescaler
 
@@ -63,19 +65,19 @@ enables rise.
 ## Figures
 
 `signoff sim signoff/rislok.toml dco --corner C --out build/final_dco_C` on the schematic with the files of
-commit b1bb717, today's bank:
+commit 6022357 (a fiftieth of the period), today's bank:
 
 | corner | code_step_ps | code_step_coarse_ps | code_step_fine_ps | code_skew_coarse_ps | code_skew_fine_ps | code_step_spread_ps |
 |---|---|---|---|---|---|---|
-| tt | 10.65 | -1.88 | -10.65 | 41.0 | 36.9 | 6.23 |
-| ss | 5.44 | +5.44 | +4.37 | 46.8 | 44.6 | 2.10 |
-| ff | 18.35 | -7.60 | -18.35 | 30.3 | 33.4 | 8.48 |
+| tt | 4.01 | +4.01 | +3.41 | 39.4 | 39.6 | 2.65 |
+| ss | 5.41 | -1.77 | -5.41 | 42.5 | 35.3 | 3.77 |
+| ff | 5.42 | -2.09 | -5.42 | 32.0 | 30.1 | 2.82 |
 
-The spreads of 2 to 8 ps show that the floating units move the twin away from the ring between the steps,
-and the same deck at 137 ps step at tt gave 2.02 ps with a spread of 1.65 ps, so on today's bank the kick
-is set by where each floating node was left, not by the latch. That is itself a phase kick the loop will
-see at every code step until the bank has its pull-ups, and the row misses at every corner. The case must
-be read again once the pull-ups are in, where the copies above gave 0.4 to 0.6 ps.
+The spreads of 2.6 to 3.8 ps show that the floating units move the twin away from the ring between the
+steps, and earlier runs of the same case at coarser steps gave kicks from 2 to 18 ps at the same corners,
+so on today's bank the kick is set by where each floating node was left, not by the latch. That is itself
+a phase kick the loop will see at code steps until the bank has its pull-ups, and the row misses at every
+corner. The case must be read again once the pull-ups are in, where the pull-up copies above and the later bank gave 0.1 to 1.1 ps.
 
 The tuning-range rows of the same runs: fmin_mhz 199.8, 146.3 and 259.1, fmax_mhz 822.5, 600.7 and
 1092.5, overlap_pct 6.52, 4.96 and 9.68, fine_step_pct 0.1266, 0.1187 and 0.1428, fine_range_pct 2.69,
@@ -85,11 +87,11 @@ The tuning-range rows of the same runs: fmin_mhz 199.8, 146.3 and 259.1, fmax_mh
 
 | corner | dco.sp | dco_step.sp | bench cpu_min | wall (min) |
 |---|---|---|---|---|
-| tt | 2.56 | 1.83 | 4.41 | 4.4 |
-| ss | 2.25 | 1.77 | 4.04 | 4.1 |
-| ff | 3.10 | 3.43 | 6.55 | 6.6 |
+| tt | 2.45 | 1.89 | 4.36 | 4.4 |
+| ss | 2.36 | 1.64 | 4.02 | 4.0 |
+| ff | 3.13 | 3.65 | 6.80 | 10.3 |
 
 The step deck was aimed at 1 cpu minute and the whole bench has 3. At tt, ngspice spends about 50 s of
-the step deck expanding the netlist (about 40 ms a transistor with the kit's models, 1,300 transistors),
-13 s on the pilot and the rest on the run itself. At ff and -40 C a time point costs about twice as much,
-as in the phasesync bench.
+the step deck expanding the netlist (about 40 ms a transistor with the kit's models, 1,300 transistors)
+and 13 s on the pilot, the rest on the run itself. At ff and -40 C a time point costs about twice as
+much, as in the phasesync bench.
