@@ -72,5 +72,6 @@ signoff/rislok.toml phasesync --corner C --out build/final_ps_C` on the schemati
 
 The skew, runt and divider rows hold. The restart-code row must be read again once the bank has its
 pull-ups. The copies above gave +0.07% at tt, and the same deck on a later bank with pull-ups and smaller
-units (its cells netlisted under build/dcotry, not part of this design yet) gave +0.064% at tt and
-+0.016% at ss, with restart skews of +18.9 and -16.4 ps at the low code.
+units (its cells netlisted under build/dcotry, not part of this design yet) gave +0.064% at tt, +0.016%
+at ss and +0.080% at ff, with worst restart skews of +18.9, -16.4 and -12.8 ps. At ff that leaves 0.02%,
+from a later period (the first is -0.011%).
