@@ -72,8 +72,8 @@ xf04 vdd vss f5 f04 div_inv
 xa vdd vss ena rstn band0 band1 band2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 pa sdma step_ring
 xlatch vdd vss sdma ena c05 c05 c05 c05 c05 c05 c6 f04 f04 f04 f04 f04 f5 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
 + banklatch
-xcopyc vss vdd q0 q1 q2 q3 q4 q5 q6 dco_coarse
-xcopyf vss vdd q7 q8 q9 q10 q11 q12 dco_fine
+xcopyc vdd vss vdd q0 q1 q2 q3 q4 q5 q6 dco_coarse
+xcopyf vdd vss vdd q7 q8 q9 q10 q11 q12 dco_fine
 
 * ring b, every line a copy of ring a's line q6 (coarse step) or q12 (fine step), or of its complement
 xb vdd vss enb rstn band0 band1 band2 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 pb sdmb step_ring
