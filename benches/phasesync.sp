@@ -15,6 +15,11 @@ xrb vdd vss ref_in ref refbuf
 vrunb runb_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xrun vdd vss runb_src run sync_inv
 
+* time grid for the restart-code periods, a breakpoint every hundredth of a ring period; the source loads
+* nothing but its own resistor
+vgrid grid 0 pwl(0 0 1n 0)
+rgrid grid 0 1meg
+
 * ratio, changed while run is low
 vn0b n0b_src 0 pwl(0 {vdd})
 vn1b n1b_src 0 pwl(0 {vdd})
@@ -236,6 +241,12 @@ foreach index 0 1 2
       let cycles = 1.5 + $index/6 + $ratio
     end
     let stop = edge + 0.8e-9 + cycles*$period
+    if r = restarts - 2
+      let grid_first = edge
+    end
+    if r = restarts - 1
+      let grid_last = edge
+    end
     let p = 2 + 8*r
     let ref_pwl[p] = edge
     let ref_pwl[p + 1] = 0
@@ -268,6 +279,26 @@ foreach index 0 1 2
     let r = r + 1
   end
   let finish = stop + 3*$period + 0.3e-9
+
+  * The restart-code periods differ by about 0.1% at most, a few ps at ff, so the first six periods after
+  * the case and its reference restart take a step of a hundredth of a period; at the bench's thirtieth the
+  * crossings of every node wandered by up to 5 ps alike.
+  let grid = vector(4)*0
+  let grid[2] = 1e-9
+  if restarts = 3
+    let grid = vector(2400)
+    let k = 0
+    while k < 1200
+      let at = grid_first + k*$period/100
+      if k >= 600
+        let at = grid_last + (k - 600)*$period/100
+      end
+      let grid[2*k] = at
+      let grid[2*k + 1] = 1e-3*(k - 2*floor(k/2))
+      let k = k + 1
+    end
+  end
+  alter @vgrid[pwl] = grid
 
   * words, inverted at the sources: the code, the first half's from first_half, the code again from settled
   let weight = 1

@@ -326,5 +326,88 @@ a fault of the design or of the benches, and each has a note in ``doc/notes``.
      - An off coarse or fine unit leaves its MOS capacitor on a floating node. The ring's period depended on how
        it was started (3.3% between a supply ramp and an operating-point start at tt) and rises by about 0.4% over
        the first cycles after each restart, which the FEA cannot see.
-     - Open: a pull-up on each unit's node, gated by the unit's code bit.
-     - Listed in ``signoff/pending`` (dco-bank-float)
+     - Every off unit's channel node is pulled to the ring's supply by a pfet on its code bit (V3 below).
+     - ``dco`` bench, restart_drift row
+
+Review of the loop at every corner
+----------------------------------
+
+The loop was read again once it met its rows at tt, ss and ff: netlists, benches, logic, notes and the figures
+of the whole sign-off runs. The rows below are the ones that the blocks about to be drawn rest on. Each
+figure names its run, on the schematic (``signoff sim signoff/rislok.toml BENCH --corner C``) unless it says
+otherwise. V2, V8 to V13 and V15 belong to the tracking gears, the logic's timing and the run cost, and are not in
+this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - serious
+     - The second half of the division settles after run has risen, but the bank latch was open only while run
+       was low, so the ring restarted on the first half's or the old word. The phasesync bench's restart-code
+       case on that latch gave -15.1, -0.59 and +3.73% on the first periods at three codes (tt).
+     - The latch is open while the phase sync holds the ring stopped (its enable low). The reference copy's
+       stage 0 takes the latched codes and follows alike.
+     - ``phasesync`` bench, restart_code row (first four periods within ±0.1%): +0.050% at tt, +0.017% at ss
+       and RESTART_CODE_FF at ff
+   * - V3
+     - serious
+     - Off bank units left their channel node floating, so the period depended on how the ring was started
+       (3.3% between two starts) and drifted 0.4 to 0.6% over the first ten cycles after a start at code 0.
+     - A minimum pfet on each unit, gated by its bit, holds an off unit's node at the ring's supply. The units
+       were shortened (coarse L 0.33 µm, fine L 0.30 µm) to keep the step, and the band legs of stages 1 to 4
+       take their band bit on the second input so that an off leg's pull-up node follows the output.
+     - ``dco`` bench, restart_drift row (tenth period against the first, within ±0.05%): +0.027, +0.028 and
+       +0.019% at tt, ss and ff
+   * - V4
+     - serious
+     - Replica H against the main ring moved from 0.973 at 25 C to 0.995 at 125 C, so after a cold start at
+       25 C every relock failed at 125 C and 1.71 V.
+     - V3, the main ring behind the replicas' header cell (V14), replica counts only after the replica supply
+       is within 0.05% of its final value, and the replicas carry every load of the main ring's phases.
+     - ``fea`` bench, replica_settle row (at most 40 ns): 6.6 ns at tt and 4.8 ns at ff. ``make drift``
+       (``doc/drift.md``): over tt, ss and ff, kL moves -0.20 to +0.13% and kH -0.07 to +0.03% from the
+       cold start, and 32 of the 36 drifted steps relock at edge 11. The other four take 18 to 22 cycles
+       through a band step (listed as drift-band-step)
+   * - V5
+     - serious
+     - At ff, 125 C and 1.71 V the counter reads 3201 tenths, because a TSPC ripple stage loses its state.
+     - Open: static ripple stages, once the loop decks start parked without a nodeset.
+     - Listed in ``signoff/pending`` (crossings, loop-park-nodeset)
+   * - V6
+     - serious
+     - Band 7 reached 604 MHz at ss and 597 MHz at ss and -40 C on the schematic, with little left for the
+       wiring of the drawn ring.
+     - The pull-ups of V3 lower the load of the off units, and the band plan is 16 + 4, 9 and 19 legs.
+     - ``dco`` bench: 712.7 MHz at ss and 704.6 MHz at ss and -40 C, fmin 268.4 MHz at ff, smallest overlap
+       6.8% (ss)
+   * - V7
+     - moderate
+     - Every latch bit had the same output stage while f5 drives 192 switch gates and f0 six, so f5 lagged by
+       0.2 to 0.35 ns and every 31 to 32 crossing of the modulator kicked the phase by 8 to 14 ps.
+     - Each code line has a two-stage driver sized to its load (latch_drv), and the latch's clock lines were
+       strengthened so that rising and falling lines arrive together.
+     - ``dco`` bench, code_step row (at most 3 ps): 0.35, 0.26 and 2.00 ps at tt, ss and ff, with the
+       lines 16.4, 16.3 and 10.7 ps apart
+   * - V14
+     - serious
+     - A replica header with under 0.1% of drop would need six to seven times its 1,600 µm of pfet and would
+       settle only after the first count.
+     - The main ring runs behind the same header cell, held on (dco_main), so the drop divides out of kL and
+       kH. Its cost is in the top-band figure of V6. The header has its own gate inverter and settles within
+       0.05% 4 to 8 ns after rep_en.
+     - ``dco`` bench on dco_main (V6); ``fea`` bench replica_settle row; ``make drift``
+   * - V16
+     - moderate
+     - The restarting edge both closed the bank latch and switched the logic's word from the estimator's
+       output to a register loaded with the same value; a select that switched first held the old code.
+     - The estimator's output is the word from its division to the next one, so nothing on the word's path
+       switches on the restarting edge.
+     - cocotb ``estimate_word_held_over_restart`` (fails on the old logic on both simulators); ``phasesync``
+       restart_code row

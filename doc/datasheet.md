@@ -19,7 +19,7 @@ drawn yet, so no figure comes from an extracted layout. Corners are tt (1.8 V, 2
 | vdd, vss | supply | 1.8 V ±5% |
 | ref_in | in | 25 MHz reference |
 | clk_out | out | forwarded clock into 500 fF (inverse of the ring's p0) |
-| band[2:0], coarse[6:0], fine[5:0] | in (from the logic) | DCO codes, coarse and fine latched together on sdm_clk |
+| band[2:0], coarse[6:0], fine[5:0] | in (from the logic) | DCO codes, coarse and fine latched together on sdm_clk; the latch is open while the phase sync holds the ring stopped |
 | rep_en, rep_band[2:0] | in | replica supply and band; replica L at coarse 127, replica H at 0 |
 | run | in | phase-sync request, driven on the falling reference edge: low stops the ring after a whole phase, high restarts it on the next rising reference edge |
 | n[4:0], m[3:0] | in | ratio N and lock-detector buffer count M |
@@ -58,8 +58,9 @@ A relock takes the schedule below, counted in reference edges from the ratio cha
 | 0 | new N registered, band read, replicas powered |
 | 1 to 5 | replica counts over four reference periods, in tenths of a ring cycle |
 | 6 | merge, ratio correction and product registered; replicas off; run low |
-| 7 to 8 | division in two halves; codes at the banks while the ring is stopped |
-| 8 | F registered, ring and divider restart on the reference edge |
+| 7 | first half of the division registered; from here the estimator's output is the logic's word |
+| 7 to 8 | second half settles; the bank latch is open while the ring is stopped, so the codes reach the banks |
+| 8 | ring and divider restart on the reference edge; nothing on the word's path switches on this edge |
 | 11 | lock flag with K = 2 in-window edges |
 
 The count of each ring combines a free-running 10-bit counter with the five ring phases captured on the reference
