@@ -354,8 +354,9 @@ this table yet.
        case on that latch gave -15.1, -0.59 and +3.73% on the first periods at three codes (tt).
      - The latch is open while the phase sync holds the ring stopped (its enable low). The reference copy's
        stage 0 takes the latched codes and follows alike.
-     - ``phasesync`` bench, restart_code row (first four periods within ±0.1%): +0.050% at tt, +0.017% at ss
-       and RESTART_CODE_FF at ff
+     - ``phasesync`` bench, restart_code row (first four periods within ±0.1%): +0.050% at tt and +0.017% at ss
+       (commit af83066), -0.005% at ff (commit 992ea10, whose reference restart lies on a grid of a
+       hundredth of a period; on the earlier grid of a thirtieth the ff case read -0.268%)
    * - V3
      - serious
      - Off bank units left their channel node floating, so the period depended on how the ring was started

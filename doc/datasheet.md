@@ -126,16 +126,32 @@ a row says otherwise. Mismatch figures are the mean plus and minus three sigma o
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
 (bbpd, within ±40) and output duty cycle 47.8 / 51.7% (duty, 46 to 54).
 
-The dco bench loads the ring with the real input stages of the counter, divider, phase sync and output buffer.
-The fine bank has six bits. Its unit is sized for the reach, and because a fixed unit changes its share of the
-period by 1.71 times over a band and the corners, the step is 0.127% at tt and 0.143% at ff, over the 0.12% of
-its own row. A seventh bit would meet both rows. At ss the top of the range is 604 MHz, short of the plan's
-650 MHz margin, and at ss and -40 C (a crossing run once outside CI) the DCO reaches only 597.3 MHz with 2.04%
-overlap, so the band plan needs more drive before the layout costs its share.
+The dco bench runs dco_main, the main ring behind the same header cell as the replicas held on, loaded with the
+real input stages of the counter, divider, phase sync and output buffer. Every off bank unit's channel node is
+held at the ring's supply by a minimum pfet on its bit, so the period no longer depends on how the ring was
+started: the tenth period after a start at code 0 lies within +0.03% of the first at every corner
+(restart_drift, at most 0.05%), where a floating node gave 0.4 to 0.6%. With the band plan of 16 + 4, 9 and
+19 legs the top of band 7 at code 0 is 958.9, 712.7 and 1236.0 MHz at tt, ss and ff, and 704.6 MHz at ss and
+-40 C (a crossing run outside CI), above the 650 and 620 MHz that leave room for the drawn ring's wiring; the
+bottom of band 0 at full code is 268.4 MHz at ff (at most 280), and the smallest overlap is 6.79%, at ss
+(single dco bench runs of commit af83066, `signoff sim signoff/rislok.toml dco --corner C`). The fine bank
+has six bits. Its unit is sized for the reach, and because a fixed unit changes its share of the period by
+about 1.6 times over the bands and corners, the step is 0.135 to 0.136%, over the 0.12% of its own row; a
+seventh bit would meet both rows. Each code line has its own two-stage driver sized to its load, so a change of
+fine 31 to 32 or coarse 63 to 64 while the ring runs moves the phase by 0.35, 0.26 and 2.00 ps at tt, ss and ff
+against an ideal step (code_step, at most 3 ps; the lines arrive within 16.4 ps of each other). The tuning
+curves at the three corners are in `doc/plots/dco_tuning.png`, drawn by `benches/plot_tuning.py` from the
+logs of those runs.
 
-The reference copy of the restart path now holds a whole stage 0 on the latched band and codes, so the first
-feedback edge after a restart lands within ±27 ps of the matched reference over the three swept codes (band 2 at
-full code, band 3 near mid-code and band 7 at code 0) at every corner.
+The bank latch is open while the phase sync holds the ring stopped (its enable low), so the estimate's codes,
+which settle after run has risen, reach the banks before the restart edge closes it. In the phasesync bench's
+restart-code case the word settles 3 ns before the restart edge, and the first four periods after the
+restart lie within +0.050, +0.017 and -0.005% at tt, ss and ff of the same periods after a restart on that
+word held steady (restart_code, within ±0.1%; tt and ss from commit af83066, ff from commit 992ea10).
+
+The reference copy of the restart path holds a whole stage 0 on the latched band and codes, so the first
+feedback edge after a restart lands within ±50 ps of the matched reference over the three swept codes (band 2
+at full code, band 3 near mid-code and band 7 at code 0) at every corner.
 
 ## Closed loop
 
@@ -189,13 +205,19 @@ set to the end of 40 cycles.
 
 Each relock figure is the worst over the nominal run and six mismatch samples (`signoff sim
 signoff/rislok.toml model`, schematic, nominal and samples 1 to 6 at each corner). The stretch goal of 8
-cycles is out of reach by structure, because F is ready at edge 8 at the earliest.
+cycles is out of reach by structure: the division's second half settles between edges 7 and 8, so the ring
+restarts on edge 8 at the earliest and the flag needs K = 2 in-window edges after the ignored first one.
 
-After drift the band table and the replica ratios of the cold start meet rings that have moved. With the cold
-start at 25 C and 1.8 V (tt process), every step relocks at edge 11 at -40 C and 1.89 V, but every step fails
-at 125 C and 1.71 V: replica H against the main ring moves from 0.973 to 0.995, so kH from the cold start
-is 2.3% off and the estimate lands about 2% fast (`python3 benches/drift_relock.py`, model on measured
-tables). This is open, and the note "Relock after drift (model)" gives the analysis.
+After drift the band table and the replica ratios of the cold start meet rings that have moved. `make drift`
+runs the model bench's measurements with the cold start at 25 C and 1.8 V and the relock at 125 C and 1.71 V and
+at -40 C and 1.89 V, for each of tt, ss and ff process, and writes `doc/drift.md` (model on the schematic rings,
+no mismatch, DCO of commit 0d7e480). From the cold start kL moves by -0.20 to +0.13% and kH by -0.07 to +0.03%,
+inside the plan's 0.3%, and 32 of the 36 drifted steps relock at edge 11. The other four miss: 12 to 24 and 18
+to 24 take 22 cycles at tt, 125 C and 1.71 V, and 18 to 12 and 24 to 12 take 18 at ff, 125 C and 1.71 V.
+Each of them lands just outside its stored band, and the counts carried to the next band by the cold start's
+band ratios miss by 0.58 to 0.86%, over the 0.42% budget, because those ratios move with temperature. Before
+the bank pull-ups and the main ring's header every step at 125 C failed, with kH 1.8 to 2.7% off. The four
+misses stay open (drift-band-step in `signoff/pending`).
 
 ## Changes from the 0.18 µm original
 
@@ -206,6 +228,6 @@ the code, F = T·Rmin·(Rmax − 4N)/(4N·(Rmax − Rmin)), and changes the part
 | change | cause | measured effect |
 |---|---|---|
 | Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within 0.20% of N·fref for every N from 12 to 24 at tt, ss and ff (fea bench, transistors, worst +0.19, +0.20 and +0.19%). |
-| Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | F is registered at edge 8 and the lock flag seen at edge 11 in every one of the six ratio steps of the cocotb relock test, N = 12 with the latest strobe included, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
-| Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold-start table is not built yet. A band search stands in, and the cost of a missing entry was measured in the cocotb relock test: a step from 24 to 12 locks at cycle 29 when the band must be searched, and at cycle 11 when it is known. |
+| Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | The first half of the division is registered at edge 7, the second half settles before edge 8, on which the ring restarts with the estimate's codes, and the lock flag is seen at edge 11 in every one of the six ratio steps of the cocotb relock test, N = 12 with the latest strobe included, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
+| Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold start fills the table in 2,228 reference cycles, with the band in which 40N sits deepest for each N and the period ratios between adjacent bands. A ratio whose estimate falls outside its stored band steps one band an edge on those ratios without a second count (cocotb `estimate_outside_every_band` and `temperature_ramp_band_steps`); every step among N = 12, 18 and 24 relocks at edge 11 at tt, ss and ff in the model bench, and 32 of 36 after drift (`doc/drift.md`). |
 | Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | The flag lowers the floor of the gear halving from the first gear (Kp 3 fine LSB, Ki = Kp/4) to the tracking gear (Kp 3/32, Ki 3/128). On the fitted period lines the model's limit cycle at the tracking gains is 7.5 to 8.7 ps at the three corners. Its effect on jitter has not been measured, because the jitter bench is not built. |
