@@ -47,9 +47,12 @@ bench: all
 pytest:
 	$(PYTHON) -m pytest
 
-# Tests, then the whole sign-off of every configuration, then the open items
-test: all pytest
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+# The tests beside the whole sign-off of every configuration (pytest takes one core for about three
+# minutes while signoff runs its benches), then the tests' output and the open items
+test: all
+	@mkdir -p build; $(PYTHON) -m pytest > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$tests || status=1; echo; echo "pytest:"; cat build/pytest.log; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

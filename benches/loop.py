@@ -48,6 +48,8 @@ SETTLING_STEP = 100e-12
 RING_ENABLE_LOAD = 95e-15
 # fit decks: run rises before reference edge 0, which restarts the ring
 RUN_RISE = 0.5e-9
+# the park switch opens before the run request rises (RUN_RISE - 50 ps) in the fit decks
+PARK_RELEASE = 0.4e-9
 # In the loop runs the logic raises run in reset on reference edge 0, the ring restarts on edge 1, and the
 # logic leaves reset before edge 2, which is cycle 0, the first edge at which the detectors see the ring.
 RESET_TIME = REF_PERIOD + FIRST_EDGE + 10e-9
@@ -164,8 +166,17 @@ def levels(prefix, value, width):
 
 
 def parked(en='en', p0='p0'):
-    """Start from a long park, ring stopped with p0 high (doc/notes/loop-bank-history.md)."""
-    return f'.nodeset v({en})=0 v({p0})={{vdd}}'
+    """Start from a long park, ring stopped with p0 high (doc/notes/loop-bank-history.md).
+
+    The nodeset alone let the operating point of the in-lock deck at ss and of the loaded fit deck at ff
+    fail once the bank had its pull-ups and the latch its drivers (doc/notes/loop-park-hold.md), so a switch
+    also holds the ring's enable low through the operating point and until PARK_RELEASE, before the run
+    request can rise. Open, it leaves 1e12 ohm on en.
+    """
+    return '\n'.join([f'.nodeset v({en})=0 v({p0})={{vdd}}',
+                      f'spark {en} 0 park 0 park_hold',
+                      '.model park_hold sw vt=0.9 vh=0.1 ron=10 roff=1e12',
+                      f'vpark park 0 pwl(0 1.8 {PARK_RELEASE:.3e} 1.8 {PARK_RELEASE + 20e-12:.3e} 0)'])
 
 
 def write_deck(path, title, body, stop, probes, data, step=STEP, xspice_trtol=None):

@@ -68,16 +68,21 @@ REPLICA_BAND = 'MODEL_REPLICA_BAND'
 # Window periods of one ring 14 ns apart that agree to this share are taken as settled. The nominal
 # replicas at tt move by about 0.04% between the last two windows, up and down.
 SETTLED = 1e-3
+# Three windows that turn back within this share of their mean are a settled ring seen through the
+# windows' own scatter, and their mean is taken. Mismatch samples at ff scatter by up to 0.12% with the
+# supply long settled (the header settles within 0.05% 4 to 8 ns after rep_en, before the first window).
+SCATTER = 2e-3
 
 
 # measurement
 
-def settling(periods, centres, count_start=COUNT_START, count_stop=COUNT_STOP, settled=SETTLED):
+def settling(periods, centres, count_start=COUNT_START, count_stop=COUNT_STOP, settled=SETTLED, scatter=SCATTER):
     """(settled period, mean period over the count) of a ring whose period relaxes exponentially.
 
     periods are measured at three equally spaced instants. A change below settled between the last two is
-    taken as settled; otherwise the three must move one way and slow down, and the exponential through
-    them is averaged over the count window.
+    taken as settled. Three that turn back within scatter of their mean are settled too, at their mean.
+    Otherwise the three must move one way and slow down, and the exponential through them is averaged over
+    the count window.
     """
     p1, p2, p3 = (float(p) for p in periods)
     t1, t2, t3 = (float(t) for t in centres)
@@ -89,6 +94,9 @@ def settling(periods, centres, count_start=COUNT_START, count_stop=COUNT_STOP, s
     if abs(p3 - p2) <= settled * p3:
         return p3, p3
     if (p2 - p1) * (p3 - p2) <= 0:
+        mean = (p1 + p2 + p3) / 3
+        if max(p1, p2, p3) - min(p1, p2, p3) <= scatter * mean:
+            return mean, mean
         raise ValueError(f'replica period {p1:.5e}, {p2:.5e}, {p3:.5e} s does not settle one way')
     ratio = (p3 - p2) / (p2 - p1)
     if ratio >= 1:

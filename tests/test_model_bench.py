@@ -42,6 +42,18 @@ def test_settled_replica_is_its_last_window():
     assert bench.settling([2.0e-9, 2.0005e-9, 2.0002e-9], CENTRES) == (2.0002e-9, 2.0002e-9)
 
 
+@pytest.mark.parametrize('periods', [[2.70956e-9, 2.70903e-9, 2.71216e-9], [2.66839e-9, 2.67023e-9, 2.66741e-9]])
+def test_scatter_about_a_settled_period_is_its_mean(periods):
+    # windows of two ff mismatch samples, which turn back by about 0.1%
+    settled, mean = bench.settling(periods, CENTRES)
+    assert settled == mean == pytest.approx(sum(periods) / 3, rel=1e-12)
+
+
+def test_turning_back_beyond_the_scatter_fails():
+    with pytest.raises(ValueError):
+        bench.settling([2.0e-9, 2.005e-9, 1.9995e-9], CENTRES)
+
+
 def test_settling_that_turns_back_fails():
     with pytest.raises(ValueError):
         bench.settling([2.0e-9, 2.02e-9, 2.0e-9], CENTRES)

@@ -80,10 +80,11 @@ of the period.
 
 The model bench measures the main ring, both replicas and the detector on transistors at each corner and
 mismatch sample, then runs the model through the six ratio steps among N = 12, 18 and 24 from a cold start:
-every step relocks at edge 11 at every corner, nominal and on six samples each. After a cold start at 25 C
-the steps still relock at 11 at -40 C and 1.89 V but fail at 125 C and 1.71 V, because the replica H ratio
-moves by 2.3% (`benches/drift_relock.py`, outside CI). Everything that is not met is listed in
-`signoff/pending` with its reason.
+every step relocks at edge 11 at every corner, nominal and on six samples each. `make drift` (outside CI)
+cold-starts each of tt, ss and ff at 25 C and 1.8 V and relocks at 125 C and 1.71 V and at -40 C and 1.89 V;
+its table, `doc/drift.md`, shows kL and kH within 0.2% of the cold start everywhere and 32 of the 36 drifted
+steps at edge 11. The other four take 18 to 22 cycles through a band step whose carried counts miss by 0.58
+to 0.86%. Everything that is not met is listed in `signoff/pending` with its reason.
 
 ## Run time
 

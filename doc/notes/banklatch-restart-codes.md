@@ -75,3 +75,16 @@ pull-ups. The copies above gave +0.07% at tt, and the same deck on a later bank 
 units (its cells netlisted under build/dcotry, not part of this design yet) gave +0.064% at tt, +0.016%
 at ss and +0.080% at ff, with worst restart skews of +18.9, -16.4 and -12.8 ps. At ff that leaves 0.02%,
 from a later period (the first is -0.011%).
+
+## What failed next: the crossings at ff on the bench's time step
+
+On the merged bank with pull-ups the case met its row at tt and ss but read -0.268% at ff (commit af83066,
+`signoff sim signoff/rislok.toml phasesync --corner ff`, schematic), against +0.050% at tt and +0.017% at ss.
+The periods compared differ by at most about 0.1%, a few ps at ff, and the bench's step of a thirtieth of a
+ring period let every node's interpolated crossing wander by up to 5 ps, alike in the case and in its
+reference restart but not at the same phase of the step.
+
+Fix: a grid source that loads nothing but its own resistor puts a breakpoint every hundredth of a ring
+period over the first six periods after the case's restart and after its reference restart, in the mid
+run only. At ff the case then gave -0.0045% (commit 992ea10, same command), with restart skew +12.1 ps,
+narrowest pulse 91.6% and no divider error, in 12.4 cpu minutes beside two other runs.
