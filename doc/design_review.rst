@@ -334,8 +334,8 @@ Review of the loop at every corner
 
 The loop was read again once it met its rows at tt, ss and ff: netlists, benches, logic, notes and the figures
 of the whole sign-off runs. The rows below are the ones that the blocks about to be drawn rest on. Each
-figure names its run, on the schematic (``signoff sim signoff/rislok.toml BENCH --corner C``) unless it says
-otherwise. V2, V8 to V13 and V15 belong to the tracking gears, the logic's timing and the run cost, and are not in
+figure names its run: the whole sign-off run of commit 6dc6fe2 in a clean clone, on the schematic, unless it
+says otherwise. V2, V8 to V13 and V15 belong to the tracking gears, the logic's timing and the run cost, and are not in
 this table yet.
 
 .. list-table::
@@ -354,9 +354,9 @@ this table yet.
        case on that latch gave -15.1, -0.59 and +3.73% on the first periods at three codes (tt).
      - The latch is open while the phase sync holds the ring stopped (its enable low). The reference copy's
        stage 0 takes the latched codes and follows alike.
-     - ``phasesync`` bench, restart_code row (first four periods within ±0.1%): +0.050% at tt and +0.017% at ss
-       (commit af83066), -0.005% at ff (commit 992ea10, whose reference restart lies on a grid of a
-       hundredth of a period; on the earlier grid of a thirtieth the ff case read -0.268%)
+     - ``phasesync`` bench, restart_code row (first four periods within ±0.1%): -0.002, -0.002 and -0.005% at tt, ss
+       and ff in the whole sign-off run of commit 6dc6fe2, whose case and reference restart lie on a grid
+       of a hundredth of a period (on the earlier grid of a thirtieth the ff case read -0.268%)
    * - V3
      - serious
      - Off bank units left their channel node floating, so the period depended on how the ring was started
@@ -372,7 +372,7 @@ this table yet.
        25 C every relock failed at 125 C and 1.71 V.
      - V3, the main ring behind the replicas' header cell (V14), replica counts only after the replica supply
        is within 0.05% of its final value, and the replicas carry every load of the main ring's phases.
-     - ``fea`` bench, replica_settle row (at most 40 ns): 6.6 ns at tt and 4.8 ns at ff. ``make drift``
+     - ``fea`` bench, replica_settle row (at most 40 ns): 6.6, 9.0 and 4.8 ns at tt, ss and ff. ``make drift``
        (``doc/drift.md``): over tt, ss and ff, kL moves -0.20 to +0.13% and kH -0.07 to +0.03% from the
        cold start, and 32 of the 36 drifted steps relock at edge 11. The other four take 18 to 22 cycles
        through a band step (listed as drift-band-step)
@@ -386,7 +386,7 @@ this table yet.
      - Band 7 reached 604 MHz at ss and 597 MHz at ss and -40 C on the schematic, with little left for the
        wiring of the drawn ring.
      - The pull-ups of V3 lower the load of the off units, and the band plan is 16 + 4, 9 and 19 legs.
-     - ``dco`` bench: 712.7 MHz at ss and 704.6 MHz at ss and -40 C, fmin 268.4 MHz at ff, smallest overlap
+     - ``dco`` bench: 712.7 MHz at ss, and 704.6 MHz at ss and -40 C in a crossing run outside CI, fmin 268.4 MHz at ff, smallest overlap
        6.8% (ss)
    * - V7
      - moderate
@@ -402,7 +402,7 @@ this table yet.
        settle only after the first count.
      - The main ring runs behind the same header cell, held on (dco_main), so the drop divides out of kL and
        kH. Its cost is in the top-band figure of V6. The header has its own gate inverter and settles within
-       0.05% 4 to 8 ns after rep_en.
+       0.05% 4.8 to 9.0 ns after rep_en (fea bench, replica_settle).
      - ``dco`` bench on dco_main (V6); ``fea`` bench replica_settle row; ``make drift``
    * - V16
      - moderate

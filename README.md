@@ -30,57 +30,63 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures from the whole sign-off run of commit 337077e in a clean clone with an empty HOME (`bash .ci/run`, which
-runs `signoff run signoff/rislok.toml`). Block figures are on the schematic (transistors with junction areas
-and estimated wire loads); nothing has been drawn and extracted yet. The loop rows name their run: the settling
-run has a behavioural ring, prescaler and divider fitted to transistor decks at the corner, with every block
-that acts at the reference rate on transistors; the in-lock run is rislok_main on transistors alone; the
-tracking rows come from the model on the period lines fitted at the corner. The datasheet (`doc/datasheet.md`)
-explains each figure.
+Figures from the whole sign-off run of commit 6dc6fe2 in a clean clone with an empty HOME (`CI=true HOME= bash
+.ci/run`, which runs pytest and `signoff run signoff/rislok.toml`). It ended in SIGNOFF OPEN: every failing row
+is on `signoff/pending`, the three planted faults were caught, and pytest passed 486 tests with 6 listed misses.
+Block figures are on the schematic (transistors with junction areas and estimated wire loads); nothing has been
+drawn and extracted yet. The loop rows name their run: the settling run has a behavioural ring, prescaler and
+divider fitted to transistor decks at the corner, with every block that acts at the reference rate on
+transistors; the in-lock run is rislok_main on transistors alone; the tracking rows come from the model on the
+period lines fitted at the corner. The datasheet (`doc/datasheet.md`) explains each figure.
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| DCO lowest frequency (MHz) | dco | 200.2 | 146.5 | 259.6 | at most 300 |
-| DCO highest frequency (MHz) | dco | 827.9 | 604.1 | 1099.9 | at least 600 |
-| smallest band overlap (%) | dco | 6.48 | 4.83 | 9.74 | at least 3 |
-| fine step, largest (% of the period) | dco | 0.127 | 0.119 | 0.143 | own: at most 0.12 |
-| fine reach from mid-code, smallest (% of the period) | dco | 2.70 | 2.57 | 2.96 | own: at least 2.5 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.21 | +0.19 | within ±1 |
+| DCO lowest frequency (MHz) | dco | 205.0 | 147.6 | 268.4 | at most 300 |
+| DCO highest frequency (MHz) | dco | 958.9 | 712.7 | 1236.0 | at least 600 |
+| smallest band overlap (%) | dco | 7.87 | 6.79 | 8.39 | at least 3 |
+| fine step, largest (% of the period) | dco | 0.135 | 0.136 | 0.136 | own: at most 0.12 |
+| fine reach from mid-code, smallest (% of the period) | dco | 2.71 | 2.57 | 2.79 | own: at least 2.5 |
+| tenth period after a start at code 0 against the first (%) | dco | +0.027 | +0.028 | +0.019 | own: within ±0.05 |
+| phase kick of a code step while running, fine 31 to 32 and coarse 63 to 64 (ps) | dco | 0.35 | 0.26 | 2.00 | own: at most 3 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.176 | +0.154 | -0.210 | within ±1 |
+| replica supply within 0.05% after rep_en (ns) | fea | 6.6 | 9.0 | 4.8 | own: at most 40 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
-| restart skew, worst over three codes (ps) | phasesync | +26.5 | -9.0 | -4.2 | own: within ±50 |
-| narrowest pulse at stop and restart (% of the half period) | phasesync | 96.0 | 97.0 | 93.1 | own: at least 80 |
+| restart skew, worst over three codes (ps) | phasesync | +18.6 | +14.1 | +12.1 | own: within ±50 |
+| narrowest pulse at stop and restart (% of the half period) | phasesync | 94.7 | 98.3 | 91.6 | own: at least 80 |
+| first periods after a restart on a word that settled after run rose (%) | phasesync | -0.002 | -0.002 | -0.005 | own: within ±0.1 |
 | lock window at M = 8 (ps) | lockdet | 502.0 | 658.2 | 396.5 | own: at least 350 |
 | detector offset (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
-| output duty cycle at 600 MHz into 500 fF (%) | duty | 49.9 | 49.8 | 50.6 | 46 to 54 |
-| supply power at 603.7 MHz, replicas off (mW) | power | 7.69 | | | at most 20 |
+| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.1 | 49.8 | 50.7 | 46 to 54 |
+| supply power at 602.8 MHz, replicas off (mW) | power | 7.77 | | | at most 20 |
 | lock flag held from cycle, settling run | loop | 9 | 9 | 9 | at most 25 |
 | count error, in-lock run (cycles) | loop | 0 | 0 | 0 | 0 |
 | wrong-sign corrections, in-lock run | loop | 0 | 0 | 0 | 0 |
-| settling, model against the settling run (%) | loop | +16.7 | -47.5 | +7.7 | within ±20 |
-| settling, model against the step run (%) | step | -50.0 | -28.6 | -45.0 | within ±20 |
-| relock, worst of the six steps over nominal and six mismatch samples (cycles) | model | 11 | 11 | 11 | at most 12 |
+| settling, model against the settling run (%) | loop | -24.0 | -13.8 | -16.7 | within ±20 |
+| settling, model against the step run (%) | step | -42.1 | -15.8 | -21.4 | within ±20 |
+| relock, worst of the six steps over six mismatch samples (cycles) | model | 11 | 11 | 11 | at most 12 |
 | cold start, reset release to lock at N = 24 (cycles) | model | 2,239 | 2,239 | 2,239 | recorded |
-| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.47 | 8.02 | 8.68 | own: at most 10 |
-| modulator wander, worst of N = 12 and 24 (ps, model) | loop | 12.68 | 13.04 | 13.57 | own: at most 11 |
-| logic bench failures, Icarus and Verilator | logic | 0 of 19 on each | | | 0 |
+| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.03 | 8.07 | 7.39 | own: at most 10 |
+| modulator wander, worst of N = 12 and 24 (ps, model) | loop | 11.95 | 12.94 | 11.68 | own: at most 11 |
+| logic bench failures, Icarus and Verilator | logic | 0 of 20 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
-(bbpd, within ±40) and output duty cycle 47.8 / 51.7% (duty, 46 to 54).
+(bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
 
-The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error, the
-flag is set at cycle 9 and held to cycle 40, and each decision reaches the bank 5.0 to 6.2 ring cycles after its
-feedback edge (strobe at 3.0 to 4.2), apart from the first edge after a restart, whose status is ignored. The
-in-lock run of rislok_main on transistors gives no count error and no wrong-sign correction at any corner, now
-that the logic raises run on the falling reference edge (the design note on the in-lock run at ss). The model on
-the same start agrees with the settling run at tt and ff but not at ss, and with the step run at no corner, so
-both agreement rows stay open after three recorded attempts (the design note on the model agreement). The
-model's wander at N = 12 is over its own row, because one fine step at the slow end of the range is still 0.11%
-of the period.
+The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error and
+the flag is set at cycle 9 and held to cycle 40. The in-lock run of rislok_main on transistors gives no count
+error and no wrong-sign correction at any corner, and since the bank's off units are held at the supply its
+error holds: from cycle 3, once the flag is set, it stays within 28, 31 and 24 ps at tt, ss and ff, and within
+15, 30 and 12 ps over the last five cycles, where the whole run of commit 337077e, before that repair, walked to
+-197, -486 and -284 ps by cycle 10.
+The model agrees with the settling run at ss and ff but not at tt (run 25, model 19), and with the step run
+only at ss, so both agreement rows stay open after three recorded attempts (the design note on the model
+agreement). The model's wander at N = 12 is over its own row, because one fine step at the slow end of the
+range is still 0.11% of the period.
 
 The model bench measures the main ring, both replicas and the detector on transistors at each corner and
 mismatch sample, then runs the model through the six ratio steps among N = 12, 18 and 24 from a cold start:
-every step relocks at edge 11 at every corner, nominal and on six samples each. `make drift` (outside CI)
+every step relocks at edge 11 at every corner and on all six samples each. `make drift` (outside CI)
 cold-starts each of tt, ss and ff at 25 C and 1.8 V and relocks at 125 C and 1.71 V and at -40 C and 1.89 V;
 its table, `doc/drift.md`, shows kL and kH within 0.2% of the cold start everywhere and 32 of the 36 drifted
 steps at edge 11. The other four take 18 to 22 cycles through a band step whose carried counts miss by 0.58
@@ -88,33 +94,35 @@ to 0.86%. Everything that is not met is listed in `signoff/pending` with its rea
 
 ## Run time
 
-The whole `.ci/run` of that check took 80 minutes of wall time on this 8-core machine and 547 CPU minutes,
-against an aim of 60 and 360 with the model bench. It ended in SIGNOFF FAIL. The spec check was open, with
-every failing row on `signoff/pending`, but the planted slip coarse_bit5_weight was not counted as caught: the
-patched DCO spans less, and the model bench stopped at ss on the step check of its full-code run, whose step
-came from a guessed span. The bench now takes that step from a short probe at full code. That change was
-checked by single bench runs at ss after the whole run, not by a second whole run. Every bench prints its own cpu_min, here with every bench and corner sharing the eight cores:
+The whole `.ci/run` of commit 6dc6fe2 took 76 minutes of wall time (4,567 s) on this 8-core machine: well under
+a minute for the set-up, 62.5 for the benches of the spec check side by side (pytest runs beside them, 69 s) and
+13.4 for the planted faults, which signoff runs after them with two cores each. The benches printed 415 CPU
+minutes and the faults' 22 runs 33 more, about 450 in all, against the plan's 75 minutes and 450 CPU minutes
+with every check in; the jitter bench, the flow and the extracted DCO are not in yet, so the run is over its
+budget (bench-budgets in `signoff/pending`). Every bench prints its own cpu_min, here with every bench and corner sharing the
+eight cores (benches that started once the loop runs had ended ran on a quieter machine):
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| dco | 2.46 | 2.42 | 3.08 | 3 |
-| counter | 4.15 | 4.49 | 4.45 | 6 |
-| phasesync | 4.73 | 4.59 | 7.79 | 8 |
-| lockdet | 1.76 | 1.74 | 1.92 | 3 |
-| bbpd, corners (30 samples at tt: mean 0.10, at most 0.14) | 0.11 | 0.09 | 0.11 | 1 |
-| duty, corners (30 samples at tt: mean 0.21, at most 0.24) | 0.22 | 0.17 | 0.39 | 1 |
-| power | 3.84 | | | 5 |
-| fea | 9.72 | 8.94 | 11.14 | 10 |
-| model, nominal (six samples: mean) | 1.51 (1.61) | 1.44 (1.79) | 1.92 (1.97, at most 2.21) | 2 a sample |
-| loop | 85.6 | 84.8 | 94.2 | 30 |
-| step | 39.2 | 43.4 | 44.3 | |
-| logic | 2.23 | | | |
+| dco | 1.27 | 1.82 | 2.35 | 3 |
+| counter | 2.36 | 2.95 | 2.81 | 6 |
+| phasesync | 7.49 | 8.23 | 14.23 | 8 |
+| lockdet | 1.08 | 1.07 | 1.21 | 3 |
+| bbpd, corners (30 samples at tt: 2.4 in all) | 0.10 | 0.07 | 0.07 | 1 |
+| duty, corners (30 samples at tt: 5.8 in all) | 0.16 | 0.11 | 0.25 | 1 |
+| power | 2.77 | | | 5 |
+| fea | 6.36 | 6.76 | 8.70 | 10 |
+| model, nominal (six samples: 1.53 to 2.35 each) | 2.31 | 1.84 | 2.02 | 2 a sample |
+| loop | 65.5 | 61.4 | 73.3 | 30 |
+| step | 30.6 | 28.5 | 34.6 | |
+| logic | 1.47 | | | |
 
-The loop bench is three times its budget. Its in-lock run of rislok_main on transistors alone took 37 to 44 CPU
-minutes for ten reference cycles and the settling run 43 to 53, because every transistor is evaluated at every
-time step, and parsing grows with the square of the transistor count. The in-lock run now keeps the fit decks'
-truncation-error control, which saved about a quarter of its transient on the first 120 ns at tt. The design notes "Loop: run rates of
-the two-run form" and "Loop: where the cost of the two runs goes" give the measurements and the attempts.
+The loop bench is over twice its budget and the step bench adds half as much again. Each loop bench ran 47 to
+53 minutes of wall time, two ngspice runs side by side, and set the length of the spec check. Its in-lock run of
+rislok_main on transistors alone took 24 CPU minutes at tt with at most four other runs on the machine (commit
+3f9829b, `signoff sim signoff/rislok.toml loop --corner tt`), and the settling run 26, because
+every transistor is evaluated at every time step. The design notes "Loop: run rates of the two-run form" and
+"Loop: where the cost of the two runs goes" give the measurements and the attempts.
 
 ## Getting started
 

@@ -102,29 +102,34 @@ clk_out low; clearing it runs the relock sequence from edge 0.
 
 ## Results
 
-Figures from the whole sign-off run of commit 337077e in a clean clone (`bash .ci/run`), on the schematic unless
-a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed samples at tt.
+Figures from the whole sign-off run of commit 6dc6fe2 in a clean clone (`CI=true HOME= bash .ci/run`), on the
+schematic unless a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed
+samples at tt.
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| lowest frequency (MHz, band 0, code 127) | dco | 200.2 | 146.5 | 259.6 | at most 300 |
-| highest frequency (MHz, band 7, code 0) | dco | 827.9 | 604.1 | 1099.9 | at least 600 |
-| smallest band overlap (%) | dco | 6.48 | 4.83 | 9.74 | at least 3 |
-| largest fine step (% of the period) | dco | 0.127 | 0.119 | 0.143 | own: at most 0.12 |
-| smallest fine reach from mid-code (% of the period) | dco | 2.70 | 2.57 | 2.96 | own: at least 2.5 |
+| lowest frequency (MHz, band 0, code 127) | dco | 205.0 | 147.6 | 268.4 | at most 300 |
+| highest frequency (MHz, band 7, code 0) | dco | 958.9 | 712.7 | 1236.0 | at least 600 |
+| smallest band overlap (%) | dco | 7.87 | 6.79 | 8.39 | at least 3 |
+| largest fine step (% of the period) | dco | 0.135 | 0.136 | 0.136 | own: at most 0.12 |
+| smallest fine reach from mid-code (% of the period) | dco | 2.71 | 2.57 | 2.79 | own: at least 2.5 |
+| tenth period after a start at code 0 against the first (%) | dco | +0.027 | +0.028 | +0.019 | own: within ±0.05 |
+| phase kick of fine 31 to 32 and coarse 63 to 64 while running, against an ideal step (ps) | dco | 0.35 | 0.26 | 2.00 | own: at most 3 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.19 | +0.21 | +0.19 | within ±1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.176 | +0.154 | -0.210 | within ±1 |
+| replica supply within 0.05% of its count mean, after rep_en (ns) | fea | 6.6 | 9.0 | 4.8 | own: at most 40 |
 | detector static phase error (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
 | lock window at M = 8 (ps) | lockdet | 502.0 | 658.2 | 396.5 | own: at least 350 |
-| output duty cycle at 600 MHz into 500 fF (%) | duty | 49.9 | 49.8 | 50.6 | 46 to 54 |
-| narrowest pulse at stop and restart (% of half period) | phasesync | 96.0 | 97.0 | 93.1 | own: at least 80 |
-| first feedback edge after restart against the matched reference, worst of three codes (ps) | phasesync | +26.5 | -9.0 | -4.2 | own: within ±50 |
-| supply power, ring at 603.7 MHz, replicas off, 500 fF load (mW) | power | 7.69 | | | at most 20 (tt) |
-| logic bench failures, Icarus and Verilator | logic | 0 of 19 on each | | | 0 |
+| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.1 | 49.8 | 50.7 | 46 to 54 |
+| narrowest pulse at stop and restart (% of half period) | phasesync | 94.7 | 98.3 | 91.6 | own: at least 80 |
+| first feedback edge after restart against the matched reference, worst of three codes (ps) | phasesync | +18.6 | +14.1 | +12.1 | own: within ±50 |
+| first four periods after a restart on a word that settled after run rose, against the same word held (%) | phasesync | -0.002 | -0.002 | -0.005 | own: within ±0.1 |
+| supply power, ring at 602.8 MHz, replicas off, 500 fF load (mW) | power | 7.77 | | | at most 20 (tt) |
+| logic bench failures, Icarus and Verilator | logic | 0 of 20 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
-(bbpd, within ±40) and output duty cycle 47.8 / 51.7% (duty, 46 to 54).
+(bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
 
 The dco bench runs dco_main, the main ring behind the same header cell as the replicas held on, loaded with the
 real input stages of the counter, divider, phase sync and output buffer. Every off bank unit's channel node is
@@ -134,7 +139,7 @@ started: the tenth period after a start at code 0 lies within +0.03% of the firs
 19 legs the top of band 7 at code 0 is 958.9, 712.7 and 1236.0 MHz at tt, ss and ff, and 704.6 MHz at ss and
 -40 C (a crossing run outside CI), above the 650 and 620 MHz that leave room for the drawn ring's wiring; the
 bottom of band 0 at full code is 268.4 MHz at ff (at most 280), and the smallest overlap is 6.79%, at ss
-(single dco bench runs of commit af83066, `signoff sim signoff/rislok.toml dco --corner C`). The fine bank
+(whole sign-off run above; the same figures came from single dco bench runs of commit af83066). The fine bank
 has six bits. Its unit is sized for the reach, and because a fixed unit changes its share of the period by
 about 1.6 times over the bands and corners, the step is 0.135 to 0.136%, over the 0.12% of its own row; a
 seventh bit would meet both rows. Each code line has its own two-stage driver sized to its load, so a change of
@@ -146,11 +151,13 @@ logs of those runs.
 The bank latch is open while the phase sync holds the ring stopped (its enable low), so the estimate's codes,
 which settle after run has risen, reach the banks before the restart edge closes it. In the phasesync bench's
 restart-code case the word settles 3 ns before the restart edge, and the first four periods after the
-restart lie within +0.050, +0.017 and -0.005% at tt, ss and ff of the same periods after a restart on that
-word held steady (restart_code, within ±0.1%; tt and ss from commit af83066, ff from commit 992ea10).
+restart lie within -0.002, -0.002 and -0.005% at tt, ss and ff of the same periods after a restart on that
+word held steady (restart_code, within ±0.1%, whole sign-off run above). The bench takes those periods on a
+time grid of a hundredth of a ring period; on its earlier thirtieth the crossings alone moved the ff figure to
+-0.268% (commit af83066).
 
 The reference copy of the restart path holds a whole stage 0 on the latched band and codes, so the first
-feedback edge after a restart lands within ±50 ps of the matched reference over the three swept codes (band 2
+feedback edge after a restart lands within +19 ps of the matched reference over the three swept codes (band 2
 at full code, band 3 near mid-code and band 7 at code 0) at every corner.
 
 ## Closed loop
@@ -165,29 +172,32 @@ offset.
 
 | figure | run | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| FEA preset against 40 ns / 24 on the fitted line (%) | fit decks | +0.046 | -0.022 | +0.037 | |
+| FEA preset against 40 ns / 24 on the fitted line (%) | fit decks | +0.029 | +0.027 | +0.006 | |
 | phase sync on the 2 ns error | settling run | cycle 5 | cycle 5 | cycle 5 | |
 | lock flag held from cycle | settling run | 9 | 9 | 9 | at most 25 |
-| settled within ±25 ps from cycle | settling run | 18 | 40 | 13 | |
-| model on the same start, settled from cycle | model | 21 | 21 | 14 | |
-| settling agreement, (model - run) / run (%) | both | +16.7 | -47.5 | +7.7 | within ±20 |
-| decision to bank (ring cycles after fb) | settling run | 5.1 | 5.0 | 6.1 to 6.2 | plan: 4.5 to 7.5 |
+| settled within ±25 ps from cycle | settling run | 25 | 29 | 18 | |
+| model on the same start, settled from cycle | model | 19 | 25 | 15 | |
+| settling agreement, (model - run) / run (%) | both | -24.0 | -13.8 | -16.7 | within ±20 |
+| decision to bank (ring cycles after fb) | settling run | 5.1 | 5.0 | 6.2 | plan: 4.5 to 7.5 |
 | count error (cycles) | in-lock run | 0 | 0 | 0 | 0 |
 | wrong-sign corrections | in-lock run | 0 | 0 | 0 | 0 |
-| frequency step, (model - run) / run (%) | step bench | -50.0 | -28.6 | -45.0 | within ±20 |
-| tracking limit cycle, worst of N = 12 and 24 (ps) | model on the fitted lines | 7.47 | 8.02 | 8.68 | own: at most 10 |
-| modulator wander, worst of N = 12 and 24 (ps) | model on the fitted lines | 12.68 | 13.04 | 13.57 | own: at most 11 |
+| largest error from cycle 3, flag set (ps) | in-lock run | 27.8 | 30.3 | 23.3 | |
+| frequency step: run settled, model settled, (model - run) / run (%) | step bench | 19, 11, -42.1 | 19, 16, -15.8 | 14, 11, -21.4 | within ±20 |
+| tracking limit cycle, worst of N = 12 and 24 (ps) | model on the fitted lines | 7.03 | 8.07 | 7.39 | own: at most 10 |
+| modulator wander, worst of N = 12 and 24 (ps) | model on the fitted lines | 11.95 | 12.94 | 11.68 | own: at most 11 |
 
-The lock rows are met at every corner, and the in-lock run gives no count error and no wrong-sign correction at
-any corner. The model agrees with the settling run at tt and ff. At ss the run drifts in the tracking gear,
-an excursion that the model does not show, and is still outside ±25 ps at cycle 39. The frequency step (a
-fine-code offset of +0.3% of the period, no phase error) settles at cycles 22, 14 and 20 at tt, ss and ff where
-the model settles at 11, 10 and 11: the runs' integral undershoots in tracking and the error touches the
-±25 ps band several cycles after the model has settled.
+All figures are from the whole sign-off run of commit 6dc6fe2. The lock rows are met at every corner, and the
+in-lock run gives no count error and no wrong-sign correction at any corner. With the bank's off units held at
+the supply the in-lock error now holds within about 30 ps once the flag is set; in the whole run of commit
+337077e, before that repair, it walked by about -25 ps a cycle at tt and reached -486 ps at ss by cycle 10. The
+model agrees with the settling run at ss and ff and settles six cycles before it at tt. The frequency step (a
+fine-code offset of +0.3% of the period, no phase error) agrees only at ss: at tt and ff the run's integral
+undershoots in tracking and the error touches the ±25 ps band several cycles after the model has settled.
 
-The bench is far over its run-time budget. In the whole sign-off run, with every bench and corner sharing the eight
-cores, it took 85 to 94 CPU minutes a corner, against 30. The design notes "Loop: run rates of the two-run form" and "Loop: where the
-cost of the two runs goes" give the measured rates and the attempts to cut them.
+The bench is far over its run-time budget. In the whole sign-off run, with every bench and corner sharing the
+eight cores, it took 61 to 73 CPU minutes a corner, against 30, and 47 to 53 minutes of wall time. The design
+notes "Loop: run rates of the two-run form" and "Loop: where the cost of the two runs goes" give the measured
+rates and the attempts to cut them.
 
 ## Relock
 
@@ -203,8 +213,8 @@ set to the end of 40 cycles.
 | 12 to 18, 18 to 12, 12 to 24, 24 to 12, 18 to 24, 24 to 18 | 11 | 11 | 11 | at most 12 (stretch 8) |
 | cold start, reset release to lock at N = 24 | 2,239 | 2,239 | 2,239 | recorded |
 
-Each relock figure is the worst over the nominal run and six mismatch samples (`signoff sim
-signoff/rislok.toml model`, schematic, nominal and samples 1 to 6 at each corner). The stretch goal of 8
+Each relock figure is the worst over the nominal run and six mismatch samples at each corner, in the whole
+sign-off run of commit 6dc6fe2 (schematic). The stretch goal of 8
 cycles is out of reach by structure: the division's second half settles between edges 7 and 8, so the ring
 restarts on edge 8 at the earliest and the flag needs K = 2 in-window edges after the ignored first one.
 
@@ -227,7 +237,7 @@ the code, F = T·Rmin·(Rmax − 4N)/(4N·(Rmax − Rmin)), and changes the part
 
 | change | cause | measured effect |
 |---|---|---|
-| Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within 0.20% of N·fref for every N from 12 to 24 at tt, ss and ff (fea bench, transistors, worst +0.19, +0.20 and +0.19%). |
+| Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench, whole sign-off run of commit 6dc6fe2), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within 0.21% of N·fref for every N from 12 to 24 at tt, ss and ff (fea bench, transistors, worst +0.176, +0.154 and -0.210% in the whole sign-off run of commit 6dc6fe2). |
 | Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | The first half of the division is registered at edge 7, the second half settles before edge 8, on which the ring restarts with the estimate's codes, and the lock flag is seen at edge 11 in every one of the six ratio steps of the cocotb relock test, N = 12 with the latest strobe included, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
 | Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold start fills the table in 2,228 reference cycles, with the band in which 40N sits deepest for each N and the period ratios between adjacent bands. A ratio whose estimate falls outside its stored band steps one band an edge on those ratios without a second count (cocotb `estimate_outside_every_band` and `temperature_ramp_band_steps`); every step among N = 12, 18 and 24 relocks at edge 11 at tt, ss and ff in the model bench, and 32 of 36 after drift (`doc/drift.md`). |
-| Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | The flag lowers the floor of the gear halving from the first gear (Kp 3 fine LSB, Ki = Kp/4) to the tracking gear (Kp 3/32, Ki 3/128). On the fitted period lines the model's limit cycle at the tracking gains is 7.5 to 8.7 ps at the three corners. Its effect on jitter has not been measured, because the jitter bench is not built. |
+| Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | The flag lowers the floor of the gear halving from the first gear (Kp 3 fine LSB, Ki = Kp/4) to the tracking gear (Kp 3/32, Ki 3/128). On the fitted period lines the model's limit cycle at the tracking gains is 7.0 to 8.1 ps at the three corners (whole sign-off run of commit 6dc6fe2). Its effect on jitter has not been measured, because the jitter bench is not built. |

@@ -35,4 +35,6 @@ at ss in its running state, and the ring started at 0.5 ns. On copies of the two
 | loaded fit, ff | nodeset (as built) | over 12 cpu minutes, unfinished | none |
 | loaded fit, ff | nodeset and switch | true gmin stepping completed, 97 s | en rose at 1.9 ns, after reference edge 0 |
 
-The whole loop bench at ss and ff on the switch is in the run table of the README.
+With the switch, the whole sign-off run of commit 6dc6fe2 ran the loop and step benches at tt, ss and ff:
+fit decks 4.2 to 4.3 cpu minutes a corner, lock from cycle 9, no count error and no wrong-sign correction at
+any corner.

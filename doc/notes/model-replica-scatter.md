@@ -23,3 +23,5 @@ scatter of three-period windows at ff, up and down, not a relaxation.
 Three windows that turn back within 0.2% of their mean are taken as settled at their mean. A turn beyond
 that still stops the bench, as does a relaxation that does not slow down. Tests: both failing samples'
 windows give their mean, and a turn of 0.27% fails (tests/test_model_bench.py).
+
+In the whole sign-off run of commit 6dc6fe2 all 18 samples and the three nominal runs gave relock_cycles = 11.
