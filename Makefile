@@ -47,8 +47,8 @@ bench: all
 pytest:
 	$(PYTHON) -m pytest
 
-# The tests beside the whole sign-off of every configuration (pytest takes one core for about three
-# minutes while signoff runs its benches), then the tests' output and the open items
+# The tests beside the whole sign-off of every configuration (pytest takes one core for about a minute
+# while signoff runs its benches), then the tests' output and the open items
 test: all
 	@mkdir -p build; $(PYTHON) -m pytest > build/pytest.log 2>&1 & tests=$$!; \
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -70,7 +70,8 @@ REPLICA_BAND = 'MODEL_REPLICA_BAND'
 SETTLED = 1e-3
 # Three windows that turn back within this share of their mean are a settled ring seen through the
 # windows' own scatter, and their mean is taken. Mismatch samples at ff scatter by up to 0.12% with the
-# supply long settled (the header settles within 0.05% 4 to 8 ns after rep_en, before the first window).
+# supply long settled (the fea bench's replica_settle was 4.8 to 9.0 ns after rep_en in the whole sign-off run
+# of commit 6dc6fe2, before the first window at 12.5 ns).
 SCATTER = 2e-3
 
 

@@ -14,8 +14,8 @@ The other 16 samples and the nominal runs gave relock_cycles = 11.
 
 The bench measures each replica's period in three 8.5 ns windows, 14 ns apart from 12.5 ns after rep_en.
 Windows that agree within 0.1% are taken as settled; otherwise the bench fits an exponential, which needs
-the three to move one way. The header now settles within 0.05% 4 to 8 ns after rep_en (fea bench,
-replica_settle), before the first window, so these windows see a settled ring. Their 0.1 to 0.12% is the
+the three to move one way. The header now settles within 0.05% 4.8 to 9.0 ns after rep_en (fea bench,
+replica_settle, whole sign-off run of commit 6dc6fe2), before the first window, so these windows see a settled ring. Their 0.1 to 0.12% is the
 scatter of three-period windows at ff, up and down, not a relaxation.
 
 ## Fix
