@@ -1,4 +1,4 @@
-lock detector window at M = 8, threshold search on both edges
+lock detector window and near window at M = 8, threshold search on every edge
 
 .include $ROOT/spice/lockdet.spice
 
@@ -33,18 +33,19 @@ xloadf vdd vss fb fb_load pd_inv
 cwr ref_m vss 10f
 cwf fb vss 10f
 
-xdut vdd vss ref_m fb m0 m1 m2 m3 in_window lockdet
+xdut vdd vss ref_m fb m0 m1 m2 m3 in_window in_near lockdet
 cout in_window vss 5f
+cnear in_near vss 5f
 
 .option method=trap
 .control
 
 * Each search records whether it saw both answers, so that an edge outside the searched
-* nanosecond gives no window rather than the end of the range.
+* range gives no window rather than the end of the range. The record is a shell variable, because a
+* vector made after a tran lives in that run's plot and is gone after the next.
 let vhalf = 0
 let seen_in = 0
 let seen_out = 0
-let valid = 1
 let step = 0
 
 * upper edge: inside at 0, outside at +1 ns
@@ -69,7 +70,8 @@ while step < 8
   end
   let step = step + 1
 end
-let valid = valid * seen_in * seen_out
+let seen = seen_in * seen_out
+set seen_upper = "$&seen"
 let edge = ($lo + $hi) / 2
 set upper = "$&edge"
 
@@ -95,9 +97,65 @@ while step < 8
   end
   let step = step + 1
 end
-let valid = valid * seen_in * seen_out
+let seen = seen_in * seen_out
+set seen_lower = "$&seen"
 let edge = ($lo + $hi) / 2
 set lower = "$&edge"
+
+* near window, upper edge: inside at 0, outside at +0.5 ns; its short lines have decided a nanosecond
+* earlier than the long ones, so its runs are shorter
+set lo = 0
+set hi = 0.5e-9
+let seen_in = 0
+let seen_out = 0
+let step = 0
+while step < 8
+  let mid = ($lo + $hi) / 2
+  alterparam skew = $&mid
+  reset
+  tran 5p 2.95n
+  let vhalf = v(vdd)[0] / 2
+  meas tran n_end find v(in_near) at=2.9n
+  if n_end > vhalf
+    set lo = "$&mid"
+    let seen_in = 1
+  else
+    set hi = "$&mid"
+    let seen_out = 1
+  end
+  let step = step + 1
+end
+let seen = seen_in * seen_out
+set seen_near_upper = "$&seen"
+let edge = ($lo + $hi) / 2
+set near_upper = "$&edge"
+
+* near window, lower edge: outside at -0.5 ns, inside at 0
+set lo = -0.5e-9
+set hi = 0
+let seen_in = 0
+let seen_out = 0
+let step = 0
+while step < 8
+  let mid = ($lo + $hi) / 2
+  alterparam skew = $&mid
+  reset
+  tran 5p 2.95n
+  let vhalf = v(vdd)[0] / 2
+  meas tran n_end find v(in_near) at=2.9n
+  if n_end > vhalf
+    set hi = "$&mid"
+    let seen_in = 1
+  else
+    set lo = "$&mid"
+    let seen_out = 1
+  end
+  let step = step + 1
+end
+let seen = seen_in * seen_out
+set seen_near_lower = "$&seen"
+let edge = ($lo + $hi) / 2
+set near_lower = "$&edge"
 
 let upper_edge_ps = $upper * 1e12
 let lower_edge_ps = $lower * 1e12
@@ -106,10 +164,20 @@ let tld_ps = ($upper - $lower) / 2 * 1e12
 print upper_edge_ps
 print lower_edge_ps
 print centre_ps
-if valid > 0
+if $seen_upper * $seen_lower > 0
   print tld_ps
 else
   echo "lockdet: a window edge lies outside the searched range, no tld_ps"
+end
+let near_upper_edge_ps = $near_upper * 1e12
+let near_lower_edge_ps = $near_lower * 1e12
+let near_ps = ($near_upper - $near_lower) / 2 * 1e12
+print near_upper_edge_ps
+print near_lower_edge_ps
+if $seen_near_upper * $seen_near_lower > 0
+  print near_ps
+else
+  echo "lockdet: a near-window edge lies outside the searched range, no near_ps"
 end
 shell sh $ROOT/benches/cpu_min.sh
 .endc

@@ -86,7 +86,8 @@ def measure_process(process, out, corners, simulate=True):
         data = json.loads(path.read_text())
         case.settle_ns = float(data['replica_settle_ns'])
         case.window, reason = drift.window_corner(process, temp, vdd, corners, dco_table.LOCK_WINDOWS)
-        params = dco_table.load_json(path, window=dco_table.LOCK_WINDOWS[case.window])
+        params = dco_table.load_json(path, window=dco_table.LOCK_WINDOWS[case.window],
+                                     near=dco_table.NEAR_WINDOWS[case.window])
         case.window_ps = params.window * 1e12
         print(f'# {process}, {condition} ({temp} C, {vdd} V): table {path.relative_to(ROOT)}, window '
               f'{case.window_ps:.1f} ps ({reason}), replica settle {case.settle_ns:.2f} ns, cpu_min {case.cpu_min:.2f}')

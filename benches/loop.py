@@ -28,6 +28,7 @@ START_ERROR = 2e-9
 CYCLES = 40
 IN_LOCK_CYCLES = 10
 IN_LOCK_OFFSET = 60e-12
+IN_LOCK_LAST = 5
 WINDOW_COUNT = 8
 TOP_COARSE = 127
 FINE_FRACTION = 6
@@ -509,7 +510,7 @@ def settling_deck(work, vvp, fit, preset, start_error=START_ERROR, cycles=CYCLES
              f'tref={REF_PERIOD:.4e} rise={fit["fb_rise"]:.4e}',
              f'cring en 0 {RING_ENABLE_LOAD:.3e}',
              parked()]
-    analog = {'clk_ref', 'sdm_clk', 'early', 'in_window', 'fb', 'rst_n'}
+    analog = {'clk_ref', 'sdm_clk', 'early', 'in_window', 'in_near', 'fb', 'rst_n'}
     logic, outputs = logic_interface(vvp, preset, RATIO, analog, work / 'logic.vcd')
     body += logic
     latched = [f'cq{k}' for k in range(7)] + [f'fq{k}' for k in range(bits_fine)]
@@ -524,14 +525,17 @@ def settling_deck(work, vvp, fit, preset, start_error=START_ERROR, cycles=CYCLES
 
 def in_lock_deck(work, vvp, codes, offset):
     """rislok_main on transistors with the logic, from the fitted lock code, every edge from cycle 0 on moved
-    by the offset. The replicas are gated off for the whole closed loop, so they are not in the deck."""
+    by the offset. The replicas are gated off for the whole closed loop, so they are not in the deck.
+
+    The logic's preset path (cal_bypass) starts the filter at its first gear with the flag clear, as after any
+    restart, and has no way to start in tracking, so the first cycles are an acquisition until the flag."""
     edges = LEAD_EDGES + IN_LOCK_CYCLES + 1
     counts = [f'cnt_main{k}' for k in range(10)] + [f'ph_main{k}' for k in range(5)]
     body = includes() + ['vdd vdd 0 {vdd}', f'vref ref_src 0 pwl({reference_pwl(edges, LEAD_EDGES, offset)})',
                          'rref ref_src ref_in 50', 'cload clk_out 0 500f']
     body += levels('n', RATIO, 5) + levels('m', WINDOW_COUNT, 4)
     body += [instance('main', 'rislok_main'), parked('xmain.en', 'xmain.p0')]
-    analog = {'clk_ref', 'sdm_clk', 'fb', 'early', 'in_window', 'rst_n', *counts}
+    analog = {'clk_ref', 'sdm_clk', 'fb', 'early', 'in_window', 'in_near', 'rst_n', *counts}
     logic, outputs = logic_interface(vvp, codes, RATIO, analog, work / 'logic.vcd')
     body += logic
     probes = [f'v({node})' for node in ('xmain.ref_m', 'fb', 'xmain.p0', 'xmain.en', 'run', 'lock',
@@ -573,7 +577,7 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
     # With run low at an edge the ring is stopped and fb is the divider's held level, not a feedback edge.
     errors = np.where(run, errors, np.nan)
     # the filter's registered word, which the bank takes half an sdm_clk after each strobe
-    changes = loopmeasure.read_vcd(vcd, ['loop_filter.fine', 'loop_filter.coarse'])
+    changes = loopmeasure.read_vcd(vcd, ['loop_filter.fine', 'loop_filter.coarse', 'loop_filter.gear'])
     values = {}
     for name, (change_times, words) in changes.items():
         index = np.searchsorted(change_times, reference + 1e-9, side='right') - 1
@@ -586,7 +590,8 @@ def cycle_figures(deck, vcd, vdd, nodes, cycles, latched=()):
     word = values['loop_filter.fine'] / 64
     coarse = values['loop_filter.coarse']
     figures = dict(reference=reference, feedback=feedback, ring=ring, errors=errors, lock=lock, run=run,
-                   word=word, coarse=coarse, code=coarse * logic_cf_ratio() / 64 + word)
+                   word=word, coarse=coarse, gear=values['loop_filter.gear'],
+                   code=coarse * logic_cf_ratio() / 64 + word)
 
     # Decision to bank, where the logic has a strobe. The strobe signal rises with the rising sdm_clk that
     # first sees fb high and acts on the falling edge after it; the latch takes the word on the next rising
@@ -632,7 +637,7 @@ def report(label, figures, period):
         text = 'none' if np.isnan(error) else f'{error * 1e12:+.1f} ps'
         line = (f'# {label} cycle {k}: phase error {text}, lock {figures["lock"][k]}, run {figures["run"][k]}'
                 f'{" (phase sync)" if not figures["run"][k] else ""}, fine {figures["word"][k]:.3f}, '
-                f'coarse {figures["coarse"][k]}')
+                f'coarse {figures["coarse"][k]}, gear {figures["gear"][k]}')
         if latency is not None and not np.isnan(error):
             strobe, bank = latency[0][k], latency[1][k]
             line += ', strobe ' + ('none' if np.isnan(strobe) else f'{strobe:.1f}') + ' and bank '
@@ -827,6 +832,16 @@ def main():
             print(f'count_error = {count}')
             print(f'# {label}')
             print(f'wrong_sign_corrections = {wrong}')
+        try:
+            peak = loopmeasure.in_lock_peak(in_lock['errors'], IN_LOCK_LAST)
+            turned = loopmeasure.turn_back_cycle(in_lock['errors'])
+        except loopmeasure.MeasureError as error:
+            print(f'# in_lock_peak_ps not measured: {label}: {error}')
+        else:
+            print(f'# {label}: the error turned back at cycle {turned}' if turned is not None
+                  else f'# {label}: the error never turned back')
+            print(f'# {label}, largest error over the last {IN_LOCK_LAST} cycles')
+            print(f'in_lock_peak_ps = {peak * 1e12:.1f}')
 
     ledger.report(f'loop bench, {corner}', time.time() - start)
 

@@ -380,7 +380,7 @@ def relock_figures(params, seed):
     return figures
 
 
-def listed_misses(params, seed):
+def listed_misses(params, seed, wander):
     """The listed misses of the model's tests, re-run on the measured table: (name, figure text, passed)."""
     rows = []
 
@@ -401,7 +401,6 @@ def listed_misses(params, seed):
     rows.append(('settling of 24 to 12 and 12 to 24 at a 0.42% residual and 50 ps skew',
                  f'worst cycle {max(settle)} (at most 30)', max(settle) <= 30))
 
-    cycle, wander = loop_model.tracking_figures(params, 12)
     rows.append(('modulator wander at N = 12', f'{wander:.2f} ps (at most 11)', wander <= 11.0))
     return rows
 
@@ -472,10 +471,23 @@ def main():
     print(f'# cold start: band measurement {loop_model.cold_start_length()} cycles, then the first lock at N = 24')
     print(f'cold_start_cycles = {worst_cold}')
 
+    wanders = {}
     for ratio in (12, 24):
-        cycle, wander = loop_model.tracking_figures(params, ratio)
-        print(f'# tracking at N = {ratio}: limit cycle {cycle:.2f} ps, modulator wander {wander:.2f} ps (model)')
-    for name, figure, passed in listed_misses(params, seed):
+        cycle, wanders[ratio] = loop_model.tracking_figures(params, ratio)
+        print(f'# tracking at N = {ratio}: limit cycle {cycle:.2f} ps, modulator wander {wanders[ratio]:.2f} ps (model)')
+
+    worst_hold = 0.0
+    for ratio in (12, 24):
+        peak, step, phase, kept = loop_model.hold_excursion(params, ratio)
+        print(f'# hold at N = {ratio}: peak {peak * 1e12:.1f} ps after a step of {step:+d} fine LSB in lock at the '
+              f'tracking floor, sdm_clk phase {phase}, worst of both steps and four phases'
+              + ('' if kept else '; a case lost the flag or the window'))
+        worst_hold = max(worst_hold, peak)
+    print(f'# near window {params.near[0] * 1e12:+.1f} to {params.near[1] * 1e12:+.1f} ps: the lockdet bench figure '
+          f'at {corner} without mismatch')
+    print(f'hold_excursion_ps = {worst_hold * 1e12:.1f}')
+
+    for name, figure, passed in listed_misses(params, seed, wanders[12]):
         print(f'# listed miss of the model tests, {name}: {figure}, {"passed" if passed else "missed"}')
 
 

@@ -44,7 +44,7 @@ def fine_mid(ports):
 
 
 CODES = re.compile(r'(band|rep_band|c|f|n|m)(\d+)')
-OUTPUTS = re.compile(r'early|in_window|sdm_clk|fb|(cnt|ph)_(main|l|h)\d+')
+OUTPUTS = re.compile(r'early|in_window|in_near|sdm_clk|fb|(cnt|ph)_(main|l|h)\d+')
 
 
 def code_inputs(ports, ramp):

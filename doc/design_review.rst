@@ -335,8 +335,8 @@ Review of the loop at every corner
 The loop was read again once it met its rows at tt, ss and ff: netlists, benches, logic, notes and the figures
 of the whole sign-off runs. The rows below are the ones that the blocks about to be drawn rest on. Each
 figure names its run: the whole sign-off run of commit 6dc6fe2 in a clean clone, on the schematic, unless it
-says otherwise. V2, V8 to V13 and V15 belong to the tracking gears, the logic's timing and the run cost, and are not in
-this table yet.
+says otherwise. V8 to V11 and V15 belong to the logic's timing, the detector's drivers and the run cost, and are
+not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -357,6 +357,20 @@ this table yet.
      - ``phasesync`` bench, restart_code row (first four periods within ±0.1%): -0.002, -0.002 and -0.005% at tt, ss
        and ff in the whole sign-off run of commit 6dc6fe2, whose case and reference restart lie on a grid
        of a hundredth of a period (on the earlier grid of a thirtieth the ff case read -0.268%)
+   * - V2
+     - serious
+     - At the tracking floor (Kp 3/32, Ki 3/128 fine LSB) a frequency step of one fine LSB walks the phase about
+       50 ps a reference period and the integral needs some 40 periods to cancel it, so in the model the error
+       peaked at 612 to 644 ps (placeholder tables, tt) and the flag was lost. A supply step of 2 to 3 mV is the
+       same step. Before the bank repair (V3) the in-lock runs walked 25 to 50 ps a period and did not turn back
+       within ten cycles, at ss to -486 ps against a 658 ps window.
+     - Gears rise on the size of the error. The lock detector has a near window of M / 4 buffers (lockdet), a
+       miss of it sets the second gear (Kp 3/4 fine LSB) in pi_filter and in the model alike, and only sign
+       changes lower the gear again. The walk of the in-lock runs came from the bank's floating off units and
+       went with V3.
+     - ``model`` bench, hold_excursion row (at most 190 ps); ``loop`` bench, in_lock_peak row (at most 200 ps)
+       with the cycle at which the error turned back in its log; cocotb ``frequency_step_in_tracking`` and
+       ``filter_gain_schedule``; ``tests/test_model.py`` hold cases, one without the near window
    * - V3
      - serious
      - Off bank units left their channel node floating, so the period depended on how the ring was started
@@ -396,6 +410,23 @@ this table yet.
        strengthened so that rising and falling lines arrive together.
      - ``dco`` bench, code_step row (at most 3 ps): 0.35, 0.26 and 2.00 ps at tt, ss and ff, with the
        lines 16.4, 16.3 and 10.7 ps apart
+   * - V12
+     - serious
+     - A gear rise after four equal decisions let a one-LSB step at ff build 207 ps before the first doubling and
+       peak at 413 to 488 ps, outside the 396 ps window.
+     - No rise on runs of signs; the near window of V2 instead, with the swap's own gain boost removed since the
+       near window covers a swap's step. The window's early edge sat a flop setup time early (-188.5 ps at ss),
+       and two dummy loads on that flop's clock bring it to -83.0, -118.2 and -43.9 ps at tt, ss and ff
+       (lockdet bench, note on the near window).
+     - ``model`` bench hold_excursion row; ``lockdet`` bench near_window row; cocotb ``swap_in_lock``
+   * - V13
+     - serious
+     - The same rule hunted at N = 12: the floor moves the phase 4.8 ps a period, less than the modulator's wander,
+       so the wander made runs of four, and the gear sat above the floor 44 to 61% of the time in lock.
+     - As V12. The near window's edges stay outside the limit cycle, the wander and the detector offset, so the
+       wander cannot raise the gear. On the model bench's tables of commit 6dc6fe2, nominal and six mismatch
+       samples at each corner, no tracking run at N = 12 or 24 left the floor gear.
+     - ``model`` bench and ``loop`` bench limit-cycle and wander figures; relock rows
    * - V14
      - serious
      - A replica header with under 0.1% of drop would need six to seven times its 1,600 µm of pfet and would

@@ -74,12 +74,20 @@ class CornerParams:
     tracking_error: float = 0.0     # main ring period change not seen by the replicas
     placeholder: bool = False
     source: str = ''
+    near: tuple = None              # near-window edges (early, late) in s; the corner's NEAR_WINDOWS when None
 
     def __post_init__(self):
         if len(self.bands) != BANDS:
             raise ValueError(f'{len(self.bands)} bands, expected {BANDS}')
         if not (math.isfinite(self.window) and self.window > 0):
             raise ValueError('window must be positive')
+        if self.near is None:
+            if self.corner not in NEAR_WINDOWS:
+                raise ValueError(f'no near window given and none measured at corner {self.corner!r}')
+            object.__setattr__(self, 'near', NEAR_WINDOWS[self.corner])
+        early, late = self.near
+        if not (math.isfinite(early) and math.isfinite(late) and early < 0 < late):
+            raise ValueError(f'near window {self.near} must hold zero between finite edges')
 
     def with_changes(self, **changes):
         return replace(self, **changes)
@@ -96,6 +104,9 @@ _PLACEHOLDER_SCALE = {'tt': 1.0, 'ss': 1.0 / 0.65, 'ff': 1.0 / 1.4}
 
 # Lock window TLD at M = 8, measured on the lockdet bench (schematic) at each corner
 LOCK_WINDOWS = {'tt': 502.9e-12, 'ss': 658.2e-12, 'ff': 395.3e-12}
+
+# Near-window edges at M = 8, fb early and fb late against ref_m, from the same bench
+NEAR_WINDOWS = {'tt': (-83.0e-12, 75.2e-12), 'ss': (-118.2e-12, 96.7e-12), 'ff': (-43.9e-12, 77.1e-12)}
 
 
 def placeholder(corner='tt'):
@@ -132,8 +143,9 @@ def _ordered(rows, where):
     return [row for _, row in sorted(zip(numbers, rows), key=lambda pair: pair[0])]
 
 
-def load_json(path, window=None):
-    """Table written by the fea bench, one entry a band; window (s) is given where the file has none."""
+def load_json(path, window=None, near=None):
+    """Table written by the fea bench, one entry a band; window (s) is given where the file has none, and the
+    near window where it is not the corner's."""
     path = Path(path)
     data = json.loads(path.read_text())
     if window is None:
@@ -148,6 +160,7 @@ def load_json(path, window=None):
         restart_skew=float(data.get('restart_skew_ps', 0.0)) * 1e-12,
         placeholder=bool(data.get('placeholder', False)),
         source=str(data.get('source', path)),
+        near=near,
     )
 
 

@@ -256,6 +256,31 @@ def in_lock_figures(reference, feedback, ring, errors, lock, code, ratio, ref_pe
     return lock_at, count, wrong
 
 
+
+def in_lock_peak(errors, last=5):
+    """Largest phase error magnitude (s) over the last cycles of a run; a missing edge there fails."""
+    errors = np.asarray(errors, dtype=float)
+    if last < 1 or len(errors) < last:
+        raise MeasureError(f'{len(errors)} cycles, at least {last} needed')
+    tail = errors[-last:]
+    if np.isnan(tail).any():
+        raise MeasureError(f'a feedback edge is missing in the last {last} cycles')
+    return float(np.abs(tail).max())
+
+
+def turn_back_cycle(errors):
+    """First cycle at which the error magnitude falls and never again reaches the largest one before it.
+
+    None when the error never turns back, for example while it walks away from zero.
+    """
+    size = np.abs(np.asarray(errors, dtype=float))
+    if len(size) < 2 or np.isnan(size).any():
+        raise MeasureError('turn-back needs two or more cycles with a feedback edge each')
+    for k in range(1, len(size)):
+        if size[k] < size[k - 1] and size[k:].max() < size[:k].max():
+            return k
+    return None
+
 def codes_for_period(target, tmin, coarse_step, fine_step, top_coarse=127, top_fine=31, fine_mid=16):
     """Coarse code and fine word (5.6) at which tmin + coarse*coarse_step + fine*fine_step equals target.
 

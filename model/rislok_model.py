@@ -24,6 +24,7 @@ class LogicSettings:
     integral_shift: int = 2        # Ki = Kp/4 in every gear
     acquisition_gear: int = 0      # the first gear holds until the flag, see the note on the gear floors
     tracking_gear: int = 5
+    near_gear: int = 2             # set by a miss of the near window, Kp 3/4 fine LSB
     fine_low: int = 8
     fine_high: int = 55
     status_flops: int = 2          # synchroniser of the lock flag and the loss into clk_ref
@@ -167,11 +168,16 @@ class PiFilter:
         kp = self.first >> gear
         return kp, kp >> self.settings.integral_shift
 
-    def sample(self, early, lock, cf_ratio):
+    def sample(self, early, lock, cf_ratio, near=True):
         s = self.settings
         change = self.last_valid and early != self.last_early
         floor_gear = s.tracking_gear if lock else s.acquisition_gear
-        gear = self.gear + 1 if change and self.gear < floor_gear else self.gear
+        if not near and self.gear > s.near_gear:
+            gear = s.near_gear
+        elif change and self.gear < floor_gear:
+            gear = self.gear + 1
+        else:
+            gear = self.gear
         kp, ki = self.gains(gear)
         stepped = self.integral + (ki if early else -ki)
 
@@ -240,6 +246,7 @@ class Trace:
     phase_error: list = field(default_factory=list)
     early: list = field(default_factory=list)
     in_window: list = field(default_factory=list)
+    in_near: list = field(default_factory=list)
     lock: list = field(default_factory=list)
     band: list = field(default_factory=list)
     coarse: list = field(default_factory=list)
@@ -293,9 +300,9 @@ class Loop:
         self.bank_coarse = 0
         self.bank_fine = FINE_MID
 
-        # detector outputs: (ready time, early, in_window) of the latest edge and the values before it
-        self.detector = (0.0, 0, 0)
-        self.detector_before = (0, 0)
+        # detector outputs: (ready time, early, in_window, in_near) of the latest edge and the values before it
+        self.detector = (0.0, 0, 0, 0)
+        self.detector_before = (0, 0, 0)
 
         # lock filter, on the strobe
         self.flag = False
@@ -382,7 +389,7 @@ class Loop:
             self.errors[self.origin + self.fb_count] = error
         self.detector_before = self.detector[1:]
         self.detector = (max(time, reference), int(error < self.params.detector_offset),
-                         int(abs(error) < self.params.window))
+                         int(abs(error) < self.params.window), self.near(error))
         if self.settings.latency is None:
             self.fb_waiting, self.fb_half = self.fb_count, self.half
         else:
@@ -448,9 +455,9 @@ class Loop:
             return False
         if self.hold:
             return False
-        ready, early, in_window = self.detector
+        ready, early, in_window, in_near = self.detector
         if self.ring_time < ready:
-            early, in_window = self.detector_before
+            early, in_window, in_near = self.detector_before
         s = self.settings
         lock = self.flag
 
@@ -466,8 +473,12 @@ class Loop:
                     self.flag = False
                     self.lost = True
 
-        self.filter.sample(early, lock, self.calibration.cf_ratio[self.band])
+        self.filter.sample(early, lock, self.calibration.cf_ratio[self.band], in_near)
         return True
+
+    def near(self, error):
+        early, late = self.params.near
+        return int(early < error < late)
 
     # sequencer
 
@@ -587,6 +598,7 @@ class Loop:
             trace.phase_error.append(error)
             trace.early.append(int(error < self.params.detector_offset) if not math.isnan(error) else 0)
             trace.in_window.append(int(abs(error) < self.params.window) if not math.isnan(error) else 0)
+            trace.in_near.append(self.near(error) if not math.isnan(error) else 0)
             trace.lock.append(lock)
             trace.band.append(band)
             trace.coarse.append(coarse)
@@ -857,6 +869,56 @@ def tracking_figures(params, ratio, settings=LogicSettings(), band=None):
     integer = exact_codes(params, ratio, band)[2] >> 6
     worst = max(wander(params, ratio, (integer << 6) + fraction, band) for fraction in range(64))
     return cycle * 1e12, worst * 1e12
+
+
+# a frequency step held at the tracking floor
+
+HOLD_SETTLE = 100
+HOLD_CYCLES = 100
+HOLD_STEPS = (1, -1)
+
+
+def hold_trace(params, ratio, step, settings=LogicSettings(), band=None):
+    """Loop in lock at the tracking floor whose ring period moves by step fine LSB after HOLD_SETTLE edges.
+
+    The bank takes the modulator's output, as in the logic, and the run goes on HOLD_CYCLES edges.
+    """
+    rng = np.random.default_rng(1)
+    band, coarse, exact = exact_codes(params, ratio, band)
+    loop = Loop(params, settings, calibrate(params.bands, rng), ratio, rng)
+    loop.band = band
+    loop.filter.load(coarse, exact)
+    loop.filter.gear = settings.tracking_gear
+    loop.flag = True
+    loop.hits = settings.lock_count
+    loop.start_ring(0.0, restart=False)
+    loop.run(HOLD_SETTLE - 1)
+
+    periods = params.bands[band]
+    lsb = periods.fine_step / periods.period(coarse, exact / 64)
+    loop.params = params.with_changes(tracking_error=(1 + params.tracking_error) * (1 + step * lsb) - 1)
+    loop.run(HOLD_SETTLE + HOLD_CYCLES)
+    return loop.trace
+
+
+def hold_excursion(params, ratio, settings=LogicSettings(), band=None):
+    """Worst peak phase error (s) after a step of one fine LSB either way, over the four sdm_clk phases.
+
+    Returns (peak, step, phase, kept), kept False when a case lost the flag or the window.
+    """
+    worst = (0.0, None, None, True)
+    kept = True
+    for step in HOLD_STEPS:
+        for phase in range(4):
+            trace = hold_trace(params, ratio, step, replace(settings, prescaler_phase=phase, latency=None), band)
+            errors = np.asarray(trace.phase_error[HOLD_SETTLE:], dtype=float)
+            if np.isnan(errors).all():
+                raise ValueError(f'no feedback edge after the step at N = {ratio}')
+            kept = kept and not trace.events and all(trace.lock[HOLD_SETTLE:]) and not np.isnan(errors).any()
+            peak = float(np.nanmax(np.abs(errors)))
+            if peak > worst[0]:
+                worst = (peak, step, phase, True)
+    return worst[:3] + (kept,)
 
 
 def main():

@@ -2,24 +2,24 @@
 // Bang-bang PI filter on the fine word, updated on the detector strobe in the ring's domain.
 // After a sync it starts at kp_first fine LSB with Ki = Kp/4, the integral running from the first
 // sample, and both gains halve at each sign change of early down to a floor: ACQ_GEAR before lock,
-// track_gear once lock is flagged. The flag only lowers the floor and never halves the gains itself.
+// track_gear once lock is flagged. A strobe with near low takes any gear above NEAR_GEAR straight
+// back to it, so that a small frequency step in tracking is taken up inside the lock window.
 // The integral is kept relative to the estimate's word (base), which the reference side changes only
 // while the ring is stopped. When the fine level nears either end of the bank, one coarse step is
-// swapped for cf_ratio fine LSB, and a swap in lock raises the gains by BOOST_GEARS for BOOST_STROBES
-// strobes, because the swap's step ratio can leave up to 0.1% of frequency error.
+// swapped for cf_ratio fine LSB.
 module pi_filter #(
     parameter int KI_SHIFT = 2,
     parameter int ACQ_GEAR = 0,
     parameter int FINE_LOW = 8,         // integer fine codes that start a re-centring swap
     parameter int FINE_HIGH = 55,
-    parameter int BOOST_GEARS = 2,
-    parameter int BOOST_STROBES = 16
+    parameter int NEAR_GEAR = 2
 ) (
     input  logic        sdm_clk,
     input  logic        clear,          // first gear, proportional off, word taken directly
     input  logic        reload,         // new estimate, integral and coarse offset to zero
     input  logic        strobe,
     input  logic        early,
+    input  logic        near,           // error inside the near window
     input  logic        lock,
     input  logic [2:0]  kp_first,       // fine LSB
     input  logic [2:0]  track_gear,
@@ -41,7 +41,6 @@ module pi_filter #(
     logic signed [W-1:0] integral, proportional;
     logic signed [7:0]   offset;
     logic                last_valid, last_early;
-    logic [4:0]          boost;
 
     // word from a state
     function automatic logic [11:0] word(input logic [11:0] base, input logic signed [W-1:0] sum);
@@ -68,18 +67,25 @@ module pi_filter #(
 
     for (genvar e = 0; e < 2; e++) begin : outcome
         logic                change, swap_up, swap_down, end_up, end_down;
-        logic [2:0]          gear_next, shift;
+        logic [2:0]          gear_next;
         logic signed [W-1:0] kp, ki, error_p, error_i, stepped, level, swap;
         logic signed [W-1:0] integral_next, proportional_next;
         logic signed [7:0]   offset_next;
         logic [6:0]          coarse_next;
         logic [11:0]         fine_next;
 
-        assign change    = last_valid && (last_early != 1'(e));
-        assign gear_next = (change && gear < floor_gear) ? gear + 3'd1 : gear;
-        assign shift     = boost == '0 ? gear_next : (gear_next > 3'(BOOST_GEARS) ? gear_next - 3'(BOOST_GEARS) : '0);
+        assign change = last_valid && (last_early != 1'(e));
 
-        assign kp      = (W'(kp_first) <<< FRAC) >>> shift;
+        always_comb begin
+            if (!near && gear > 3'(NEAR_GEAR))
+                gear_next = 3'(NEAR_GEAR);
+            else if (change && gear < floor_gear)
+                gear_next = gear + 3'd1;
+            else
+                gear_next = gear;
+        end
+
+        assign kp      = (W'(kp_first) <<< FRAC) >>> gear_next;
         assign ki      = kp >>> KI_SHIFT;
         assign error_p = e ? kp : -kp;
         assign error_i = e ? ki : -ki;
@@ -121,17 +127,12 @@ module pi_filter #(
         end
     end
 
-    // gain boost after a swap in lock, and the band ends for the sequencer
+    // band ends for the sequencer
     always_ff @(negedge sdm_clk or posedge clear) begin
         if (clear) begin
-            boost     <= '0;
             band_low  <= 1'b0;
             band_high <= 1'b0;
         end else if (strobe) begin
-            if (lock && (early ? outcome[1].offset_next != offset : outcome[0].offset_next != offset))
-                boost <= 5'(BOOST_STROBES);
-            else if (boost != '0)
-                boost <= boost - 5'd1;
             band_low  <= band_low || (early ? outcome[1].end_up : outcome[0].end_up);
             band_high <= band_high || (early ? outcome[1].end_down : outcome[0].end_down);
         end

@@ -22,6 +22,7 @@ module rislok_ctrl #(
     input  logic        fb,
     input  logic        early,
     input  logic        in_window,
+    input  logic        in_near,
     input  logic        reg_we,
     input  logic [2:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
@@ -252,7 +253,7 @@ module rislok_ctrl #(
 
     pi_filter #(.ACQ_GEAR(ACQ_GEAR)) loop_filter (
         .sdm_clk, .clear(ring_hold), .reload(ring_reload),
-        .strobe, .early, .lock, .kp_first, .track_gear,
+        .strobe, .early, .near(in_near), .lock, .kp_first, .track_gear,
         .cf_ratio,
         .base_coarse(word_coarse), .base_fine(word_fine),
         .coarse(pi_coarse), .fine(pi_fine),

@@ -1,6 +1,7 @@
-* lockdet: in_window = 1 when |t(fb) - t(ref_m)| < M x tau_buf, M = 8 m3 + 4 m2 + 2 m1 + m0
+* lockdet: in_window = 1 when |t(fb) - t(ref_m)| < M x tau_buf, M = 8 m3 + 4 m2 + 2 m1 + m0, and
+* in_near = 1 when |t(fb) - t(ref_m)| < (M / 4) x tau_buf, M / 4 rounded down (2 m3 + m2)
 
-.subckt lockdet vdd vss ref_m fb m0 m1 m2 m3 in_window
+.subckt lockdet vdd vss ref_m fb m0 m1 m2 m3 in_window in_near
 
 * input buffers, one on each net so that ref_m and fb carry equal loads
 xinr vdd vss ref_m r0 ld_buf
@@ -106,10 +107,63 @@ xlower vdd vss rx4 f4 lower lower_n ld_dff
 xwin vdd vss upper lower_n win_n ld_nand2
 xout vdd vss win_n in_window ld_inv
 
+* Near window. Its own short lines, sections of 1 and 2 buffers behind muxes on m2 and m3, give a quarter
+* of the programmable delay, because a fixed tap inside the long line would give M / 4 for one M only.
+* Below M = 4 the near window closes and in_near stays low.
+xrn0b0 vdd vss r0 rn0d ld_buf
+xrn0s vdd vss rn0d m2 rn0s ld_nand2
+xrn0p vdd vss r0 m2b rn0p ld_nand2
+xrn0o vdd vss rn0s rn0p rn1 ld_nand2
+xrn1b0 vdd vss rn1 rn1_1 ld_buf
+xrn1b1 vdd vss rn1_1 rn1d ld_buf
+xrn1s vdd vss rn1d m3 rn1s ld_nand2
+xrn1p vdd vss rn1 m3b rn1p ld_nand2
+xrn1o vdd vss rn1s rn1p rn2 ld_nand2
+
+xfn0b0 vdd vss f0 fn0d ld_buf
+xfn0s vdd vss fn0d m2 fn0s ld_nand2
+xfn0p vdd vss f0 m2b fn0p ld_nand2
+xfn0o vdd vss fn0s fn0p fn1 ld_nand2
+xfn1b0 vdd vss fn1 fn1_1 ld_buf
+xfn1b1 vdd vss fn1_1 fn1d ld_buf
+xfn1s vdd vss fn1d m3 fn1s ld_nand2
+xfn1p vdd vss fn1 m3b fn1p ld_nand2
+xfn1o vdd vss fn1s fn1p fn2 ld_nand2
+
+* near bypass lines, loaded like the long bypass lines
+xrnx0p vdd vss r0 vdd rnx0p ld_nand2
+xrnx0o vdd vss vdd rnx0p rnx1 ld_nand2
+xrnx1p vdd vss rnx1 vdd rnx1p ld_nand2
+xrnx1o vdd vss vdd rnx1p rnx2 ld_nand2
+xrnx1dum vdd vss rnx1 rnx1dum ld_buf
+
+xfnx0p vdd vss f0 vdd fnx0p ld_nand2
+xfnx0o vdd vss vdd fnx0p fnx1 ld_nand2
+xfnx1p vdd vss fnx1 vdd fnx1p ld_nand2
+xfnx1o vdd vss vdd fnx1p fnx2 ld_nand2
+xfnx1dum vdd vss fnx1 fnx1dum ld_buf
+
+* Both flops want fb a setup time ahead of their clock, which moves the window early by that time (33 ps
+* at tt, 47 at ss, 4 at ff). A step that walks fb early then ran 140 to 190 ps before the gear rose. Two
+* dummy loads on the lower flop's clock move its edge back by 57, 70 and 43 ps at tt, ss and ff. A second
+* buffer in place of the inverter put the ff edge at -34 ps, within reach of the limit cycle and offset.
+xrnxl0 vdd vss rnx2 rnxl0 ld_buf
+xrnxl1 vdd vss rnx2 rnxl1 ld_inv
+
+xnupper vdd vss rn2 fnx2 nupper nupper_n ld_dff
+xnlower vdd vss rnx2 fn2 nlower nlower_n ld_dff
+xnwin vdd vss nupper nlower_n near_n ld_nand2
+xnout vdd vss near_n in_near ld_inv
+
 * wire load, estimate
 cr4 r4 vss 3f
 crx4 rx4 vss 3f
 cf4 f4 vss 3f
 cfx4 fx4 vss 3f
 cwin in_window vss 5f
+crn2 rn2 vss 3f
+crnx2 rnx2 vss 3f
+cfn2 fn2 vss 3f
+cfnx2 fnx2 vss 3f
+cnear in_near vss 5f
 .ends

@@ -1,14 +1,14 @@
 * Rislok analog top: main ring with its latch, counter, divider, detectors and output buffer, two replicas
 
 .subckt rislok_analog vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 rep_en
-+ rep_band0 rep_band1 rep_band2 run n0 n1 n2 n3 n4 m0 m1 m2 m3 early in_window clk_ref sdm_clk fb cnt_main0
++ rep_band0 rep_band1 rep_band2 run n0 n1 n2 n3 n4 m0 m1 m2 m3 early in_window in_near clk_ref sdm_clk fb cnt_main0
 + cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5 cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1
 + ph_main2 ph_main3 ph_main4 cnt_l0 cnt_l1 cnt_l2 cnt_l3 cnt_l4 cnt_l5 cnt_l6 cnt_l7 cnt_l8 cnt_l9 ph_l0 ph_l1
 + ph_l2 ph_l3 ph_l4 cnt_h0 cnt_h1 cnt_h2 cnt_h3 cnt_h4 cnt_h5 cnt_h6 cnt_h7 cnt_h8 cnt_h9 ph_h0 ph_h1 ph_h2
 + ph_h3 ph_h4
 
 xmain vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 run n0 n1 n2 n3 n4
-+ m0 m1 m2 m3 early in_window clk_ref sdm_clk fb cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
++ m0 m1 m2 m3 early in_window in_near clk_ref sdm_clk fb cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4 rislok_main
 xreplicas vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cnt_l0 cnt_l1 cnt_l2 cnt_l3 cnt_l4
 + cnt_l5 cnt_l6 cnt_l7 cnt_l8 cnt_l9 ph_l0 ph_l1 ph_l2 ph_l3 ph_l4 cnt_h0 cnt_h1 cnt_h2 cnt_h3 cnt_h4 cnt_h5
@@ -18,11 +18,11 @@ xreplicas vdd vss clk_ref rep_en rep_band0 rep_band1 rep_band2 n0 n1 n2 n3 n4 cn
 
 * Main ring with everything around it
 .subckt rislok_main vdd vss ref_in clk_out band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 run n0 n1 n2 n3 n4
-+ m0 m1 m2 m3 early in_window clk_ref sdm_clk fb cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
++ m0 m1 m2 m3 early in_window in_near clk_ref sdm_clk fb cnt_main0 cnt_main1 cnt_main2 cnt_main3 cnt_main4 cnt_main5
 + cnt_main6 cnt_main7 cnt_main8 cnt_main9 ph_main0 ph_main1 ph_main2 ph_main3 ph_main4
 
 xio vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 cq0 cq1 cq2 cq3
-+ cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window rislok_periphery
++ cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window in_near rislok_periphery
 
 * forwarded clock
 xout vdd vss p0 clamp clk_out outbuf
@@ -120,7 +120,7 @@ cbuf2 buf2 vss 2f
 * detectors. The loop bench's settling run places this with a behavioural ring and divider in place of the
 * transistor ones.
 .subckt rislok_periphery vdd vss ref_in clk_ref ref_m run p0 en clamp sdm_clk band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 fq0 fq1 fq2 fq3 fq4 fq5 fb m0 m1 m2 m3 early in_window in_near
 
 * reference
 xrefbuf vdd vss ref_in clk_ref refbuf
@@ -141,7 +141,7 @@ csdm sdm_clk vss 5f
 
 * detectors
 xbbpd vdd vss ref_m fb early bbpd
-xlockdet vdd vss ref_m fb m0 m1 m2 m3 in_window lockdet
+xlockdet vdd vss ref_m fb m0 m1 m2 m3 in_window in_near lockdet
 cfb fb vss 8f
 * wire load, estimate
 

@@ -218,6 +218,32 @@ def test_in_lock_figures_count_and_failures():
         lm.in_lock_figures(reference, feedback[:3], ring, errors, lock, code, 24, PERIOD)
 
 
+
+def test_in_lock_peak_takes_the_last_five_in_either_order():
+    errors = [300e-12, -250e-12, 10e-12, -40e-12, 20e-12, 35e-12, -5e-12]
+    assert lm.in_lock_peak(errors) == pytest.approx(40e-12)
+    assert lm.in_lock_peak(errors[:2] + errors[2:][::-1]) == pytest.approx(40e-12)
+    assert lm.in_lock_peak(errors, last=7) == pytest.approx(300e-12)
+
+
+def test_in_lock_peak_failures():
+    with pytest.raises(lm.MeasureError):
+        lm.in_lock_peak([1e-12, 2e-12, 3e-12])
+    with pytest.raises(lm.MeasureError):
+        lm.in_lock_peak([1e-12, 2e-12, np.nan, 3e-12, 4e-12, 5e-12])
+
+
+def test_turn_back_cycle():
+    assert lm.turn_back_cycle([-75e-12, -83e-12, 53e-12, -17e-12, 25e-12]) == 2
+    assert lm.turn_back_cycle([-20e-12, -45e-12, -70e-12, -96e-12]) is None
+    assert lm.turn_back_cycle([-96e-12, -70e-12, -45e-12, -20e-12]) == 1
+    # a dip that the error grows out of again is not a turn
+    assert lm.turn_back_cycle([-20e-12, -60e-12, -50e-12, -90e-12, -40e-12]) == 4
+    with pytest.raises(lm.MeasureError):
+        lm.turn_back_cycle([10e-12, np.nan, 5e-12])
+    with pytest.raises(lm.MeasureError):
+        lm.turn_back_cycle([10e-12])
+
 def test_codes_for_period():
     # 1500 ps + 34 coarse steps of 4 ps + 15.25 fine steps of 2 ps = 1666.5 ps
     coarse, fine = lm.codes_for_period(1666.5e-12, 1500e-12, 4e-12, 2e-12)

@@ -217,6 +217,38 @@ def test_gains_halve_only_at_sign_changes_down_to_the_floor_of_the_flag():
     assert pi.integral == before - ki and pi.proportional == -kp
 
 
+
+def test_near_miss_sets_the_second_gear_and_sign_changes_lower_it_again():
+    pi = model.PiFilter(model.LogicSettings())
+    pi.load(80, MID)
+    for early in (1, 0, 1, 0, 1, 0):
+        pi.sample(early, True, 96)
+    assert pi.gear == 5
+
+    # a miss without a sign change raises the gains at once, and a second miss keeps them
+    pi.sample(0, True, 96, near=False)
+    assert pi.gear == 2 and pi.proportional == -((3 << 12) >> 2)
+    pi.sample(0, True, 96, near=False)
+    assert pi.gear == 2
+
+    # inside the near window only sign changes lower the gear, to the floor and no further
+    pi.sample(0, True, 96)
+    assert pi.gear == 2
+    for early in (1, 0, 1, 0):
+        pi.sample(early, True, 96)
+    assert pi.gear == 5
+
+
+def test_near_miss_never_lowers_the_gains_of_the_first_gears():
+    pi = model.PiFilter(model.LogicSettings())
+    pi.load(80, MID)
+    pi.sample(1, False, 96, near=False)
+    assert pi.gear == 0
+    pi.sample(0, True, 96, near=True)
+    assert pi.gear == 1
+    pi.sample(0, True, 96, near=False)
+    assert pi.gear == 1
+
 def test_sync_keeps_the_integral_and_restarts_the_first_gear():
     pi = model.PiFilter(model.LogicSettings())
     pi.load(80, MID)
@@ -422,6 +454,38 @@ def test_tracking_figures_take_the_band_they_are_given():
     assert model.exact_codes(params, 24, band=chosen - 1)[0] == chosen - 1
 
 
+
+@pytest.mark.parametrize('ratio', (12, 24))
+def test_frequency_step_held_inside_half_the_window_at_tt(ratio):
+    params = dco_table.placeholder('tt')
+    peak, step, phase, kept = model.hold_excursion(params, ratio)
+    assert kept and 60e-12 < peak < 190e-12
+
+
+def test_frequency_step_without_the_near_window_runs_out_of_the_window():
+    params = dco_table.placeholder('tt').with_changes(near=(-1.0, 1.0))
+    peak, _, _, kept = model.hold_excursion(params, 12)
+    assert not kept and peak > 2.5 * 190e-12
+
+
+def test_frequency_step_walks_the_error_the_way_of_its_sign():
+    params = dco_table.placeholder('tt')
+    for step, sign in ((1, 1), (-1, -1)):
+        trace = model.hold_trace(params, 24, step)
+        errors = np.asarray(trace.phase_error[model.HOLD_SETTLE:], dtype=float)
+        assert sign * errors[np.argmax(np.abs(errors))] > 60e-12
+        assert max(trace.gear[model.HOLD_SETTLE:]) == 5 and min(trace.gear[model.HOLD_SETTLE:]) == 2
+        assert trace.gear[-1] == 5 and all(trace.lock[model.HOLD_SETTLE:])
+
+
+def test_near_window_edges_must_hold_zero():
+    with pytest.raises(ValueError):
+        dco_table.placeholder('tt').with_changes(near=(20e-12, 80e-12))
+    with pytest.raises(ValueError):
+        dco_table.placeholder('tt').with_changes(near=(-80e-12, math.nan))
+    with pytest.raises(ValueError):
+        dco_table.CornerParams('nokit', dco_table.placeholder('tt').bands, 500e-12)
+
 def test_tracking_figures_fail_when_the_loop_leaves_the_window():
     params = dco_table.placeholder('tt').with_changes(tracking_error=0.05)
     with pytest.raises(ValueError):
@@ -516,7 +580,8 @@ def longest_lock(lock):
 def test_swapped_early_sign_never_holds_lock(step, monkeypatch):
     right = model.relock_trace(*step, linear('tt'), 1, cycles=100)
     sample = model.PiFilter.sample
-    monkeypatch.setattr(model.PiFilter, 'sample', lambda pi, early, lock, cf: sample(pi, 1 - early, lock, cf))
+    monkeypatch.setattr(model.PiFilter, 'sample',
+                        lambda pi, early, lock, cf, near=True: sample(pi, 1 - early, lock, cf, near))
     relock = model.relock(*step, linear('tt'), seed=1)
     assert relock is None or relock > 12
     wrong = model.relock_trace(*step, linear('tt'), 1, cycles=100)

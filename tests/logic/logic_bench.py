@@ -11,7 +11,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model import calibration
 from model.fea import capture, estimate, estimate_in_table, window_count
-from plant import REF_NS, Plant, ideal_codes, period_ns
+from plant import FINE_STEP, REF_NS, Plant, detector_status, ideal_codes, period_ns, shortest_period_ns
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "fea_windows.csv"
@@ -21,6 +21,7 @@ KP_FIRST = 3                  # fine LSB, rislok_ctrl's defaults
 KI_SHIFT = 2
 ACQ_GEAR = 0
 TRACK_GEAR = 5
+NEAR_GEAR = 2
 STATE_TRACK, STATE_SYNC, STATE_ESTIMATE, STATE_BLANK, STATE_CALIBRATE, STATE_PARK = range(6)
 ADDR_N, ADDR_M, ADDR_K, ADDR_L, ADDR_KP, ADDR_GEAR, ADDR_PARK, ADDR_STATUS = range(8)
 FIRST_EDGE_NS = 180.0         # reference edge that the first feedback edge is aimed at, from the test's start
@@ -51,6 +52,7 @@ async def start(dut, plant, n, period):
     dut.rst_n.value = 0
     dut.early.value = 0
     dut.in_window.value = 0
+    dut.in_near.value = 0
     for name in ("cnt_main", "ph_main", "cnt_l", "ph_l", "cnt_h", "ph_h"):
         getattr(dut, name).value = 0
     now = get_sim_time("ns")
@@ -203,12 +205,14 @@ def bank_fine(value, level):
     return min(63, max(0, (value >> 6) + level))
 
 
-def filter_reference(state, early, lock):
+def filter_reference(state, early, lock, near=True):
     """Next (gear, integral, proportional, last) of pi_filter for one strobe."""
     gear, integral, proportional, last = state
     change = last is not None and early != last
     floor = TRACK_GEAR if lock else ACQ_GEAR
-    if change and gear < floor:
+    if not near and gear > NEAR_GEAR:
+        gear = NEAR_GEAR
+    elif change and gear < floor:
         gear += 1
     kp = (KP_FIRST << FRAC) >> gear
     ki = kp >> KI_SHIFT
@@ -504,26 +508,31 @@ async def lock_cleared_and_first_status_ignored(dut):
 
 @cocotb.test()
 async def filter_gain_schedule(dut):
-    """Halving only at sign changes, the acquisition floor before lock, the tracking floor once locked."""
+    """Halving only at sign changes, the acquisition floor before lock, the tracking floor once locked, and
+    the rise to the near gear on a near miss."""
     plant = await bring_up_manual(dut, n=16)
     for _ in range(2):              # edge 2's feedback rise is the dropped first status
         await to_falling(dut)
 
-    async def status(early, in_window):
-        plant.forced = (early, in_window)
-        await to_falling(dut)
-        return (int(dut.loop_filter.gear.value), dut.loop_filter.integral.value.to_signed(),
-                dut.loop_filter.proportional.value.to_signed())
+    async def follow(state, pattern, label):
+        """Strobes of forced statuses against filter_reference, sample by sample; returns the state and flags."""
+        locks = []
+        for index, reported in enumerate(pattern):
+            early, _, near = detector_status(reported)
+            lock_before = int(dut.lock.value)
+            plant.forced = reported
+            await to_falling(dut)
+            seen = (int(dut.loop_filter.gear.value), dut.loop_filter.integral.value.to_signed(),
+                    dut.loop_filter.proportional.value.to_signed())
+            state = filter_reference(state, early, lock_before, near)
+            assert seen == state[:3], f"{label} sample {index} {reported}: logic {seen}, reference {state[:3]}"
+            locks.append(int(dut.lock.value))
+        return state, locks
 
     # before lock: a hit, then misses with sign changes, down to the acquisition floor
-    state = (0, 0, 0, None)
-    for index, (early, in_window) in enumerate([(1, 1), (0, 0), (1, 0), (0, 0)]):
-        lock_before = int(dut.lock.value)
-        seen = await status(early, in_window)
-        state = filter_reference(state, early, lock_before)
-        assert seen == state[:3], f"acquisition sample {index}: logic {seen}, reference {state[:3]}"
-        if index == 0:
-            assert seen[1] == 3 << (FRAC - 2) and seen[2] == 3 << FRAC, "first gear is not Kp 3 LSB, Ki Kp/4"
+    state, _ = await follow((0, 0, 0, None), [(1, 1)], "acquisition")
+    assert state[1] == 3 << (FRAC - 2) and state[2] == 3 << FRAC, "first gear is not Kp 3 LSB, Ki Kp/4"
+    state, _ = await follow(state, [(0, 0), (1, 0), (0, 0)], "acquisition")
     assert state[0] == ACQ_GEAR, "acquisition floor not reached"
 
     # the misses re-sync the ring: first gear again, integral kept
@@ -538,19 +547,21 @@ async def filter_gain_schedule(dut):
 
     # After the restart the flag comes on the second hit. The third hit has the flag and no sign change,
     # so it must keep the first gear; then the gears go down to the tracking floor and stay there.
-    state = (0, integral, 0, None)
-    pattern = [(1, 1), (1, 1), (1, 1), (0, 1), (1, 1), (0, 1), (1, 1), (0, 1), (1, 1), (1, 1)]
-    locks = []
-    for index, (early, in_window) in enumerate(pattern):
-        lock_before = int(dut.lock.value)
-        seen = await status(early, in_window)
-        state = filter_reference(state, early, lock_before)
-        assert seen == state[:3], f"tracking sample {index}: logic {seen}, reference {state[:3]}"
-        locks.append(int(dut.lock.value))
+    # Near misses at gears 0 and 1 are below the near gear and leave them.
+    pattern = [(1, 1), (1, 1), (1, 1, 0), (0, 1), (0, 1, 0), (1, 1), (0, 1), (1, 1), (0, 1), (1, 1), (1, 1)]
+    state, locks = await follow((0, integral, 0, None), pattern, "tracking")
     assert locks[:2] == [0, 1] and all(locks[1:]), f"lock flag {locks}"
     assert state[0] == TRACK_GEAR, "tracking floor not reached"
-    track_kp = (KP_FIRST << FRAC) >> TRACK_GEAR
-    assert abs(state[2]) == track_kp
+
+    # A near miss at the floor goes to the near gear at once, and a run of equal signs keeps it there.
+    # A near miss at the near gear with a sign change still halves the gains, and one above it raises them.
+    state, locks = await follow(state, [(1, 1, 0)], "near miss")
+    assert state[0] == NEAR_GEAR, f"gear {state[0]} after a near miss at the tracking floor"
+    pattern = [(1, 1), (1, 1), (0, 1, 0), (1, 1), (0, 1, 0), (1, 1), (0, 1), (1, 1), (0, 1), (1, 1)]
+    state, more = await follow(state, pattern, "after the near miss")
+    assert all(locks + more), "lock flag dropped"
+    assert state[0] == TRACK_GEAR, "sign changes did not bring the gear back to the tracking floor"
+    assert abs(state[2]) == (KP_FIRST << FRAC) >> TRACK_GEAR
 
 
 @cocotb.test()
@@ -838,8 +849,9 @@ def ring_copies(dut):
 async def lock_filter_from_registers(dut):
     """K = 3, L = 2, first-gear Kp 5 and tracking gear 3 written in lock act only from the next sync.
 
-    Until the sync the flag survives three misses (L = 4) and the tracking gains stay Kp 3 at gear 5.
-    After it three hits set the flag, two misses clear it, and the gains are Kp 5 down to gear 3.
+    Until the sync the flag survives three misses (L = 4), and the gains keep first-gear Kp 3 with the
+    tracking floor at gear 5, each miss taking them to the near gear. After it three hits set the flag,
+    two misses clear it, and the gains are Kp 5 down to gear 3.
     """
     plant = await bring_up_manual(dut, n=16)
     for _ in range(2):              # edge 2's feedback rise is the dropped first status
@@ -857,15 +869,23 @@ async def lock_filter_from_registers(dut):
         if await read_register(dut, address) != value:
             misses.append(f"register {address} does not read back {value}")
 
-    # the old settings while the loop runs
+    # the old settings while the loop runs, each miss also a near miss
+    filt = dut.loop_filter
+    await to_falling(dut)
+    state = (int(filt.gear.value), filt.integral.value.to_signed(), filt.proportional.value.to_signed(),
+             int(filt.last_early.value))
     pattern = [0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 1]
     for index, window in enumerate(pattern):
         plant.forced = (index & 1, window)
         await to_falling(dut)
-        state = (int(dut.lock.value), int(dut.run.value), ring_copies(dut), int(dut.loop_filter.gear.value),
-                 abs(dut.loop_filter.proportional.value.to_signed()))
-        if state != (1, 1, [2, 4, 3, 5], TRACK_GEAR, (KP_FIRST << FRAC) >> TRACK_GEAR):
-            misses.append(f"status {index} before the sync: lock, run, copies, gear, Kp {state}")
+        state = filter_reference(state, index & 1, 1, window)
+        seen = (int(dut.lock.value), int(dut.run.value), ring_copies(dut), int(filt.gear.value),
+                filt.integral.value.to_signed(), filt.proportional.value.to_signed())
+        if seen != (1, 1, [2, 4, 3, 5], *state[:3]):
+            misses.append(f"status {index} before the sync: lock, run, copies, gear, integral, proportional {seen}, "
+                          f"reference gains {state[:3]}")
+    if state[0] != TRACK_GEAR:
+        misses.append(f"gear {state[0]} at the end of the hits, not the old tracking gear")
     assert not misses, "; ".join(misses)
 
     # a sync, after which the new settings hold
@@ -919,7 +939,7 @@ async def settings_wait_for_relock(dut):
         state = (int(dut.lock.value), int(dut.run.value), ring_copies(dut))
         if state != (1, 1, [2, 4, 3, 5]):
             misses.append(f"edge {index} after the writes: lock, run, copies {state}")
-        if int(filt.boost.value) == 0 and abs(filt.proportional.value.to_signed()) != (KP_FIRST << FRAC) >> int(filt.gear.value):
+        if abs(filt.proportional.value.to_signed()) != (KP_FIRST << FRAC) >> int(filt.gear.value):
             misses.append(f"edge {index} after the writes: Kp {filt.proportional.value.to_signed()}")
     if int(filt.gear.value) != TRACK_GEAR:
         misses.append(f"gear {int(filt.gear.value)} before the relock")
@@ -940,7 +960,7 @@ async def settings_wait_for_relock(dut):
         misses.append(f"lock by edge {locks}, K = 7 sets it on the strobe after edge 15")
     if max(gears) != 4 or gears[-1] != 4:
         misses.append(f"gears {gears}, the tracking floor is 4")
-    if int(filt.boost.value) == 0 and abs(filt.proportional.value.to_signed()) != (4 << FRAC) >> gears[-1]:
+    if abs(filt.proportional.value.to_signed()) != (4 << FRAC) >> gears[-1]:
         misses.append(f"Kp {filt.proportional.value.to_signed()} is not 4 at gear {gears[-1]}")
     assert not misses, "; ".join(misses)
 
@@ -1006,54 +1026,113 @@ async def wake_write(dut, plant):
 # re-centring swap in lock
 
 @cocotb.test()
-async def swap_in_lock_with_gain_boost(dut):
-    """A coarse/fine swap in lock raises the gains by two gears for 16 strobes, then they fall back."""
+async def swap_in_lock(dut):
+    """A coarse/fine swap in lock leaves the gear alone: the gains stay at the tracking gear through the swap
+    and after it, and only a near miss raises them."""
     plant = await bring_up_manual(dut, n=16, coarse=51, fine=55 * 64 + 10)
     for _ in range(2):              # edge 2's feedback rise is the dropped first status
         await to_falling(dut)
     filt = dut.loop_filter
 
-    async def status(early):
-        plant.forced = (early, 1)
+    async def status(early, near=1):
+        plant.forced = (early, 1, near)
         await to_falling(dut)
         return (int(filt.gear.value), filt.integral.value.to_signed(), filt.proportional.value.to_signed(),
-                int(filt.boost.value), filt.offset.value.to_signed())
+                filt.offset.value.to_signed())
 
     # lock, then sign changes down to the tracking gear
     for index in range(12):
         seen = await status(index & 1)
-    assert int(dut.lock.value) == 1 and seen[0] == 5, f"not locked at the tracking gear: {seen}"
-    assert seen[3] == 0 and seen[4] == 0, "swap before the push"
+    assert int(dut.lock.value) == 1 and seen[0] == TRACK_GEAR, f"not locked at the tracking gear: {seen}"
+    assert seen[3] == 0, "swap before the push"
 
     # early until the fine level passes the top
     for count in range(200):
         last = seen
         before = (int(filt.coarse.value), int(filt.direct_fine.value))
         seen = await status(1)
-        if seen[4] != last[4]:
+        if seen[3] != last[3]:
             break
-    assert seen[4] == 1, "no swap up within 200 strobes"
-    kp_track = (3 << FRAC) >> 5
-    assert seen[3] == 16, f"boost {seen[3]} after a swap in lock"
-    assert abs(seen[2]) == kp_track, "the swap's own strobe already boosted"
+    assert seen[3] == 1, "no swap up within 200 strobes"
+    kp_track = (KP_FIRST << FRAC) >> TRACK_GEAR
+    assert seen[0] == TRACK_GEAR and abs(seen[2]) == kp_track, f"gear {seen[0]}, Kp {seen[2]} on the swap's strobe"
     after = (int(filt.coarse.value), int(filt.direct_fine.value))
     assert after[0] == before[0] + 1, f"coarse {before[0]} to {after[0]}"
     drop = (before[1] - after[1]) / 64
     assert 1.9 < drop < 2.2, f"fine word fell by {drop:.2f} codes, the step ratio 2.2 less one integral step"
 
-    # boosted strobes, then back to the tracking gains
+    # tracking gains after the swap, then a near miss
     misses = []
-    for index in range(20):
+    for index in range(21):
         early = index & 1
+        near = int(index < 20)
         last = seen
-        seen = await status(early)
-        kp = (3 << FRAC) >> (3 if index < 16 else 5)
+        seen = await status(early, near)
+        gear = TRACK_GEAR if near else NEAR_GEAR
+        kp = (KP_FIRST << FRAC) >> gear
         step = seen[1] - last[1]
-        if seen[4] != last[4]:
+        if seen[3] != last[3]:
             continue
-        if abs(seen[2]) != kp or abs(step) != kp >> 2 or (step > 0) != bool(early):
-            misses.append(f"strobe {index} after the swap: Kp {seen[2]}, integral step {step}, expected {kp}")
+        if seen[0] != gear or abs(seen[2]) != kp or abs(step) != kp >> 2 or (step > 0) != bool(early):
+            misses.append(f"strobe {index} after the swap: gear {seen[0]}, Kp {seen[2]}, integral step {step}, "
+                          f"expected gear {gear}, Kp {kp}")
     assert int(dut.lock.value) == 1, "lock lost"
+    assert not misses, "; ".join(misses)
+
+
+# frequency step in tracking
+
+STEP_STROBES = 200            # strobes watched after each step
+STEP_PEAK_NS = 0.2            # phase error allowed after a step, well inside the lock window of 0.5 ns
+
+
+@cocotb.test()
+async def frequency_step_in_tracking(dut):
+    """N = 24 locked at the tracking floor on the plant, then the ring slowed by one fine LSB and, once
+    settled, sped up by one fine LSB again. On each step the first near miss raises the gear to the near
+    gear, the flag stays set, the error turns back into the near window and the gear is back at the floor
+    by the end. Without the rise the error would run well outside the lock window before the integral
+    caught up at the tracking gains.
+    """
+    plant = await bring_up(dut, n=24, band=4)
+    assert await run_until(dut, lambda: int(dut.lock.value) == 1, 25), "no first lock"
+    for _ in range(60):
+        await next_edge(dut)
+    misses = []
+    for direction, label in ((1, "slower"), (-1, "faster")):
+        settled = plant.log[-20:]
+        if any(row["gear"] != TRACK_GEAR or not row["lock"] or not row["in_near"] for row in settled):
+            misses.append(f"{label}: not settled at the tracking floor before the step")
+
+        # one fine LSB of period at the latched codes
+        band, coarse, fine = plant.latched
+        share = FINE_STEP * shortest_period_ns(band) / period_ns(band, coarse, fine)
+        plant.speed /= 1 + direction * share
+        first = plant.edge
+        for _ in range(STEP_STROBES):
+            await next_edge(dut)
+        rows = plant.log[first:first + STEP_STROBES]
+
+        # a sync leaves edges with no feedback edge nearby, which the peak skips and the checks report
+        errors = [row["error_ns"] for row in rows]
+        peak = max((error for error in errors if error is not None), key=abs)
+        near_misses = [index for index, row in enumerate(rows) if not row["in_near"]]
+        dut._log.info("ring %s by %.3f%%: peak error %.0f ps at strobe %d, near misses on strobes %s",
+                      label, 100 * share, 1000 * peak, errors.index(peak), near_misses)
+        if None in errors:
+            misses.append(f"{label}: no feedback edge near the reference edge on strobe {errors.index(None)}")
+        if not near_misses or rows[near_misses[0]]["gear"] != NEAR_GEAR:
+            misses.append(f"{label}: gear not raised on the first near miss {near_misses[:1]}")
+        if not all(row["lock"] and row["lock_now"] for row in rows):
+            misses.append(f"{label}: lock flag dropped")
+        # a slower ring puts fb late, so the error is negative
+        if (peak < 0) != (direction > 0) or abs(peak) > STEP_PEAK_NS:
+            misses.append(f"{label}: peak error {1000 * peak:.0f} ps")
+        if not near_misses or not all(row["in_near"] for row in rows[near_misses[-1] + 1:]) \
+                or near_misses[-1] > 40:
+            misses.append(f"{label}: error not back inside the near window for good, near misses {near_misses}")
+        if rows[-1]["gear"] != TRACK_GEAR:
+            misses.append(f"{label}: gear {rows[-1]['gear']} at the end, not the tracking floor")
     assert not misses, "; ".join(misses)
 
 

@@ -36,6 +36,12 @@ def ideal_codes(band, n):
     return whole, round(fine * 64)
 
 
+def detector_status(status):
+    """(early, in_window, in_near) from a forced status; in_near follows in_window when left out."""
+    early, in_window, *near = status
+    return early, in_window, near[0] if near else in_window
+
+
 def fall_point(n):
     """Divider count at which fb falls: fb is high for n - (n // 2 + 1) ring cycles."""
     return n // 2 + 1
@@ -69,14 +75,15 @@ class Plant:
         self.band_scale = band_scale or (1.0,) * 8   # period of each band against the plant's 1.25 ladder
         self.n = n
         self.window_ns = window_ns
+        self.near_ns = window_ns / 4
         self.mismatch = replica_mismatch
         self.speed = speed
         self.fixed_period_ns = fixed_period_ns
         self.prescaler_at_restart = prescaler_at_restart
         self.drive_replicas = drive_replicas
         self.initial_error_ns = phase_error_ns
-        self.forced = None               # (early, in_window) in place of the detectors
-        self.restart_status = None       # (early, in_window) reported on the restarting edge
+        self.forced = None               # (early, in_window[, in_near]) in place of the detectors
+        self.restart_status = None       # (early, in_window[, in_near]) reported on the restarting edge
         self.stall = False               # ring and sdm_clk frozen, as if stopped without run
 
         self.edge = 0
@@ -224,20 +231,22 @@ class Plant:
         await Timer(round(self.window_ns * 1000) + 10, unit="ps")
         error_ns = None
         if self.forced is not None:
-            early, in_window = self.forced
+            early, in_window, in_near = detector_status(self.forced)
         elif restarting:
-            early, in_window = self.restart_status or (True, False)
+            early, in_window, in_near = detector_status(self.restart_status or (True, False))
         else:
             nearby = [row[0] for row in self.fb_rises[-3:] if abs(row[0] - rise_ns) < REF_NS / 2]
             if nearby:
                 fb_ns = min(nearby, key=lambda t: abs(t - rise_ns))
                 error_ns = rise_ns - fb_ns
                 early, in_window = error_ns > 0, abs(error_ns) < self.window_ns
+                in_near = abs(error_ns) < self.near_ns
             else:
-                early, in_window = fb_at_edge, False
+                early, in_window, in_near = fb_at_edge, False, False
         self.errors[edge] = error_ns
         self.dut.early.value = int(early)
         self.dut.in_window.value = int(in_window)
+        self.dut.in_near.value = int(in_near)
 
     # once a reference period
 
@@ -268,7 +277,8 @@ class Plant:
         band, coarse, fine = self.bank()
         self.log.append(dict(
             edge=self.edge, rise_ns=self.last_rise_ns, early=int(dut.early.value),
-            in_window=int(dut.in_window.value), error_ns=self.errors.get(self.edge), running=self.running,
+            in_window=int(dut.in_window.value), in_near=int(dut.in_near.value),
+            error_ns=self.errors.get(self.edge), running=self.running,
             replicas=replicas, main=main, band=band, out_coarse=coarse, out_fine=fine, latched=self.latched,
             run=self.run_seen, rep_en=int(dut.rep_en.value), rep_band=rep_band, lock=lock_seen,
             lock_now=int(dut.lock.value), cal_fail=int(dut.cal_fail.value),

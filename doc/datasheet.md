@@ -23,7 +23,7 @@ drawn yet, so no figure comes from an extracted layout. Corners are tt (1.8 V, 2
 | rep_en, rep_band[2:0] | in | replica supply and band; replica L at coarse 127, replica H at 0 |
 | run | in | phase-sync request, driven on the falling reference edge: low stops the ring after a whole phase, high restarts it on the next rising reference edge |
 | n[4:0], m[3:0] | in | ratio N and lock-detector buffer count M |
-| early, in_window | out | detector results, valid after each reference edge |
+| early, in_window, in_near | out | detector results, valid after each reference edge |
 | fb | out | divider output, sampled by the logic on sdm_clk to place its strobe |
 | clk_ref, sdm_clk | out | buffered reference for the logic, ring/4 for the modulator |
 | cnt_*[9:0], ph_*[4:0] | out | count and captured phase of the main ring and both replicas |
@@ -73,7 +73,7 @@ The fine loop runs in the ring's domain. The logic samples fb on the rising edge
 is safe without a synchroniser because the divider's flops switch on the falling edge of p0 and the prescaler on
 the rising one. The falling sdm_clk edge after the first one that sees fb high is the strobe, 2.5 to 5.5 ring
 cycles after the feedback edge, when the detector and the lock detector have long decided. On the strobe the PI
-filter takes early (both of its next words are computed ahead), and the lock filter takes in_window. The MASH
+filter takes early and in_near (both of its next words are computed ahead), and the lock filter takes in_window. The MASH
 1-1 modulator steps on every falling sdm_clk with its output registered, and the bank latch takes the integer
 part plus that output on the next rising edge. A decision therefore reaches the bank 4.5 to 7.5 ring cycles
 after its feedback edge, within the same reference period even at N = 12.
@@ -81,7 +81,12 @@ after its feedback edge, within the same reference period even at N = 12.
 After a restart the filter starts at its first gear, Kp = 3 fine LSB (about 0.3% of the period) and Ki = Kp/4,
 with the integral running from the first sample. Before lock the first gear holds. Once the flag is set, both
 gains halve at each sign change of early down to the tracking gear, Kp = 3/32 and Ki = 3/128 fine LSB, which is
-the shift to a lower gain. The flag itself never changes the gains. The lock filter's flag is the logic's output
+the shift to a lower gain. The flag itself never changes the gains. The lock detector has a second window,
+the near window, a quarter of the lock window wide (M / 4 buffers, rounded down). An edge outside it sets the
+second gear (Kp = 3/4 and Ki = 3/16 fine LSB) at once if the gear was lower, and only sign changes take it
+back to the tracking gear. A frequency step of one fine LSB (about 0.13%, or the ring's move on 2 to 3 mV of supply) is taken up
+inside half the lock window, while the limit cycle and the modulator's wander stay inside the near window and
+leave the tracking gear alone. With M below 4 the near window closes and the second gear holds in lock. The lock filter's flag is the logic's output
 directly, it clears while run is low, and the first status after a restart is ignored. A miss without lock
 re-syncs the ring with the integral kept, and a second miss starts a new estimate.
 
@@ -96,8 +101,8 @@ When an estimate finds 40N outside its stored band, the logic scales the counts 
 by the stored ratios and divides there, one band an edge, without a second count; each step moves the restart
 and the flag one edge later. In tracking, a coarse code stuck at 0 or 127 while the fine level is past its swap
 point starts an estimate in the adjacent band. An estimate that would step back into the band just left raises
-cal_fail instead, so a target in a gap between bands cannot make the loop hop. A coarse/fine swap in lock
-lowers the gear by two for 16 strobes. Park stops the ring through the phase sync with the replicas off and
+cal_fail instead, so a target in a gap between bands cannot make the loop hop. A coarse/fine swap in lock can
+leave up to 0.1% of frequency error, which the near window takes up like any other step. Park stops the ring through the phase sync with the replicas off and
 clk_out low; clearing it runs the relock sequence from edge 0.
 
 ## Results
