@@ -368,9 +368,11 @@ not in this table yet.
        miss of it sets the second gear (Kp 3/4 fine LSB) in pi_filter and in the model alike, and only sign
        changes lower the gear again. The walk of the in-lock runs came from the bank's floating off units and
        went with V3.
-     - ``model`` bench, hold_excursion row (at most 190 ps); ``loop`` bench, in_lock_peak row (at most 200 ps)
-       with the cycle at which the error turned back in its log; cocotb ``frequency_step_in_tracking`` and
-       ``filter_gain_schedule``; ``tests/test_model.py`` hold cases, one without the near window
+     - ``model`` bench, hold_excursion row (at most 190 ps): 139.6, 187.7 and 117.0 ps at tt, ss and ff in
+       the whole sign-off run of commit cef67c5; ``loop`` bench, in_lock_peak row (at most 200 ps): 15.3,
+       30.3 and 12.0 ps, the error turning back at cycle 2 at every corner; cocotb
+       ``frequency_step_in_tracking`` and ``filter_gain_schedule``; ``tests/test_model.py`` hold cases, one
+       without the near window
    * - V3
      - serious
      - Off bank units left their channel node floating, so the period depended on how the ring was started
@@ -418,14 +420,16 @@ not in this table yet.
        near window covers a swap's step. The window's early edge sat a flop setup time early (-188.5 ps at ss),
        and two dummy loads on that flop's clock bring it to -83.0, -118.2 and -43.9 ps at tt, ss and ff
        (lockdet bench, note on the near window).
-     - ``model`` bench hold_excursion row; ``lockdet`` bench near_window row; cocotb ``swap_in_lock``
+     - ``model`` bench hold_excursion row; ``lockdet`` bench near_window row (50 to 175 ps): 79.1, 107.4 and
+       60.5 ps at tt, ss and ff; cocotb ``swap_in_lock``
    * - V13
      - serious
      - The same rule hunted at N = 12: the floor moves the phase 4.8 ps a period, less than the modulator's wander,
        so the wander made runs of four, and the gear sat above the floor 44 to 61% of the time in lock.
      - As V12. The near window's edges stay outside the limit cycle, the wander and the detector offset, so the
-       wander cannot raise the gear. On the model bench's tables of commit 6dc6fe2, nominal and six mismatch
-       samples at each corner, no tracking run at N = 12 or 24 left the floor gear.
+       wander cannot raise the gear. In a model run outside CI on the model bench's tables of the whole sign-off
+       run of commit 6dc6fe2 (nominal and six mismatch samples at each corner, N = 12 and 24, four sdm_clk
+       phases, 300 cycles each) no tracking run left the floor gear.
      - ``model`` bench and ``loop`` bench limit-cycle and wander figures; relock rows
    * - V14
      - serious

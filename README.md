@@ -19,7 +19,7 @@ reaches the bank within the same reference period.
                    |                                 |  p0..p4                   -> outbuf -> clk_out (500 fF)
                    |                                 +-> counter (prescaler, ripple, phase capture) -> counts, sdm_clk
                    |                                 +-> divider /N -> fb --+-> bbpd ----> early
-                   +-> refmatch (restart path, stage 0 on the latched codes) +-> lockdet --> in_window
+                   +-> refmatch (restart path, stage 0 on the latched codes) +-> lockdet --> in_window, in_near
                    DCO replica L (code 127) + counter    DCO replica H (code 0) + counter   (header on only to estimate)
 ```
 
@@ -30,9 +30,9 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures from the whole sign-off run of commit 6dc6fe2 in a clean clone with an empty HOME (`CI=true HOME= bash
+Figures from the whole sign-off run of commit cef67c5 in a clean clone with an empty HOME (`CI=true HOME= bash
 .ci/run`, which runs pytest and `signoff run signoff/rislok.toml`). It ended in SIGNOFF OPEN: every failing row
-is on `signoff/pending`, the three planted faults were caught, and pytest passed 486 tests with 6 listed misses.
+is on `signoff/pending`, the three planted faults were caught, and pytest passed 496 tests with 6 listed misses.
 Block figures are on the schematic (transistors with junction areas and estimated wire loads); nothing has been
 drawn and extracted yet. The loop rows name their run: the settling run has a behavioural ring, prescaler and
 divider fitted to transistor decks at the corner, with every block that acts at the reference rate on
@@ -54,20 +54,23 @@ period lines fitted at the corner. The datasheet (`doc/datasheet.md`) explains e
 | restart skew, worst over three codes (ps) | phasesync | +18.6 | +14.1 | +12.1 | own: within ±50 |
 | narrowest pulse at stop and restart (% of the half period) | phasesync | 94.7 | 98.3 | 91.6 | own: at least 80 |
 | first periods after a restart on a word that settled after run rose (%) | phasesync | -0.002 | -0.002 | -0.005 | own: within ±0.1 |
-| lock window at M = 8 (ps) | lockdet | 502.0 | 658.2 | 396.5 | own: at least 350 |
+| lock window at M = 8 (ps) | lockdet | 503.9 | 658.2 | 396.5 | own: at least 350 |
+| near window at M = 8, half-width (ps) | lockdet | 79.1 | 107.4 | 60.5 | own: 50 to 175 |
 | detector offset (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
 | output duty cycle at 600 MHz into 500 fF (%) | duty | 50.1 | 49.8 | 50.7 | 46 to 54 |
-| supply power at 602.8 MHz, replicas off (mW) | power | 7.77 | | | at most 20 |
+| supply power at 602.8 MHz, replicas off (mW) | power | 7.79 | | | at most 20 |
 | lock flag held from cycle, settling run | loop | 9 | 9 | 9 | at most 25 |
 | count error, in-lock run (cycles) | loop | 0 | 0 | 0 | 0 |
 | wrong-sign corrections, in-lock run | loop | 0 | 0 | 0 | 0 |
-| settling, model against the settling run (%) | loop | -24.0 | -13.8 | -16.7 | within ±20 |
-| settling, model against the step run (%) | step | -42.1 | -15.8 | -21.4 | within ±20 |
+| largest error over the last five in-lock cycles (ps) | loop | 15.3 | 30.3 | 12.0 | own: at most 200 |
+| settling, model against the settling run (%) | loop | -24.0 | -13.8 | 0.0 | within ±20 |
+| settling, model against the step run (%) | step | -15.8 | -15.8 | -21.4 | within ±20 |
 | relock, worst of the six steps over six mismatch samples (cycles) | model | 11 | 11 | 11 | at most 12 |
 | cold start, reset release to lock at N = 24 (cycles) | model | 2,239 | 2,239 | 2,239 | recorded |
-| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.03 | 8.07 | 7.39 | own: at most 10 |
+| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.03 | 8.05 | 7.33 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps, model) | loop | 11.95 | 12.94 | 11.68 | own: at most 11 |
-| logic bench failures, Icarus and Verilator | logic | 0 of 20 on each | | | 0 |
+| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps, model) | model | 139.6 | 187.7 | 117.0 | own: at most 190 |
+| logic bench failures, Icarus and Verilator | logic | 0 of 21 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
@@ -76,12 +79,17 @@ Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: det
 The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error and
 the flag is set at cycle 9 and held to cycle 40. The in-lock run of rislok_main on transistors gives no count
 error and no wrong-sign correction at any corner, and since the bank's off units are held at the supply its
-error holds: from cycle 3, once the flag is set, it stays within 28, 31 and 24 ps at tt, ss and ff, and within
-15, 30 and 12 ps over the last five cycles, where the whole run of commit 337077e, before that repair, walked to
--197, -486 and -284 ps by cycle 10.
-The model agrees with the settling run at ss and ff but not at tt (run 25, model 19), and with the step run
-only at ss, so both agreement rows stay open after three recorded attempts (the design note on the model
-agreement). The model's wander at N = 12 is over its own row, because one fine step at the slow end of the
+error holds: it turns back at cycle 2 at every corner, stays within 28, 31 and 24 ps at tt, ss and ff from
+cycle 3, once the flag is set, and within 15.3, 30.3 and 12.0 ps over the last five cycles (in_lock_peak), where
+the whole run of commit 337077e, before that repair, walked to -197, -486 and -284 ps by cycle 10.
+
+Once the flag is set, the gears rise on the size of the error. A miss of the lock detector's near window (a
+quarter of the lock window) sets the second gear, and sign changes lower it back to the tracking gear. In the
+model on each corner's measured tables, a step of one fine LSB in lock then peaks at 139.6, 187.7 and 117.0 ps
+at tt, ss and ff (hold_excursion, at most 190), where the tracking gear alone ran to 612 to 644 ps and lost the
+flag. The model agrees with the settling run at ss and ff but not at tt (run 25, model 19), and with the step
+run at tt and ss but not at ff (run 14, model 11), so both agreement rows stay open after four recorded attempts
+(the design note on the model agreement). The model's wander at N = 12 is over its own row, because one fine step at the slow end of the
 range is still 0.11% of the period.
 
 The model bench measures the main ring, both replicas and the detector on transistors at each corner and
@@ -94,31 +102,32 @@ to 0.86%. Everything that is not met is listed in `signoff/pending` with its rea
 
 ## Run time
 
-The whole `.ci/run` of commit 6dc6fe2 took 76 minutes of wall time (4,567 s) on this 8-core machine: well under
-a minute for the set-up, 62.5 for the benches of the spec check side by side (pytest runs beside them, 69 s) and
-13.4 for the planted faults, which signoff runs after them with two cores each. The benches printed 415 CPU
-minutes and the faults' 22 runs 33 more, about 450 in all, against the plan's 75 minutes and 450 CPU minutes
-with every check in; the jitter bench, the flow and the extracted DCO are not in yet, so the run is over its
-budget (bench-budgets in `signoff/pending`). Every bench prints its own cpu_min, here with every bench and corner sharing the
-eight cores (benches that started once the loop runs had ended ran on a quieter machine):
+The whole `.ci/run` of commit cef67c5 took 50 minutes of wall time (3,024 s) on this 8-core machine with
+nothing else running: well under a minute for the set-up, 40.7 for the benches of the spec check side by side
+(pytest runs beside them, 52 s) and 9.6 for the planted faults, which signoff runs after them with two cores
+each. The benches printed about 280 CPU minutes and the faults' runs 30 more, about 310 in all, against the
+plan's 75 minutes and 450 CPU minutes with every check in. The jitter bench, the flow and the extracted DCO are
+not in yet, and the run of commit 6dc6fe2, on a busier machine, took 76 minutes and about 450 CPU minutes
+(bench-budgets in `signoff/pending`). Every bench prints its own cpu_min, here with every bench and corner
+sharing the eight cores (benches that started once the loop runs had ended ran on a quieter machine):
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| dco | 1.27 | 1.82 | 2.35 | 3 |
-| counter | 2.36 | 2.95 | 2.81 | 6 |
-| phasesync | 7.49 | 8.23 | 14.23 | 8 |
-| lockdet | 1.08 | 1.07 | 1.21 | 3 |
-| bbpd, corners (30 samples at tt: 2.4 in all) | 0.10 | 0.07 | 0.07 | 1 |
-| duty, corners (30 samples at tt: 5.8 in all) | 0.16 | 0.11 | 0.25 | 1 |
-| power | 2.77 | | | 5 |
-| fea | 6.36 | 6.76 | 8.70 | 10 |
-| model, nominal (six samples: 1.53 to 2.35 each) | 2.31 | 1.84 | 2.02 | 2 a sample |
-| loop | 65.5 | 61.4 | 73.3 | 30 |
-| step | 30.6 | 28.5 | 34.6 | |
-| logic | 1.47 | | | |
+| dco | 0.69 | 0.98 | 1.28 | 3 |
+| counter | 1.44 | 1.70 | 1.72 | 6 |
+| phasesync | 4.68 | 5.27 | 8.21 | 8 |
+| lockdet | 1.73 | 1.63 | 1.84 | 3 |
+| bbpd, corners (30 samples at tt: 1.5 in all) | 0.05 | 0.05 | 0.05 | 1 |
+| duty, corners (30 samples at tt: 4.1 in all) | 0.14 | 0.09 | 0.19 | 1 |
+| power | 2.01 | | | 5 |
+| fea | 3.67 | 3.77 | 4.59 | 10 |
+| model, nominal (six samples: 0.92 to 1.52 each) | 1.15 | 0.89 | 1.14 | 2 a sample |
+| loop | 46.2 | 42.4 | 50.3 | 30 |
+| step | 20.4 | 19.8 | 23.8 | |
+| logic | 1.10 | | | |
 
-The loop bench is over twice its budget and the step bench adds half as much again. Each loop bench ran 47 to
-53 minutes of wall time, two ngspice runs side by side, and set the length of the spec check. Its in-lock run of
+The loop bench is over its budget and the step bench adds half as much again. Each loop bench ran 32 to 36
+minutes of wall time, two ngspice runs side by side, and set the length of the spec check. Its in-lock run of
 rislok_main on transistors alone took 24 CPU minutes at tt with at most four other runs on the machine (commit
 3f9829b, `signoff sim signoff/rislok.toml loop --corner tt`), and the settling run 26, because
 every transistor is evaluated at every time step. The design notes "Loop: run rates of the two-run form" and

@@ -18,9 +18,10 @@ hardly matters. For a window of 80 to 140 ps it decides how far an early step ru
 
 Two dummy loads (one buffer input and one inverter input) on the clock of the flop that sets the early edge
 delay that clock, and the edges are now -83.0 / +75.2 ps at tt, -118.2 / +96.7 ps at ss and -43.9 / +77.1 ps
-at ff (lockdet bench, schematic). On the model bench's tables of the whole sign-off run of commit 6dc6fe2
-(nominal and six mismatch samples at each corner) the peak after the step is then at most 187.7 ps (ss,
-N = 12, a step that walks the edge late), and no tracking run left the floor gear.
+at ff (lockdet bench, schematic). In a model run outside CI on the model bench's tables of the whole sign-off
+run of commit 6dc6fe2 (nominal and six mismatch samples at each corner) the peak after the step is then at
+most 187.7 ps (ss, N = 12, a step that walks the edge early), and no tracking run left the floor gear. The
+whole sign-off run of commit cef67c5 gives the same 139.6, 187.7 and 117.0 ps at tt, ss and ff.
 
 Tried first, each on the lockdet bench at the three corners:
 
@@ -34,5 +35,5 @@ Tried first, each on the lockdet bench at the three corners:
 
 A fixed delay cannot centre the window at all three corners, because the setup time at ff is only a
 few ps while a gate delay there is still 0.8 of tt. The trim is set between the ss step and the ff limit
-cycle: in the model a near edge at -35 ps raised the gear 25% of the time in lock at ff with a -22 ps detector
-offset, and -45 ps never did.
+cycle: in the model on the placeholder tables a near edge at -35 ps raised the gear 25% of the time in lock
+at ff (N = 12) with a -22 ps detector offset, and -45 ps never did.

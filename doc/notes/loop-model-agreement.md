@@ -56,9 +56,13 @@ model without detector offset does not show; the detector bench gives only +2.8 
 | 1 | whole sign-off run of commit 59d3e4a, as first built | 24 / 19, 40 / 19, 22 / 12 | 26 / 27, none in 30 / 15, 22 / 12 |
 | 2 | causes 1 and 2 fixed; loop and step benches rerun at each corner, schematic | 17 / 21, 30 / 21, 25 / 14 | 22 / 6, not run, 9 / 6 |
 | 3 | cause 3 fixed as well; whole sign-off run of commit 98184bf | 17 / 21, 40 / 21, 13 / 14 | 13 / 11, 14 / 9, 20 / 11 |
+| 4 | gears raised by a miss of the lock detector's near window, in the logic and the model alike; whole sign-off run of commit cef67c5 | 25 / 19, 29 / 25, 15 / 15 | 19 / 16, 19 / 16, 14 / 11 |
 
-After three attempts the phase step agrees at ff alone and the frequency step at tt alone. Both rows stay
-listed with the third attempt's figures. What is left is not a single fault: at ss the run's error makes a slow
+After three attempts the phase step agreed at ff alone and the frequency step at tt alone. With the fourth,
+the frequency steps agree at tt and ss (run 19, model 16 at both) and the phase step at ss and ff, but the phase
+step at tt and the frequency step at ff still miss, by 24.0 and 21.4%. The step runs' cycle logs have not been
+compared with the model's cycle by cycle, so which part of the gain comes from the gear rise in the run and
+which from the model is not known. Both rows stay listed with the fourth attempt's figures. What is left is not a single fault: at ss the run's error makes a slow
 excursion in the tracking gear that the model does not show, at tt the first feedback edge after the phase sync
 comes about 50 ps earlier in the run than the fitted restart skew puts it, and in the frequency steps the runs'
 integral undershoots in tracking. Each moves a settling cycle against a ±25 ps band by several cycles.
