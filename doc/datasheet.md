@@ -37,7 +37,7 @@ refused, the field keeps its value and reg_error is set until a write of 1 to bi
 | address | field | range | reset | acts |
 |---|---|---|---|---|
 | 0 | N, the ratio | 12 to 24 | 24 | at once: a new N starts a relock |
-| 1 | M, lock-detector buffers (lock_m) | 1 to 15 | 8 | at once |
+| 1 | M, lock-detector buffers (lock_m); the near window takes M / 4, rounded down | 1 to 15 | 8 | at once |
 | 2 | K, in-window edges to set the flag | 1 to 7 | 2 | at the next sync, relock or wake |
 | 3 | L, misses to clear the flag | 1 to 7 | 4 | at the next sync, relock or wake |
 | 4 | first-gear Kp, fine LSB | 1 to 7 | 3 | at the next sync, relock or wake |
