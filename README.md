@@ -87,7 +87,8 @@ Once the flag is set, the gears rise on the size of the error. A miss of the loc
 quarter of the lock window) sets the second gear, and sign changes lower it back to the tracking gear. In the
 model on each corner's measured tables, a step of one fine LSB in lock then peaks at 139.6, 187.7 and 117.0 ps
 at tt, ss and ff (hold_excursion, at most 190). Without the near window the same step ran to 612 to 644 ps
-and lost the flag (model on the placeholder tables at tt, `tests/test_model.py`). The model agrees with the settling run at ss and ff but not at tt (run 25, model 19), and with the step
+and lost the flag (model on the placeholder tables at tt, a run outside CI; `tests/test_model.py` checks
+that it passes 475 ps). The model agrees with the settling run at ss and ff but not at tt (run 25, model 19), and with the step
 run at tt and ss but not at ff (run 14, model 11), so both agreement rows stay open after four recorded attempts
 (the design note on the model agreement). The model's wander at N = 12 is over its own row, because one fine step at the slow end of the
 range is still 0.11% of the period.
