@@ -96,24 +96,28 @@ def exact_code(count_l, count_h, n):
     return T * count_l * (count_h - 40 * n) / (40 * n * (count_h - count_l))
 
 
-def estimate_in_table(count_l, count_h, n, band, bands):
+def estimate_in_table(count_l, count_h, n, band, bands, left_band=None):
     """The estimate as the sequencer runs it from band `band`, with the stored ratios of every band.
 
     bands maps each name of calibration.band_counts and calibration.adjacent_ratios to a list by band.
     When 40N lies outside the corrected range, the range is moved to the adjacent band by the stored
-    ratios and tried there, one band an edge, never turning back. Returns (status, band, coarse, fine,
-    steps) with status "ok" or "fail".
+    ratios and tried there, one band an edge, never turning back. left_band is the band the sequencer last
+    stepped out of: an estimate that starts there or would move into it fails. Returns (status, band,
+    coarse, fine, steps) with status "ok" or "fail".
     """
     r_min, r_max = corrected_range(count_l, count_h, bands["k_low"][band], bands["k_high"][band])
     direction = 0
     for steps in range(8):
         status, coarse, fine = estimate_range(r_min, r_max, n, bands["cf_ratio"][band], bands["bow"][band])
+        if band == left_band:
+            return "fail", band, coarse, fine, steps
         if status == "ok":
             return "ok", band, coarse, fine, steps
         step = 1 if status == "fast" else -1
-        if direction == -step or not 0 <= band + step < 8:
+        if direction == -step or band + step == left_band or not 0 <= band + step < 8:
             return "fail", band, coarse, fine, steps
         direction = step
+        left_band = band
         prefix = "up" if step > 0 else "down"
         r_min, r_max = calibration.scale_to_band(r_min, r_max, bands[prefix + "_low"][band],
                                                  bands[prefix + "_high"][band])

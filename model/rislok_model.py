@@ -54,20 +54,28 @@ def window_count(start_phase, period, window):
 
 # logic: estimate
 
-def fea_code(ratio, count_low, count_high, calibration, band, target=None):
-    """The logic's estimate in a band: (status, coarse, fine word 6.6) with status ok, fast or slow.
+def bank_word(word):
+    """A 6.6 word of the estimator reference re-based on the bank's mid-code."""
+    return word - fea.FINE_MID + (FINE_MID << 6)
 
-    With a target band, the counts taken in band are scaled to it by the cold-start count ratios of the
-    two bands and divided there, so a band step needs no second count.
+
+def fea_code(ratio, count_low, count_high, calibration, band):
+    """The logic's estimate in a band: (status, coarse, fine word 6.6) with status ok, fast or slow."""
+    status, coarse, word = fea.estimate(count_low, count_high, ratio, calibration.k_low[band],
+                                        calibration.k_high[band], calibration.cf_ratio[band])
+    return status, coarse, bank_word(word)
+
+
+def band_search(ratio, count_low, count_high, calibration, band, left_band=None):
+    """The estimate from the counts taken in band, as the sequencer's product edges run it.
+
+    Where 40N lies outside the corrected range, the range is scaled to the adjacent band by the stored band
+    ratios and tried again on the next edge, never turning back and never into left_band. Returns (status,
+    band, coarse, fine word 6.6, moves) with status ok or cal_fail; each move is one more edge.
     """
-    k_low, k_high = calibration.k_low[band], calibration.k_high[band]
-    if target is not None:
-        k_low = calibration.scaled(k_low, calibration.main_full, band, target)
-        k_high = calibration.scaled(k_high, calibration.main_zero, band, target)
-        band = target
-    status, coarse, word = fea.estimate(count_low, count_high, ratio, k_low, k_high, calibration.cf_ratio[band])
-    # re-based on the bank's mid-code, whatever fine width the estimator reference was built for
-    return status, coarse, word - fea.FINE_MID + (FINE_MID << 6)
+    status, band, coarse, word, moves = fea.estimate_in_table(count_low, count_high, ratio, band,
+                                                              calibration.stored, left_band)
+    return ('ok' if status == 'ok' else 'cal_fail'), band, coarse, bank_word(word), moves
 
 
 def live_count(start_phase, period):
@@ -94,12 +102,14 @@ class Calibration:
         if len(self.main_zero) == BANDS:
             self.table = {ratio: self.band_for(ratio) for ratio in range(12, 25)}
 
-    @staticmethod
-    def scaled(ratio_q14, counts, band, target):
-        """A replica correction ratio carried from band to target by the main ring's cold-start counts."""
-        if not 0 <= target < BANDS:
-            raise ValueError(f'band {target} does not exist')
-        return (ratio_q14 * counts[target] + counts[band] // 2) // counts[band]
+    @property
+    def stored(self):
+        """The per-band registers that the estimator reads, the band ratios from the 64-period counts.
+
+        The model keeps no bow term yet, so every band's bow is zero.
+        """
+        return dict(k_low=self.k_low, k_high=self.k_high, cf_ratio=self.cf_ratio, bow=[0] * len(self.k_low),
+                    **cal.adjacent_ratios(self.main_zero, self.main_full))
 
     def margin(self, ratio, band):
         """Margin of 40N inside the band, in sixteenths of a tenth of a four-period count."""
@@ -157,12 +167,17 @@ class PiFilter:
         self.gear = 0
         self.last_valid = False
         self.last_early = False
-        self.pinned = 0
+        self.clear_band_ends()
 
     def sync(self):
         self.proportional = 0
         self.gear = 0
         self.last_valid = False
+        self.clear_band_ends()
+
+    def clear_band_ends(self):
+        self.band_low = False
+        self.band_high = False
 
     def gains(self, gear):
         kp = self.first >> gear
@@ -180,24 +195,20 @@ class PiFilter:
             gear = self.gear
         kp, ki = self.gains(gear)
         stepped = self.integral + (ki if early else -ki)
+        level = stepped >> self.FRAC
+
+        # band ends, held until the ring side is cleared
+        self.band_low = self.band_low or (level > s.fine_high and self.coarse == COARSE_TOP)
+        self.band_high = self.band_high or (level < s.fine_low and self.coarse == 0)
 
         # re-centring swap of one coarse step
         swap = cf_ratio << (self.FRAC - 6)
-        if (stepped >> self.FRAC) > s.fine_high and self.coarse < COARSE_TOP:
+        if level > s.fine_high and self.coarse < COARSE_TOP:
             self.coarse += 1
             stepped -= swap
-        elif (stepped >> self.FRAC) < s.fine_low and self.coarse > 0:
+        elif level < s.fine_low and self.coarse > 0:
             self.coarse -= 1
             stepped += swap
-
-        # coarse at an end with the fine word past its swap point: the band cannot follow, +1 asks for a
-        # faster band and -1 for a slower one
-        if (stepped >> self.FRAC) > s.fine_high and self.coarse == COARSE_TOP:
-            self.pinned = -1
-        elif (stepped >> self.FRAC) < s.fine_low and self.coarse == 0:
-            self.pinned = 1
-        else:
-            self.pinned = 0
 
         self.gear = gear
         self.last_valid = True
@@ -318,6 +329,8 @@ class Loop:
         self.status = {}
         self.losses = 0
         self.estimate_at = None
+        self.estimate_band = None
+        self.left_band = None
         self.stop_at = None
         self.restart_at = None
         self.new_codes = None
@@ -482,28 +495,31 @@ class Loop:
 
     # sequencer
 
-    def begin_estimate(self, edge):
+    def begin_estimate(self, edge, band=None):
+        """Relock sequence in the table entry's band, or in the band that a coarse end asks for."""
         self.losses = 0
         self.hold = True
+        self.filter.clear_band_ends()
         self.estimate_at = edge
+        self.estimate_band = self.calibration.table.get(self.ratio) if band is None else band
         self.stop_at = edge + STOP_EDGE
         self.restart_at = edge + RESTART_EDGE
         self.events.append((edge, 'estimate'))
 
+    def new_ratio(self, edge, ratio):
+        self.ratio = ratio
+        self.left_band = None
+        self.begin_estimate(edge)
+
     def begin_sync(self, edge):
         # The logic lowers run on this edge and raises it on the next, and the phase sync restarts the ring
         # on the edge after that.
+        self.filter.clear_band_ends()
         self.stop_at = edge
         self.restart_at = edge + SYNC_EDGES
         self.events.append((edge, 'sync'))
 
-    def run_estimate(self):
-        """Replica counts in the band of the table entry and the estimate there, or in the adjacent band when
-        40N lies outside; the entry follows a band step, and cal_fail is raised when neither band holds 40N."""
-        band = self.calibration.table.get(self.ratio)
-        if band is None:
-            self.events.append((self.edge, 'cal_fail'))
-            return None
+    def replica_counts(self, band):
         periods = self.params.bands[band]
         common = 1 + self.params.drift
         start = 1000 + self.rng.random()
@@ -512,28 +528,54 @@ class Loop:
         start = 1000 + self.rng.random()
         high = live_count(start, periods.period(0, FINE_MID) * periods.replica_high_ratio
                           * periods.replica_high_start * common)
-        status, coarse, fine_word = fea_code(self.ratio, low, high, self.calibration, band)
-        if status != 'ok':
-            target = band + (1 if status == 'fast' else -1)
-            if 0 <= target < BANDS:
-                status, coarse, fine_word = fea_code(self.ratio, low, high, self.calibration, band, target)
-            if status != 'ok':
-                self.events.append((self.edge, 'cal_fail'))
-                return None
-            self.events.append((self.edge, f'band {band} to {target}'))
-            self.calibration.table[self.ratio] = band = target
-        return band, coarse, fine_word
+        return low, high
 
-    def begin_band_step(self, edge, direction):
-        """Coarse code pinned at an end while tracking: the table entry moves one band and a new estimate
-        starts there."""
+    def run_estimate(self):
+        """Product edges of the estimate: codes for the restart, or None after cal_fail.
+
+        Each band the counts move to holds the stop and the restart back one edge. A successful estimate
+        writes its band into the table entry.
+        """
+        band = self.estimate_band
+        if band is None:
+            self.freeze(self.edge)
+            return None
+        low, high = self.replica_counts(band)
+        status, found, coarse, word, moves = band_search(self.ratio, low, high, self.calibration, band,
+                                                         self.left_band)
+        direction = 1 if found > band else -1
+        for move in range(moves):
+            here = band + direction * move
+            self.events.append((self.edge + move, f'band {here} to {here + direction}'))
+        if moves:
+            self.left_band = found - direction
+        if status != 'ok':
+            self.freeze(self.edge + moves)
+            return None
+        self.stop_at += moves
+        self.restart_at += moves
+        self.calibration.table[self.ratio] = found
+        return found, coarse, word
+
+    def freeze(self, edge):
+        """cal_fail: the ring runs on with its side held, and nothing starts again until the next ratio."""
+        self.events.append((edge, 'cal_fail'))
+        self.estimate_at = self.stop_at = self.restart_at = None
+        self.flag = self.lost = False
+        self.hits = self.misses = 0
+
+    def begin_band_step(self, edge, direction, recorded):
+        """A coarse end seen in tracking: a new estimate in the adjacent band, and the band left is recorded.
+
+        A step back into the recorded band is not refused here but by the estimate, at its first product.
+        """
         target = self.band + direction
         if not 0 <= target < BANDS:
             return False
-        self.calibration.table[self.ratio] = target
-        self.filter.pinned = 0
+        if target != recorded:
+            self.left_band = self.band
         self.events.append((edge, f'band {self.band} to {target}'))
-        self.begin_estimate(edge)
+        self.begin_estimate(edge, target)
         return True
 
     def sequencer(self, time):
@@ -559,13 +601,21 @@ class Loop:
             return
         if not self.running or self.hold:
             return
-        if self.filter.pinned and self.begin_band_step(k, self.filter.pinned):
-            return
 
         seen = k - self.settings.status_flops
         if seen < self.run_from:
             return
-        flag, lost = self.status[seen]
+        flag, lost, need_lower, need_higher = self.status[seen]
+
+        # A step back is judged on the record as registered, before a flag seen on this edge drops it.
+        recorded = self.left_band
+        if flag:
+            self.left_band = None
+        if need_higher and self.begin_band_step(k, 1, recorded):
+            return
+        if need_lower and self.begin_band_step(k, -1, recorded):
+            return
+
         if flag:
             self.losses = 0
         if lost:
@@ -580,7 +630,7 @@ class Loop:
         """One reference edge: the ring runs up to it, then the sequencer registers."""
         time = self.edge * REF_PERIOD
         self.advance(time)
-        self.status[self.edge] = (self.flag, self.lost)
+        self.status[self.edge] = (self.flag, self.lost, self.filter.band_low, self.filter.band_high)
         self.records.append((int(self.flag), self.band, self.filter.coarse, self.filter.word, self.filter.gear))
         self.sequencer(time)
         self.edge += 1
@@ -684,8 +734,7 @@ def relock_trace(n_from, n_to, params, seed, settings=LogicSettings(), cycles=40
     loop.flag = True
     loop.hits = settings.lock_count
     loop.edge = 0
-    loop.ratio = n_to
-    loop.begin_estimate(0)
+    loop.new_ratio(0, n_to)
     loop.run(cycles)
     return loop.trace
 

@@ -168,3 +168,21 @@ def test_steps_never_turn_back():
     # up by 1.25 overshoots past the target, and down again would be a reversal
     status, band, _, _, steps = fea.estimate_in_table(500, 550, 14, 3, tables(ratio_up=40000))
     assert (status, band, steps) == ("fail", 4, 1)
+
+
+def test_move_back_into_the_band_left_fails():
+    # 40N = 720 is below Rmin = 800 in band 4, and band 3 below it is the band just left
+    assert fea.estimate_in_table(800, 1000, 18, 4, tables())[:2] == ("ok", 3)
+    status, band, _, _, steps = fea.estimate_in_table(800, 1000, 18, 4, tables(), left_band=3)
+    assert (status, band, steps) == ("fail", 4, 0)
+
+
+def test_estimate_in_the_band_left_fails_even_in_range():
+    status, band, _, _, steps = fea.estimate_in_table(500, 640, 14, 3, tables(), left_band=3)
+    assert (status, band, steps) == ("fail", 3, 0)
+
+
+def test_moves_away_from_the_band_left_go_on():
+    # up from 3 to 6 with band 2 recorded: each move leaves only the band behind it
+    status, band, _, _, steps = fea.estimate_in_table(300, 400, 18, 3, tables(), left_band=2)
+    assert (status, band, steps) == ("ok", 6, 3)

@@ -1,4 +1,6 @@
 """Band stepping after drift, and replicas counted before their supply has settled."""
+import math
+
 import numpy as np
 import pytest
 
@@ -24,29 +26,34 @@ def scaled(params, factor):
 
 
 def test_counts_scaled_to_the_next_band_land_on_its_code():
+    # N = 21 lies above the fast end of band 3 and inside band 4
     params = linear()
     calibration = model.calibrate(params.bands, np.random.default_rng(1))
-    ratio, band = 24, 4
+    ratio, band = 21, 3
     here, there = params.bands[band], params.bands[band + 1]
     low = model.window_count(0.5, here.full, 160e-9)
     high = model.window_count(0.5, here.zero, 160e-9)
-    status, coarse, word = model.fea_code(ratio, low, high, calibration, band, band + 1)
-    assert status == 'ok'
+    assert model.fea_code(ratio, low, high, calibration, band)[0] == 'fast'
+    status, found, coarse, word, moves = model.band_search(ratio, low, high, calibration, band)
+    assert (status, found, moves) == ('ok', band + 1, 1)
     direct = model.fea_code(ratio, model.window_count(0.5, there.full, 160e-9),
                             model.window_count(0.5, there.zero, 160e-9), calibration, band + 1)
     code = coarse + (word - (32 << 6)) / 64 / (calibration.cf_ratio[band + 1] / 64)
     direct_code = direct[1] + (direct[2] - (32 << 6)) / 64 / (calibration.cf_ratio[band + 1] / 64)
     # within the quantisation of the four-period counts, about one coarse step here
     assert code == pytest.approx(direct_code, abs=1.0)
-    assert abs(code - coarse) < 1 and coarse != model.fea_code(ratio, low, high, calibration, band)[1]
+    assert abs(code - coarse) < 1
 
 
-def test_scaled_ratio_follows_the_count_ratio_either_way():
-    counts = [1000, 1300, 1690]
-    assert model.Calibration.scaled(16384, counts, 1, 2) == round(16384 * 1.3)
-    assert model.Calibration.scaled(16384, counts, 2, 1) == round(16384 / 1.3)
-    with pytest.raises(ValueError):
-        model.Calibration.scaled(16384, counts, 2, 8)
+def test_stored_band_ratios_follow_the_count_ratio_either_way():
+    zeros = [1000 * 13 ** band // 10 ** band for band in range(8)]
+    fulls = [count * 3 // 4 for count in zeros]
+    calibration = model.Calibration(zeros, fulls, [16384] * 8, [16384] * 8, [141] * 8)
+    stored = calibration.stored
+    assert stored['up_high'][1] == round(16384 * zeros[2] / zeros[1])
+    assert stored['down_low'][2] == round(16384 * fulls[1] / fulls[2])
+    assert stored['up_low'][7] == 20480 and stored['down_high'][0] == 13107
+    assert stored['bow'] == [0] * 8
 
 
 def stale_band_case():
@@ -66,8 +73,9 @@ def test_stale_entry_steps_to_the_next_band_without_a_second_count():
     trace = model.relock_trace(12, 18, hot, seed=1, cold=cold)
     assert (6, f'band {stored} to {stored + 1}') in trace.events
     assert 'cal_fail' not in [kind for _, kind in trace.events]
-    assert trace.band[9] == stored + 1
-    assert model.held_lock_cycle(trace.lock) == 11
+    # the move takes one more product edge, so the ring restarts at edge 9 and the flag is held from 12
+    assert trace.band[9] != stored + 1 and trace.band[10] == stored + 1
+    assert model.held_lock_cycle(trace.lock) == 12
 
 
 def test_stale_entry_is_rewritten():
@@ -85,6 +93,9 @@ def test_stale_entry_is_rewritten():
     assert calibration.table[18] == stored + 1
 
 
+@pytest.mark.xfail(strict=True, reason='listed miss: the logic moves the counts on band by band, so at 1.6 times '
+                   'every period N = 24 reaches band 7 two moves after band 5 and locks at edge 13, where the plan '
+                   'raised cal_fail after one step (see Band stepping as the logic runs it)')
 def test_no_band_after_one_step_raises_cal_fail():
     cold = linear()
     hot = scaled(cold, 1.6)
@@ -93,13 +104,18 @@ def test_no_band_after_one_step_raises_cal_fail():
     assert model.relock(12, 24, hot, seed=1, cold=cold) is None
 
 
-def near_fast_end():
-    """Bands 25% apart, with 40 ns / 18 a tenth of a percent inside the fast end of band 3."""
+def bands_from(fraction, band_4=1.0):
+    """Bands 25% apart with band 3's coarse-0 period at fraction of 40 ns / 18, band 4 scaled by band_4."""
     bands = []
     for band in range(8):
-        zero = model.REF_PERIOD / 18 * 0.999 * 1.25 ** (3 - band)
+        zero = model.REF_PERIOD / 18 * fraction * 1.25 ** (3 - band) * (band_4 if band == 4 else 1.0)
         bands.append(dco_table.BandPeriods(zero, zero * (1 + 0.3 * 64 / 127), zero * 1.3, zero * 0.001))
     return dco_table.placeholder('tt').with_changes(bands=tuple(bands))
+
+
+def near_fast_end():
+    """Bands 25% apart, with 40 ns / 18 a tenth of a percent inside the fast end of band 3."""
+    return bands_from(0.999)
 
 
 def test_coarse_pinned_at_zero_steps_a_band_up():
@@ -126,17 +142,154 @@ def test_coarse_pinned_at_zero_steps_a_band_up():
     assert model.held_lock_cycle(loop.trace.lock) < steps[0][0] + 12
 
 
-def test_filter_reports_the_pinned_end_either_way():
+def test_filter_reports_the_band_end_either_way():
     pi = model.PiFilter(model.LogicSettings())
     pi.load(0, 8 * 64)
     pi.sample(0, True, 96)
-    assert pi.pinned == 1
+    assert (pi.band_low, pi.band_high) == (False, True)
     pi.load(127, 56 * 64)
     pi.sample(1, True, 96)
-    assert pi.pinned == -1
+    assert (pi.band_low, pi.band_high) == (True, False)
     pi.load(64, 32 * 64)
     pi.sample(1, True, 96)
-    assert pi.pinned == 0
+    assert (pi.band_low, pi.band_high) == (False, False)
+
+
+# band stepping as the logic runs it
+
+def tracking_loop(params, calibration=None):
+    """Loop in lock at N = 18 in band 3 at the tracking floor, ring started on reference edge 0."""
+    band, coarse, word = model.exact_codes(params, 18, band=3)
+    rng = np.random.default_rng(1)
+    loop = model.Loop(params, model.LogicSettings(), calibration or model.calibrate(params.bands, rng), 18, rng)
+    loop.band = band
+    loop.filter.load(coarse, word)
+    loop.filter.gear = 5
+    loop.flag = True
+    loop.hits = 2
+    loop.start_ring(0.0, restart=False)
+    return loop
+
+
+def drift_run(loop, params, cycles, last):
+    """Every ring slows by 0.002% a cycle up to edge last; returns the first edge whose status holds a band end."""
+    first_end = None
+    for k in range(1, cycles):
+        loop.params = params.with_changes(drift=0.00002 * min(k, last))
+        loop.run(k)
+        if first_end is None and loop.status[k][2:] != (False, False):
+            first_end = k
+    return first_end
+
+
+def test_counts_move_one_band_an_edge_until_a_band_holds():
+    # at 1.6 times every period N = 24 lies two bands up from its stored band 5
+    cold = linear()
+    trace = model.relock_trace(12, 24, scaled(cold, 1.6), seed=1, cold=cold)
+    assert trace.events == [(0, 'estimate'), (6, 'band 5 to 6'), (7, 'band 6 to 7')]
+    assert math.isnan(trace.phase_error[10]) and not math.isnan(trace.phase_error[11])
+    assert trace.band[10] != 7 and trace.band[11] == 7
+    assert model.held_lock_cycle(trace.lock) == 13
+
+
+def test_no_band_up_to_the_last_raises_cal_fail_and_freezes():
+    cold = linear()
+    trace = model.relock_trace(12, 24, scaled(cold, 2.0), seed=1, cold=cold)
+    assert trace.events == [(0, 'estimate'), (6, 'band 5 to 6'), (7, 'band 6 to 7'), (8, 'cal_fail')]
+    assert not any(trace.lock[9:])
+    assert np.isfinite(np.asarray(trace.phase_error[20:], dtype=float)).any(), 'the ring must run on'
+
+
+def test_band_end_only_past_the_swap_threshold_and_held():
+    settings = model.LogicSettings()
+    pi = model.PiFilter(settings)
+
+    # the first gear's integral step is 3/4 fine LSB, so the level lands on 8 or 7
+    pi.load(0, settings.fine_low * 64)
+    pi.sample(1, True, 96)
+    assert (pi.coarse, pi.integral >> pi.FRAC, pi.band_high) == (0, 8, False)
+    pi.load(0, settings.fine_low * 64)
+    pi.sample(0, True, 96)
+    assert (pi.coarse, pi.integral >> pi.FRAC, pi.band_high) == (0, 7, True)
+    pi.load(1, settings.fine_low * 64)
+    pi.sample(0, True, 96)
+    assert (pi.coarse, pi.band_high) == (0, False)
+
+    # held once raised, until the ring side is cleared
+    pi.load(0, settings.fine_low * 64)
+    pi.sample(0, True, 96)
+    for _ in range(8):
+        pi.sample(1, True, 96)
+    assert pi.integral >> pi.FRAC > settings.fine_low and pi.band_high
+    pi.sync()
+    assert not pi.band_high
+
+
+def test_loop_locked_at_coarse_zero_takes_no_band_step():
+    loop = tracking_loop(near_fast_end())
+    loop.run(400)
+    trace = loop.trace
+    assert loop.events == [] and set(trace.coarse) == {0}
+    assert all(trace.lock)
+
+
+def test_band_end_reaches_the_sequencer_through_two_flops():
+    params = near_fast_end()
+    loop = tracking_loop(params)
+    first = drift_run(loop, params, 1400, 1300)
+    assert loop.events == [(first + 2, 'band 3 to 4'), (first + 2, 'estimate')]
+
+
+def test_estimate_back_into_the_band_left_raises_cal_fail():
+    # Band 4 has a gap below it and drifts less than band 3, so the ratio stored at cold start puts the
+    # counts taken in band 4 back inside band 3.
+    cold = bands_from(0.999, band_4=0.85)
+    hot = bands_from(0.999, band_4=0.85 / 1.026)
+    loop = tracking_loop(hot, model.calibrate(cold.bands, np.random.default_rng(1)))
+    drift_run(loop, hot, 1600, 1300)
+    step = loop.events[0][0]
+    assert loop.events == [(step, 'band 3 to 4'), (step, 'estimate'), (step + 6, 'cal_fail')]
+    assert loop.band == 3 and loop.calibration.table[18] == 3 and loop.running
+    assert not any(loop.trace.lock[step + 7:])
+
+
+def test_coarse_end_step_back_into_the_band_left_raises_cal_fail():
+    params = near_fast_end()
+    loop = tracking_loop(params)
+    entry = loop.calibration.table[18]
+    loop.flag = False
+    loop.left_band = 4           # as after an estimate moved the counts from band 4, flag not seen since
+    assert loop.begin_band_step(0, 1, loop.left_band)
+    loop.run(20)
+    assert loop.events == [(0, 'band 3 to 4'), (0, 'estimate'), (6, 'cal_fail')]
+    assert loop.band == 3 and loop.left_band == 4 and loop.calibration.table[18] == entry
+
+
+def test_flag_seen_in_tracking_drops_the_band_left():
+    params = near_fast_end()
+    loop = tracking_loop(params)
+    loop.left_band = 4
+    drift_run(loop, params, 1400, 1300)
+    assert [kind for _, kind in loop.events] == ['band 3 to 4', 'estimate']
+    assert loop.band == 4 and loop.left_band is None
+
+
+@pytest.mark.parametrize('corner', ['tt', 'ff'])
+@pytest.mark.parametrize('error', [-64, 64])
+def test_drift_through_swaps_holds_the_flag(corner, error):
+    # cf_ratio one fine LSB off leaves 0.1% of frequency error at every swap, the INL allowance
+    params = bands_from(0.985).with_changes(window=dco_table.LOCK_WINDOWS[corner],
+                                             near=dco_table.NEAR_WINDOWS[corner])
+    calibration = model.calibrate(params.bands, np.random.default_rng(1))
+    calibration.cf_ratio[3] += error
+    loop = tracking_loop(params, calibration)
+    drift_run(loop, params, 2800, 2600)
+    trace = loop.trace
+    step = loop.events[0][0]
+    assert [kind for _, kind in loop.events] == ['band 3 to 4', 'estimate']
+    assert trace.coarse[0] == 6 and trace.coarse[step - 1] == 0
+    assert all(trace.lock[:step])
+    assert np.nanmax(np.abs(np.asarray(trace.phase_error[5:step], dtype=float))) < params.window / 2
 
 
 # replicas counted soon after their header turns on

@@ -2,7 +2,8 @@
 
 The band table and the replica ratios kL and kH are taken once, at cold start. When supply or temperature
 has moved since, a ratio change can find its stored band out of range, and the ratios may no longer match
-the rings. The model's loop now follows the plan's band stepping:
+the rings. The model's loop first followed the plan's band stepping, as below. It now runs the logic's
+band stepping instead, which the note on band stepping as the logic runs it describes.
 
 - After an estimate finds 40N outside the corrected range of the stored band (status fast or slow), the
   counts just taken are carried to the adjacent band by the cold-start count ratios of the two bands
