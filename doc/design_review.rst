@@ -140,20 +140,22 @@ Second reading
    * - S3
      - A coarse/fine swap during tracking can step the frequency by up to the 0.1% INL allowance, which the tracking
        gains take about 110 cycles to absorb while the phase error passes the window.
-     - Built in the logic. A swap in lock lowers the gear by two, so Kp and Ki are four times the tracking
-       gains, for the next 16 strobes, after which the filter's own gear applies again. The model does not
-       mirror the boost yet.
-     - cocotb ``swap_in_lock_with_gain_boost``; the model run through swaps is still open
-       (``review-S3`` in ``signoff/pending``)
+     - Built in the logic. A swap's step is taken by the near window like any other step (V2, V12), and the
+       swap's own gain boost was withdrawn.
+     - cocotb ``swap_in_lock`` and ``frequency_step_in_tracking``; ``model`` bench hold_excursion row; the model
+       drifted through six swaps in lock with the swap ratio one fine LSB off keeps the flag, peaking at 118.7
+       to 132.9 ps against half windows of 197.7 to 251.4 ps (``tests/test_model_drift.py``, on linear test
+       bands, not measured tables)
    * - S4
      - After drift since cold start, a stored band for another ratio can be stale, so a ratio change needs a second
        four-period count and the flag comes at about edge 17.
      - Built in the logic. Cold start stores the Q2.14 period ratios between adjacent bands. When 40N falls
        outside the stored band, the corrected range is scaled to the next band, one band an edge, and divided
        there without a second count; one step moves the restart to edge 9 and the flag to edge 12.
-     - cocotb ``estimate_outside_every_band`` and ``temperature_ramp_band_steps``; relock cases in the model with
-       the cold start at 25 C and 1.8 V (``benches/drift_relock.py``): 11 at -40 C and 1.89 V, every step missed
-       at 125 C and 1.71 V because the replica H ratio moves by 2.3% (``model-drift-hot`` in ``signoff/pending``)
+     - cocotb ``estimate_outside_every_band`` and ``temperature_ramp_band_steps``; the model steps bands as the
+       logic does (``tests/test_model_drift.py``, note on the model's band stepping); ``make drift``
+       (``doc/drift.md``): 32 of 36 drifted steps within 12 cycles, four misses of 19 and 24 cycles through a
+       band step (``drift-band-step`` in ``signoff/pending``)
    * - S5
      - At ff and N = 12 the budgeted FEA error of 0.42% moves the feedback edge out of the 0.35 ns window before the
        first correction can act, and the first gear cannot reverse it.

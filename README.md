@@ -97,9 +97,10 @@ The model bench measures the main ring, both replicas and the detector on transi
 mismatch sample, then runs the model through the six ratio steps among N = 12, 18 and 24 from a cold start:
 every step relocks at edge 11 at every corner and on all six samples each. `make drift` (outside CI)
 cold-starts each of tt, ss and ff at 25 C and 1.8 V and relocks at 125 C and 1.71 V and at -40 C and 1.89 V;
-its table, `doc/drift.md`, shows kL and kH within 0.2% of the cold start everywhere and 32 of the 36 drifted
-steps at edge 11. The other four take 18 to 22 cycles through a band step whose carried counts miss by 0.58
-to 0.86%. Everything that is not met is listed in `signoff/pending` with its reason.
+its table, `doc/drift.md` (commit 0efb760, with the model's band stepping as the logic's), shows kL and kH
+within 0.2% of the cold start everywhere and 32 of the 36 drifted steps within 12 cycles, 28 at edge 11 and four
+at 12, where one band move restarts the ring at edge 9. The other four take 19 and 24 cycles through a band step
+whose moved counts miss by 0.58 to 0.86%. Everything that is not met is listed in `signoff/pending` with its reason.
 
 ## Run time
 

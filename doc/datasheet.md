@@ -240,11 +240,13 @@ restarts on edge 8 at the earliest and the flag needs K = 2 in-window edges afte
 After drift the band table and the replica ratios of the cold start meet rings that have moved. `make drift`
 runs the model bench's measurements with the cold start at 25 C and 1.8 V and the relock at 125 C and 1.71 V and
 at -40 C and 1.89 V, for each of tt, ss and ff process, and writes `doc/drift.md` (model on the schematic rings,
-no mismatch, DCO of commit 0d7e480). From the cold start kL moves by -0.20 to +0.13% and kH by -0.07 to +0.03%,
-inside the plan's 0.3%, and 32 of the 36 drifted steps relock at edge 11. The other four miss: 12 to 24 and 18
-to 24 take 22 cycles at tt, 125 C and 1.71 V, and 18 to 12 and 24 to 12 take 18 at ff, 125 C and 1.71 V.
-Each of them lands just outside its stored band, and the counts carried to the next band by the cold start's
-band ratios miss by 0.58 to 0.86%, over the 0.42% budget, because those ratios move with temperature. Before
+no mismatch, DCO of commit 0d7e480, run on commit 0efb760 where the model steps bands as the logic does). From
+the cold start kL moves by -0.20 to +0.13% and kH by -0.07 to +0.03%, inside the plan's 0.3%, and 32 of the 36
+drifted steps relock within 12 cycles, four of them at 12 through one band move that restarts the ring at edge 9.
+The other four miss: 12 to 24 and 18 to 24 take 24 cycles at tt, 125 C and 1.71 V, and 18 to 12 and 24 to 12
+take 19 at ff, 125 C and 1.71 V. Each of them lands just outside its stored band, and the counts moved to the
+next band by the cold start's band ratios miss by 0.58 to 0.86%, over the 0.42% budget, because those ratios
+move with temperature. Before
 the bank pull-ups and the main ring's header every step at 125 C failed, with kH 1.8 to 2.7% off. The four
 misses stay open (drift-band-step in `signoff/pending`).
 
@@ -258,5 +260,5 @@ the code, F = T·Rmin·(Rmax − 4N)/(4N·(Rmax − Rmin)), and changes the part
 |---|---|---|
 | Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench, whole sign-off run of commit 6dc6fe2), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within 0.21% of N·fref for every N from 12 to 24 at tt, ss and ff (fea bench, transistors, worst +0.176, +0.154 and -0.210% in the whole sign-off run of commit 6dc6fe2). |
 | Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | The first half of the division is registered at edge 7, the second half settles before edge 8, on which the ring restarts with the estimate's codes, and the lock flag is seen at edge 11 in every one of the six ratio steps of the cocotb relock test, N = 12 with the latest strobe included, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
-| Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold start fills the table in 2,228 reference cycles, with the band in which 40N sits deepest for each N and the period ratios between adjacent bands. A ratio whose estimate falls outside its stored band steps one band an edge on those ratios without a second count (cocotb `estimate_outside_every_band` and `temperature_ramp_band_steps`); every step among N = 12, 18 and 24 relocks at edge 11 at tt, ss and ff in the model bench, and 32 of 36 after drift (`doc/drift.md`). |
+| Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold start fills the table in 2,228 reference cycles, with the band in which 40N sits deepest for each N and the period ratios between adjacent bands. A ratio whose estimate falls outside its stored band steps one band an edge on those ratios without a second count (cocotb `estimate_outside_every_band` and `temperature_ramp_band_steps`); every step among N = 12, 18 and 24 relocks at edge 11 at tt, ss and ff in the model bench, and 32 of 36 within 12 after drift, four of them at 12 (`doc/drift.md`). |
 | Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | The flag lowers the floor of the gear halving from the first gear (Kp 3 fine LSB, Ki = Kp/4) to the tracking gear (Kp 3/32, Ki 3/128), and in lock a miss of the near window sets the second gear (Kp 3/4) until sign changes lower it again. On the fitted period lines the model's limit cycle at the tracking gains is 7.0 to 8.1 ps at the three corners, and a step of one fine LSB in lock peaks at 117.0 to 187.7 ps in the model on the measured tables (whole sign-off run of commit cef67c5). Its effect on jitter has not been measured, because the jitter bench is not built. |
