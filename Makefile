@@ -32,13 +32,24 @@ build/rtl/rislok_ctrl.vvp: $(RTL)
 
 -include mk/*.mk
 
-# Main job: the closed loop at one corner and its lock transient
-LOOP_RUN = build/signoff/loop-$(CORNER)/spec/loop/$(CORNER)
+# Main job: the closed loop at one corner and its lock transient. The bench's progress files are followed while
+# signoff runs it; the plot is drawn from whatever cycles the run saved, and the job ends with signoff's status.
+LOOP_OUT = build/signoff/loop-$(CORNER)
+LOOP_RUN = $(LOOP_OUT)/spec/loop/$(CORNER)
+LOOP_PROGRESS = $(LOOP_RUN)/progress.txt $(LOOP_RUN)/settling/progress.txt $(LOOP_RUN)/in_lock/progress.txt
 loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out build/signoff/loop-$(CORNER)
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles.txt \
-	  --title 'settling run, $(CORNER): behavioural ring and divider, periphery on transistors' \
-	  --in-lock $(LOOP_RUN)/in_lock_cycles.txt --in-lock-title 'in-lock run, $(CORNER): rislok_main on transistors'
+	@rm -rf $(LOOP_OUT) build/loop-$(CORNER).log; mkdir -p build
+	@echo "loop bench at $(CORNER): fit decks, then the settling and in-lock runs side by side"
+	@signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out $(LOOP_OUT) > build/loop-$(CORNER).log 2>&1 & sim=$$!; \
+	tail -F -q -n +1 --pid=$$sim $(LOOP_PROGRESS) 2>/dev/null; \
+	wait $$sim; status=$$?; echo; cat build/loop-$(CORNER).log; \
+	if [ -f $(LOOP_RUN)/loop_cycles.txt ]; then \
+	  $(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop_cycles.txt \
+	    --title 'settling run, $(CORNER): behavioural ring and divider, periphery on transistors' \
+	    $$([ -f $(LOOP_RUN)/in_lock_cycles.txt ] && echo --in-lock $(LOOP_RUN)/in_lock_cycles.txt) \
+	    --in-lock-title 'in-lock run, $(CORNER): rislok_main on transistors' \
+	  && echo "lock transient drawn in doc/plots/lock_transient.png" || status=1; \
+	else echo "no cycles saved, so no lock transient drawn"; status=1; fi; exit $$status
 
 # One bench at one corner while designing: make bench BENCH=dco CORNER=ss
 bench: all

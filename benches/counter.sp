@@ -49,11 +49,14 @@ cph4 ph4 0 5f
 .ic v(xc.bit0)={vdd*(floor(preset/1)-2*floor(preset/2))} v(xc.q0)={vdd*(1-(floor(preset/1)-2*floor(preset/2)))}
 .ic v(xc.xr0.b)={vdd*(1-1*(floor(preset/1)-2*floor(preset/2)))} v(xc.xr0.a)={vdd*(1*(floor(preset/1)-2*floor(preset/2))+(1-1)*(1-(floor(preset/1)-2*floor(preset/2))))}
 .ic v(xc.bit1)={vdd*(floor(preset/2)-2*floor(preset/4))} v(xc.q1)={vdd*(1-(floor(preset/2)-2*floor(preset/4)))}
-.ic v(xc.xr1.b)={vdd*(1-(1-(floor(preset/1)-2*floor(preset/2)))*(floor(preset/2)-2*floor(preset/4)))} v(xc.xr1.a)={vdd*((1-(floor(preset/1)-2*floor(preset/2)))*(floor(preset/2)-2*floor(preset/4))+(1-(1-(floor(preset/1)-2*floor(preset/2))))*(1-(floor(preset/2)-2*floor(preset/4))))}
+.ic v(xc.xr1.s1)={vdd*(floor(preset/2)-2*floor(preset/4))} v(xc.xr1.s3)={vdd*(floor(preset/2)-2*floor(preset/4))}
+.ic v(xc.xr1.m1)={vdd*((1-(floor(preset/1)-2*floor(preset/2)))*(1-(floor(preset/2)-2*floor(preset/4)))+(1-(1-(floor(preset/1)-2*floor(preset/2))))*(floor(preset/2)-2*floor(preset/4)))} v(xc.xr1.m2)={vdd*(1-((1-(floor(preset/1)-2*floor(preset/2)))*(1-(floor(preset/2)-2*floor(preset/4)))+(1-(1-(floor(preset/1)-2*floor(preset/2))))*(floor(preset/2)-2*floor(preset/4))))} v(xc.xr1.m3)={vdd*((1-(floor(preset/1)-2*floor(preset/2)))*(1-(floor(preset/2)-2*floor(preset/4)))+(1-(1-(floor(preset/1)-2*floor(preset/2))))*(floor(preset/2)-2*floor(preset/4)))}
 .ic v(xc.bit2)={vdd*(floor(preset/4)-2*floor(preset/8))} v(xc.q2)={vdd*(1-(floor(preset/4)-2*floor(preset/8)))}
-.ic v(xc.xr2.b)={vdd*(1-(1-(floor(preset/2)-2*floor(preset/4)))*(floor(preset/4)-2*floor(preset/8)))} v(xc.xr2.a)={vdd*((1-(floor(preset/2)-2*floor(preset/4)))*(floor(preset/4)-2*floor(preset/8))+(1-(1-(floor(preset/2)-2*floor(preset/4))))*(1-(floor(preset/4)-2*floor(preset/8))))}
+.ic v(xc.xr2.s1)={vdd*(floor(preset/4)-2*floor(preset/8))} v(xc.xr2.s3)={vdd*(floor(preset/4)-2*floor(preset/8))}
+.ic v(xc.xr2.m1)={vdd*((1-(floor(preset/2)-2*floor(preset/4)))*(1-(floor(preset/4)-2*floor(preset/8)))+(1-(1-(floor(preset/2)-2*floor(preset/4))))*(floor(preset/4)-2*floor(preset/8)))} v(xc.xr2.m2)={vdd*(1-((1-(floor(preset/2)-2*floor(preset/4)))*(1-(floor(preset/4)-2*floor(preset/8)))+(1-(1-(floor(preset/2)-2*floor(preset/4))))*(floor(preset/4)-2*floor(preset/8))))} v(xc.xr2.m3)={vdd*((1-(floor(preset/2)-2*floor(preset/4)))*(1-(floor(preset/4)-2*floor(preset/8)))+(1-(1-(floor(preset/2)-2*floor(preset/4))))*(floor(preset/4)-2*floor(preset/8)))}
 .ic v(xc.bit3)={vdd*(floor(preset/8)-2*floor(preset/16))} v(xc.q3)={vdd*(1-(floor(preset/8)-2*floor(preset/16)))}
-.ic v(xc.xr3.b)={vdd*(1-(1-(floor(preset/4)-2*floor(preset/8)))*(floor(preset/8)-2*floor(preset/16)))} v(xc.xr3.a)={vdd*((1-(floor(preset/4)-2*floor(preset/8)))*(floor(preset/8)-2*floor(preset/16))+(1-(1-(floor(preset/4)-2*floor(preset/8))))*(1-(floor(preset/8)-2*floor(preset/16))))}
+.ic v(xc.xr3.s1)={vdd*(floor(preset/8)-2*floor(preset/16))} v(xc.xr3.s3)={vdd*(floor(preset/8)-2*floor(preset/16))}
+.ic v(xc.xr3.m1)={vdd*((1-(floor(preset/4)-2*floor(preset/8)))*(1-(floor(preset/8)-2*floor(preset/16)))+(1-(1-(floor(preset/4)-2*floor(preset/8))))*(floor(preset/8)-2*floor(preset/16)))} v(xc.xr3.m2)={vdd*(1-((1-(floor(preset/4)-2*floor(preset/8)))*(1-(floor(preset/8)-2*floor(preset/16)))+(1-(1-(floor(preset/4)-2*floor(preset/8))))*(floor(preset/8)-2*floor(preset/16))))} v(xc.xr3.m3)={vdd*((1-(floor(preset/4)-2*floor(preset/8)))*(1-(floor(preset/8)-2*floor(preset/16)))+(1-(1-(floor(preset/4)-2*floor(preset/8))))*(floor(preset/8)-2*floor(preset/16)))}
 .ic v(xc.bit4)={vdd*(floor(preset/16)-2*floor(preset/32))} v(xc.q4)={vdd*(1-(floor(preset/16)-2*floor(preset/32)))}
 .ic v(xc.xr4.s1)={vdd*(floor(preset/16)-2*floor(preset/32))} v(xc.xr4.s3)={vdd*(floor(preset/16)-2*floor(preset/32))}
 .ic v(xc.xr4.m1)={vdd*((1-(floor(preset/8)-2*floor(preset/16)))*(1-(floor(preset/16)-2*floor(preset/32)))+(1-(1-(floor(preset/8)-2*floor(preset/16))))*(floor(preset/16)-2*floor(preset/32)))} v(xc.xr4.m2)={vdd*(1-((1-(floor(preset/8)-2*floor(preset/16)))*(1-(floor(preset/16)-2*floor(preset/32)))+(1-(1-(floor(preset/8)-2*floor(preset/16))))*(floor(preset/16)-2*floor(preset/32))))} v(xc.xr4.m3)={vdd*((1-(floor(preset/8)-2*floor(preset/16)))*(1-(floor(preset/16)-2*floor(preset/32)))+(1-(1-(floor(preset/8)-2*floor(preset/16))))*(floor(preset/16)-2*floor(preset/32)))}

@@ -49,8 +49,8 @@ SETTLING_STEP = 100e-12
 RING_ENABLE_LOAD = 95e-15
 # fit decks: run rises before reference edge 0, which restarts the ring
 RUN_RISE = 0.5e-9
-# the park switch opens before the run request rises (RUN_RISE - 50 ps) in the fit decks
-PARK_RELEASE = 0.4e-9
+# the park switch opens this long before the reference edge that restarts the ring
+PARK_LEAD = 100e-12
 # In the loop runs the logic raises run in reset on reference edge 0, the ring restarts on edge 1, and the
 # logic leaves reset before edge 2, which is cycle 0, the first edge at which the detectors see the ring.
 RESET_TIME = REF_PERIOD + FIRST_EDGE + 10e-9
@@ -154,6 +154,16 @@ def reference_pwl(edges, step_from, step):
     return ' '.join(f'{t:.6e} {{vdd*{v:g}}}' for t, v in points)
 
 
+def progress(work, text):
+    """One line to the run folder's progress file, which make loop follows while the bench runs."""
+    with open(Path(work) / 'progress.txt', 'a') as output:
+        output.write(text + '\n')
+
+
+def supply():
+    return float(os.environ.get('SIGNOFF_VDD', '1.8'))
+
+
 def header():
     return [f'.include {os.environ["SIGNOFF_HEADER"]}', f'.include {os.environ["SIGNOFF_NETLIST"]}']
 
@@ -166,28 +176,113 @@ def levels(prefix, value, width):
     return [f'v{prefix}{k} {prefix}{k} 0 {{vdd*{b}}}' for k, b in enumerate(bits(value, width))]
 
 
-def parked(en='en', p0='p0'):
-    """Start from a long park, ring stopped with p0 high (doc/notes/loop-bank-history.md).
+def parked(en='en', p0='p0', sync='xsync', restart_edge=0):
+    """Start from a long park, ring stopped with p0 high ("Loop: ring period depends on how the ring was started").
 
-    The nodeset alone let the operating point of the in-lock deck at ss and of the loaded fit deck at ff
-    fail once the bank had its pull-ups and the latch its drivers (doc/notes/loop-park-hold.md), so a switch
-    also holds the ring's enable low through the operating point and until PARK_RELEASE, before the run
-    request can rise. Open, it leaves 1e12 ohm on en.
+    An initial condition holds en low, p0 high and both stop flops of the phase sync clear through every
+    stepping of the operating point, which a nodeset does not. With en and p0 alone a stop flop could come out
+    set and start the ring as soon as en was let go. A switch keeps en low until just before the reference edge
+    that restarts the ring; open, it leaves 1e12 ohm on en.
     """
-    return '\n'.join([f'.nodeset v({en})=0 v({p0})={{vdd}}',
+    text = (ROOT / 'spice' / 'phasesync.spice').read_text()
+    if not all(re.search(rf'\b{net}\b', text) for net in ('qb1', 'qb2')):
+        raise BenchError('the phase sync has no stop flop outputs qb1 and qb2 for the park')
+    release = FIRST_EDGE + restart_edge * REF_PERIOD - PARK_LEAD
+    return '\n'.join([f'.ic v({en})=0 v({p0})={{vdd}} v({sync}.qb1)=0 v({sync}.qb2)=0',
                       f'spark {en} 0 park 0 park_hold',
                       '.model park_hold sw vt=0.9 vh=0.1 ron=10 roff=1e12',
-                      f'vpark park 0 pwl(0 1.8 {PARK_RELEASE:.3e} 1.8 {PARK_RELEASE + 20e-12:.3e} 0)'])
+                      f'vpark park 0 pwl(0 1.8 {release:.4e} 1.8 {release + 20e-12:.4e} 0)'])
 
 
-def write_deck(path, title, body, stop, probes, data, step=STEP, xspice_trtol=None):
+class Monitor:
+    """Reference-cycle watch of a loop run inside ngspice: the run pauses half a period or more after each
+    reference edge from cycle 0 on, writes the cycle's phase error and lock flag to a progress file, and, where
+    held is given, ends once the error has stayed within the settling band for that many edges in a row."""
+
+    def __init__(self, label, progress, cycles, step_from, start_error, vdd, ref='ref_m', fb='fb', held=None):
+        self.label, self.progress, self.cycles = label, progress, cycles
+        self.step_from, self.start_error, self.vdd = step_from, start_error, vdd
+        self.ref, self.fb, self.held = ref, fb, held
+
+    def pause(self, cycle):
+        """Reference edge of the cycle, by the source's timing, plus three quarters of a period: the matched
+        reference follows the source by a few ns, and the nearest feedback edge lies within half a period."""
+        edge = FIRST_EDGE + (self.step_from + cycle) * REF_PERIOD + self.start_error
+        return edge + 0.75 * REF_PERIOD
+
+    def control(self, step, stop):
+        """Lines that take the place of the plain tran command."""
+        level = self.vdd / 2
+        # ngspice's echo drops commas, and < and > in a let are redirections, so the words lt, gt and and
+        name = re.sub(r'[^\w .=-]', '', self.label)
+        lines = [f'echo {name}: running > {self.progress}',
+                 'let mon_k = 0', 'let mon_held = 0', 'let mon_last = -1',
+                 f'stop when time > {self.pause(0):.6e}',
+                 f'tran {step:.3e} {stop:.4e} 0 {step:.3e}',
+                 f'while mon_k le {self.cycles}',
+                 '  let mon_ref = -1', '  let mon_fb = -1',
+                 f'  let mon_rise = mon_k + {self.step_from + 1}',
+                 f'  meas tran mon_ref when v({self.ref})={level:.4f} rise=$&mon_rise',
+                 '  if mon_ref lt 0',
+                 f'    echo {name}: reference edge of cycle $&mon_k missing >> {self.progress}',
+                 '    break',
+                 '  end',
+                 f'  let mon_from = mon_ref - {REF_PERIOD / 2:.4e}',
+                 f'  meas tran mon_fb when v({self.fb})={level:.4f} rise=1 td=$&mon_from',
+                 f'  let mon_at = mon_ref - 1e-9',
+                 '  meas tran mon_lock find v(lock) at=$&mon_at',
+                 '  meas tran mon_run find v(run) at=$&mon_at',
+                 f'  let mon_flag = mon_lock gt {level:.4f}',
+                 f'  let mon_error = mon_fb - mon_ref',
+                 f'  let mon_seen = (mon_fb gt 0) and (abs(mon_error) lt {REF_PERIOD / 2:.4e}) and (mon_run gt {level:.4f})',
+                 '  if mon_seen',
+                 '    let mon_ps = mon_error * 1e12',
+                 f'    echo {name} cycle $&mon_k: phase error $&mon_ps ps   lock $&mon_flag >> {self.progress}',
+                 '  else',
+                 f'    echo {name} cycle $&mon_k: phase error none   lock $&mon_flag >> {self.progress}',
+                 '  end',
+                 '  let mon_last = mon_k']
+        if self.held is not None:
+            lines += [f'  if mon_seen and (abs(mon_error) le {loopmeasure.SETTLE_BAND:.4e})',
+                      '    let mon_held = mon_held + 1',
+                      '  else',
+                      '    let mon_held = 0',
+                      '  end',
+                      f'  if mon_held ge {self.held}',
+                      f'    echo {name}: settled and held for {self.held - 1} more cycles so the run ends at cycle $&mon_k >> {self.progress}',
+                      '    break',
+                      '  end']
+        lines += [f'  if mon_k ge {self.cycles}', '    break', '  end',
+                  '  let mon_k = mon_k + 1',
+                  '  delete all']
+        # the last chunk runs to the deck's own stop time
+        lines += [f'  if mon_k lt {self.cycles}',
+                  f'    let mon_pause = {FIRST_EDGE + self.step_from * REF_PERIOD + self.start_error + 0.75 * REF_PERIOD:.6e}'
+                  f' + mon_k * {REF_PERIOD:.4e}',
+                  '    stop when time > $&mon_pause',
+                  '  end',
+                  '  resume',
+                  'end',
+                  'echo monitor_last_cycle = $&mon_last']
+        return lines
+
+
+def monitor_last_cycle(deck):
+    """Last cycle that the run's monitor measured, from the ngspice log."""
+    found = re.findall(r'^monitor_last_cycle = (-?\d+)', deck.with_suffix('.log').read_text(errors='replace'), re.M)
+    if not found:
+        raise BenchError(f'{deck.name}: the monitor printed no last cycle')
+    return int(found[-1])
+
+
+def write_deck(path, title, body, stop, probes, data, step=STEP, xspice_trtol=None, monitor=None):
     deck = [title] + header() + body
     deck += ['.options method=trap klu', '.control', 'set num_threads=1']
     if xspice_trtol is not None:
         deck += [f'set xtrtol={xspice_trtol}']
-    deck += [f'save {" ".join(probes)}',
-             f'tran {step:.3e} {stop:.4e} 0 {step:.3e}',
-             'set wr_singlescale', 'set wr_vecnames', 'option numdgt=12',
+    deck += [f'save {" ".join(probes)}']
+    deck += monitor.control(step, stop) if monitor else [f'tran {step:.3e} {stop:.4e} 0 {step:.3e}']
+    deck += ['set wr_singlescale', 'set wr_vecnames', 'option numdgt=12',
              f'wrdata {data} {" ".join(probes)}',
              'echo loop_run_done',
              '.endc', '.end']
@@ -209,6 +304,9 @@ def run_ngspice(deck):
     if code != 0 or 'loop_run_done' not in text:
         raise BenchError(f'{deck.name} failed, see {log}')
     for line in text.splitlines():
+        # a monitor's feedback edge is missing while the ring is stopped; the run's figures judge that cycle
+        if re.match(r'error: measure\s+mon_fb\b', line.lower()):
+            continue
         if line.lower().startswith('error'):
             raise BenchError(f'{deck.name}: {line}')
     return wall, usage.ru_utime + usage.ru_stime
@@ -297,8 +395,37 @@ def band_margins(periods, ratio):
             for band, (zero, top) in periods.items()}
 
 
-def run_fits(work, vdd, corner, ledger):
-    """Band lines for N = 24 and N = 12 at the corner.
+def pick_band(ratio, corner, measure, start=None):
+    """Band of the best margin for N = ratio, measuring only the bands on the way to it.
+
+    The search starts at the band that the dco bench's table picks and walks one band at a time towards the
+    end of the nearer limit, while the margin grows. A band's margin falls away from its best on both sides,
+    so the walk stops at the band that a search of all eight would pick. measure(band) gives (zero, top)."""
+    band = start
+    if band is None:
+        from model.dco_table import placeholder
+        table = placeholder(corner)
+        guess = band_margins({b: (table.bands[b].zero, table.bands[b].full) for b in range(8)}, ratio)
+        band = max(range(8), key=lambda b: guess[b])
+    margin = band_margins({band: measure(band)}, ratio)[band]
+    window = ESTIMATE_PERIODS * REF_PERIOD * 10
+    while True:
+        zero, top = measure(band)
+        # the target sits nearer the fast end, so a faster band, one up, may hold it better
+        towards = band + 1 if window / zero - 40 * ratio < 40 * ratio - window / top else band - 1
+        if not 0 <= towards < 8:
+            break
+        further = band_margins({towards: measure(towards)}, ratio)[towards]
+        if further <= margin:
+            break
+        band, margin = towards, further
+    if margin <= 0:
+        raise BenchError(f'no band holds N = {ratio} at {corner}')
+    return band, margin
+
+
+def run_fits(work, vdd, corner, ledger, ratios=(RATIO, LOW_RATIO)):
+    """Band lines for each N of ratios at the corner, N = 24 first.
 
     The slopes and ends come from the bare DCO, cheap decks because parsing grows faster than the device
     count. The loads on p0 (counter, divider, phase sync, output buffer, wires) slow only stage 0 by a
@@ -308,21 +435,27 @@ def run_fits(work, vdd, corner, ledger):
     """
     fine_mid = 1 << (fine_bits() - 1)
     bare = {}
-    for band in range(8):
-        deck, length = bare_deck(work, f'b{band}', band, dict(zero=(0, fine_mid), top=(TOP_COARSE, fine_mid)), corner)
-        ledger.add('fit', *run_ngspice(deck), length)
-        figures = bare_periods(deck, vdd)
-        bare[band] = (figures['zero'], figures['top'])
+
+    def measure(band):
+        if band not in bare:
+            deck, length = bare_deck(work, f'b{band}', band, dict(zero=(0, fine_mid), top=(TOP_COARSE, fine_mid)),
+                                     corner)
+            ledger.add('fit', *run_ngspice(deck), length)
+            figures = bare_periods(deck, vdd)
+            bare[band] = (figures['zero'], figures['top'])
+            progress(work, f'fit decks, {corner}: bare ring in band {band}, {figures["zero"] * 1e12:.1f} ps at coarse 0 '
+                           f'and {figures["top"] * 1e12:.1f} ps at {TOP_COARSE}')
+        return bare[band]
+
     fits = {}
-    for ratio in (RATIO, LOW_RATIO):
+    for ratio in ratios:
+        band, margin = pick_band(ratio, corner, measure)
         margins = band_margins(bare, ratio)
-        band = max(range(8), key=lambda b: margins[b])
-        if margins[band] <= 0:
-            raise BenchError(f'no band holds N = {ratio} at {corner}')
         print(f'# fit decks, {corner}: bare DCO margins for N = {ratio} (tenths), '
-              + ', '.join(f'band {b} {margins[b]:.0f}' for b in range(8)) + f'; band {band}')
+              + ', '.join(f'band {b} {margins[b]:.0f}' for b in sorted(margins)) + f'; band {band}')
         zero, top = bare[band]
         fits[ratio] = dict(band=band, zero=zero, top=top, dcoarse=(top - zero) / TOP_COARSE, fine_mid=fine_mid)
+    print(f'# fit decks, {corner}: {len(bare)} of 8 bands measured')
 
     # fine step in the N = 24 band
     fit = fits[RATIO]
@@ -331,7 +464,9 @@ def run_fits(work, vdd, corner, ledger):
     fit['dfine'] = (fit['zero'] - bare_periods(deck, vdd)['fine']) / fine_mid
     if fit['dfine'] <= 0:
         raise BenchError('the fine bank does not slow the ring')
-    fits[LOW_RATIO]['dfine'] = fit['dfine'] * fits[LOW_RATIO]['dcoarse'] / fit['dcoarse']
+    for ratio, other in fits.items():
+        if ratio != RATIO:
+            other['dfine'] = fit['dfine'] * other['dcoarse'] / fit['dcoarse']
 
     # loaded ring near the lock code, restarted
     coarse = int(round((REF_PERIOD / RATIO - fit['zero']) / fit['dcoarse']))
@@ -339,10 +474,13 @@ def run_fits(work, vdd, corner, ledger):
     deck = fit_deck(work, 'loaded', fit['band'], coarse, fine_mid, RATIO)
     ledger.add('fit', *run_ngspice(deck), REF_PERIOD)
     figures = fit_figures(deck, RATIO, vdd)
+    progress(work, f'fit decks, {corner}: loaded ring restarted, {figures["period"] * 1e12:.2f} ps')
     line = fit['zero'] + coarse * fit['dcoarse']
     fit.update(offset=figures['period'] - line, latency=figures['latency'], skew=figures['skew'],
                fb_rise=figures['fb_rise'], anchor=(coarse, fine_mid, figures['period']))
-    fits[LOW_RATIO]['offset'] = fit['offset'] * fits[LOW_RATIO]['dcoarse'] / fit['dcoarse']
+    for ratio, other in fits.items():
+        if ratio != RATIO:
+            other['offset'] = fit['offset'] * other['dcoarse'] / fit['dcoarse']
     print(f'# fit decks, {corner}: loaded ring restarted at band {fit["band"]}, coarse {coarse}, fine {fine_mid}: '
           f'{figures["period"] * 1e12:.2f} ps over the first reference period, bare {line * 1e12:.2f} ps, so the loads '
           f'add {fit["offset"] * 1e12:.2f} ps; restart latency {figures["latency"] * 1e12:.0f} ps, skew against the '
@@ -486,7 +624,7 @@ def logic_signals(vcd):
 
 # the two runs
 
-def settling_deck(work, vvp, fit, preset, start_error=START_ERROR, cycles=CYCLES):
+def settling_deck(work, vvp, fit, preset, label, start_error=START_ERROR, cycles=CYCLES, held=None):
     """40 cycles from a 2 ns error: behavioural ring, prescaler and divider fitted at the corner, with
     rislok_periphery (reference buffer, matched reference, phase sync, bank latch, detectors) on transistors.
     The output buffer is not in the loop, and its load on the ring is in the fit. The step bench runs the
@@ -509,7 +647,7 @@ def settling_deck(work, vvp, fit, preset, start_error=START_ERROR, cycles=CYCLES
              f'xdiv vdd 0 phase en n0 n1 n2 n3 n4 fb beh_divider latency={fit["latency"] / period_at(fit, preset[1], preset[2] / 64):.5f} '
              f'tref={REF_PERIOD:.4e} rise={fit["fb_rise"]:.4e}',
              f'cring en 0 {RING_ENABLE_LOAD:.3e}',
-             parked()]
+             parked(sync='xio.xsync', restart_edge=1)]
     analog = {'clk_ref', 'sdm_clk', 'early', 'in_window', 'in_near', 'fb', 'rst_n'}
     logic, outputs = logic_interface(vvp, preset, RATIO, analog, work / 'logic.vcd')
     body += logic
@@ -517,13 +655,14 @@ def settling_deck(work, vvp, fit, preset, start_error=START_ERROR, cycles=CYCLES
     probes = [f'v({node})' for node in ('ref_m', 'fb', 'p0', 'en', 'run', 'lock', 'early', 'in_window',
                                          'sdm_clk', *latched)]
     deck = work / 'settling.sp'
+    monitor = Monitor(label, work / 'progress.txt', cycles, LEAD_EDGES, start_error, supply(), held=held)
     write_deck(deck, 'Rislok loop settling run, behavioural ring and divider, periphery on transistors', body,
                FIRST_EDGE + (edges - 1) * REF_PERIOD + start_error + 3e-9, probes, deck.with_suffix('.dat'),
-               step=SETTLING_STEP)
+               step=SETTLING_STEP, monitor=monitor)
     return deck
 
 
-def in_lock_deck(work, vvp, codes, offset):
+def in_lock_deck(work, vvp, codes, offset, label):
     """rislok_main on transistors with the logic, from the fitted lock code, every edge from cycle 0 on moved
     by the offset. The replicas are gated off for the whole closed loop, so they are not in the deck.
 
@@ -534,16 +673,17 @@ def in_lock_deck(work, vvp, codes, offset):
     body = includes() + ['vdd vdd 0 {vdd}', f'vref ref_src 0 pwl({reference_pwl(edges, LEAD_EDGES, offset)})',
                          'rref ref_src ref_in 50', 'cload clk_out 0 500f']
     body += levels('n', RATIO, 5) + levels('m', WINDOW_COUNT, 4)
-    body += [instance('main', 'rislok_main'), parked('xmain.en', 'xmain.p0')]
+    body += [instance('main', 'rislok_main'), parked('xmain.en', 'xmain.p0', 'xmain.xio.xsync', restart_edge=1)]
     analog = {'clk_ref', 'sdm_clk', 'fb', 'early', 'in_window', 'in_near', 'rst_n', *counts}
     logic, outputs = logic_interface(vvp, codes, RATIO, analog, work / 'logic.vcd')
     body += logic
     probes = [f'v({node})' for node in ('xmain.ref_m', 'fb', 'xmain.p0', 'xmain.en', 'run', 'lock',
                                          'early', 'in_window')]
     deck = work / 'in_lock.sp'
+    monitor = Monitor(label, work / 'progress.txt', IN_LOCK_CYCLES, LEAD_EDGES, offset, supply(), ref='xmain.ref_m')
     write_deck(deck, 'Rislok loop in-lock run, rislok_main on transistors', body,
                FIRST_EDGE + (edges - 1) * REF_PERIOD + offset + 3e-9, probes, deck.with_suffix('.dat'),
-               xspice_trtol=IN_LOCK_TRTOL)
+               xspice_trtol=IN_LOCK_TRTOL, monitor=monitor)
     return deck
 
 
@@ -772,9 +912,10 @@ def main():
             fit['dfine'], top_coarse=TOP_COARSE, top_fine=(1 << fine_bits()) - 1, fine_mid=fit['fine_mid'])
 
         # the two runs side by side, each with its own copy of the logic
-        runs = {'settling': settling_deck(work / 'settling', vvp['settling'], fit, preset)}
+        runs = {'settling': settling_deck(work / 'settling', vvp['settling'], fit, preset, f'settling run, {corner}')}
         if not args.settling_only:
-            runs['in_lock'] = in_lock_deck(work / 'in_lock', vvp['in_lock'], lock_codes, IN_LOCK_OFFSET)
+            runs['in_lock'] = in_lock_deck(work / 'in_lock', vvp['in_lock'], lock_codes, IN_LOCK_OFFSET,
+                                           f'in-lock run, {corner}')
         times = run_pair(runs)
         simulated = dict(settling=FIRST_EDGE + (LEAD_EDGES + CYCLES) * REF_PERIOD,
                          in_lock=FIRST_EDGE + (LEAD_EDGES + IN_LOCK_CYCLES) * REF_PERIOD)

@@ -15,6 +15,8 @@ from model import loopmeasure, rislok_model  # noqa: E402
 # fine word moved by 0.3% of the period from the lock code, no phase error
 OFFSET = 0.003
 CYCLES = 30
+# the run ends once the settling cycle and the five after it lie in the band
+HELD_EDGES = 6
 
 
 def main():
@@ -31,7 +33,7 @@ def main():
     try:
         (work / 'settling').mkdir(exist_ok=True)
         vvp = loop.compile_logic(work / 'settling')
-        fits = loop.run_fits(work, vdd, corner, ledger)
+        fits = loop.run_fits(work, vdd, corner, ledger, ratios=(loop.RATIO,))
         fit = fits[loop.RATIO]
         params = loop.model_params(fits, corner)
         lock = (fit['band'],) + loopmeasure.codes_for_period(
@@ -44,15 +46,22 @@ def main():
         print(f'# {label}: lock code band {lock[0]}, coarse {lock[1]}, fine {lock[2] / 64:.3f} on the fitted line; '
               f'start at fine {begin[2] / 64:.3f} ({OFFSET:+.1%} of the period), no phase error')
 
-        deck = loop.settling_deck(work / 'settling', vvp, fit, begin, start_error=0.0, cycles=CYCLES)
+        deck = loop.settling_deck(work / 'settling', vvp, fit, begin, label, start_error=0.0, cycles=CYCLES,
+                                  held=HELD_EDGES)
         wall, cpu = loop.run_ngspice(deck)
-        simulated = loop.FIRST_EDGE + (loop.LEAD_EDGES + CYCLES) * loop.REF_PERIOD
+        last = loop.monitor_last_cycle(deck)
+        if last < 1:
+            raise loop.BenchError(f'{label}: the monitor measured no cycle after cycle 0')
+        simulated = loop.FIRST_EDGE + (loop.LEAD_EDGES + last) * loop.REF_PERIOD
+        simulated += 0.75 * loop.REF_PERIOD if last < CYCLES else 3e-9
         ledger.add('settling', wall, cpu, simulated)
-        print(f'# {label}: {simulated * 1e9:.0f} ns simulated, {cpu:.0f} s cpu, {wall:.0f} s wall')
+        ended = 'settled and held' if last < CYCLES else 'at its length'
+        print(f'# {label}: ended after cycle {last} of {CYCLES} ({ended}), {simulated * 1e9:.0f} ns simulated, '
+              f'{cpu:.0f} s cpu, {wall:.0f} s wall')
 
         latched = [f'cq{k}' for k in range(7)] + [f'fq{k}' for k in range(loop.fine_bits())]
         figures = loop.cycle_figures(deck, work / 'settling' / 'logic.vcd', vdd, dict(ref_m='ref_m', fb='fb', p0='p0'),
-                                     CYCLES, latched)
+                                     last, latched)
         trace = rislok_model.loop_run(loop.RATIO, begin, figures['errors'][0], params, cycles=CYCLES,
                                       first_status=False)
     except (loop.BenchError, loopmeasure.MeasureError) as error:
@@ -66,7 +75,7 @@ def main():
           f'cycle {settled}')
     print(f'# model on the same start, {corner}: settled from cycle {model_cycle}, lock held from cycle '
           f'{loopmeasure.lock_cycle(trace.lock)}')
-    loop.settle_agreement(label, settled, model_cycle, CYCLES)
+    loop.settle_agreement(label, settled, model_cycle, last)
     ledger.report(f'step bench, {corner}', time.time() - start)
 
 

@@ -29,8 +29,10 @@ xsdm0 vdd vss pre1 sdmn cnt_inv m=2
 xsdm1 vdd vss sdmn sdm_clk cnt_inv m=6   $ bank latch and modulator clock, about 20 fF
 
 * ripple counter
-* Each stage is clocked by the previous q, so the complements (bit0..bit7) count up. Stages 4 to 7 are static
-* because their clock phases last up to 256 ring cycles and the TSPC nodes leak away at 125 C.
+* Each stage is clocked by the previous q, so the complements (bit0..bit7) count up. Stages 1 to 7 are static.
+* At ff, 125 C and 1.71 V a TSPC stage flips by itself about 28 ns into a long clock-high phase, and the clock
+* of stage 1 stays high for 4 ring cycles (18.8 ns behind the slowest replica). Stage 0 stays TSPC: its
+* 2-cycle phase (9.4 ns) is a third of that, and its timing against the copy register is set.
 * Stage 0 runs four inverters behind ckq. A TSPC flop keeps taking a rising input until its second stage has
 * evaluated, which on the slow ckq edge at ff is later than bit0 would move with a shared clock.
 xrd0 vdd vss ckq ckd0 cnt_inv
@@ -38,9 +40,9 @@ xrd1 vdd vss ckd0 ckd1 cnt_inv
 xrd2 vdd vss ckd1 ckd2 cnt_inv
 xrd3 vdd vss ckd2 ckr cnt_inv
 xr0 vdd vss ckr q0 bit0 cnt_tff
-xr1 vdd vss q0 q1 bit1 cnt_tff
-xr2 vdd vss q1 q2 bit2 cnt_tff
-xr3 vdd vss q2 q3 bit3 cnt_tff
+xr1 vdd vss q0 q1 bit1 cnt_tffs
+xr2 vdd vss q1 q2 bit2 cnt_tffs
+xr3 vdd vss q2 q3 bit3 cnt_tffs
 xr4 vdd vss q3 q4 bit4 cnt_tffs
 xr5 vdd vss q4 q5 bit5 cnt_tffs
 xr6 vdd vss q5 q6 bit6 cnt_tffs

@@ -82,17 +82,37 @@ The dco bench at tt (`--corner tt`), whose ring carries the counter's taps and c
 gave a lowest frequency of 200.2 MHz, a highest of 827.9 MHz and a smallest band overlap of 6.48%, the
 same as in the last whole sign-off run. The change sits behind the prescaler, so the ring does not see it.
 
-## Withdrawn for now
+## Withdrawn, then back
 
 In the whole sign-off run of commit c4ea793 the loop and step benches stopped at ss with "fit_loaded.sp: the
 ring did not restart". The loaded fit deck holds the whole counter beside the ring. With the static stages its
 operating point at ss came out of true gmin stepping (dynamic gmin stepping failed) with en high and p0 at
-0.86 V, the ring's own DC point with stage 0 enabled, although run was low and the deck asks for a parked ring
-by a nodeset of en and p0. The ring then never restarted on edge 0. The start of the loop decks leans on a
-nodeset that a different counter was enough to lose.
+0.86 V, the ring's own DC point with stage 0 enabled, although run was low and the deck asked for a parked ring
+by a nodeset of en and p0. The ring then never restarted on edge 0, so the static stages were taken out again
+(commit 337077e) and the hot fast crossing was open once more.
 
-The static stages were taken out again so that the loop runs at ss, and the hot fast crossing is open once
-more. They come back together with a park that the operating point cannot lose (for example an initial
-condition on en and p0 instead of a nodeset), checked on the fit, settling and in-lock decks at every corner.
-The figures above are from the runs with the static stages.
+The static stages are back now. The loop decks start from a park that the operating point cannot lose, an
+initial condition held on en, p0 and the phase sync's stop flops, with en kept low by a switch until just
+before the designed restart edge. "Loop: parked decks held by an initial condition" gives the checks of the
+fit, settling and in-lock decks at tt, ss and ff. The ring has changed since the runs above, so the counter
+bench was run again on the current ring (`signoff sim signoff/rislok.toml counter --corner C -j 1`,
+schematic):
 
+| corner | ring | count_error_tenths | carry_lengths_covered | undefined_reads | cpu_min | wall (min) |
+|---|---|---|---|---|---|---|
+| tt | fastest, 978.2 MHz | 1 | 8 | 0 | 1.61 | 1.6 |
+| ss | slowest replica, 149.2 MHz | 1 | 8 | 0 | 1.75 | 1.8 |
+| ff | fastest, 1261.5 MHz | 1 | 8 | 0 | 1.84 | 1.9 |
+| ff, 125 C, 1.71 V | slowest replica, 216.3 MHz | 1 | 8 | 0 | 1.68 | 1.7 |
+
+At tt, ss and ff the rings and figures are those of the whole sign-off run of commit cef67c5, which had the
+TSPC stages. The other crossings were not run again on the current ring. The dco bench at tt gave 204.992 MHz
+lowest, 958.908 MHz highest and 7.8714% smallest overlap, where the earlier ring above gave 200.2, 827.9 MHz
+and 6.48%. Every one of its rows, fine step (0.13471%) and fine range (2.70887%) included, matches that whole
+run to the last digit, so the ring still does not see the stages behind the prescaler. It took 1.39 cpu
+minutes.
+
+The whole loop bench at ss with the static stages and the held park (`signoff sim signoff/rislok.toml loop
+--corner ss -j 1`) restarted the ring on edge 0 in its fit deck and on edge 1 in both runs, locked from cycle 9
+and gave no count error and no wrong-sign correction, with an in-lock peak of 30.3 ps. The loaded fit deck
+gave the same fit as with the TSPC stages.

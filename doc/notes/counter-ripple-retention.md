@@ -25,6 +25,5 @@ master-slave toggle flop (cnt_tffs) with clocked keepers, which holds its state 
 is no concern there because those stages toggle at most every 64 ring cycles. The settled copy of the ripple
 bits and the count register are refreshed every 4 and every 1 ring cycles, so they stay TSPC.
 
-At ff and 125 C a TSPC stage lasts far less than this droop suggests. Stages 1 to 3 made static mend that, but
-they are out again until the loop decks start parked without a nodeset (see "Counter: ripple stages at the hot
-fast crossing").
+At ff and 125 C a TSPC stage lasts far less than this droop suggests, so stages 1 to 3 are static as well
+(see "Counter: ripple stages at the hot fast crossing").

@@ -28,7 +28,7 @@ listed below was met.
 
 | bench | case | row | figure | limit |
 |---|---|---|---|---|
-| counter | ff_hot_1v71 | count_merge | 3201 tenths (1 with static stages 1 to 3, withdrawn) | at most 1 |
+| counter | ff_hot_1v71 | count_merge | 3201 tenths with TSPC stages 1 to 3, 1 with static ones | at most 1 |
 | dco | ss_cold | dco_high_end | 597.3 MHz | at least 600 |
 | dco | ss_cold | band_overlap | 2.04% | at least 3 |
 | dco | ss_cold | fine_range | 2.27% | at least 2.5 |
@@ -56,10 +56,10 @@ gets to 0.43 V on a and 1.61 V on b and still holds. The note on the upper rippl
 from a droop measured at ss and 125 °C, which left about 300 ns. At ff and 125 °C the leakage is far higher,
 and a floating node lasts about 30 ns.
 
-With stages 1 to 3 made static toggle flops (cnt_tffs) like stages 4 to 7, the counter bench gave 1 tenth
-again at tt, ss, ff and at every crossing, this one included. That change is withdrawn for now, because it
-moved the operating point of the loop's fit deck at ss; the note on the counter at the hot fast crossing gives
-the retention, the reruns and the reason.
+Stages 1 to 3 are now static toggle flops (cnt_tffs) like stages 4 to 7, and the counter bench gives 1 tenth
+again at tt, ss, ff and at this crossing. They were withdrawn once, because they moved the operating point of
+the loop's fit deck at ss, and came back when the loop decks were parked by a held initial condition. The note
+on the counter at the hot fast crossing gives the retention, the reruns and that history.
 
 ## DCO at ss and -40 °C
 

@@ -38,3 +38,6 @@ at ss in its running state, and the ring started at 0.5 ns. On copies of the two
 With the switch, the whole sign-off run of commit 6dc6fe2 ran the loop and step benches at tt, ss and ff:
 fit decks 4.2 to 4.3 cpu minutes a corner, lock from cycle 9, no count error and no wrong-sign correction at
 any corner.
+
+The nodeset has since given way to an initial condition that also holds the phase sync's stop flops, and the
+switch now opens just before the restart edge (see "Loop: parked decks held by an initial condition").

@@ -48,3 +48,30 @@ a corner, over the loop bench's whole budget on its own, and what is left is tra
 With trtol 7 the loop bench at tt, ss and ff, run side by side with four other benches, took 33.3, 30.0 and 35.4
 cpu minutes for the in-lock run (47.6, 36.2 and 54.5 in the whole sign-off run before), 33 to 44 for the settling
 run and 76 to 85 in all. The budget row stays listed.
+
+## Fourth round: only the bands a run uses, and a step run that ends once settled
+
+The fit decks measured the bare ring in all eight bands to pick the band of each N by its margin, though a run
+uses two bands (the loop bench) or one (the step bench). The search now starts at the band that the dco
+bench's table picks and walks one band at a time towards the nearer limit while the margin grows. A band's
+margin falls away from its best on both sides, so the walk ends at the band that the search of all eight
+picked. On the bare-ring decks of the whole sign-off run of commit cef67c5 it picks the same bands at tt, ss
+and ff (4 and 1, 7 and 2, 3 and 0) from 4, 4 and 3 of the eight decks; the step bench, which needs N = 24
+alone, measures two.
+
+The step run simulated all 30 cycles although its figure is the cycle from which the error stays within
+25 ps. The run now pauses after each reference cycle inside ngspice (stop and resume in the deck's control
+block), measures that cycle's phase error as the bench does, and ends once the error has stayed within the
+band for six edges in a row, the settling edge and five more. Thirty cycles remain the limit. The pauses add
+no time points: the step run at tt gave 34.5 points a simulated ns, as in the whole run.
+
+| run | cycles simulated | fit decks | settling cpu min | fit cpu min | settled from | settle_error_pct |
+|---|---|---|---|---|---|---|
+| step bench, tt, whole sign-off run of commit cef67c5 | 30 | 10 | 17.5 | 2.9 | 19 | -15.8 |
+| step bench, tt, this change (`signoff sim signoff/rislok.toml step --corner tt -j 1`) | 24 | 4 | 17.6 | 2.2 | 19 | -15.8 |
+
+The second run shared the machine with three other simulations and took 0.99 cpu seconds a simulated ns
+against 0.82 in the first, so its cpu minutes do not show the cut. At the first run's rate the 1,071 ns of
+the shorter run take about 14.6 cpu minutes.
+
+The same pause gives the progress lines of `make loop` (the note on the main job).

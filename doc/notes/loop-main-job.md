@@ -1,0 +1,22 @@
+# Loop: the main job in a clean clone
+
+## What failed
+
+Tried as a new user would, in a clean clone with an empty HOME (`bash .ci/run --setup-only && make loop
+CORNER=tt`), the main job printed nothing for 29 minutes after the netlists and then stopped with
+`make: *** [Makefile:38: loop] Error 1`. No lock-transient plot was drawn.
+
+## Cause
+
+The loop bench prints its figures only when signoff has run it to the end, and signoff sim prints a bench's
+output only then. The bench itself had run well: signoff exited non-zero because the tracking_wander row,
+which is on the open list, missed. make stopped at that status before the plotting line.
+
+## Fix
+
+The settling and in-lock runs now pause after every reference cycle inside ngspice and write the cycle, the
+phase error and the lock flag to a progress file in their run folders, and the fit decks write a line for
+each deck. `make loop` starts signoff in the background, follows those files until it ends, prints signoff's
+rows, draws the plot from the cycles that the bench saved whether or not a row missed, and then exits with
+signoff's status. At tt the whole job takes about 35 minutes on an idle 8-core machine, most of it the two
+runs side by side after some 3 minutes of fit decks.
