@@ -397,8 +397,13 @@ not in this table yet.
    * - V5
      - serious
      - At ff, 125 C and 1.71 V the counter reads 3201 tenths, because a TSPC ripple stage loses its state.
-     - Open: static ripple stages, once the loop decks start parked without a nodeset.
-     - Listed in ``signoff/pending`` (crossings, loop-park-nodeset)
+     - Ripple stages 1 to 3 are static toggle flops like stages 4 to 7; stage 0 stays TSPC. The loop's decks
+       start from an initial condition on en, p0 and the phase sync's stop flops, with en held low until
+       100 ps before the restart edge, in place of the nodeset that the static stages upset (note on parked
+       decks held by an initial condition).
+     - ``counter`` bench, count_merge row (at most 1 tenth) at tt, ss and ff, and in the crossing run
+       (``doc/crossings.md``) at ff, 125 C and 1.71 V; ``loop`` and ``step`` benches restart the ring on the
+       designed edge at every corner
    * - V6
      - serious
      - Band 7 reached 604 MHz at ss and 597 MHz at ss and -40 C on the schematic, with little left for the
@@ -414,6 +419,25 @@ not in this table yet.
        strengthened so that rising and falling lines arrive together.
      - ``dco`` bench, code_step row (at most 3 ps): 0.35, 0.26 and 2.00 ps at tt, ss and ff, with the
        lines 16.4, 16.3 and 10.7 ps apart
+   * - V8
+     - moderate
+     - fb is sampled on the rising sdm_clk with no synchroniser. Its margin is half a ring period (0.83 ns at
+       N = 24) less the clock tree's insertion, which may take 0.5 to 1.2 ns at ss, and a slipped strobe brings
+       the decision to the bank one period later at N = 12.
+     - Open until the flow times fb as an input from the divider's falling p0 edge; fb gets a retiming flop in
+       the counter if that margin falls under 0.3 ns at the slow corner.
+     - The flow's timing report of that path, not built yet (``flow`` in ``signoff/pending``)
+   * - V11
+     - moderate
+     - At ss the settling runs hold 10 to 30 ps late for several cycles after lock, where the detector bench gave
+       +2.8 ps with both inputs from identical drivers.
+     - The detector bench drives ref_m through refbuf and the matched reference copy and fb through the
+       divider's p0 tap, output flop and output inverters, each at its loads in the loop (lock detector input
+       and its fanout, the copy's clear delay or its dummy, 6 and 8 fF of wire). The offset reads -4.5, +1.3
+       and -8.7 ps at tt, ss and ff, so the detector does not explain the late hold. About 5 ps of it comes
+       from the settling run's behavioural fb edge (note on the offset bench's loop drivers).
+     - ``bbpd`` bench, phase_offset_corners row at tt, ss and ff and phase_offset row in the 30-sample mismatch
+       run; the rest of the late hold is listed as ``loop-fb-edge`` in ``signoff/pending``
    * - V12
      - serious
      - A gear rise after four equal decisions let a one-LSB step at ff build 207 ps before the first doubling and

@@ -144,6 +144,13 @@ with its lock-transient plot (`doc/plots/lock_transient.png`):
 bash .ci/run --setup-only && make loop CORNER=tt
 ```
 
+`make loop` prints a line for each fit deck and then one for each reference cycle of the settling and in-lock
+runs (cycle, phase error at the detector, lock flag) while they run, then signoff's rows. It draws the plot
+from the cycles that the bench saved even when a row misses, and exits with signoff's status, which is
+non-zero while tracking_wander and agree_phase_step miss at tt (both on the open list). In a clean clone of
+commit 484af19 with an empty HOME the two commands took 34.6 minutes of wall time, with three other
+simulations on the eight cores; the loop bench printed 58.6 cpu minutes. The committed plot is from that run.
+
 The second runs the tests: pytest, the whole sign-off of every configuration in `signoff/`, and the list of open
 items:
 

@@ -23,22 +23,28 @@ is never committed, and the two passive cases come from that stand-in.
 ## Results
 
 The run table ("Block benches at the crossings: run table") lists every row with its figure, cpu_min and wall
-time. The 33 runs took 82.9 cpu minutes together and 28 minutes of wall time, three at a time. Every row not
-listed below was met.
+time. The last run, on commit 5ce86de (static ripple stages 1 to 3, the detector bench on the loop's drivers),
+ran the 33 runs three at a time in 32 minutes of wall time and 91.2 cpu minutes, beside the loop bench at tt.
+Every row not listed below was met.
 
 | bench | case | row | figure | limit |
 |---|---|---|---|---|
-| counter | ff_hot_1v71 | count_merge | 3201 tenths with TSPC stages 1 to 3, 1 with static ones | at most 1 |
-| dco | ss_cold | dco_high_end | 597.3 MHz | at least 600 |
-| dco | ss_cold | band_overlap | 2.04% | at least 3 |
-| dco | ss_cold | fine_range | 2.27% | at least 2.5 |
-| dco | ss_cold_1v89 | fine_range | 2.39% | at least 2.5 |
-| dco | ff_hot_1v71 | fine_step | 0.143% | at most 0.12 |
-| dco | ff_res_cap_high | fine_step | 0.143% | at most 0.12 |
-| fea | ss_cold | fea_error | none, the bench stopped; +0.173% after its fix | within ±1% |
+| dco | ss_cold | code_step | 3.43 ps | at most 3 |
+| dco | ss_cold | fine_step | 0.122% | at most 0.12 |
+| dco | ss_cold_1v89 | fine_step | 0.130% | at most 0.12 |
+| dco | ff_hot_1v71 | fine_step | 0.140% | at most 0.12 |
+| dco | ff_res_cap_high | fine_step | 0.136% | at most 0.12 |
+| dco | ss_res_cap_low | fine_step | 0.136% | at most 0.12 |
 
-The fine step at ff_hot_1v71 and ff_res_cap_high is the step of the plain ff corner, which is already open
-(see the note on the fine range). The others are taken in turn below.
+The fine step misses at every corner and crossing, and is open already (see the note on the fine range). The
+code step at ss and -40 °C is new: a fine code crossing through the bank latch kicks the ring's phase by
+3.43 ps at the cold slow crossing, against 0.26 ps at ss and 2.00 ps at ff in the whole sign-off run of commit
+cef67c5. It is listed with the crossings
+in the open items and has not been looked into yet. The counter now meets its row at every crossing, and the
+phase sync, the fea bench with the replica loads and the lock detector's near window ran at every crossing
+for the first time on the current ring. The dco range at ss and -40 °C, which missed in the first crossing
+run, is met since the bank pull-ups and the new band plan (704.6 MHz, 6.79% overlap, 2.62% reach). The
+sections below keep the findings of the first crossing run, on commit 98184bf.
 
 ## Counter at ff, 125 °C and 1.71 V
 
