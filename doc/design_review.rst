@@ -337,8 +337,8 @@ Review of the loop at every corner
 The loop was read again once it met its rows at tt, ss and ff: netlists, benches, logic, notes and the figures
 of the whole sign-off runs. The rows below are the ones that the blocks about to be drawn rest on. Each
 figure names its run: the whole sign-off run of commit 6dc6fe2 in a clean clone, on the schematic, unless it
-says otherwise. V8 to V11 and V15 belong to the logic's timing, the detector's drivers and the run cost, and are
-not in this table yet.
+says otherwise. V8 to V11 and V15 belong to the logic's timing, the detector's drivers and the run cost, and
+their figures are from the whole sign-off run of commit af8cf5a.
 
 .. list-table::
    :header-rows: 1
@@ -370,9 +370,9 @@ not in this table yet.
        miss of it sets the second gear (Kp 3/4 fine LSB) in pi_filter and in the model alike, and only sign
        changes lower the gear again. The walk of the in-lock runs came from the bank's floating off units and
        went with V3.
-     - ``model`` bench, hold_excursion row (at most 190 ps): 139.6, 187.7 and 117.0 ps at tt, ss and ff in
-       the whole sign-off run of commit cef67c5; ``loop`` bench, in_lock_peak row (at most 200 ps): 15.3,
-       30.3 and 12.0 ps, the error turning back at cycle 2 at every corner; cocotb
+     - ``model`` bench, hold_excursion row (at most 190 ps): 123.9, 166.2 and 105.9 ps at tt, ss and ff in
+       the whole sign-off run of commit af8cf5a; ``loop`` bench, in_lock_peak row (at most 200 ps): 14.9,
+       29.9 and 8.2 ps, the error turning back at cycle 2 at every corner; cocotb
        ``frequency_step_in_tracking`` and ``filter_gain_schedule``; ``tests/test_model.py`` hold cases, one
        without the near window
    * - V3
@@ -427,6 +427,17 @@ not in this table yet.
      - Open until the flow times fb as an input from the divider's falling p0 edge; fb gets a retiming flop in
        the counter if that margin falls under 0.3 ns at the slow corner.
      - The flow's timing report of that path, not built yet (``flow`` in ``signoff/pending``)
+   * - V10
+     - serious
+     - The whole ``.ci/run`` took 59 minutes and 369 CPU minutes on an idle 8-core machine (80 and 547 on a shared
+       one), the loop and step benches about 70% of it, with the fit decks measuring all eight bands in both,
+       before the extracted DCO, the jitter bench and the flow.
+     - The fit decks measure only the bands a run uses, by a walk from the dco bench's pick; the step run ends
+       once its error has stayed within ±25 ps for six edges, within its 30 cycles; every bench prints its
+       cpu_min. The in-lock run still has its three lead-in cycles, because the logic has no path that starts
+       in tracking.
+     - README run-time table: the whole run of commit af8cf5a took 65 minutes and 375 CPU minutes, the loop
+       bench 50 to 58 a corner against 30 (``bench-budgets`` in ``signoff/pending``)
    * - V11
      - moderate
      - At ss the settling runs hold 10 to 30 ps late for several cycles after lock, where the detector bench gave
@@ -465,6 +476,17 @@ not in this table yet.
        kH. Its cost is in the top-band figure of V6. The header has its own gate inverter and settles within
        0.05% 4.8 to 9.0 ns after rep_en (fea bench, replica_settle).
      - ``dco`` bench on dco_main (V6); ``fea`` bench replica_settle row; ``make drift``
+   * - V15
+     - serious
+     - A budget of 75 minutes and 480 CPU minutes did not close from the shared machine's run: the named cuts
+       save 50 to 66 CPU minutes, the extracted DCO, DRC and LVS, the layout fault, the jitter bench and the
+       flow add at least 45, and the ff settling run sets the wall time.
+     - Budget stated against an idle machine: at most 75 minutes and 450 CPU minutes with every check in. The
+       detector bench on the loop's own drivers (V11) costs ten times as much a run and adds about 45 CPU
+       minutes through the model bench and the relock fault. That leaves 75 CPU minutes for the checks still
+       to come, planned at 45 or more, but only 10 minutes of wall time, and the extracted DCO will slow the
+       loop bench, which sets the length of the run.
+     - README run-time table; ``bench-budgets`` in ``signoff/pending``
    * - V16
      - moderate
      - The restarting edge both closed the bank latch and switched the logic's word from the estimator's

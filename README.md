@@ -30,9 +30,9 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures from the whole sign-off run of commit cef67c5 in a clean clone with an empty HOME (`CI=true HOME= bash
+Figures from the whole sign-off run of commit af8cf5a in a clean clone with an empty HOME (`CI=true HOME= bash
 .ci/run`, which runs pytest and `signoff run signoff/rislok.toml`). It ended in SIGNOFF OPEN: every failing row
-is on `signoff/pending`, the three planted faults were caught, and pytest passed 496 tests with 6 listed misses.
+is on `signoff/pending`, the three planted faults were caught, and pytest passed 519 tests with 7 listed misses.
 Block figures are on the schematic (transistors with junction areas and estimated wire loads); nothing has been
 drawn and extracted yet. The loop rows name their run: the settling run has a behavioural ring, prescaler and
 divider fitted to transistor decks at the corner, with every block that acts at the reference rate on
@@ -56,41 +56,43 @@ period lines fitted at the corner. The datasheet (`doc/datasheet.md`) explains e
 | first periods after a restart on a word that settled after run rose (%) | phasesync | -0.002 | -0.002 | -0.005 | own: within ±0.1 |
 | lock window at M = 8 (ps) | lockdet | 503.9 | 658.2 | 396.5 | own: at least 350 |
 | near window at M = 8, half-width (ps) | lockdet | 79.1 | 107.4 | 60.5 | own: 50 to 175 |
-| detector offset (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
+| detector offset, inputs from the loop's own drivers (ps) | bbpd | -4.5 | +1.3 | -8.7 | within ±40 |
 | output duty cycle at 600 MHz into 500 fF (%) | duty | 50.1 | 49.8 | 50.7 | 46 to 54 |
-| supply power at 602.8 MHz, replicas off (mW) | power | 7.79 | | | at most 20 |
+| supply power at 602.8 MHz, replicas off (mW) | power | 7.81 | | | at most 20 |
 | lock flag held from cycle, settling run | loop | 9 | 9 | 9 | at most 25 |
 | count error, in-lock run (cycles) | loop | 0 | 0 | 0 | 0 |
 | wrong-sign corrections, in-lock run | loop | 0 | 0 | 0 | 0 |
-| largest error over the last five in-lock cycles (ps) | loop | 15.3 | 30.3 | 12.0 | own: at most 200 |
-| settling, model against the settling run (%) | loop | -24.0 | -13.8 | 0.0 | within ±20 |
-| settling, model against the step run (%) | step | -15.8 | -15.8 | -21.4 | within ±20 |
+| largest error over the last five in-lock cycles (ps) | loop | 14.9 | 29.9 | 8.2 | own: at most 200 |
+| settling, model against the settling run (%) | loop | -40.0 | -13.8 | +7.1 | within ±20 |
+| settling, model against the step run (%) | step | -21.4 | -25.0 | +20.0 | within ±20 |
 | relock, worst of the six steps over six mismatch samples (cycles) | model | 11 | 11 | 11 | at most 12 |
 | cold start, reset release to lock at N = 24 (cycles) | model | 2,239 | 2,239 | 2,239 | recorded |
-| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.03 | 8.05 | 7.33 | own: at most 10 |
+| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.22 | 8.01 | 6.55 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps, model) | loop | 11.95 | 12.94 | 11.68 | own: at most 11 |
-| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps, model) | model | 139.6 | 187.7 | 117.0 | own: at most 190 |
+| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps, model) | model | 123.9 | 166.2 | 105.9 | own: at most 190 |
 | logic bench failures, Icarus and Verilator | logic | 0 of 21 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
-Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
+Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -28.5 / +17.5 ps
 (bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
 
 The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error and
 the flag is set at cycle 9 and held to cycle 40. The in-lock run of rislok_main on transistors gives no count
 error and no wrong-sign correction at any corner, and since the bank's off units are held at the supply its
-error holds: it turns back at cycle 2 at every corner, stays within 28, 31 and 24 ps at tt, ss and ff from
-cycle 3, once the flag is set, and within 15.3, 30.3 and 12.0 ps over the last five cycles (in_lock_peak), where
+error holds: it turns back at cycle 2 at every corner, stays within 28, 30 and 23 ps at tt, ss and ff from
+cycle 3, once the flag is set, and within 14.9, 29.9 and 8.2 ps over the last five cycles (in_lock_peak), where
 the whole run of commit 337077e, before that repair, walked to -197, -486 and -284 ps by cycle 10.
 
 Once the flag is set, the gears rise on the size of the error. A miss of the lock detector's near window (a
 quarter of the lock window) sets the second gear, and sign changes lower it back to the tracking gear. In the
-model on each corner's measured tables, a step of one fine LSB in lock then peaks at 139.6, 187.7 and 117.0 ps
+model on each corner's measured tables, a step of one fine LSB in lock then peaks at 123.9, 166.2 and 105.9 ps
 at tt, ss and ff (hold_excursion, at most 190). Without the near window the same step ran to 612 to 644 ps
 and lost the flag (model on the placeholder tables at tt, a run outside CI; `tests/test_model.py` checks
-that it passes 475 ps). The model agrees with the settling run at ss and ff but not at tt (run 25, model 19), and with the step
-run at tt and ss but not at ff (run 14, model 11), so both agreement rows stay open after four recorded attempts
-(the design note on the model agreement). The model's wander at N = 12 is over its own row, because one fine step at the slow end of the
+that it passes 475 ps). The model agrees with the settling run at ss and ff but not at tt (run 25, model 15), and with the step
+run at ff alone (tt: run 14, model 11; ss: run 20, model 15), so both agreement rows stay open after five recorded
+attempts (the design note on the model agreement). Both figures move by several cycles with the prescaler's
+phase at the restart, which the held park moved by one ring cycle in the behavioural runs, and with a few tenths
+of a ps of fitted restart skew. The model's wander at N = 12 is over its own row, because one fine step at the slow end of the
 range is still 0.11% of the period.
 
 The model bench measures the main ring, both replicas and the detector on transistors at each corner and
@@ -104,35 +106,39 @@ whose moved counts miss by 0.58 to 0.86%. Everything that is not met is listed i
 
 ## Run time
 
-The whole `.ci/run` of commit cef67c5 took 50 minutes of wall time (3,024 s) on this 8-core machine with
-nothing else running: well under a minute for the set-up, 40.7 for the benches of the spec check side by side
-(pytest runs beside them, 52 s) and 9.6 for the planted faults, which signoff runs after them with two cores
-each. The benches printed about 280 CPU minutes and the faults' runs 30 more, about 310 in all, against the
-plan's 75 minutes and 450 CPU minutes with every check in. The jitter bench, the flow and the extracted DCO are
-not in yet, and the run of commit 6dc6fe2, on a busier machine, took 76 minutes and about 450 CPU minutes
-(bench-budgets in `signoff/pending`). Every bench prints its own cpu_min, here with every bench and corner
-sharing the eight cores (benches that started once the loop runs had ended ran on a quieter machine):
+The whole `.ci/run` of commit af8cf5a took 65 minutes of wall time (3,886 s) on this 8-core machine with
+nothing else running: under a minute for the set-up, 48.0 for the benches of the spec check side by side
+(pytest runs beside them, 66 s) and 16.6 for the planted faults, which signoff runs after them. The benches
+printed 335 CPU minutes and the faults' runs 40 more, 375 in all, against the plan's 75 minutes and 450 CPU
+minutes with every check in. The jitter bench, the flow and the extracted DCO are not in yet and are planned at
+45 CPU minutes or more. That leaves room in CPU time (75 minutes) but only 10 minutes of wall time, and the
+extracted DCO will slow the loop bench, which sets the length of the run (bench-budgets in `signoff/pending`). Every bench prints its own cpu_min, here with every bench and corner sharing the eight cores:
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| dco | 0.69 | 0.98 | 1.28 | 3 |
-| counter | 1.44 | 1.70 | 1.72 | 6 |
-| phasesync | 4.68 | 5.27 | 8.21 | 8 |
-| lockdet | 1.73 | 1.63 | 1.84 | 3 |
-| bbpd, corners (30 samples at tt: 1.5 in all) | 0.05 | 0.05 | 0.05 | 1 |
-| duty, corners (30 samples at tt: 4.1 in all) | 0.14 | 0.09 | 0.19 | 1 |
-| power | 2.01 | | | 5 |
-| fea | 3.67 | 3.77 | 4.59 | 10 |
-| model, nominal (six samples: 0.92 to 1.52 each) | 1.15 | 0.89 | 1.14 | 2 a sample |
-| loop | 46.2 | 42.4 | 50.3 | 30 |
-| step | 20.4 | 19.8 | 23.8 | |
-| logic | 1.10 | | | |
+| dco (range and code-step decks) | 1.42 | 1.68 | 2.43 | 3 |
+| counter | 1.42 | 1.58 | 1.75 | 6 |
+| phasesync | 4.78 | 5.29 | 9.00 | 8 |
+| lockdet | 1.67 | 1.58 | 1.75 | 3 |
+| bbpd, corners (30 samples at tt: 0.52 to 0.63 each, 16.6 in all) | 0.62 | 0.65 | 0.63 | 1 a sample |
+| duty, corners (30 samples at tt: 4.3 in all) | 0.12 | 0.10 | 0.19 | 1 a sample |
+| power | 1.95 | | | 5 |
+| fea | 3.74 | 3.87 | 4.52 | 10 |
+| model, nominal (six samples at each corner: 1.66 to 2.50 each) | 1.88 | 1.65 | 1.94 | 2 a sample |
+| loop (fit decks 3.3 to 3.7, settling run 25 to 30, in-lock run 21 to 25) | 52.6 | 50.0 | 58.0 | 30 |
+| step (fit decks 2.9 to 3.6, settling run 15 to 18) | 19.0 | 21.0 | 18.6 | |
+| logic | 1.07 | | | |
+| faults: integral_sign, coarse_msb_weight, coarse_bit5_weight | 1.1 | 5.7 | 32.7 | |
 
-The loop bench is over its budget and the step bench adds half as much again. Each loop bench ran 32 to 36
-minutes of wall time, two ngspice runs side by side, and set the length of the spec check. Its in-lock run of
-rislok_main on transistors alone took 24 CPU minutes at tt with at most four other runs on the machine (commit
-3f9829b, `signoff sim signoff/rislok.toml loop --corner tt`), and the settling run 26, because
-every transistor is evaluated at every time step. The design notes "Loop: run rates of the two-run form" and
+Since the run of commit cef67c5 (50 minutes, about 310 CPU minutes), the detector bench drives its inputs
+through the loop's own cells and costs ten times as much a run. The model bench runs that deck for every sample,
+and so does the relock fault, which adds 45 CPU minutes and 7 minutes of wall time to the faults. The step
+run now ends once it has settled and held for five cycles (19 to 25 of its 30 cycles), and the fit decks
+measure only the bands that a run uses (3 to 4 of the eight in the loop bench, 2 in the step bench). Those two
+cuts took 13 to 44% off the simulated time of the step bench's settling run, but the loop bench printed more
+than before, because its runs shared the cores with more work (its settling run took 0.90 to 1.06 CPU seconds
+a simulated ns, where the step bench's took 0.82 at tt in the run of commit cef67c5). The loop bench is over its budget at every corner and sets the length of the spec check: 38 to 43
+minutes of wall time, two ngspice runs side by side. The design notes "Loop: run rates of the two-run form" and
 "Loop: where the cost of the two runs goes" give the measurements and the attempts.
 
 ## Getting started

@@ -107,7 +107,7 @@ clk_out low; clearing it runs the relock sequence from edge 0.
 
 ## Results
 
-Figures from the whole sign-off run of commit cef67c5 in a clean clone (`CI=true HOME= bash .ci/run`), on the
+Figures from the whole sign-off run of commit af8cf5a in a clean clone (`CI=true HOME= bash .ci/run`), on the
 schematic unless a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed
 samples at tt.
 
@@ -123,7 +123,7 @@ samples at tt.
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
 | FEA code alone, worst over N = 12 to 24 (%) | fea | +0.176 | +0.154 | -0.210 | within ±1 |
 | replica supply within 0.05% of its count mean, after rep_en (ns) | fea | 6.6 | 9.0 | 4.8 | own: at most 40 |
-| detector static phase error (ps) | bbpd | -2.8 | +2.8 | -7.8 | within ±40 |
+| detector static phase error, inputs through the loop's own drivers and loads (ps) | bbpd | -4.5 | +1.3 | -8.7 | within ±40 |
 | lock window at M = 8 (ps) | lockdet | 503.9 | 658.2 | 396.5 | own: at least 350 |
 | near window at M = 8, half-width (ps) | lockdet | 79.1 | 107.4 | 60.5 | own: 50 to 175 |
 | near-window edges, fb early and fb late (ps) | lockdet | -83.0, +75.2 | -118.2, +96.7 | -43.9, +77.1 | |
@@ -131,11 +131,11 @@ samples at tt.
 | narrowest pulse at stop and restart (% of half period) | phasesync | 94.7 | 98.3 | 91.6 | own: at least 80 |
 | first feedback edge after restart against the matched reference, worst of three codes (ps) | phasesync | +18.6 | +14.1 | +12.1 | own: within ±50 |
 | first four periods after a restart on a word that settled after run rose, against the same word held (%) | phasesync | -0.002 | -0.002 | -0.005 | own: within ±0.1 |
-| supply power, ring at 602.8 MHz, replicas off, 500 fF load (mW) | power | 7.79 | | | at most 20 (tt) |
+| supply power, ring at 602.8 MHz, replicas off, 500 fF load (mW) | power | 7.81 | | | at most 20 (tt) |
 | logic bench failures, Icarus and Verilator | logic | 0 of 21 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
-Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -22.1 / +11.8 ps
+Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -28.5 / +17.5 ps
 (bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
 
 The dco bench runs dco_main, the main ring behind the same header cell as the replicas held on, loaded with the
@@ -179,42 +179,45 @@ offset.
 
 | figure | run | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| FEA preset against 40 ns / 24 on the fitted line (%) | fit decks | +0.029 | +0.027 | +0.006 | |
+| FEA preset against 40 ns / 24 on the fitted line (%) | fit decks | +0.030 | +0.027 | +0.007 | |
 | phase sync on the 2 ns error | settling run | cycle 5 | cycle 5 | cycle 5 | |
 | lock flag held from cycle | settling run | 9 | 9 | 9 | at most 25 |
-| settled within ±25 ps from cycle | settling run | 25 | 29 | 15 | |
-| model on the same start, settled from cycle | model | 19 | 25 | 15 | |
-| settling agreement, (model - run) / run (%) | both | -24.0 | -13.8 | 0.0 | within ±20 |
-| decision to bank (ring cycles after fb) | settling run | 5.1 | 5.0 | 6.2 | plan: 4.5 to 7.5 |
+| settled within ±25 ps from cycle | settling run | 25 | 29 | 14 | |
+| model on the same start, settled from cycle | model | 15 | 25 | 15 | |
+| settling agreement, (model - run) / run (%) | both | -40.0 | -13.8 | +7.1 | within ±20 |
+| decision to bank (ring cycles after fb) | settling run | 6.1 | 6.0 | 6.2 | plan: 4.5 to 7.5 |
 | count error (cycles) | in-lock run | 0 | 0 | 0 | 0 |
 | wrong-sign corrections | in-lock run | 0 | 0 | 0 | 0 |
-| largest error from cycle 3, flag set (ps) | in-lock run | 27.6 | 30.3 | 23.3 | |
+| largest error from cycle 3, flag set (ps) | in-lock run | 27.4 | 29.9 | 23.0 | |
 | error turned back at cycle | in-lock run | 2 | 2 | 2 | |
-| largest error over the last five cycles (ps) | in-lock run | 15.3 | 30.3 | 12.0 | own: at most 200 |
-| frequency step: run settled, model settled, (model - run) / run (%) | step bench | 19, 16, -15.8 | 19, 16, -15.8 | 14, 11, -21.4 | within ±20 |
-| tracking limit cycle, worst of N = 12 and 24 (ps) | model on the fitted lines | 7.03 | 8.05 | 7.33 | own: at most 10 |
+| largest error over the last five cycles (ps) | in-lock run | 14.9 | 29.9 | 8.2 | own: at most 200 |
+| frequency step: run settled, model settled, (model - run) / run (%) | step bench | 14, 11, -21.4 | 20, 15, -25.0 | 10, 12, +20.0 | within ±20 |
+| tracking limit cycle, worst of N = 12 and 24 (ps) | model on the fitted lines | 7.22 | 8.01 | 6.55 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps) | model on the fitted lines | 11.95 | 12.94 | 11.68 | own: at most 11 |
-| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps) | model on the model bench's tables | 139.6 | 187.7 | 117.0 | own: at most 190 |
+| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps) | model on the model bench's tables | 123.9 | 166.2 | 105.9 | own: at most 190 |
 
-All figures are from the whole sign-off run of commit cef67c5. The lock rows are met at every corner, and the
+All figures are from the whole sign-off run of commit af8cf5a. The lock rows are met at every corner, and the
 in-lock run gives no count error and no wrong-sign correction at any corner. With the bank's off units held at
 the supply the in-lock error turns back at cycle 2 and holds within about 30 ps once the flag is set; in the
 whole run of commit 337077e, before that repair, it walked by about -25 ps a cycle at tt and reached -486 ps at
 ss by cycle 10. The in-lock run starts from the preset path, which puts the filter at its first gear with the
 flag clear, so its first three cycles are an acquisition; the logic has no path that starts in tracking. The
-model agrees with the settling run at ss and ff and settles six cycles before it at tt. The frequency step (a
-fine-code offset of +0.3% of the period, no phase error) agrees at tt and ss; at ff the error touches the
-±25 ps band three cycles after the model has settled.
+model agrees with the settling run at ss and ff and settles ten cycles before it at tt. The frequency step (a
+fine-code offset of +0.3% of the period, no phase error) agrees at ff alone; the run ends once its error has
+stayed within ±25 ps for six edges, and at tt and ss it settles three and five cycles after the model. Both
+agreement figures move by several cycles with the prescaler's phase at the restart (the decision reaches the
+bank one ring cycle later at tt and ss than in the run of commit cef67c5, since the ring no longer makes an
+extra cycle before its designed restart) and with a few tenths of a ps of fitted restart skew.
 
 In lock a miss of the near window sets the second gear. The model bench runs a step of one fine LSB either way
-at N = 12 and 24 and the four sdm_clk phases on each corner's measured tables, and the worst peak is 187.7 ps,
+at N = 12 and 24 and the four sdm_clk phases on each corner's measured tables, and the worst peak is 166.2 ps,
 at ss (hold_excursion, at most 190, half the narrowest lock window); without the near window the same step
 ran to 612 to 644 ps and lost the flag (placeholder tables at tt). The logic bench holds a step of 0.085% each
 way within 139 ps on its plant, where the logic without the rise lost the flag.
 
 The bench is over its run-time budget. In the whole sign-off run, with every bench and corner sharing the
-eight cores of an otherwise idle machine, it took 42 to 50 CPU minutes a corner, against 30, and 32 to 36
-minutes of wall time. The design
+eight cores of an otherwise idle machine, it took 50 to 58 CPU minutes a corner, against 30, and 38 to 43
+minutes of wall time (run of commit af8cf5a). The design
 notes "Loop: run rates of the two-run form" and "Loop: where the cost of the two runs goes" give the measured
 rates and the attempts to cut them.
 
@@ -233,7 +236,7 @@ set to the end of 40 cycles.
 | cold start, reset release to lock at N = 24 | 2,239 | 2,239 | 2,239 | recorded |
 
 Each relock figure is the worst over the nominal run and six mismatch samples at each corner, in the whole
-sign-off run of commit cef67c5 (schematic), and was the same in that of commit 6dc6fe2, before the near window. The stretch goal of 8
+sign-off run of commit af8cf5a (schematic), and was the same in those of commits cef67c5 and 6dc6fe2. The stretch goal of 8
 cycles is out of reach by structure: the division's second half settles between edges 7 and 8, so the ring
 restarts on edge 8 at the earliest and the flag needs K = 2 in-window edges after the ignored first one.
 
@@ -258,7 +261,7 @@ the code, F = T·Rmin·(Rmax − 4N)/(4N·(Rmax − Rmin)), and changes the part
 
 | change | cause | measured effect |
 |---|---|---|
-| Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench, whole sign-off run of commit 6dc6fe2), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within 0.21% of N·fref for every N from 12 to 24 at tt, ss and ff (fea bench, transistors, worst +0.176, +0.154 and -0.210% in the whole sign-off run of commit 6dc6fe2). |
+| Counts over four reference periods, resolved to a tenth of a ring cycle by capturing the five ring phases | The original counts whole cycles in one reference period, which reaches 1% only for N of 45 or more at 8 MHz or less (its Section II-B). At N = 12 and 25 MHz one cycle is 8 to 11% of a one-period count. | The counter merges count and phase to within one tenth at tt, ss and ff (counter bench, whole sign-off run of commit af8cf5a) and at every crossing of the corners, ff at 125 C and 1.71 V included, where ripple stages 1 to 3 must be static (crossing run of commit 5ce86de), a resolution of 1/(40N) of the four-period window. The FEA code alone lands within 0.21% of N·fref for every N from 12 to 24 at tt, ss and ff (fea bench, transistors, worst +0.176, +0.154 and -0.210% in the whole sign-off run of commit 6dc6fe2). |
 | Division over two reference periods | A 40 ns period at the slow corner is too short for the merge, ratio correction, product and division in one step, so the original's one-period update does not carry over. | The first half of the division is registered at edge 7, the second half settles before edge 8, on which the ring restarts with the estimate's codes, and the lock flag is seen at edge 11 in every one of the six ratio steps of the cocotb relock test, N = 12 with the latest strobe included, when the band is known (Icarus and Verilator). Timing closure of the logic has not been run yet. |
 | Band table | One coarse range cannot cover 300 to 600 MHz over the corners with a step of 0.35% of the period, so the ring has eight drive bands and each ratio needs its band. | The cold start fills the table in 2,228 reference cycles, with the band in which 40N sits deepest for each N and the period ratios between adjacent bands. A ratio whose estimate falls outside its stored band steps one band an edge on those ratios without a second count (cocotb `estimate_outside_every_band` and `temperature_ramp_band_steps`); every step among N = 12, 18 and 24 relocks at edge 11 at tt, ss and ff in the model bench, and 32 of 36 within 12 after drift, four of them at 12 (`doc/drift.md`). |
-| Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | The flag lowers the floor of the gear halving from the first gear (Kp 3 fine LSB, Ki = Kp/4) to the tracking gear (Kp 3/32, Ki 3/128), and in lock a miss of the near window sets the second gear (Kp 3/4) until sign changes lower it again. On the fitted period lines the model's limit cycle at the tracking gains is 7.0 to 8.1 ps at the three corners, and a step of one fine LSB in lock peaks at 117.0 to 187.7 ps in the model on the measured tables (whole sign-off run of commit cef67c5). Its effect on jitter has not been measured, because the jitter bench is not built. |
+| Gain shift at lock | The bang-bang loop needs large gains to take up the residual of the estimate and small gains to keep the dither low while tracking. | The flag lowers the floor of the gear halving from the first gear (Kp 3 fine LSB, Ki = Kp/4) to the tracking gear (Kp 3/32, Ki 3/128), and in lock a miss of the near window sets the second gear (Kp 3/4) until sign changes lower it again. On the fitted period lines the model's limit cycle at the tracking gains is 6.6 to 8.0 ps at the three corners, and a step of one fine LSB in lock peaks at 105.9 to 166.2 ps in the model on the measured tables (whole sign-off run of commit af8cf5a). Its effect on jitter has not been measured, because the jitter bench is not built. |

@@ -18,5 +18,7 @@ The settling and in-lock runs now pause after every reference cycle inside ngspi
 phase error and the lock flag to a progress file in their run folders, and the fit decks write a line for
 each deck. `make loop` starts signoff in the background, follows those files until it ends, prints signoff's
 rows, draws the plot from the cycles that the bench saved whether or not a row missed, and then exits with
-signoff's status. At tt the whole job takes about 35 minutes on an idle 8-core machine, most of it the two
-runs side by side after some 3 minutes of fit decks.
+signoff's status. In a clean clone of commit 484af19 with an empty HOME the set-up and `make loop CORNER=tt`
+took 34.6 minutes with three other simulations on the eight cores, most of it the two runs side by side after
+some 3 minutes of fit decks. The job printed its progress lines throughout, the rows, and the plot, and exited
+with signoff's status 1 for the missed tracking_wander and agree_phase_step rows.

@@ -57,6 +57,7 @@ model without detector offset does not show; the detector bench gives only +2.8 
 | 2 | causes 1 and 2 fixed; loop and step benches rerun at each corner, schematic | 17 / 21, 30 / 21, 25 / 14 | 22 / 6, not run, 9 / 6 |
 | 3 | cause 3 fixed as well; whole sign-off run of commit 98184bf | 17 / 21, 40 / 21, 13 / 14 | 13 / 11, 14 / 9, 20 / 11 |
 | 4 | gears raised by a miss of the lock detector's near window, in the logic and the model alike; whole sign-off run of commit cef67c5 | 25 / 19, 29 / 25, 15 / 15 | 19 / 16, 19 / 16, 14 / 11 |
+| 5 | loop decks parked by a held initial condition, static ripple stages, step run ended once settled and held; whole sign-off run of commit af8cf5a | 25 / 15, 29 / 25, 14 / 15 | 14 / 11, 20 / 15, 10 / 12 |
 
 After three attempts the phase step agreed at ff alone and the frequency step at tt alone. With the fourth,
 the frequency steps agree at tt and ss (run 19, model 16 at both) and the phase step at ss and ff, but the phase
@@ -66,3 +67,16 @@ which from the model is not known. Both rows stay listed with the fourth attempt
 excursion in the tracking gear that the model does not show, at tt the first feedback edge after the phase sync
 comes about 50 ps earlier in the run than the fitted restart skew puts it, and in the frequency steps the runs'
 integral undershoots in tracking. Each moves a settling cycle against a ±25 ps band by several cycles.
+
+The fifth row was not aimed at the agreement, but it shows how loose the figure is. The held park takes away
+the extra ring cycle that the behavioural ring used to make after the operating point, so its prescaler sits
+one ring cycle later against fb and a decision reaches the bank 6.1 instead of 5.1 ring cycles after fb at tt
+and ss. The runs' settling cycles moved by up to five (the frequency step at tt from 19 to 14), and the model's
+by four at tt with 0.2 ps more fitted restart skew (19 to 15 on the phase step, 16 to 11 on the frequency step),
+since its error at tt hangs at 20 to 25 ps through cycles 16 to 21. We then gave the model the prescaler phase
+of each step run, read from the run's first rising sdm_clk after the restart (2.5 ring cycles at every corner,
+prescaler_phase 2), on the fits of the same run: it settles at 11, 11 and 10 against the runs' 14, 20 and 10,
+so the phase does not close the gap at ss, and the bench was left as it is. Across the four prescaler phases,
+from the 2 ns start, the model's phase step at tt settles anywhere from cycle 15 to 22 and at ss from 20 to 32. A settling cycle
+against a ±25 ps band is too coarse a figure for agreement to within 20% while the tracking error lingers near
+the band's edge, which is where both rows stand.

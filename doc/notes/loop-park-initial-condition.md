@@ -94,4 +94,4 @@ coarse 70, restart latency 934 ps, skew +1.4 ps, preset coarse 61, fine 32.016),
 errors within 0.1 ps. In the settling run the strobe now comes 4 ring cycles after fb instead of 3. Its
 behavioural prescaler counts ring cycles from the operating point, and without the early start the ring makes
 one cycle fewer before the restart. Both runs still settle within 25 ps from cycle 29. The cpu time was taken
-with other runs on the machine. The loop and step benches at tt and ff have not run whole with this park.
+with other runs on the machine. In the whole sign-off run of commit af8cf5a the loop and step benches ran whole on this park at tt, ss and ff: the fit decks measured their restart, the settling runs synced at cycle 5 and held the lock flag from cycle 9, and the in-lock runs gave no count error and no wrong-sign correction. The en waveforms of those runs were not inspected.

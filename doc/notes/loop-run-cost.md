@@ -74,4 +74,12 @@ The second run shared the machine with three other simulations and took 0.99 cpu
 against 0.82 in the first, so its cpu minutes do not show the cut. At the first run's rate the 1,071 ns of
 the shorter run take about 14.6 cpu minutes.
 
+In the whole sign-off run of commit af8cf5a the step runs ended after cycles 19, 25 and 15 at tt, ss and ff
+(871, 1,111 and 711 ns against 1,281) and took 15.8, 18.0 and 15.0 cpu minutes. The loop bench's fit decks
+measured 4, 4 and 3 bands and took 3.3, 3.5 and 3.7 cpu minutes, no less than the ten decks before, because the
+loaded fit deck's operating point under the held park needs true gmin stepping (note on parked decks held by
+an initial condition). The loop bench as a whole printed 52.6, 50.0 and 58.0 cpu minutes, more than the 46.2,
+42.4 and 50.3 of commit cef67c5, with its settling run at 0.90 to 1.06 cpu seconds a simulated ns: the detector
+bench on the loop's own drivers and the model bench that runs it kept more simulations on the eight cores.
+
 The same pause gives the progress lines of `make loop` (the note on the main job).
