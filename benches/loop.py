@@ -195,9 +195,10 @@ def parked(en='en', p0='p0', sync='xsync', restart_edge=0):
 
 
 class Monitor:
-    """Reference-cycle watch of a loop run inside ngspice: the run pauses half a period or more after each
-    reference edge from cycle 0 on, writes the cycle's phase error and lock flag to a progress file, and, where
-    held is given, ends once the error has stayed within the settling band for that many edges in a row."""
+    """Reference-cycle watch of a loop run inside ngspice: the run pauses three quarters of a period after
+    each source reference edge from cycle 0 on, writes the cycle's phase error and lock flag to a progress file,
+    and, where held is given, ends once the error has stayed within the settling band for that many edges in a
+    row."""
 
     def __init__(self, label, progress, cycles, step_from, start_error, vdd, ref='ref_m', fb='fb', held=None):
         self.label, self.progress, self.cycles = label, progress, cycles
@@ -213,7 +214,7 @@ class Monitor:
     def control(self, step, stop):
         """Lines that take the place of the plain tran command."""
         level = self.vdd / 2
-        # ngspice's echo drops commas, and < and > in a let are redirections, so the words lt, gt and and
+        # ngspice's echo drops commas, and < and > in a let are redirections, so the tests use lt, gt and and
         name = re.sub(r'[^\w .=-]', '', self.label)
         lines = [f'echo {name}: running > {self.progress}',
                  'let mon_k = 0', 'let mon_held = 0', 'let mon_last = -1',
