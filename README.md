@@ -112,7 +112,9 @@ nothing else running: under a minute for the set-up, 48.0 for the benches of the
 printed 335 CPU minutes and the faults' runs 40 more, 375 in all, against the plan's 75 minutes and 450 CPU
 minutes with every check in. The jitter bench, the flow and the extracted DCO are not in yet and are planned at
 45 CPU minutes or more. That leaves room in CPU time (75 minutes) but only 10 minutes of wall time, and the
-extracted DCO will slow the loop bench, which sets the length of the run (bench-budgets in `signoff/pending`). Every bench prints its own cpu_min, here with every bench and corner sharing the eight cores:
+extracted DCO will slow the loop bench, which sets the length of the run (bench-budgets in `signoff/pending`).
+The next whole run, of commit 5d27b32 with the same benches, gave the same figures in 68 minutes (4,081 s) and
+407 CPU minutes (loop bench 55 to 64 a corner), so two runs of the same code on this machine differ by about 8%. Every bench prints its own cpu_min, here with every bench and corner sharing the eight cores:
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
