@@ -402,8 +402,9 @@ their figures are from the whole sign-off run of commit af8cf5a.
        100 ps before the restart edge, in place of the nodeset that the static stages upset (note on parked
        decks held by an initial condition).
      - ``counter`` bench, count_merge row (at most 1 tenth) at tt, ss and ff, and in the crossing run
-       (``doc/crossings.md``) at ff, 125 C and 1.71 V; ``loop`` and ``step`` benches restart the ring on the
-       designed edge at every corner
+       (``doc/crossings.md``) at ff, 125 C and 1.71 V; ``loop`` and ``step`` benches at tt, ss and ff in the
+       whole sign-off run of commit af8cf5a, whose fit decks check the restart and whose settling runs hold
+       the flag from cycle 9
    * - V6
      - serious
      - Band 7 reached 604 MHz at ss and 597 MHz at ss and -40 C on the schematic, with little left for the

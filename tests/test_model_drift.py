@@ -120,16 +120,8 @@ def near_fast_end():
 
 def test_coarse_pinned_at_zero_steps_a_band_up():
     params = near_fast_end()
-    band, coarse, word = model.exact_codes(params, 18, band=3)
-    assert coarse == 0
-    rng = np.random.default_rng(1)
-    loop = model.Loop(params, model.LogicSettings(), model.calibrate(params.bands, rng), 18, rng)
-    loop.band = band
-    loop.filter.load(coarse, word)
-    loop.filter.gear = 5
-    loop.flag = True
-    loop.hits = 2
-    loop.start_ring(0.0, restart=False)
+    assert model.exact_codes(params, 18, band=3)[1] == 0
+    loop = tracking_loop(params)
 
     # every ring slows by 0.002% a cycle, which the tracking integral follows, until 2.6%
     for k in range(1, 1400):

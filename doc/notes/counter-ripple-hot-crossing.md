@@ -106,7 +106,7 @@ schematic):
 | ff, 125 C, 1.71 V | slowest replica, 216.3 MHz | 1 | 8 | 0 | 1.68 | 1.7 |
 
 At tt, ss and ff the rings and figures are those of the whole sign-off run of commit cef67c5, which had the
-TSPC stages. The other crossings were not run again on the current ring. The dco bench at tt gave 204.992 MHz
+TSPC stages. The crossing run of commit 5ce86de then ran the counter bench at all five crossings on the current ring, and it read 1 tenth at each ("Block benches at the crossings of the corners"). The dco bench at tt gave 204.992 MHz
 lowest, 958.908 MHz highest and 7.8714% smallest overlap, where the earlier ring above gave 200.2, 827.9 MHz
 and 6.48%. Every one of its rows, fine step (0.13471%) and fine range (2.70887%) included, matches that whole
 run to the last digit, so the ring still does not see the stages behind the prescaler. It took 1.39 cpu

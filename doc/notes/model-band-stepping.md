@@ -57,7 +57,7 @@ a cold start of 2,239 cycles, a hold excursion of 139.6 ps and a limit cycle of 
 whole sign-off run of commit cef67c5, and a wander of 11.98 ps at N = 12 (1.28 cpu minutes). No step at the
 corner's own conditions leaves its stored band, so nothing there moves.
 
-`make drift` ran the nine model bench runs in 11 minutes (10.95 cpu minutes) and rewrote the drift table. Its
+`make drift` ran the nine model bench runs in 11 minutes (10.95 cpu minutes) and rewrote the drift table. The committed table is from a second `make drift` on commit 0efb760, which holds this change, and gave the same figures. Its
 kL, kH and replica settling figures are those of the run on commit 09acfa6. To separate the model from the
 rings, the model of commit cf6425c was run on the same nine runs (`benches/drift_relock.py --from-runs`). Only
 steps through a band step change, each by the one edge of the move:

@@ -117,6 +117,6 @@ again in the new band, or keeping the ratio of adjacent bands up to date while t
 change to the plan and the logic, and it is open.
 
 The model has since taken the logic's band stepping, in which each move of the counts costs one edge. In
-`make drift` on commit cf6425c with that change, whose kL, kH and settling figures equal those above, the
+`make drift` on commit 0efb760, which holds that change, whose kL, kH and settling figures equal those above, the
 four misses take 24 cycles at tt and 19 at ff for the same cause, and the four steps that move one band
 without a re-sync relock at edge 12 (the note on band stepping as the logic runs it).
