@@ -22,3 +22,11 @@ signoff's status. In a clean clone of commit 484af19 with an empty HOME the set-
 took 34.6 minutes with three other simulations on the eight cores, most of it the two runs side by side after
 some 3 minutes of fit decks. The job printed its progress lines throughout, the rows, and the plot, and exited
 with signoff's status 1 for the missed tracking_wander and agree_phase_step rows.
+
+## The monitor's first version
+
+The first monitor printed "phase error none" at every cycle and left files named `0.9000` and `0)` in the
+working folder. ngspice reads `<` and `>` in a `let` as redirections, so the lock and window tests were
+written to files and never evaluated, and its `echo` drops commas. The monitor now writes its tests with `lt`,
+`gt` and `and`, and a test in tests/test_loop_monitor.py checks that no `let`, `if` or `while` line of it holds
+`<`, `>` or `&`.
