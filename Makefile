@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/rislok.toml
 CORNER ?= tt
@@ -9,10 +10,11 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 RTL := $(wildcard rtl/*.sv)
+DCO_TCL ?= layout/dco.tcl
 
-.PHONY: all netlists rtl test signoff pytest loop bench plots clean
+.PHONY: all netlists rtl lvs layout layout-plot test signoff pytest loop bench plots clean
 
-all: netlists rtl
+all: netlists rtl lvs layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +31,24 @@ rtl: build/rtl/rislok_ctrl.vvp
 build/rtl/rislok_ctrl.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s rislok_ctrl $(RTL)
+
+# DCO schematic for LVS: no wire estimates, no ideal capacitors in the leaves
+lvs: build/lvs/dco.spice
+
+build/lvs/dco.spice: spice/dco.spice layout/lvs_netlist.py $(NETLISTS)
+	$(PYTHON) layout/lvs_netlist.py spice/dco.spice dco --leaves build/netlist -o $@
+
+# Drawn DCO. The script runs in build/layout and writes dco.mag and dco.gds there. Magic exits 0 after an
+# error in a script, so the old views are removed first and the log is searched for the error.
+layout: build/layout/dco.gds
+
+build/layout/dco.gds: $(DCO_TCL) $(filter-out $(DCO_TCL),$(wildcard layout/*.tcl))
+	@mkdir -p build/layout; rm -f build/layout/dco.gds build/layout/dco.mag
+	@echo "magic $(DCO_TCL) in build/layout"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $(DCO_TCL)) < /dev/null > magic.log 2>&1; \
+	if grep -q '^Error' magic.log || [ ! -s dco.gds ]; then \
+	  grep '^Error' magic.log; echo "layout: $(DCO_TCL) wrote no dco.gds or stopped (build/layout/magic.log)"; \
+	  rm -f dco.gds; exit 1; fi
 
 -include mk/*.mk
 
