@@ -38,12 +38,13 @@ lvs: build/lvs/dco.spice
 build/lvs/dco.spice: spice/dco.spice layout/lvs_netlist.py $(NETLISTS)
 	$(PYTHON) layout/lvs_netlist.py spice/dco.spice dco --leaves build/netlist -o $@
 
-# Drawn DCO. The script runs in build/layout and writes dco.mag and dco.gds there. Magic exits 0 after an
-# error in a script, so the old views are removed first and the log is searched for the error.
+# Drawn DCO. The script runs in build/layout and writes dco.mag and dco.gds there. The folder is emptied first,
+# because Magic's load takes a cell of that name from the folder and would paint over the old drawing. Magic
+# exits 0 after an error in a script, so its log is searched for the error.
 layout: build/layout/dco.gds
 
 build/layout/dco.gds: $(DCO_TCL) $(filter-out $(DCO_TCL),$(wildcard layout/*.tcl))
-	@mkdir -p build/layout; rm -f build/layout/dco.gds build/layout/dco.mag
+	@rm -rf build/layout; mkdir -p build/layout
 	@echo "magic $(DCO_TCL) in build/layout"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $(DCO_TCL)) < /dev/null > magic.log 2>&1; \
 	if grep -q '^Error' magic.log || [ ! -s dco.gds ]; then \

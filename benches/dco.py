@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """dco bench: the tuning-range deck, then the code-step deck, one ngspice run at a time."""
+import argparse
 import os
 import re
 import resource
@@ -13,6 +14,9 @@ sys.path.insert(0, str(ROOT))
 from model import codestep  # noqa: E402
 
 DECKS = ('dco.sp', 'dco_step.sp')
+RANGE_DECK = 'dco.sp'
+DCO_SOURCE = '.include $ROOT/spice/dco.spice'
+KIT_DEVICE = re.compile(r'sky130_fd_pr__\w+', re.IGNORECASE)
 FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])')
 ERROR_LINE = re.compile(r'^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|source stepping failed|'
                         r'no such vector|failed!|could not find|unknown subckt', re.IGNORECASE | re.MULTILINE)
@@ -22,21 +26,73 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(path, header, netlist):
-    """The deck as written, behind the corner's models and cells, with $ROOT resolved."""
+def deck_text(path, header, netlist, source=None):
+    """The deck as written, behind the corner's models and cells, with $ROOT resolved.
+
+    source replaces the deck's include of spice/dco.spice, for a run on a netlist that holds dco itself."""
     if not path.is_file():
         raise BenchError(f'{path} is missing')
     lines = path.read_text().splitlines()
     if not lines:
         raise BenchError(f'{path} is empty')
-    body = '\n'.join(lines[1:]).replace('$ROOT', str(ROOT))
+    body = lines[1:]
+    if source is not None:
+        if DCO_SOURCE not in body:
+            raise BenchError(f'{path} has no line "{DCO_SOURCE}" to replace')
+        body = [source if line == DCO_SOURCE else line for line in body]
+    body = '\n'.join(body).replace('$ROOT', str(ROOT))
     return f'{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n'
 
 
-def run_deck(name, workdir, header, netlist):
+def calls(text):
+    """Subcircuits that the X lines of a netlist or deck call, control section left out."""
+    text = re.sub(r'(?ims)^\.control\b.*?^\.endc\b', '', text)
+    text = re.sub(r'\n\+', ' ', text)
+    found = []
+    for line in text.splitlines():
+        words = re.split(r'\s\$', line, maxsplit=1)[0].split()
+        if words and words[0][0] in 'xX':
+            plain = [word for word in words[1:] if '=' not in word]
+            if plain:
+                found.append(plain[-1].lower())
+    return found
+
+
+def defined(text):
+    return {name.lower() for name in re.findall(r'(?im)^\.subckt\s+(\S+)', text)}
+
+
+def range_source(workdir, netlist, leaves=ROOT / 'build' / 'netlist'):
+    """Include lines for a run of the range deck on a netlist that holds dco: the wrapper and header of
+    spice/dco.spice without its dco, then the schematic leaves of the header and of the deck's loads."""
+    if not Path(netlist).is_file():
+        raise BenchError(f'{netlist} is missing')
+    netlist_text = Path(netlist).read_text(errors='replace')
+    if 'dco' not in defined(netlist_text):
+        raise BenchError(f'{netlist} holds no .subckt dco')
+    source = (ROOT / 'spice' / 'dco.spice').read_text()
+    wrapper, count = re.subn(r'(?ims)^\.subckt\s+dco\s.*?^\.ends\b[^\n]*\n', '', source)
+    if count != 1:
+        raise BenchError(f'spice/dco.spice holds {count} subcircuits dco, not one')
+    (workdir / 'dco_wrapper.spice').write_text(wrapper)
+
+    deck = (ROOT / 'benches' / RANGE_DECK).read_text()
+    known = defined(netlist_text) | defined(wrapper)
+    needed = [name for name in dict.fromkeys(calls(deck) + calls(wrapper))
+              if name not in known and not KIT_DEVICE.fullmatch(name)]
+    lines = [f'.include {workdir / "dco_wrapper.spice"}']
+    for name in needed:
+        path = Path(leaves) / f'{name}.spice'
+        if not path.is_file():
+            raise BenchError(f'{path} is missing for {name}; run make netlists')
+        lines.append(f'.include {path}')
+    return '\n'.join(lines)
+
+
+def run_deck(name, workdir, header, netlist, source=None):
     """Runs one deck in workdir and returns its log; an ngspice error or a non-zero exit is a failure."""
     deck = workdir / name
-    deck.write_text(deck_text(ROOT / 'benches' / name, header, netlist))
+    deck.write_text(deck_text(ROOT / 'benches' / name, header, netlist, source))
     log = deck.with_suffix('.log')
     with log.open('w') as handle:
         result = subprocess.run(['ngspice', '-b', deck.name], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
@@ -79,12 +135,28 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--range', action='store_true',
+                        help='the tuning-range deck alone, on a netlist that holds dco (such as the extracted one)')
+    parser.add_argument('--leaves', default=ROOT / 'build' / 'netlist', type=Path,
+                        help='folder of the schematic leaves that the range deck needs beside dco')
+    args = parser.parse_args(argv)
     try:
         header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
         workdir = Path(os.environ['SIGNOFF_DIR'])
     except KeyError as missing:
         raise BenchError(f'{missing} is not set; run the bench through signoff') from None
+
+    # The drawn DCO comes from the netlist in place of spice/dco.spice's; its wrapper, header and the deck's
+    # loads stay schematic.
+    if args.range:
+        found = figures(run_deck(RANGE_DECK, workdir, header, netlist, range_source(workdir, netlist, args.leaves)))
+        if not found:
+            raise BenchError(f'{RANGE_DECK} printed no figure')
+        print('\n'.join(f'{key} = {value:.6g}' for key, value in found))
+        return
+
     output = []
     for name in DECKS:
         found = figures(run_deck(name, workdir, header, netlist))

@@ -132,3 +132,69 @@ def test_worst_of_the_two_steps_in_either_order(tmp_path, coarse, fine):
     values = printed('\n'.join(dco.step_lines(path)))
     assert values['code_step_ps'][0] == pytest.approx(3.0, abs=0.05)
     assert values['code_step_fine_ps'][0] == pytest.approx(fine * 1e12, abs=0.05)
+
+
+DCO_NETLIST = '''* extracted stand-in
+.subckt dco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4
+XM1 p0 p4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+.ends
+'''
+
+
+def leaf_folder(tmp_path, skip=()):
+    folder = tmp_path / 'leaves'
+    folder.mkdir()
+    for name in dco.calls((ROOT / 'benches' / 'dco.sp').read_text()) + ['dco_hdr']:
+        if name not in skip and name != 'dco_main':
+            (folder / f'{name}.spice').write_text(f'.subckt {name} a b\n.ends\n')
+    return folder
+
+
+def run_range(tmp_path, logs, netlist=DCO_NETLIST, skip=()):
+    work = tmp_path / 'run'
+    work.mkdir()
+    (tmp_path / 'cells.spice').write_text(netlist)
+    binary = fake_ngspice(tmp_path, logs)
+    env = dict(os.environ, PATH=f'{binary}:{os.environ["PATH"]}', SIGNOFF_DIR=str(work),
+               SIGNOFF_HEADER=str(tmp_path / 'header.spice'), SIGNOFF_NETLIST=str(tmp_path / 'cells.spice'))
+    command = [sys.executable, str(SCRIPT), '--range', '--leaves', str(leaf_folder(tmp_path, skip))]
+    return subprocess.run(command, env=env, capture_output=True, text=True, cwd=ROOT), work
+
+
+def test_range_mode_runs_the_range_deck_alone_on_the_given_dco(tmp_path):
+    done, work = run_range(tmp_path, {'dco.sp': RANGE_LOG})
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values['fmin_mhz'] == [199.778]
+    assert values['f_b0_c0_mhz'] == [270.711]
+    assert 'code_step_ps' not in values and len(values['cpu_min']) == 1
+    assert not (work / 'dco_step.sp').exists()
+
+    deck = (work / 'dco.sp').read_text()
+    assert deck.splitlines()[2] == f'.include {tmp_path / "cells.spice"}'
+    assert 'spice/dco.spice' not in deck
+    assert f'.include {work / "dco_wrapper.spice"}' in deck
+    assert f'.include {tmp_path / "leaves" / "dco_hdr.spice"}' in deck
+    assert f'.include {tmp_path / "leaves" / "cnt_capture.spice"}' in deck
+    wrapper = (work / 'dco_wrapper.spice').read_text()
+    assert '.subckt dco_main ' in wrapper and '.subckt dco_header ' in wrapper
+    assert '.subckt dco ' not in wrapper and 'cwire' not in wrapper
+
+
+def test_range_mode_needs_dco_in_the_netlist(tmp_path):
+    done, _ = run_range(tmp_path, {'dco.sp': RANGE_LOG}, netlist='.subckt dco_main a b\n.ends\n')
+    assert done.returncode != 0
+    assert 'holds no .subckt dco' in done.stderr
+    assert 'fmin_mhz' not in done.stdout
+
+
+def test_range_mode_with_a_leaf_missing_fails(tmp_path):
+    done, _ = run_range(tmp_path, {'dco.sp': RANGE_LOG}, skip=('dco_hdr',))
+    assert done.returncode != 0
+    assert 'dco_hdr.spice is missing' in done.stderr
+
+
+def test_range_mode_ngspice_error_fails(tmp_path):
+    done, _ = run_range(tmp_path, {'dco.sp': RANGE_LOG + 'Error: unknown subckt: xdco.xhead\n'})
+    assert done.returncode != 0
+    assert 'fmin_mhz' not in done.stdout
