@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 CONFIG := signoff/rislok.toml
 CORNER ?= tt
 
@@ -79,12 +79,15 @@ bench: all
 pytest:
 	$(PYTHON) -m pytest
 
-# The tests beside the whole sign-off of every configuration (pytest takes one core for about a minute
-# while signoff runs its benches), then the tests' output and the open items
+# The whole sign-off of every configuration side by side, each into its own log, and the tests beside them
+# (pytest takes one core for about a minute); then the logs in a fixed order and the open items
 test: all
 	@mkdir -p build; $(PYTHON) -m pytest > build/pytest.log 2>&1 & tests=$$!; \
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	wait $$tests || status=1; echo; echo "pytest:"; cat build/pytest.log; \
+	runs=(); for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & runs+=($$!); done; \
+	status=0; for run in "$${runs[@]}"; do wait $$run || status=1; done; wait $$tests || status=1; \
+	for config in $(CONFIGS); do echo; echo "signoff run $$config:"; cat build/signoff-$$(basename $$config .toml).log; done; \
+	echo; echo "pytest:"; cat build/pytest.log; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
