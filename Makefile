@@ -1,6 +1,7 @@
 # Rislok build, benches and tests
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
@@ -50,6 +51,10 @@ build/layout/dco.gds: $(DCO_TCL) $(filter-out $(DCO_TCL),$(wildcard layout/*.tcl
 	if grep -q '^Error' magic.log || [ ! -s dco.gds ]; then \
 	  grep '^Error' magic.log; echo "layout: $(DCO_TCL) wrote no dco.gds or stopped (build/layout/magic.log)"; \
 	  rm -f dco.gds; exit 1; fi
+
+# Picture of the drawn DCO in the kit's layer colours, with KLayout's Python module
+layout-plot: build/layout/dco.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/dco_layout.png --cell dco
 
 -include mk/*.mk
 
