@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DCO tuning curves from the run logs of the dco bench."""
+"""DCO tuning curves from the run logs of the dco bench, of the schematic and of the extracted DCO."""
 import argparse
 import re
 import sys
@@ -63,32 +63,45 @@ def write_csv(path, corners):
     Path(path).write_text('\n'.join(rows) + '\n')
 
 
-def plot(path, name, points, ends=None):
+def plot(path, name, points, ends=None, extracted=None, extracted_ends=None):
+    """Draws the curves of one corner; with an extracted table beside the schematic's, both, dashed and solid."""
     import matplotlib
     matplotlib.use('Agg')
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    for band in BANDS:
-        axes.plot(CODES, [points[(band, c)] for c in CODES], marker='o', markersize=3, label=f'band {band}')
-    for (band, code, fine), value in (ends or {}).items():
-        if fine == FINE_ENDS[0]:
-            axes.plot([code, code], [value, ends[(band, code, FINE_ENDS[1])]], color='k', linewidth=2)
+    views = [('schematic', '-', points, ends)]
+    if extracted:
+        views.append(('extracted', '--', extracted, extracted_ends))
+    for view, style, table, bars in views:
+        for band in BANDS:
+            axes.plot(CODES, [table[(band, c)] for c in CODES], linestyle=style, marker='o', markersize=3,
+                      color=f'C{band}', label=f'band {band}' if view == 'schematic' else None, gid=f'{view} band {band}')
+        for (band, code, fine), value in (bars or {}).items():
+            if fine == FINE_ENDS[0]:
+                axes.plot([code, code], [value, bars[(band, code, FINE_ENDS[1])]], color='k', linewidth=2)
     axes.axhspan(300, 600, color='0.9', zorder=0)
     axes.set_xlabel('coarse code (fine at 32, bars: fine 0 to 63)')
     axes.set_ylabel('frequency (MHz)')
-    axes.set_title(f'DCO tuning, schematic, {name}')
+    axes.set_title(f'DCO tuning, {" and ".join(view for view, *_ in views)}, {name}')
     axes.set_xticks(CODES)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    handles, labels = axes.get_legend_handles_labels()
+    if extracted:
+        handles += [Line2D([], [], color='k', linestyle=style) for _, style, *_ in views]
+        labels += [view for view, *_ in views]
+    axes.legend(handles, labels, fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
+    return axes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('logs', nargs='+', metavar='CORNER=RUNLOG', help='first one is plotted')
     parser.add_argument('--png', help='plot of the first corner')
+    parser.add_argument('--extracted', metavar='RUNLOG', help='run of the extracted DCO at the first corner, drawn beside it')
     parser.add_argument('--csv', help='every corner, band and code')
     args = parser.parse_args(argv)
 
@@ -101,9 +114,12 @@ def main(argv=None):
 
     if args.csv:
         write_csv(args.csv, corners)
+    if args.extracted and not args.png:
+        parser.error('--extracted is drawn in the plot, so it needs --png')
     if args.png:
         name, path = args.logs[0].partition('=')[::2]
-        plot(args.png, name, corners[name], read_fine(path))
+        extracted = (read_log(args.extracted), read_fine(args.extracted)) if args.extracted else (None, None)
+        plot(args.png, name, corners[name], read_fine(path), *extracted)
 
 
 if __name__ == '__main__':

@@ -97,3 +97,33 @@ def test_plot_written(tmp_path):
     write_log(tmp_path / 'run.log')
     plot_tuning.main([f'tt={tmp_path / "run.log"}', '--png', str(tmp_path / 'p.png')])
     assert (tmp_path / 'p.png').stat().st_size > 1000
+
+
+def test_schematic_and_extracted_drawn_together(tmp_path):
+    write_log(tmp_path / 'schematic.log')
+    text = (tmp_path / 'schematic.log').read_text().splitlines()
+    scaled = [line if not line.startswith('f_b') else f'{line.split(" = ")[0]} = {0.6 * float(line.split(" = ")[1]):.6f}'
+              for line in text]
+    (tmp_path / 'extracted.log').write_text('\n'.join(scaled) + '\n')
+    plot_tuning.main([f'tt={tmp_path / "schematic.log"}', '--extracted', str(tmp_path / 'extracted.log'),
+                      '--png', str(tmp_path / 'p.png')])
+    assert (tmp_path / 'p.png').stat().st_size > 1000
+
+    points = plot_tuning.read_log(tmp_path / 'schematic.log')
+    extracted = plot_tuning.read_log(tmp_path / 'extracted.log')
+    axes = plot_tuning.plot(tmp_path / 'q.png', 'tt', points, None, extracted)
+    curves = {line.get_gid(): list(line.get_ydata()) for line in axes.get_lines() if line.get_gid()}
+    assert curves['schematic band 0'] == pytest.approx([100.0, 100 + 64 / 127, 101.0])
+    assert curves['extracted band 0'] == pytest.approx([60.0, 0.6 * (100 + 64 / 127), 60.6])
+    assert curves['extracted band 7'][0] == pytest.approx(480.0)
+    labels = [text.get_text() for text in axes.get_legend().get_texts()]
+    assert labels[-2:] == ['schematic', 'extracted']
+    assert 'schematic and extracted' in axes.get_title()
+
+
+def test_extracted_table_with_a_missing_point_fails(tmp_path):
+    write_log(tmp_path / 'schematic.log')
+    write_log(tmp_path / 'extracted.log', skip=(3, 127))
+    with pytest.raises(ValueError, match='missing'):
+        plot_tuning.main([f'tt={tmp_path / "schematic.log"}', '--extracted', str(tmp_path / 'extracted.log'),
+                          '--png', str(tmp_path / 'p.png')])
