@@ -159,17 +159,32 @@ non-zero while tracking_wander and agree_phase_step miss at tt (both on the open
 commit 484af19 with an empty HOME the two commands took 34.6 minutes of wall time, with three other
 simulations on the eight cores; the loop bench printed 58.6 cpu minutes. The committed plot is from that run.
 
-The second runs the tests: pytest, the whole sign-off of every configuration in `signoff/`, and the list of open
-items:
+The second runs the tests: pytest, the whole sign-off of every configuration in `signoff/` (side by side, each
+into its own log under `build/`, printed in name order when all have ended), and the list of open items:
 
 ```
 bash .ci/run
 ```
 
 Both need these tools on the PATH, which the project uses but does not install: ngspice 45 with XSPICE and
-d_cosim, xschem, Icarus Verilog, Verilator, Yosys and `signoff`, the project's sign-off command. The SKY130 PDK
+d_cosim, xschem, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout and `signoff`, the project's sign-off
+command. The SKY130 PDK
 must be under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the open list, `signoff/pending`.
+
+`make all` builds the leaf netlists, the logic for d_cosim, the DCO's schematic for LVS and its layout. The
+targets of the drawn DCO are these:
+
+| target | what it does |
+|---|---|
+| `make lvs` | `build/lvs/dco.spice` from `spice/dco.spice` and the leaf netlists, by `layout/lvs_netlist.py`: dco without its wire estimates (the `cwire` lines), the leaves without their capacitors, and each leg instance with `m` written out as its devices |
+| `make layout` | runs `layout/dco.tcl` in Magic in an emptied `build/layout`, where it writes `dco.mag` and `dco.gds`; fails when Magic reports an error or writes no GDS |
+| `make layout-plot` | draws `build/layout/dco.gds` into `doc/plots/dco_layout.png` with KLayout (`layout/plot_layout.py`) |
+
+The legs are written out because signoff's LVS, like netgen, takes `m` on a subcircuit call as that many copies
+with inner nodes of their own, where ngspice shares the inner nodes and the drawing does too. `signoff/dco.toml`
+holds the drawn DCO to its range rows, with the range deck of the dco bench (`benches/dco.py --range`) run on
+the extracted netlist.
 
 One bench at one corner, while designing:
 
