@@ -19,5 +19,6 @@ parallel legs share their stack nodes, which is how the plan has the DCO drawn. 
 
 `layout/lvs_netlist.py` writes every instance with `m` other than 1 as its leaf's devices, with `m` (and
 `mult`) multiplied and the inner nodes named INSTANCE_NODE, one set for each instance (`xleg0_2_n1`). Instances
-without `m` stay subcircuit calls. The tuning deck on this netlist and on the source (both without
-capacitors, tt, band 0, code 0) gave the same period, 2.630 ns, so ngspice reads the two alike.
+without `m` stay subcircuit calls. A 12 ns transient of the ring from this netlist beside the ring from the
+source, both without capacitors (tt, 1.8 V, band 0, code 0, run with ngspice on commit 710af8e), gave the same
+period, 2.630 ns, so ngspice reads the two alike.
