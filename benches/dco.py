@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dco bench: the tuning-range deck, then the code-step deck, one ngspice run at a time."""
+"""dco bench: the tuning-range deck, then the code-step deck, one ngspice run at a time (--range: the first alone)."""
 import argparse
 import os
 import re
