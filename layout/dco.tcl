@@ -1,0 +1,580 @@
+# Main DCO layout: stage cell, band-complement inverters and the five-row ring.
+# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/dco.tcl
+
+# Sizes
+set leg_m        {base 16 g0 4 g1 9 g2 19}
+set leg_patterns {base 2 g0 1 g1 1 g2 2}
+set leg_order    {g1 base g2 g0}
+set leg_wp 1.2
+set leg_wn 0.6
+set leg_l 0.15
+set coarse_w 0.84
+set coarse_l 0.33
+set fine_w 0.42
+set fine_l 0.30
+set switch_w 0.42
+set switch_l 0.15
+set nswitch_wmax 2.85
+set pswitch_wmax 5.7
+
+# Clearance from a unit row's poly ends to its nearest bus track; closer, that track couples to the node
+set track_clear 0.80
+
+# Bank chunks from the centre outward, the same on both sides: columns, upper-row bit, lower-row bit.
+# The upper row holds coarse bits 0-4 and 6, the lower row the fine bits and coarse bit 5.
+set bank_centre {c0 f0}
+set bank_chunks {{1 c1 f1} {2 c2 f2} {16 c6 f5} {4 c3 f3} {8 c4 f4} {16 c6 c5}}
+set switch_left  {c0 c1 c2 c3 c5 c6}
+set switch_right {f0 f1 f2 f3 f4 f5 c4}
+
+drc off
+snap internal
+units microns
+cif ostyle gdsii
+
+# Drawing helpers
+
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x1 < $x0} { lassign [list $x1 $x0] x0 x1 }
+    if {$y1 < $y0} { lassign [list $y1 $y0] y0 y1 }
+    box values [q $x0] [q $y0] [q $x1] [q $y1]
+    paint $layer
+}
+
+proc centred {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Via stack at (x, y) from one metal level to another (0 li, 1 m1 ... 4 m4), with the pads each level needs
+proc stack {x y from to} {
+    if {$from <= 0 && $to >= 1} {
+        centred li $x $y 0.17 0.33
+        centred mcon $x $y 0.17 0.17
+    }
+    if {$from <= 1 && $to >= 1} { centred m1 $x $y 0.32 0.26 }
+    if {$from <= 1 && $to >= 2} { centred via1 $x $y 0.26 0.26 }
+    if {$from <= 2 && $to >= 2} { centred m2 $x $y 0.38 0.30 }
+    if {$from <= 2 && $to >= 3} { centred via2 $x $y 0.28 0.28 }
+    if {$from <= 3 && $to >= 3} { centred m3 $x $y 0.50 0.50 }
+    if {$from <= 3 && $to >= 4} { centred via3 $x $y 0.32 0.32 ; centred m4 $x $y 0.34 0.34 }
+}
+
+# Contacts down one diffusion column x from y0 to y1 (diffusion edges), with their li strap
+proc sd_column {ctype x y0 y1} {
+    set w [expr {$y1 - $y0}]
+    set n [expr {int(floor(($w - 0.12 - 0.17) / 0.34 + 1e-6)) + 1}]
+    if {$n < 1} { set n 1 }
+    set span [expr {($n - 1) * 0.34 + 0.17}]
+    set c0 [q [expr {$y0 + ($w - $span) / 2.0}]]
+    for {set i 0} {$i < $n} {incr i} {
+        set cy [expr {$c0 + $i * 0.34}]
+        rect $ctype [expr {$x - 0.085}] $cy [expr {$x + 0.085}] [expr {$cy + 0.17}]
+    }
+    rect li [expr {$x - 0.085}] [expr {min($y0 - 0.02, $c0 - 0.08)}] [expr {$x + 0.085}] \
+        [expr {max($y1 + 0.02, $c0 + $span + 0.08)}]
+}
+
+# One strip of fingers. Gates at xg(i) (left edges), diffusion from x0 to x1, y0 to y1.
+proc fingers {diff fet ctype x0 x1 y0 y1 gates l} {
+    rect $diff $x0 $y0 $x1 $y1
+    foreach xg $gates {
+        rect poly $xg [expr {$y0 - 0.13}] [expr {$xg + $l}] [expr {$y1 + 0.13}]
+        if {$fet ne ""} { rect $fet $xg $y0 [expr {$xg + $l}] $y1 }
+    }
+}
+
+# Gate contact on a finger centred at x, row y (poly pad, pc, vertical li)
+proc gate_contact {x y l} {
+    set pw [expr {max($l, 0.27)}]
+    centred poly $x $y $pw 0.33
+    centred pc $x $y 0.17 0.17
+    centred li $x $y 0.17 0.33
+}
+
+# Geometry of the stage
+
+proc leg_widths {g} {
+    global leg_m leg_patterns leg_wp leg_wn
+    set m [dict get $leg_m $g]
+    set n [expr {2 * [dict get $leg_patterns $g]}]
+    return [list [q [expr {$m * $leg_wp / $n}]] [q [expr {$m * $leg_wn / $n}]]]
+}
+
+# Switch fingers of a bit: count and width, each no wider than wmax
+proc switch_fingers {bit wmax} {
+    global switch_w
+    set k [string range $bit 1 end]
+    set total [expr {(1 << $k) * $switch_w}]
+    set n [expr {int(ceil($total / $wmax - 1e-9))}]
+    return [list $n [q [expr {$total / $n}]]]
+}
+
+set pitch_leg [expr {$leg_l + 0.33}]
+set wn_max 0
+set wp_max 0
+foreach g {base g0 g1 g2} {
+    lassign [leg_widths $g] wp wn
+    set wn_max [expr {max($wn_max, $wn)}]
+    set wp_max [expr {max($wp_max, $wp)}]
+}
+foreach bit [concat $switch_left $switch_right] {
+    set wn_max [expr {max($wn_max, [lindex [switch_fingers $bit $nswitch_wmax] 1])}]
+    set wp_max [expr {max($wp_max, [lindex [switch_fingers $bit $pswitch_wmax] 1])}]
+}
+set unit_wmax [expr {max($coarse_w, $fine_w)}]
+
+# Rows, bottom to top
+set y_nb 0.65
+set tn_s [q [expr {$y_nb + $wn_max + 0.36 + 0.30}]]
+set tn_a [expr {$tn_s + 0.40}]
+set tn_b [expr {$tn_s + 0.80}]
+set lower_bits {}
+set upper_bits {}
+foreach chunk [concat [list [concat 1 $bank_centre]] $bank_chunks] {
+    lassign $chunk n up lo
+    if {[lsearch $upper_bits $up] < 0} { lappend upper_bits $up }
+    if {[lsearch $lower_bits $lo] < 0} { lappend lower_bits $lo }
+}
+set lower_bits [lsort $lower_bits]
+set upper_bits [lsort $upper_bits]
+set f2_0 [expr {$tn_b + 0.45}]
+set f2_top [expr {$f2_0 + 0.40 * ([llength $lower_bits] - 1)}]
+set y_tr2 [expr {$f2_top + 0.45}]
+set da_bottom [expr {$f2_top + $track_clear}]
+set y_spine [q [expr {$da_bottom + $unit_wmax + 0.36}]]
+set ua_bottom [expr {$y_spine + 0.36}]
+set ua_top [expr {$ua_bottom + $coarse_w}]
+set f1_0 [q [expr {$ua_bottom + $unit_wmax + $track_clear}]]
+set f1_top [expr {$f1_0 + 0.40 * ([llength $upper_bits] - 1)}]
+set tp_b [expr {$f1_top + 0.45}]
+set tp_a [expr {$tp_b + 0.40}]
+set tp_sb [expr {$tp_b + 0.80}]
+set t_p [q [expr {$tp_sb + 0.30 + 0.36 + $wp_max}]]
+set cell_h [q [expr {$t_p + 0.61}]]
+
+proc track_y {bit} {
+    global lower_bits upper_bits f1_0 f2_0
+    set i [lsearch $upper_bits $bit]
+    if {$i >= 0} { return [list upper [expr {$f1_0 + 0.40 * $i}]] }
+    set i [lsearch $lower_bits $bit]
+    return [list lower [expr {$f2_0 + 0.40 * $i}]]
+}
+
+# Bank columns: centres along x from the cell's centre (0 here, shifted later)
+set col_pitch [expr {max($coarse_l, $fine_l) + 0.28}]
+set chunk_step [expr {max($coarse_l, $fine_l) + 0.83}]
+set bank_cols {}
+lappend bank_cols [list 0.0 {*}$bank_centre start end]
+set xr 0.0
+foreach chunk $bank_chunks {
+    lassign $chunk n up lo
+    set xr [expr {$xr + $chunk_step}]
+    for {set i 0} {$i < $n} {incr i} {
+        set first [expr {$i == 0 ? "start" : "-"}]
+        set last [expr {$i == $n - 1 ? "end" : "-"}]
+        lappend bank_cols [list $xr $up $lo $first $last]
+        lappend bank_cols [list [expr {-$xr}] $up $lo $last $first]
+        if {$i < $n - 1} { set xr [expr {$xr + $col_pitch}] }
+    }
+}
+set x_dummy [expr {$xr + $chunk_step}]
+set half_w [q [expr {$x_dummy + 0.445 + 0.40}]]
+set cell_w [expr {2 * $half_w}]
+set xc $half_w
+
+proc bit_l {bit} {
+    global coarse_l fine_l
+    return [expr {[string index $bit 0] eq "c" ? $coarse_l : $fine_l}]
+}
+proc bit_w {bit} {
+    global coarse_w fine_w
+    return [expr {[string index $bit 0] eq "c" ? $coarse_w : $fine_w}]
+}
+
+# Leg groups along x, centred
+set group_gap 1.0
+set legs_w 0
+foreach g $leg_order {
+    set legs_w [expr {$legs_w + 0.33 + 6 * [dict get $leg_patterns $g] * $pitch_leg}]
+}
+set legs_w [expr {$legs_w + $group_gap * ([llength $leg_order] - 1)}]
+set x0 [q [expr {$xc - $legs_w / 2.0}]]
+set legs_x0 $x0
+foreach g $leg_order {
+    set w [expr {0.33 + 6 * [dict get $leg_patterns $g] * $pitch_leg}]
+    dict set group_x $g [list $x0 [expr {$x0 + $w}]]
+    set x0 [expr {$x0 + $w + $group_gap}]
+}
+set legs_x1 [expr {$x0 - $group_gap}]
+
+# Band line columns of a group: s line, b stub, sb line
+proc group_cols {g} {
+    global group_x
+    set x0 [lindex [dict get $group_x $g] 0]
+    return [list [expr {$x0 + 0.50}] [expr {$x0 + 1.30}] [expr {$x0 + 2.10}]]
+}
+
+# Ring columns and the a stub sit in the two-pattern groups, past the band columns
+set spare_cols {}
+foreach g $leg_order {
+    if {[dict get $leg_patterns $g] < 2} continue
+    set x0 [lindex [dict get $group_x $g] 0]
+    foreach dx {2.90 3.70 4.50 5.30} { lappend spare_cols [expr {$x0 + $dx}] }
+}
+set ring_cols [lrange $spare_cols 0 4]
+set a_col [lindex $spare_cols 5]
+
+# Stage cell
+
+proc draw_rails {} {
+    global cell_w cell_h
+    rect psd 0 0 $cell_w 0.34
+    rect li 0 0 $cell_w 0.30
+    rect m1 0 0 $cell_w 0.48
+    rect nsd 0.20 [expr {$cell_h - 0.34}] [expr {$cell_w - 0.20}] $cell_h
+    rect li 0 [expr {$cell_h - 0.30}] $cell_w $cell_h
+    rect m1 0 [expr {$cell_h - 0.48}] $cell_w $cell_h
+    for {set x 0.40} {$x < $cell_w - 0.55} {set x [expr {$x + 0.36}]} {
+        rect psc $x 0.05 [expr {$x + 0.17}] 0.22
+        rect mcon $x 0.05 [expr {$x + 0.17}] 0.22
+        rect nsc $x [expr {$cell_h - 0.22}] [expr {$x + 0.17}] [expr {$cell_h - 0.05}]
+        rect mcon $x [expr {$cell_h - 0.22}] [expr {$x + 0.17}] [expr {$cell_h - 0.05}]
+    }
+}
+
+# Extend a diffusion column's li strap to a rail or track and contact it there
+proc strap_to {x yfrom yto {contact 1}} {
+    if {$yto > $yfrom} {
+        rect li [expr {$x - 0.085}] $yfrom [expr {$x + 0.085}] [expr {$yto + 0.085}]
+    } else {
+        rect li [expr {$x - 0.085}] [expr {$yto - 0.085}] [expr {$x + 0.085}] $yfrom
+    }
+    if {$contact} { centred mcon $x $yto 0.17 0.17 }
+}
+
+proc draw_bank {} {
+    global bank_cols x_dummy xc y_spine coarse_l unit_wmax col_pitch
+    set xmin 1e9
+    set xmax -1e9
+    foreach col $bank_cols {
+        lassign $col xrel up lo left right
+        set x [expr {$xc + $xrel}]
+        set xmin [expr {min($xmin, $x)}]
+        set xmax [expr {max($xmax, $x)}]
+        foreach row {upper lower} bit [list $up $lo] {
+            set l [bit_l $bit]
+            set w [bit_w $bit]
+            if {$row eq "upper"} {
+                set y0 [expr {$y_spine + 0.36}]
+                set y1 [expr {$y0 + $w}]
+            } else {
+                set y1 [expr {$y_spine - 0.36}]
+                set y0 [expr {$y1 - $w}]
+            }
+            set xl [expr {$left ne "-" ? $x - $l / 2.0 - 0.28 : $x - $col_pitch / 2.0}]
+            set xh [expr {$right ne "-" ? $x + $l / 2.0 + 0.28 : $x + $col_pitch / 2.0}]
+            rect ndiff $xl $y0 $xh $y1
+            if {$row eq "upper"} {
+                rect poly [expr {$x - $l / 2.0}] [expr {$y_spine - 0.165}] [expr {$x + $l / 2.0}] [expr {$y1 + 0.13}]
+            } else {
+                rect poly [expr {$x - $l / 2.0}] [expr {$y0 - 0.13}] [expr {$x + $l / 2.0}] [expr {$y_spine + 0.165}]
+            }
+            rect nfetlvt [expr {$x - $l / 2.0}] $y0 [expr {$x + $l / 2.0}] $y1
+            lassign [track_y $bit] field ty
+            set sds [list [expr {$right ne "-" ? $x + $l / 2.0 + 0.14 : $x + $col_pitch / 2.0}]]
+            if {$left ne "-"} { lappend sds [expr {$x - $l / 2.0 - 0.14}] }
+            foreach xs $sds {
+                sd_column ndc $xs $y0 $y1
+                if {$row eq "upper"} { strap_to $xs $y1 $ty } else { strap_to $xs $y0 $ty }
+            }
+        }
+        gate_contact $x $y_spine $coarse_l
+        stack $x $y_spine 0 2
+    }
+    rect m2 [expr {$xmin - 0.30}] [expr {$y_spine - 0.30}] [expr {$xmax + 0.30}] [expr {$y_spine + 0.30}]
+    return [list $xmin $xmax]
+}
+
+# Dummy units at the ends of the rows: gate, source and drain on vss
+proc draw_dummy {x} {
+    global y_spine unit_wmax coarse_l
+    set l $coarse_l
+    set ya0 [expr {$y_spine + 0.36}]
+    set ya1 [expr {$ya0 + $unit_wmax}]
+    set yb1 [expr {$y_spine - 0.36}]
+    set yb0 [expr {$yb1 - $unit_wmax}]
+    foreach {y0 y1} [list $ya0 $ya1 $yb0 $yb1] {
+        rect ndiff [expr {$x - $l / 2.0 - 0.28}] $y0 [expr {$x + $l / 2.0 + 0.28}] $y1
+        rect nfetlvt [expr {$x - $l / 2.0}] $y0 [expr {$x + $l / 2.0}] $y1
+        sd_column ndc [expr {$x - $l / 2.0 - 0.14}] $y0 $y1
+        sd_column ndc [expr {$x + $l / 2.0 + 0.14}] $y0 $y1
+    }
+    rect poly [expr {$x - $l / 2.0}] [expr {$yb0 - 0.13}] [expr {$x + $l / 2.0}] [expr {$ya1 + 0.13}]
+    foreach {y0 y1} [list $ya0 $ya1 $yb0 $yb1] {
+        rect nfetlvt [expr {$x - $l / 2.0}] $y0 [expr {$x + $l / 2.0}] $y1
+    }
+    gate_contact $x $y_spine $l
+    rect li [expr {$x - $l / 2.0 - 0.225}] [expr {$yb0 - 0.02}] [expr {$x + $l / 2.0 + 0.225}] [expr {$ya1 + 0.02}]
+    centred mcon $x $y_spine 0.17 0.17
+    rect m1 [expr {$x - 0.20}] 0 [expr {$x + 0.20}] [expr {$y_spine + 0.20}]
+}
+
+# Switches of one bit: nfet to vss at the bottom, pfet to vdd at the top, joined to the bit's bus by one chain
+proc draw_switch {bit xb} {
+    global nswitch_wmax pswitch_wmax switch_l y_nb t_p cell_h y_tr2 f1_0 y_spine
+    lassign [switch_fingers $bit $nswitch_wmax] nf_n wn
+    lassign [switch_fingers $bit $pswitch_wmax] nf_p wp
+    set pitch [expr {$switch_l + 0.33}]
+    set x_code [expr {$xb + 0.35}]
+    set xd [expr {$xb + 0.70}]
+    set dw_n [expr {$nf_n * $pitch + 0.33}]
+    set x_chain [expr {$xd + $dw_n + 0.35}]
+    set yxn [expr {$y_nb + 0.21}]
+    set yxp [expr {$t_p - 0.21}]
+    foreach side {n p} nf [list $nf_n $nf_p] w [list $wn $wp] {
+        if {$side eq "n"} {
+            set y0 $y_nb
+            set y1 [expr {$y_nb + $w}]
+            set ypc [expr {$y1 + 0.36}]
+            set diff ndiff ; set ctype ndc ; set rail 0.15 ; set yx $yxn
+        } else {
+            set y1 $t_p
+            set y0 [expr {$t_p - $w}]
+            set ypc [expr {$y0 - 0.36}]
+            set diff pdiff ; set ctype pdc ; set rail [expr {$cell_h - 0.15}] ; set yx $yxp
+        }
+        set gates {}
+        for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$xd + 0.33 + $j * $pitch}] }
+        fingers $diff "" $ctype $xd [expr {$xd + $nf * $pitch + 0.33}] $y0 $y1 $gates $switch_l
+        set glast [expr {[lindex $gates end] + $switch_l / 2.0}]
+        rect poly [expr {[lindex $gates 0] - 0.06}] [expr {$ypc - 0.165}] [expr {[lindex $gates end] + $switch_l + 0.06}] [expr {$ypc + 0.165}]
+        foreach xg $gates {
+            centred pc [expr {$xg + $switch_l / 2.0}] $ypc 0.17 0.17
+            rect poly $xg [expr {$side eq "n" ? $y1 : $y0}] [expr {$xg + $switch_l}] $ypc
+        }
+        rect li [expr {$x_code - 0.085}] [expr {$ypc - 0.085}] [expr {$glast + 0.165}] [expr {$ypc + 0.085}]
+        stack $x_code $ypc 0 4
+        set xfirst {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xs [expr {$xd + $i * $pitch + 0.165}]
+            sd_column $ctype $xs $y0 $y1
+            if {$i % 2 == 0} {
+                strap_to $xs [expr {$side eq "n" ? $y0 : $y1}] $rail 0
+            } else {
+                centred mcon $xs $yx 0.17 0.17
+                if {$xfirst eq ""} { set xfirst $xs }
+            }
+        }
+        rect m1 [expr {$xfirst - 0.145}] [expr {$yx - 0.115}] [expr {$x_chain + 0.16}] [expr {$yx + 0.115}]
+        stack $x_chain $yx 1 2
+    }
+    rect m4 [expr {$x_code - 0.17}] 0 [expr {$x_code + 0.17}] $cell_h
+
+    # chain: m2 below the lower row, m3 across the rows, m2 above
+    lassign [track_y $bit] field ty
+    if {$field eq "lower"} {
+        stack $x_chain $ty 1 2
+        set y_top $f1_0
+    } else {
+        stack $x_chain $ty 1 3
+        set y_top $ty
+    }
+    rect m2 [expr {$x_chain - 0.10}] $yxn [expr {$x_chain + 0.10}] $y_tr2
+    stack $x_chain $y_tr2 2 3
+    rect m3 [expr {$x_chain - 0.15}] $y_tr2 [expr {$x_chain + 0.15}] $y_top
+    stack $x_chain $y_top 2 3
+    rect m2 [expr {$x_chain - 0.10}] $y_top [expr {$x_chain + 0.10}] $yxp
+    return [list $x_code [expr {$x_chain + 0.35}]]
+}
+
+proc draw_switches {} {
+    global switch_left switch_right legs_x0 legs_x1 nswitch_wmax switch_l
+    set code_x {}
+    set x [expr {$legs_x0 - 0.60}]
+    foreach bit $switch_left {
+        lassign [switch_fingers $bit $nswitch_wmax] nf
+        set bw [expr {1.40 + $nf * ($switch_l + 0.33) + 0.33}]
+        set x [expr {$x - $bw}]
+        lassign [draw_switch $bit $x] xcode
+        dict set code_x $bit $xcode
+    }
+    set x_left_end $x
+    set x [expr {$legs_x1 + 0.60}]
+    foreach bit $switch_right {
+        lassign [draw_switch $bit $x] xcode x
+        dict set code_x $bit $xcode
+    }
+    return [list $code_x $x_left_end $x]
+}
+
+# Leg groups. P strip vdd|sb|u|a|y|b|u|a|y|b|u|sb|vdd and N strip vss|s|n2|b|n1|a|y|a|n1|b|n2|s|vss repeated,
+# so each device of the leg gets two fingers a pattern; the group's fingers share u, n1 and n2.
+set y_bar_n  [expr {$y_nb + 0.985}]
+set n1_bar   [expr {$y_nb + 0.615}]
+set n2_bar   [expr {$y_nb + 0.245}]
+set y_bar_p  [expr {$t_p - 2.185}]
+set u_bar    [expr {$t_p - 1.785}]
+
+proc draw_group {g} {
+    global group_x leg_patterns leg_l pitch_leg y_nb t_p cell_h tn_s tn_a tn_b tp_b tp_a tp_sb
+    global y_bar_n n1_bar n2_bar y_bar_p u_bar
+    lassign [dict get $group_x $g] gx0 gx1
+    lassign [leg_widths $g] wp wn
+    set nf [expr {6 * [dict get $leg_patterns $g]}]
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$gx0 + 0.33 + $j * $pitch_leg}] }
+    set yn1 [expr {$y_nb + $wn}]
+    set yp0 [expr {$t_p - $wp}]
+    fingers ndiff nfetlvt ndc $gx0 $gx1 $y_nb $yn1 $gates $leg_l
+    fingers pdiff "" pdc $gx0 $gx1 $yp0 $t_p $gates $leg_l
+
+    set nnets {vss n2 n1 y n1 n2}
+    set pnets {vdd u y u y u}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$gx0 + $i * $pitch_leg + 0.165}]
+        sd_column ndc $xs $y_nb $yn1
+        sd_column pdc $xs $yp0 $t_p
+        switch [lindex $nnets [expr {$i % 6}]] {
+            vss { strap_to $xs $y_nb 0.15 0 }
+            n2  { centred mcon $xs $n2_bar 0.17 0.17 }
+            n1  { centred mcon $xs $n1_bar 0.17 0.17 }
+            y   { centred mcon $xs $y_bar_n 0.17 0.17 }
+        }
+        switch [lindex $pnets [expr {$i % 6}]] {
+            vdd { strap_to $xs $t_p [expr {$cell_h - 0.15}] 0 }
+            u   { centred mcon $xs $u_bar 0.17 0.17 }
+            y   { centred mcon $xs $y_bar_p 0.17 0.17 }
+        }
+    }
+
+    set ngates {s b a a b s}
+    set pgates {sb a b a b sb}
+    set ypn [expr {$yn1 + 0.36}]
+    set ypp [expr {$yp0 - 0.36}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {[lindex $gates $j] + $leg_l / 2.0}]
+        gate_contact $x $ypn $leg_l
+        gate_contact $x $ypp $leg_l
+        rect poly [lindex $gates $j] $yn1 [expr {[lindex $gates $j] + $leg_l}] $ypn
+        rect poly [lindex $gates $j] $ypp [expr {[lindex $gates $j] + $leg_l}] $yp0
+        set tn [dict get [list s $tn_s a $tn_a b $tn_b] [lindex $ngates [expr {$j % 6}]]]
+        set tp [dict get [list sb $tp_sb a $tp_a b $tp_b] [lindex $pgates [expr {$j % 6}]]]
+        strap_to $x $ypn $tn
+        strap_to $x $ypp $tp
+    }
+
+    # bars over the strips and gate track segments of the group
+    set xa [expr {$gx0 + 0.02}]
+    set xb [expr {$gx1 - 0.02}]
+    foreach y [list $n2_bar $n1_bar $u_bar] { rect m1 $xa [expr {$y - 0.115}] $xb [expr {$y + 0.115}] }
+    foreach y [list $tn_s $tn_b $tp_b $tp_sb] { rect m1 [expr {$gx0 - 0.10}] [expr {$y - 0.115}] [expr {$gx1 + 0.10}] [expr {$y + 0.115}] }
+}
+
+proc draw_legs {} {
+    global leg_order group_x legs_x0 legs_x1 group_gap y_bar_n y_bar_p y_spine tn_a tp_a tn_s tn_b tp_b tp_sb cell_h
+    global ring_cols a_col
+    foreach g $leg_order { draw_group $g }
+    foreach y [list $y_bar_n $y_bar_p] { rect m1 $legs_x0 [expr {$y - 0.115}] $legs_x1 [expr {$y + 0.115}] }
+    foreach y [list $tn_a $tp_a] { rect m1 [expr {$legs_x0 - 0.10}] [expr {$y - 0.115}] [expr {$legs_x1 + 0.10}] [expr {$y + 0.115}] }
+
+    # node straps from both bars to the spine, in the gaps between groups
+    set xs {}
+    foreach g [lrange $leg_order 1 end] {
+        lappend xs [expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0}]
+    }
+    foreach x $xs {
+        stack $x $y_bar_n 1 2
+        stack $x $y_bar_p 1 2
+        rect m2 [expr {$x - 0.15}] $y_bar_n [expr {$x + 0.15}] $y_bar_p
+    }
+
+    # band lines, b stubs, the a stub and the ring columns' landing pads
+    set cols {}
+    foreach g $leg_order {
+        lassign [group_cols $g] xs xb xsb
+        stack $xs $tn_s 1 4
+        stack $xsb $tp_sb 1 4
+        rect m4 [expr {$xs - 0.17}] 0 [expr {$xs + 0.17}] $cell_h
+        rect m4 [expr {$xsb - 0.17}] 0 [expr {$xsb + 0.17}] $cell_h
+        stack $xb $tn_b 1 3
+        stack $xb $tp_b 1 3
+        rect m3 [expr {$xb - 0.15}] $tn_b [expr {$xb + 0.15}] $tp_b
+        if {$g eq "base"} {
+            stack $xs [expr {$cell_h - 0.25}] 1 4
+            stack $xsb 0.25 1 4
+        }
+        dict set cols $g [list $xs $xb $xsb]
+    }
+    stack $a_col $tn_a 1 3
+    stack $a_col $tp_a 1 3
+    rect m3 [expr {$a_col - 0.15}] $tn_a [expr {$a_col + 0.15}] $tp_a
+    foreach x $ring_cols { stack $x $tn_a 1 2 }
+    return $cols
+}
+
+proc port_label {name layer x y} {
+    box values [q [expr {$x - 0.01}]] [q [expr {$y - 0.01}]] [q [expr {$x + 0.01}]] [q [expr {$y + 0.01}]]
+    label $name c $layer
+    port make
+}
+
+# Cells are drawn afresh, never onto a copy left by an earlier run
+proc new_cell {name} {
+    file delete -force $name.mag
+    load $name
+}
+
+proc draw_stage {} {
+    global cell_w cell_h t_p wp_max x_dummy xc y_spine upper_bits lower_bits f1_0 f2_0 tn_b tp_b a_col leg_order
+    new_cell dco_stage
+    draw_rails
+    rect nwell 0 [expr {$t_p - $wp_max - 0.18}] $cell_w [expr {$cell_h + 0.18}]
+    lassign [draw_bank] xmin xmax
+    draw_dummy [expr {$xc - $x_dummy}]
+    draw_dummy [expr {$xc + $x_dummy}]
+    foreach bits [list $upper_bits $lower_bits] y0 [list $f1_0 $f2_0] {
+        foreach bit $bits {
+            rect m1 [expr {$xmin - 0.50}] [expr {$y0 - 0.115}] [expr {$xmax + 0.50}] [expr {$y0 + 0.115}]
+            set y0 [expr {$y0 + 0.40}]
+        }
+    }
+    lassign [draw_switches] code_x
+    set cols [draw_legs]
+
+    set ym [expr {($tn_b + $tp_b) / 2.0}]
+    port_label vdd m1 [expr {$cell_w / 2.0}] [expr {$cell_h - 0.24}]
+    port_label vss m1 [expr {$cell_w / 2.0}] 0.24
+    port_label a m3 $a_col $ym
+    port_label y m2 $xc $y_spine
+    foreach g $leg_order name {bb b0 b1 b2} {
+        set g [lindex {base g0 g1 g2} [lsearch {bb b0 b1 b2} $name]]
+        port_label $name m3 [lindex [dict get $cols $g] 1] $ym
+    }
+    foreach k {0 1 2} { port_label s$k m4 [lindex [dict get $cols g$k] 0] $ym }
+    foreach k {0 1 2} { port_label sb$k m4 [lindex [dict get $cols g$k] 2] $ym }
+    foreach bit {c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5} { port_label $bit m4 [dict get $code_x $bit] $ym }
+    select top cell
+    return [list $cols $code_x]
+}
+
+lassign [draw_stage] stage_cols code_x
+save dco_stage
+puts "dco_stage: [format %.2f $cell_w] x [format %.2f $cell_h] um, spine at [format %.3f $y_spine]"
+
+if {[info exists env(DCO_STAGE_ONLY)]} {
+    drc on
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]"
+        incr n [llength $boxes]
+    }
+    puts "dco_stage DRC errors: $n"
+    gds write dco_stage
+    quit -noprompt
+}
