@@ -126,7 +126,7 @@ foreach bit [concat $switch_left $switch_right] {
 set unit_wmax [expr {max($coarse_w, $fine_w)}]
 
 # Rows, bottom to top
-set y_nb 0.65
+set y_nb 0.70
 set tn_s [q [expr {$y_nb + $wn_max + 0.36 + 0.30}]]
 set tn_a [expr {$tn_s + 0.40}]
 set tn_b [expr {$tn_s + 0.80}]
@@ -152,7 +152,7 @@ set tp_b [expr {$f1_top + 0.45}]
 set tp_a [expr {$tp_b + 0.40}]
 set tp_sb [expr {$tp_b + 0.80}]
 set t_p [q [expr {$tp_sb + 0.30 + 0.36 + $wp_max}]]
-set cell_h [q [expr {$t_p + 0.61}]]
+set cell_h [q [expr {$t_p + 0.67}]]
 
 proc track_y {bit} {
     global lower_bits upper_bits f1_0 f2_0
@@ -228,19 +228,20 @@ set a_col [lindex $spare_cols 5]
 
 # Stage cell
 
+# Rail taps sit back from the cell edge, so that a flipped neighbour's taps keep their spacing
 proc draw_rails {} {
     global cell_w cell_h
-    rect psd 0 0 $cell_w 0.34
-    rect li 0 0 $cell_w 0.30
+    rect psd 0 0 $cell_w 0.40
+    rect li 0 0 $cell_w 0.39
     rect m1 0 0 $cell_w 0.48
-    rect nsd 0.20 [expr {$cell_h - 0.34}] [expr {$cell_w - 0.20}] $cell_h
-    rect li 0 [expr {$cell_h - 0.30}] $cell_w $cell_h
+    rect nsd 0.20 [expr {$cell_h - 0.40}] [expr {$cell_w - 0.20}] $cell_h
+    rect li 0 [expr {$cell_h - 0.39}] $cell_w $cell_h
     rect m1 0 [expr {$cell_h - 0.48}] $cell_w $cell_h
     for {set x 0.40} {$x < $cell_w - 0.55} {set x [expr {$x + 0.36}]} {
-        rect psc $x 0.05 [expr {$x + 0.17}] 0.22
-        rect mcon $x 0.05 [expr {$x + 0.17}] 0.22
-        rect nsc $x [expr {$cell_h - 0.22}] [expr {$x + 0.17}] [expr {$cell_h - 0.05}]
-        rect mcon $x [expr {$cell_h - 0.22}] [expr {$x + 0.17}] [expr {$cell_h - 0.05}]
+        rect psc $x 0.14 [expr {$x + 0.17}] 0.31
+        rect mcon $x 0.14 [expr {$x + 0.17}] 0.31
+        rect nsc $x [expr {$cell_h - 0.31}] [expr {$x + 0.17}] [expr {$cell_h - 0.14}]
+        rect mcon $x [expr {$cell_h - 0.31}] [expr {$x + 0.17}] [expr {$cell_h - 0.14}]
     }
 }
 
@@ -559,11 +560,149 @@ proc draw_stage {} {
     return [list $cols $code_x]
 }
 
+# Band-complement inverters, one under each band's s and sb lines, in a strip above the top row.
+# The strip's vdd rail is shared with the row below it.
+set inv_h 3.50
+proc draw_bandinv {} {
+    global cell_w inv_h stage_cols switch_l
+    new_cell dco_bandinv
+    rect nsd 0.20 0 [expr {$cell_w - 0.20}] 0.40
+    rect li 0 0 $cell_w 0.39
+    rect m1 0 0 $cell_w 0.48
+    rect psd 0 [expr {$inv_h - 0.40}] $cell_w $inv_h
+    rect li 0 [expr {$inv_h - 0.39}] $cell_w $inv_h
+    rect m1 0 [expr {$inv_h - 0.48}] $cell_w $inv_h
+    for {set x 0.40} {$x < $cell_w - 0.55} {set x [expr {$x + 0.36}]} {
+        rect nsc $x 0.14 [expr {$x + 0.17}] 0.31
+        rect mcon $x 0.14 [expr {$x + 0.17}] 0.31
+        rect psc $x [expr {$inv_h - 0.31}] [expr {$x + 0.17}] [expr {$inv_h - 0.14}]
+        rect mcon $x [expr {$inv_h - 0.31}] [expr {$x + 0.17}] [expr {$inv_h - 0.14}]
+    }
+    rect nwell 0 -0.18 $cell_w 1.72
+    set yp0 0.70 ; set yp1 1.54
+    set yn0 2.40 ; set yn1 2.82
+    set ypc 1.97
+    foreach k {0 1 2} {
+        lassign [dict get $stage_cols g$k] xs xb xsb
+        set xg [expr {$xb - $switch_l / 2.0}]
+        set xd [expr {$xg + $switch_l + 0.285}]
+        rect pdiff [expr {$xg - 0.33}] $yp0 [expr {$xd + 0.145}] $yp1
+        rect ndiff [expr {$xg - 0.33}] $yn0 [expr {$xd + 0.145}] $yn1
+        rect poly $xg [expr {$yp0 - 0.13}] [expr {$xg + $switch_l}] [expr {$yn1 + 0.13}]
+        gate_contact $xb $ypc $switch_l
+        sd_column pdc [expr {$xg - 0.165}] $yp0 $yp1
+        sd_column ndc [expr {$xg - 0.165}] $yn0 $yn1
+        strap_to [expr {$xg - 0.165}] $yp0 0.15 0
+        strap_to [expr {$xg - 0.165}] $yn1 [expr {$inv_h - 0.15}] 0
+        sd_column pdc $xd $yp0 $yp1
+        sd_column ndc $xd $yn0 $yn1
+        set ymp [expr {($yp0 + $yp1) / 2.0}]
+        set ymn [expr {($yn0 + $yn1) / 2.0}]
+        centred mcon $xd $ymp 0.17 0.17
+        centred mcon $xd $ymn 0.17 0.17
+        rect m1 [expr {$xd - 0.115}] [expr {$ymp - 0.145}] [expr {$xd + 0.115}] [expr {$ymn + 0.145}]
+        rect m1 [expr {$xd - 0.115}] [expr {$ypc - 0.13}] $xsb [expr {$ypc + 0.13}]
+        stack $xsb $ypc 1 4
+        rect li $xs [expr {$ypc - 0.085}] $xb [expr {$ypc + 0.085}]
+        stack $xs $ypc 0 4
+        foreach x [list $xs $xsb] { rect m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $inv_h }
+    }
+    set xvss [lindex [dict get $stage_cols base] 2]
+    stack $xvss [expr {$inv_h - 0.25}] 1 4
+    rect m4 [expr {$xvss - 0.17}] 0 [expr {$xvss + 0.17}] $inv_h
+    save dco_bandinv
+}
+
+# Top cell. Rows bottom to top hold stages 0, 4, 1, 3, 2, every other one flipped so that rows share rails.
+set row_stage {0 4 1 3 2}
+
+proc row_y {row y} {
+    global cell_h
+    if {$row % 2} { return [expr {($row + 1) * $cell_h - $y}] }
+    return [expr {$row * $cell_h + $y}]
+}
+
+proc draw_dco {} {
+    global cell_w cell_h inv_h row_stage stage_cols code_x ring_cols y_spine tn_a tn_b leg_order
+    new_cell dco
+    foreach stage $row_stage {
+        set row [lsearch $row_stage $stage]
+        if {$row % 2} {
+            set y [q [expr {$row * $cell_h - 0.18}]]
+            box values 0 $y 0 $y
+            getcell dco_stage v
+        } else {
+            set y [q [expr {$row * $cell_h}]]
+            box values 0 $y 0 $y
+            getcell dco_stage
+        }
+        select clear
+    }
+    set y [q [expr {5 * $cell_h - 0.18}]]
+    box values 0 $y 0 $y
+    getcell dco_bandinv
+    select clear
+
+    # ring: each node leaves its spine on met3 for the next stage's a track
+    foreach k {0 1 2 3 4} {
+        set next [expr {($k + 1) % 5}]
+        set x [lindex $ring_cols $k]
+        set y0 [row_y [lsearch $row_stage $k] $y_spine]
+        set y1 [row_y [lsearch $row_stage $next] $tn_a]
+        stack $x $y0 2 3
+        stack $x $y1 2 3
+        rect m3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+        port_label p$k m3 $x [expr {($y0 + $y1) / 2.0}]
+        dict set ring_len p$k [expr {abs($y1 - $y0)}]
+    }
+
+    # second NAND inputs: band lines in stages 1 to 4 (base leg on vdd), en in stage 0
+    set en_xs {}
+    foreach stage $row_stage {
+        set row [lsearch $row_stage $stage]
+        set y [row_y $row $tn_b]
+        foreach g $leg_order {
+            lassign [dict get $stage_cols $g] xs xb
+            if {$stage == 0} {
+                rect m3 [expr {$xb - 0.15}] -1.50 [expr {$xb + 0.15}] $y
+                lappend en_xs $xb
+            } else {
+                rect m4 [expr {$xs - 0.17}] [expr {$y - 0.17}] [expr {$xb + 0.17}] [expr {$y + 0.17}]
+                centred via3 $xb $y 0.32 0.32
+            }
+        }
+    }
+    set en_xs [lsort -real $en_xs]
+    rect m3 [expr {[lindex $en_xs 0] - 0.15}] -1.80 [expr {[lindex $en_xs end] + 0.15}] -1.50
+    port_label en m3 [lindex $en_xs 0] -1.65
+
+    # ports on short stubs of the through lines past the array
+    set top [expr {5 * $cell_h + $inv_h}]
+    foreach k {0 1 2} {
+        set xs [lindex [dict get $stage_cols g$k] 0]
+        rect m4 [expr {$xs - 0.17}] $top [expr {$xs + 0.17}] [expr {$top + 1.0}]
+        port_label band$k m4 $xs [expr {$top + 0.5}]
+    }
+    lassign [dict get $stage_cols base] xvdd xbb xvss
+    foreach name {vdd vss} x [list $xvdd $xvss] {
+        rect m4 [expr {$x - 0.17}] -1.0 [expr {$x + 0.17}] 0
+        port_label $name m4 $x -0.5
+    }
+    foreach bit {c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5} {
+        set x [dict get $code_x $bit]
+        rect m4 [expr {$x - 0.17}] -1.0 [expr {$x + 0.17}] 0
+        port_label $bit m4 $x -0.5
+    }
+    save dco
+    return $ring_len
+}
+
 lassign [draw_stage] stage_cols code_x
 save dco_stage
 puts "dco_stage: [format %.2f $cell_w] x [format %.2f $cell_h] um, spine at [format %.3f $y_spine]"
 
-if {[info exists env(DCO_STAGE_ONLY)]} {
+proc drc_report {cell} {
+    load $cell
     drc on
     drc style drc(full)
     select top cell
@@ -571,10 +710,26 @@ if {[info exists env(DCO_STAGE_ONLY)]} {
     drc catchup
     set n 0
     foreach {why boxes} [drc listall why] {
-        puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]"
+        puts "DRC $cell: $why ([llength $boxes]) [lrange $boxes 0 2]"
         incr n [llength $boxes]
     }
-    puts "dco_stage DRC errors: $n"
+    puts "$cell DRC errors: $n"
+    drc off
+}
+
+if {[info exists env(DCO_STAGE_ONLY)]} {
+    drc_report dco_stage
     gds write dco_stage
     quit -noprompt
 }
+
+draw_bandinv
+set ring_len [draw_dco]
+foreach {p len} $ring_len { puts "ring route $p: met3 [format %.2f $len] um" }
+puts "dco: [format %.2f $cell_w] x [format %.2f [expr {5 * $cell_h + $inv_h}]] um"
+if {[info exists env(DCO_DRC)]} {
+    drc_report dco
+}
+load dco
+gds write dco
+quit -noprompt
