@@ -47,10 +47,10 @@ xbandb2 vdd vss band2 bandb2 dco_inv
 
 * stage 0, leg for leg and bank for bank as in the ring
 * The p4 input is high while the ring is stopped and stays high past the restart edge.
-xbase0 vdd vss vdd enm vdd vss p0m dco_leg m=16
-xleg0_0 vdd vss vdd enm band0 bandb0 p0m dco_leg m=4
-xleg0_1 vdd vss vdd enm band1 bandb1 p0m dco_leg m=9
-xleg0_2 vdd vss vdd enm band2 bandb2 p0m dco_leg m=19
+xbase0 vdd vss vdd enm vdd vss p0m dco_leg m=8
+xleg0_0 vdd vss vdd enm band0 bandb0 p0m dco_leg m=2
+xleg0_1 vdd vss vdd enm band1 bandb1 p0m dco_leg m=4
+xleg0_2 vdd vss vdd enm band2 bandb2 p0m dco_leg m=10
 xcoarse0 vdd vss p0m c0 c1 c2 c3 c4 c5 c6 dco_coarse
 xfine0 vdd vss p0m f0 f1 f2 f3 f4 f5 dco_fine
 * wire load, estimate
@@ -58,10 +58,10 @@ cp0 p0m vss 8f
 
 * p0 load: stage 1, stop-flop inverter, enable gate, counter and output buffer inputs
 * Stage 1's band legs take their band bit on the second input, as in the ring.
-xbase1 vdd vss p0m vdd vdd vss nl1 dco_leg m=16
-xleg1_0 vdd vss p0m band0 band0 bandb0 nl1 dco_leg m=4
-xleg1_1 vdd vss p0m band1 band1 bandb1 nl1 dco_leg m=9
-xleg1_2 vdd vss p0m band2 band2 bandb2 nl1 dco_leg m=19
+xbase1 vdd vss p0m vdd vdd vss nl1 dco_leg m=8
+xleg1_0 vdd vss p0m band0 band0 bandb0 nl1 dco_leg m=2
+xleg1_1 vdd vss p0m band1 band1 bandb1 nl1 dco_leg m=4
+xleg1_2 vdd vss p0m band2 band2 bandb2 nl1 dco_leg m=10
 xl2 vdd vss p0m nl2 sync_inv
 xl5 vdd vss vdd vdd p0m nl5 sync_nand3
 xl3 vdd vss p0m nl3 div_inv m=4
