@@ -77,9 +77,12 @@ proc sd_column {ctype x y0 y1} {
 }
 
 # One strip of fingers. Gates at xg(i) (left edges), diffusion from x0 to x1, y0 to y1.
+set drawn_fets 0
 proc fingers {diff fet ctype x0 x1 y0 y1 gates l} {
+    global drawn_fets
     rect $diff $x0 $y0 $x1 $y1
     foreach xg $gates {
+        incr drawn_fets
         rect poly $xg [expr {$y0 - 0.13}] [expr {$xg + $l}] [expr {$y1 + 0.13}]
         if {$fet ne ""} { rect $fet $xg $y0 [expr {$xg + $l}] $y1 }
     }
@@ -283,6 +286,7 @@ proc draw_bank {} {
                 rect poly [expr {$x - $l / 2.0}] [expr {$y0 - 0.13}] [expr {$x + $l / 2.0}] [expr {$y_spine + 0.165}]
             }
             rect nfetlvt [expr {$x - $l / 2.0}] $y0 [expr {$x + $l / 2.0}] $y1
+            incr ::drawn_fets
             lassign [track_y $bit] field ty
             set sds [list [expr {$right ne "-" ? $x + $l / 2.0 + 0.14 : $x + $col_pitch / 2.0}]]
             if {$left ne "-"} { lappend sds [expr {$x - $l / 2.0 - 0.14}] }
@@ -315,6 +319,7 @@ proc draw_dummy {x} {
     rect poly [expr {$x - $l / 2.0}] [expr {$yb0 - 0.13}] [expr {$x + $l / 2.0}] [expr {$ya1 + 0.13}]
     foreach {y0 y1} [list $ya0 $ya1 $yb0 $yb1] {
         rect nfetlvt [expr {$x - $l / 2.0}] $y0 [expr {$x + $l / 2.0}] $y1
+        incr ::drawn_fets
     }
     gate_contact $x $y_spine $l
     rect li [expr {$x - $l / 2.0 - 0.225}] [expr {$yb0 - 0.02}] [expr {$x + $l / 2.0 + 0.225}] [expr {$ya1 + 0.02}]
@@ -699,7 +704,21 @@ proc draw_dco {} {
 
 lassign [draw_stage] stage_cols code_x
 save dco_stage
-puts "dco_stage: [format %.2f $cell_w] x [format %.2f $cell_h] um, spine at [format %.3f $y_spine]"
+set stage_fets $drawn_fets
+puts "dco_stage: [format %.2f $cell_w] x [format %.2f $cell_h] um, spine at [format %.3f $y_spine], $stage_fets transistors drawn"
+
+# Node geometry for the Elmore estimate: spine, straps from the legs, unit columns and their bits
+set out [open dco_node_geometry.txt w]
+puts $out "spine_width 0.60"
+puts $out "spine_y [format %.3f $y_spine]"
+foreach g [lrange $leg_order 1 end] {
+    puts $out "strap [format %.3f [expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0}]] [format %.3f $y_bar_n] [format %.3f $y_bar_p]"
+}
+foreach col $bank_cols {
+    lassign $col xrel up lo
+    puts $out "column [format %.3f [expr {$xc + $xrel}]] $up $lo"
+}
+close $out
 
 proc drc_report {cell} {
     load $cell
@@ -724,7 +743,10 @@ if {[info exists env(DCO_STAGE_ONLY)]} {
 }
 
 draw_bandinv
+set inv_fets 6
 set ring_len [draw_dco]
+puts "dco: [expr {5 * $stage_fets + $inv_fets}] transistors drawn (fingers and units), against 321 device lines of the schematic with m"
+
 foreach {p len} $ring_len { puts "ring route $p: met3 [format %.2f $len] um" }
 puts "dco: [format %.2f $cell_w] x [format %.2f [expr {5 * $cell_h + $inv_h}]] um"
 if {[info exists env(DCO_DRC)]} {
