@@ -707,6 +707,12 @@ save dco_stage
 set stage_fets $drawn_fets
 puts "dco_stage: [format %.2f $cell_w] x [format %.2f $cell_h] um, spine at [format %.3f $y_spine], $stage_fets transistors drawn"
 
+puts [format "dco_stage rows (um): nfets %.2f-%.2f, n tracks %.2f-%.2f, lower bus %.2f-%.2f, lower units %.2f-%.2f, spine %.2f, upper units %.2f-%.2f, upper bus %.2f-%.2f, p tracks %.2f-%.2f, pfets %.2f-%.2f" \
+    $y_nb [expr {$y_nb + $wn_max}] $tn_s $tn_b $f2_0 $f2_top $da_bottom [expr {$y_spine - 0.36}] $y_spine \
+    $ua_bottom [expr {$ua_bottom + $unit_wmax}] $f1_0 $f1_top $tp_b $tp_sb [expr {$t_p - $wp_max}] $t_p]
+puts [format "dco_stage columns (um): legs %.2f-%.2f, unit columns %.2f-%.2f, dummies at %.2f and %.2f" \
+    $legs_x0 $legs_x1 [expr {$xc - $x_dummy + $chunk_step}] [expr {$xc + $x_dummy - $chunk_step}] [expr {$xc - $x_dummy}] [expr {$xc + $x_dummy}]]
+
 # Node geometry for the Elmore estimate: spine, straps from the legs, unit columns and their bits
 set out [open dco_node_geometry.txt w]
 puts $out "spine_width 0.60"
