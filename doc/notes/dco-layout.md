@@ -97,7 +97,7 @@ around their contacts (about 0.15 fF a unit) and the y and u straps side by side
 
 The extracted DCO has 1,631 transistors, one a finger or unit. Merged over parallel devices on shared nodes
 they are 321, the schematic's count (five stages of 63 and three inverters). `signoff extract` does not merge
-them, so a simulation of its netlist carries all 1,631 (see the note on the leg multiplier in LVS).
+them, so a simulation of its netlist carries all 1,631 (see the note on legs with m on the subcircuit call).
 
 The spine's resistance is not in the C-only extraction, so we estimate it by Elmore from the drawn geometry,
 with every unit on. The farthest unit of coarse bit 6 sits 24.88 µm of spine (5.18 Ω) past the outermost
