@@ -2,11 +2,10 @@
 # Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/dco.tcl
 
 # Sizes
-set leg_m        {base 16 g0 4 g1 9 g2 19}
-set leg_patterns {base 2 g0 1 g1 1 g2 2}
+set leg_m        {base 8 g0 2 g1 4 g2 10}
 set leg_order    {g1 base g2 g0}
-set leg_wp 1.2
-set leg_wn 0.6
+set leg_wp 2.4
+set leg_wn 1.2
 set leg_l 0.15
 set coarse_w 0.84
 set coarse_l 0.33
@@ -98,11 +97,13 @@ proc gate_contact {x y l} {
 
 # Geometry of the stage
 
-proc leg_widths {g} {
-    global leg_m leg_patterns leg_wp leg_wn
+# Leg patterns: two legs a pattern, m/2 of them a group, in two rows that share the group's gate tracks.
+# The outer row, at the rail, takes the odd pattern.
+foreach g {base g0 g1 g2} {
     set m [dict get $leg_m $g]
-    set n [expr {2 * [dict get $leg_patterns $g]}]
-    return [list [q [expr {$m * $leg_wp / $n}]] [q [expr {$m * $leg_wn / $n}]]]
+    if {$m < 2 || $m % 2} { error "leg group $g: m = $m, but a pattern holds two legs" }
+    dict set outer_patterns $g [expr {($m / 2 + 1) / 2}]
+    dict set inner_patterns $g [expr {$m / 4}]
 }
 
 # Switch fingers of a bit: count and width, each no wider than wmax
@@ -115,55 +116,7 @@ proc switch_fingers {bit wmax} {
 }
 
 set pitch_leg [expr {$leg_l + 0.33}]
-set wn_max 0
-set wp_max 0
-foreach g {base g0 g1 g2} {
-    lassign [leg_widths $g] wp wn
-    set wn_max [expr {max($wn_max, $wn)}]
-    set wp_max [expr {max($wp_max, $wp)}]
-}
-foreach bit [concat $switch_left $switch_right] {
-    set wn_max [expr {max($wn_max, [lindex [switch_fingers $bit $nswitch_wmax] 1])}]
-    set wp_max [expr {max($wp_max, [lindex [switch_fingers $bit $pswitch_wmax] 1])}]
-}
 set unit_wmax [expr {max($coarse_w, $fine_w)}]
-
-# Rows, bottom to top
-set y_nb 0.70
-set tn_s [q [expr {$y_nb + $wn_max + 0.36 + 0.30}]]
-set tn_a [expr {$tn_s + 0.40}]
-set tn_b [expr {$tn_s + 0.80}]
-set lower_bits {}
-set upper_bits {}
-foreach chunk [concat [list [concat 1 $bank_centre]] $bank_chunks] {
-    lassign $chunk n up lo
-    if {[lsearch $upper_bits $up] < 0} { lappend upper_bits $up }
-    if {[lsearch $lower_bits $lo] < 0} { lappend lower_bits $lo }
-}
-set lower_bits [lsort $lower_bits]
-set upper_bits [lsort $upper_bits]
-set f2_0 [expr {$tn_b + 0.45}]
-set f2_top [expr {$f2_0 + 0.40 * ([llength $lower_bits] - 1)}]
-set y_tr2 [expr {$f2_top + 0.45}]
-set da_bottom [expr {$f2_top + $track_clear}]
-set y_spine [q [expr {$da_bottom + $unit_wmax + 0.36}]]
-set ua_bottom [expr {$y_spine + 0.36}]
-set ua_top [expr {$ua_bottom + $coarse_w}]
-set f1_0 [q [expr {$ua_bottom + $unit_wmax + $track_clear}]]
-set f1_top [expr {$f1_0 + 0.40 * ([llength $upper_bits] - 1)}]
-set tp_b [expr {$f1_top + 0.45}]
-set tp_a [expr {$tp_b + 0.40}]
-set tp_sb [expr {$tp_b + 0.80}]
-set t_p [q [expr {$tp_sb + 0.30 + 0.36 + $wp_max}]]
-set cell_h [q [expr {$t_p + 0.67}]]
-
-proc track_y {bit} {
-    global lower_bits upper_bits f1_0 f2_0
-    set i [lsearch $upper_bits $bit]
-    if {$i >= 0} { return [list upper [expr {$f1_0 + 0.40 * $i}]] }
-    set i [lsearch $lower_bits $bit]
-    return [list lower [expr {$f2_0 + 0.40 * $i}]]
-}
 
 # Bank columns: centres along x from the cell's centre (0 here, shifted later)
 set col_pitch [expr {max($coarse_l, $fine_l) + 0.28}]
@@ -196,21 +149,98 @@ proc bit_w {bit} {
     return [expr {[string index $bit 0] eq "c" ? $coarse_w : $fine_w}]
 }
 
-# Leg groups along x, centred
-set group_gap 1.0
-set legs_w 0
-foreach g $leg_order {
-    set legs_w [expr {$legs_w + 0.33 + 6 * [dict get $leg_patterns $g] * $pitch_leg}]
+# Leg groups along x, centred, each as wide as its outer row
+proc group_width {g} {
+    global outer_patterns pitch_leg
+    return [expr {0.33 + 6 * [dict get $outer_patterns $g] * $pitch_leg}]
 }
-set legs_w [expr {$legs_w + $group_gap * ([llength $leg_order] - 1)}]
+set group_gap 1.0
+set legs_w [expr {$group_gap * ([llength $leg_order] - 1)}]
+foreach g $leg_order { set legs_w [expr {$legs_w + [group_width $g]}] }
 set x0 [q [expr {$xc - $legs_w / 2.0}]]
 set legs_x0 $x0
 foreach g $leg_order {
-    set w [expr {0.33 + 6 * [dict get $leg_patterns $g] * $pitch_leg}]
+    set w [group_width $g]
     dict set group_x $g [list $x0 [expr {$x0 + $w}]]
     set x0 [expr {$x0 + $w + $group_gap}]
 }
 set legs_x1 [expr {$x0 - $group_gap}]
+
+# Switches beside the legs, clear of the dummies' vss straps. Where they do not fit, their fingers are made taller,
+# so the cell grows in height only.
+proc switch_side_width {bits} {
+    global nswitch_wmax pswitch_wmax switch_l
+    set w 0
+    foreach bit $bits {
+        lassign [switch_fingers $bit $nswitch_wmax] nf_n
+        lassign [switch_fingers $bit $pswitch_wmax] nf_p
+        if {$nf_p > $nf_n} { error "switch $bit: more pfet fingers than nfet fingers" }
+        set w [expr {$w + 1.40 + $nf_n * ($switch_l + 0.33) + 0.33}]
+    }
+    return $w
+}
+set switch_room_left [expr {$legs_x0 - 0.60 - ($xc - $x_dummy + 0.20)}]
+set switch_room_right [expr {($xc + $x_dummy - 0.20) - $legs_x1 - 0.60}]
+while {[switch_side_width $switch_left] > $switch_room_left || [switch_side_width $switch_right] > $switch_room_right} {
+    if {$nswitch_wmax > 8.0} { error "legs ([format %.2f $legs_w] um) and switches do not fit in the cell's [format %.2f $cell_w] um" }
+    set nswitch_wmax [expr {$nswitch_wmax + 0.42}]
+    set pswitch_wmax [expr {max($pswitch_wmax, $nswitch_wmax)}]
+}
+set wn_sw 0
+set wp_sw 0
+foreach bit [concat $switch_left $switch_right] {
+    set wn_sw [expr {max($wn_sw, [lindex [switch_fingers $bit $nswitch_wmax] 1])}]
+    set wp_sw [expr {max($wp_sw, [lindex [switch_fingers $bit $pswitch_wmax] 1])}]
+}
+
+# Rows, bottom to top. At the vss rail the outer N row, its gate contacts, the tracks s, a, b, the inner N row's
+# gate contacts, the inner N row and its vss bar; the P side mirrors this at the vdd rail.
+set y_nb 0.70
+set yc_n1 [expr {$y_nb + $leg_wn + 0.36}]
+set tn_s [expr {$yc_n1 + 0.30}]
+set tn_a [expr {$tn_s + 0.40}]
+set tn_b [expr {$tn_s + 0.80}]
+set yc_n2 [expr {$tn_b + 0.30}]
+set n2_y0 [expr {$yc_n2 + 0.36}]
+set n2_y1 [expr {$n2_y0 + $leg_wn}]
+set vss_bar [expr {$n2_y1 + 0.30}]
+set lower_bits {}
+set upper_bits {}
+foreach chunk [concat [list [concat 1 $bank_centre]] $bank_chunks] {
+    lassign $chunk n up lo
+    if {[lsearch $upper_bits $up] < 0} { lappend upper_bits $up }
+    if {[lsearch $lower_bits $lo] < 0} { lappend lower_bits $lo }
+}
+set lower_bits [lsort $lower_bits]
+set upper_bits [lsort $upper_bits]
+set f2_0 [q [expr {max($vss_bar + 0.40, $y_nb + $wn_sw + 1.91)}]]
+set f2_top [expr {$f2_0 + 0.40 * ([llength $lower_bits] - 1)}]
+set y_tr2 [expr {$f2_top + 0.45}]
+set da_bottom [expr {$f2_top + $track_clear}]
+set y_spine [q [expr {$da_bottom + $unit_wmax + 0.36}]]
+set ua_bottom [expr {$y_spine + 0.36}]
+set ua_top [expr {$ua_bottom + $coarse_w}]
+set f1_0 [q [expr {$ua_bottom + $unit_wmax + $track_clear}]]
+set f1_top [expr {$f1_0 + 0.40 * ([llength $upper_bits] - 1)}]
+set legs_hp [expr {0.40 + 0.30 + 2 * $leg_wp + 2 * 0.36 + 2 * 0.30 + 0.80}]
+set t_p [q [expr {$f1_top + max($legs_hp, $wp_sw + 1.91)}]]
+set yc_p1 [expr {$t_p - $leg_wp - 0.36}]
+set tp_sb [expr {$yc_p1 - 0.30}]
+set tp_a [expr {$tp_sb - 0.40}]
+set tp_b [expr {$tp_sb - 0.80}]
+set yc_p2 [expr {$tp_b - 0.30}]
+set p2_y1 [expr {$yc_p2 - 0.36}]
+set p2_y0 [expr {$p2_y1 - $leg_wp}]
+set vdd_bar [expr {$p2_y0 - 0.30}]
+set cell_h [q [expr {$t_p + 0.67}]]
+
+proc track_y {bit} {
+    global lower_bits upper_bits f1_0 f2_0
+    set i [lsearch $upper_bits $bit]
+    if {$i >= 0} { return [list upper [expr {$f1_0 + 0.40 * $i}]] }
+    set i [lsearch $lower_bits $bit]
+    return [list lower [expr {$f2_0 + 0.40 * $i}]]
+}
 
 # Band line columns of a group: s line, b stub, sb line
 proc group_cols {g} {
@@ -219,13 +249,15 @@ proc group_cols {g} {
     return [list [expr {$x0 + 0.50}] [expr {$x0 + 1.30}] [expr {$x0 + 2.10}]]
 }
 
-# Ring columns and the a stub sit in the two-pattern groups, past the band columns
+# A group with an inner row ties that row's n2, n1 and u bars to the outer row's at 2.1 and 2.9 um. Ring columns
+# and the a stub take the free columns past these.
 set spare_cols {}
 foreach g $leg_order {
-    if {[dict get $leg_patterns $g] < 2} continue
-    set x0 [lindex [dict get $group_x $g] 0]
-    foreach dx {2.90 3.70 4.50 5.30} { lappend spare_cols [expr {$x0 + $dx}] }
+    lassign [dict get $group_x $g] x0 x1
+    set dx [expr {[dict get $inner_patterns $g] > 0 ? 3.70 : 2.90}]
+    for {} {$x0 + $dx + 0.60 <= $x1} {set dx [expr {$dx + 0.80}]} { lappend spare_cols [expr {$x0 + $dx}] }
 }
+if {[llength $spare_cols] < 6} { error "legs leave [llength $spare_cols] columns for the five ring routes and the a stub" }
 set ring_cols [lrange $spare_cols 0 4]
 set a_col [lindex $spare_cols 5]
 
@@ -416,84 +448,129 @@ proc draw_switches {} {
 }
 
 # Leg groups. P strip vdd|sb|u|a|y|b|u|a|y|b|u|sb|vdd and N strip vss|s|n2|b|n1|a|y|a|n1|b|n2|s|vss repeated,
-# so each device of the leg gets two fingers a pattern; the group's fingers share u, n1 and n2.
-set y_bar_n  [expr {$y_nb + 0.985}]
-set n1_bar   [expr {$y_nb + 0.615}]
-set n2_bar   [expr {$y_nb + 0.245}]
-set y_bar_p  [expr {$t_p - 2.185}]
-set u_bar    [expr {$t_p - 1.785}]
+# so each device of the leg gets two fingers a pattern; the group's fingers share u, n1 and n2. The inner rows
+# are the outer rows mirrored about the gate tracks, their rail side a vss or vdd bar.
+set leg_rows [dict create \
+    outer [dict create ny0 $y_nb ny1 [expr {$y_nb + $leg_wn}] ync $yc_n1 vss 0.15 \
+        py0 [expr {$t_p - $leg_wp}] py1 $t_p ypc $yc_p1 vdd [expr {$cell_h - 0.15}] \
+        n2 [expr {$y_nb + 0.215}] n1 [expr {$y_nb + 0.600}] yn [expr {$y_nb + 0.985}] \
+        u [expr {$t_p - $leg_wp + 0.615}] yp [expr {$t_p - $leg_wp + 0.215}]] \
+    inner [dict create ny0 $n2_y0 ny1 $n2_y1 ync $yc_n2 vss $vss_bar \
+        py0 $p2_y0 py1 $p2_y1 ypc $yc_p2 vdd $vdd_bar \
+        n2 [expr {$n2_y1 - 0.215}] n1 [expr {$n2_y1 - 0.600}] yn [expr {$n2_y1 - 0.985}] \
+        u [expr {$p2_y0 + $leg_wp - 0.615}] yp [expr {$p2_y0 + $leg_wp - 0.215}]]]
 
-proc draw_group {g} {
-    global group_x leg_patterns leg_l pitch_leg y_nb t_p cell_h tn_s tn_a tn_b tp_b tp_a tp_sb
-    global y_bar_n n1_bar n2_bar y_bar_p u_bar
-    lassign [dict get $group_x $g] gx0 gx1
-    lassign [leg_widths $g] wp wn
-    set nf [expr {6 * [dict get $leg_patterns $g]}]
+proc draw_group {g row} {
+    global group_x outer_patterns inner_patterns leg_rows leg_l leg_wn leg_wp pitch_leg
+    global tn_s tn_a tn_b tp_b tp_a tp_sb
+    set npat [dict get [set ${row}_patterns] $g]
+    if {$npat == 0} return
+    set r [dict get $leg_rows $row]
+    set gx0 [lindex [dict get $group_x $g] 0]
+    set nf [expr {6 * $npat}]
+    set gx1 [expr {$gx0 + 0.33 + $nf * $pitch_leg}]
     set gates {}
     for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$gx0 + 0.33 + $j * $pitch_leg}] }
-    set yn1 [expr {$y_nb + $wn}]
-    set yp0 [expr {$t_p - $wp}]
-    fingers ndiff nfetlvt ndc $gx0 $gx1 $y_nb $yn1 $gates $leg_l
-    fingers pdiff "" pdc $gx0 $gx1 $yp0 $t_p $gates $leg_l
+    set yn0 [dict get $r ny0]
+    set yn1 [dict get $r ny1]
+    set yp0 [dict get $r py0]
+    set yp1 [dict get $r py1]
+    fingers ndiff nfetlvt ndc $gx0 $gx1 $yn0 $yn1 $gates $leg_l
+    fingers pdiff "" pdc $gx0 $gx1 $yp0 $yp1 $gates $leg_l
 
+    # rail side of each strip: the rail itself for the outer rows, a bar with contacts for the inner ones
+    set n_rail [expr {$row eq "outer" ? $yn0 : $yn1}]
+    set p_rail [expr {$row eq "outer" ? $yp1 : $yp0}]
+    set bar_contact [expr {$row eq "inner"}]
     set nnets {vss n2 n1 y n1 n2}
     set pnets {vdd u y u y u}
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$gx0 + $i * $pitch_leg + 0.165}]
-        sd_column ndc $xs $y_nb $yn1
-        sd_column pdc $xs $yp0 $t_p
+        sd_column ndc $xs $yn0 $yn1
+        sd_column pdc $xs $yp0 $yp1
         switch [lindex $nnets [expr {$i % 6}]] {
-            vss { strap_to $xs $y_nb 0.15 0 }
-            n2  { centred mcon $xs $n2_bar 0.17 0.17 }
-            n1  { centred mcon $xs $n1_bar 0.17 0.17 }
-            y   { centred mcon $xs $y_bar_n 0.17 0.17 }
+            vss { strap_to $xs $n_rail [dict get $r vss] $bar_contact }
+            n2  { centred mcon $xs [dict get $r n2] 0.17 0.17 }
+            n1  { centred mcon $xs [dict get $r n1] 0.17 0.17 }
+            y   { centred mcon $xs [dict get $r yn] 0.17 0.17 }
         }
         switch [lindex $pnets [expr {$i % 6}]] {
-            vdd { strap_to $xs $t_p [expr {$cell_h - 0.15}] 0 }
-            u   { centred mcon $xs $u_bar 0.17 0.17 }
-            y   { centred mcon $xs $y_bar_p 0.17 0.17 }
+            vdd { strap_to $xs $p_rail [dict get $r vdd] $bar_contact }
+            u   { centred mcon $xs [dict get $r u] 0.17 0.17 }
+            y   { centred mcon $xs [dict get $r yp] 0.17 0.17 }
         }
     }
 
     set ngates {s b a a b s}
     set pgates {sb a b a b sb}
-    set ypn [expr {$yn1 + 0.36}]
-    set ypp [expr {$yp0 - 0.36}]
+    set ypn [dict get $r ync]
+    set ypp [dict get $r ypc]
+    set n_edge [expr {$row eq "outer" ? $yn1 : $yn0}]
+    set p_edge [expr {$row eq "outer" ? $yp0 : $yp1}]
     for {set j 0} {$j < $nf} {incr j} {
         set x [expr {[lindex $gates $j] + $leg_l / 2.0}]
         gate_contact $x $ypn $leg_l
         gate_contact $x $ypp $leg_l
-        rect poly [lindex $gates $j] $yn1 [expr {[lindex $gates $j] + $leg_l}] $ypn
-        rect poly [lindex $gates $j] $ypp [expr {[lindex $gates $j] + $leg_l}] $yp0
+        rect poly [lindex $gates $j] $n_edge [expr {[lindex $gates $j] + $leg_l}] $ypn
+        rect poly [lindex $gates $j] $ypp [expr {[lindex $gates $j] + $leg_l}] $p_edge
         set tn [dict get [list s $tn_s a $tn_a b $tn_b] [lindex $ngates [expr {$j % 6}]]]
         set tp [dict get [list sb $tp_sb a $tp_a b $tp_b] [lindex $pgates [expr {$j % 6}]]]
         strap_to $x $ypn $tn
         strap_to $x $ypp $tp
     }
 
-    # bars over the strips and gate track segments of the group
+    # bars over the strips
     set xa [expr {$gx0 + 0.02}]
     set xb [expr {$gx1 - 0.02}]
-    foreach y [list $n2_bar $n1_bar $u_bar] { rect m1 $xa [expr {$y - 0.115}] $xb [expr {$y + 0.115}] }
-    foreach y [list $tn_s $tn_b $tp_b $tp_sb] { rect m1 [expr {$gx0 - 0.10}] [expr {$y - 0.115}] [expr {$gx1 + 0.10}] [expr {$y + 0.115}] }
+    foreach net {n2 n1 u} { rect m1 $xa [expr {[dict get $r $net] - 0.115}] $xb [expr {[dict get $r $net] + 0.115}] }
+    if {$row eq "inner"} {
+        set outer [dict get $leg_rows outer]
+        foreach net {n2 n1 u} x [list [expr {$gx0 + 2.10}] [expr {$gx0 + 2.90}] [expr {$gx0 + 2.90}]] {
+            set y0 [dict get $outer $net]
+            set y1 [dict get $r $net]
+            stack $x $y0 1 2
+            stack $x $y1 1 2
+            rect m2 [expr {$x - 0.10}] $y0 [expr {$x + 0.10}] $y1
+        }
+    }
 }
 
 proc draw_legs {} {
-    global leg_order group_x legs_x0 legs_x1 group_gap y_bar_n y_bar_p y_spine tn_a tp_a tn_s tn_b tp_b tp_sb cell_h
-    global ring_cols a_col
-    foreach g $leg_order { draw_group $g }
-    foreach y [list $y_bar_n $y_bar_p] { rect m1 $legs_x0 [expr {$y - 0.115}] $legs_x1 [expr {$y + 0.115}] }
+    global leg_order group_x legs_x0 legs_x1 group_gap leg_rows y_spine tn_a tp_a tn_s tn_b tp_b tp_sb cell_h
+    global ring_cols a_col vss_bar vdd_bar
+    foreach g $leg_order {
+        draw_group $g outer
+        draw_group $g inner
+        lassign [dict get $group_x $g] gx0 gx1
+        foreach y [list $tn_s $tn_b $tp_b $tp_sb] { rect m1 [expr {$gx0 - 0.10}] [expr {$y - 0.115}] [expr {$gx1 + 0.10}] [expr {$y + 0.115}] }
+    }
+    set y_bars {}
+    foreach row {outer inner} {
+        foreach net {yn yp} { lappend y_bars [dict get $leg_rows $row $net] }
+    }
+    foreach y $y_bars { rect m1 $legs_x0 [expr {$y - 0.115}] $legs_x1 [expr {$y + 0.115}] }
     foreach y [list $tn_a $tp_a] { rect m1 [expr {$legs_x0 - 0.10}] [expr {$y - 0.115}] [expr {$legs_x1 + 0.10}] [expr {$y + 0.115}] }
 
-    # node straps from both bars to the spine, in the gaps between groups
+    # inner rows' rail bars, tied to the rails past both ends of the legs
+    foreach y [list $vss_bar $vdd_bar] { rect m1 [expr {$legs_x0 - 0.51}] [expr {$y - 0.115}] [expr {$legs_x1 + 0.51}] [expr {$y + 0.115}] }
+    foreach x [list [expr {$legs_x0 - 0.35}] [expr {$legs_x1 + 0.35}]] {
+        foreach {y0 y1} [list 0.24 $vss_bar [expr {$cell_h - 0.24}] $vdd_bar] {
+            stack $x $y0 1 2
+            stack $x $y1 1 2
+            rect m2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+        }
+    }
+
+    # node straps from the four y bars to the spine, in the gaps between groups
     set xs {}
     foreach g [lrange $leg_order 1 end] {
         lappend xs [expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0}]
     }
+    set y_low [dict get $leg_rows outer yn]
+    set y_high [dict get $leg_rows outer yp]
     foreach x $xs {
-        stack $x $y_bar_n 1 2
-        stack $x $y_bar_p 1 2
-        rect m2 [expr {$x - 0.15}] $y_bar_n [expr {$x + 0.15}] $y_bar_p
+        foreach y $y_bars { stack $x $y 1 2 }
+        rect m2 [expr {$x - 0.15}] $y_low [expr {$x + 0.15}] $y_high
     }
 
     # band lines, b stubs, the a stub and the ring columns' landing pads
@@ -533,10 +610,10 @@ proc new_cell {name} {
 }
 
 proc draw_stage {} {
-    global cell_w cell_h t_p wp_max x_dummy xc y_spine upper_bits lower_bits f1_0 f2_0 tn_b tp_b a_col leg_order
+    global cell_w cell_h t_p wp_sw p2_y0 x_dummy xc y_spine upper_bits lower_bits f1_0 f2_0 tn_b tp_b a_col leg_order
     new_cell dco_stage
     draw_rails
-    rect nwell 0 [expr {$t_p - $wp_max - 0.18}] $cell_w [expr {$cell_h + 0.18}]
+    rect nwell 0 [expr {min($t_p - $wp_sw, $p2_y0) - 0.18}] $cell_w [expr {$cell_h + 0.18}]
     lassign [draw_bank] xmin xmax
     draw_dummy [expr {$xc - $x_dummy}]
     draw_dummy [expr {$xc + $x_dummy}]
@@ -707,9 +784,13 @@ save dco_stage
 set stage_fets $drawn_fets
 puts "dco_stage: [format %.2f $cell_w] x [format %.2f $cell_h] um, spine at [format %.3f $y_spine], $stage_fets transistors drawn"
 
-puts [format "dco_stage rows (um): nfets %.2f-%.2f, n tracks %.2f-%.2f, lower bus %.2f-%.2f, lower units %.2f-%.2f, spine %.2f, upper units %.2f-%.2f, upper bus %.2f-%.2f, p tracks %.2f-%.2f, pfets %.2f-%.2f" \
-    $y_nb [expr {$y_nb + $wn_max}] $tn_s $tn_b $f2_0 $f2_top $da_bottom [expr {$y_spine - 0.36}] $y_spine \
-    $ua_bottom [expr {$ua_bottom + $unit_wmax}] $f1_0 $f1_top $tp_b $tp_sb [expr {$t_p - $wp_max}] $t_p]
+puts [format "dco_stage rows (um): switch nfets %.2f-%.2f, legs: outer nfets %.2f-%.2f, n tracks %.2f-%.2f, inner nfets %.2f-%.2f, vss bar %.2f; lower bus %.2f-%.2f, lower units %.2f-%.2f, spine %.2f, upper units %.2f-%.2f, upper bus %.2f-%.2f; legs: vdd bar %.2f, inner pfets %.2f-%.2f, p tracks %.2f-%.2f, outer pfets %.2f-%.2f; switch pfets %.2f-%.2f" \
+    $y_nb [expr {$y_nb + $wn_sw}] $y_nb [expr {$y_nb + $leg_wn}] $tn_s $tn_b $n2_y0 $n2_y1 $vss_bar \
+    $f2_0 $f2_top $da_bottom [expr {$y_spine - 0.36}] $y_spine $ua_bottom [expr {$ua_bottom + $unit_wmax}] $f1_0 $f1_top \
+    $vdd_bar $p2_y0 $p2_y1 $tp_b $tp_sb [expr {$t_p - $leg_wp}] $t_p [expr {$t_p - $wp_sw}] $t_p]
+puts [format "dco_stage legs: patterns outer/inner %s, switch fingers at most %.2f (n) and %.2f (p) um" \
+    [join [lmap g {base g0 g1 g2} {format "%s %d/%d" $g [dict get $outer_patterns $g] [dict get $inner_patterns $g]}] ", "] \
+    $nswitch_wmax $pswitch_wmax]
 puts [format "dco_stage columns (um): legs %.2f-%.2f, unit columns %.2f-%.2f, dummies at %.2f and %.2f" \
     $legs_x0 $legs_x1 [expr {$xc - $x_dummy + $chunk_step}] [expr {$xc + $x_dummy - $chunk_step}] [expr {$xc - $x_dummy}] [expr {$xc + $x_dummy}]]
 
@@ -718,7 +799,7 @@ set out [open dco_node_geometry.txt w]
 puts $out "spine_width 0.60"
 puts $out "spine_y [format %.3f $y_spine]"
 foreach g [lrange $leg_order 1 end] {
-    puts $out "strap [format %.3f [expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0}]] [format %.3f $y_bar_n] [format %.3f $y_bar_p]"
+    puts $out "strap [format %.3f [expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0}]] [format %.3f [dict get $leg_rows outer yn]] [format %.3f [dict get $leg_rows outer yp]]"
 }
 foreach col $bank_cols {
     lassign $col xrel up lo
