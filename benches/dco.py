@@ -89,6 +89,14 @@ def range_source(workdir, netlist, leaves=ROOT / 'build' / 'netlist'):
     return '\n'.join(lines)
 
 
+def device_count(text, cell='dco'):
+    """Device lines (X or M) of one subcircuit; a netlist without it is an error."""
+    match = re.search(rf'(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b', text)
+    if not match:
+        raise BenchError(f'no .subckt {cell} to count')
+    return sum(1 for line in match.group(0).splitlines()[1:] if line[:1] in 'XxMm')
+
+
 def run_deck(name, workdir, header, netlist, source=None):
     """Runs one deck in workdir and returns its log; an ngspice error or a non-zero exit is a failure."""
     deck = workdir / name
@@ -141,6 +149,8 @@ def main(argv=None):
                         help='the tuning-range deck alone, on a netlist that holds dco (such as the extracted one)')
     parser.add_argument('--leaves', default=ROOT / 'build' / 'netlist', type=Path,
                         help='folder of the schematic leaves that the range deck needs beside dco')
+    parser.add_argument('--schematic', default=ROOT / 'build' / 'lvs' / 'dco.spice', type=Path,
+                        help='netlist that the layout is matched against, whose devices are counted beside it')
     args = parser.parse_args(argv)
     try:
         header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
@@ -155,6 +165,13 @@ def main(argv=None):
         if not found:
             raise BenchError(f'{RANGE_DECK} printed no figure')
         print('\n'.join(f'{key} = {value:.6g}' for key, value in found))
+
+        # The extracted netlist keeps a device a finger; the LVS netlist has them merged as m
+        schematic = args.schematic
+        if not schematic.is_file():
+            raise BenchError(f'{schematic} is missing; run make lvs')
+        print(f'devices_extracted = {device_count(Path(netlist).read_text(errors="replace"))}')
+        print(f'devices_schematic = {device_count(schematic.read_text())}')
         return
 
     output = []

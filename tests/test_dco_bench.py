@@ -141,6 +141,27 @@ XM1 p0 p4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
 '''
 
 
+LVS_NETLIST = '''* merged
+.subckt dco vdd vss p0
+xa p0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4
++ mult=4
+xc p0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends dco
+.subckt dco_inv a y
+xb y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+'''
+
+
+def test_device_count_takes_the_named_subcircuit_only():
+    text = LVS_NETLIST + '.subckt dco2 a\nx1 a a a a n\nx2 a a a a n\n.ends\n'
+    assert dco.device_count(text) == 2
+    assert dco.device_count(text, 'dco_inv') == 1
+    assert dco.device_count(text, 'dco2') == 2
+    with pytest.raises(dco.BenchError):
+        dco.device_count('.subckt dcox a\n.ends\n')
+
+
 def leaf_folder(tmp_path, skip=()):
     folder = tmp_path / 'leaves'
     folder.mkdir()
@@ -157,7 +178,9 @@ def run_range(tmp_path, logs, netlist=DCO_NETLIST, skip=()):
     binary = fake_ngspice(tmp_path, logs)
     env = dict(os.environ, PATH=f'{binary}:{os.environ["PATH"]}', SIGNOFF_DIR=str(work),
                SIGNOFF_HEADER=str(tmp_path / 'header.spice'), SIGNOFF_NETLIST=str(tmp_path / 'cells.spice'))
-    command = [sys.executable, str(SCRIPT), '--range', '--leaves', str(leaf_folder(tmp_path, skip))]
+    (tmp_path / 'lvs.spice').write_text(LVS_NETLIST)
+    command = [sys.executable, str(SCRIPT), '--range', '--leaves', str(leaf_folder(tmp_path, skip)),
+               '--schematic', str(tmp_path / 'lvs.spice')]
     return subprocess.run(command, env=env, capture_output=True, text=True, cwd=ROOT), work
 
 
@@ -168,6 +191,8 @@ def test_range_mode_runs_the_range_deck_alone_on_the_given_dco(tmp_path):
     assert values['fmin_mhz'] == [199.778]
     assert values['f_b0_c0_mhz'] == [270.711]
     assert 'code_step_ps' not in values and len(values['cpu_min']) == 1
+    assert values['devices_schematic'] == [2]
+    assert values['devices_extracted'] == [1]
     assert not (work / 'dco_step.sp').exists()
 
     deck = (work / 'dco.sp').read_text()
