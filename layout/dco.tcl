@@ -7,9 +7,9 @@ set leg_order    {g1 base g2 g0}
 set leg_wp 2.4
 set leg_wn 1.2
 set leg_l 0.15
-set coarse_w 0.84
+set coarse_w 1.12
 set coarse_l 0.33
-set fine_w 0.42
+set fine_w 0.50
 set fine_l 0.30
 set switch_w 0.42
 set switch_l 0.15
