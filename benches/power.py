@@ -16,10 +16,10 @@ BLOCKS = ('dco', 'counter', 'divider', 'phasesync', 'refbuf', 'banklatch', 'bbpd
           'rislok_analog')
 TOP = ROOT / 'spice' / 'rislok_analog.spice'
 
-# Band 5 and coarse 82 with the fine code at mid-range put the ring at 602.8 MHz at tt on the band plan of 16 + 4,
-# 9 and 19 legs with the bank pull-ups.
+# Band 5 and coarse 57 with the fine code at mid-range put the ring near 600 MHz at tt on the band plan of 8 + 2,
+# 4 and 10 legs of the drawn leaf with the drawn stage's wire.
 BAND = 5
-COARSE = 82
+COARSE = 57
 RATIO = 24
 WINDOW_COUNT = 8
 TARGET_MHZ = 600

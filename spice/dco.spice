@@ -15,7 +15,7 @@ xbandb2 vdd vss band2 bandb2 dco_inv
 
 * stage 0
 xbase0 vdd vss p4 en vdd vss p0 dco_leg m=8   $ band 0 drive from the same leg cell, so band ratios track over corners
-xleg0_0 vdd vss p4 en band0 bandb0 p0 dco_leg m=2   $ 16+4, +9, +19 legs: every band overlaps the next by 6% or more
+xleg0_0 vdd vss p4 en band0 bandb0 p0 dco_leg m=2   $ 8+2, +4, +10 legs: every band overlaps the next by 6% or more with the wire
 xleg0_1 vdd vss p4 en band1 bandb1 p0 dco_leg m=4
 xleg0_2 vdd vss p4 en band2 bandb2 p0 dco_leg m=10
 xcoarse0 vdd vss p0 c0 c1 c2 c3 c4 c5 c6 dco_coarse

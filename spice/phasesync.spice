@@ -32,6 +32,13 @@ cen en vss 3f
 * latched codes, so the copy's restart edge moves with the ring's stage delay.
 .subckt refmatch vdd vss ref ref_m band0 band1 band2 c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5
+
+* ring node wire, as in the dco subcircuit
+.param wire_fixed = 40f
+.param wire_leg = 0.70f
+.param wire_unit = 0.15f
+.param legs = {8 + 2 + 4 + 10}
+
 xa vdd vss ref vdd vdd clrn qa qab sync_dffsr
 xen vdd vss qab vdd vdd ennm sync_nand3
 xeb vdd vss ennm enbm sync_inv
@@ -53,8 +60,7 @@ xleg0_1 vdd vss vdd enm band1 bandb1 p0m dco_leg m=4
 xleg0_2 vdd vss vdd enm band2 bandb2 p0m dco_leg m=10
 xcoarse0 vdd vss p0m c0 c1 c2 c3 c4 c5 c6 dco_coarse
 xfine0 vdd vss p0m f0 f1 f2 f3 f4 f5 dco_fine
-* wire load, estimate
-cp0 p0m vss 8f
+cwire0 p0m vss {wire_fixed + wire_leg*legs + wire_unit*(127 + 63)}
 
 * p0 load: stage 1, stop-flop inverter, enable gate, counter and output buffer inputs
 * Stage 1's band legs take their band bit on the second input, as in the ring.

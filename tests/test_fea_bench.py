@@ -204,7 +204,7 @@ def test_enable_source_polarity(inverted, levels):
 
 def test_band_drives_count_the_stage_0_legs():
     _, body = bench.subcircuit(bench.block_text('dco'), 'dco')
-    assert bench.band_drives(body) == [16, 20, 25, 29, 35, 39, 44, 48]
+    assert bench.band_drives(body) == [8, 10, 12, 14, 18, 20, 22, 24]
     with pytest.raises(bench.BenchError):
         bench.band_drives([line for line in body if 'band2' not in line.split()])
 

@@ -1,10 +1,13 @@
-# DCO band plan and bank units with the pull-ups
+# DCO band plan, bank units and the ring node's wire
 
 The bands are set by how many legs drive each stage: a base that is always on and three groups switched by the
-band bits. The plan has to meet five things at once at every corner: band 7 at code 0 at least 650 MHz at ss
-(620 MHz at ss and -40 °C), band 0 at code T at most 280 MHz at ff, every band overlapping the next by 5%, a
-period ratio of at least 1.30 across each band, and a coarse step of at most 0.35% of the period. The bank units
-set the span and the step, and the legs set where the bands sit.
+band bits. The plan has to meet these at every corner, with each ring node carrying the wire of the drawn stage:
+band 7 at code 0 at least 650 MHz at ss (630 MHz at ss and -40 °C), band 0 at code T at most 280 MHz at ff,
+every band overlapping the next by 6%, a period ratio of at least 1.30 across each band, and a coarse step of at
+most 0.35% of the period. The bank units set the span and the step, and the legs set where the bands sit. Today's
+plan is 8 + 2, 4 and 10 drawn legs with coarse units of W 1.12 µm and fine units of W 0.50 µm (see the last
+section). The first two sections describe the plan of 16 + 4, 9 and 19 legs of the first leaf with 8 fF of wire
+on each node, which the later sizing started from.
 
 ## How a band's frequency follows its legs
 
@@ -26,7 +29,7 @@ band 7 above 690 MHz at ss and band 0 below 272 MHz at ff. The best smallest ove
 from band 3 to 4 and keeps the 48 legs on `en` of the design before. A leg count near 48 is best: fewer legs
 leave band 7 short at ss, more legs leave band 0 too fast at ff.
 
-## Sizing runs
+## Sizing runs with 8 fF of wire
 
 Each run is a copy of the dco bench deck of the time (eight bands at coarse 0, T/4, T/2, 3T/4 and T, fine ends in
 bands 0 and 7) on the schematic of a variant, with the kit's corner files as `signoff sim` writes them. The
@@ -50,3 +53,86 @@ v1 showed the plan's weak point: with 15 base legs band 0 and 1 overlapped by on
 reach fell to 2.32% at the slow end of band 0 at tt, which the off-leg load now makes the lowest share. v2 put
 one leg from the top group into the base and lengthened the fine unit. At L 0.31 µm the fine step came to
 0.145% at ff, 1.71 V and 125 °C, over the 0.143% of the design before, so the final unit is L 0.30 µm.
+
+## With the ring node's wire
+
+Each ring node now carries the floorplan's estimate of its wire as one capacitor, `wire_fixed + wire_leg · legs
++ wire_unit · 190`, with the four numbers as parameters at the top of the dco subcircuit (`legs` is the sum of
+the stage's leg multipliers). The leg part covers the leg's output and the next stage's input, and the unit part
+every unit of both banks. Legs and units grow across the node, so a larger multiplier or unit W adds no length
+to it. All runs below are the range deck of the dco bench on the schematic with its loads and the main ring's
+header, run alone by a script in the run folder (`/work/runs/bandplan`, one folder a run and corner), except
+the final row, which is `signoff sim signoff/rislok.toml dco` (folders `dco-tt` to `dco-ssm40`). The smallest
+overlap fell between bands 1 and 2 or 0 and 1 in the first rows, and between bands 3 and 4 from b2 on.
+
+The top band cannot be bought with legs alone, since each leg brings its own wire. At fixed units, band 7 at ss
+follows f7 = s·a / (s·b + c) over leg scales s of 1, 1.5, 2 and 3, and the limit a/b is far above 650 MHz in both
+leaf sets, so legs are worth adding:
+
+| leaf and wire | f7 at s = 1, 1.5, 2, 3 (MHz, ss) | a/b from s = 1 to 2 | a/b from all four | folders |
+|---|---|---|---|---|
+| first leaf, 63.3 fF | 618.2, 733.5, 808.4, 898.7 | 1168 MHz | 1164 MHz | limit-* |
+| drawn leaf, 85.3 fF | 721.7, 866.2, 961.6, 1078.8 | 1441 MHz | 1436 MHz | v2limit-* |
+
+The four wire numbers scaled together to 40, 60 and 90 fF a node show how fast the plan loses its margins
+(ss, units and legs as given):
+
+| leaf and legs | wire | band 7 | smallest overlap | smallest period ratio | folder |
+|---|---|---|---|---|---|
+| first, 16 + 4, 9, 19 | 40 fF | 654.0 MHz | 4.87% | 1.336 | sens40 |
+| | 60 fF | 622.1 MHz | 3.79% | 1.322 | sens60 |
+| | 90 fF | 579.6 MHz | 2.39% | 1.303 | sens90 |
+| drawn, 8 + 2, 4, 10 | 40 fF | 810.4 MHz | 4.10% | 1.361 | v2sens40 |
+| | 60 fF | 768.0 MHz | 2.85% | 1.345 | v2sens60 |
+| | 90 fF | 712.5 MHz | 1.16% | 1.322 | v2sens90 |
+
+That is 1.5 to 2 MHz of band 7 and 0.05 to 0.06% of overlap a femtofarad. The wire takes overlap because it adds to
+the fixed load of a node and so shrinks the period ratio of every band, while the band steps stay.
+
+### Attempts
+
+The first estimate was 48 fF, 0.12 fF a leg, 0.05 fF a coarse and a fine unit (63.3 fF with 48 legs) on the
+first leaf, whose legs are 1.2 µm and 0.6 µm devices. The drawn and extracted stage then gave the drawn leaf (one
+finger of 2.4 µm and 1.2 µm a device, diffusions as drawn, so that one drawn leg is two of the first) and
+40 fF, 0.70 fF a drawn leg and 0.15 fF a unit (85.3 fF with 24 drawn legs). Drawn multipliers are even, since each
+drawn pattern gives every device two fingers.
+
+| run | leaf and wire | legs | coarse W | fine W | band 7 ss | band 7 ss, -40 °C | band 0 ff | overlap tt / ss / ff / ss, -40 °C | period ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | first, 63 fF | 16 + 4, 9, 19 | 0.84 | 0.42 | 617.1 | 606.7 | 243.1 | 4.29 / 3.62 / 4.76 / 3.25 | 1.304 to 1.355 |
+| a1 | first, 63 fF | 21 + 5, 11, 24 | 1.00 | 0.50 | 650.9 | 640.6 | 265.0 | - / 4.62 / 5.81 / 4.39 | 1.304 to 1.352 |
+| b2 | first, 63 fF | 31 + 7, 15, 34 | 1.51 | 0.79 | 660.4 | 649.1 | 272.0 | 8.88 / 8.15 / 9.32 / 7.87 | 1.336 to 1.382 |
+| c1 | first, 63 fF | 31 + 7, 15, 34 | 1.51 | 0.75 | 664.0 | 652.6 | 273.1 | 9.02 / 8.28 / 9.48 / 8.03 | 1.338 to 1.384 |
+| v2base | drawn, 85 fF | 8 + 2, 4, 10 | 0.84 | 0.42 | 720.6 | 721.8 | 292.6 | 1.82 / 1.42 / 2.13 / 0.74 | 1.306 to 1.352 |
+| d1 | drawn, 85 fF | 8 + 2, 4, 8 | 1.20 | 0.55 | 608.1 | - | 249.5 | - / 14.22 / 14.42 / - | 1.440 to 1.472 |
+| e1, final | drawn, 85 fF | 8 + 2, 4, 10 | 1.12 | 0.50 | 658.4 | 656.1 | 252.7 | 8.01 / 7.76 / 8.25 / 6.50 | 1.378 to 1.435 |
+
+Frequencies are in MHz, overlaps in %, and W in µm (all units L as before, 0.33 µm coarse and 0.30 µm fine). A
+dash is a corner that was not run.
+
+On the first leaf, a1 scaled the legs by 1.27 and the units by 1.19 and brought band 7 to 650 MHz, but the
+period ratio did not move, because the legs are about half of the node at code 0: the bank has to grow faster
+than the legs to widen the bands. With the base raised from a third to 0.36 of the legs, b2 and c1 met every
+target at 1.8 times the legs and units. b1, the same sizing with the minimum band complement inverters, gave a
+first period 0.063% short of the tenth at ss (restart_drift_pct, row ±0.05%). The first period after a start was
+0.075% short with 87 legs and 0.017% with 48. With ideal sources on bandb the drift vanished, so the minimum
+inverters let the ring's swing move bandb, and the node took about a nanosecond to recover. Inverters of m = 2,
+4 and 8 (about four band legs a unit) brought it to 0.009% (b2). The same sizing also took the code-step deck
+out of its integration step (see the note on the code step).
+
+On the drawn leaf the ring is about a fifth faster at the same wire (712.5 against 579.6 MHz at 90 fF), and its
+step from band 3 (14 legs) to band 4 (18) is the largest, 1.32 at ss with the off-leg load. With even multipliers
+no other split of about 24 legs does better. 8 + 2, 4 and 8 steps by 1.25 at most but spans only 2.75 in legs, so
+it needs a period ratio of about 1.42 or more to reach from band 0 under 280 MHz at ff to band 7 over 650 MHz at
+ss. d1 at 1.44 put the coarse step at 0.369% at ss and band 7 at only 608 MHz. Twice the legs (16 + 4, 8 and 18)
+would step by 1.25 at most and span 2.9, but bring twice the ring. e1 keeps the drawn split and widens only the
+units, which the layout takes without a new pattern.
+
+e1 meets every target with the thinnest margins at the top band at ss (1.3%), at the overlap of bands 3 and 4 at
+ss and -40 °C (6.50%) and at the coarse step (0.340% at ss against 0.35%). Band 0 at ff keeps 10%, which only
+more legs could turn into margin at the top. With the wire scaled to 1.2 times the estimate (102.4 fF), band 7
+falls to 634.3 MHz at ss and the smallest overlap to 6.71% there (e1-wire12), so a drawn wire a fifth over the
+estimate misses the top band. The fine bank reaches 2.59% at ss, 2.64% at tt and 2.67% at ff from mid-code, but
+only 2.37% at ss and -40 °C (2.32% with the units of v2base), against 2.62% on the first leaf with 8 fF. The
+fine_range row judges tt, ss and ff, and a wider fine unit would take the top band's margin at ss, so the
+crossing is left open.

@@ -95,3 +95,21 @@ The step deck was aimed at 1 cpu minute and the whole bench has 3. At tt, ngspic
 the step deck expanding the netlist (about 40 ms a transistor with the kit's models, 1,300 transistors)
 and 13 s on the pilot, the rest on the run itself. At ff and -40 C a time point costs about twice as
 much, as in the phasesync bench.
+
+## Wider units and the deck's step
+
+A sizing on the first estimate of the ring node's wire (coarse units of W 1.51 µm, fine 0.75 µm, 87 legs of the
+first leaf, see the note on the band plan) gave code_step_ps = 4.76 at ff and 4.66 at ss and -40 °C, with the twin
+wandering 1.2 to 1.4 ps from edge to edge after the coarse step. The same ff case at a finer step settled:
+
+| step | code_step_coarse_ps | code_step_fine_ps | code_step_spread_ps |
+|---|---|---|---|
+| a fiftieth of the period (the deck) | -4.76 | +0.55 | 1.42 |
+| a hundredth | -2.04 | -0.64 | 0.12 |
+| a two-hundredth | -2.10 | -0.48 | 0.05 |
+
+With the old units (W 0.84 and 0.42 µm) on the same legs a fiftieth gave -0.59 ps and a spread of 0.20 ps, so it
+is the wider units that leave the deck's step too coarse.
+The units that were taken (W 1.12 and 0.50 µm on the drawn leaf) give spreads of 0.01 to 0.24 ps at a fiftieth
+over tt, ss, ff and ss at -40 °C, and kicks of 0.11 to 1.88 ps, so the deck keeps its step. A wider unit needs
+the ff case run again at a hundredth. These runs are in /work/runs/bandplan/stepdiag and old/dco-ff.

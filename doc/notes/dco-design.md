@@ -1,13 +1,13 @@
 # DCO design
 
 The DCO is a five-stage ring. Every stage is built from one leaf cell, `dco_leg`: a NAND2 whose pull-down stack
-and pull-up pair each carry a band switch on the rail side. Sixteen legs per stage are always on (their switch
-gates are tied to vdd and vss) and set band 0. The band bits add 4, 9 and 19 more legs, so the drive of band b
-grows as 16, 20, 25, 29, 35, 39, 44 and 48 legs. Because band 0 is made of the same legs, the band ratios hold over
-the corners. Stage 0 takes `en` on the second NAND input. In stages 1 to 4 the always-on legs tie that input to
+and pull-up pair each carry a band switch on the rail side, each device one drawn finger (2.4 µm pfets, 1.2 µm
+nfets). Eight legs per stage are always on (their switch gates are tied to vdd and vss) and set band 0. The band
+bits add 2, 4 and 10 more legs, so the drive of band b grows as 8, 10, 12, 14, 18, 20, 22 and 24 legs. Because
+band 0 is made of the same legs, the band ratios hold over the corners. Stage 0 takes `en` on the second NAND input. In stages 1 to 4 the always-on legs tie that input to
 vdd and the band legs tie it to their own band bit. An off band leg then has its second pfet on, which holds its
 pull-up node on the output instead of leaving it floating (see the note on the off legs at a start). The price
-is more load in the low bands, where most legs are off (band 0 runs about 20% slower for it), which the band plan
+is more load in the low bands, where most legs are off (band 0 runs about a tenth slower for it), which the band plan
 takes into account (see the note on the band plan).
 
 Each stage output also carries a coarse bank (`dco_coarse`, 7 bits) and a fine bank (`dco_fine`, 6 bits). A unit
@@ -15,7 +15,7 @@ is a long nfet_01v8_lvt whose gate sits on the ring node, with a minimum nfet sw
 and a minimum pfet from its channel side to the ring's vdd. Both are gated by the bit: a bit at vdd grounds the
 channel, so the unit adds its gate capacitance, and a bit at vss pulls the channel to vdd, where no channel can
 form and the unit adds only its overlap and depletion capacitance. Binary weights come from the device multiplier.
-The coarse unit is W 0.84 µm, L 0.33 µm, the fine unit W 0.42 µm, L 0.30 µm, and the fine mid-code is 32 (f5
+The coarse unit is W 1.12 µm, L 0.33 µm, the fine unit W 0.50 µm, L 0.30 µm, and the fine mid-code is 32 (f5
 high). A higher code is slower, and the period grows close to linearly with the code. Three `dco_inv` cells make
 the band switch complements.
 
@@ -38,36 +38,36 @@ After `en` rises the first transition is p0 falling, one stage delay later.
 
 ## Results
 
-All figures come from the dco bench on the schematic with junction areas and estimated wire loads, run on
-`dco_main` (`signoff sim signoff/rislok.toml dco --corner C --out build/final-C`, with `--at temp=-40` at ss and
-`--at temp=125 --at vdd=1.71` at ff for the crossings). The phases carry the input stages that hang on them in
-rislok_main: the counter's tap inverters and capture flops (clock held low, the transparent state), the
-divider's p0 tap, the phase sync's stop inverter and enable gate, and the output buffer's NOR2, each with the
-gate it drives. The bench runs coarse 0, T/2 and T at fine 32 in every band, and each period is the first one
-after a start from the stopped ring.
+All figures come from the dco bench on the schematic with junction areas and the ring node's wire of the drawn
+stage (85.3 fF a node, see the note on the band plan), run on `dco_main` (`signoff sim signoff/rislok.toml dco
+--corner C`, with `--at temp=-40` at ss for the crossing, run folders /work/runs/bandplan/dco-C). The phases carry
+the input stages that hang on them in rislok_main: the counter's tap inverters and capture flops (clock held low,
+the transparent state), the divider's p0 tap, the phase sync's stop inverter and enable gate, and the output
+buffer's NOR2, each with the gate it drives. The bench runs coarse 0, T/2 and T at fine 32 in every band, and
+each period is the first one after a start from the stopped ring.
 
-| figure | tt | ss | ff | ss, -40 °C | ff, 1.71 V, 125 °C |
-|---|---|---|---|---|---|
-| fmin_mhz (band 0, code 127) | 205.0 | 147.6 | 268.4 | 159.4 | 214.1 |
-| fmax_mhz (band 7, code 0) | 958.9 | 712.7 | 1236.0 | 704.6 | 1053.0 |
-| overlap_pct (smallest pair) | 7.87 | 6.79 | 8.39 | 6.79 | 6.89 |
-| period ratio in a band | 1.370 to 1.404 | 1.363 to 1.410 | 1.375 to 1.403 | 1.351 to 1.372 | 1.364 to 1.419 |
-| coarse_step_pct (code 0 to T/2) | 0.317 | 0.321 | 0.316 | 0.292 | 0.328 |
-| coarse_bow_pct (at T/2) | +0.116 | +0.130 | -0.200 | +0.171 | -0.118 |
-| fine_step_pct | 0.135 | 0.136 | 0.136 | 0.122 | 0.140 |
-| fine_range_pct | 2.71 | 2.57 | 2.79 | 2.62 | 2.67 |
-| restart_drift_pct | +0.027 | +0.028 | +0.019 | +0.019 | +0.033 |
-| cpu_min | 2.20 | 2.11 | 3.08 | 2.78 | 2.29 |
+| figure | tt | ss | ff | ss, -40 °C |
+|---|---|---|---|---|
+| fmin_mhz (band 0, code 127) | 190.8 | 140.2 | 252.7 | 150.4 |
+| fmax_mhz (band 7, code 0) | 873.1 | 658.4 | 1141.4 | 656.1 |
+| overlap_pct (smallest pair, bands 3 and 4) | 8.01 | 7.76 | 8.25 | 6.50 |
+| period ratio in a band | 1.405 to 1.427 | 1.406 to 1.435 | 1.405 to 1.424 | 1.378 to 1.391 |
+| coarse_step_pct (code 0 to T/2) | 0.334 | 0.340 | 0.332 | 0.307 |
+| coarse_bow_pct (at T/2) | -0.109 | -0.127 | -0.135 | -0.095 |
+| fine_step_pct | 0.127 | 0.129 | 0.127 | 0.116 |
+| fine_range_pct | 2.64 | 2.59 | 2.67 | 2.37 |
+| restart_drift_pct | +0.018 | +0.027 | +0.015 | +0.015 |
+| code_step_ps | 0.90 | 0.11 | 1.88 | 0.81 |
+| cpu_min | 1.72 | 1.34 | 2.21 | 1.74 |
 
-Every locked range row and the plan's targets hold at every corner and at both crossings: band 7 reaches 650 MHz
-at ss and 620 MHz at ss and -40 °C, band 0 stays under 280 MHz at ff, every pair of bands overlaps by more than
-5%, every band spans a period ratio above 1.30 and the coarse step stays under 0.35%. The fine step row (at
-most 0.12%) is still missed, by less than before (see the note on the fine range). The five runs above ran one
-after another on a machine shared with other runs, which sets much of their CPU time. Run directly with ngspice
-right after the deck of the bench before these changes, the deck took 1.25 CPU minutes against 1.55 at ss, and
-2.05 against 2.08 at ff (see the note on the bench runtime).
+Every locked range row and the plan's targets hold at every corner and at the crossing: band 7 reaches 650 MHz at
+ss and 630 MHz at ss and -40 °C, band 0 stays under 280 MHz at ff, every pair of bands overlaps by 6% or more,
+every band spans a period ratio above 1.30 and the coarse step stays under 0.35%. The fine step row (at most
+0.12%) is missed at tt, ss and ff, and the fine reach at ss and -40 °C falls under the 2.5% that the row asks at
+the three corners (see the note on the band plan). The crossing at ff, 1.71 V and 125 °C was not run for this
+sizing. The runs ran one after another on a machine with little else running.
 
-At tt, 600 MHz lies in band 4 (near code 35) and band 5 (near code 82). The DCO draws 4.26 mW in band 4 and 4.71 mW
+At tt, 600 MHz lies in band 4 (near code 18) and band 5 (near code 57). The DCO draws 4.98 mW in band 4 and 5.50 mW
 in band 5 there, including its header, nearly constant across a band because the period follows the switched
 capacitance.
 
