@@ -6,7 +6,7 @@ S {}
 E {}
 T {Coarse bank of a DCO stage: switched MOS capacitors, binary weighted by mult} -120 -380 0 0 0.3 0.3 {}
 T {A bit at vdd grounds the channel side, so the gate capacitance loads y and the stage slows down.} -120 -340 0 0 0.2 0.2 {}
-T {capacitors: lvt, so that less of the swing sits below threshold at ss and cold; L 0.33 makes a unit about 0.3% of the period at code 0} -120 -300 0 0 0.2 0.2 {}
+T {capacitors: lvt, so that less of the swing sits below threshold at ss and cold; W 1.12 and L 0.33 make a unit about 0.33% of the period at code 0, for a period ratio of 1.37 or more in every band} -120 -300 0 0 0.2 0.2 {}
 T {switches: minimum size, RC far below a stage delay, low off load} -120 240 0 0 0.2 0.2 {}
 T {C1 to C7: wire, estimate} -120 280 0 0 0.2 0.2 {}
 T {M15 to M21: pull-ups, one minimum pfet a unit, on while the bit is low. An off unit's channel node then sits at vdd} -120 320 0 0 0.2 0.2 {}

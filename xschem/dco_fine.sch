@@ -172,8 +172,8 @@ T {f2: 4 units} 490 -130 0 0 0.2 0.2 {}
 T {f3: 8 units} 750 -130 0 0 0.2 0.2 {}
 T {f4: 16 units} 1010 -130 0 0 0.2 0.2 {}
 T {f5: 32 units} 1270 -130 0 0 0.2 0.2 {}
-T {M1, M3 .. M11: lvt capacitor W 0.42 L 0.30, the unit of every bit. L sets the reach: 31 steps above mid-code 32} -100 280 0 0 0.25 0.25 {}
-T {give at least 2.5% at the slow end of band 0 at every corner, with a step of 0.08 to 0.14% of the period.} -100 310 0 0 0.25 0.25 {}
+T {M1, M3 .. M11: lvt capacitor W 0.50 L 0.30, the unit of every bit. W sets the reach: 31 steps above mid-code 32} -100 280 0 0 0.25 0.25 {}
+T {give at least 2.5% at the slow end of band 0 at tt, ss and ff, with a step of 0.08 to 0.13% of the period.} -100 310 0 0 0.25 0.25 {}
 T {M2, M4 .. M12: minimum switch, RC far below a stage delay, small off load on x.} -100 350 0 0 0.25 0.25 {}
 T {C1 .. C6: wire, estimate, 0.05 fF a unit.} -100 390 0 0 0.25 0.25 {}
 T {M13 .. M18: pull-ups, one minimum pfet a unit, on while the bit is low: an off unit's channel node sits at vdd} -100 430 0 0 0.25 0.25 {}
