@@ -81,7 +81,7 @@ def test_reference_copy_load_matches_stage_1():
 def test_a_changed_copy_is_seen():
     lines = [line.replace('dco_leg m=10', 'dco_leg m=12', 1) if line.startswith('xleg0_2') else line for line in copy()]
     assert stage(lines, 'p0m') != stage(ring(), 'p0')
-    lines = [line.replace('0.70f', '0.35f') for line in copy()]
+    lines = [re.sub(r'(\.param wire_leg = )\S+', r'\g<1>9.99f', line) for line in copy()]
     assert stage(lines, 'p0m') != stage(ring(), 'p0')
     lines = [line.replace('(127 + 63)', '127') for line in copy()]
     assert stage(lines, 'p0m') != stage(ring(), 'p0')
