@@ -4,6 +4,9 @@
 # Sizes
 set leg_m        {base 8 g0 2 g1 4 g2 10}
 set leg_order    {g1 base g2 g0}
+set strap_groups {g2}
+set strap_w 0.3
+set track_pitch 0.60
 set leg_wp 2.4
 set leg_wn 1.2
 set leg_l 0.15
@@ -166,6 +169,9 @@ foreach g $leg_order {
 }
 set legs_x1 [expr {$x0 - $group_gap}]
 
+# Node straps in the gap left of each group of strap_groups
+set strap_xs [lmap g $strap_groups { expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0} }]
+
 # Switches beside the legs, clear of the dummies' vss straps. Where they do not fit, their fingers are made taller,
 # so the cell grows in height only.
 proc switch_side_width {bits} {
@@ -198,8 +204,8 @@ foreach bit [concat $switch_left $switch_right] {
 set y_nb 0.70
 set yc_n1 [expr {$y_nb + $leg_wn + 0.36}]
 set tn_s [expr {$yc_n1 + 0.30}]
-set tn_a [expr {$tn_s + 0.40}]
-set tn_b [expr {$tn_s + 0.80}]
+set tn_a [expr {$tn_s + $track_pitch}]
+set tn_b [expr {$tn_s + 2 * $track_pitch}]
 set yc_n2 [expr {$tn_b + 0.30}]
 set n2_y0 [expr {$yc_n2 + 0.36}]
 set n2_y1 [expr {$n2_y0 + $leg_wn}]
@@ -222,12 +228,12 @@ set ua_bottom [expr {$y_spine + 0.36}]
 set ua_top [expr {$ua_bottom + $coarse_w}]
 set f1_0 [q [expr {$ua_bottom + $unit_wmax + $track_clear}]]
 set f1_top [expr {$f1_0 + 0.40 * ([llength $upper_bits] - 1)}]
-set legs_hp [expr {0.40 + 0.30 + 2 * $leg_wp + 2 * 0.36 + 2 * 0.30 + 0.80}]
+set legs_hp [expr {0.40 + 0.30 + 2 * $leg_wp + 2 * 0.36 + 2 * 0.30 + 2 * $track_pitch}]
 set t_p [q [expr {$f1_top + max($legs_hp, $wp_sw + 1.91)}]]
 set yc_p1 [expr {$t_p - $leg_wp - 0.36}]
 set tp_sb [expr {$yc_p1 - 0.30}]
-set tp_a [expr {$tp_sb - 0.40}]
-set tp_b [expr {$tp_sb - 0.80}]
+set tp_a [expr {$tp_sb - $track_pitch}]
+set tp_b [expr {$tp_sb - 2 * $track_pitch}]
 set yc_p2 [expr {$tp_b - 0.30}]
 set p2_y1 [expr {$yc_p2 - 0.36}]
 set p2_y0 [expr {$p2_y1 - $leg_wp}]
@@ -454,11 +460,11 @@ set leg_rows [dict create \
     outer [dict create ny0 $y_nb ny1 [expr {$y_nb + $leg_wn}] ync $yc_n1 vss 0.15 \
         py0 [expr {$t_p - $leg_wp}] py1 $t_p ypc $yc_p1 vdd [expr {$cell_h - 0.15}] \
         n2 [expr {$y_nb + 0.215}] n1 [expr {$y_nb + 0.600}] yn [expr {$y_nb + 0.985}] \
-        u [expr {$t_p - $leg_wp + 0.615}] yp [expr {$t_p - $leg_wp + 0.215}]] \
+        u [expr {$t_p - 0.215}] yp [expr {$t_p - $leg_wp + 0.80}]] \
     inner [dict create ny0 $n2_y0 ny1 $n2_y1 ync $yc_n2 vss $vss_bar \
         py0 $p2_y0 py1 $p2_y1 ypc $yc_p2 vdd $vdd_bar \
         n2 [expr {$n2_y1 - 0.215}] n1 [expr {$n2_y1 - 0.600}] yn [expr {$n2_y1 - 0.985}] \
-        u [expr {$p2_y0 + $leg_wp - 0.615}] yp [expr {$p2_y0 + $leg_wp - 0.215}]]]
+        u [expr {$p2_y0 + 0.215}] yp [expr {$p2_y0 + $leg_wp - 0.80}]]]
 
 proc draw_group {g row} {
     global group_x outer_patterns inner_patterns leg_rows leg_l leg_wn leg_wp pitch_leg
@@ -535,9 +541,13 @@ proc draw_group {g row} {
     }
 }
 
+proc strap_order {centre a b} {
+    return [expr {abs($a - $centre) < abs($b - $centre) ? -1 : 1}]
+}
+
 proc draw_legs {} {
     global leg_order group_x legs_x0 legs_x1 group_gap leg_rows y_spine tn_a tp_a tn_s tn_b tp_b tp_sb cell_h
-    global ring_cols a_col vss_bar vdd_bar
+    global ring_cols a_col vss_bar vdd_bar inner_patterns pitch_leg strap_xs strap_w
     foreach g $leg_order {
         draw_group $g outer
         draw_group $g inner
@@ -548,7 +558,25 @@ proc draw_legs {} {
     foreach row {outer inner} {
         foreach net {yn yp} { lappend y_bars [dict get $leg_rows $row $net] }
     }
-    foreach y $y_bars { rect m1 $legs_x0 [expr {$y - 0.115}] $legs_x1 [expr {$y + 0.115}] }
+    set xs $strap_xs
+
+    # The outer y bars run the width of the legs. An inner y bar covers its own group's inner row and reaches
+    # only the nearest node strap, because every micron of it is ring node wire.
+    foreach net {yn yp} {
+        set y [dict get $leg_rows outer $net]
+        rect m1 $legs_x0 [expr {$y - 0.115}] $legs_x1 [expr {$y + 0.115}]
+    }
+    foreach g $leg_order {
+        set npat [dict get $inner_patterns $g]
+        if {$npat == 0} continue
+        set gx0 [lindex [dict get $group_x $g] 0]
+        set gx1 [expr {$gx0 + 0.33 + 6 * $npat * $pitch_leg}]
+        set near [lindex [lsort -real -command [list strap_order [expr {($gx0 + $gx1) / 2.0}]] $xs] 0]
+        foreach net {yn yp} {
+            set y [dict get $leg_rows inner $net]
+            rect m1 [expr {min($gx0, $near - 0.20)}] [expr {$y - 0.115}] [expr {max($gx1, $near + 0.20)}] [expr {$y + 0.115}]
+        }
+    }
     foreach y [list $tn_a $tp_a] { rect m1 [expr {$legs_x0 - 0.10}] [expr {$y - 0.115}] [expr {$legs_x1 + 0.10}] [expr {$y + 0.115}] }
 
     # inner rows' rail bars, tied to the rails past both ends of the legs
@@ -562,15 +590,11 @@ proc draw_legs {} {
     }
 
     # node straps from the four y bars to the spine, in the gaps between groups
-    set xs {}
-    foreach g [lrange $leg_order 1 end] {
-        lappend xs [expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0}]
-    }
     set y_low [dict get $leg_rows outer yn]
     set y_high [dict get $leg_rows outer yp]
     foreach x $xs {
         foreach y $y_bars { stack $x $y 1 2 }
-        rect m2 [expr {$x - 0.15}] $y_low [expr {$x + 0.15}] $y_high
+        rect m2 [expr {$x - $strap_w / 2.0}] $y_low [expr {$x + $strap_w / 2.0}] $y_high
     }
 
     # band lines, b stubs, the a stub and the ring columns' landing pads
@@ -705,7 +729,7 @@ proc row_y {row y} {
 }
 
 proc draw_dco {} {
-    global cell_w cell_h inv_h row_stage stage_cols code_x ring_cols y_spine tn_a tn_b leg_order
+    global cell_w cell_h inv_h row_stage stage_cols code_x ring_cols y_spine tn_a tn_b leg_order tp_a leg_rows
     new_cell dco
     foreach stage $row_stage {
         set row [lsearch $row_stage $stage]
@@ -725,16 +749,26 @@ proc draw_dco {} {
     getcell dco_bandinv
     select clear
 
-    # ring: each node leaves its spine on met3 for the next stage's a track
+    # ring: each node leaves its own stage at the spine or an outer y bar and lands on one of the next stage's
+    # two a tracks, whichever pair is nearest, on met4
     foreach k {0 1 2 3 4} {
         set next [expr {($k + 1) % 5}]
         set x [lindex $ring_cols $k]
-        set y0 [row_y [lsearch $row_stage $k] $y_spine]
-        set y1 [row_y [lsearch $row_stage $next] $tn_a]
-        stack $x $y0 2 3
-        stack $x $y1 2 3
-        rect m3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
-        port_label p$k m3 $x [expr {($y0 + $y1) / 2.0}]
+        set best {}
+        foreach {yfrom lfrom} [list $y_spine 2 [dict get $leg_rows outer yn] 1 [dict get $leg_rows outer yp] 1] {
+            foreach yto [list $tn_a $tp_a] lto {2 1} {
+                set y0 [row_y [lsearch $row_stage $k] $yfrom]
+                set y1 [row_y [lsearch $row_stage $next] $yto]
+                if {$best eq "" || abs($y1 - $y0) < [lindex $best 0]} {
+                    set best [list [expr {abs($y1 - $y0)}] $y0 $lfrom $y1 $lto]
+                }
+            }
+        }
+        lassign $best len y0 lfrom y1 lto
+        stack $x $y0 $lfrom 4
+        stack $x $y1 $lto 4
+        rect m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+        port_label p$k m4 $x [expr {($y0 + $y1) / 2.0}]
         dict set ring_len p$k [expr {abs($y1 - $y0)}]
     }
 
@@ -798,8 +832,8 @@ puts [format "dco_stage columns (um): legs %.2f-%.2f, unit columns %.2f-%.2f, du
 set out [open dco_node_geometry.txt w]
 puts $out "spine_width 0.60"
 puts $out "spine_y [format %.3f $y_spine]"
-foreach g [lrange $leg_order 1 end] {
-    puts $out "strap [format %.3f [expr {[lindex [dict get $group_x $g] 0] - $group_gap / 2.0}]] [format %.3f [dict get $leg_rows outer yn]] [format %.3f [dict get $leg_rows outer yp]]"
+foreach x $strap_xs {
+    puts $out "strap [format %.3f $x] [format %.3f [dict get $leg_rows outer yn]] [format %.3f [dict get $leg_rows outer yp]]"
 }
 foreach col $bank_cols {
     lassign $col xrel up lo
@@ -834,7 +868,7 @@ set inv_fets 6
 set ring_len [draw_dco]
 puts "dco: [expr {5 * $stage_fets + $inv_fets}] transistors drawn (fingers and units), against 321 device lines of the schematic with m"
 
-foreach {p len} $ring_len { puts "ring route $p: met3 [format %.2f $len] um" }
+foreach {p len} $ring_len { puts "ring route $p: met4 [format %.2f $len] um" }
 puts "dco: [format %.2f $cell_w] x [format %.2f [expr {5 * $cell_h + $inv_h}]] um"
 if {[info exists env(DCO_DRC)]} {
     drc_report dco
