@@ -4,9 +4,14 @@
 # Sizes
 set leg_m        {base 8 g0 2 g1 4 g2 10}
 set leg_order    {g1 base g2 g0}
+
+# One node strap, in the gap left of g2. Every strap crossing the bank adds about 2.5 fF to the node, so there is
+# one, made wide and given two vias on each y bar to keep its resistance near that of three narrow ones.
 set strap_groups {g2}
-set strap_w 0.3
-set track_pitch 0.60
+set strap_w 0.82
+set strap_vias {-0.22 0.22}
+set track_pitch 0.40
+
 set leg_wp 2.4
 set leg_wn 1.2
 set leg_l 0.15
@@ -199,13 +204,14 @@ foreach bit [concat $switch_left $switch_right] {
     set wp_sw [expr {max($wp_sw, [lindex [switch_fingers $bit $pswitch_wmax] 1])}]
 }
 
-# Rows, bottom to top. At the vss rail the outer N row, its gate contacts, the tracks s, a, b, the inner N row's
-# gate contacts, the inner N row and its vss bar; the P side mirrors this at the vdd rail.
+# Rows, bottom to top. At the vss rail the outer N row, its gate contacts, the tracks a, s, b, the inner N row's
+# gate contacts, the inner N row and its vss bar; the P side mirrors this at the vdd rail. The a track sits at the
+# edge of the three because a neighbour on either side of it adds to the previous node's wire.
 set y_nb 0.70
 set yc_n1 [expr {$y_nb + $leg_wn + 0.36}]
-set tn_s [expr {$yc_n1 + 0.30}]
-set tn_a [expr {$tn_s + $track_pitch}]
-set tn_b [expr {$tn_s + 2 * $track_pitch}]
+set tn_a [expr {$yc_n1 + 0.30}]
+set tn_s [expr {$tn_a + $track_pitch}]
+set tn_b [expr {$tn_a + 2 * $track_pitch}]
 set yc_n2 [expr {$tn_b + 0.30}]
 set n2_y0 [expr {$yc_n2 + 0.36}]
 set n2_y1 [expr {$n2_y0 + $leg_wn}]
@@ -231,9 +237,9 @@ set f1_top [expr {$f1_0 + 0.40 * ([llength $upper_bits] - 1)}]
 set legs_hp [expr {0.40 + 0.30 + 2 * $leg_wp + 2 * 0.36 + 2 * 0.30 + 2 * $track_pitch}]
 set t_p [q [expr {$f1_top + max($legs_hp, $wp_sw + 1.91)}]]
 set yc_p1 [expr {$t_p - $leg_wp - 0.36}]
-set tp_sb [expr {$yc_p1 - 0.30}]
-set tp_a [expr {$tp_sb - $track_pitch}]
-set tp_b [expr {$tp_sb - 2 * $track_pitch}]
+set tp_a [expr {$yc_p1 - 0.30}]
+set tp_sb [expr {$tp_a - $track_pitch}]
+set tp_b [expr {$tp_a - 2 * $track_pitch}]
 set yc_p2 [expr {$tp_b - 0.30}]
 set p2_y1 [expr {$yc_p2 - 0.36}]
 set p2_y0 [expr {$p2_y1 - $leg_wp}]
@@ -455,7 +461,8 @@ proc draw_switches {} {
 
 # Leg groups. P strip vdd|sb|u|a|y|b|u|a|y|b|u|sb|vdd and N strip vss|s|n2|b|n1|a|y|a|n1|b|n2|s|vss repeated,
 # so each device of the leg gets two fingers a pattern; the group's fingers share u, n1 and n2. The inner rows
-# are the outer rows mirrored about the gate tracks, their rail side a vss or vdd bar.
+# are the outer rows mirrored about the gate tracks, their rail side a vss or vdd bar. The P rows' u bar sits at
+# the rail side and the y bar 0.80 um in from the track side, so the two are not side by side.
 set leg_rows [dict create \
     outer [dict create ny0 $y_nb ny1 [expr {$y_nb + $leg_wn}] ync $yc_n1 vss 0.15 \
         py0 [expr {$t_p - $leg_wp}] py1 $t_p ypc $yc_p1 vdd [expr {$cell_h - 0.15}] \
@@ -547,7 +554,7 @@ proc strap_order {centre a b} {
 
 proc draw_legs {} {
     global leg_order group_x legs_x0 legs_x1 group_gap leg_rows y_spine tn_a tp_a tn_s tn_b tp_b tp_sb cell_h
-    global ring_cols a_col vss_bar vdd_bar inner_patterns pitch_leg strap_xs strap_w
+    global ring_cols a_col vss_bar vdd_bar inner_patterns pitch_leg strap_xs strap_w strap_vias
     foreach g $leg_order {
         draw_group $g outer
         draw_group $g inner
@@ -593,8 +600,11 @@ proc draw_legs {} {
     set y_low [dict get $leg_rows outer yn]
     set y_high [dict get $leg_rows outer yp]
     foreach x $xs {
-        foreach y $y_bars { stack $x $y 1 2 }
-        rect m2 [expr {$x - $strap_w / 2.0}] $y_low [expr {$x + $strap_w / 2.0}] $y_high
+        foreach y $y_bars {
+            foreach dx $strap_vias { stack [expr {$x + $dx}] $y 1 2 }
+            rect m1 [expr {$x - $strap_w / 2.0}] [expr {$y - 0.13}] [expr {$x + $strap_w / 2.0}] [expr {$y + 0.13}]
+        }
+        rect m2 [expr {$x - $strap_w / 2.0}] [expr {$y_low - 0.15}] [expr {$x + $strap_w / 2.0}] [expr {$y_high + 0.15}]
     }
 
     # band lines, b stubs, the a stub and the ring columns' landing pads
@@ -818,10 +828,10 @@ save dco_stage
 set stage_fets $drawn_fets
 puts "dco_stage: [format %.2f $cell_w] x [format %.2f $cell_h] um, spine at [format %.3f $y_spine], $stage_fets transistors drawn"
 
-puts [format "dco_stage rows (um): switch nfets %.2f-%.2f, legs: outer nfets %.2f-%.2f, n tracks %.2f-%.2f, inner nfets %.2f-%.2f, vss bar %.2f; lower bus %.2f-%.2f, lower units %.2f-%.2f, spine %.2f, upper units %.2f-%.2f, upper bus %.2f-%.2f; legs: vdd bar %.2f, inner pfets %.2f-%.2f, p tracks %.2f-%.2f, outer pfets %.2f-%.2f; switch pfets %.2f-%.2f" \
-    $y_nb [expr {$y_nb + $wn_sw}] $y_nb [expr {$y_nb + $leg_wn}] $tn_s $tn_b $n2_y0 $n2_y1 $vss_bar \
+puts [format "dco_stage rows (um): switch nfets %.2f-%.2f, legs: outer nfets %.2f-%.2f, n tracks a, s, b %.2f-%.2f, inner nfets %.2f-%.2f, vss bar %.2f; lower bus %.2f-%.2f, lower units %.2f-%.2f, spine %.2f, upper units %.2f-%.2f, upper bus %.2f-%.2f; legs: vdd bar %.2f, inner pfets %.2f-%.2f, p tracks b, sb, a %.2f-%.2f, outer pfets %.2f-%.2f; switch pfets %.2f-%.2f" \
+    $y_nb [expr {$y_nb + $wn_sw}] $y_nb [expr {$y_nb + $leg_wn}] $tn_a $tn_b $n2_y0 $n2_y1 $vss_bar \
     $f2_0 $f2_top $da_bottom [expr {$y_spine - 0.36}] $y_spine $ua_bottom [expr {$ua_bottom + $unit_wmax}] $f1_0 $f1_top \
-    $vdd_bar $p2_y0 $p2_y1 $tp_b $tp_sb [expr {$t_p - $leg_wp}] $t_p [expr {$t_p - $wp_sw}] $t_p]
+    $vdd_bar $p2_y0 $p2_y1 $tp_b $tp_a [expr {$t_p - $leg_wp}] $t_p [expr {$t_p - $wp_sw}] $t_p]
 puts [format "dco_stage legs: patterns outer/inner %s, switch fingers at most %.2f (n) and %.2f (p) um" \
     [join [lmap g {base g0 g1 g2} {format "%s %d/%d" $g [dict get $outer_patterns $g] [dict get $inner_patterns $g]}] ", "] \
     $nswitch_wmax $pswitch_wmax]
