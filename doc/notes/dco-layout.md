@@ -26,7 +26,7 @@ the middle (coarse bit 6 in four chunks of 16). A dummy column with gate, source
 rows. Each bit's channel node is one met1 bus, beside the row that holds it, running the width of the cell.
 
 The legs sit in the middle of the cell, with the P strips at the vdd rail and the N strips at the vss rail,
-and drive the spine through met1 bars and three met2 straps. Each group repeats the patterns
+and drive the spine through met1 bars and one met2 strap. Each group repeats the patterns
 vdd|sb|u|a|y|b|u|a|y|b|u|sb|vdd and vss|s|n2|b|n1|a|y|a|n1|b|n2|s|vss along the node, so each device of a
 leg gets two fingers a pattern and the legs of a group share u, n1 and n2. Every finger is one device of the
 schematic's leg (pfet 2.4 µm, nfet 1.2 µm), so a group of m legs takes m/2 patterns.
@@ -37,8 +37,13 @@ and the inner row is the outer one mirrored about the group's gate tracks, so bo
 and b tracks with their gate straps. The inner rows take their supply from a met1 bar on their rail side,
 tied to the rail by met2 past both ends of the legs. Two met2 jumpers at 2.1 and 2.9 µm into a group join
 the inner row's n2, n1 and u bars to the outer row's, so the group still shares its stack nodes as the LVS
-netlist has them. The node straps land on all four y bars. A group is as wide as its outer row, which takes
-the odd pattern.
+netlist has them. A group is as wide as its outer row, which takes the odd pattern.
+
+In the N strips the bars are n2, n1 and y from the rail side. In the P strips the u bar sits at the rail side
+and the y bar 0.80 µm in from the track side. The gate tracks run a, s, b from the outer N row and a, sb, b
+from the outer P row, so the a track has one neighbour only. The outer y bars run the width of the legs, and
+an inner y bar covers its own group's inner row and reaches the strap. The strap sits in the gap left of
+band 2, is 0.82 µm wide and lands on each of the four y bars with two vias.
 
 | group | m | patterns | outer row | inner row |
 |---|---|---|---|---|
@@ -53,26 +58,26 @@ are on the left of the legs and the fine bits and coarse bit 4 on the right. The
 lines are met4 and run straight through the cell, so the five stages share lines of equal length and via
 count.
 
-The cell is 67.95 µm wide and 22.61 µm high. The rows, from the vss rail up, are at these heights. Beside the
-legs the switch nfets take 0.70 to 3.39 µm and the switch pfets 16.57 to 21.94 µm.
+The cell is 67.95 µm wide and 23.17 µm high. The rows, from the vss rail up, are at these heights. Beside the
+legs the switch nfets take 0.70 to 3.39 µm and the switch pfets 17.12 to 22.50 µm.
 
 | row | height (µm) |
 |---|---|
 | vss rail, ptap | 0 to 0.48 |
 | outer leg nfets | 0.70 to 1.90 |
-| leg gate tracks s, a, b | 2.56 to 3.36 |
+| leg gate tracks a, s, b | 2.56 to 3.36 |
 | inner leg nfets | 4.02 to 5.22 |
 | inner vss bar | 5.52 |
 | lower bus (7 bits) | 5.92 to 8.32 |
-| lower unit row | 9.12 to 9.96 |
-| spine | 10.02 to 10.62 |
-| upper unit row | 10.68 to 11.52 |
-| upper bus (6 bits) | 12.32 to 14.32 |
-| inner vdd bar | 14.72 |
-| inner leg pfets | 15.02 to 17.42 |
-| leg gate tracks b, a, sb | 18.08 to 18.88 |
-| outer leg pfets | 19.54 to 21.94 |
-| vdd rail, ntap | 22.13 to 22.61 |
+| lower unit row | 9.12 to 10.24 |
+| spine | 10.30 to 10.90 |
+| upper unit row | 10.96 to 12.08 |
+| upper bus (6 bits) | 12.88 to 14.88 |
+| inner vdd bar | 15.28 |
+| inner leg pfets | 15.58 to 17.98 |
+| leg gate tracks b, sb, a | 18.64 to 19.44 |
+| outer leg pfets | 20.10 to 22.50 |
+| vdd rail, ntap | 22.69 to 23.17 |
 
 Along the cell the legs take 21.73 to 46.21 µm and the unit columns 2.01 to 65.94 µm, with the dummies at 0.85
 and 67.10 µm. This is lower than the floorplan's 25 to 30 µm because each side of the spine holds a single
@@ -82,38 +87,50 @@ unit row.
 
 The top cell stacks the stages in rows 0, 4, 1, 3 and 2 from the bottom, every other row flipped so that
 neighbours share rails, and the inverter strip sits above the top row on the shared vdd rail. Each node
-leaves its spine on met3 in a column of its own inside the leg area and lands on the next stage's a track,
-so no route spans more than two rows. The routes are 37.86 µm (p0, p1, p3), 31.94 µm (p4) and 13.28 µm (p2).
+runs on met4 in a column of its own inside the leg area. It leaves its stage at the spine or at one of the
+outer y bars and lands on one of the next stage's two a tracks, whichever pair is nearest, so no route spans
+more than two rows. The routes are 28.00 µm (p0, p1, p3), 6.00 µm (p4) and 4.25 µm (p2).
 In stage 0 the four second inputs are joined below the array on met3 as en. In stages 1 to 4 a met4 jumper
-ties each b stub to its band line and the base leg's to vdd. The block is 67.95 by 116.55 µm. Every port
+ties each b stub to its band line and the base leg's to vdd. The block is 67.95 by 119.35 µm. Every port
 is labelled on metal in the top cell.
 
 ## Checks and figures
 
-All figures come from commit 3763d31 (run folder /work/runs/layout2, where nodes.txt lists them with their
-commands). Magic's full DRC finds nothing in `dco`, and `signoff run signoff/dco.toml --only drc,lvs,pex`
-passes. The stage figures come from `signoff extract` on `dco_stage` alone, against stage 0 of the schematic.
+The figures of this section come from commit 2d9a684 (run folder /work/runs/layout3, where tries.txt lists every
+step and nodes.txt the commands). Magic's full DRC finds nothing in `dco`, and `signoff run signoff/dco.toml
+--only drc,lvs,pex` passes.
 
 The extracted ring node carries the wire capacitance below, summed over every capacitor that touches it in
-`signoff extract`. A node's total is its own stage's spine side, the next stage's input and the route between
-rows.
+`signoff extract`. A node's total is its own stage's leg block and spine, the next stage's input and the route
+between rows. The column before is commit 3f1e341, the same sizes drawn with three narrow straps and met3
+routes from the spine.
 
-| node | wire C (fF) |
-|---|---|
-| y inside one stage | 69.69 |
-| a inside one stage | 29.06 |
-| p0 | 104.22 |
-| p1 | 103.85 |
-| p2 | 100.93 |
-| p3 | 104.72 |
-| p4 | 101.91 |
+| node | wire C before (fF) | wire C (fF) |
+|---|---|---|
+| p0 | 105.96 | 93.48 |
+| p1 | 105.59 | 93.29 |
+| p2 | 102.61 | 90.91 |
+| p3 | 106.49 | 93.37 |
+| p4 | 103.62 | 90.94 |
 
-Inside the stage, 21.1 fF of y goes to the legs' stack nodes, 18.2 fF to vss, 15.3 fF to the bank's channel
-nodes, 4.0 fF to vdd and the rest to the band, code and input lines. The largest parts are the poly of the 95
-gate columns around their contacts (about 0.15 fF a unit) and the y and u straps side by side in the P
-fingers. With one finger a device the legs take twelve patterns instead of six, each with its own straps, so a
-ring node carries about 19 fF more than in the wide-finger layout (caa1eb2, 84.97 fF on p0). The schematic's
-estimate of 40 fF, 0.70 fF a leg and 0.15 fF a unit comes to 85.3 fF, about 17 fF short of the drawn node.
+Of what is left on p1, 21.8 fF goes to vss, 10.0 fF to vdd, 18.6 fF to the own stage's stack nodes u, n1
+and n2, 15.6 fF to the own bank's channel nodes, 14.6 fF to the band and band-complement lines and 8.8 fF to
+the other ring nodes, most of it to p0, its own stage's input. The stack
+node part is mostly the li straps of the y and u diffusion columns side by side in the P fingers, which the
+finger pattern fixes.
+
+### What cut the wire
+
+Every node strap crosses the bank's buses and unit rows on its way to the spine, and each carried about
+2.5 fF. Going from three straps to one took 5 fF off every node, and making the one strap wide with two vias
+a bar gave 1.4 fF of that back. The P rows' u bar at the rail side instead of beside the y bar took 2.2 fF
+(and the y bar 0.80 µm in from the track side another 0.25 fF), and cutting the inner y bars to their own rows
+took 1.6 fF. Moving the a track from the middle of the gate tracks to their edge took about 1.4 fF, because a
+band or enable track on both sides of it coupled into the previous node all along the legs. Ring routes on
+met4 took 1.0 to 1.7 fF, and starting them at the nearest y bar and ending them at the nearest a track took
+another 0.9 to 1.4 fF. Some steps did not help and were dropped: a gate track pitch of 0.60 µm (0.1 fF once
+the a track sat at the edge, for a cell 0.8 µm taller), the strap on met3, the ring routes 1.6 µm apart, the
+y bar at the N rows' rail side and the n2 bar on met2.
 
 The extracted DCO has 1,991 transistors, one a finger or unit. Merged over parallel devices on the same nodes
 they are 322: the schematic's 321 (five stages of 63 and three inverters) and the 20 dummy units, whose
@@ -121,11 +138,14 @@ terminals are all on vss. `signoff extract` does not merge them, so a simulation
 1,991.
 
 The spine's resistance is not in the C-only extraction, so we estimate it by Elmore from the drawn geometry,
-with every unit on. The farthest unit of coarse bit 6 sits 23.44 µm of spine (4.88 Ω) past the outermost
-strap and sees 0.45 ps through the spine and 0.60 ps through its own stub (contact, via and 93.5 Ω of gate
-poly), 1.05 ps in all, against 0.61 ps for the nearest unit of the bit. The straps and vias from the outer
-rows' bars add 1.38 Ω in front of the whole node, 0.64 ps at 463 fF, and the inner rows' bars, nearer the
-spine, can only lower this. The calculation and its inputs are in /work/runs/layout2/elmore.txt.
+with every unit on. The farthest unit of coarse bit 6 sits 33.41 µm of spine (6.96 Ω) past the strap and sees
+0.86 ps through the spine and 0.60 ps through its own stub (contact, via and 93.5 Ω of gate poly), 1.46 ps in
+all, against 0.84 ps for the nearest unit of the bit beyond the strap. The spine part uses the stage wire of
+the earlier layout (69.69 fF), which is more than the stage now carries. The strap and its vias add 1.86 Ω in
+front of the whole node (8.91 µm of strap and two vias to the N bars, 10.30 µm and two vias to the P bars),
+0.84 ps at 452 fF. With three straps the farthest unit saw 1.05 ps and the driver side 0.64 ps, so the single
+strap costs about 0.6 ps at the far end of the bank against the 12 fF it saves on every node. The calculation
+and its inputs are in /work/runs/layout3/elmore.txt.
 
 ## Failures met
 
@@ -147,3 +167,8 @@ apart (0.215, 0.600 and 0.985 µm from the rail side).
 With legs of m = 10, 2, 6 and 12 the first switch fit placed the code contact of coarse bit 6 on the left
 dummy's met1 strap to vss, which shorts the code line to vss without a DRC error. The switches must now stay
 0.20 µm clear of the dummies' centres.
+
+The wide node strap first carried two separate via stacks on each y bar. Their met1 pads stood 0.015 µm above
+and below the bar with a 0.12 µm notch between them, and the met2 pads stood past the ends of the strap, which
+gave 140 spacing errors in Magic's full DRC. The two pads on a bar are now joined by one met1 rectangle and
+the strap runs 0.15 µm past the outer bars.
