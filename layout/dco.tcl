@@ -12,12 +12,12 @@ set strap_w 0.82
 set strap_vias {-0.22 0.22}
 set track_pitch 0.40
 
-set leg_wp 2.4
-set leg_wn 1.2
+set leg_wp 2.8
+set leg_wn 1.4
 set leg_l 0.15
-set coarse_w 1.12
+set coarse_w 1.30
 set coarse_l 0.33
-set fine_w 0.50
+set fine_w 0.60
 set fine_l 0.30
 set switch_w 0.42
 set switch_l 0.15

@@ -3,8 +3,8 @@
 .subckt dco vdd vss en band0 band1 band2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 p0 p1 p2 p3 p4
 
 * ring node wire of the drawn stage: fixed part, each leg (its output and the next stage's input), each bank unit
-.param wire_fixed = 24f
-.param wire_leg = 2.15f
+.param wire_fixed = 21.7f
+.param wire_leg = 1.94f
 .param wire_unit = 0.15f
 .param legs = {8 + 2 + 4 + 10}
 

@@ -34,8 +34,8 @@ cen en vss 3f
 + f0 f1 f2 f3 f4 f5
 
 * ring node wire, as in the dco subcircuit
-.param wire_fixed = 24f
-.param wire_leg = 2.15f
+.param wire_fixed = 21.7f
+.param wire_leg = 1.94f
 .param wire_unit = 0.15f
 .param legs = {8 + 2 + 4 + 10}
 

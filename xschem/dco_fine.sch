@@ -18,7 +18,7 @@ C {ipin.sym} 1020 120 0 0 {name=p7 lab=f4}
 C {ipin.sym} 1280 120 0 0 {name=p8 lab=f5}
 N -100 -80 -40 -80 {lab=y}
 N -100 220 60 220 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.30 W=0.50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.30 W=0.60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 0 0 0 {name=l1 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 40 120 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 120 60 0 0 {name=C1 m=1 value=0.05f footprint=1206 device="wire load"}
@@ -43,7 +43,7 @@ N 60 150 60 220 {lab=vss}
 N 120 90 120 220 {lab=vss}
 N 60 220 120 220 {lab=vss}
 N 120 220 320 220 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M3 L=0.30 W=0.50 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M3 L=0.30 W=0.60 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 380 60 0 0 {name=C2 m=1 value=0.1f footprint=1206 device="wire load"}
@@ -68,7 +68,7 @@ N 320 150 320 220 {lab=vss}
 N 380 90 380 220 {lab=vss}
 N 320 220 380 220 {lab=vss}
 N 380 220 580 220 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=M5 L=0.30 W=0.50 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=M5 L=0.30 W=0.60 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 0 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 560 120 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 640 60 0 0 {name=C3 m=1 value=0.2f footprint=1206 device="wire load"}
@@ -93,7 +93,7 @@ N 580 150 580 220 {lab=vss}
 N 640 90 640 220 {lab=vss}
 N 580 220 640 220 {lab=vss}
 N 640 220 840 220 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=M7 L=0.30 W=0.50 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=M7 L=0.30 W=0.60 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 0 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 120 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 900 60 0 0 {name=C4 m=1 value=0.4f footprint=1206 device="wire load"}
@@ -118,7 +118,7 @@ N 840 150 840 220 {lab=vss}
 N 900 90 900 220 {lab=vss}
 N 840 220 900 220 {lab=vss}
 N 900 220 1100 220 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M9 L=0.30 W=0.50 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M9 L=0.30 W=0.60 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 0 0 0 {name=l5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 120 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 1160 60 0 0 {name=C5 m=1 value=0.8f footprint=1206 device="wire load"}
@@ -143,7 +143,7 @@ N 1100 150 1100 220 {lab=vss}
 N 1160 90 1160 220 {lab=vss}
 N 1100 220 1160 220 {lab=vss}
 N 1160 220 1360 220 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=M11 L=0.30 W=0.50 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=M11 L=0.30 W=0.60 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 0 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 120 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 1420 60 0 0 {name=C6 m=1 value=1.6f footprint=1206 device="wire load"}
@@ -172,8 +172,8 @@ T {f2: 4 units} 490 -130 0 0 0.2 0.2 {}
 T {f3: 8 units} 750 -130 0 0 0.2 0.2 {}
 T {f4: 16 units} 1010 -130 0 0 0.2 0.2 {}
 T {f5: 32 units} 1270 -130 0 0 0.2 0.2 {}
-T {M1, M3 .. M11: lvt capacitor W 0.50 L 0.30, the unit of every bit. W sets the reach: 31 steps above mid-code 32} -100 280 0 0 0.25 0.25 {}
-T {give at least 2.5% at the slow end of band 0 at tt, ss and ff, with a step of 0.08 to 0.13% of the period.} -100 310 0 0 0.25 0.25 {}
+T {M1, M3 .. M11: lvt capacitor W 0.60 L 0.30, the unit of every bit. W sets the reach: 31 steps above mid-code 32} -100 280 0 0 0.25 0.25 {}
+T {give at least 2.5% at the slow end of band 0 at tt, ss and ff, with a step of 0.09 to 0.14% of the period.} -100 310 0 0 0.25 0.25 {}
 T {M2, M4 .. M12: minimum switch, RC far below a stage delay, small off load on x.} -100 350 0 0 0.25 0.25 {}
 T {C1 .. C6: wire, estimate, 0.05 fF a unit.} -100 390 0 0 0.25 0.25 {}
 T {M13 .. M18: pull-ups, one minimum pfet a unit, on while the bit is low: an off unit's channel node sits at vdd} -100 430 0 0 0.25 0.25 {}

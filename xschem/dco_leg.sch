@@ -8,7 +8,7 @@ T {NAND2 drive leg of a DCO stage with its band switches on the rail side} -200 
 T {M1, M6: band switches on the rail side, so that y sees the same junctions whether the leg is on or off} -200 -380 0 0 0.2 0.2 {}
 T {M2, M3: minimum L, at L = 0.3 the top band fell to 550 MHz} 200 -40 0 0 0.2 0.2 {}
 T {M4 to M6: lvt at minimum L, three in series still reach 665 MHz at ss} 60 250 0 0 0.2 0.2 {}
-T {W: one drawn finger each (2.4 and 1.2 um), its diffusions shared with the next finger} -200 -350 0 0 0.2 0.2 {}
+T {W: one drawn finger each (2.8 and 1.4 um), its diffusions shared with the next finger} -200 -350 0 0 0.2 0.2 {}
 T {stack nodes, estimate} 320 -170 0 0 0.2 0.2 {}
 N -200 -300 300 -300 {lab=vdd}
 N -200 280 300 280 {lab=vss}
@@ -36,12 +36,12 @@ N 100 -200 100 -120 {lab=b}
 N 100 -120 120 -120 {lab=b}
 N -200 200 -20 200 {lab=s}
 N -200 -240 120 -240 {lab=sb}
-C {sky130_fd_pr/pfet_01v8.sym} 140 -240 0 0 {name=M1 L=0.15 W=2.4 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M2 L=0.15 W=2.4 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 140 -120 0 0 {name=M3 L=0.15 W=2.4 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M4 L=0.15 W=1.2 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M5 L=0.15 W=1.2 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M6 L=0.15 W=1.2 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -240 0 0 {name=M1 L=0.15 W=2.8 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M2 L=0.15 W=2.8 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -120 0 0 {name=M3 L=0.15 W=2.8 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M4 L=0.15 W=1.4 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M5 L=0.15 W=1.4 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M6 L=0.15 W=1.4 nf=1 mult=1 ad="'0.165 * W'" pd="'W + 0.33'" as="'0.165 * W'" ps="'W + 0.33'" nrd="\'0.14 / W\'" nrs="\'0.14 / W\'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {capa.sym} 260 -150 0 0 {name=C1 m=1 value=0.1f footprint=1206 device="wire load"}
 C {capa.sym} 200 80 0 0 {name=C2 m=1 value=0.1f footprint=1206 device="wire load"}
 C {capa.sym} 200 180 0 0 {name=C3 m=1 value=0.1f footprint=1206 device="wire load"}
