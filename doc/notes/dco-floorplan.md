@@ -42,7 +42,33 @@ coupling is s / (d + offset) aF/um at spacing d: met1 44 and 0.25, met3 74 and 0
 | each leg | 1.5 um of drain contact column in li (1.2 um in P, 0.3 um in N), both edges | 0.12 |
 | each bank unit | a quarter of a finger's gate end, pad, li and contact | 0.05 |
 
-With 48 legs, 127 coarse and 63 fine units that is 47.9 + 5.8 + 6.4 + 3.2 = 63.3 fF a node. The schematic
+With 48 legs, 127 coarse and 63 fine units that is 47.9 + 5.8 + 6.4 + 3.2 = 63.3 fF a node, the first
+estimate. The schematic
 carries it on each node as `wire_fixed + wire_leg · legs + wire_coarse · 127 + wire_fine · 63`, so a change of
 leg count or of bank moves the load with it. The route term takes the longest (two-row) route for every node.
 The bank's own wire stays on the units' channel nodes, which are held at a rail while a unit is on or off.
+
+## Estimate against the drawing
+
+Each drawing was extracted with `signoff extract signoff/dco.toml dco` and the capacitors on each ring node
+summed. The first drawing came out a third over the estimate, more than the fifth that the plan allows, so the
+estimate was taken from the drawing from then on and the band plan sized again on it.
+
+| step | estimate (fF) | drawn p0 to p4 (fF) | layout commit |
+|---|---|---|---|
+| floorplan above; legs of 1.2 and 0.6 µm in six wide-finger patterns, every unit a column of its own | 63.3 | 81.3 to 85.0 | caa1eb2 |
+| legs one finger of 2.4 and 1.2 µm a device in twelve patterns on two rows a side | 85.3 | 100.9 to 104.7 | 3763d31 |
+| coarse unit 1.12 µm, fine unit 0.50 µm | 104.1 | 102.6 to 106.5 | 3f1e341 |
+| one node strap, u bars away from the y bars, a tracks at the edge, met4 routes | | 90.9 to 93.5 | 2d9a684 |
+| legs of 2.8 and 1.4 µm, coarse unit 1.30 µm, fine unit 0.60 µm | 96.8 | 94.0 to 96.8 | 4079894 |
+
+The floorplan had bank fingers of four units, and the drawing gave every unit a column and a gate contact of
+its own under the spine, about 0.15 fF a unit where the floorplan had 0.05. The leg block came out larger too:
+the y and u diffusion straps side by side in the P fingers and the gate tracks beside the a track couple into
+the node, about 18 fF to the legs' own stack nodes alone. The schematic now carries 21.7 fF fixed, 1.94 fF a leg
+and 0.15 fF a unit, which is the largest drawn node (p0) at the final sizes, and the reference copy's stage 0
+carries the same.
+
+The first extraction also showed that the drawn ring ran about a fifth faster than its schematic with no wire
+at all, which the note on the extracted ring's speed explains. Since then the schematic's legs are the drawn
+fingers, and the extracted range rows agree with the schematic's (see the band-plan note).
