@@ -90,11 +90,26 @@ def range_source(workdir, netlist, leaves=ROOT / 'build' / 'netlist'):
 
 
 def device_count(text, cell='dco'):
-    """Device lines (X or M) of one subcircuit; a netlist without it is an error."""
-    match = re.search(rf'(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b', text)
-    if not match:
-        raise BenchError(f'no .subckt {cell} to count')
-    return sum(1 for line in match.group(0).splitlines()[1:] if line[:1] in 'XxMm')
+    """Devices of one subcircuit, each call of a subcircuit that the text defines counted by its own devices;
+    a netlist without the cell is an error."""
+    bodies = {match.group(1).lower(): match.group(2).splitlines()
+              for match in re.finditer(r'(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b', text)}
+
+    def count(name, seen):
+        if name not in bodies:
+            raise BenchError(f'no .subckt {name} to count')
+        if name in seen:
+            raise BenchError(f'.subckt {name} calls itself')
+        total = 0
+        for line in bodies[name]:
+            words = line.split()
+            if not words or words[0][0] not in 'XxMm':
+                continue
+            called = next((word.lower() for word in reversed(words) if '=' not in word), '')
+            total += count(called, seen | {name}) if words[0][0] in 'Xx' and called in bodies else 1
+        return total
+
+    return count(cell.lower(), frozenset())
 
 
 def run_deck(name, workdir, header, netlist, source=None):

@@ -16,10 +16,10 @@ BLOCKS = ('dco', 'counter', 'divider', 'phasesync', 'refbuf', 'banklatch', 'bbpd
           'rislok_analog')
 TOP = ROOT / 'spice' / 'rislok_analog.spice'
 
-# Band 5 and coarse 57 with the fine code at mid-range put the ring near 600 MHz at tt on the band plan of 8 + 2,
-# 4 and 10 legs of the drawn leaf with the drawn stage's wire.
+# Band 5 and coarse 62 with the fine code at mid-range put the ring near 600 MHz at tt on the band plan of 8 + 2,
+# 4 and 10 legs of 2.8/1.4 um with the drawn stage's wire.
 BAND = 5
-COARSE = 57
+COARSE = 62
 RATIO = 24
 WINDOW_COUNT = 8
 TARGET_MHZ = 600

@@ -149,6 +149,7 @@ xc p0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 .ends dco
 .subckt dco_inv a y
 xb y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xd y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 .ends
 '''
 
@@ -156,10 +157,18 @@ xb y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 def test_device_count_takes_the_named_subcircuit_only():
     text = LVS_NETLIST + '.subckt dco2 a\nx1 a a a a n\nx2 a a a a n\n.ends\n'
     assert dco.device_count(text) == 2
-    assert dco.device_count(text, 'dco_inv') == 1
+    assert dco.device_count(text, 'dco_inv') == 2
     assert dco.device_count(text, 'dco2') == 2
     with pytest.raises(dco.BenchError):
         dco.device_count('.subckt dcox a\n.ends\n')
+
+
+def test_device_count_opens_the_calls_of_defined_subcircuits():
+    text = LVS_NETLIST.replace('.ends dco', 'xi1 p0 q dco_inv\nxi2 q r dco_inv\n.ends dco')
+    assert dco.device_count(text) == 6
+    assert dco.device_count(text.replace('.subckt dco_inv a y', '.subckt dco_inv2 a y')) == 4
+    with pytest.raises(dco.BenchError):
+        dco.device_count('.subckt dco a\nx1 a dco\n.ends\n')
 
 
 def leaf_folder(tmp_path, skip=()):
