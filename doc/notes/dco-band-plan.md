@@ -62,7 +62,7 @@ the stage's leg multipliers). The leg part covers the leg's output and the next 
 every unit of both banks. Legs and units grow across the node, so a larger multiplier or unit W adds no length
 to it. All runs below are the range deck of the dco bench on the schematic with its loads and the main ring's
 header, run alone by a script in the run folder (`/work/runs/bandplan`, one folder a run and corner), except
-the final row, which is `signoff sim signoff/rislok.toml dco` (folders `dco-tt` to `dco-ssm40`). The smallest
+the e1 row, which is `signoff sim signoff/rislok.toml dco` (folders `dco-tt` to `dco-ssm40`). The smallest
 overlap fell between bands 1 and 2 or 0 and 1 in the first rows, and between bands 3 and 4 from b2 on.
 
 The top band cannot be bought with legs alone, since each leg brings its own wire. At fixed units, band 7 at ss
@@ -105,10 +105,21 @@ drawn pattern gives every device two fingers.
 | c1 | first, 63 fF | 31 + 7, 15, 34 | 1.51 | 0.75 | 664.0 | 652.6 | 273.1 | 9.02 / 8.28 / 9.48 / 8.03 | 1.338 to 1.384 |
 | v2base | drawn, 85 fF | 8 + 2, 4, 10 | 0.84 | 0.42 | 720.6 | 721.8 | 292.6 | 1.82 / 1.42 / 2.13 / 0.74 | 1.306 to 1.352 |
 | d1 | drawn, 85 fF | 8 + 2, 4, 8 | 1.20 | 0.55 | 608.1 | - | 249.5 | - / 14.22 / 14.42 / - | 1.440 to 1.472 |
-| e1, final | drawn, 85 fF | 8 + 2, 4, 10 | 1.12 | 0.50 | 658.4 | 656.1 | 252.7 | 8.01 / 7.76 / 8.25 / 6.50 | 1.378 to 1.435 |
+| e1 | drawn, 85 fF | 8 + 2, 4, 10 | 1.12 | 0.50 | 658.4 | 656.1 | 252.7 | 8.01 / 7.76 / 8.25 / 6.50 | 1.378 to 1.435 |
+| f1 | drawn, 104 fF | 8 + 2, 4, 10 | 1.12 | 0.50 | 631.9 | 628.9 | 245.5 | 6.88 / 6.61 / 7.08 / 5.32 | - |
+| A | drawn, 104 fF | 10 + 2, 4, 10 | 1.12 | 0.52 | 654.0 | - | 298.4 | - / 8.44 / 8.97 / - | 1.373 to 1.398 |
+| B | drawn, 104 fF | 10 + 2, 4, 10 | 1.25 | 0.56 | 630.7 | - | 281.5 | - / 11.06 / 11.43 / - | 1.404 to 1.431 |
+| C | drawn, 104 fF | 10 + 2, 4, 10 | 1.35 | 0.60 | 612.9 | - | 269.5 | - / 12.90 / 13.16 / - | 1.425 to 1.454 |
+| H | drawn, 104 fF | 12 + 2, 4, 10 | 1.40 | 0.62 | 627.2 | - | 309.5 | - / 15.21 / 15.44 / - | 1.420 to 1.447 |
+| P3 | drawn, 89.5 fF | 8 + 2, 4, 10 | 1.12 | 0.52 | 649.5 | 646.9 | - | - / 7.38 / - / 6.13 | 1.374 to 1.401 |
+| W2 | 2.8/1.4 legs, 96.8 fF | 8 + 2, 4, 10 | 1.20 | 0.56 | 689.1 | 686.9 | 267.9 | - / 6.09 / 6.77 / 5.02 | 1.363 to 1.386 |
+| W3, final | 2.8/1.4 legs, 96.8 fF | 8 + 2, 4, 10 | 1.30 | 0.60 | 669.7 | 666.9 | 256.1 | 8.21 / 7.92 / 8.46 / 6.68 | 1.383 to 1.435 |
 
 Frequencies are in MHz, overlaps in %, and W in µm (all units L as before, 0.33 µm coarse and 0.30 µm fine). A
-dash is a corner that was not run.
+dash is a corner that was not run. The rows from f1 on are on the drawing's own wire (see the floorplan note):
+f1 is the dco bench (run folders /work/runs/lead/f1-*), A to W3 the range deck alone (/work/runs/lead/rng, a
+folder a run and corner), and the final row the dco bench of commit 4079894 (/work/runs/lead/g-tt to g-ssm40),
+whose period ratios come from its band ends.
 
 On the first leaf, a1 scaled the legs by 1.27 and the units by 1.19 and brought band 7 to 650 MHz, but the
 period ratio did not move, because the legs are about half of the node at code 0: the bank has to grow faster
@@ -136,3 +147,31 @@ estimate misses the top band. The fine bank reaches 2.59% at ss, 2.64% at tt and
 only 2.37% at ss and -40 °C (2.32% with the units of v2base), against 2.62% on the first leaf with 8 fF. The
 fine_range row judges tt, ss and ff, and a wider fine unit would take the top band's margin at ss, so the
 crossing is left open.
+
+### On the drawing's own wire
+
+The first drawing put 81 to 85 fF on each node, and the drawing with one-finger legs 101 to 105 fF, so e1 was
+sized on an estimate a fifth under the drawing. At 104 fF the same sizing (f1) reached only 631.9 MHz at ss and
+628.9 MHz at ss and -40 °C, with 5.32% of overlap in the cold crossing. The range the plan asks for is fixed by
+two ends at different corners: band 7 at code 0 at ss over band 0 at code T at ff must be at least 650/280 = 2.32.
+A base of 10 drawn legs (A to C) narrows the span in legs from 3.0 to 2.6, and a wider bank buys back band 0 at
+ff only by slowing band 7 at ss: A meets the top but leaves band 0 at 298.4 MHz, and B and C meet band 0 and
+leave the top at 630.7 and 612.9 MHz. A base of 12 (H) is worse on both. So the split stays at 8 + 2, 4 and 10,
+and the missing speed has to come from the node itself.
+
+Two changes gave it. The leg block was redrawn for less wire (one node strap instead of three, the u bars away
+from the y bars, the a tracks at the edge of the gate tracks, met4 ring routes), which took 12 to 13 fF off each
+node (P3 is f1 with the wire scaled to that). And the leg fingers went from 2.4 and 1.2 µm to 2.8 and 1.4 µm,
+whose lower threshold in the kit's model (see the note on the extracted ring's speed) drives the node harder
+than 17% more W loads it: W2 reached 689.1 MHz at ss, 6% over P3 with 7 fF more wire and a wider bank. W3 then widened the units to
+1.30 and 0.60 µm for the overlap in the cold crossing. It meets every target with 3.0% of margin at the top band
+at ss, 2.6% at ss and -40 °C, 8.5% at band 0 at ff and 0.68% of overlap in the cold crossing. Its coarse step is
+0.340% at ss (0.35% at most) and its fine reach 2.55% at ss and -40 °C, so the crossing that e1 left open at
+2.37% now has the reach. The fine step rose to 0.133 to 0.136% at tt, ss and ff, further over its own 0.12%.
+
+The extracted DCO of layout commit 4079894 gives band 7 at 671.2 MHz at ss, band 0 at 256.2 MHz at ff and
+overlaps of 8.47, 8.29 and 8.77% at tt, ss and ff (`signoff run signoff/dco.toml`), within 0.3% of the
+schematic's frequencies. The fea bench at tt on this DCO gave an estimate error of +0.150% (row ±1%), the power
+bench 9.52 mW at 601.9 MHz (band 5, code 62) and the phase-sync bench a restart skew of +20.1 ps at tt
+(run folders /work/runs/lead/h-fea, h2-power and h-phasesync). The loop bench runs on it in the whole sign-off
+run.

@@ -1,7 +1,7 @@
 # DCO design
 
 The DCO is a five-stage ring. Every stage is built from one leaf cell, `dco_leg`: a NAND2 whose pull-down stack
-and pull-up pair each carry a band switch on the rail side, each device one drawn finger (2.4 µm pfets, 1.2 µm
+and pull-up pair each carry a band switch on the rail side, each device one drawn finger (2.8 µm pfets, 1.4 µm
 nfets). Eight legs per stage are always on (their switch gates are tied to vdd and vss) and set band 0. The band
 bits add 2, 4 and 10 more legs, so the drive of band b grows as 8, 10, 12, 14, 18, 20, 22 and 24 legs. Because
 band 0 is made of the same legs, the band ratios hold over the corners. Stage 0 takes `en` on the second NAND input. In stages 1 to 4 the always-on legs tie that input to
@@ -15,7 +15,7 @@ is a long nfet_01v8_lvt whose gate sits on the ring node, with a minimum nfet sw
 and a minimum pfet from its channel side to the ring's vdd. Both are gated by the bit: a bit at vdd grounds the
 channel, so the unit adds its gate capacitance, and a bit at vss pulls the channel to vdd, where no channel can
 form and the unit adds only its overlap and depletion capacitance. Binary weights come from the device multiplier.
-The coarse unit is W 1.12 µm, L 0.33 µm, the fine unit W 0.50 µm, L 0.30 µm, and the fine mid-code is 32 (f5
+The coarse unit is W 1.30 µm, L 0.33 µm, the fine unit W 0.60 µm, L 0.30 µm, and the fine mid-code is 32 (f5
 high). A higher code is slower, and the period grows close to linearly with the code. Three `dco_inv` cells make
 the band switch complements.
 
@@ -39,36 +39,37 @@ After `en` rises the first transition is p0 falling, one stage delay later.
 ## Results
 
 All figures come from the dco bench on the schematic with junction areas and the ring node's wire of the drawn
-stage (85.3 fF a node, see the note on the band plan), run on `dco_main` (`signoff sim signoff/rislok.toml dco
---corner C`, with `--at temp=-40` at ss for the crossing, run folders /work/runs/bandplan/dco-C). The phases carry
-the input stages that hang on them in rislok_main: the counter's tap inverters and capture flops (clock held low,
-the transparent state), the divider's p0 tap, the phase sync's stop inverter and enable gate, and the output
-buffer's NOR2, each with the gate it drives. The bench runs coarse 0, T/2 and T at fine 32 in every band, and
-each period is the first one after a start from the stopped ring.
+stage (96.8 fF a node, see the floorplan note), run on `dco_main` at commit 4079894 (`signoff sim
+signoff/rislok.toml dco --corner C`, with `--at temp=-40` at ss for the crossing, run folders
+/work/runs/lead/g-C). The phases carry the input stages that hang on them in rislok_main: the counter's tap
+inverters and capture flops (clock held low, the transparent state), the divider's p0 tap, the phase sync's stop
+inverter and enable gate, and the output buffer's NOR2, each with the gate it drives. The bench runs coarse 0,
+T/2 and T at fine 32 in every band, and each period is the first one after a start from the stopped ring. The
+last column is the range deck on the extracted DCO of the same commit (`signoff run signoff/dco.toml`).
 
-| figure | tt | ss | ff | ss, -40 °C |
-|---|---|---|---|---|
-| fmin_mhz (band 0, code 127) | 190.8 | 140.2 | 252.7 | 150.4 |
-| fmax_mhz (band 7, code 0) | 873.1 | 658.4 | 1141.4 | 656.1 |
-| overlap_pct (smallest pair, bands 3 and 4) | 8.01 | 7.76 | 8.25 | 6.50 |
-| period ratio in a band | 1.405 to 1.427 | 1.406 to 1.435 | 1.405 to 1.424 | 1.378 to 1.391 |
-| coarse_step_pct (code 0 to T/2) | 0.334 | 0.340 | 0.332 | 0.307 |
-| coarse_bow_pct (at T/2) | -0.109 | -0.127 | -0.135 | -0.095 |
-| fine_step_pct | 0.127 | 0.129 | 0.127 | 0.116 |
-| fine_range_pct | 2.64 | 2.59 | 2.67 | 2.37 |
-| restart_drift_pct | +0.018 | +0.027 | +0.015 | +0.015 |
-| code_step_ps | 0.90 | 0.11 | 1.88 | 0.81 |
-| cpu_min | 1.72 | 1.34 | 2.21 | 1.74 |
+| figure | tt | ss | ff | ss, -40 °C | extracted tt / ss / ff |
+|---|---|---|---|---|---|
+| fmin_mhz (band 0, code 127) | 193.1 | 142.4 | 256.1 | 152.7 | 193.1 / 142.3 / 256.2 |
+| fmax_mhz (band 7, code 0) | 885.2 | 669.7 | 1157.9 | 666.9 | 887.3 / 671.2 / 1161.5 |
+| overlap_pct (smallest pair, bands 3 and 4) | 8.21 | 7.92 | 8.46 | 6.68 | 8.47 / 8.29 / 8.77 |
+| period ratio in a band | 1.408 to 1.428 | 1.409 to 1.435 | 1.408 to 1.425 | 1.383 to 1.394 | |
+| coarse_step_pct (code 0 to T/2) | 0.335 | 0.340 | 0.331 | 0.309 | |
+| coarse_bow_pct (at T/2) | -0.123 | -0.161 | -0.158 | -0.121 | |
+| fine_step_pct | 0.133 | 0.136 | 0.133 | 0.122 | |
+| fine_range_pct | 2.68 | 2.69 | 2.78 | 2.55 | |
+| restart_drift_pct | +0.028 | +0.038 | +0.023 | +0.025 | |
+| code_step_ps | 0.81 | 0.39 | 2.59 | 2.54 | |
+| cpu_min | 1.37 | 1.32 | 2.14 | 1.36 | 7.1 / 7.2 / 9.3 |
 
 Every locked range row and the plan's targets hold at every corner and at the crossing: band 7 reaches 650 MHz at
 ss and 630 MHz at ss and -40 °C, band 0 stays under 280 MHz at ff, every pair of bands overlaps by 6% or more,
 every band spans a period ratio above 1.30 and the coarse step stays under 0.35%. The fine step row (at most
-0.12%) is missed at tt, ss and ff, and the fine reach at ss and -40 °C falls under the 2.5% that the row asks at
-the three corners (see the note on the band plan). The crossing at ff, 1.71 V and 125 °C was not run for this
-sizing. The runs ran one after another on a machine with little else running.
+0.12%) is missed at tt, ss and ff (see the note on the band plan). The crossing at ff, 1.71 V and 125 °C was not
+run for this sizing. The extracted DCO runs within 0.3% of the schematic's frequencies, because the schematic's
+legs are the drawn fingers and its wire is the drawn node's (see the note on the extracted ring's speed).
 
-At tt, 600 MHz lies in band 4 (near code 18) and band 5 (near code 57). The DCO draws 4.98 mW in band 4 and 5.50 mW
-in band 5 there, including its header, nearly constant across a band because the period follows the switched
+At tt, 600 MHz lies in band 5 near code 62, where the power bench runs. The DCO draws 6.48 mW at band 5, code 64
+(597.0 MHz) there, including its header, nearly constant across a band because the period follows the switched
 capacitance.
 
 The header (`dco_header`) is 1,600 µm of pfet with about 17 pF of MOS decoupling on `vddr`, driven by its own
