@@ -76,5 +76,6 @@ The header (`dco_header`) is 1,600 µm of pfet with about 17 pF of MOS decouplin
 gate inverter (W 3 µm and 1.5 µm), all in `dco_hdr`. With a replica at band 7, code 0 and its loads, the rail
 sits 7.5 mV below vdd at ss (2.7 mA), 10.2 mV at ff (5.0 mA) and 8.9 mV at tt (3.8 mA), and it settles within 0.05%
 of its final mean 8.2 ns after `rep_en` rises at ss, 4.3 ns at ff and 6.6 ns at ss and -40 °C (see the note on
-the header settling). When `en` falls, `vddr` floats and the replica stops as it drains. The main ring runs
+the header settling). Those rail figures are from the sizing before the drawn stage and were not run again; on
+the final sizing the fea bench gives 6.6 ns at tt (run folder /work/runs/lead/h-fea). When `en` falls, `vddr` floats and the replica stops as it drains. The main ring runs
 behind the same cell with `en` tied high.
