@@ -29,7 +29,7 @@ The legs sit in the middle of the cell, with the P strips at the vdd rail and th
 and drive the spine through met1 bars and one met2 strap. Each group repeats the patterns
 vdd|sb|u|a|y|b|u|a|y|b|u|sb|vdd and vss|s|n2|b|n1|a|y|a|n1|b|n2|s|vss along the node, so each device of a
 leg gets two fingers a pattern and the legs of a group share u, n1 and n2. Every finger is one device of the
-schematic's leg (pfet 2.4 µm, nfet 1.2 µm), so a group of m legs takes m/2 patterns.
+schematic's leg (pfet 2.8 µm, nfet 1.4 µm), so a group of m legs takes m/2 patterns.
 
 Twelve patterns in one row would be 38.9 µm long and leave 29 µm for the switches, which need 40 µm. The
 patterns of a group are therefore split over two rows on each side. The outer row sits at the rail as before
@@ -58,26 +58,27 @@ are on the left of the legs and the fine bits and coarse bit 4 on the right. The
 lines are met4 and run straight through the cell, so the five stages share lines of equal length and via
 count.
 
-The cell is 67.95 µm wide and 23.17 µm high. The rows, from the vss rail up, are at these heights. Beside the
-legs the switch nfets take 0.70 to 3.39 µm and the switch pfets 17.12 to 22.50 µm.
+The cell is 67.95 µm wide and 24.73 µm high at the final sizes (commit 4079894, as the script prints them). The
+rows, from the vss rail up, are at these heights. Beside the legs the switch nfets take 0.70 to 3.39 µm and the
+switch pfets 18.68 to 24.06 µm.
 
 | row | height (µm) |
 |---|---|
 | vss rail, ptap | 0 to 0.48 |
-| outer leg nfets | 0.70 to 1.90 |
-| leg gate tracks a, s, b | 2.56 to 3.36 |
-| inner leg nfets | 4.02 to 5.22 |
-| inner vss bar | 5.52 |
-| lower bus (7 bits) | 5.92 to 8.32 |
-| lower unit row | 9.12 to 10.24 |
-| spine | 10.30 to 10.90 |
-| upper unit row | 10.96 to 12.08 |
-| upper bus (6 bits) | 12.88 to 14.88 |
-| inner vdd bar | 15.28 |
-| inner leg pfets | 15.58 to 17.98 |
-| leg gate tracks b, sb, a | 18.64 to 19.44 |
-| outer leg pfets | 20.10 to 22.50 |
-| vdd rail, ntap | 22.69 to 23.17 |
+| outer leg nfets | 0.70 to 2.10 |
+| leg gate tracks a, s, b | 2.76 to 3.56 |
+| inner leg nfets | 4.22 to 5.62 |
+| inner vss bar | 5.92 |
+| lower bus (7 bits) | 6.32 to 8.72 |
+| lower unit row | 9.52 to 10.82 |
+| spine | 10.88 to 11.48 |
+| upper unit row | 11.54 to 12.84 |
+| upper bus (6 bits) | 13.64 to 15.64 |
+| inner vdd bar | 16.04 |
+| inner leg pfets | 16.34 to 19.14 |
+| leg gate tracks b, sb, a | 19.80 to 20.60 |
+| outer leg pfets | 21.26 to 24.06 |
+| vdd rail, ntap | 24.25 to 24.73 |
 
 Along the cell the legs take 21.73 to 46.21 µm and the unit columns 2.01 to 65.94 µm, with the dummies at 0.85
 and 67.10 µm. This is lower than the floorplan's 25 to 30 µm because each side of the spine holds a single
@@ -89,29 +90,30 @@ The top cell stacks the stages in rows 0, 4, 1, 3 and 2 from the bottom, every o
 neighbours share rails, and the inverter strip sits above the top row on the shared vdd rail. Each node
 runs on met4 in a column of its own inside the leg area. It leaves its stage at the spine or at one of the
 outer y bars and lands on one of the next stage's two a tracks, whichever pair is nearest, so no route spans
-more than two rows. The routes are 28.00 µm (p0, p1, p3), 6.00 µm (p4) and 4.25 µm (p2).
+more than two rows. The routes are 30.16 µm (p0, p1, p3), 6.80 µm (p4) and 4.45 µm (p2) at the final sizes.
 In stage 0 the four second inputs are joined below the array on met3 as en. In stages 1 to 4 a met4 jumper
-ties each b stub to its band line and the base leg's to vdd. The block is 67.95 by 119.35 µm. Every port
+ties each b stub to its band line and the base leg's to vdd. The block is 67.95 by 127.15 µm (8,862.6 µm² as signoff measures it, labels included). Every port
 is labelled on metal in the top cell.
 
 ## Checks and figures
 
 The figures of this section come from commit 2d9a684 (run folder /work/runs/layout3, where tries.txt lists every
-step and nodes.txt the commands). Magic's full DRC finds nothing in `dco`, and `signoff run signoff/dco.toml
---only drc,lvs,pex` passes.
+step and nodes.txt the commands), except the last column and the device counts, which are the final sizes of
+commit 4079894 (2.8/1.4 µm legs, units of 1.30 and 0.60 µm). Magic's full DRC finds nothing in `dco`, and
+`signoff run signoff/dco.toml` passes at both.
 
 The extracted ring node carries the wire capacitance below, summed over every capacitor that touches it in
 `signoff extract`. A node's total is its own stage's leg block and spine, the next stage's input and the route
-between rows. The column before is commit 3f1e341, the same sizes drawn with three narrow straps and met3
+between rows. The first column is commit 3f1e341, the same sizes drawn with three narrow straps and met3
 routes from the spine.
 
-| node | wire C before (fF) | wire C (fF) |
-|---|---|---|
-| p0 | 105.96 | 93.48 |
-| p1 | 105.59 | 93.29 |
-| p2 | 102.61 | 90.91 |
-| p3 | 106.49 | 93.37 |
-| p4 | 103.62 | 90.94 |
+| node | 3f1e341 (fF) | 2d9a684 (fF) | 4079894, final (fF) |
+|---|---|---|---|
+| p0 | 105.96 | 93.48 | 96.76 |
+| p1 | 105.59 | 93.29 | 96.54 |
+| p2 | 102.61 | 90.91 | 93.98 |
+| p3 | 106.49 | 93.37 | 96.63 |
+| p4 | 103.62 | 90.94 | 94.06 |
 
 Of what is left on p1, 21.8 fF goes to vss, 10.0 fF to vdd, 18.6 fF to the own stage's stack nodes u, n1
 and n2, 15.6 fF to the own bank's channel nodes, 14.6 fF to the band and band-complement lines and 8.8 fF to
