@@ -73,6 +73,31 @@ period lines fitted at the corner. The datasheet (`doc/datasheet.md`) explains e
 | logic bench failures, Icarus and Verilator | logic | 0 of 21 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
+### Drawn DCO
+
+The main DCO with its banks is drawn by `layout/dco.tcl` (`doc/plots/dco_layout.png`, 67.95 by 127.15 µm,
+8,862.6 µm² as signoff measures it) and signed off by `signoff run signoff/dco.toml`: Magic's and the kit's DRC
+find no error, the layout matches `build/lvs/dco.spice`, and the range rows run on the extracted netlist
+(capacitance only) at tt, ss and ff. The schematic's legs are the drawn fingers and each of its ring nodes
+carries the drawn node's wire as one capacitor (96.8 fF), so the two agree within 0.3%. Figures of commit
+4079894, the schematic from the dco bench of signoff/rislok.toml and the extracted DCO from the one of
+signoff/dco.toml:
+
+| figure | tt schematic / extracted | ss schematic / extracted | ff schematic / extracted | limit (extracted) |
+|---|---|---|---|---|
+| lowest frequency (MHz, band 0, code 127) | 193.1 / 193.1 | 142.4 / 142.3 | 256.1 / 256.2 | at most 300 |
+| highest frequency (MHz, band 7, code 0) | 885.2 / 887.3 | 669.7 / 671.2 | 1157.9 / 1161.5 | at least 600 |
+| smallest band overlap (%) | 8.21 / 8.47 | 7.92 / 8.29 | 8.46 / 8.77 | at least 3 |
+| ring node wire, p0 to p4 (fF) | 96.8 each / 94.0 to 96.8 | | | |
+| devices | 321 / 1,991 | | | |
+
+The extracted netlist keeps one device a finger or unit; merged over parallel devices on shared nodes its 1,991
+come to the schematic's 321 and the 20 dummy units. The layout slip planted by `tests/faults/dco_layout_unit.patch`
+(one coarse unit without its diffusion contact) fails LVS. The plan's targets for the band plan hold on the
+schematic at every corner and at ss and -40 °C: band 7 reaches 669.7 MHz at ss and 666.9 MHz at ss and -40 °C,
+band 0 stays at 256.1 MHz at ff, and every pair of bands overlaps by 6.68% or more (`doc/notes/dco-band-plan.md`,
+`doc/notes/dco-floorplan.md`, `doc/notes/dco-layout.md`).
+
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -28.5 / +17.5 ps
 (bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
 
