@@ -8,8 +8,9 @@ code for the new ratio by the frequency estimation algorithm (FEA), a phase-sync
 reference edge, and a bang-bang PI loop on the fine bank holds phase.
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
-junction areas and estimated wire loads), from a behavioural stand-in or from the Python model. No block has been
-drawn yet, so no figure comes from an extracted layout. Corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff
+junction areas and estimated wire loads), from an extracted layout, from a behavioural stand-in or from the
+Python model. The main DCO is the one block drawn so far; its range figures are given on the extracted layout
+as well, and every other block is on its schematic. Corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff
 (1.89 V, -40 C).
 
 ## Ports
@@ -137,6 +138,27 @@ samples at tt.
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -28.5 / +17.5 ps
 (bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
+
+### Drawn DCO
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lowest frequency, extracted (MHz, band 0, code 127) | 193.1 | 142.3 | 256.2 | at most 300 |
+| highest frequency, extracted (MHz, band 7, code 0) | 887.3 | 671.2 | 1161.5 | at least 600 |
+| smallest band overlap, extracted (%) | 8.47 | 8.29 | 8.77 | at least 3 |
+| DRC errors (Magic full rules and the kit's KLayout deck) | 0 | | | 0 |
+| LVS against the schematic without wire estimates | match | | | match |
+| area (µm²) | 8,862.6 | | | recorded |
+| ring node wire, p0 to p4 (fF) | 94.0 to 96.8 | | | |
+| devices, extracted (one a finger or unit) and schematic | 1,991 and 321 | | | |
+
+Figures of commit 4079894 (`signoff run signoff/dco.toml`, range deck of the dco bench on the capacitance-only
+extraction). The block is 67.95 by 127.15 µm: five rows of one drawn stage (stages 0, 4, 1, 3 and 2 from the
+bottom, every other one flipped) and a strip of the three band-complement inverters. In each stage the ring node
+is a met2 spine along the middle of the cell with the 190 bank units in one row on each side, their gates
+contacted under the spine, and the legs in the middle drive it through one strap. The code and band lines run
+straight through all five stages on met4. The extraction holds no resistance; by Elmore from the drawn geometry
+the farthest unit of coarse bit 6 sits about 1.5 ps behind the strap with every unit on.
 
 The dco bench runs dco_main, the main ring behind the same header cell as the replicas held on, loaded with the
 real input stages of the counter, divider, phase sync and output buffer. Every off bank unit's channel node is
