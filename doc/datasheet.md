@@ -164,18 +164,19 @@ The dco bench runs dco_main, the main ring behind the same header cell as the re
 real input stages of the counter, divider, phase sync and output buffer. Every off bank unit's channel node is
 held at the ring's supply by a minimum pfet on its bit, so the period no longer depends on how the ring was
 started: the tenth period after a start at code 0 lies within +0.03% of the first at every corner
-(restart_drift, at most 0.05%), where a floating node gave 0.4 to 0.6%. With the band plan of 16 + 4, 9 and
-19 legs the top of band 7 at code 0 is 958.9, 712.7 and 1236.0 MHz at tt, ss and ff, and 704.6 MHz at ss and
--40 C (a crossing run outside CI), above the 650 and 620 MHz that leave room for the drawn ring's wiring; the
-bottom of band 0 at full code is 268.4 MHz at ff (at most 280), and the smallest overlap is 6.79%, at ss
-(whole sign-off run above; the same figures came from single dco bench runs of commit af83066). The fine bank
-has six bits. Its unit is sized for the reach, and because a fixed unit changes its share of the period by
-about 1.6 times over the bands and corners, the step is 0.135 to 0.136%, over the 0.12% of its own row; a
-seventh bit would meet both rows. Each code line has its own two-stage driver sized to its load, so a change of
-fine 31 to 32 or coarse 63 to 64 while the ring runs moves the phase by 0.35, 0.26 and 2.00 ps at tt, ss and ff
-against an ideal step (code_step, at most 3 ps; the lines arrive within 16.4 ps of each other). The tuning
-curves at the three corners are in `doc/plots/dco_tuning.png`, drawn by `benches/plot_tuning.py` from the
-logs of those runs.
+(restart_drift, at most 0.05%), where a floating node gave 0.4 to 0.6%. Each device of a leg is one drawn
+finger (2.8 µm pfets, 1.4 µm nfets), and each ring node carries the drawn node's wire, 96.8 fF. With the band
+plan of 8 + 2, 4 and 10 legs and units of 1.30 µm (coarse) and 0.60 µm (fine), the top of band 7 at code 0 is
+885.2, 669.7 and 1157.9 MHz at tt, ss and ff and 666.9 MHz at ss and -40 C (a crossing run outside CI), above
+the plan's 650 and 630 MHz; the bottom of band 0 at full code is 256.1 MHz at ff (at most 280), and the
+smallest overlap is 7.92% at ss and 6.68% at ss and -40 C (dco bench runs of commit 4079894). The extracted
+layout gives the same within 0.3% (Drawn DCO above). The fine bank has six bits. Its unit is sized for the
+reach, and because a fixed unit changes its share of the period by about 1.5 times over the bands and corners,
+the step is 0.133 to 0.136%, over the 0.12% of its own row; a seventh bit would meet both rows. Each code line
+has its own two-stage driver sized to its load, so a change of fine 31 to 32 or coarse 63 to 64 while the ring
+runs moves the phase by 0.81, 0.39 and 2.59 ps at tt, ss and ff against an ideal step (code_step, at most 3 ps).
+The tuning curves of the schematic and of the extracted DCO at tt are in `doc/plots/dco_tuning.png`, drawn by
+`benches/plot_tuning.py` from the logs of those runs.
 
 The bank latch is open while the phase sync holds the ring stopped (its enable low), so the estimate's codes,
 which settle after run has risen, reach the banks before the restart edge closes it. In the phasesync bench's
