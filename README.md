@@ -30,46 +30,47 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures from the whole sign-off run of commit af8cf5a in a clean clone with an empty HOME (`CI=true HOME= bash
-.ci/run`, which runs pytest and `signoff run signoff/rislok.toml`). It ended in SIGNOFF OPEN: every failing row
-is on `signoff/pending`, the three planted faults were caught, and pytest passed 519 tests with 7 listed misses.
-Block figures are on the schematic (transistors with junction areas and estimated wire loads); nothing has been
-drawn and extracted yet. The loop rows name their run: the settling run has a behavioural ring, prescaler and
+Figures from the whole sign-off run of commit 3e8ec42 in a clean clone with an empty HOME (`CI=true HOME= bash
+.ci/run`, which runs pytest and `signoff run` of signoff/rislok.toml and signoff/dco.toml side by side). The
+drawn DCO ended in SIGNOFF PASS and the whole IP in SIGNOFF OPEN: every failing row is on `signoff/pending`,
+the four planted faults were caught, and pytest passed 547 tests with 7 listed misses. Block figures are on the
+schematic (transistors with junction areas and the wire of the drawn stage on the ring nodes); the DCO's range
+is also given on its extracted layout (Drawn DCO below). The loop rows name their run: the settling run has a behavioural ring, prescaler and
 divider fitted to transistor decks at the corner, with every block that acts at the reference rate on
 transistors; the in-lock run is rislok_main on transistors alone; the tracking rows come from the model on the
 period lines fitted at the corner. The datasheet (`doc/datasheet.md`) explains each figure.
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| DCO lowest frequency (MHz) | dco | 205.0 | 147.6 | 268.4 | at most 300 |
-| DCO highest frequency (MHz) | dco | 958.9 | 712.7 | 1236.0 | at least 600 |
-| smallest band overlap (%) | dco | 7.87 | 6.79 | 8.39 | at least 3 |
-| fine step, largest (% of the period) | dco | 0.135 | 0.136 | 0.136 | own: at most 0.12 |
-| fine reach from mid-code, smallest (% of the period) | dco | 2.71 | 2.57 | 2.79 | own: at least 2.5 |
-| tenth period after a start at code 0 against the first (%) | dco | +0.027 | +0.028 | +0.019 | own: within ±0.05 |
-| phase kick of a code step while running, fine 31 to 32 and coarse 63 to 64 (ps) | dco | 0.35 | 0.26 | 2.00 | own: at most 3 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.176 | +0.154 | -0.210 | within ±1 |
-| replica supply within 0.05% after rep_en (ns) | fea | 6.6 | 9.0 | 4.8 | own: at most 40 |
+| DCO lowest frequency (MHz) | dco | 193.1 | 142.4 | 256.1 | at most 300 |
+| DCO highest frequency (MHz) | dco | 885.2 | 669.7 | 1157.9 | at least 600 |
+| smallest band overlap (%) | dco | 8.21 | 7.92 | 8.46 | at least 3 |
+| fine step, largest (% of the period) | dco | 0.133 | 0.136 | 0.133 | own: at most 0.12 |
+| fine reach from mid-code, smallest (% of the period) | dco | 2.68 | 2.69 | 2.78 | own: at least 2.5 |
+| tenth period after a start at code 0 against the first (%) | dco | +0.028 | +0.038 | +0.023 | own: within ±0.05 |
+| phase kick of a code step while running, fine 31 to 32 and coarse 63 to 64 (ps) | dco | 0.81 | 0.39 | 2.59 | own: at most 3 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.150 | +0.270 | +0.232 | within ±1 |
+| replica supply within 0.05% after rep_en (ns) | fea | 6.6 | 8.8 | 5.0 | own: at most 40 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
-| restart skew, worst over three codes (ps) | phasesync | +18.6 | +14.1 | +12.1 | own: within ±50 |
-| narrowest pulse at stop and restart (% of the half period) | phasesync | 94.7 | 98.3 | 91.6 | own: at least 80 |
-| first periods after a restart on a word that settled after run rose (%) | phasesync | -0.002 | -0.002 | -0.005 | own: within ±0.1 |
+| restart skew, worst over three codes (ps) | phasesync | +20.1 | +8.1 | +18.4 | own: within ±50 |
+| narrowest pulse at stop and restart (% of the half period) | phasesync | 92.7 | 95.7 | 89.7 | own: at least 80 |
+| first periods after a restart on a word that settled after run rose (%) | phasesync | -0.001 | -0.002 | -0.001 | own: within ±0.1 |
 | lock window at M = 8 (ps) | lockdet | 503.9 | 658.2 | 396.5 | own: at least 350 |
 | near window at M = 8, half-width (ps) | lockdet | 79.1 | 107.4 | 60.5 | own: 50 to 175 |
 | detector offset, inputs from the loop's own drivers (ps) | bbpd | -4.5 | +1.3 | -8.7 | within ±40 |
-| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.1 | 49.8 | 50.7 | 46 to 54 |
-| supply power at 602.8 MHz, replicas off (mW) | power | 7.81 | | | at most 20 |
+| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.7 | 50.6 | 51.5 | 46 to 54 |
+| supply power at 601.9 MHz, replicas off (mW) | power | 9.52 | | | at most 20 |
 | lock flag held from cycle, settling run | loop | 9 | 9 | 9 | at most 25 |
 | count error, in-lock run (cycles) | loop | 0 | 0 | 0 | 0 |
 | wrong-sign corrections, in-lock run | loop | 0 | 0 | 0 | 0 |
-| largest error over the last five in-lock cycles (ps) | loop | 14.9 | 29.9 | 8.2 | own: at most 200 |
-| settling, model against the settling run (%) | loop | -40.0 | -13.8 | +7.1 | within ±20 |
-| settling, model against the step run (%) | step | -21.4 | -25.0 | +20.0 | within ±20 |
+| largest error over the last five in-lock cycles (ps) | loop | 111.0 | 27.4 | 28.1 | own: at most 200 |
+| settling, model against the settling run (%) | loop | +27.8 | +23.8 | +18.2 | within ±20 |
+| settling, model against the step run (%) | step | -28.6 | 0.0 | +20.0 | within ±20 |
 | relock, worst of the six steps over six mismatch samples (cycles) | model | 11 | 11 | 11 | at most 12 |
 | cold start, reset release to lock at N = 24 (cycles) | model | 2,239 | 2,239 | 2,239 | recorded |
-| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.22 | 8.01 | 6.55 | own: at most 10 |
-| modulator wander, worst of N = 12 and 24 (ps, model) | loop | 11.95 | 12.94 | 11.68 | own: at most 11 |
-| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps, model) | model | 123.9 | 166.2 | 105.9 | own: at most 190 |
+| tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.33 | 7.01 | 7.95 | own: at most 10 |
+| modulator wander, worst of N = 12 and 24 (ps, model) | loop | 12.71 | 12.23 | 12.05 | own: at most 11 |
+| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps, model) | model | 146.3 | 158.4 | 125.0 | own: at most 190 |
 | logic bench failures, Icarus and Verilator | logic | 0 of 21 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
@@ -79,9 +80,9 @@ The main DCO with its banks is drawn by `layout/dco.tcl` (`doc/plots/dco_layout.
 8,862.6 µm² as signoff measures it) and signed off by `signoff run signoff/dco.toml`: Magic's and the kit's DRC
 find no error, the layout matches `build/lvs/dco.spice`, and the range rows run on the extracted netlist
 (capacitance only) at tt, ss and ff. The schematic's legs are the drawn fingers and each of its ring nodes
-carries the drawn node's wire as one capacitor (96.8 fF), so the two agree within 0.3%. Figures of commit
-4079894, the schematic from the dco bench of signoff/rislok.toml and the extracted DCO from the one of
-signoff/dco.toml:
+carries the drawn node's wire as one capacitor (96.8 fF), so the two agree within 0.3%. Figures of the whole sign-off run of commit 3e8ec42, the schematic from the dco
+bench of signoff/rislok.toml and the extracted DCO from the one of signoff/dco.toml, which printed the device
+counts:
 
 | figure | tt schematic / extracted | ss schematic / extracted | ff schematic / extracted | limit (extracted) |
 |---|---|---|---|---|
@@ -99,26 +100,28 @@ band 0 stays at 256.1 MHz at ff, and every pair of bands overlaps by 6.68% or mo
 `doc/notes/dco-floorplan.md`, `doc/notes/dco-layout.md`).
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -28.5 / +17.5 ps
-(bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
+(bbpd, within ±40) and output duty cycle 48.2 / 52.8% (duty, 46 to 54).
 
 The loop locks at every corner. In the settling run the phase sync fires at cycle 5 on the 2 ns start error and
 the flag is set at cycle 9 and held to cycle 40. The in-lock run of rislok_main on transistors gives no count
-error and no wrong-sign correction at any corner, and since the bank's off units are held at the supply its
-error holds: it turns back at cycle 2 at every corner, stays within 28, 30 and 23 ps at tt, ss and ff from
-cycle 3, once the flag is set, and within 14.9, 29.9 and 8.2 ps over the last five cycles (in_lock_peak), where
-the whole run of commit 337077e, before that repair, walked to -197, -486 and -284 ps by cycle 10.
+error and no wrong-sign correction at any corner. At ss and ff its error turns back at cycle 2 and stays within
+44 and 37 ps from cycle 3, once the flag is set, and within 27.4 and 28.1 ps over the last five cycles
+(in_lock_peak). At tt the first correction after the flag overshoots: the error goes from +2.4 ps at cycle 3 to
+-166.3 ps at cycle 4, turns back at cycle 5 and is within 111.0 ps over the last five cycles, against 14.9 ps in
+the whole run of commit af8cf5a before the DCO was resized for its drawn stage; that change is not analysed yet
+(in-lock-tt-swing in `signoff/pending`).
 
 Once the flag is set, the gears rise on the size of the error. A miss of the lock detector's near window (a
 quarter of the lock window) sets the second gear, and sign changes lower it back to the tracking gear. In the
-model on each corner's measured tables, a step of one fine LSB in lock then peaks at 123.9, 166.2 and 105.9 ps
+model on each corner's measured tables, a step of one fine LSB in lock then peaks at 146.3, 158.4 and 125.0 ps
 at tt, ss and ff (hold_excursion, at most 190). Without the near window the same step ran to 612 to 644 ps
 and lost the flag (model on the placeholder tables at tt, a run outside CI; `tests/test_model.py` checks
-that it passes 475 ps). The model agrees with the settling run at ss and ff but not at tt (run 25, model 15), and with the step
-run at ff alone (tt: run 14, model 11; ss: run 20, model 15), so both agreement rows stay open after five recorded
-attempts (the design note on the model agreement). Both figures move by several cycles with the prescaler's
+that it passes 475 ps). On the resized DCO the model agrees with the settling run at ff alone (tt: run 18, model 23; ss: run
+21, model 26; ff: run 22, model 26), and with the step run at ss and ff but not at tt (run 14, model 10), so both
+agreement rows stay open after five recorded attempts (the design note on the model agreement). Both figures move by several cycles with the prescaler's
 phase at the restart, which the held park moved by one ring cycle in the behavioural runs, and with a few tenths
 of a ps of fitted restart skew. The model's wander at N = 12 is over its own row, because one fine step at the slow end of the
-range is still 0.11% of the period.
+range is still about 0.12% of the period.
 
 The model bench measures the main ring, both replicas and the detector on transistors at each corner and
 mismatch sample, then runs the model through the six ratio steps among N = 12, 18 and 24 from a cold start:
@@ -131,42 +134,40 @@ whose moved counts miss by 0.58 to 0.86%. Everything that is not met is listed i
 
 ## Run time
 
-The whole `.ci/run` of commit af8cf5a took 65 minutes of wall time (3,886 s) on this 8-core machine with
-nothing else running: under a minute for the set-up, 48.0 for the benches of the spec check side by side
-(pytest runs beside them, 66 s) and 16.6 for the planted faults, which signoff runs after them. The benches
-printed 335 CPU minutes and the faults' runs 40 more, 375 in all, against the plan's 75 minutes and 450 CPU
-minutes with every check in. The jitter bench, the flow and the extracted DCO are not in yet and are planned at
-45 CPU minutes or more. That leaves room in CPU time (75 minutes) but only 10 minutes of wall time, and the
-extracted DCO will slow the loop bench, which sets the length of the run (bench-budgets in `signoff/pending`).
-The next whole run, of commit 5d27b32 with the same benches, gave the same figures in 68 minutes (4,081 s) and
-407 CPU minutes (loop bench 55 to 64 a corner), so two runs of the same code on this machine differ by about 8%. Every bench prints its own cpu_min, here with every bench and corner sharing the eight cores:
+The whole `.ci/run` of commit 3e8ec42 took 58 minutes of wall time (3,505 s) on this 8-core machine with
+nothing else running: under a minute for the set-up, then the two configurations side by side. The spec check of
+signoff/rislok.toml took 43.1 minutes (2,586 s) and its planted faults, which signoff runs after it, 15.2
+(909 s); signoff/dco.toml took about 17 minutes beside them (its range deck on the extracted DCO 975 s), and
+pytest 69 s. The benches printed 306 CPU minutes (281 for rislok, 25 for the extracted DCO) and the faults'
+runs 36 more, 342 in all, against the plan's 75 minutes and 450 CPU minutes with every check in. The jitter
+bench and the flow are not in yet, and the benches of signoff/rislok.toml do not run the extracted DCO yet
+(dco-in-loop in `signoff/pending`), whose netlist holds six times the schematic's devices. The whole run of
+commit af8cf5a, before the drawn DCO, took 65 minutes and 375 CPU minutes and that of commit 5d27b32 68 and 407,
+so runs of the same code on this machine differ by about 8%; this run's loop bench printed 41 to 48 CPU minutes
+a corner against 50 to 58 there. Every bench prints its own cpu_min, here with every bench and corner sharing
+the eight cores:
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| dco (range and code-step decks) | 1.42 | 1.68 | 2.43 | 3 |
-| counter | 1.42 | 1.58 | 1.75 | 6 |
-| phasesync | 4.78 | 5.29 | 9.00 | 8 |
-| lockdet | 1.67 | 1.58 | 1.75 | 3 |
-| bbpd, corners (30 samples at tt: 0.52 to 0.63 each, 16.6 in all) | 0.62 | 0.65 | 0.63 | 1 a sample |
-| duty, corners (30 samples at tt: 4.3 in all) | 0.12 | 0.10 | 0.19 | 1 a sample |
-| power | 1.95 | | | 5 |
-| fea | 3.74 | 3.87 | 4.52 | 10 |
-| model, nominal (six samples at each corner: 1.66 to 2.50 each) | 1.88 | 1.65 | 1.94 | 2 a sample |
-| loop (fit decks 3.3 to 3.7, settling run 25 to 30, in-lock run 21 to 25) | 52.6 | 50.0 | 58.0 | 30 |
-| step (fit decks 2.9 to 3.6, settling run 15 to 18) | 19.0 | 21.0 | 18.6 | |
-| logic | 1.07 | | | |
-| faults: integral_sign, coarse_msb_weight, coarse_bit5_weight | 1.1 | 5.7 | 32.7 | |
+| dco (range and code-step decks) | 1.42 | 1.33 | 2.37 | 3 |
+| dco of signoff/dco.toml (range deck on the extracted DCO) | 7.55 | 7.41 | 10.14 | |
+| counter | 1.38 | 1.59 | 1.74 | 6 |
+| phasesync | 4.39 | 4.39 | 7.21 | 8 |
+| lockdet | 1.77 | 1.62 | 1.93 | 3 |
+| bbpd, corners (30 samples at tt: 0.53 to 0.67 each, 17.5 in all) | 0.56 | 0.65 | 0.66 | 1 a sample |
+| duty, corners (30 samples at tt: 3.2 in all) | 0.10 | 0.08 | 0.19 | 1 a sample |
+| power | 2.04 | | | 5 |
+| fea | 3.81 | 3.42 | 4.86 | 10 |
+| model, nominal (six samples at each corner: 1.42 to 1.92 each) | 1.34 | 1.39 | 1.61 | 2 a sample |
+| loop (fit decks 2.5 to 2.8, settling run 20.6 to 24.2, in-lock run 17.7 to 21.3) | 44.5 | 41.0 | 48.4 | 30 |
+| step (fit decks 2.2 to 2.8, settling run 11.4 to 12.3) | 14.4 | 14.6 | 14.2 | |
+| logic | 1.05 | | | |
+| faults: integral_sign, coarse_msb_weight, coarse_bit5_weight | 1.1 | 5.0 | 29.9 | |
 
-Since the run of commit cef67c5 (50 minutes, about 310 CPU minutes), the detector bench drives its inputs
-through the loop's own cells and costs ten times as much a run. The model bench runs that deck for every sample,
-and so does the relock fault, which adds 45 CPU minutes and 7 minutes of wall time to the faults. The step
-run now ends once it has settled and held for five cycles (19 to 25 of its 30 cycles), and the fit decks
-measure only the bands that a run uses (3 to 4 of the eight in the loop bench, 2 in the step bench). Those two
-cuts took 13 to 44% off the simulated time of the step bench's settling run, but the loop bench printed more
-than before, because its runs shared the cores with more work (its settling run took 0.90 to 1.06 CPU seconds
-a simulated ns, where the step bench's took 0.82 at tt in the run of commit cef67c5). The loop bench is over its budget at every corner and sets the length of the spec check: 38 to 43
-minutes of wall time, two ngspice runs side by side. The design notes "Loop: run rates of the two-run form" and
-"Loop: where the cost of the two runs goes" give the measurements and the attempts.
+The layout fault of signoff/dco.toml (dco_layout_unit) redraws the layout and fails LVS in 8 s. The loop bench
+is over its budget at every corner and sets the length of the spec check: 30 to 34 minutes of wall time for
+the settling run and 27 to 31 for the in-lock run beside it. The design notes "Loop: run rates of the two-run
+form" and "Loop: where the cost of the two runs goes" give the measurements and the attempts.
 
 ## Getting started
 

@@ -108,36 +108,36 @@ clk_out low; clearing it runs the relock sequence from edge 0.
 
 ## Results
 
-Figures from the whole sign-off run of commit af8cf5a in a clean clone (`CI=true HOME= bash .ci/run`), on the
+Figures from the whole sign-off run of commit 3e8ec42 in a clean clone (`CI=true HOME= bash .ci/run`), on the
 schematic unless a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed
 samples at tt.
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| lowest frequency (MHz, band 0, code 127) | dco | 205.0 | 147.6 | 268.4 | at most 300 |
-| highest frequency (MHz, band 7, code 0) | dco | 958.9 | 712.7 | 1236.0 | at least 600 |
-| smallest band overlap (%) | dco | 7.87 | 6.79 | 8.39 | at least 3 |
-| largest fine step (% of the period) | dco | 0.135 | 0.136 | 0.136 | own: at most 0.12 |
-| smallest fine reach from mid-code (% of the period) | dco | 2.71 | 2.57 | 2.79 | own: at least 2.5 |
-| tenth period after a start at code 0 against the first (%) | dco | +0.027 | +0.028 | +0.019 | own: within ±0.05 |
-| phase kick of fine 31 to 32 and coarse 63 to 64 while running, against an ideal step (ps) | dco | 0.35 | 0.26 | 2.00 | own: at most 3 |
+| lowest frequency (MHz, band 0, code 127) | dco | 193.1 | 142.4 | 256.1 | at most 300 |
+| highest frequency (MHz, band 7, code 0) | dco | 885.2 | 669.7 | 1157.9 | at least 600 |
+| smallest band overlap (%) | dco | 8.21 | 7.92 | 8.46 | at least 3 |
+| largest fine step (% of the period) | dco | 0.133 | 0.136 | 0.133 | own: at most 0.12 |
+| smallest fine reach from mid-code (% of the period) | dco | 2.68 | 2.69 | 2.78 | own: at least 2.5 |
+| tenth period after a start at code 0 against the first (%) | dco | +0.028 | +0.038 | +0.023 | own: within ±0.05 |
+| phase kick of fine 31 to 32 and coarse 63 to 64 while running, against an ideal step (ps) | dco | 0.81 | 0.39 | 2.59 | own: at most 3 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.176 | +0.154 | -0.210 | within ±1 |
-| replica supply within 0.05% of its count mean, after rep_en (ns) | fea | 6.6 | 9.0 | 4.8 | own: at most 40 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.150 | +0.270 | +0.232 | within ±1 |
+| replica supply within 0.05% of its count mean, after rep_en (ns) | fea | 6.6 | 8.8 | 5.0 | own: at most 40 |
 | detector static phase error, inputs through the loop's own drivers and loads (ps) | bbpd | -4.5 | +1.3 | -8.7 | within ±40 |
 | lock window at M = 8 (ps) | lockdet | 503.9 | 658.2 | 396.5 | own: at least 350 |
 | near window at M = 8, half-width (ps) | lockdet | 79.1 | 107.4 | 60.5 | own: 50 to 175 |
 | near-window edges, fb early and fb late (ps) | lockdet | -83.0, +75.2 | -118.2, +96.7 | -43.9, +77.1 | |
-| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.1 | 49.8 | 50.7 | 46 to 54 |
-| narrowest pulse at stop and restart (% of half period) | phasesync | 94.7 | 98.3 | 91.6 | own: at least 80 |
-| first feedback edge after restart against the matched reference, worst of three codes (ps) | phasesync | +18.6 | +14.1 | +12.1 | own: within ±50 |
-| first four periods after a restart on a word that settled after run rose, against the same word held (%) | phasesync | -0.002 | -0.002 | -0.005 | own: within ±0.1 |
-| supply power, ring at 602.8 MHz, replicas off, 500 fF load (mW) | power | 7.81 | | | at most 20 (tt) |
+| output duty cycle at 600 MHz into 500 fF (%) | duty | 50.7 | 50.6 | 51.5 | 46 to 54 |
+| narrowest pulse at stop and restart (% of half period) | phasesync | 92.7 | 95.7 | 89.7 | own: at least 80 |
+| first feedback edge after restart against the matched reference, worst of three codes (ps) | phasesync | +20.1 | +8.1 | +18.4 | own: within ±50 |
+| first four periods after a restart on a word that settled after run rose, against the same word held (%) | phasesync | -0.001 | -0.002 | -0.001 | own: within ±0.1 |
+| supply power, ring at 601.9 MHz, replicas off, 500 fF load (mW) | power | 9.52 | | | at most 20 (tt) |
 | logic bench failures, Icarus and Verilator | logic | 0 of 21 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
 Mismatch rows, 30 fixed-seed samples at tt, mean plus and minus three sigma: detector offset -28.5 / +17.5 ps
-(bbpd, within ±40) and output duty cycle 47.6 / 52.5% (duty, 46 to 54).
+(bbpd, within ±40) and output duty cycle 48.2 / 52.8% (duty, 46 to 54).
 
 ### Drawn DCO
 
