@@ -80,7 +80,8 @@ The main DCO with its banks is drawn by `layout/dco.tcl` (`doc/plots/dco_layout.
 8,862.6 µm² as signoff measures it) and signed off by `signoff run signoff/dco.toml`: Magic's and the kit's DRC
 find no error, the layout matches `build/lvs/dco.spice`, and the range rows run on the extracted netlist
 (capacitance only) at tt, ss and ff. The schematic's legs are the drawn fingers and each of its ring nodes
-carries the drawn node's wire as one capacitor (96.8 fF), so the two agree within 0.3%. Figures of the whole sign-off run of commit 3e8ec42, the schematic from the dco
+carries the drawn node's wire as one capacitor (96.8 fF), so their frequencies agree within 0.3% and
+their overlaps within 0.4 of a percentage point. Figures of the whole sign-off run of commit 3e8ec42, the schematic from the dco
 bench of signoff/rislok.toml and the extracted DCO from the one of signoff/dco.toml, which printed the device
 counts:
 

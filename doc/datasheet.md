@@ -170,7 +170,8 @@ plan of 8 + 2, 4 and 10 legs and units of 1.30 µm (coarse) and 0.60 µm (fine),
 885.2, 669.7 and 1157.9 MHz at tt, ss and ff and 666.9 MHz at ss and -40 C (a crossing run outside CI), above
 the plan's 650 and 630 MHz; the bottom of band 0 at full code is 256.1 MHz at ff (at most 280), and the
 smallest overlap is 7.92% at ss and 6.68% at ss and -40 C (dco bench runs of commit 4079894). The extracted
-layout gives the same within 0.3% (Drawn DCO above). The fine bank has six bits. Its unit is sized for the
+layout gives frequencies within 0.3% of these and overlaps within 0.4 of a percentage point (Drawn DCO
+above). The fine bank has six bits. Its unit is sized for the
 reach, and because a fixed unit changes its share of the period by about 1.5 times over the bands and corners,
 the step is 0.133 to 0.136%, over the 0.12% of its own row; a seventh bit would meet both rows. Each code line
 has its own two-stage driver sized to its load, so a change of fine 31 to 32 or coarse 63 to 64 while the ring

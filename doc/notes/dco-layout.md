@@ -99,8 +99,8 @@ is labelled on metal in the top cell.
 
 The figures of this section come from commit 2d9a684 (run folder /work/runs/layout3, where tries.txt lists every
 step and nodes.txt the commands), except the last column and the device counts, which are the final sizes of
-commit 4079894 (2.8/1.4 µm legs, units of 1.30 and 0.60 µm). Magic's full DRC finds nothing in `dco`, and
-`signoff run signoff/dco.toml` passes at both.
+commit 4079894 (2.8/1.4 µm legs, units of 1.30 and 0.60 µm). Magic's full DRC finds nothing in `dco` at either commit; `signoff run signoff/dco.toml
+--only drc,lvs,pex` passes at 2d9a684, and the whole `signoff run signoff/dco.toml` at 4079894.
 
 The extracted ring node carries the wire capacitance below, summed over every capacitor that touches it in
 `signoff extract`. A node's total is its own stage's leg block and spine, the next stage's input and the route
