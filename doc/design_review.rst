@@ -496,3 +496,9 @@ their figures are from the whole sign-off run of commit af8cf5a.
        switches on the restarting edge.
      - cocotb ``estimate_word_held_over_restart`` (fails on the old logic on both simulators); ``phasesync``
        restart_code row
+   * - V17
+     - moderate
+     - No logic output drives n[4:0]; a divider fed from register 0 divides by a refused ratio while the loop
+       keeps the old one.
+     - The datasheet's Ports row for n[4:0] gives the pins' source and the refused case.
+     - no test: datasheet, Ports

@@ -23,7 +23,8 @@ as well, and every other block is on its schematic. Corners are tt (1.8 V, 25 C)
 | band[2:0], coarse[6:0], fine[5:0] | in (from the logic) | DCO codes, coarse and fine latched together on sdm_clk; the latch is open while the phase sync holds the ring stopped |
 | rep_en, rep_band[2:0] | in | replica supply and band; replica L at coarse 127, replica H at 0 |
 | run | in | phase-sync request, driven on the falling reference edge: low stops the ring after a whole phase, high restarts it on the next rising reference edge |
-| n[4:0], m[3:0] | in | ratio N and lock-detector buffer count M |
+| n[4:0] | in | ratio N for the divider. The logic has no output for it, so it carries the value written to register 0 from the reference edge that takes the write, and returns to the previous ratio when that write raises cal_fail. A ratio written while the status state reads 1 (relocking) is entered by the logic only on its first edge back in tracking, so write N in tracking, parked or calibrating |
+| m[3:0] | in | lock-detector buffer count M, from the logic's lock_m |
 | early, in_window, in_near | out | detector results, valid after each reference edge |
 | fb | out | divider output, sampled by the logic on sdm_clk to place its strobe |
 | clk_ref, sdm_clk | out | buffered reference for the logic, ring/4 for the modulator |
@@ -95,7 +96,7 @@ After reset the logic calibrates the rings once. For each band it counts the mai
 with the fine bank at mid-code, and at coarse 64 with fine 0, and both replicas, each over 64 reference periods.
 From these counts it keeps kL and kH, the coarse/fine step ratio, the mid-code bow and the period ratios
 between adjacent bands, and it fills the band table with the band in which 40N sits deepest for each N. A ratio
-that no band holds raises cal_fail and is never entered. The cold start takes 2,228 reference cycles (89 us). A
+that no band holds raises cal_fail and is never entered: the loop stays on the old ratio while register 0 reads back the refused one. The cold start takes 2,228 reference cycles (89 us). A
 strap input, cal_bypass, skips it and starts from preset codes; the transistor loop benches use that path.
 
 When an estimate finds 40N outside its stored band, the logic scales the counts just taken to the adjacent band
