@@ -135,7 +135,7 @@ whose moved counts miss by 0.58 to 0.86%. Everything that is not met is listed i
 
 ## Run time
 
-The whole `.ci/run` of commit 3e8ec42 took 58 minutes of wall time (3,505 s) on this 8-core machine with
+The whole `.ci/run` of commit 3e8ec42 took 58 minutes of wall time (3,505 s) on an 8-core machine with
 nothing else running: under a minute for the set-up, then the two configurations side by side. The spec check of
 signoff/rislok.toml took 43.1 minutes (2,586 s) and its planted faults, which signoff runs after it, 15.2
 (909 s); signoff/dco.toml took about 17 minutes beside them (its range deck on the extracted DCO 975 s), and
@@ -144,7 +144,7 @@ runs 36 more, 342 in all, against the plan's 75 minutes and 450 CPU minutes with
 bench and the flow are not in yet, and the benches of signoff/rislok.toml do not run the extracted DCO yet
 (dco-in-loop in `signoff/pending`), whose netlist holds six times the schematic's devices. The whole run of
 commit af8cf5a, before the drawn DCO, took 65 minutes and 375 CPU minutes and that of commit 5d27b32 68 and 407,
-so runs of the same code on this machine differ by about 8%; this run's loop bench printed 41 to 48 CPU minutes
+so runs of the same code on that machine differ by about 8%; this run's loop bench printed 41 to 48 CPU minutes
 a corner against 50 to 58 there. Every bench prints its own cpu_min, here with every bench and corner sharing
 the eight cores:
 
@@ -164,6 +164,9 @@ the eight cores:
 | step (fit decks 2.2 to 2.8, settling run 11.4 to 12.3) | 14.4 | 14.6 | 14.2 | |
 | logic | 1.05 | | | |
 | faults: integral_sign, coarse_msb_weight, coarse_bit5_weight | 1.1 | 5.0 | 29.9 | |
+
+The benches' time-outs are minutes of wall time: on a host 2.3 to 2.5 times slower a core the whole run of
+commit 2ec9197 took 140 minutes and two benches ran past them (bench-budgets in `signoff/pending`).
 
 The layout fault of signoff/dco.toml (dco_layout_unit) redraws the layout and fails LVS in 8 s. The loop bench
 is over its budget at every corner and sets the length of the spec check: 30 to 34 minutes of wall time for
