@@ -96,8 +96,9 @@ After reset the logic calibrates the rings once. For each band it counts the mai
 with the fine bank at mid-code, and at coarse 64 with fine 0, and both replicas, each over 64 reference periods.
 From these counts it keeps kL and kH, the coarse/fine step ratio, the mid-code bow and the period ratios
 between adjacent bands, and it fills the band table with the band in which 40N sits deepest for each N. A ratio
-that no band holds raises cal_fail and is never entered: the loop stays on the old ratio while register 0 reads back the refused one. The cold start takes 2,228 reference cycles (89 us). A
-strap input, cal_bypass, skips it and starts from preset codes; the transistor loop benches use that path.
+that no band holds raises cal_fail and is never entered: the loop stays on the old ratio while register 0 reads
+back the refused one. The cold start takes 2,228 reference cycles (89 us). A strap input, cal_bypass, skips it
+and starts from preset codes; the transistor loop benches use that path.
 
 When an estimate finds 40N outside its stored band, the logic scales the counts just taken to the adjacent band
 by the stored ratios and divides there, one band an edge, without a second count; each step moves the restart
