@@ -9,7 +9,6 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-.param skew=0
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
@@ -21,7 +20,7 @@ vm3 m3 0 {vdd}
 
 * one reference edge, fb up to 1 ns either side of it
 vref ref_src 0 PULSE(0 {vdd} 1.1n 200p 200p 10n 100n)
-vfb fb_src 0 PULSE(0 {vdd} {1.1n+skew} 200p 200p 10n 100n)
+vfb fb_src 0 PULSE(0 {vdd} 1.1n 200p 200p 10n 100n)
 rref ref_src ref_drv 50
 rfb fb_src fb_drv 50
 xdref vdd vss ref_drv ref_m edge_driver
@@ -39,6 +38,10 @@ cnear in_near vss 5f
 
 .option method=trap
 .control
+set num_threads=1
+
+* fb moves by alter on its source, because alterparam needs a reset, which took half of each run
+let supply = @vsup[dc]
 
 * Each search records whether it saw both answers, so that an edge outside the searched
 * range gives no window rather than the end of the range. The record is a shell variable, because a
@@ -56,8 +59,8 @@ let seen_out = 0
 let step = 0
 while step < 8
   let mid = ($lo + $hi) / 2
-  alterparam skew = $&mid
-  reset
+  let fb_at = 1.1e-9 + mid
+  alter @vfb[pulse] = [ 0 $&supply $&fb_at 200e-12 200e-12 10e-9 100e-9 ]
   tran 5p 3.95n
   let vhalf = v(vdd)[0] / 2
   meas tran w_end find v(in_window) at=3.9n
@@ -83,8 +86,8 @@ let seen_out = 0
 let step = 0
 while step < 8
   let mid = ($lo + $hi) / 2
-  alterparam skew = $&mid
-  reset
+  let fb_at = 1.1e-9 + mid
+  alter @vfb[pulse] = [ 0 $&supply $&fb_at 200e-12 200e-12 10e-9 100e-9 ]
   tran 5p 3.95n
   let vhalf = v(vdd)[0] / 2
   meas tran w_end find v(in_window) at=3.9n
@@ -111,8 +114,8 @@ let seen_out = 0
 let step = 0
 while step < 8
   let mid = ($lo + $hi) / 2
-  alterparam skew = $&mid
-  reset
+  let fb_at = 1.1e-9 + mid
+  alter @vfb[pulse] = [ 0 $&supply $&fb_at 200e-12 200e-12 10e-9 100e-9 ]
   tran 5p 2.95n
   let vhalf = v(vdd)[0] / 2
   meas tran n_end find v(in_near) at=2.9n
@@ -138,8 +141,8 @@ let seen_out = 0
 let step = 0
 while step < 8
   let mid = ($lo + $hi) / 2
-  alterparam skew = $&mid
-  reset
+  let fb_at = 1.1e-9 + mid
+  alter @vfb[pulse] = [ 0 $&supply $&fb_at 200e-12 200e-12 10e-9 100e-9 ]
   tran 5p 2.95n
   let vhalf = v(vdd)[0] / 2
   meas tran n_end find v(in_near) at=2.9n

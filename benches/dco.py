@@ -16,6 +16,7 @@ from model import codestep  # noqa: E402
 DECKS = ('dco.sp', 'dco_step.sp')
 RANGE_DECK = 'dco.sp'
 DCO_SOURCE = '.include $ROOT/spice/dco.spice'
+RANGE_ONLY = (('set start_runs = 1', 'set start_runs = 0'),)
 KIT_DEVICE = re.compile(r'sky130_fd_pr__\w+', re.IGNORECASE)
 FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])')
 ERROR_LINE = re.compile(r'^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|source stepping failed|'
@@ -26,10 +27,11 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(path, header, netlist, source=None):
+def deck_text(path, header, netlist, source=None, settings=()):
     """The deck as written, behind the corner's models and cells, with $ROOT resolved.
 
-    source replaces the deck's include of spice/dco.spice, for a run on a netlist that holds dco itself."""
+    source replaces the deck's include of spice/dco.spice, for a run on a netlist that holds dco itself, and
+    settings are (line, replacement) pairs, each of whose lines the deck must hold exactly once."""
     if not path.is_file():
         raise BenchError(f'{path} is missing')
     lines = path.read_text().splitlines()
@@ -40,6 +42,10 @@ def deck_text(path, header, netlist, source=None):
         if DCO_SOURCE not in body:
             raise BenchError(f'{path} has no line "{DCO_SOURCE}" to replace')
         body = [source if line == DCO_SOURCE else line for line in body]
+    for line, replacement in settings:
+        if body.count(line) != 1:
+            raise BenchError(f'{path} has {body.count(line)} lines "{line}" where one is expected')
+        body = [replacement if each == line else each for each in body]
     body = '\n'.join(body).replace('$ROOT', str(ROOT))
     return f'{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n'
 
@@ -112,10 +118,10 @@ def device_count(text, cell='dco'):
     return count(cell.lower(), frozenset())
 
 
-def run_deck(name, workdir, header, netlist, source=None):
+def run_deck(name, workdir, header, netlist, source=None, settings=()):
     """Runs one deck in workdir and returns its log; an ngspice error or a non-zero exit is a failure."""
     deck = workdir / name
-    deck.write_text(deck_text(ROOT / 'benches' / name, header, netlist, source))
+    deck.write_text(deck_text(ROOT / 'benches' / name, header, netlist, source, settings))
     log = deck.with_suffix('.log')
     with log.open('w') as handle:
         result = subprocess.run(['ngspice', '-b', deck.name], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
@@ -176,7 +182,8 @@ def main(argv=None):
     # The drawn DCO comes from the netlist in place of spice/dco.spice's; its wrapper, header and the deck's
     # loads stay schematic.
     if args.range:
-        found = figures(run_deck(RANGE_DECK, workdir, header, netlist, range_source(workdir, netlist, args.leaves)))
+        found = figures(run_deck(RANGE_DECK, workdir, header, netlist, range_source(workdir, netlist, args.leaves),
+                                 RANGE_ONLY))
         if not found:
             raise BenchError(f'{RANGE_DECK} printed no figure')
         print('\n'.join(f'{key} = {value:.6g}' for key, value in found))

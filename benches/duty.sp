@@ -54,6 +54,7 @@ xl4p p4 vddl l4n vddl sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
 .option method=trap
 
 .control
+set num_threads=1
 
 * Codes change by alter on the sources, with no reset in between. Vectors that live across runs are
 * made before the first run, in the constant plot, because a vector made later belongs to the plot of

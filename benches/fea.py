@@ -53,7 +53,9 @@ SUPPLY_DRIFT = 0.005
 # figure rests on takes its step from its own expected period. A uniform bias cancels in the estimate.
 STEPS_PER_CYCLE = 50
 STEP_SPREAD = 0.06
-PROBE_STEP = 10e-12
+# A probe only sets the steps of later runs. At 20 ps in place of 10 the model bench's band deck (tt, sample 1)
+# took 28% less cpu and its judged periods moved by at most 7 parts in 100,000.
+PROBE_STEP = 20e-12
 PROBE_STOP = 10e-9
 # span of band 7 at tt, for a first step where no probe has run
 SPAN_GUESS = 1.35
@@ -247,9 +249,11 @@ def stop_time(start, window=WINDOW):
 
 def deck(title, includes, circuit, runs, sources, probes, threshold, start, window=WINDOW, supplies=()):
     """One deck, one ngspice run: every run is a fresh operating point at its codes and a transient.
+    KLU took 15% less cpu than the default solver on the model bench's band and replica decks (tt, sample 1),
+    with the same periods to six digits.
     Each run's first period after the window start is kept as fea_period_NAME for later steps."""
     lines = [f'* {title}'] + [f'.include {path}' for path in includes] + circuit
-    lines += ['.options method=trap', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
+    lines += ['.options method=trap klu', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
               f'save {" ".join([*probes, *supplies])}']
     edge = f'{probes[0]} VAL={threshold:.4g} TD={start:.4e}'
     for run in runs:
@@ -273,7 +277,7 @@ def deck(title, includes, circuit, runs, sources, probes, threshold, start, wind
 def supply_deck(title, includes, circuit, run, sources, probes):
     """One coarse run of the replica supplies and rings from the operating point into the count."""
     lines = [f'* {title}'] + [f'.include {path}' for path in includes] + circuit
-    lines += ['.options method=trap', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
+    lines += ['.options method=trap klu', '.control', 'set num_threads=1', 'set wr_singlescale', 'option numdgt=12',
               f'save {" ".join(probes)}']
     lines += [f'alter {source} dc = {value:.4g}' for source, value in sources(run)]
     lines += [f'let fea_step = {SUPPLY_STEP:.4e}', f'tran $&fea_step {SUPPLY_STOP:.4e} 0 $&fea_step',

@@ -37,6 +37,12 @@ STEPS = [(a, b) for a in RATIOS for b in RATIOS if a != b]
 CYCLES = 40
 NEVER = CYCLES + 1                 # printed for a step whose flag is not held at the end of the run
 SKEWS = (-50e-12, 0.0, 50e-12)     # the restart_skew row's bounds
+# Detector search, narrower than the bbpd bench's 150 ps either side in ten halvings. We take the offset to 1 ps
+# in 8 runs of the deck against 11, because that deck was over two fifths of this bench's time. The bbpd
+# bench's mismatch samples lay within -28.5 and +17.5 ps (whole run of commit af8cf5a), and a threshold at the
+# end of the range fails the bench.
+DETECTOR_SEARCH = 64e-12
+DETECTOR_HALVINGS = 7
 
 # Main ring: every run starts parked and is counted over one window with a reference edge in its middle.
 # The window holds two edges of a 4.1 ns ring. The slowest picked band reaches 3.6 to 3.9 ns at coarse T.
@@ -147,7 +153,14 @@ def worst_relock(results):
 
 
 def bbpd_offset(text):
+    """Detector offset (s) from the search's output. Where the search also prints its threshold, a threshold
+    within one resolution of the searched range's end is a threshold beyond it, and fails."""
     values = measure.printed_values(text, ['offset_ps'])
+    if 'threshold_ps' in text:
+        threshold = measure.printed_values(text, ['threshold_ps'])['threshold_ps'] * 1e-12
+        if abs(threshold) > DETECTOR_SEARCH - 2 * DETECTOR_SEARCH / 2 ** DETECTOR_HALVINGS:
+            raise ValueError(f'detector threshold {threshold * 1e12:+.1f} ps at the end of the searched '
+                             f'+-{DETECTOR_SEARCH * 1e12:.0f} ps')
     return values['offset_ps'] * 1e-12
 
 
@@ -258,11 +271,25 @@ def settle_figure(settles):
     return latest
 
 
+def detector_search(text):
+    """Lines of the bbpd bench's deck with the model's narrower search, which also prints its threshold."""
+    lines = [line for line in text.splitlines() if 'cpu_min.sh' not in line]
+    narrower = {'set lo = -150e-12': f'set lo = -{DETECTOR_SEARCH:.4e}',
+                'set hi = 150e-12': f'set hi = {DETECTOR_SEARCH:.4e}',
+                'while step < 11': f'while step < {DETECTOR_HALVINGS + 1}',
+                'print offset_ps': 'print offset_ps\nlet threshold_ps = threshold * 1e12\nprint threshold_ps'}
+    for old, new in narrower.items():
+        found = [k for k, line in enumerate(lines) if line.strip() == old]
+        if len(found) != 1:
+            raise BenchError(f'benches/bbpd.sp has {len(found)} lines "{old}" where the model\'s search expects one')
+        lines[found[0]] = new
+    return lines
+
+
 def run_bbpd(env):
     """The detector's threshold search of benches/bbpd.sp on this corner's models and cells."""
     workdir = env['workdir']
-    lines = (ROOT / 'benches' / 'bbpd.sp').read_text().replace('$ROOT', str(ROOT)).splitlines()
-    lines = [line for line in lines if 'cpu_min.sh' not in line]
+    lines = detector_search((ROOT / 'benches' / 'bbpd.sp').read_text().replace('$ROOT', str(ROOT)))
     lines[1:1] = [f'.include {env["header"]}', f'.include {env["netlist"]}']
     path = workdir / 'bbpd.sp'
     path.write_text('\n'.join(lines) + '\n')

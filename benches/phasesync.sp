@@ -103,7 +103,8 @@ xrml vdd vss ref_m rml div_inv m=3
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/banklatch.spice
 
-.options method=trap
+* KLU: 15% less cpu than the default solver at tt, figures equal to four digits
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -92,7 +92,7 @@ def main_deck(includes, ports, clock_load, threshold):
     lines.append(f'crep clk_ref 0 {clock_load:.4e}')
 
     start = REF_START + SETTLE
-    lines += ['.option method=trap klu', '.control', f'tran {STEP:.3e} {stop:.4e} uic',
+    lines += ['.option method=trap klu', '.control', 'set num_threads=1', f'tran {STEP:.3e} {stop:.4e} uic',
               f'meas tran supply_current avg i(vsup) from={start:.4e} to={stop:.4e}',
               f'meas tran supply_volts avg v(vdd) from={start:.4e} to={stop:.4e}',
               f'meas tran ring_first when v(xmain.p0)={threshold:.4f} rise=5',
@@ -123,7 +123,7 @@ def replica_deck(includes, ports):
     lines.append(f'xrep {" ".join(ports)} rislok_replicas')
     lines += output_loads(ports, ('vdd', 'vss', 'clk_ref', 'rep_en'))
 
-    lines += ['.option method=trap klu', '.control', f'tran 50p {stop:.4e} uic',
+    lines += ['.option method=trap klu', '.control', 'set num_threads=1', f'tran 50p {stop:.4e} uic',
               f'meas tran supply_current avg i(vsup) from={start:.4e} to={stop:.4e}',
               f'meas tran supply_volts avg v(vdd) from={start:.4e} to={stop:.4e}',
               f'meas tran clock_charge integ i(vsense) from={start:.4e} to={edge + REF_PERIOD / 4:.4e}',

@@ -205,6 +205,7 @@ def test_range_mode_runs_the_range_deck_alone_on_the_given_dco(tmp_path):
     assert not (work / 'dco_step.sp').exists()
 
     deck = (work / 'dco.sp').read_text()
+    assert 'set start_runs = 0' in deck.splitlines() and 'set start_runs = 1' not in deck
     assert deck.splitlines()[2] == f'.include {tmp_path / "cells.spice"}'
     assert 'spice/dco.spice' not in deck
     assert f'.include {work / "dco_wrapper.spice"}' in deck
@@ -232,3 +233,15 @@ def test_range_mode_ngspice_error_fails(tmp_path):
     done, _ = run_range(tmp_path, {'dco.sp': RANGE_LOG + 'Error: unknown subckt: xdco.xhead\n'})
     assert done.returncode != 0
     assert 'fmin_mhz' not in done.stdout
+
+
+def test_range_mode_on_a_deck_without_the_start_setting_fails(tmp_path):
+    deck = tmp_path / 'dco.sp'
+    deck.write_text((ROOT / 'benches' / 'dco.sp').read_text().replace('set start_runs = 1', 'set start_runs=1'))
+    with pytest.raises(dco.BenchError):
+        dco.deck_text(deck, 'h.spice', 'n.spice', settings=dco.RANGE_ONLY)
+
+
+def test_schematic_decks_keep_the_start_runs():
+    deck = dco.deck_text(ROOT / 'benches' / 'dco.sp', 'h.spice', 'n.spice')
+    assert 'set start_runs = 1' in deck.splitlines()

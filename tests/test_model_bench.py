@@ -129,6 +129,33 @@ def test_missing_detector_offset_fails(text):
         bench.bbpd_offset(text)
 
 
+@pytest.mark.parametrize('threshold', [63.5, -63.5])
+def test_detector_threshold_at_the_end_of_the_search_fails(threshold):
+    text = f'offset_ps = {threshold + 1.0}\nthreshold_ps = {threshold}\n'
+    with pytest.raises(ValueError):
+        bench.bbpd_offset(text)
+
+
+@pytest.mark.parametrize('threshold', [-12.5, 30.5])
+def test_detector_threshold_inside_the_search_gives_the_offset(threshold):
+    text = f'offset_ps = {threshold - 2.0}\nthreshold_ps = {threshold}\n'
+    assert bench.bbpd_offset(text) == pytest.approx((threshold - 2.0) * 1e-12)
+
+
+def test_model_search_narrows_the_bbpd_deck():
+    text = (bench.ROOT / 'benches' / 'bbpd.sp').read_text()
+    lines = [line.strip() for line in '\n'.join(bench.detector_search(text)).splitlines()]
+    assert 'set lo = -6.4000e-11' in lines and 'set hi = 6.4000e-11' in lines
+    assert 'while step < 8' in lines and 'print threshold_ps' in lines
+    assert not any('cpu_min.sh' in line for line in lines)
+
+
+def test_model_search_on_a_changed_deck_fails():
+    text = (bench.ROOT / 'benches' / 'bbpd.sp').read_text().replace('while step < 11', 'while step < 12')
+    with pytest.raises(bench.BenchError):
+        bench.detector_search(text)
+
+
 # bands asked for outside CI
 
 def test_band_list_reads_commas_and_spaces():
