@@ -502,3 +502,10 @@ their figures are from the whole sign-off run of commit af8cf5a.
        keeps the old one.
      - The datasheet's Ports row for n[4:0] gives the pins' source and the refused case.
      - no test: datasheet, Ports
+   * - V18
+     - moderate
+     - On an 8-core host 2.3 to 2.5 times slower a core the whole CI run took 140 minutes, past its 120-minute
+       stop.
+     - Cheaper decks (note "CI: the whole run past its stop on a slower host"): 106 minutes there, still over
+       the plan's 75.
+     - whole CI run of commit 3888a3e; ``bench-budgets`` in ``signoff/pending``

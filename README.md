@@ -30,10 +30,10 @@ Analog blocks are transistor-level: xschem leaf cells in `xschem/`, one SPICE su
 
 ## Results
 
-Figures from the whole sign-off run of commit 3e8ec42 in a clean clone with an empty HOME (`CI=true HOME= bash
+Figures from the whole sign-off run of commit 3888a3e in a clean clone with an empty HOME (`CI=true HOME= bash
 .ci/run`, which runs pytest and `signoff run` of signoff/rislok.toml and signoff/dco.toml side by side). The
 drawn DCO ended in SIGNOFF PASS and the whole IP in SIGNOFF OPEN: every failing row is on `signoff/pending`,
-the four planted faults were caught, and pytest passed 547 tests with 7 listed misses. Block figures are on the
+the four planted faults were caught, and pytest passed 555 tests with 7 listed misses. Block figures are on the
 schematic (transistors with junction areas and the wire of the drawn stage on the ring nodes); the DCO's range
 is also given on its extracted layout (Drawn DCO below). The loop rows name their run: the settling run has a behavioural ring, prescaler and
 divider fitted to transistor decks at the corner, with every block that acts at the reference rate on
@@ -49,7 +49,7 @@ period lines fitted at the corner. The datasheet (`doc/datasheet.md`) explains e
 | fine reach from mid-code, smallest (% of the period) | dco | 2.68 | 2.69 | 2.78 | own: at least 2.5 |
 | tenth period after a start at code 0 against the first (%) | dco | +0.028 | +0.038 | +0.023 | own: within ±0.05 |
 | phase kick of a code step while running, fine 31 to 32 and coarse 63 to 64 (ps) | dco | 0.81 | 0.39 | 2.59 | own: at most 3 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.150 | +0.270 | +0.232 | within ±1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.143 | +0.270 | +0.229 | within ±1 |
 | replica supply within 0.05% after rep_en (ns) | fea | 6.6 | 8.8 | 5.0 | own: at most 40 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
 | restart skew, worst over three codes (ps) | phasesync | +20.1 | +8.1 | +18.4 | own: within ±50 |
@@ -70,7 +70,7 @@ period lines fitted at the corner. The datasheet (`doc/datasheet.md`) explains e
 | cold start, reset release to lock at N = 24 (cycles) | model | 2,239 | 2,239 | 2,239 | recorded |
 | tracking limit cycle, worst of N = 12 and 24 (ps, model) | loop | 7.33 | 7.01 | 7.95 | own: at most 10 |
 | modulator wander, worst of N = 12 and 24 (ps, model) | loop | 12.71 | 12.23 | 12.05 | own: at most 11 |
-| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps, model) | model | 146.3 | 158.4 | 125.0 | own: at most 190 |
+| peak error after a step of one fine LSB in lock, worst of N = 12 and 24 (ps, model) | model | 139.1 | 162.6 | 137.4 | own: at most 190 |
 | logic bench failures, Icarus and Verilator | logic | 0 of 21 on each | | | 0 |
 | unknown output bits after reset (Icarus) | logic | 0 | | | 0 |
 
@@ -81,7 +81,8 @@ The main DCO with its banks is drawn by `layout/dco.tcl` (`doc/plots/dco_layout.
 find no error, the layout matches `build/lvs/dco.spice`, and the range rows run on the extracted netlist
 (capacitance only) at tt, ss and ff. The schematic's legs are the drawn fingers and each of its ring nodes
 carries the drawn node's wire as one capacitor (96.8 fF), so their frequencies agree within 0.3% and
-their overlaps within 0.4 of a percentage point. Figures of the whole sign-off run of commit 3e8ec42, the schematic from the dco
+their overlaps within 0.4 of a percentage point. Figures of the whole sign-off runs of commits 3e8ec42 and 3888a3e,
+which gave the same figures, the schematic from the dco
 bench of signoff/rislok.toml and the extracted DCO from the one of signoff/dco.toml, which printed the device
 counts:
 
@@ -114,9 +115,10 @@ the whole run of commit af8cf5a before the DCO was resized for its drawn stage; 
 
 Once the flag is set, the gears rise on the size of the error. A miss of the lock detector's near window (a
 quarter of the lock window) sets the second gear, and sign changes lower it back to the tracking gear. In the
-model on each corner's measured tables, a step of one fine LSB in lock then peaks at 146.3, 158.4 and 125.0 ps
-at tt, ss and ff (hold_excursion, at most 190). Without the near window the same step ran to 612 to 644 ps
-and lost the flag (model on the placeholder tables at tt, a run outside CI; `tests/test_model.py` checks
+model on each corner's measured tables, a step of one fine LSB in lock then peaks at 139.1, 162.6 and 137.4 ps
+at tt, ss and ff (hold_excursion, at most 190). The figure moves by about 10 ps with changes of at most 7 parts
+in 100,000 in those tables (note "CI: the whole run past its stop on a slower host"). Without the near
+window the same step ran to 612 to 644 ps and lost the flag (model on the placeholder tables at tt, a run outside CI; `tests/test_model.py` checks
 that it passes 475 ps). On the resized DCO the model agrees with the settling run at ff alone (tt: run 18, model 23; ss: run
 21, model 26; ff: run 22, model 26), and with the step run at ss and ff but not at tt (run 14, model 10), so both
 agreement rows stay open after five recorded attempts (the design note on the model agreement). Both figures move by several cycles with the prescaler's
@@ -165,8 +167,17 @@ the eight cores:
 | logic | 1.05 | | | |
 | faults: integral_sign, coarse_msb_weight, coarse_bit5_weight | 1.1 | 5.0 | 29.9 | |
 
-The benches' time-outs are minutes of wall time: on a host 2.3 to 2.5 times slower a core the whole run of
-commit 2ec9197 took 140 minutes and two benches ran past them (bench-budgets in `signoff/pending`).
+On an 8-core host 2.3 to 2.5 times slower a core the whole run of commit 2ec9197 took 140 minutes, past CI's
+stop at 120, and two benches ran past their wall time-outs. The cuts of the note "CI: the whole run past its
+stop on a slower host" followed, and the whole run of commit 3888a3e on an 8-core host of the same kind took
+106 minutes (6,361 s): the spec check of signoff/rislok.toml 83.4 minutes (5,005 s), its faults 22.4 (1,342 s),
+and beside them signoff/dco.toml (its spec check 909 s) and pytest (218 s). The benches printed 682 CPU minutes
+(602 for rislok, 24 for the extracted DCO, 56 for the faults' runs) against at least 799 before. Per corner at
+tt, ss and ff the loop bench printed 92.8, 85.2 and 101.8 (settling run 50.1, 44.6 and 54.8, in-lock run 37.2,
+35.3 and 41.0), the step bench 30.6 to 31.4, fea 8.0 to 10.8, phasesync 7.2 to 10.1, lockdet 4.6 to 5.3 and
+the extracted range deck 7.2 to 9.7; a model run took 2.8 to 4.1 and a bbpd sample 1.5 to 1.8. On that host
+the run is still over the plan's 75 minutes and 450 CPU minutes (bench-budgets in `signoff/pending`), and the
+loop bench at ff, 82 minutes of wall time, sets its length.
 
 The layout fault of signoff/dco.toml (dco_layout_unit) redraws the layout and fails LVS in 8 s. The loop bench
 is over its budget at every corner and sets the length of the spec check: 30 to 34 minutes of wall time for
@@ -214,7 +225,8 @@ targets of the drawn DCO are these:
 The legs are written out because signoff's LVS, like netgen, takes `m` on a subcircuit call as that many copies
 with inner nodes of their own, where ngspice shares the inner nodes and the drawing does too. `signoff/dco.toml`
 holds the drawn DCO to its range rows, with the range deck of the dco bench (`benches/dco.py --range`) run on
-the extracted netlist.
+the extracted netlist. That run leaves out the start runs of bands 0 and 7, whose drift is a row of the
+schematic alone.
 
 One bench at one corner, while designing:
 

@@ -110,7 +110,7 @@ clk_out low; clearing it runs the relock sequence from edge 0.
 
 ## Results
 
-Figures from the whole sign-off run of commit 3e8ec42 in a clean clone (`CI=true HOME= bash .ci/run`), on the
+Figures from the whole sign-off run of commit 3888a3e in a clean clone (`CI=true HOME= bash .ci/run`), on the
 schematic unless a row says otherwise. Mismatch figures are the mean plus and minus three sigma of 30 fixed-seed
 samples at tt.
 
@@ -124,7 +124,7 @@ samples at tt.
 | tenth period after a start at code 0 against the first (%) | dco | +0.028 | +0.038 | +0.023 | own: within ±0.05 |
 | phase kick of fine 31 to 32 and coarse 63 to 64 while running, against an ideal step (ps) | dco | 0.81 | 0.39 | 2.59 | own: at most 3 |
 | merged count error (tenths) | counter | 1 | 1 | 1 | own: at most 1 |
-| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.150 | +0.270 | +0.232 | within ±1 |
+| FEA code alone, worst over N = 12 to 24 (%) | fea | +0.143 | +0.270 | +0.229 | within ±1 |
 | replica supply within 0.05% of its count mean, after rep_en (ns) | fea | 6.6 | 8.8 | 5.0 | own: at most 40 |
 | detector static phase error, inputs through the loop's own drivers and loads (ps) | bbpd | -4.5 | +1.3 | -8.7 | within ±40 |
 | lock window at M = 8 (ps) | lockdet | 503.9 | 658.2 | 396.5 | own: at least 350 |
