@@ -70,7 +70,7 @@ cph4 ph4 0 5f
 .ic v(xc.xr7.s1)={vdd*(floor(preset/128)-2*floor(preset/256))} v(xc.xr7.s3)={vdd*(floor(preset/128)-2*floor(preset/256))}
 .ic v(xc.xr7.m1)={vdd*((1-(floor(preset/64)-2*floor(preset/128)))*(1-(floor(preset/128)-2*floor(preset/256)))+(1-(1-(floor(preset/64)-2*floor(preset/128))))*(floor(preset/128)-2*floor(preset/256)))} v(xc.xr7.m2)={vdd*(1-((1-(floor(preset/64)-2*floor(preset/128)))*(1-(floor(preset/128)-2*floor(preset/256)))+(1-(1-(floor(preset/64)-2*floor(preset/128))))*(floor(preset/128)-2*floor(preset/256))))} v(xc.xr7.m3)={vdd*((1-(floor(preset/64)-2*floor(preset/128)))*(1-(floor(preset/128)-2*floor(preset/256)))+(1-(1-(floor(preset/64)-2*floor(preset/128))))*(floor(preset/128)-2*floor(preset/256)))}
 
-* KLU: 9% less cpu than the default solver at tt, figures equal to four digits
+* KLU: 9% less cpu than the default solver at tt, figures within 2 parts per million
 .options method=trap klu
 
 .control

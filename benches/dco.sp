@@ -86,8 +86,8 @@ let period = vector(64)*0
 let drift = vector(8)*0
 let failed = 0
 
-* The range run on the extracted DCO sets this to 0 and leaves out the two start runs, each over half of
-* the deck's time steps, because that configuration judges range and overlap alone.
+* The range run on the extracted DCO sets this to 0 and leaves out the two start runs, together about a third
+* of the deck's time steps, because that configuration judges range and overlap alone.
 set start_runs = 1
 
 * The step of each run is a fiftieth of a period guess: for code 0 the band below shortened by a typical band

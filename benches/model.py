@@ -39,8 +39,8 @@ NEVER = CYCLES + 1                 # printed for a step whose flag is not held a
 SKEWS = (-50e-12, 0.0, 50e-12)     # the restart_skew row's bounds
 # Detector search, narrower than the bbpd bench's 150 ps either side in ten halvings. We take the offset to 1 ps
 # in 8 runs of the deck against 11, because that deck was over two fifths of this bench's time. The bbpd
-# bench's mismatch samples lay within -28.5 and +17.5 ps (whole run of commit af8cf5a), and a threshold at the
-# end of the range fails the bench.
+# bench's mismatch run spans -28.5 to +17.5 ps at three sigma (whole run of commit af8cf5a), and a threshold at
+# the end of the range fails the bench.
 DETECTOR_SEARCH = 64e-12
 DETECTOR_HALVINGS = 7
 

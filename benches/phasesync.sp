@@ -103,7 +103,7 @@ xrml vdd vss ref_m rml div_inv m=3
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/banklatch.spice
 
-* KLU: 15% less cpu than the default solver at tt, figures equal to four digits
+* KLU: 15% less cpu than the default solver at tt, figures equal to four digits (restart_code, -0.0007%, to three)
 .options method=trap klu
 
 .control

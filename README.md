@@ -175,7 +175,9 @@ and beside them signoff/dco.toml (its spec check 909 s) and pytest (218 s). The 
 (602 for rislok, 24 for the extracted DCO, 56 for the faults' runs) against at least 799 before. Per corner at
 tt, ss and ff the loop bench printed 92.8, 85.2 and 101.8 (settling run 50.1, 44.6 and 54.8, in-lock run 37.2,
 35.3 and 41.0), the step bench 30.6 to 31.4, fea 8.0 to 10.8, phasesync 7.2 to 10.1, lockdet 4.6 to 5.3 and
-the extracted range deck 7.2 to 9.7; a model run took 2.8 to 4.1 and a bbpd sample 1.5 to 1.8. On that host
+the extracted range deck 7.2 to 9.7, dco 3.8 to 6.0, counter 3.3 to 3.9, duty 0.2 to 0.4, power 3.8 and
+logic 2.4; a model run took 2.8 to 4.1 and a bbpd sample 1.5 to 1.8, and the faults' runs 1.9, 10.0 and 44.0
+(integral_sign, coarse_msb_weight, coarse_bit5_weight). On that host
 the run is still over the plan's 75 minutes and 450 CPU minutes (bench-budgets in `signoff/pending`), and the
 loop bench at ff, 82 minutes of wall time, sets its length.
 

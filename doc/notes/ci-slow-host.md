@@ -22,7 +22,7 @@ signoff/rislok.toml kept the eight cores about 90% busy for its 111 minutes. In 
 - The lockdet deck moved fb with alterparam and a reset before each of its 32 runs. A reset parses the circuit
   again, which took about half of every run.
 - The range deck on the extracted DCO ran the two start runs of bands 0 and 7 (eleven periods at 100 steps a
-  period), though signoff/dco.toml judges range and overlap alone.
+  period, together about a third of its time steps), though signoff/dco.toml judges range and overlap alone.
 
 ## Fix
 
@@ -35,8 +35,8 @@ other simulations on the 8-core machine (cpu seconds), then with `signoff sim` a
 | model band deck, tt sample 1 | KLU | 66.6 | 56.7 | periods equal to six digits |
 | model replica deck, tt sample 1 | KLU | 66.6 | 57.8 | equal to six digits |
 | model band deck, tt sample 1 | probes at 20 ps | 56.7 | 40.9 | judged periods within 7 parts in 100,000 |
-| phasesync deck, tt | KLU | 446 | 379 | equal to four digits |
-| counter deck, tt | KLU | 270 | 245 | equal to six digits |
+| phasesync deck, tt | KLU | 446 | 379 | equal to four digits, restart_code (-0.0007%) to three |
+| counter deck, tt | KLU | 270 | 245 | within 2 parts per million |
 | lockdet deck, tt, one thread | alter on fb's source | 409 | 172 | tld 503.9 ps and near 79.1 ps, equal |
 | model detector search, tt sample 1 | 64 ps either side in seven halvings (1 ps) | 47.6 | 36.8 | 6.62 against 6.54 ps |
 
